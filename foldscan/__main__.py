@@ -1,0 +1,5 @@
+import sys
+
+from foldscan.cli import main
+
+sys.exit(main())

@@ -1,0 +1,70 @@
+"""The cells of cells/cells.toml, and the instance line that puts one in a deck."""
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from foldscan import ROOT
+
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    netlist: str
+    ports: tuple
+    input: str
+    output: str
+    sense: str
+    clock: str = ""
+    probes: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    dont_use: bool = False
+
+    @property
+    def inverting(self):
+        return self.sense == "inverting"
+
+    def netlist_path(self):
+        return Path(os.path.expandvars(str(ROOT / self.netlist) if not self.netlist.startswith("$") else self.netlist))
+
+    def instance(self, nodes):
+        """An X line: supplies on vdd and 0, bias pins on their own nodes, the rest from nodes."""
+        wired = []
+        for port in self.ports:
+            if port in nodes:
+                wired.append(nodes[port])
+            elif port in SUPPLIES:
+                wired.append(SUPPLIES[port])
+            elif port in self.bias:
+                wired.append(port.lower())
+            else:
+                raise ValueError(f"{self.name}: port {port} has no node")
+        return f"xdut {' '.join(wired)} {self.name}"
+
+    def bias_levels(self, vdd):
+        """Bias port -> volts; 'vdd' means the corner's supply."""
+        return {port: vdd if level == "vdd" else float(level) for port, level in self.bias.items()}
+
+
+def load(path=ROOT / "cells/cells.toml"):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    cells = {}
+    for name, entry in table.items():
+        entry = dict(entry)
+        entry["ports"] = tuple(entry["ports"])
+        cells[name] = Cell(name=name, **entry)
+        if cells[name].sense not in ("inverting", "non-inverting"):
+            raise ValueError(f"{path}: {name}: sense must be inverting or non-inverting")
+    return cells
+
+
+def cell(name):
+    table = load()
+    if name not in table:
+        raise KeyError(f"no cell {name!r} in cells/cells.toml")
+    return table[name]

@@ -1,0 +1,95 @@
+"""foldscan study | bench | report.
+
+study   steps 1 and 2 on the default cells (study.toml) at a corner; writes
+        build/study/CORNER/CELL.json and exits 1 if any step failed.
+bench   one cell's study under a signoff [[bench]]: models and netlist from
+        $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
+report  the markdown report and PNG maps from build/study.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from foldscan import cells, kit, ngspice, study
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="foldscan", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("study", help="steps 1 and 2 on the default cells")
+    run.add_argument("--cells", nargs="*", help="cells of study.toml (default: all it lists)")
+    run.add_argument("--corner", default=None)
+    run.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
+    run.add_argument("--build", default="build")
+    bench = commands.add_parser("bench", help="one cell's study under signoff")
+    bench.add_argument("--cell", required=True)
+    bench.add_argument("-j", "--jobs", type=int, default=2)
+    report = commands.add_parser("report", help="the report from build/study")
+    report.add_argument("--build", default="build")
+    report.add_argument("--out", default=None, help="folder (default: BUILD/report)")
+    report.add_argument("--corner", default=None)
+    args = parser.parse_args(argv)
+    return {"study": run_study, "bench": run_bench, "report": run_report}[args.command](args)
+
+
+def run_study(args):
+    config = study.settings()
+    corner = kit.corner(args.corner or config["corner"])
+    names = args.cells or config["default_cells"]
+    table = cells.load()
+    unknown = [name for name in names if name not in table or name not in config["cells"]]
+    if unknown:
+        print(f"foldscan: no study settings for {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    studies = [study.CellStudy(ngspice.own_setup(table[name], corner, args.build), config) for name in names]
+    failed = 0
+    for summary in study.run(studies, args.jobs):
+        path = study.write(summary, args.build)
+        print(f"{summary['cell']}: {path}")
+        for step, reason in summary["errors"].items():
+            print(f"  {step} failed: {reason}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+def run_bench(args):
+    config = study.settings()
+    cell = cells.cell(args.cell)
+    setup = ngspice.signoff_setup(cell, os.environ)
+    summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
+    study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
+    for name, value in bench_figures(summary):
+        print(f"{name} = {value:.6g}")
+    for step, reason in summary["errors"].items():
+        print(f"foldscan: {step} failed: {reason}", file=sys.stderr)
+    # A failed measurement leaves its figure out, which fails its row; a failed
+    # simulation fails the bench.
+    return 1 if any("NgspiceError" in reason for reason in summary["errors"].values()) else 0
+
+
+def bench_figures(summary):
+    """The figures of one cell's study, named as the [[spec]] rows read them."""
+    figures = []
+    if "hyst" in summary:
+        figures += [("v_l", summary["hyst"]["v_l"]), ("v_h", summary["hyst"]["v_h"])]
+    if "map_repel" in summary:
+        figures.append(("map_repel", summary["map_repel"]["count"]))
+    if "cint" in summary:
+        c = summary["cint"]
+        figures += [("cint_ff", c["cint"] * 1e15), ("cint_known", c["known_pct"]), ("cint_loads", c["loads_pct"]),
+                    ("cint_known_ff", c["known_recovered"] * 1e15)]
+    return figures
+
+
+def run_report(args):
+    from foldscan import report
+
+    config = study.settings()
+    corner = args.corner or config["corner"]
+    out = Path(args.out or Path(args.build) / "report")
+    path = report.write(Path(args.build) / "study" / corner, out, config["default_cells"])
+    print(path)
+    return 0

@@ -1,0 +1,29 @@
+"""Thin job control: N workers, jobs started in a fixed order, results in that order.
+
+Each job is one ngspice process in its own folder, so threads suffice. A job that
+raises gives its exception back in its place; the caller decides what it means.
+"""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from rich.progress import Progress
+
+
+def workers(asked=None):
+    return max(1, asked or os.cpu_count() or 1)
+
+
+def run(jobs, n_workers=None, label="jobs"):
+    """jobs: a list of (name, callable). Returns [(name, result or exception)] in the jobs' order."""
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(workers(n_workers)) as pool, Progress(transient=True) as progress:
+        bar = progress.add_task(label, total=len(jobs))
+        futures = [pool.submit(job) for _, job in jobs]
+        for k, future in enumerate(futures):
+            try:
+                results[k] = future.result()
+            except Exception as error:  # handed back, never swallowed
+                results[k] = error
+            progress.advance(bar)
+    return list(zip((name for name, _ in jobs), results))
