@@ -63,7 +63,7 @@ class CellStudy:
     def summary(self):
         r = self.results
         out = {"cell": self.setup.cell.name, "corner": self.setup.corner.name, "errors": self.errors,
-               "seconds": self.times, "ngspice_runs": len(self.times)}
+               "seconds": self.times, "ngspice_runs": len(self.times)}  # each timed step is one ngspice process
         if "hyst" in r:
             out["hyst"] = r["hyst"].summary()
         if "map" in r:

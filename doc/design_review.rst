@@ -1,0 +1,49 @@
+Second review of the plan: cases and what became of them
+=========================================================
+
+Cases filed against the plan (issue 7), each taken with the issue that builds steps 1
+and 2. A case whose part is built was run at tt; a case whose part is not built yet has
+its rule written here for that part and a row on ``signoff/pending`` (``review:N``).
+
+1. Static latch tau and MTBF ignore the load
+   The latch's output Q is a node of its storage loop (``cells/foldscan_dlatch.spice``:
+   no output buffer), so its load slows resolution. Not built yet (step 6).
+   Rule for step 6: the static latch's skew study runs over a stated load range;
+   every tau and T0 is written with its load; ``foldscan mtbf`` takes ``--load`` and
+   refuses a load outside the range. Pending: ``review:1:latch_load``.
+
+2. One output capacitance cannot model the two-node loop cells
+   Held. Run: ``make study`` at tt (study.toml, cint_vin 0.8 V). For
+   ``foldscan_schmittloop`` the single-node fit gives C_int = 127 fF at a 2 fF load and
+   155 fF at 10 fF (20.2 % apart) and recovers an added 2 fF as 8.1 fF (307 % off);
+   for the single-node ``foldscan_schmitt6`` and ``foldscan_schmittadj`` the two loads
+   agree within 0.2 % and the 2 fF comes back within 0.1 %. The case stays as the
+   rows ``cint_known_schmittloop`` and ``cint_loads_schmittloop`` of
+   ``signoff/foldscan.toml``, open on ``signoff/pending`` with those figures.
+   A trial outside the project, with the loop node n forced as a second source (the
+   map over Vout x Vn) and a two-column least squares per node, recovered the 2 fF as
+   1.8 fF and put the two loads 16 % apart: closer, not within 5 %, because the
+   forward inverter couples n and Y through a large, bias-dependent capacitance.
+   Rule for step 3: expDC of a loop cell uses a two-node small-signal model with
+   conductances and capacitances at the output and at the loop node; C_L + C_int
+   stays for single-node cells. Status: still open, listed.
+
+3. One listed miss removes every method at that Vin from vm_spread
+   Not built yet (vm_spread needs steps 4 and 5). Rule for vm_spread: a pending row
+   names cell, Vin and method; only that method's value at that Vin leaves the
+   comparison, the other methods are still compared there; a listed miss whose
+   measured figure grows past its recorded figure by more than a stated
+   repeatability margin fails. Pending: ``review:3:vm_spread_per_method``.
+
+4. No sign-off row holds tau or T0 of the two kit cells
+   Not built yet (step 6). Rule: signoff/kitcells.toml gets skew benches for
+   dlxtp_1 and dfrtp_1 with the tr_predict and tr_meas rows and limits of the own
+   latches. Pending: ``review:4:kit_skew_rows``.
+
+5. The latch MTBF equations give a flop only half its resolving time
+   Not built yet (step 6, ``foldscan mtbf``). The figures check by hand: with
+   T0 = 3.9576 ns, tau = 0.18392 ns, 200 MHz and data at one sixteenth,
+   e^(2.0/0.18392) / (T0 f_c f_d) = 5.3 ms for a resolving time of 2.0 ns and
+   4.3e3 s for 4.5 ns. Rule: for a flop the resolving time is the period less setup,
+   with the master's tau while the clock is high and the slave's while it is low;
+   one flop case is checked by hand. Pending: ``review:5:flop_mtbf``.
