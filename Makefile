@@ -14,7 +14,6 @@ $(PY): pyproject.toml
 
 study: $(PY)
 	$(PY) -m foldscan study
-	$(PY) -m foldscan report
 
 test: $(PY)
 	$(PY) -m pytest -q

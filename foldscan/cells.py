@@ -56,8 +56,11 @@ def load(path=ROOT / "cells/cells.toml"):
     cells = {}
     for name, entry in table.items():
         entry = dict(entry)
-        entry["ports"] = tuple(entry["ports"])
-        cells[name] = Cell(name=name, **entry)
+        try:
+            entry["ports"] = tuple(entry["ports"])
+            cells[name] = Cell(name=name, **entry)
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"{path}: {name}: {error}") from None
         if cells[name].sense not in ("inverting", "non-inverting"):
             raise ValueError(f"{path}: {name}: sense must be inverting or non-inverting")
     return cells

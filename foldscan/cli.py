@@ -1,7 +1,7 @@
 """foldscan study | bench | report.
 
 study   steps 1 and 2 on the default cells (study.toml) at a corner; writes
-        build/study/CORNER/CELL.json and exits 1 if any step failed.
+        build/study/CORNER/CELL.json and the report, and exits 1 if any step failed.
 bench   one cell's study under a signoff [[bench]]: models and netlist from
         $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 report  the markdown report and PNG maps from build/study.
@@ -52,6 +52,9 @@ def run_study(args):
         for step, reason in summary["errors"].items():
             print(f"  {step} failed: {reason}", file=sys.stderr)
             failed += 1
+    from foldscan import report
+
+    print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names))
     return 1 if failed else 0
 
 

@@ -36,7 +36,7 @@ class MapTable:
         vin, vout = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float))
         if vin.min() < self.vin[0] or vin.max() > self.vin[-1] or vout.min() < self.vout[0] or vout.max() > self.vout[-1]:
             raise MeasureError("I_map is asked for a point off its table")
-        return self._linear(np.stack([vin, vout], axis=-1))
+        return self._linear(np.stack([vin, vout], axis=-1).reshape(-1, 2)).reshape(vin.shape)
 
     def row(self, vin):
         """The Vout row at a grid Vin; a Vin off the grid is an error, never interpolated."""
