@@ -5,6 +5,7 @@ study   steps 1 and 2 on the default cells (study.toml) at a corner; writes
 bench   one cell's study under a signoff [[bench]]: models and netlist from
         $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 report  the markdown report and PNG maps from build/study.
+pending print signoff/pending; exit 1 if an accuracy gate stands on it.
 """
 
 import argparse
@@ -31,8 +32,9 @@ def main(argv=None):
     report.add_argument("--build", default="build")
     report.add_argument("--out", default=None, help="folder (default: BUILD/report)")
     report.add_argument("--corner", default=None)
+    commands.add_parser("pending", help="print signoff/pending; fail on an accuracy row")
     args = parser.parse_args(argv)
-    return {"study": run_study, "bench": run_bench, "report": run_report}[args.command](args)
+    return {"study": run_study, "bench": run_bench, "report": run_report, "pending": run_pending}[args.command](args)
 
 
 def run_study(args):
@@ -96,3 +98,12 @@ def run_report(args):
     path = report.write(Path(args.build) / "study" / corner, out, config["default_cells"])
     print(path)
     return 0
+
+
+def run_pending(args):
+    from foldscan import pending
+
+    standing = pending.check()
+    for row in standing:
+        print(f"foldscan: the accuracy gate {row.key} stands on signoff/pending, where it never may", file=sys.stderr)
+    return 1 if standing else 0

@@ -1,0 +1,33 @@
+"""foldscan.pending: reading signoff/pending and refusing accuracy gates on it."""
+
+import pytest
+
+from foldscan import pending
+
+
+@pytest.mark.parametrize("key", [
+    "foldscan:spec:vm_spread_schmitt6", "foldscan:spec:tau_expac_schmittloop_10f", "foldscan:spec:tau_expdc",
+    "foldscan:spec:tr_predict_dlatch", "kitcells:reference", "kitcells:reference:dlxtp_1", "kitcells:arcs:x"])
+def test_accuracy_gates_are_found(key):
+    assert pending.accuracy_rows(pending.rows(f"{key}  measured 6 % over the bound\n"))
+
+
+@pytest.mark.parametrize("key", [
+    "foldscan:spec:cint_known_schmittloop", "plan:spec:vm_spread", "review:3:vm_spread_per_method",
+    "foldscan:spec:map_repel_schmitt6", "foldscan:spec:vm_sprea", "foldscan:liberty:foldscan_dlatch/tt/present"])
+def test_other_rows_are_not_gates(key):
+    assert not pending.accuracy_rows(pending.rows(f"{key}  not built yet here\n"))
+
+
+def test_comments_and_blank_lines_are_not_rows():
+    assert pending.rows("# a comment\n\n   \nplan:a:b  three words here\n") == [pending.Row("plan:a:b", "three words here")]
+
+
+@pytest.mark.parametrize("line", ["plan:a:b  two words", "nocolon three words here", "plan:a:b"])
+def test_a_garbled_row_fails(line):
+    with pytest.raises(ValueError, match="line 1"):
+        pending.rows(line + "\n")
+
+
+def test_the_committed_list_reads_and_holds_no_gate():
+    assert not pending.accuracy_rows(pending.rows(pending.PATH.read_text()))
