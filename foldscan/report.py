@@ -28,7 +28,7 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     study_folder, out = Path(study_folder), Path(out)
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]
     out.mkdir(parents=True, exist_ok=True)
-    source = os.path.relpath(study_folder, out)
+    source = study_folder.as_posix() if not study_folder.is_absolute() else os.path.relpath(study_folder)
     lines = ["# foldscan study report", "", f"Run: {run or this_run()}.", "",
              f"From {source}/CELL.json, cells: {', '.join(cells)}.", ""]
     lines += timing_table(summaries)

@@ -2,7 +2,7 @@
 
 Run: `python -m foldscan study -j 3`, git commit f4cbfc5, 2026-12-19 20:35 UTC.
 
-From ../study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
+From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
 ## Run time
 
