@@ -1,28 +1,32 @@
-"""Step 2, C_int: the cell's own output capacitance, from transients released at a bracketing point.
+"""Step 2, C_int: the cell's own output capacitance, from transients released at bracketing points.
 
 Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)). Least squares
-over the window of the trajectory (study.toml [cint] window: from a least distance to
-V_M out to a share of the way to the stable branch) gives C_hat; C_int = C_hat - C_L.
-It must agree between the two loads, and a known capacitor added to the cell must
-come back as itself.
+over the samples in the tau band (measure.tau_band: C_hat converts between I_out and
+V'out at the metastable line, so it is taken where tau is) gives C_hat, with I_map
+from the refined map window at that Vin; C_int = C_hat - C_L. It must agree between
+the two loads, and a known capacitor added to the cell must come back as itself.
+
+The capacitance depends on the bias along the line, so C_int is taken at a list of Vin
+(study.toml cint_vin) and C_int(Vin) is PCHIP through them; a Vin whose fit fails holds
+its reason, and counts as unbounded in the figures.
 """
 
 import numpy as np
 
+from scipy.interpolate import PchipInterpolator
+
 from foldscan import ngspice
-from foldscan.measure import MeasureError, derivative
+from foldscan.measure import MeasureError, derivative, run_steps, tau_band
 
 
-def fit_chat(t, vout, current_of, vm, far, least, share):
-    """C_hat by least squares of C_hat V'out = I_map over the window; far is the stable level it heads for."""
+def fit_chat(t, vout, current_of, vm, band, least=10):
+    """C_hat by least squares of C_hat V'out = I_map over the samples in the band that leave V_M."""
     t, vout = np.asarray(t, dtype=float), np.asarray(vout, dtype=float)
     slope = derivative(t, vout)
     distance = np.abs(vout - vm)
-    window = (distance >= least) & (distance <= share * abs(far - vm))
-    # keep only the part that has left V_M on the stable branch's side
-    window &= np.sign(vout - vm) == np.sign(far - vm)
-    if window.sum() < 10:
-        raise MeasureError(f"the transient has {window.sum()} points in the C_int window; it needs 10")
+    window = (distance >= band[0]) & (distance <= band[1]) & (slope * (vout - vm) > 0)
+    if window.sum() < least:
+        raise MeasureError(f"the transient has {window.sum()} points in the C_int window; it needs {least}")
     current = current_of(vout[window])
     chat = float(np.dot(slope[window], current) / np.dot(slope[window], slope[window]))
     if not np.isfinite(chat) or chat <= 0:
@@ -30,32 +34,58 @@ def fit_chat(t, vout, current_of, vm, far, least, share):
     return chat
 
 
-def runs_for(vin, point, loads, known, tran):
-    """Up from the bracket's top and down from its bottom, at each load, bare and with the known capacitor."""
+def window_current(point):
+    """I_map along Vout at the point's Vin: linear in the refined window, an error outside it."""
+    vout, current = np.asarray(point["window"]["vout"]), np.asarray(point["window"]["i_out"])
+
+    def current_of(v):
+        if np.min(v) < vout[0] or np.max(v) > vout[-1]:
+            raise MeasureError("I_map is asked for a Vout beyond the refined window")
+        return np.interp(v, vout, current)
+    return current_of
+
+
+def runs_for(points, loads, known, guess, tau_settings):
+    """Up from each bracket's top and down from its bottom, at each load, bare and with the known capacitor.
+
+    Each run is sized by step count from the map's slope and a guessed C_int (study.toml)."""
     runs = []
-    for cx in (0.0, known):
-        for cl in loads:
-            for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
-                runs.append({"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction,
-                             "raw": f"{direction}_{cl:.3g}_{cx:.3g}.raw".replace("+", ""), **tran})
+    for n, (vin, point) in enumerate(points.items()):
+        for cx in (0.0, known):
+            for cl in loads:
+                estimate = (cl + cx + guess) / point["slope"]
+                for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
+                    run = {"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction,
+                           "raw": f"p{n}_{cl * 1e15:g}f_{cx * 1e15:g}f_{direction}.raw"}
+                    runs.append(run | run_steps(estimate, abs(v0 - point["vm"]), tau_settings))
     return runs
 
 
-def run(setup, table, hysteresis, vin, point, settings):
-    tran = {key: settings[key] for key in ("tstep", "tstop", "tmax")}
-    runs = runs_for(vin, point, settings["loads"], settings["known"], tran)
+def run(setup, hysteresis, points, settings, tau_settings):
+    """C_int at each Vin of points, and the worst cint_loads and cint_known over them."""
+    runs = runs_for(points, settings["loads"], settings["known"], settings["guess"], tau_settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
-    text = ngspice.render("release.sp", runs=runs, reltol=settings["reltol"], **setup.context())
+    text = ngspice.render("release.sp", runs=runs, reltol=tau_settings["reltol"], **setup.context())
     data = ngspice.run(text, setup.folder("cint"), raws)
-    levels = {"up": hysteresis.branch_level(hysteresis.gamma_high, vin),
-              "down": hysteresis.branch_level(hysteresis.gamma_low, vin)}
-    chat = {}
-    for r in runs:
-        raw = data[r["raw"]]
-        chat[(r["cx"], r["cl"], r["direction"])] = fit_chat(raw["time"], raw["v(out)"], lambda v: table.at(vin, v),
-                                                            point["vm"], levels[r["direction"]],
-                                                            settings["least"], settings["share"])
-    return summarise(chat, settings["loads"], settings["known"])
+    by_vin = {}
+    for vin, point in points.items():
+        try:
+            roots = [hysteresis.branch_level(hysteresis.gamma_low, vin), hysteresis.branch_level(hysteresis.gamma_high, vin)]
+            band = tau_band(point["vm"], roots, tau_settings["band"][0], tau_settings["band"][1], tau_settings["share"])
+            current_of, chat = window_current(point), {}
+            for r in (r for r in runs if r["vin"] == vin):
+                raw = data[r["raw"]]
+                chat[(r["cx"], r["cl"], r["direction"])] = fit_chat(raw["time"], raw["v(out)"], current_of,
+                                                                    point["vm"], band)
+            by_vin[vin] = summarise(chat, settings["loads"], settings["known"])
+        except MeasureError as error:
+            by_vin[vin] = {"error": str(error)}
+    return {"by_vin": by_vin, "known_pct": worst(by_vin, "known_pct"), "loads_pct": worst(by_vin, "loads_pct")}
+
+
+def worst(by_vin, figure):
+    """The greatest figure over the Vin; a Vin without it is unbounded."""
+    return max(value.get(figure, float("inf")) for value in by_vin.values())
 
 
 def summarise(chat, loads, known):
@@ -72,3 +102,19 @@ def summarise(chat, loads, known):
             "known_recovered": float(mean_added - mean_bare),
             "known_pct": float(100 * abs(mean_added - mean_bare - known) / known),
             "up_down": {f"{k[0]:g}/{k[1]:g}/{k[2]}": v for k, v in chat.items()}}
+
+
+class CintCurve:
+    """C_int(Vin): PCHIP through the Vin where it was measured; asked beyond them, an error."""
+
+    def __init__(self, by_vin):
+        good = sorted((vin, value["cint"]) for vin, value in by_vin.items() if "error" not in value)
+        if len(good) < 2:
+            raise MeasureError(f"C_int(Vin) needs two or more measured Vin; {len(good)} were measured")
+        self.vins = np.array([vin for vin, _ in good])
+        self._pchip = PchipInterpolator(self.vins, [c for _, c in good], extrapolate=False)
+
+    def at(self, vin):
+        if not self.vins[0] <= vin <= self.vins[-1]:
+            raise MeasureError(f"Vin {vin} lies beyond the Vin where C_int was measured ({self.vins[0]} to {self.vins[-1]})")
+        return float(self._pchip(vin))

@@ -13,7 +13,7 @@ import os
 import sys
 from pathlib import Path
 
-from foldscan import cells, kit, ngspice, study
+from foldscan import cells, compare, kit, ngspice, pending, study
 
 
 def main(argv=None):
@@ -48,9 +48,11 @@ def run_study(args):
         return 2
     studies = [study.CellStudy(ngspice.own_setup(table[name], corner, args.build), config) for name in names]
     failed = 0
+    rows = pending.rows(pending.PATH.read_text())
     for summary in study.run(studies, args.jobs):
         path = study.write(summary, args.build)
         print(f"{summary['cell']}: {path}")
+        print_needed(summary, rows, config["compare"]["repeat_margin"])
         for step, reason in summary["errors"].items():
             print(f"  {step} failed: {reason}", file=sys.stderr)
             failed += 1
@@ -66,7 +68,8 @@ def run_bench(args):
     setup = ngspice.signoff_setup(cell, os.environ)
     summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
     study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
-    for name, value in bench_figures(summary):
+    rows = pending.rows(pending.PATH.read_text())
+    for name, value in bench_figures(summary, rows, config["compare"]["repeat_margin"]):
         print(f"{name} = {value:.6g}")
     for step, reason in summary["errors"].items():
         print(f"foldscan: {step} failed: {reason}", file=sys.stderr)
@@ -75,18 +78,26 @@ def run_bench(args):
     return 1 if any("NgspiceError" in reason for reason in summary["errors"].values()) else 0
 
 
-def bench_figures(summary):
-    """The figures of one cell's study, named as the [[spec]] rows read them."""
+def bench_figures(summary, rows, margin):
+    """The figures of one cell's study, named as the [[spec]] rows read them; a missing value is inf."""
     figures = []
     if "hyst" in summary:
         figures += [("v_l", summary["hyst"]["v_l"]), ("v_h", summary["hyst"]["v_h"])]
     if "map_repel" in summary:
         figures.append(("map_repel", summary["map_repel"]["count"]))
     if "cint" in summary:
-        c = summary["cint"]
-        figures += [("cint_ff", c["cint"] * 1e15), ("cint_known", c["known_pct"]), ("cint_loads", c["loads_pct"]),
-                    ("cint_known_ff", c["known_recovered"] * 1e15)]
+        figures += [("cint_known", summary["cint"]["known_pct"]), ("cint_loads", summary["cint"]["loads_pct"])]
+    figures += [(name, gate["worst"]) for name, gate in compare.gates(summary, rows, margin).items()]
+    figures.append(("pending_stale", len(compare.stale_rows(summary, rows, margin))))
     return figures
+
+
+def print_needed(summary, rows, margin):
+    """The pending rows this run needs, for the list kept by hand."""
+    for row in compare.needed_rows(summary, compare.gates(summary, rows, margin)):
+        print(f"  needs on signoff/pending: {row}")
+    for method, load, vin in compare.stale_rows(summary, rows, margin):
+        print(f"  stale on signoff/pending: {compare.point_key(method, load, summary['cell'], vin)}")
 
 
 def run_report(args):
@@ -101,8 +112,6 @@ def run_report(args):
 
 
 def run_pending(args):
-    from foldscan import pending
-
     standing = pending.check()
     for row in standing:
         print(f"foldscan: the accuracy gate {row.key} stands on signoff/pending, where it never may", file=sys.stderr)

@@ -61,20 +61,29 @@ def coarse(setup, step_in, step_out):
     return MapTable(vin, vout, i_out(raw).reshape(len(vin), len(vout)))
 
 
-def coarse_brackets(table, hysteresis, tested):
-    """Per tested Vin: the coarse rising pair nearest the chord, as (lo, hi)."""
-    brackets = {}
-    for vin in tested:
-        row = table.row(vin)
+def coarse_brackets(table, hysteresis, vins):
+    """Per Vin: the coarse rising pair nearest the chord, as (lo, hi).
+
+    A Vin between the map's rows takes the row interpolated in Vin; its pair may then lie
+    one Vout step off, so its bracket is widened by a step on each side.
+    """
+    brackets, step = {}, table.vout[1] - table.vout[0]
+    for vin in vins:
+        on_grid = np.any(np.isclose(table.vin, vin, rtol=0, atol=1e-9))
+        row = table.row(vin) if on_grid else table.at(vin, table.vout)
         k = nearest_pair(table.vout, row, float(hysteresis.chord(vin)))
-        brackets[vin] = (float(table.vout[k]), float(table.vout[k + 1]))
+        widen = 0.0 if on_grid else step
+        brackets[vin] = (max(float(table.vout[k] - widen), float(table.vout[0])),
+                         min(float(table.vout[k + 1] + widen), float(table.vout[-1])))
     return brackets
 
 
-def refine(setup, brackets, hysteresis, step):
-    """One Vout sweep at the refine step across each coarse bracket; V_M^map and its fine bracket."""
+def refine(setup, brackets, hysteresis, step, pad=0.0):
+    """One Vout sweep at the refine step across each coarse bracket, widened by pad on each side
+    (the tau band of expDC); V_M^map, its fine bracket and the window's I_out."""
     windows, raws = [], {}
     for n, (vin, (lo, hi)) in enumerate(brackets.items()):
+        lo, hi = round(max(0.0, lo - pad), 9), round(min(setup.corner.vdd, hi + pad), 9)
         vout = grid(lo, hi, step)
         name = f"refine{n}.raw"
         windows.append({"vin": (vin,), "vout": (lo, hi, step), "raw": name})
@@ -89,7 +98,8 @@ def refine(setup, brackets, hysteresis, step):
         vout, current = raw["v(out)"], i_out(raw)
         k = nearest_pair(vout, current, float(hysteresis.chord(vin)))
         points[vin] = {"vm": float(root_in_pair(vout, current, k)), "lo": float(vout[k]), "hi": float(vout[k + 1]),
-                       "slope": float((current[k + 1] - current[k]) / (vout[k + 1] - vout[k]))}
+                       "slope": float((current[k + 1] - current[k]) / (vout[k + 1] - vout[k])),
+                       "window": {"vout": vout.tolist(), "i_out": current.tolist()}}
     return points
 
 

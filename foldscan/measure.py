@@ -5,6 +5,8 @@ load. At fixed Vin a root of I_out(Vout) is metastable where dI_out/dVout > 0 an
 stable where it is < 0.
 """
 
+import math
+
 import numpy as np
 
 
@@ -45,3 +47,45 @@ def derivative(t, v):
     if len(t) < 3 or np.any(np.diff(t) <= 0):
         raise MeasureError("a transient needs three or more points at rising times")
     return np.gradient(v, t)
+
+
+def tau_band(vm, roots, lo, hi, share):
+    """The band of |Vout - V_M| where every tau estimate is taken (DR2).
+
+    From lo to hi, capped at share of the distance to the nearer other root (a stable
+    branch at this Vin); where the cap falls to lo or below, the band does not fit and
+    the point fails.
+    """
+    nearest = min(abs(root - vm) for root in roots)
+    top = min(hi, share * nearest)
+    if top <= lo:
+        raise MeasureError(f"the tau band does not fit: {share:.0%} of the {nearest * 1e3:.2f} mV to the nearer "
+                           f"root is {top * 1e3:.3f} mV, not above {lo * 1e3:g} mV")
+    return lo, top
+
+
+def run_steps(tau_estimate, start_distance, settings):
+    """A released run's length and step, by count: from the start out past the band's top plus
+    a margin of tau, settings["steps_per_tau"] steps a tau; the first drop_tau tau are dropped."""
+    taus = math.log(settings["band"][1] / max(start_distance, 1e-6)) + settings["margin_tau"]
+    step = tau_estimate / settings["steps_per_tau"]
+    return {"tstop": taus * tau_estimate, "tmax": step, "tstep": step, "after": settings["drop_tau"] * tau_estimate}
+
+
+def fit_tau(t, v, vm, band, after=0.0, least=5):
+    """tau from the slope of ln|V'out| against t over the samples in the band, after time `after`.
+
+    Returns (tau, mask of the samples used). A trace that never enters the band, or does
+    not grow away from V_M in it, is an error.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    slope = derivative(t, v)
+    distance = np.abs(v - vm)
+    used = (distance >= band[0]) & (distance <= band[1]) & (t >= after) & (slope * (v - vm) > 0)
+    if used.sum() < least:
+        raise MeasureError(f"{used.sum()} samples of the trace lie in the band {band[0] * 1e3:g}-{band[1] * 1e3:.3g} mV "
+                           f"and leave V_M; the fit needs {least}")
+    rate = np.polyfit(t[used], np.log(np.abs(slope[used])), 1)[0]
+    if not rate > 0:
+        raise MeasureError(f"ln|V'out| does not grow in the band (slope {rate:.3g} /s)")
+    return 1 / rate, used

@@ -1,8 +1,10 @@
-"""Steps 1 and 2 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel.
+"""Steps 1 to 3 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel,
+expAC, expDC and the direct tau runs.
 
 Jobs run stage by stage over all cells; each stage's jobs are independent ngspice
 processes. A step that fails is recorded with its reason and the steps that need it are
-not run; nothing gets a default.
+not run; nothing gets a default. A step that study.toml leaves out for a cell
+(left_out, with its reason) is not run, and the summary says so.
 """
 
 import json
@@ -10,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from foldscan import ROOT, cint, hyst, pool
+from foldscan import ROOT, cint, expfit, hyst, pool
 from foldscan import map as dcmap
 
 
@@ -34,6 +36,7 @@ class CellStudy:
         self.setup, self.config = setup, config
         self.own = config["cells"][setup.cell.name]
         self.results, self.errors, self.times = {}, {}, {}
+        self.left_out = dict(self.own.get("left_out", {}))  # step -> why it is not run for this cell
 
     def hyst(self):
         self.results["hyst"] = _timed(self.times, "hyst", hyst.run, self.setup, self.config["hyst"]["step"])
@@ -43,27 +46,46 @@ class CellStudy:
         self.results["map"] = _timed(self.times, "map", dcmap.coarse, self.setup, m["vin_step"], m["vout_step"])
 
     def refine(self):
+        """V_M^map at the tested and the unseen Vin, in windows wide enough for expDC's band."""
         h, table = self.results["hyst"], self.results["map"]
-        brackets = dcmap.coarse_brackets(table, h, self.own["tested_vin"])
-        self.results["points"] = _timed(self.times, "refine", dcmap.refine, self.setup, brackets, h,
-                                        self.config["map"]["refine_step"])
+        vins = sorted({*self.own["tested_vin"], *self.own["unseen_vin"]})
+        brackets = dcmap.coarse_brackets(table, h, vins)
+        self.results["all_points"] = _timed(self.times, "refine", dcmap.refine, self.setup, brackets, h,
+                                            self.config["map"]["refine_step"], self.config["tau"]["band"][1])
+        self.results["points"] = {vin: self.results["all_points"][vin] for vin in self.own["tested_vin"]}
+        self.results["unseen"] = {vin: self.results["all_points"][vin] for vin in self.own["unseen_vin"]}
 
     def cint(self):
-        vin = self.own["cint_vin"]
-        points = self.results["points"]
-        if vin not in points:
-            raise ValueError(f"cint_vin {vin} is not one of the tested Vin")
-        self.results["cint"] = _timed(self.times, "cint", cint.run, self.setup, self.results["map"],
-                                      self.results["hyst"], vin, points[vin], self.config["cint"])
+        points = self.results["all_points"]
+        missing = [vin for vin in self.own["cint_vin"] if vin not in points]
+        if missing:
+            raise ValueError(f"cint_vin {missing} are not tested or unseen Vin")
+        measured = _timed(self.times, "cint", cint.run, self.setup, self.results["hyst"],
+                          {vin: points[vin] for vin in self.own["cint_vin"]}, self.config["cint"], self.config["tau"])
+        self.results["cint"] = measured
+        self.results["cint_curve"] = cint.CintCurve(measured["by_vin"])
 
     def repel(self):
         self.results["repel"] = _timed(self.times, "repel", dcmap.repel, self.setup, self.results["points"],
                                        self.config["repel"], self.config["map"]["refine_step"])
 
+    def expac(self):
+        self.results["expac"] = _timed(self.times, "expac", expfit.expac, self.setup, self.results["points"],
+                                       self.results["hyst"], self.results["cint_curve"], self.config["tau"])
+
+    def expdc(self):
+        self.results["expdc"] = expfit.expdc(self.results["points"], self.results["hyst"],
+                                             self.results["cint_curve"], self.config["tau"])
+
+    def direct(self):
+        self.results["direct"] = _timed(self.times, "direct", expfit.direct, self.setup, self.results["unseen"],
+                                        self.results["hyst"], self.results["cint_curve"], self.config["tau"])
+
     def summary(self):
         r = self.results
         out = {"cell": self.setup.cell.name, "corner": self.setup.corner.name, "errors": self.errors,
-               "seconds": self.times, "ngspice_runs": len(self.times)}  # each timed step is one ngspice process
+               "left_out": self.left_out,
+               "seconds": self.times, "ngspice_runs": len(self.times)}  # each timed step is one ngspice process (expdc is not timed: it runs none)
         if "hyst" in r:
             out["hyst"] = r["hyst"].summary()
         if "map" in r:
@@ -71,15 +93,22 @@ class CellStudy:
             out["map"] = {"vin": table.vin.tolist(), "vout": table.vout.tolist(), "i_out": table.current.tolist()}
         if "points" in r:
             out["vm_map"] = {f"{vin:g}": point for vin, point in r["points"].items()}
+            out["vm_map_unseen"] = {f"{vin:g}": point for vin, point in r["unseen"].items()}
+        for method in ("expac", "expdc", "direct"):
+            if method in r:
+                out[method] = {load: {f"{vin:g}": value for vin, value in by_vin.items()}
+                               for load, by_vin in r[method].items()}
         if "cint" in r:
-            out["cint"] = r["cint"]
+            out["cint"] = {"by_vin": {f"{vin:g}": value for vin, value in r["cint"]["by_vin"].items()},
+                           "known_pct": r["cint"]["known_pct"], "loads_pct": r["cint"]["loads_pct"]}
         if "repel" in r:
             out["map_repel"] = {"failing_vin": r["repel"], "count": len(r["repel"])}
         return out
 
 
-STAGES = (("hyst", "map"), ("refine",), ("cint", "repel"))
-NEEDS = {"hyst": (), "map": (), "refine": ("hyst", "map"), "cint": ("refine",), "repel": ("refine",)}
+STAGES = (("hyst", "map"), ("refine",), ("cint", "repel"), ("expac", "expdc", "direct"))
+NEEDS = {"hyst": (), "map": (), "refine": ("hyst", "map"), "cint": ("refine",), "repel": ("refine",),
+         "expac": ("cint",), "expdc": ("cint",), "direct": ("cint",)}
 
 
 def run(studies, n_workers=None):
@@ -90,6 +119,8 @@ def run(studies, n_workers=None):
         for study in studies:
             for step in stage:
                 missing = [need for need in NEEDS[step] if need not in done[id(study)]]
+                if step in study.left_out:
+                    continue
                 if missing:
                     study.errors[step] = f"not run: {', '.join(missing)} failed"
                 else:

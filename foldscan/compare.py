@@ -1,0 +1,144 @@
+"""Disagreement between methods: the tau gates at the unseen Vin, and the pending rows a run needs.
+
+A method's published tau(Vin) is PCHIP on ln tau through its tested points, less those
+named on signoff/pending. Its gate (rows tau_expac_LOAD_CELL, tau_expdc_LOAD_CELL) is
+the worst relative error of that curve against the direct runs over every unseen Vin
+not named there; a value that is missing counts as unbounded.
+
+A point is named as  points:tau_METHOD_LOAD:CELL/VIN  reason . It is excused only for
+that method and load at that Vin (the others are still compared there), and only while
+it still misses: by no more than the figure it was recorded with ('measured X %') plus
+the repeatability margin, or by failing outright where it was recorded as failing. A
+row under which nothing misses is stale (row pending_stale). The program prints the
+rows a run needs; it never writes the list.
+"""
+
+import math
+import re
+import tomllib
+
+from foldscan import ROOT
+from foldscan.expfit import TauCurve
+from foldscan.measure import MeasureError
+
+METHODS = ("expac", "expdc")
+SPEC = ROOT / "signoff" / "foldscan.toml"
+_RECORDED = re.compile(r"measured (-?[\d.]+(?:e-?\d+)?) %")
+
+
+def short(cell):
+    return cell.removeprefix("foldscan_")
+
+
+def spec_limit(row, spec=SPEC):
+    """The max of a [[spec]] row of signoff/foldscan.toml, or None where there is no such row."""
+    with open(spec, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    found = [entry["max"] for entry in rows if entry["name"] == row]
+    return found[0] if found else None
+
+
+def point_key(method, load, cell, vin):
+    return f"points:tau_{method}_{load}:{cell}/{vin}"
+
+
+def named_points(rows, cell):
+    """{(method, load, vin string): reason} of the pending rows that name points of this cell."""
+    named = {}
+    for row in rows:
+        match = re.fullmatch(rf"points:tau_(\w+?)_(\w+):{re.escape(cell)}/(\S+)", row.key)
+        if match:
+            named[(match[1], match[2], match[3])] = row.reason
+    return named
+
+
+def excused(reason, error, margin):
+    """Whether a named point still misses as recorded (error None: it failed outright)."""
+    recorded = _RECORDED.search(reason)
+    if error is None:
+        return recorded is None
+    if recorded is None:
+        return False
+    return abs(error) <= abs(float(recorded[1])) + margin
+
+
+def curve(values, leave_out):
+    """The published tau(Vin): the tested points that have a tau and are not left out."""
+    good = sorted((float(vin), value["tau"]) for vin, value in values.items() if "error" not in value and vin not in leave_out)
+    return TauCurve([vin for vin, _ in good], [tau for _, tau in good])
+
+
+def tau_gate(summary, method, load, named, margin):
+    """The worst error (%) of a method's published curve against the direct runs, and each point's."""
+    tested = summary[method][load]
+    # a named tested point leaves the curve while it still fails; with a value it is used, and its row is stale
+    leave = {vin for (m, l, vin) in named if m == method and l == load and vin in tested and "error" in tested[vin]}
+    failed_tested = [vin for vin, value in tested.items() if "error" in value and vin not in leave]
+    errors = {}
+    try:
+        published = curve(tested, leave)
+    except MeasureError:
+        published = None
+    for vin, direct in summary["direct"][load].items():
+        try:
+            if "error" in direct or published is None:
+                raise MeasureError(direct.get("error", "no published curve"))
+            errors[vin] = 100 * (published.at(float(vin)) / direct["tau"] - 1)
+        except MeasureError:
+            errors[vin] = None
+    judged = [error for vin, error in errors.items()
+              if not ((method, load, vin) in named and excused(named[(method, load, vin)], error, margin))]
+    worst = max((math.inf if error is None else abs(error) for error in judged), default=math.inf)
+    if failed_tested:
+        worst = math.inf  # a tested point that failed and is not named leaves the curve unjudged
+    return {"worst": worst, "errors": errors, "left_out": sorted(leave), "failed_tested": failed_tested}
+
+
+def gates(summary, rows, margin):
+    """Every tau gate of a cell that has step 3: {row figure name: gate}."""
+    named = named_points(rows, summary["cell"])
+    return {f"tau_{method}_{load}": tau_gate(summary, method, load, named, margin)
+            for method in METHODS if method in summary and "direct" in summary
+            for load in summary[method]}
+
+
+def needed_rows(summary, found, spec=SPEC):
+    """The pending rows this run needs: each point whose error passes its row's limit, or that failed."""
+    cell, needed = summary["cell"], []
+    for name, gate in found.items():
+        limit = spec_limit(f"{name}_{short(cell)}", spec)
+        if limit is None:
+            continue
+        method, load = name.split("_")[1:3]
+        for vin in gate["failed_tested"]:
+            needed.append(f"{point_key(method, load, cell, vin)}  the tested point failed: {summary[method][load][vin]['error']}")
+        for vin, error in gate["errors"].items():
+            if error is None:
+                needed.append(f"{point_key(method, load, cell, vin)}  the point failed: no value to compare")
+            elif abs(error) > limit:
+                needed.append(f"{point_key(method, load, cell, vin)}  measured {error:.2f} % against direct tau")
+    return needed
+
+
+def stale_rows(summary, rows, margin):
+    """The points rows of this cell under which nothing misses."""
+    named = named_points(rows, summary["cell"])
+    found = gates(summary, rows, margin)
+    stale = []
+    for (method, load, vin), reason in named.items():
+        gate = found.get(f"tau_{method}_{load}")
+        if gate is None:
+            stale.append((method, load, vin))
+            continue
+        tested = summary[method][load].get(vin)
+        if tested is not None:
+            still = "error" in tested
+        elif vin in gate["errors"]:
+            limit = spec_limit(f"tau_{method}_{load}_{short(summary['cell'])}")
+            error = gate["errors"][vin]
+            still = (error is None or (limit is not None and abs(error) > limit)) and excused(reason, error, margin)
+        else:
+            still = False
+        if not still:
+            stale.append((method, load, vin))
+    return stale
