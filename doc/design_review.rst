@@ -13,27 +13,40 @@ its rule written here for that part and a row on ``signoff/pending`` (``review:N
    refuses a load outside the range. Pending: ``review:1:latch_load``.
 
 2. One output capacitance cannot model the two-node loop cells
-   Held. Run: ``make study`` at tt (study.toml, cint_vin 0.8 V). For
-   ``foldscan_schmittloop`` the single-node fit gives C_int = 127 fF at a 2 fF load and
-   155 fF at 10 fF (20.2 % apart) and recovers an added 2 fF as 8.1 fF (307 % off);
-   for the single-node ``foldscan_schmitt6`` and ``foldscan_schmittadj`` the two loads
-   agree within 0.2 % and the 2 fF comes back within 0.1 %. The case stays as the
-   rows ``cint_known_schmittloop`` and ``cint_loads_schmittloop`` of
-   ``signoff/foldscan.toml``, open on ``signoff/pending`` with those figures.
-   A trial outside the project, with the loop node n forced as a second source (the
-   map over Vout x Vn) and a two-column least squares per node, recovered the 2 fF as
-   1.8 fF and put the two loads 16 % apart: closer, not within 5 %, because the
+   Held. Runs: ``python -m foldscan study`` at tt in this session. With C_int fitted
+   over the whole departure (2 mV out to half the way to the stable branch, at Vin
+   0.8 V) the single-node fit gave ``foldscan_schmittloop`` C_int = 127 fF at a 2 fF
+   load and 155 fF at 10 fF (20.2 % apart) and recovered an added 2 fF as 8.1 fF
+   (307 % off). C_int is now fitted in the tau band at 11 Vin: at 5 of them the loads
+   differ by 74 to 81 % and the 2 fF comes back 382 to 679 % off, and at the other 6 the
+   runs, sized by the single-node estimate of tau, end before the output leaves the
+   band. For the single-node ``foldscan_schmitt6`` and ``foldscan_schmittadj`` the two
+   loads agree within 0.9 % and the 2 fF comes back within 0.4 % at every one of the 11
+   Vin. A trial outside the project, with the loop node n forced as a second source
+   (the map over Vout x Vn) and a two-column least squares per node, recovered the
+   2 fF as 1.8 fF and put the two loads 16 % apart: closer, not within 5 %, because the
    forward inverter couples n and Y through a large, bias-dependent capacitance.
-   Rule for step 3: expDC of a loop cell uses a two-node small-signal model with
-   conductances and capacitances at the output and at the loop node; C_L + C_int
-   stays for single-node cells. Status: still open, listed.
+   The case stays as the rows ``cint_known_schmittloop`` and ``cint_loads_schmittloop``
+   of ``signoff/foldscan.toml``, open on ``signoff/pending`` with those figures, and
+   step 3 is left out for this cell (``plan:step3:schmittloop``). Rule for the two-node
+   model: expDC of a loop cell takes its tau from a small-signal model with
+   conductances and capacitances at the output and at the loop node, and its runs
+   are sized from that tau; C_L + C_int stays for single-node cells. Status: still
+   open, listed.
+
+   A finding on the way, for the single-node cells: C_int depends on the bias along
+   the line (``foldscan_schmitt6``: 2.14 to 2.98 fF over the 11 Vin), so one C_int at
+   one Vin put expDC up to 12.9 % from the direct runs at a 2 fF load. C_int is now
+   measured at 11 Vin per cell and interpolated (``cint.CintCurve``).
 
 3. One listed miss removes every method at that Vin from vm_spread
-   Not built yet (vm_spread needs steps 4 and 5). Rule for vm_spread: a pending row
-   names cell, Vin and method; only that method's value at that Vin leaves the
-   comparison, the other methods are still compared there; a listed miss whose
-   measured figure grows past its recorded figure by more than a stated
-   repeatability margin fails. Pending: ``review:3:vm_spread_per_method``.
+   The tau gates of step 3 keep this rule (``foldscan/compare.py``): a pending row
+   ``points:tau_METHOD_LOAD:CELL/VIN`` excuses only that method and load at that Vin,
+   the other methods are still compared there, and the point stays excused only while
+   its error stays within its recorded figure plus study.toml's repeat margin
+   (0.5 percentage points); unit tests in ``tests/unit/test_compare.py``. vm_spread
+   itself is not built yet (steps 4 and 5) and takes the same rule.
+   Pending: ``review:3:vm_spread_per_method``.
 
 4. No sign-off row holds tau or T0 of the two kit cells
    Not built yet (step 6). Rule: signoff/kitcells.toml gets skew benches for

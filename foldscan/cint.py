@@ -109,6 +109,9 @@ class CintCurve:
 
     def __init__(self, by_vin):
         good = sorted((vin, value["cint"]) for vin, value in by_vin.items() if "error" not in value)
+        bad = [vin for vin, c in good if not (np.isfinite(c) and c > 0)]
+        if bad:
+            raise MeasureError(f"C_int at Vin {bad} is not a positive capacitance")
         if len(good) < 2:
             raise MeasureError(f"C_int(Vin) needs two or more measured Vin; {len(good)} were measured")
         self.vins = np.array([vin for vin, _ in good])

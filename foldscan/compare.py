@@ -86,12 +86,14 @@ def tau_gate(summary, method, load, named, margin):
             errors[vin] = 100 * (published.at(float(vin)) / direct["tau"] - 1)
         except MeasureError:
             errors[vin] = None
-    judged = [error for vin, error in errors.items()
-              if not ((method, load, vin) in named and excused(named[(method, load, vin)], error, margin))]
+    excused_vins = [vin for vin, error in errors.items()
+                    if (method, load, vin) in named and excused(named[(method, load, vin)], error, margin)]
+    judged = [error for vin, error in errors.items() if vin not in excused_vins]
     worst = max((math.inf if error is None else abs(error) for error in judged), default=math.inf)
     if failed_tested:
         worst = math.inf  # a tested point that failed and is not named leaves the curve unjudged
-    return {"worst": worst, "errors": errors, "left_out": sorted(leave), "failed_tested": failed_tested}
+    return {"worst": worst, "errors": errors, "excused": excused_vins, "left_out": sorted(leave),
+            "failed_tested": failed_tested}
 
 
 def gates(summary, rows, margin):
@@ -120,25 +122,21 @@ def needed_rows(summary, found, spec=SPEC):
     return needed
 
 
-def stale_rows(summary, rows, margin):
-    """The points rows of this cell under which nothing misses."""
+def stale_rows(summary, rows, margin, spec=SPEC):
+    """The points rows of this cell under which nothing misses (the point has a value within its limit)."""
     named = named_points(rows, summary["cell"])
     found = gates(summary, rows, margin)
     stale = []
-    for (method, load, vin), reason in named.items():
+    for method, load, vin in named:
         gate = found.get(f"tau_{method}_{load}")
-        if gate is None:
-            stale.append((method, load, vin))
-            continue
-        tested = summary[method][load].get(vin)
+        tested = summary[method][load].get(vin) if gate is not None else None
         if tested is not None:
-            still = "error" in tested
-        elif vin in gate["errors"]:
-            limit = spec_limit(f"tau_{method}_{load}_{short(summary['cell'])}")
-            error = gate["errors"][vin]
-            still = (error is None or (limit is not None and abs(error) > limit)) and excused(reason, error, margin)
+            misses = "error" in tested
+        elif gate is not None and vin in gate["errors"]:
+            limit, error = spec_limit(f"tau_{method}_{load}_{short(summary['cell'])}", spec), gate["errors"][vin]
+            misses = error is None or limit is None or abs(error) > limit
         else:
-            still = False
-        if not still:
+            misses = False
+        if not misses:
             stale.append((method, load, vin))
     return stale

@@ -81,7 +81,8 @@ def released_tau(setup, points, hysteresis, runs, cfg, analysis):
             fits.setdefault(key, {})[run["direction"]] = {"tau": tau, "v": float(np.mean(v[used])),
                                                           "slope": float(np.mean(slope[used]))}
         except MeasureError as error:
-            fits.setdefault(key, {})["error"] = f"{run['direction']}: {error}"
+            fit = fits.setdefault(key, {})
+            fit["error"] = "; ".join(filter(None, (fit.get("error"), f"{run['direction']}: {error}")))
     return {key: combine(fit) for key, fit in fits.items()}
 
 

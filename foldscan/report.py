@@ -1,11 +1,18 @@
-"""The markdown report and one I_out map per cell, from the study's CELL.json files.
+"""The markdown report and its plots per cell, from the study's CELL.json files.
 
-A section a step did not produce must come with that step's error; a section that is
-missing without one, or a cell file that is missing, is an error, never a blank.
+Per cell: the I_out map (map_CELL.png), C_int by Vin, V_M^map, and step 3: tau(Vin) of
+expAC, expDC and the direct runs (tau_CELL.png), histograms of the tau gates' errors at
+the unseen Vin (tauerr_CELL.png, errors as compare.gates gives them) and V_M of expAC and
+expDC against V_M^map (vm_CELL.png).
+
+A section a step did not produce must come with that step's error or the reason study.toml
+leaves the step out; a section that is missing without one, or a cell file that is
+missing, is an error, never a blank.
 """
 
 import datetime
 import json
+import math
 import os
 import shlex
 import subprocess
@@ -15,54 +22,102 @@ from pathlib import Path
 import numpy as np
 from matplotlib.colors import CenteredNorm
 from matplotlib.figure import Figure
+from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
-from foldscan import ROOT
+from foldscan import ROOT, compare, pending, study
 
 # Each summary section and the study step that writes it (study.CellStudy.summary).
-SECTIONS = {"hyst": "hyst", "map": "map", "vm_map": "refine", "cint": "cint", "map_repel": "repel"}
-UA, FF = 1e6, 1e15
+SECTIONS = {"hyst": "hyst", "map": "map", "vm_map": "refine", "vm_map_unseen": "refine", "cint": "cint",
+            "map_repel": "repel", "expac": "expac", "expdc": "expdc", "direct": "direct"}
+STEP3 = ("expac", "expdc", "direct")
+STEPS = [step for stage in study.STAGES for step in stage]
+UA, FF, PS, MV = 1e6, 1e15, 1e12, 1e3
+PLOTS = ("map", "tau", "tauerr", "vm")
+STYLE = {"expac": "expAC", "expdc": "expDC", "direct": "direct"}
 
 
-def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None) -> Path:
-    """Write out/report.md and out/map_CELL.png for each cell; return the markdown's path."""
+def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, rows=None, margin=None) -> Path:
+    """Write out/report.md and each cell's PNGs; return the markdown's path.
+
+    rows, margin: the signoff/pending rows and the repeat margin of the tau gates
+    (default: the project's list and study.toml).
+    """
     study_folder, out = Path(study_folder), Path(out)
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]
+    rows = pending.rows(pending.PATH.read_text()) if rows is None else rows
+    margin = study.settings()["compare"]["repeat_margin"] if margin is None else margin
     out.mkdir(parents=True, exist_ok=True)
     source = study_folder.as_posix() if not study_folder.is_absolute() else os.path.relpath(study_folder)
     lines = ["# foldscan study report", "", f"Run: {run or this_run()}.", "",
              f"From {source}/CELL.json, cells: {', '.join(cells)}.", ""]
     lines += timing_table(summaries)
     for summary in summaries:
-        png = out / f"map_{summary['cell']}.png"
-        png.unlink(missing_ok=True)  # a map left from an earlier run must not stand for this one
-        if "map" in summary:
-            draw_map(summary, png)
-        lines += cell_section(summary, png.name)
+        gates = compare.gates(summary, rows, margin)
+        drawn = draw_cell(summary, gates, out)
+        lines += cell_section(summary, drawn, gates, rows, margin)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
+# --- reading ------------------------------------------------------------------------------
+
 def load(path, cell):
-    """One cell's summary; every section it lacks must be explained by its step's error."""
+    """One cell's summary; every section it lacks must be explained by its step's error or left_out."""
     if not path.is_file():
         raise FileNotFoundError(f"no study output for {cell}: {path} is missing (run python -m foldscan study)")
     summary = json.loads(path.read_text())
     if summary.get("cell") != cell:
         raise ValueError(f"{path} holds cell {summary.get('cell')!r}, not {cell}")
-    for key in ("corner", "errors", "seconds", "ngspice_runs"):
+    for key in ("corner", "errors", "left_out", "seconds", "ngspice_runs"):
         if key not in summary:
             raise ValueError(f"{path} has no {key!r}")
     for section, step in SECTIONS.items():
-        if section not in summary and step not in summary["errors"]:
-            raise ValueError(f"{path} has no {section!r} and no error for step {step!r}")
+        if section not in summary and step not in summary["errors"] and step not in summary["left_out"]:
+            raise ValueError(f"{path} has no {section!r} and no error or left_out for step {step!r}")
     if "map" in summary:
         m = summary["map"]
         shape = np.shape(m["i_out"])
         if shape != (len(m["vin"]), len(m["vout"])):
             raise ValueError(f"{path}: an I_out map of {shape} on a {len(m['vin'])} x {len(m['vout'])} grid")
+    if "cint" in summary and not {"by_vin", "known_pct", "loads_pct"} <= set(summary["cint"]):
+        raise ValueError(f"{path}: cint lacks by_vin, known_pct or loads_pct (a study output of an older format?)")
+    for method in STEP3:
+        for load_name, by_vin in summary.get(method, {}).items():
+            for vin, value in by_vin.items():
+                if "tau" not in value and "error" not in value:
+                    raise ValueError(f"{path}: {method} {load_name} at Vin {vin} has neither tau nor error")
     return summary
 
+
+def absent(section, summary):
+    """Why a section is not there: the reason its step is left out, or the step's error."""
+    step = SECTIONS[section]
+    if step in summary["left_out"]:
+        return f"left out: {plain(summary['left_out'][step])}"
+    return f"step {step} gave no result ({plain(summary['errors'][step])})."
+
+
+def loads(by_load):
+    """Load names ("2f", "10f") in rising capacitance."""
+    return sorted(by_load, key=lambda name: float(name.rstrip("f")))
+
+
+def vins(by_vin):
+    """Vin strings in rising order."""
+    return sorted(by_vin, key=float)
+
+
+def good(by_vin, key):
+    """(Vin, value) of the points that have the key, in rising Vin; a failed point has none."""
+    return [(float(vin), by_vin[vin][key]) for vin in vins(by_vin) if key in by_vin[vin]]
+
+
+def failed(by_vin):
+    return sum("error" in value for value in by_vin.values())
+
+
+# --- run information --------------------------------------------------------------------
 
 def this_run():
     """The command, the commit of the repository (or why there is none) and the date."""
@@ -92,70 +147,172 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
 
+# --- markdown ---------------------------------------------------------------------------
+
 def timing_table(summaries):
     """Wall time of each step and the ngspice runs, one row per cell."""
-    steps = list(dict.fromkeys(step for s in summaries for step in (*s["seconds"], *s["errors"])))
-    lines = ["## Run time", "", "Wall time of each step in seconds; a step that was not run shows its error below.",
-             "", "| cell | " + " | ".join(steps) + " | total | ngspice runs |",
-             "|---" * (len(steps) + 3) + "|"]
+    lines = ["## Run time", "",
+             "Wall time of each step in seconds (expdc runs no ngspice and is not timed); a step that was not "
+             "run shows its error or the reason it is left out below.",
+             "", "| cell | " + " | ".join(STEPS) + " | total | ngspice runs |", "|---" * (len(STEPS) + 3) + "|"]
     for s in summaries:
-        times = [f"{s['seconds'][step]:.2f}" if step in s["seconds"] else "not run" for step in steps]
-        lines.append(f"| {s['cell']} | " + " | ".join(times) +
+        lines.append(f"| {s['cell']} | " + " | ".join(step_time(s, step) for step in STEPS) +
                      f" | {sum(s['seconds'].values()):.2f} | {s['ngspice_runs']} |")
     return lines + [""]
 
 
-def cell_section(summary, png_name):
+def step_time(summary, step):
+    if step in summary["seconds"]:
+        return f"{summary['seconds'][step]:.2f}"
+    if step in summary["left_out"]:
+        return "left out"
+    if step in summary["errors"]:
+        return "not run" if summary["errors"][step].startswith("not run") else "failed"
+    return "not timed"
+
+
+def cell_section(summary, drawn, gates, rows, margin):
     errors = summary["errors"]
     lines = [f"## {summary['cell']} ({summary['corner']})", ""]
-    if "map" in summary:
-        lines += [f"![I_out map of {summary['cell']}]({png_name})", ""]
+    if "map" in drawn:
+        lines += [f"![I_out map of {summary['cell']}]({drawn['map']})", ""]
     else:
-        lines += [f"No heat map: {missing('map', errors)}", ""]
-    lines += figures_table(summary) + [""] + vm_table(summary) + [""]
+        lines += [f"No heat map: {absent('map', summary)}", ""]
+    lines += figures_table(summary) + [""] + cint_table(summary) + [""] + vm_table(summary) + [""]
+    lines += step3_section(summary, drawn, gates, rows, margin)
     lines += ["Errors:" if errors else "Errors: none.", ""]
     lines += [f"- {step}: {plain(reason)}" for step, reason in errors.items()]
     return lines + ([""] if errors else [])
 
 
 def figures_table(summary):
-    errors = summary["errors"]
     rows = []
     if "hyst" in summary:
         rows += [("V_L", f"{summary['hyst']['v_l']:.4f} V"), ("V_H", f"{summary['hyst']['v_h']:.4f} V")]
     else:
-        rows += [("V_L, V_H", missing("hyst", errors))]
+        rows += [("V_L, V_H", absent("hyst", summary))]
     if "cint" in summary:
         c = summary["cint"]
-        rows.append(("C_int", f"{c['cint'] * FF:.4g} fF"))
-        rows += [(f"C_int at load {float(load) * FF:g} fF", f"{value * FF:.4g} fF") for load, value in c["by_load"].items()]
-        rows += [("cint_loads (spread between loads)", f"{c['loads_pct']:.3g} %"),
-                 ("known capacitor recovered", f"{c['known_recovered'] * FF:.4g} fF"),
-                 ("cint_known (error of the recovered capacitor)", f"{c['known_pct']:.3g} %")]
+        rows += [("cint_known (worst over Vin)", worst_text(c["known_pct"])),
+                 ("cint_loads (worst over Vin)", worst_text(c["loads_pct"]))]
     else:
-        rows.append(("C_int", missing("cint", errors)))
+        rows.append(("cint_known, cint_loads", absent("cint", summary)))
     if "map_repel" in summary:
         r = summary["map_repel"]
         failing = ", ".join(f"{vin:g}" for vin in r["failing_vin"]) or "none"
         rows.append(("map_repel", f"{r['count']} failing (Vin: {failing})"))
     else:
-        rows.append(("map_repel", missing("map_repel", errors)))
+        rows.append(("map_repel", absent("map_repel", summary)))
     return ["| figure | value |", "|---|---|"] + [f"| {name} | {cell} |" for name, cell in rows]
+
+
+def worst_text(pct):
+    return f"{pct:.3g} %" if math.isfinite(pct) else "unbounded (a point failed)"
+
+
+def pct_text(pct):
+    return f"{pct:.2f}" if math.isfinite(pct) else "unbounded (a point failed)"
+
+
+def cint_table(summary):
+    """C_int at each Vin where it is measured: per load, cint_loads, the known capacitor recovered, cint_known."""
+    if "cint" not in summary:
+        return [f"No C_int: {absent('cint', summary)}"]
+    by_vin = summary["cint"]["by_vin"]
+    names = sorted({name for value in by_vin.values() for name in value.get("by_load", {})}, key=float)
+    head = (["Vin [V]", "C_int [fF]"] + [f"at {float(name) * FF:g} fF [fF]" for name in names] +
+            ["cint_loads [%]", "known recovered [fF]", "cint_known [%]"])
+    lines = ["C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):", "",
+             "| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    for vin in vins(by_vin):
+        c = by_vin[vin]
+        if "error" in c:
+            cells = [f"error: {plain(c['error'])}"] + ["-"] * (len(head) - 2)
+        else:
+            cells = ([f"{c['cint'] * FF:.4g}"] + [f"{c['by_load'][name] * FF:.4g}" for name in names] +
+                     [f"{c['loads_pct']:.3g}", f"{c['known_recovered'] * FF:.4g}", f"{c['known_pct']:.3g}"])
+        lines.append(f"| {float(vin):g} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def vm_table(summary):
     if "vm_map" not in summary:
-        return [f"No V_M^map: {missing('vm_map', summary['errors'])}"]
+        return [f"No V_M^map: {absent('vm_map', summary)}"]
     lines = ["V_M^map at each tested Vin, the refined bracket and the slope there:", "",
              "| Vin [V] | V_M [V] | bracket lo [V] | bracket hi [V] | dI_out/dVout [uA/V] |", "|---|---|---|---|---|"]
-    for vin, p in sorted(summary["vm_map"].items(), key=lambda item: float(item[0])):
+    for vin in vins(summary["vm_map"]):
+        p = summary["vm_map"][vin]
         lines.append(f"| {float(vin):g} | {p['vm']:.4f} | {p['lo']:.4f} | {p['hi']:.4f} | {p['slope'] * UA:.2f} |")
     return lines
 
 
-def missing(section, errors):
-    step = SECTIONS[section]
-    return f"step {step} gave no result ({plain(errors[step])})."
+def step3_section(summary, drawn, gates, rows, margin):
+    cell = summary["cell"]
+    lines = [f"### {cell}: step 3, tau and V_M (expAC, expDC, direct)", ""]
+    left = [step for step in STEP3 if step in summary["left_out"]]
+    lines += [f"- {step}: left out: {plain(summary['left_out'][step])}" for step in left]
+    if len(left) == len(STEP3):
+        return lines + [""]
+    if left:
+        lines += ["", "No tau plot: a step of step 3 is left out for this cell."]
+    if "tau" in drawn:
+        lines += [f"![tau of {cell}]({drawn['tau']})", "", f"Points that failed (not drawn): {failed_text(summary)}."]
+    lines += [""] + gate_table(summary, gates, rows, margin)
+    lines += ["", f"Points of {cell} named on signoff/pending: {len(compare.named_points(rows, cell))}.", ""]
+    if "tauerr" in drawn:
+        lines += [f"![tau errors of {cell} at the unseen Vin]({drawn['tauerr']})", ""]
+    if "vm" in drawn:
+        lines += [f"![V_M of expAC and expDC against V_M^map, {cell}]({drawn['vm']})", ""]
+    return lines + per_point_table(summary) + [""]
+
+
+def failed_text(summary):
+    counts = [f"{method} {name}: {failed(summary[method][name])}"
+              for method in STEP3 if method in summary for name in loads(summary[method])]
+    return ", ".join(counts)
+
+
+def gate_table(summary, gates, rows, margin):
+    """Each tau gate: its worst error, its limit, and how its unseen and tested points were counted."""
+    lines = ["Tau gates (compare.gates): the error of each method's published tau(Vin) against the direct runs "
+             "at the unseen Vin.", "",
+             "| figure | worst error [%] | limit [%] | unseen judged | unseen failed | unseen named, excused "
+             "| tested named, left out | tested failed |", "|---|---|---|---|---|---|---|---|"]
+    for method in compare.METHODS:
+        if method not in summary:
+            lines.append(f"| tau_{method} | {absent(method, summary)} |")
+            continue
+        if "direct" not in summary:
+            lines.append(f"| tau_{method} | not judged, direct: {absent('direct', summary)} |")
+            continue
+        for name in loads(summary[method]):
+            figure = f"tau_{method}_{name}"
+            gate = gates[figure]
+            errors = gate["errors"]
+            excused = gate["excused"]
+            limit = compare.spec_limit(f"{figure}_{compare.short(summary['cell'])}")
+            lines.append(f"| {figure} | {pct_text(gate['worst'])} | {'no row' if limit is None else f'{limit:g}'} "
+                         f"| {len(errors) - len(excused)} | {sum(e is None for e in errors.values())} "
+                         f"| {len(excused)} | {len(gate['left_out'])} | {len(gate['failed_tested'])} |")
+    return lines
+
+
+def per_point_table(summary):
+    """Wall time per Vin point of step 3 next to the map's; each step is one ngspice process over both loads."""
+    tested, unseen = len(summary.get("vm_map", {})), len(summary.get("vm_map_unseen", {}))
+    seconds = summary["seconds"]
+    rows = [("map + refine", ("map", "refine"), tested + unseen, "tested and unseen, refined"),
+            ("expac", ("expac",), tested, "tested"), ("direct", ("direct",), unseen, "unseen")]
+    lines = ["Wall time per Vin point (expAC and direct: an up and a down transient per load at each point; "
+             "expDC runs no ngspice):", "",
+             "| step | wall time [s] | Vin points | per point [s] |", "|---|---|---|---|"]
+    for label, steps, count, kind in rows:
+        if all(step in seconds for step in steps) and count:
+            total = sum(seconds[step] for step in steps)
+            lines.append(f"| {label} | {total:.2f} | {count} {kind} | {total / count:.3f} |")
+        else:
+            lines.append(f"| {label} | {' / '.join(step_time(summary, step) for step in steps)} | {count} {kind} | - |")
+    return lines
 
 
 def plain(text):
@@ -163,12 +320,45 @@ def plain(text):
     return " ".join(str(text).split()).replace("|", "/")
 
 
+# --- plots ------------------------------------------------------------------------------
+
+def draw_cell(summary, gates, out):
+    """Draw the cell's plots that its sections allow; {plot: file name} of those drawn."""
+    ready = {"map": "map" in summary,
+             "tau": not any(step in summary["left_out"] for step in STEP3) and any(m in summary for m in STEP3),
+             "tauerr": bool(gates),
+             "vm": "vm_map" in summary and any(m in summary for m in compare.METHODS)}
+    draw = {"map": draw_map, "tau": draw_tau, "tauerr": lambda s, path: draw_tauerr(s, gates, path),
+            "vm": draw_vm}
+    drawn = {}
+    for plot in PLOTS:
+        png = out / f"{plot}_{summary['cell']}.png"
+        png.unlink(missing_ok=True)  # a plot left from an earlier run must not stand for this one
+        if ready[plot]:
+            draw[plot](summary, png)
+            drawn[plot] = png.name
+    return drawn
+
+
+def new_figure():
+    return Figure(figsize=(5, 4), dpi=80)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def title(summary, what):
+    return f"{summary['cell']} ({summary['corner']}): {what}"
+
+
 def draw_map(summary, path):
     """I_out over Vin x Vout with its zero contour, the stable branches, V_L, V_H and V_M^map."""
     m = summary["map"]
     vin, vout = np.asarray(m["vin"], float), np.asarray(m["vout"], float)
     current = np.asarray(m["i_out"], float).T * UA  # rows along Vout for the plot
-    figure = Figure(figsize=(5, 4), dpi=80)
+    figure = new_figure()
     ax = figure.add_subplot()
     mesh = ax.pcolormesh(vin, vout, current, cmap="RdBu_r", norm=CenteredNorm(0), shading="nearest",
                          rasterized=True)
@@ -183,15 +373,95 @@ def draw_map(summary, path):
             ax.axvline(v, color="0.3", ls=":", lw=1)
             ax.annotate(name, (v, 1.0), xycoords=("data", "axes fraction"), xytext=(0, 2),
                         textcoords="offset points", ha="center", va="bottom", fontsize=8)
-    if "vm_map" in summary:
-        points = summary["vm_map"]
-        ax.plot([float(v) for v in points], [p["vm"] for p in points.values()], "o", ms=3, mfc="k", mec="w",
-                mew=0.5, ls="none", label="V_M^map")
+    if summary.get("vm_map"):
+        ax.plot(*zip(*good(summary["vm_map"], "vm")), "o", ms=3, mfc="k", mec="w", mew=0.5, ls="none",
+                label="V_M^map")
     pad = 0.03 * (vout[-1] - vout[0])  # the stable branches lie on the rails: keep them off the frame
     ax.set_ylim(vout[0] - pad, vout[-1] + pad)
-    ax.set(xlabel="Vin [V]", ylabel="Vout [V]", title=f"{summary['cell']} ({summary['corner']}): I_out, zero contour")
-    ax.set_title(ax.get_title(), fontsize=9, pad=14)  # room for the V_L, V_H labels above the frame
+    ax.set(xlabel="Vin [V]", ylabel="Vout [V]")
+    ax.set_title(title(summary, "I_out, zero contour"), fontsize=9, pad=14)  # room for V_L, V_H above the frame
     if ax.get_legend_handles_labels()[0]:
         ax.legend(fontsize=7, loc="center left")
-    figure.tight_layout()
-    figure.savefig(path)
+    save(figure, path)
+
+
+def draw_tau(summary, path):
+    """tau(Vin) in ps, log scale: expAC up and down, expDC, direct at the unseen Vin; one panel per load."""
+    names = loads({name for method in STEP3 if method in summary for name in summary[method]})
+    figure = new_figure()
+    axes = figure.subplots(len(names), 1, sharex=True, squeeze=False)[:, 0]
+    marks = [("expac", "tau_up", dict(marker="^", ls="none", ms=4, color="tab:blue", label="expAC up")),
+             ("expac", "tau_down", dict(marker="v", ls="none", ms=4, color="tab:orange", label="expAC down")),
+             ("expdc", "tau", dict(marker=".", ls="-", lw=0.8, ms=3, color="tab:green", label="expDC")),
+             ("direct", "tau", dict(marker="o", ls="none", ms=4, mfc="none", color="k", label="direct (unseen Vin)"))]
+    for ax, name in zip(axes, names):
+        for method, key, style in marks:
+            points = good(summary.get(method, {}).get(name, {}), key)
+            if points:
+                vin, tau = np.array(points).T
+                ax.plot(vin, tau * PS, **style)
+        ax.set_yscale("log")
+        # plain numbers at 1, 2, 5 per decade: the default labels every minor tick as a x 10^n
+        ax.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+        ax.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        ax.yaxis.set_minor_formatter(NullFormatter())
+        ax.set_ylabel("tau [ps]")
+        ax.set_title(f"C_L = {name}F", fontsize=8)
+        ax.tick_params(labelsize=7)
+    axes[0].legend(fontsize=6, ncols=2)
+    axes[-1].set_xlabel("Vin [V]")
+    figure.suptitle(title(summary, "tau(Vin)"), fontsize=9)
+    save(figure, path)
+
+
+def gate_values(gate):
+    """The errors (%) a histogram draws, and the count of points that failed (None: no value to draw)."""
+    values = [error for error in gate["errors"].values() if error is not None]
+    return values, len(gate["errors"]) - len(values)
+
+
+def draw_tauerr(summary, gates, path):
+    """Histograms of each tau gate's errors at the unseen Vin: a row per method, a column per load."""
+    methods = [m for m in compare.METHODS if any(name.startswith(f"tau_{m}_") for name in gates)]
+    names = loads({name.split("_")[2] for name in gates})
+    drawable = [v for gate in gates.values() for v in gate_values(gate)[0]]
+    edges = np.histogram_bin_edges(drawable, bins=12) if np.ptp(drawable or [0]) > 0 else 12
+    figure = new_figure()
+    axes = figure.subplots(len(methods), len(names), sharex=True, sharey=True, squeeze=False)
+    for row, method in enumerate(methods):
+        for column, name in enumerate(names):
+            ax, gate = axes[row, column], gates.get(f"tau_{method}_{name}")
+            if gate is None:
+                ax.set_axis_off()
+                continue
+            values, fails = gate_values(gate)
+            ax.hist(values, bins=edges, color="tab:blue" if method == "expac" else "tab:green")
+            ax.axvline(0, color="0.4", lw=0.6)
+            ax.set_title(f"{STYLE[method]} {name}F: {len(values)} drawn, {fails} failed", fontsize=7)
+            ax.tick_params(labelsize=7)
+    for ax in axes[-1]:
+        ax.set_xlabel("tau error [%]", fontsize=8)
+    for ax in axes[:, 0]:
+        ax.set_ylabel("unseen Vin", fontsize=8)
+    figure.suptitle(title(summary, "tau against direct at the unseen Vin"), fontsize=9)
+    save(figure, path)
+
+
+def draw_vm(summary, path):
+    """V_M^expAC - V_M^map and V_M^expDC - V_M^map against Vin in mV, one line per method and load."""
+    figure = new_figure()
+    ax = figure.add_subplot()
+    vm_map = dict(good(summary["vm_map"], "vm"))
+    colors = {}
+    for method, style in (("expac", dict(ls="-", marker="o")), ("expdc", dict(ls="--", marker="x"))):
+        for name in loads(summary.get(method, {})):
+            points = [(vin, (vm - vm_map[vin]) * MV) for vin, vm in good(summary[method][name], "vm") if vin in vm_map]
+            if points:
+                color = colors.setdefault(name, f"C{len(colors)}")
+                ax.plot(*zip(*points), ms=3, lw=0.8, color=color, label=f"{STYLE[method]} {name}F", **style)
+    ax.axhline(0, color="0.4", lw=0.6)
+    ax.set(xlabel="Vin [V]", ylabel="V_M - V_M^map [mV]")
+    ax.set_title(title(summary, "V_M of expAC and expDC against the map"), fontsize=9)
+    if ax.get_legend_handles_labels()[0]:
+        ax.legend(fontsize=7)
+    save(figure, path)

@@ -1,9 +1,10 @@
-"""foldscan.map: bilinear I_map on its table, rows at grid Vin, and the map_repel rule (apart)."""
+"""foldscan.map: bilinear I_map on its table, rows at grid Vin, coarse brackets on and off the grid,
+and the map_repel rule (apart)."""
 
 import numpy as np
 import pytest
 
-from foldscan.map import MapTable, apart
+from foldscan.map import MapTable, apart, coarse_brackets
 from foldscan.measure import MeasureError
 
 VIN = np.array([0.0, 0.5, 1.2])
@@ -57,6 +58,65 @@ def test_row_off_the_grid_fails(table, vin):
 def test_wrong_shape_fails(shape):
     with pytest.raises(MeasureError):
         MapTable(VIN, VOUT, np.zeros(shape))
+
+
+# coarse_brackets on I = vout - m(vin), m(vin) = 0.02 + 0.96 vin: linear in both, so the interpolated
+# row is exact; Vin rows every 0.1 V, Vout every 50 mV
+LINE_VIN, LINE_VOUT = np.linspace(0, 1, 11), np.linspace(0, 1, 21)
+STEP = 0.05
+
+
+class Chord:
+    """The one part of Hysteresis that coarse_brackets reads."""
+
+    def chord(self, vin):
+        return 0.5
+
+
+@pytest.fixture
+def line():
+    return MapTable(LINE_VIN, LINE_VOUT, LINE_VOUT[None, :] - (0.02 + 0.96 * LINE_VIN[:, None]))
+
+
+@pytest.mark.parametrize("vin", [0.4, 0.4 + 0.5e-9])
+def test_bracket_on_a_grid_row_is_its_pair(line, vin):
+    # m(0.4) = 0.404, in [0.40, 0.45]
+    assert coarse_brackets(line, Chord(), [vin])[vin] == pytest.approx((0.40, 0.45), abs=1e-12)
+
+
+@pytest.mark.parametrize("vin, bracket", [
+    (0.4 + 2e-9, (0.35, 0.50)),  # just off the row: widened by a step on each side
+    (0.45, (0.40, 0.55)),  # m = 0.452, in [0.45, 0.50]
+    (0.01, (0.00, 0.10)),  # m = 0.0296, in the first pair: the bottom stays on the table
+    (0.99, (0.90, 1.00)),  # m = 0.9704, in the last pair: the top stays on the table
+])
+def test_bracket_off_the_grid_widened_by_a_step(line, vin, bracket):
+    assert coarse_brackets(line, Chord(), [vin])[vin] == pytest.approx(bracket, abs=1e-12)
+
+
+def test_bracket_off_the_grid_holds_a_root_one_step_off_the_interpolated_pair():
+    # m(vin) = 0.1 + 0.8 vin^2 on rows 0, 0.5 and 1 V (m = 0.1, 0.3, 0.9): at 0.3 V the interpolated
+    # row's root is 0.4 * 0.1 + 0.6 * 0.3 = 0.22, in [0.20, 0.25]; the true root 0.172 is a step below
+    vin = np.array([0.0, 0.5, 1.0])
+    table = MapTable(vin, LINE_VOUT, LINE_VOUT[None, :] - (0.1 + 0.8 * vin[:, None] ** 2))
+    lo, hi = coarse_brackets(table, Chord(), [0.3])[0.3]
+    assert (lo, hi) == pytest.approx((0.15, 0.30), abs=1e-12)
+    assert lo < 0.1 + 0.8 * 0.3**2 < hi
+
+
+def test_brackets_for_several_vin(line):
+    assert list(coarse_brackets(line, Chord(), [0.45, 0.4, 0.01])) == [0.45, 0.4, 0.01]
+
+
+def test_bracket_off_the_table_fails(line):
+    with pytest.raises(MeasureError, match="off its table"):
+        coarse_brackets(line, Chord(), [1.0 + 1e-6])
+
+
+def test_bracket_without_a_rising_pair_fails(line):
+    falling = MapTable(LINE_VIN, LINE_VOUT, -line.current)
+    with pytest.raises(MeasureError, match="no rising"):
+        coarse_brackets(falling, Chord(), [0.45])
 
 
 # apart: dyadic levels, so that the gap is exactly growth x start in floating point

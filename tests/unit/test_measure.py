@@ -1,9 +1,13 @@
-"""foldscan.measure: rising sign-change pairs, the pair nearest a seed, the root in a pair."""
+"""foldscan.measure: rising sign-change pairs, the pair nearest a seed, the root in a pair, the tau band,
+the size of a released run and tau from ln|V'out|."""
+
+import math
 
 import numpy as np
 import pytest
 
-from foldscan.measure import MeasureError, derivative, nearest_pair, rising_pairs, root_in_pair
+from foldscan.measure import (MeasureError, derivative, fit_tau, nearest_pair, rising_pairs, root_in_pair, run_steps,
+                              tau_band)
 
 VOUT = np.linspace(0, 1, 11)
 # rising at pairs 2 (0.2-0.3) and 7 (0.7-0.8), falling at pair 5 between them
@@ -71,3 +75,111 @@ def test_derivative_of_a_square_on_uneven_steps():
 def test_derivative_of_too_short_or_unordered_time_fails(t):
     with pytest.raises(MeasureError):
         derivative(t, np.zeros(len(t)))
+
+
+# tau_band: 0.5 to 5 mV, capped at 5 % of the distance to the nearer other root
+LO, HI, SHARE = 0.5e-3, 5e-3, 0.05
+
+
+@pytest.mark.parametrize("roots", [[0.84, 0.98], [0.98, 0.84], [0.82, 0.96], [0.96, 0.82]])
+def test_band_capped_by_the_nearer_root_in_either_order(roots):
+    # V_M 0.9: the nearer root is 60 mV away in each pair (the other 80 mV); 5 % of 60 mV is 3 mV
+    assert tau_band(0.9, roots, LO, HI, SHARE) == pytest.approx((LO, 3e-3), rel=1e-9)
+
+
+def test_band_uncapped_far_from_both_roots():
+    # 5 % of 0.85 V is 42.5 mV, above the 5 mV top
+    assert tau_band(0.9, [0.05, 1.75], LO, HI, SHARE) == (LO, HI)
+
+
+def test_band_cap_just_above_its_bottom_fits():
+    # 5 % of 10.0001 mV is 0.500005 mV
+    assert tau_band(0.0, [0.0100001, -1.0], LO, HI, SHARE) == pytest.approx((LO, 0.500005e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("nearest", [0.01, 0.0099999])
+def test_band_cap_at_or_below_its_bottom_fails(nearest):
+    # 5 % of 10 mV is exactly 0.5 mV in floating point: the band is empty
+    with pytest.raises(MeasureError, match="does not fit"):
+        tau_band(0.0, [nearest, -1.0], LO, HI, SHARE)
+
+
+# run_steps: sized by count from a tau estimate
+TAU_SETTINGS = {"band": [0.5e-3, 5e-3], "steps_per_tau": 200, "margin_tau": 3, "drop_tau": 0.5}
+
+
+def test_run_steps_by_hand():
+    # tau 0.2 ns from 0.1 mV: (ln(5 / 0.1) + 3) tau = 6.9120 tau = 1.38240 ns; step 0.2 ns / 200 = 1 ps
+    run = run_steps(0.2e-9, 1e-4, TAU_SETTINGS)
+    assert run["tstop"] == pytest.approx(1.38240e-9, rel=1e-5)
+    assert run["tstop"] == pytest.approx((math.log(50) + 3) * 0.2e-9, rel=1e-12)
+    assert run["tstep"] == run["tmax"] == pytest.approx(1e-12, rel=1e-12)
+    assert run["after"] == pytest.approx(0.1e-9, rel=1e-12)
+
+
+# fit_tau on v = VM + d exp(t / TAU): ln|V'out| = ln|d / TAU| + t / TAU, whatever the sign of d
+TAU, VM = 0.2e-9, 0.9
+TAU_BAND = (0.5e-3, 5e-3)
+
+
+def exponential(d, span=6.0, points=601, rate=1 / TAU):
+    t = np.linspace(0, span * TAU, points)
+    return t, VM + d * np.exp(t * rate)
+
+
+@pytest.mark.parametrize("d", [1e-4, -1e-4])
+def test_fit_tau_of_an_exponential(d):
+    t, v = exponential(d)
+    tau, used = fit_tau(t, v, VM, TAU_BAND)
+    assert tau == pytest.approx(TAU, rel=1e-3)
+    # the band is t = ln 5 to ln 50 tau: 1.609 to 3.912 tau, 231 samples at 0.01 tau
+    assert used.sum() == 231
+
+
+def test_fit_tau_after_drops_the_early_samples():
+    # a faster start (tau / 2) up to 1.5 mV, then the exponential of TAU: the samples before
+    # `after` would pull the fit away
+    t, _ = exponential(1e-4)
+    t1 = 0.5 * TAU * math.log(15)
+    v = np.where(t < t1, VM + 1e-4 * np.exp(2 * t / TAU), VM + 1.5e-3 * np.exp((t - t1) / TAU))
+    after = t1 + 0.03 * TAU
+    tau, used = fit_tau(t, v, VM, TAU_BAND, after=after)
+    assert tau == pytest.approx(TAU, rel=1e-3)
+    assert not used[t < after].any() and used[t >= after].sum() > 100
+    assert fit_tau(t, v, VM, TAU_BAND)[0] != pytest.approx(TAU, rel=1e-2)
+
+
+def test_fit_tau_of_a_trace_that_never_enters_the_band_fails():
+    t, v = exponential(1e-4, span=1.5)  # 0.448 mV at its end
+    with pytest.raises(MeasureError, match="0 samples"):
+        fit_tau(t, v, VM, TAU_BAND)
+
+
+@pytest.mark.parametrize("d", [6e-3, -6e-3])
+def test_fit_tau_of_a_trace_moving_toward_vm_fails(d):
+    t, v = exponential(d, rate=-1 / TAU)  # from 6 mV down to 15 uV, through the whole band
+    with pytest.raises(MeasureError, match="0 samples"):
+        fit_tau(t, v, VM, TAU_BAND)
+
+
+def test_fit_tau_of_a_trace_leaving_vm_ever_slower_fails():
+    t = np.linspace(0, 6 * TAU, 601)
+    v = VM + 6e-3 * (1 - np.exp(-t / TAU))  # leaves V_M, but V'out decays: ln|V'out| falls
+    with pytest.raises(MeasureError, match="does not grow"):
+        fit_tau(t, v, VM, TAU_BAND)
+
+
+def in_band(count):
+    """An exponential sampled at 0.2 and 0.3 mV, `count` levels between 0.6 and 4 mV, then 6 and 8 mV."""
+    levels = np.concatenate([[0.2e-3, 0.3e-3], np.geomspace(0.6e-3, 4e-3, count), [6e-3, 8e-3]])
+    return TAU * np.log(levels / 1e-4), VM + levels
+
+
+@pytest.mark.parametrize("count, passes", [(5, True), (4, False)])
+def test_fit_tau_needs_five_samples(count, passes):
+    t, v = in_band(count)
+    if passes:
+        assert fit_tau(t, v, VM, TAU_BAND)[1].sum() == 5
+    else:
+        with pytest.raises(MeasureError, match="4 samples"):
+            fit_tau(t, v, VM, TAU_BAND)

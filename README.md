@@ -3,12 +3,13 @@
 foldscan finds the metastable states and resolution constants of CMOS bistables on
 sky130 with ngspice, compares the ways of finding them on the same decks, and (from
 step 7 on) writes Liberty that OpenSTA and Yosys read. The plan is
-`shared/architecture.md` beside this repository; what is built so far is steps 1 and 2
-on the three Schmitt triggers, and everything else stands in `signoff/pending`.
+`shared/architecture.md` beside this repository; what is built so far is steps 1 to 3
+on the three Schmitt triggers (step 3 on two of them), and everything else stands in
+`signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job: steps 1-2 on the default cells at tt -> build/study/tt/*.json, build/report/
+    make study    # the main job: steps 1-3 on the default cells at tt -> build/study/tt/*.json, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
@@ -42,7 +43,10 @@ pytest. All are served by PyPI under those names.
                measure.py  signs and the rising-pair rule, shared by the methods
                hyst.py     step 1: stable branches, V_L, V_H, the chord (DR7)
                map.py      step 2: I_out map, V_M^map in the refined window, map_repel
-               cint.py     step 2: C_int from released transients at two loads
+               cint.py     step 2: C_int(Vin) from released transients at two loads
+               expfit.py   step 3: expAC, expDC, direct tau at the unseen Vin, tau(Vin) by PCHIP on ln tau
+               compare.py  the tau gates at the unseen Vin; the pending rows a run needs
+               pending.py  reads signoff/pending; an accuracy gate never stands there
                study.py    the steps in order over the cells; cli.py the commands
                report.py   markdown and PNG maps
     study.toml grids, loads, tested Vin, the limits of each step
@@ -57,8 +61,9 @@ missing, cut short or does not follow the deck's sweep is an error naming the de
 
 `release.sp` is the one transient template: it holds the output at a start voltage for
 the operating point (`.ic`, without `uic`, so every other node settles to it) and
-releases it. C_int (`cint.sp` in the plan) and map_repel both use it, as will the
-expAC and direct-tau runs of step 3.
+releases it. C_int (`cint.sp` in the plan), map_repel, expAC (`exptran.sp`) and the
+direct tau runs (`directtau.sp`) all use it: they differ only in where they start and
+how long they run, which the Python side sets by step count from an estimate of tau.
 
 ## Own model header
 
