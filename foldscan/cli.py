@@ -9,6 +9,7 @@ pending print signoff/pending; exit 1 if an accuracy gate stands on it.
 """
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -88,16 +89,36 @@ def bench_figures(summary, rows, margin):
     if "cint" in summary:
         figures += [("cint_known", summary["cint"]["known_pct"]), ("cint_loads", summary["cint"]["loads_pct"])]
     figures += [(name, gate["worst"]) for name, gate in compare.gates(summary, rows, margin).items()]
-    figures.append(("pending_stale", len(compare.stale_rows(summary, rows, margin))))
+    if "loopgain" in summary:
+        gains = summary["loopgain"].values()
+        figures.append(("a2_max", max(gain["a2"] for gain in gains)))
+        if all("product" in gain for gain in gains):
+            figures.append(("loopgain_product", max(100 * abs(gain["product"] / gain["a2"] - 1) for gain in gains)))
+    if "inversion" in summary:
+        figures += [("p", summary["inversion"]["p"]),
+                    ("vm_spread", compare.vm_spread(summary, rows, margin)["worst"])]
+    figures.append(("pending_stale", len(stale(summary, rows, margin))))
     return figures
+
+
+def stale(summary, rows, margin):
+    """The points rows of this cell under which nothing misses (row pending_stale)."""
+    limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
+    vm = compare.stale_vm(summary, rows, limit) if limit is not None and "inversion" in summary else []
+    return compare.stale_rows(summary, rows, margin) + vm
 
 
 def print_needed(summary, rows, margin):
     """The pending rows this run needs, for the list kept by hand."""
     for row in compare.needed_rows(summary, compare.gates(summary, rows, margin)):
         print(f"  needs on signoff/pending: {row}")
-    for method, load, vin in compare.stale_rows(summary, rows, margin):
-        print(f"  stale on signoff/pending: {compare.point_key(method, load, summary['cell'], vin)}")
+    for point in stale(summary, rows, margin):
+        print(f"  stale on signoff/pending: points for {summary['cell']}: {point}")
+    if "inversion" in summary:
+        spread = compare.vm_spread(summary, rows, margin)
+        for vin, value in spread["by_vin"].items():
+            if value > (compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}") or math.inf):
+                print(f"  needs on signoff/pending: points:vm_METHOD:{summary['cell']}/{vin}  measured {value:.3g} mV")
 
 
 def run_report(args):

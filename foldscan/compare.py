@@ -1,11 +1,13 @@
-"""Disagreement between methods: the tau gates at the unseen Vin, and the pending rows a run needs.
+"""Disagreement between methods: the tau gates at the unseen Vin, vm_spread over the tested Vin,
+and the pending rows a run needs.
 
 A method's published tau(Vin) is PCHIP on ln tau through its tested points, less those
 named on signoff/pending. Its gate (rows tau_expac_LOAD_CELL, tau_expdc_LOAD_CELL) is
 the worst relative error of that curve against the direct runs over every unseen Vin
 not named there; a value that is missing counts as unbounded.
 
-A point is named as  points:tau_METHOD_LOAD:CELL/VIN  reason . It is excused only for
+A point is named as  points:tau_METHOD_LOAD:CELL/VIN  reason  (or points:vm_METHOD:CELL/VIN
+for V_M, below). It is excused only for
 that method and load at that Vin (the others are still compared there), and only while
 it still misses: by no more than the figure it was recorded with ('measured X %') plus
 the repeatability margin, or by failing outright where it was recorded as failing. A
@@ -23,7 +25,7 @@ from foldscan.measure import MeasureError
 
 METHODS = ("expac", "expdc")
 SPEC = ROOT / "signoff" / "foldscan.toml"
-_RECORDED = re.compile(r"measured (-?[\d.]+(?:e-?\d+)?) %")
+_RECORDED = re.compile(r"measured (-?[\d.]+(?:e-?\d+)?) (?:%|mV)")
 
 
 def short(cell):
@@ -139,4 +141,67 @@ def stale_rows(summary, rows, margin, spec=SPEC):
             misses = False
         if not misses:
             stale.append((method, load, vin))
+    return stale
+
+
+# V_M: the worst pairwise difference of the methods at each tested Vin (row vm_spread, DR5).
+VM_METHODS = ("map", "inversion", "newton")
+
+
+def vm_values(summary):
+    """{method: {vin string: V_M or None}} of the V_M methods the summary holds."""
+    values = {"map": {vin: point["vm"] for vin, point in summary["vm_map"].items()}}
+    for method in VM_METHODS[1:]:
+        if method in summary:
+            values[method] = {vin: summary[method]["by_vin"].get(vin, {}).get("vm") for vin in values["map"]}
+    return values
+
+
+def named_vm(rows, cell):
+    """{(method, vin string): reason} of the pending rows points:vm_METHOD:CELL/VIN."""
+    named = {}
+    for row in rows:
+        match = re.fullmatch(rf"points:vm_(\w+):{re.escape(cell)}/(\S+)", row.key)
+        if match:
+            named[(match[1], match[2])] = row.reason
+    return named
+
+
+def method_error(values, method, vin):
+    """A method's V_M distance (mV) to the farthest other method at a Vin; None where a value is missing."""
+    own = values[method].get(vin)
+    others = [by_vin.get(vin) for name, by_vin in values.items() if name != method]
+    if own is None or any(other is None for other in others):
+        return None
+    return max(abs(own - other) for other in others) * 1e3
+
+
+def vm_spread(summary, rows, margin):
+    """The worst pairwise V_M difference (mV) over the tested Vin, each listed method's value left out
+    only at its own Vin and only while its error stays within its recorded figure plus margin (mV)."""
+    values, named = vm_values(summary), named_vm(rows, summary["cell"])
+    excused_points, by_vin = [], {}
+    for vin in values["map"]:
+        kept = []
+        for method, by in values.items():
+            reason = named.get((method, vin))
+            if reason is not None and excused(reason, method_error(values, method, vin), margin):
+                excused_points.append((method, vin))
+            else:
+                kept.append(by.get(vin))
+        if any(value is None for value in kept):
+            by_vin[vin] = math.inf
+        else:
+            by_vin[vin] = (max(kept) - min(kept)) * 1e3 if len(kept) > 1 else 0.0
+    worst = max(by_vin.values(), default=math.inf) if len(values) > 1 else math.inf
+    return {"worst": worst, "by_vin": by_vin, "excused": excused_points, "methods": sorted(values)}
+
+
+def stale_vm(summary, rows, limit):
+    """The vm points rows of this cell under which nothing misses: the method's error within the limit (mV)."""
+    values, stale = vm_values(summary), []
+    for method, vin in named_vm(rows, summary["cell"]):
+        error = method_error(values, method, vin) if method in values else 0.0
+        if error is not None and error <= limit:
+            stale.append((method, vin))
     return stale

@@ -1,5 +1,5 @@
-"""Steps 1 to 3 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel,
-expAC, expDC and the direct tau runs.
+"""Steps 1 to 4 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel,
+expAC, expDC, the direct tau runs, the loop gain and the inversion.
 
 Jobs run stage by stage over all cells; each stage's jobs are independent ngspice
 processes. A step that fails is recorded with its reason and the steps that need it are
@@ -12,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from foldscan import ROOT, cint, expfit, hyst, pool
+from foldscan import ROOT, cint, expfit, hyst, inversion, loopgain, pool
 from foldscan import map as dcmap
 
 
@@ -81,6 +81,26 @@ class CellStudy:
         self.results["direct"] = _timed(self.times, "direct", expfit.direct, self.setup, self.results["unseen"],
                                         self.results["hyst"], self.results["cint_curve"], self.config["tau"])
 
+    def loopgain(self):
+        self.results["loopgain"] = _timed(self.times, "loopgain", loopgain.run, self.setup, self.results["points"],
+                                          self.config["loopgain"])
+
+    def inversion(self):
+        """V_M^inv with p from the highest A^2 along the line, as the paper does."""
+        a2 = max(gain["a2"] for gain in self.results["loopgain"].values())
+        p = loopgain.p_from(a2)
+        load = expfit.load_name(self.config["inversion"]["load"])
+        curve = self.results["cint_curve"]
+        modes = {vin: {"tau": value["tau"], "cint": curve.at(vin)}
+                 for vin, value in self.results["expac"][load].items() if "error" not in value}
+        points = {vin: point for vin, point in self.results["points"].items() if vin in modes}
+        found = _timed(self.times, "inversion", inversion.run, self.setup, points, self.results["hyst"], modes, p,
+                       self.config["inversion"])
+        for vin in self.results["points"]:
+            found.setdefault(vin, {"why": "no expAC tau to size the run", "settled": False})
+        self.results["inversion"] = {"a2_max": a2, "p": p, "p_printed": loopgain.p_printed(a2),
+                                     "by_vin": dict(sorted(found.items()))}
+
     def summary(self):
         r = self.results
         out = {"cell": self.setup.cell.name, "corner": self.setup.corner.name, "errors": self.errors,
@@ -94,6 +114,11 @@ class CellStudy:
         if "points" in r:
             out["vm_map"] = {f"{vin:g}": point for vin, point in r["points"].items()}
             out["vm_map_unseen"] = {f"{vin:g}": point for vin, point in r["unseen"].items()}
+        if "loopgain" in r:
+            out["loopgain"] = {f"{vin:g}": gain for vin, gain in r["loopgain"].items()}
+        if "inversion" in r:
+            inv = r["inversion"]
+            out["inversion"] = {**inv, "by_vin": {f"{vin:g}": value for vin, value in inv["by_vin"].items()}}
         for method in ("expac", "expdc", "direct"):
             if method in r:
                 out[method] = {load: {f"{vin:g}": value for vin, value in by_vin.items()}
@@ -106,9 +131,10 @@ class CellStudy:
         return out
 
 
-STAGES = (("hyst", "map"), ("refine",), ("cint", "repel"), ("expac", "expdc", "direct"))
+STAGES = (("hyst", "map"), ("refine",), ("cint", "repel", "loopgain"), ("expac", "expdc", "direct"), ("inversion",))
 NEEDS = {"hyst": (), "map": (), "refine": ("hyst", "map"), "cint": ("refine",), "repel": ("refine",),
-         "expac": ("cint",), "expdc": ("cint",), "direct": ("cint",)}
+         "loopgain": ("refine",), "expac": ("cint",), "expdc": ("cint",), "direct": ("cint",),
+         "inversion": ("loopgain", "expac")}
 
 
 def run(studies, n_workers=None):

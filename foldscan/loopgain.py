@@ -1,0 +1,119 @@
+"""Step 4, loop gain: A^2 with the loop broken at the feedback net, and p for the inversion.
+
+The feedback net (cells.toml probes.feedback_in) drives the gates of the feedback
+devices. A copy of the cell's subcircuit, <cell>_broken, hangs those gates on a new port
+FB; held by a source at the metastable bias V_M, dV(out)/dV(FB) is the loop gain, a DC
+slope, so no choke or AC frequency enters (DR3). For a cell with a loop node (probes.loop)
+the product of the two inverters' slopes is the second simulation.
+
+p = 2 A^2 (1 - sqrt(1 - 1/A^2)) is equation 7 of Efficient Metastability
+Characterization for Schmitt-Triggers (section III-E) in the form that reproduces the
+worked value of its section IV-C (A^2 = 700 gives p = 1.000357); the printed '+' form
+gives about 2799.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from foldscan import ngspice
+from foldscan.measure import MeasureError
+
+_FET = re.compile(r"sky130_fd_pr__\w*fet\w*", re.I)
+
+
+def p_from(a2):
+    """The controller gain of the inversion from the loop gain."""
+    if not isinstance(a2, (int, float)) or not math.isfinite(a2) or a2 <= 1:
+        raise MeasureError(f"A^2 = {a2} is not a loop gain above 1: p = 2 A^2 (1 - sqrt(1 - 1/A^2)) needs A^2 > 1")
+    return 2 * a2 * (1 - math.sqrt(1 - 1 / a2))
+
+
+def p_printed(a2):
+    """The '+' form as printed in the paper, for the report's comparison only."""
+    return 2 * a2 * (1 + math.sqrt(1 - 1 / a2))
+
+
+def netlist_text(path, seen=None):
+    """A netlist with its .include lines written out (signoff's netlist includes ours)."""
+    path, seen = Path(path), seen or set()
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
+        lines.append(netlist_text(path.parent / match[1], seen) if match else line)
+    return "\n".join(lines)
+
+
+def broken(text, cell, net):
+    """<cell>_broken: the cell's subcircuit with every fet gate on net moved to a new last port FB."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    header, *body = match[0].splitlines()
+    words = header.split()
+    ports = [w for w in words[2:] if "=" not in w]
+    params = [w for w in words[2:] if "=" in w]
+    if net not in ports and not any(net in line.split() for line in body):
+        raise MeasureError(f"{cell} has no net {net}")
+    moved, lines = 0, [" ".join([".subckt", f"{cell}_broken", *ports, "FB", *params])]
+    for line in body:
+        words = line.split()
+        model = next((k for k, w in enumerate(words) if _FET.fullmatch(w)), None)
+        if words and words[0][0].lower() == "x" and model == 5 and words[2] == net:
+            words[2], moved = "FB", moved + 1
+            line = " ".join(words)
+        lines.append(line)
+    if moved == 0:
+        raise MeasureError(f"no fet gate of {cell} is on net {net}: nothing to break")
+    return "\n".join(lines) + "\n"
+
+
+def slope(x, y):
+    """dy/dx at the middle of a short sweep: a straight line through its points."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 3 or not np.all(np.isfinite(y)):
+        raise MeasureError("a slope needs three or more finite points")
+    return float(np.polyfit(x - x[len(x) // 2], y, 1)[0])
+
+
+def run(setup, points, settings):
+    """A^2 at each Vin of points (V_M from the map), and the slope product where there is a loop node."""
+    cell, loop = setup.cell, setup.cell.probes.get("loop", "")
+    text = broken(netlist_text(setup.netlist), cell.name, cell.probes["feedback_in"])
+    folder = setup.folder("loopgain")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "broken.spice").write_text(text)
+    nodes = {cell.input: "in", cell.output: "out"}
+    instance = cell.instance(nodes).replace(f" {cell.name}", f" fb {cell.name}_broken")
+    forward = cell.instance({cell.input: "in", cell.output: "out2"}).replace("xdut ", "xfwd ", 1)
+    forward = forward.replace(f" {cell.name}", f" fb {cell.name}_broken")
+    delta, count = settings["fb_delta"], settings["points"]
+    middle = count // 2
+    rows, raws = [], {}
+    for n, (vin, point) in enumerate(points.items()):
+        fb = np.linspace(point["vm"] - delta, point["vm"] + delta, count)
+        rows.append({"vin": vin, "fb": (fb[0], fb[-1], fb[1] - fb[0]), "raw": f"p{n}", "middle": middle,
+                     "loop_delta": settings["loop_delta"], "loop_step": 2 * settings["loop_delta"] / (count - 1)})
+        raws[f"p{n}_fb.raw"] = ngspice.Sweep(["v(fb)", "v(out)"] + ([f"v(xdut.{loop})"] if loop else []), count,
+                                             {"v(fb)": fb})
+        if loop:
+            raws[f"p{n}_loop.raw"] = ngspice.Sweep([f"v(xfwd.{loop})", "v(out2)"], count)
+    deck = ngspice.render("loopgain.sp", broken=folder / "broken.spice", points=rows, loop_node=loop,
+                          forward=forward, **{**setup.context(), "instance": instance})
+    data = ngspice.run(deck, folder, raws)
+    out = {}
+    for n, (vin, point) in enumerate(points.items()):
+        sweep = data[f"p{n}_fb.raw"]
+        gain = {"a2": slope(sweep["v(fb)"], sweep["v(out)"]),
+                "closes": float(sweep["v(out)"][middle] - point["vm"])}  # the loop closes at V_M
+        if loop:
+            forward_sweep = data[f"p{n}_loop.raw"]
+            gain["product"] = (slope(sweep["v(fb)"], sweep[f"v(xdut.{loop})"])
+                               * slope(forward_sweep[f"v(xfwd.{loop})"], forward_sweep["v(out2)"]))
+        out[vin] = gain
+    return out
