@@ -40,13 +40,13 @@ its rule written here for that part and a row on ``signoff/pending`` (``review:N
    measured at 11 Vin per cell and interpolated (``cint.CintCurve``).
 
 3. One listed miss removes every method at that Vin from vm_spread
-   The tau gates of step 3 keep this rule (``foldscan/compare.py``): a pending row
-   ``points:tau_METHOD_LOAD:CELL/VIN`` excuses only that method and load at that Vin,
-   the other methods are still compared there, and the point stays excused only while
-   its error stays within its recorded figure plus study.toml's repeat margin
-   (0.5 percentage points); unit tests in ``tests/unit/test_compare.py``. vm_spread
-   itself is not built yet (steps 4 and 5) and takes the same rule.
-   Pending: ``review:3:vm_spread_per_method``.
+   Fixed (``foldscan/compare.py``). A pending row ``points:vm_METHOD:CELL/VIN`` (and
+   ``points:tau_METHOD_LOAD:CELL/VIN`` for the tau gates) leaves out only that method's
+   value at that Vin; the other methods are still compared there. The point stays left
+   out only while its error stays within its recorded figure ('measured X mV') plus
+   study.toml's repeat margin (0.5 mV or 0.5 percentage points); past that it is judged
+   again and fails the row. Tests: ``tests/unit/test_vm_spread.py``,
+   ``tests/unit/test_compare.py``.
 
 4. No sign-off row holds tau or T0 of the two kit cells
    Not built yet (step 6). Rule: signoff/kitcells.toml gets skew benches for

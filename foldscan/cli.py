@@ -9,6 +9,7 @@ pending print signoff/pending; exit 1 if an accuracy gate stands on it.
 """
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -57,10 +58,28 @@ def run_study(args):
         for step, reason in summary["errors"].items():
             print(f"  {step} failed: {reason}", file=sys.stderr)
             failed += 1
+    hold = config["storage"]
+    if not args.cells or hold["cell"] in args.cells:
+        failed += run_hold(table[hold["cell"]], hold, corner, config, args.build)
     from foldscan import report
 
     print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names))
     return 1 if failed else 0
+
+
+def run_hold(cell, hold, corner, config, build):
+    """The static latch's storage loop in hold (study.toml [storage]); returns 1 if it failed."""
+    setup = ngspice.own_setup(cell, corner, build)
+    setup.pins, setup.study = dict(hold["pins"]), "hold"
+    try:
+        summary = study.hold_loop(setup, config)
+    except Exception as error:  # reported, never a default
+        print(f"{cell.name} (hold) failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    path = Path(build) / "study" / corner.name / f"{cell.name}_hold.json"
+    path.write_text(json.dumps(summary, indent=1))
+    print(f"{cell.name} (hold): {path}")
+    return 0
 
 
 def run_bench(args):
@@ -90,13 +109,13 @@ def bench_figures(summary, rows, margin):
         figures += [("cint_known", summary["cint"]["known_pct"]), ("cint_loads", summary["cint"]["loads_pct"])]
     figures += [(name, gate["worst"]) for name, gate in compare.gates(summary, rows, margin).items()]
     if "loopgain" in summary:
-        gains = summary["loopgain"].values()
-        figures.append(("a2_max", max(gain["a2"] for gain in gains)))
-        if all("product" in gain for gain in gains):
-            figures.append(("loopgain_product", max(100 * abs(gain["product"] / gain["a2"] - 1) for gain in gains)))
+        figures.append(("a2_max", max(gain["a2"] for gain in summary["loopgain"].values())))
+        if (product := compare.loopgain_product(summary)) is not None:
+            figures.append(("loopgain_product", product))
     if "inversion" in summary:
-        figures += [("p", summary["inversion"]["p"]),
-                    ("vm_spread", compare.vm_spread(summary, rows, margin)["worst"])]
+        figures.append(("p", summary["inversion"]["p"]))
+    if len(compare.vm_values(summary)) > 1:
+        figures.append(("vm_spread", compare.vm_spread(summary, rows, margin)["worst"]))
     figures.append(("pending_stale", len(stale(summary, rows, margin))))
     return figures
 
@@ -104,7 +123,7 @@ def bench_figures(summary, rows, margin):
 def stale(summary, rows, margin):
     """The points rows of this cell under which nothing misses (row pending_stale)."""
     limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
-    vm = compare.stale_vm(summary, rows, limit) if limit is not None and "inversion" in summary else []
+    vm = compare.stale_vm(summary, rows, limit) if limit is not None and len(compare.vm_values(summary)) > 1 else []
     return compare.stale_rows(summary, rows, margin) + vm
 
 
@@ -114,7 +133,7 @@ def print_needed(summary, rows, margin):
         print(f"  needs on signoff/pending: {row}")
     for point in stale(summary, rows, margin):
         print(f"  stale on signoff/pending: points for {summary['cell']}: {point}")
-    if "inversion" in summary:
+    if len(compare.vm_values(summary)) > 1:
         spread = compare.vm_spread(summary, rows, margin)
         for vin, value in spread["by_vin"].items():
             if value > (compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}") or math.inf):

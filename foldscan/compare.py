@@ -150,7 +150,7 @@ VM_METHODS = ("map", "inversion", "newton")
 
 def vm_values(summary):
     """{method: {vin string: V_M or None}} of the V_M methods the summary holds."""
-    values = {"map": {vin: point["vm"] for vin, point in summary["vm_map"].items()}}
+    values = {"map": {vin: point["vm"] for vin, point in summary.get("vm_map", {}).items()}}
     for method in VM_METHODS[1:]:
         if method in summary:
             values[method] = {vin: summary[method]["by_vin"].get(vin, {}).get("vm") for vin in values["map"]}
@@ -205,3 +205,11 @@ def stale_vm(summary, rows, limit):
         if error is not None and error <= limit:
             stale.append((method, vin))
     return stale
+
+
+def loopgain_product(summary):
+    """The worst |product / A^2 - 1| (%) over the tested Vin (row loopgain_product); None without a loop node."""
+    gains = summary["loopgain"].values()
+    if not all("product" in gain for gain in gains):
+        return None
+    return max(100 * abs(gain["product"] / gain["a2"] - 1) for gain in gains)

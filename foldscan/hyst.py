@@ -34,6 +34,19 @@ class Hysteresis:
         end_l, end_h = self.down[1][-1], self.up[1][-1]
         return end_l + (end_h - end_l) * (np.asarray(vin) - self.v_l) / (self.v_h - self.v_l)
 
+    def seed(self, vin, offset):
+        """Newton's seed: the chord with each end moved toward the far branch by offset (DR7).
+
+        The branch that ends at V_L lies at one end and the far branch is the one that ends
+        at V_H; the cell's sense decides which is high, so the move takes the chord's sign.
+        """
+        end_l, end_h = self.down[1][-1], self.up[1][-1]
+        toward = np.sign(end_h - end_l)
+        if toward == 0:
+            raise MeasureError("the branch ends at V_L and V_H are level: the chord has no direction")
+        start, stop = end_l + toward * offset, end_h - toward * offset
+        return float(start + (stop - start) * (vin - self.v_l) / (self.v_h - self.v_l))
+
     def branch_level(self, branch, vin):
         """A stable branch's Vout at vin, where the branch exists there."""
         x, y = branch

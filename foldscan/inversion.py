@@ -23,6 +23,7 @@ import math
 import numpy as np
 
 from foldscan import ngspice
+from foldscan.map import window_slope
 from foldscan.measure import MeasureError, derivative
 
 
@@ -39,15 +40,6 @@ def run_length(rate, seed_error, settings):
     return {"tstop": span, "tmax": step, "tstep": step}
 
 
-def map_slope(point, v):
-    """dI_out/dVout of the refined map window at v; beyond the window, an error."""
-    vout, current = np.asarray(point["window"]["vout"]), np.asarray(point["window"]["i_out"])
-    if not vout[0] <= v <= vout[-1]:
-        raise MeasureError(f"the end point {v:.5f} V lies beyond the refined map window")
-    k = min(max(int(np.searchsorted(vout, v)) - 1, 0), len(vout) - 2)
-    return float((current[k + 1] - current[k]) / (vout[k + 1] - vout[k]))
-
-
 def settle(t, v, rate, point, settings):
     """The run's V_M (its end value) and whether, and why not, it settled."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
@@ -61,7 +53,7 @@ def settle(t, v, rate, point, settings):
     if not abs(fell / rate - 1) <= settings["rate_tolerance"]:
         reasons.append(f"ln|V'out| fell at {fell:.3g} /s, not {rate:.3g} /s")
     try:
-        if not map_slope(point, v[-1]) > 0:
+        if not window_slope(point, v[-1]) > 0:
             reasons.append(f"the end point {v[-1]:.5f} V lies where dI_out/dVout <= 0")
     except MeasureError as error:
         reasons.append(str(error))
@@ -83,8 +75,7 @@ def run(setup, points, hysteresis, modes, p, settings):
     """V_M^inv at each Vin of points; modes holds expAC's tau and C_int there (settings['load'])."""
     runs = runs_for(points, hysteresis, modes, p, settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
-    nodes = {setup.cell.input: "in", setup.cell.output: "y"}
-    context = {**setup.context(), "instance": setup.cell.instance(nodes)}
+    context = {**setup.context(), "instance": setup.cell.instance(setup.nodes("y"))}
     text = ngspice.render("inversion.sp", runs=runs, reltol=settings["reltol"], **context)
     data = ngspice.run(text, setup.folder("inversion"), raws)
     out = {}

@@ -36,16 +36,15 @@ def p_printed(a2):
     return 2 * a2 * (1 + math.sqrt(1 - 1 / a2))
 
 
-def netlist_text(path, seen=None):
+def netlist_text(path, including=()):
     """A netlist with its .include lines written out (signoff's netlist includes ours)."""
-    path, seen = Path(path), seen or set()
-    if path in seen:
+    path = Path(path).resolve()
+    if path in including:
         raise MeasureError(f"{path} includes itself")
-    seen.add(path)
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
-        lines.append(netlist_text(path.parent / match[1], seen) if match else line)
+        lines.append(netlist_text(path.parent / match[1], (*including, path)) if match else line)
     return "\n".join(lines)
 
 
@@ -76,21 +75,22 @@ def broken(text, cell, net):
 def slope(x, y):
     """dy/dx at the middle of a short sweep: a straight line through its points."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    if len(x) < 3 or not np.all(np.isfinite(y)):
+    if len(x) < 3 or len(y) != len(x) or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise MeasureError("a slope needs three or more finite points")
     return float(np.polyfit(x - x[len(x) // 2], y, 1)[0])
 
 
 def run(setup, points, settings):
     """A^2 at each Vin of points (V_M from the map), and the slope product where there is a loop node."""
-    cell, loop = setup.cell, setup.cell.probes.get("loop", "")
-    text = broken(netlist_text(setup.netlist), cell.name, cell.probes["feedback_in"])
+    cell, loop, net = setup.cell, setup.cell.probes.get("loop", ""), setup.cell.probes["feedback_in"]
+    text = broken(netlist_text(setup.netlist), cell.name, net)
+    # the broken net keeps its driver; its voltage against FB's is the loop gain
+    far, far2 = ("v(out)", "v(out2)") if net == cell.output else (f"v(xdut.{net})", f"v(xfwd.{net})")
     folder = setup.folder("loopgain")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "broken.spice").write_text(text)
-    nodes = {cell.input: "in", cell.output: "out"}
-    instance = cell.instance(nodes).replace(f" {cell.name}", f" fb {cell.name}_broken")
-    forward = cell.instance({cell.input: "in", cell.output: "out2"}).replace("xdut ", "xfwd ", 1)
+    instance = cell.instance(setup.nodes()).replace(f" {cell.name}", f" fb {cell.name}_broken")
+    forward = cell.instance(setup.nodes("out2")).replace("xdut ", "xfwd ", 1)
     forward = forward.replace(f" {cell.name}", f" fb {cell.name}_broken")
     delta, count = settings["fb_delta"], settings["points"]
     middle = count // 2
@@ -99,21 +99,21 @@ def run(setup, points, settings):
         fb = np.linspace(point["vm"] - delta, point["vm"] + delta, count)
         rows.append({"vin": vin, "fb": (fb[0], fb[-1], fb[1] - fb[0]), "raw": f"p{n}", "middle": middle,
                      "loop_delta": settings["loop_delta"], "loop_step": 2 * settings["loop_delta"] / (count - 1)})
-        raws[f"p{n}_fb.raw"] = ngspice.Sweep(["v(fb)", "v(out)"] + ([f"v(xdut.{loop})"] if loop else []), count,
+        raws[f"p{n}_fb.raw"] = ngspice.Sweep(["v(fb)", far] + ([f"v(xdut.{loop})"] if loop else []), count,
                                              {"v(fb)": fb})
         if loop:
-            raws[f"p{n}_loop.raw"] = ngspice.Sweep([f"v(xfwd.{loop})", "v(out2)"], count)
+            raws[f"p{n}_loop.raw"] = ngspice.Sweep([f"v(xfwd.{loop})", far2], count)
     deck = ngspice.render("loopgain.sp", broken=folder / "broken.spice", points=rows, loop_node=loop,
-                          forward=forward, **{**setup.context(), "instance": instance})
+                          forward=forward, far=far, far2=far2, **{**setup.context(), "instance": instance})
     data = ngspice.run(deck, folder, raws)
     out = {}
     for n, (vin, point) in enumerate(points.items()):
         sweep = data[f"p{n}_fb.raw"]
-        gain = {"a2": slope(sweep["v(fb)"], sweep["v(out)"]),
-                "closes": float(sweep["v(out)"][middle] - point["vm"])}  # the loop closes at V_M
+        gain = {"a2": slope(sweep["v(fb)"], sweep[far]),
+                "closes": float(sweep[far][middle] - sweep["v(fb)"][middle])}  # the loop closes at the bias
         if loop:
             forward_sweep = data[f"p{n}_loop.raw"]
             gain["product"] = (slope(sweep["v(fb)"], sweep[f"v(xdut.{loop})"])
-                               * slope(forward_sweep[f"v(xfwd.{loop})"], forward_sweep["v(out2)"]))
+                               * slope(forward_sweep[f"v(xfwd.{loop})"], forward_sweep[far2]))
         out[vin] = gain
     return out

@@ -29,14 +29,16 @@ class MapTable:
     def __post_init__(self):
         if self.current.shape != (len(self.vin), len(self.vout)):
             raise MeasureError(f"a map of {self.current.shape} points on a {len(self.vin)} x {len(self.vout)} grid")
-        self._linear = RegularGridInterpolator((self.vin, self.vout), self.current, method="linear")
 
     def at(self, vin, vout):
-        """Bilinear I_out; a point off the table is an error."""
+        """Bilinear I_out; a point off the table is an error (a table of one row reads along Vout only)."""
         vin, vout = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float))
         if vin.min() < self.vin[0] or vin.max() > self.vin[-1] or vout.min() < self.vout[0] or vout.max() > self.vout[-1]:
             raise MeasureError("I_map is asked for a point off its table")
-        return self._linear(np.stack([vin, vout], axis=-1).reshape(-1, 2)).reshape(vin.shape)
+        if len(self.vin) == 1:
+            return np.interp(vout, self.vout, self.current[0])
+        linear = RegularGridInterpolator((self.vin, self.vout), self.current, method="linear")
+        return linear(np.stack([vin, vout], axis=-1).reshape(-1, 2)).reshape(vin.shape)
 
     def row(self, vin):
         """The Vout row at a grid Vin; a Vin off the grid is an error, never interpolated."""
@@ -59,6 +61,16 @@ def coarse(setup, step_in, step_out):
     text = ngspice.render("dcmap.sp", windows=windows, **setup.context())
     raw = ngspice.run(text, setup.folder("map"), raws)["map.raw"]
     return MapTable(vin, vout, i_out(raw).reshape(len(vin), len(vout)))
+
+
+def coarse_row(setup, vin, step_out):
+    """The map at one Vin: a table of one row."""
+    vout = grid(0, setup.corner.vdd, step_out)
+    windows = [{"vin": (vin,), "vout": (0, setup.corner.vdd, step_out), "raw": "map.raw"}]
+    raws = {"map.raw": ngspice.Sweep(["v(in)", "v(out)", "i(vout)"], len(vout), {"v(out)": vout})}
+    text = ngspice.render("dcmap.sp", windows=windows, **setup.context())
+    raw = ngspice.run(text, setup.folder("map"), raws)["map.raw"]
+    return MapTable(np.array([float(vin)]), vout, i_out(raw).reshape(1, len(vout)))
 
 
 def coarse_brackets(table, hysteresis, vins):
@@ -101,6 +113,25 @@ def refine(setup, brackets, hysteresis, step, pad=0.0):
                        "slope": float((current[k + 1] - current[k]) / (vout[k + 1] - vout[k])),
                        "window": {"vout": vout.tolist(), "i_out": current.tolist()}}
     return points
+
+
+def window_slope(point, v):
+    """dI_out/dVout of a refined point's map window at v; beyond the window, an error."""
+    vout, current = np.asarray(point["window"]["vout"]), np.asarray(point["window"]["i_out"])
+    if not vout[0] <= v <= vout[-1]:
+        raise MeasureError(f"{v:.5f} V lies beyond the refined map window")
+    k = min(max(int(np.searchsorted(vout, v)) - 1, 0), len(vout) - 2)
+    return float((current[k + 1] - current[k]) / (vout[k + 1] - vout[k]))
+
+
+def slope_at(table, point, vin, v):
+    """dI_out/dVout at (vin, v): the refined window where it reaches, else the coarse map, one step wide."""
+    try:
+        return window_slope(point, v)
+    except MeasureError:
+        step = table.vout[1] - table.vout[0]
+        lo, hi = max(v - step / 2, table.vout[0]), min(v + step / 2, table.vout[-1])
+        return float((table.at(vin, hi) - table.at(vin, lo)) / (hi - lo))
 
 
 def repel_runs(points, settings, step):

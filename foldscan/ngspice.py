@@ -117,14 +117,18 @@ class Setup:
     header: Path
     netlist: Path
     runs: Path
+    pins: dict = field(default_factory=dict)  # pins held at a node for a whole study (a latch's GATE in hold)
+    study: str = ""  # a sub-folder of the cell's runs for such a study
 
     def folder(self, analysis):
-        return self.runs / self.corner.name / self.cell.name / analysis
+        return self.runs / self.corner.name / self.cell.name / self.study / analysis
+
+    def nodes(self, output="out"):
+        return {self.cell.input: "in", self.cell.output: output, **self.pins}
 
     def context(self):
-        nodes = {self.cell.input: "in", self.cell.output: "out"}
         return {"cell": self.cell, "corner": self.corner, "header": self.header, "netlist": self.netlist,
-                "instance": self.cell.instance(nodes), "bias": self.cell.bias_levels(self.corner.vdd)}
+                "instance": self.cell.instance(self.nodes()), "bias": self.cell.bias_levels(self.corner.vdd)}
 
 
 def own_setup(cell, corner, build):

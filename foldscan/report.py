@@ -3,7 +3,9 @@
 Per cell: the I_out map (map_CELL.png), C_int by Vin, V_M^map, and step 3: tau(Vin) of
 expAC, expDC and the direct runs (tau_CELL.png), histograms of the tau gates' errors at
 the unseen Vin (tauerr_CELL.png, errors as compare.gates gives them) and V_M of expAC and
-expDC against V_M^map (vm_CELL.png).
+expDC against V_M^map (vm_CELL.png); step 4: A^2 along the line with the slope product
+and its highest point (loopgain_CELL.png), V_M^inv - V_M^map by Vin and as a histogram
+(inversion_CELL.png), the inversion per Vin, vm_spread (compare.vm_spread) and its time.
 
 A section a step did not produce must come with that step's error or the reason study.toml
 leaves the step out; a section that is missing without one, or a cell file that is
@@ -24,15 +26,19 @@ from matplotlib.colors import CenteredNorm
 from matplotlib.figure import Figure
 from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
-from foldscan import ROOT, compare, pending, study
+from foldscan import ROOT, compare, loopgain, pending, study
+from foldscan.measure import MeasureError
 
 # Each summary section and the study step that writes it (study.CellStudy.summary).
 SECTIONS = {"hyst": "hyst", "map": "map", "vm_map": "refine", "vm_map_unseen": "refine", "cint": "cint",
-            "map_repel": "repel", "expac": "expac", "expdc": "expdc", "direct": "direct"}
+            "map_repel": "repel", "expac": "expac", "expdc": "expdc", "direct": "direct",
+            "loopgain": "loopgain", "inversion": "inversion"}
 STEP3 = ("expac", "expdc", "direct")
 STEPS = [step for stage in study.STAGES for step in stage]
-UA, FF, PS, MV = 1e6, 1e15, 1e12, 1e3
-PLOTS = ("map", "tau", "tauerr", "vm")
+UA, FF, PS, MV, UV, NS, PER_US = 1e6, 1e15, 1e12, 1e3, 1e6, 1e9, 1e-6
+PLOTS = ("map", "tau", "tauerr", "vm", "loopgain", "inversion")
+PAPER_A2 = 700  # the loop gain of the paper's worked value (section IV-C)
+SETTLED_KEYS = {"vm", "rate", "predicted_rate", "remaining", "t_run"}
 STYLE = {"expac": "expAC", "expdc": "expDC", "direct": "direct"}
 
 
@@ -87,7 +93,42 @@ def load(path, cell):
             for vin, value in by_vin.items():
                 if "tau" not in value and "error" not in value:
                     raise ValueError(f"{path}: {method} {load_name} at Vin {vin} has neither tau nor error")
+    if "loopgain" in summary:
+        check_loopgain(path, summary["loopgain"])
+    if "inversion" in summary:
+        check_inversion(path, summary)
     return summary
+
+
+def check_loopgain(path, gains):
+    if not gains:
+        raise ValueError(f"{path}: loopgain holds no Vin")
+    for vin, gain in gains.items():
+        if not {"a2", "closes"} <= set(gain):
+            raise ValueError(f"{path}: loopgain at Vin {vin} lacks a2 or closes")
+    if len({"product" in gain for gain in gains.values()}) > 1:
+        raise ValueError(f"{path}: loopgain has the slope product at some Vin only")
+
+
+def check_inversion(path, summary):
+    """Each run settled with its figures or unsettled with its reason, at a Vin of the map, with the p the loop gain gives."""
+    inv = summary["inversion"]
+    if not {"a2_max", "p", "p_printed", "by_vin"} <= set(inv):
+        raise ValueError(f"{path}: inversion lacks a2_max, p, p_printed or by_vin")
+    for vin, run in inv["by_vin"].items():
+        if vin not in summary.get("vm_map", {}):
+            raise ValueError(f"{path}: inversion at Vin {vin}, where there is no V_M^map")
+        if not isinstance(run.get("settled"), bool):
+            raise ValueError(f"{path}: inversion at Vin {vin} does not say whether it settled")
+        if run["settled"] and not SETTLED_KEYS <= set(run):
+            raise ValueError(f"{path}: inversion at Vin {vin} settled without {', '.join(sorted(SETTLED_KEYS - set(run)))}")
+        if not run["settled"] and not run.get("why"):
+            raise ValueError(f"{path}: inversion at Vin {vin} did not settle and gives no reason")
+    if "loopgain" in summary:
+        _, a2 = highest_a2(summary["loopgain"])
+        if not (math.isclose(inv["a2_max"], a2) and math.isclose(inv["p"], loopgain.p_from(a2))):
+            raise ValueError(f"{path}: the inversion ran with A^2 = {inv['a2_max']}, p = {inv['p']}, "
+                             f"not the loop gain's highest A^2 = {a2}")
 
 
 def absent(section, summary):
@@ -115,6 +156,19 @@ def good(by_vin, key):
 
 def failed(by_vin):
     return sum("error" in value for value in by_vin.values())
+
+
+def highest_a2(gains):
+    """(Vin string, A^2) of the highest loop gain along the line: the one the inversion uses."""
+    vin = max(gains, key=lambda v: gains[v]["a2"])
+    return vin, gains[vin]["a2"]
+
+
+def inversion_offsets(summary):
+    """(Vin, V_M^inv - V_M^map in mV, settled) of the runs that give a V_M, in rising Vin."""
+    by_vin, vm_map = summary["inversion"]["by_vin"], summary["vm_map"]
+    return [(float(vin), (by_vin[vin]["vm"] - vm_map[vin]["vm"]) * MV, by_vin[vin]["settled"])
+            for vin in vins(by_vin) if "vm" in by_vin[vin]]
 
 
 # --- run information --------------------------------------------------------------------
@@ -180,6 +234,7 @@ def cell_section(summary, drawn, gates, rows, margin):
         lines += [f"No heat map: {absent('map', summary)}", ""]
     lines += figures_table(summary) + [""] + cint_table(summary) + [""] + vm_table(summary) + [""]
     lines += step3_section(summary, drawn, gates, rows, margin)
+    lines += step4_section(summary, drawn, rows, margin)
     lines += ["Errors:" if errors else "Errors: none.", ""]
     lines += [f"- {step}: {plain(reason)}" for step, reason in errors.items()]
     return lines + ([""] if errors else [])
@@ -307,17 +362,139 @@ def per_point_table(summary):
              "expDC runs no ngspice):", "",
              "| step | wall time [s] | Vin points | per point [s] |", "|---|---|---|---|"]
     for label, steps, count, kind in rows:
-        if all(step in seconds for step in steps) and count:
-            total = sum(seconds[step] for step in steps)
-            lines.append(f"| {label} | {total:.2f} | {count} {kind} | {total / count:.3f} |")
-        else:
-            lines.append(f"| {label} | {' / '.join(step_time(summary, step) for step in steps)} | {count} {kind} | - |")
+        lines.append(f"| {label} | {wall_text(summary, steps)} | {count} {kind} | {number(per_point(summary, steps, count), '.3f')} |")
     return lines
 
 
+def map_per_point(summary):
+    """The map's wall time per Vin point: map and refine over the tested and unseen Vin, as step 3 counts it."""
+    return per_point(summary, ("map", "refine"), len(summary.get("vm_map", {})) + len(summary.get("vm_map_unseen", {})))
+
+
+def per_point(summary, steps, count):
+    """Wall time of the steps over count points; None where a step has no time or there is no point."""
+    seconds = summary["seconds"]
+    if not count or not all(step in seconds for step in steps):
+        return None
+    return sum(seconds[step] for step in steps) / count
+
+
+def wall_text(summary, steps):
+    if all(step in summary["seconds"] for step in steps):
+        return f"{sum(summary['seconds'][step] for step in steps):.2f}"
+    return " / ".join(step_time(summary, step) for step in steps)
+
+
+def number(value, spec):
+    return "-" if value is None else format(value, spec)
+
+
+def step4_section(summary, drawn, rows, margin):
+    cell = summary["cell"]
+    lines = [f"### {cell}: step 4, loop gain and inversion", ""]
+    lines += loopgain_text(summary, drawn) + [""] + inversion_text(summary, drawn) + [""]
+    if "vm_map" in summary:
+        lines += [vm_spread_text(summary, rows, margin), ""]
+    return lines
+
+
+def loopgain_text(summary, drawn):
+    if "loopgain" not in summary:
+        return [f"No loop gain: {absent('loopgain', summary)}"]
+    cell, gains = summary["cell"], summary["loopgain"]
+    vin, a2 = highest_a2(gains)
+    closes = max(abs(gain["closes"]) for gain in gains.values()) * UV
+    lines = [f"![A^2 of {cell} along the line]({drawn['loopgain']})", "",
+             f"A^2 max = {a2:.4g} (Vin {float(vin):g} V); p from it = {p_text(a2)}; the printed '+' form of "
+             f"equation 7 gives {loopgain.p_printed(a2):.4g} at the same A^2. The report uses "
+             f"p = 2A^2(1 - sqrt(1 - 1/A^2)) because it reproduces the paper's worked value: "
+             f"p({PAPER_A2}) = {loopgain.p_from(PAPER_A2):.7g}, where the printed form gives "
+             f"{loopgain.p_printed(PAPER_A2):.0f}.",
+             "", f"The loop closes at V_M: |V(out) - V_M| at Vfb = V_M is at most {closes:.3g} uV over the Vin."]
+    if not any("product" in gain for gain in gains.values()):
+        lines += ["", f"{cell} has no loop node: equation 7 of the paper is derived for the inverter loop; "
+                      "A^2 is still measured and used for this cell."]
+    return lines
+
+
+def p_text(a2):
+    try:
+        return f"{loopgain.p_from(a2):.7g}"
+    except MeasureError as error:
+        return f"none ({plain(error)})"
+
+
+def inversion_text(summary, drawn):
+    """The inversion per Vin, the reasons of the runs that did not settle, its settle and wall times."""
+    if "inversion" not in summary:
+        return [f"Inversion: {absent('inversion', summary)}"]
+    cell, by_vin = summary["cell"], summary["inversion"]["by_vin"]
+    lines = [f"![V_M^inv - V_M^map of {cell}]({drawn['inversion']})", ""] if "inversion" in drawn else []
+    offsets = {f"{vin:g}": offset for vin, offset, _ in inversion_offsets(summary)}
+    lines += [f"Inversion at each tested Vin (p = {summary['inversion']['p']:.7g}):", "",
+              "| Vin [V] | V_M^inv [V] | V_M^inv - V_M^map [mV] | settled | remaining [mV] | rate [1/us] "
+              "| predicted rate [1/us] | t_run [ns] |", "|---|---|---|---|---|---|---|---|"]
+    for vin in vins(by_vin):
+        run = by_vin[vin]
+        cells = [number(run.get("vm"), ".4f"), number(offsets.get(vin), ".3f"), "yes" if run["settled"] else "no",
+                 number(scaled(run, "remaining", MV), ".3f"), number(scaled(run, "rate", PER_US), ".4g"),
+                 number(scaled(run, "predicted_rate", PER_US), ".4g"), number(scaled(run, "t_run", NS), ".1f")]
+        lines.append(f"| {float(vin):g} | " + " | ".join(cells) + " |")
+    unsettled = [vin for vin in vins(by_vin) if not by_vin[vin]["settled"]]
+    lines += ["", "Unsettled runs (each a miss):" if unsettled else "Unsettled runs: none."]
+    lines += [f"- Vin {float(vin):g}: {plain(by_vin[vin]['why'])}" for vin in unsettled]
+    return lines + [""] + settle_times(by_vin) + [""] + inversion_time_table(summary)
+
+
+def scaled(run, key, unit):
+    return run[key] * unit if key in run else None
+
+
+def settle_times(by_vin):
+    """t_run: each run lasts, by step count, the time it is sized to settle from its seed."""
+    times = [(by_vin[vin]["t_run"] * NS, vin) for vin in vins(by_vin) if "t_run" in by_vin[vin]]
+    if not times:
+        return ["Settle times: no run was simulated."]
+    (low, low_vin), (high, high_vin) = min(times), max(times)
+    return [f"Settle times (t_run, each run sized to settle from its seed): {low:.1f} ns (Vin {float(low_vin):g} V) "
+            f"to {high:.1f} ns (Vin {float(high_vin):g} V), {len(times)} runs."]
+
+
+def inversion_time_table(summary):
+    """Wall time per Vin point of the inversion against the map's, and its simulated time per point."""
+    runs = [run for run in summary["inversion"]["by_vin"].values() if "t_run" in run]
+    inverse, mapped = per_point(summary, ("inversion",), len(runs)), map_per_point(summary)
+    simulated = sum(run["t_run"] for run in runs) / len(runs) * NS if runs else None
+    points = len(summary.get("vm_map", {})) + len(summary.get("vm_map_unseen", {}))
+    lines = ["Wall time per Vin point of the inversion (one ngspice process, a transient per Vin) against the map's:", "",
+             "| step | wall time [s] | Vin points | per point [s] | simulated per point [ns] |", "|---|---|---|---|---|",
+             f"| map + refine | {wall_text(summary, ('map', 'refine'))} | {points} tested and unseen, refined "
+             f"| {number(mapped, '.3f')} | - |",
+             f"| inversion | {wall_text(summary, ('inversion',))} | {len(runs)} tested, simulated "
+             f"| {number(inverse, '.3f')} | {number(simulated, '.1f')} |", ""]
+    if inverse is None or mapped is None:
+        return lines + ["Inversion against the map per point: no ratio (a wall time is missing)."]
+    return lines + [f"Inversion against the map per point: {inverse / mapped:.3g} times the map's wall time "
+                    "(the paper's Table I put the inversion as the slowest method)."]
+
+
+def vm_spread_text(summary, rows, margin):
+    """Row vm_spread as compare.vm_spread gives it: the worst pairwise V_M difference over the tested Vin."""
+    spread = compare.vm_spread(summary, rows, margin)
+    methods = ", ".join(spread["methods"])
+    if len(spread["methods"]) < 2:
+        return f"vm_spread (compare.vm_spread): not judged, one V_M method only ({methods})."
+    limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
+    excused = ", ".join(f"{method} at Vin {vin}" for method, vin in spread["excused"]) or "none"
+    worst = f"{spread['worst']:.3f} mV" if math.isfinite(spread["worst"]) else "unbounded (a V_M is missing)"
+    return (f"vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): {worst}, "
+            f"limit {'no row' if limit is None else f'{limit:g} mV'}; methods compared: {methods}; "
+            f"points excused: {excused}.")
+
+
 def plain(text):
-    """An error message on one markdown line: table pipes and line breaks would break the layout."""
-    return " ".join(str(text).split()).replace("|", "/")
+    """A message on one markdown line, its pipes escaped (|V'out| stays readable): both would break a table."""
+    return " ".join(str(text).split()).replace("|", "\\|")
 
 
 # --- plots ------------------------------------------------------------------------------
@@ -327,9 +504,11 @@ def draw_cell(summary, gates, out):
     ready = {"map": "map" in summary,
              "tau": not any(step in summary["left_out"] for step in STEP3) and any(m in summary for m in STEP3),
              "tauerr": bool(gates),
-             "vm": "vm_map" in summary and any(m in summary for m in compare.METHODS)}
+             "vm": "vm_map" in summary and any(m in summary for m in compare.METHODS),
+             "loopgain": "loopgain" in summary,
+             "inversion": "inversion" in summary and bool(inversion_offsets(summary))}
     draw = {"map": draw_map, "tau": draw_tau, "tauerr": lambda s, path: draw_tauerr(s, gates, path),
-            "vm": draw_vm}
+            "vm": draw_vm, "loopgain": draw_loopgain, "inversion": draw_inversion}
     drawn = {}
     for plot in PLOTS:
         png = out / f"{plot}_{summary['cell']}.png"
@@ -400,11 +579,7 @@ def draw_tau(summary, path):
             if points:
                 vin, tau = np.array(points).T
                 ax.plot(vin, tau * PS, **style)
-        ax.set_yscale("log")
-        # plain numbers at 1, 2, 5 per decade: the default labels every minor tick as a x 10^n
-        ax.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
-        ax.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
-        ax.yaxis.set_minor_formatter(NullFormatter())
+        plain_log(ax)
         ax.set_ylabel("tau [ps]")
         ax.set_title(f"C_L = {name}F", fontsize=8)
         ax.tick_params(labelsize=7)
@@ -412,6 +587,14 @@ def draw_tau(summary, path):
     axes[-1].set_xlabel("Vin [V]")
     figure.suptitle(title(summary, "tau(Vin)"), fontsize=9)
     save(figure, path)
+
+
+def plain_log(ax):
+    """A log y axis labelled with plain numbers at 1, 2, 5 per decade (the default labels minor ticks as a x 10^n)."""
+    ax.set_yscale("log")
+    ax.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+    ax.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    ax.yaxis.set_minor_formatter(NullFormatter())
 
 
 def gate_values(gate):
@@ -464,4 +647,48 @@ def draw_vm(summary, path):
     ax.set_title(title(summary, "V_M of expAC and expDC against the map"), fontsize=9)
     if ax.get_legend_handles_labels()[0]:
         ax.legend(fontsize=7)
+    save(figure, path)
+
+
+def draw_loopgain(summary, path):
+    """A^2 against Vin along the line (log), the slope product where the cell has a loop node, the highest A^2."""
+    gains = summary["loopgain"]
+    order = vins(gains)
+    vin = [float(v) for v in order]
+    figure = new_figure()
+    ax = figure.add_subplot()
+    ax.plot(vin, [gains[v]["a2"] for v in order], "o-", ms=3, lw=0.8, label="A^2, loop broken at the feedback net")
+    if all("product" in gains[v] for v in order):
+        ax.plot(vin, [gains[v]["product"] for v in order], "x", ms=5, color="tab:red", label="product of the inverters' slopes")
+    top_vin, top = highest_a2(gains)
+    ax.plot(float(top_vin), top, "*", ms=12, mfc="none", mec="k", ls="none", label=f"highest A^2 = {top:.3g}")
+    plain_log(ax)
+    ax.set(xlabel="Vin [V]", ylabel="A^2")
+    ax.set_title(title(summary, "loop gain along the line"), fontsize=9)
+    ax.legend(fontsize=7)
+    save(figure, path)
+
+
+def draw_inversion(summary, path):
+    """V_M^inv - V_M^map against Vin and its histogram; unsettled runs drawn apart from settled ones."""
+    vin, offset, settled = (np.array(column) for column in zip(*inversion_offsets(summary)))
+    kinds = ((settled, dict(marker="o", color="tab:blue"), "settled"),
+             (~settled, dict(marker="x", color="tab:red"), "unsettled (a miss)"))
+    figure = new_figure()
+    line, histogram = figure.subplots(2, 1)
+    line.plot(vin, offset, color="0.6", lw=0.8)
+    for chosen, style, name in kinds:
+        line.plot(vin[chosen], offset[chosen], ls="none", ms=4, label=f"{name}: {chosen.sum()}", **style)
+    line.axhline(0, color="0.4", lw=0.6)
+    line.set(xlabel="Vin [V]", ylabel="V_M^inv - V_M^map [mV]")
+    line.legend(fontsize=7)
+    edges = np.histogram_bin_edges(offset, bins=12)
+    histogram.hist([offset[chosen] for chosen, _, _ in kinds], bins=edges, stacked=True,
+                   color=[style["color"] for _, style, _ in kinds], label=[name for _, _, name in kinds])
+    histogram.set(xlabel="V_M^inv - V_M^map [mV]", ylabel="tested Vin")
+    for ax in (line, histogram):
+        ax.tick_params(labelsize=7)
+        ax.xaxis.label.set_size(8)
+        ax.yaxis.label.set_size(8)
+    figure.suptitle(title(summary, "V_M of the inversion against the map"), fontsize=9)
     save(figure, path)

@@ -1,5 +1,5 @@
-"""Steps 1 to 4 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel,
-expAC, expDC, the direct tau runs, the loop gain and the inversion.
+"""Steps 1 to 5 of the study for the Schmitt triggers: hyst, map, refined V_M^map, C_int, map_repel,
+expAC, expDC, the direct tau runs, the loop gain, the inversion and Newton.
 
 Jobs run stage by stage over all cells; each stage's jobs are independent ngspice
 processes. A step that fails is recorded with its reason and the steps that need it are
@@ -12,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from foldscan import ROOT, cint, expfit, hyst, inversion, loopgain, pool
+from foldscan import ROOT, cint, expfit, hyst, inversion, loopgain, newton, pool, storage
 from foldscan import map as dcmap
 
 
@@ -78,8 +78,22 @@ class CellStudy:
                                              self.results["cint_curve"], self.config["tau"])
 
     def direct(self):
-        self.results["direct"] = _timed(self.times, "direct", expfit.direct, self.setup, self.results["unseen"],
-                                        self.results["hyst"], self.results["cint_curve"], self.config["tau"])
+        """Direct tau at the unseen Vin, started from V_M^newton; where Newton missed, the point fails."""
+        found = self.results["newton"]
+        starts = {vin: {**point, "vm": found[vin]["vm"]} for vin, point in self.results["unseen"].items()
+                  if found[vin]["vm"] is not None}
+        measured = _timed(self.times, "direct", expfit.direct, self.setup, starts, self.results["hyst"],
+                          self.results["cint_curve"], self.config["tau"]) if starts else {}
+        for load in (expfit.load_name(cl) for cl in self.config["tau"]["loads"]):
+            by_vin = measured.setdefault(load, {})
+            for vin in self.results["unseen"]:
+                by_vin.setdefault(vin, {"error": f"no V_M^newton to start from: {found[vin]['fell']}"})
+            measured[load] = dict(sorted(by_vin.items()))
+        self.results["direct"] = measured
+
+    def newton(self):
+        self.results["newton"] = _timed(self.times, "newton", newton.run, self.setup, self.results["all_points"],
+                                        self.results["hyst"], self.results["map"], self.config["newton"])
 
     def loopgain(self):
         self.results["loopgain"] = _timed(self.times, "loopgain", loopgain.run, self.setup, self.results["points"],
@@ -116,6 +130,8 @@ class CellStudy:
             out["vm_map_unseen"] = {f"{vin:g}": point for vin, point in r["unseen"].items()}
         if "loopgain" in r:
             out["loopgain"] = {f"{vin:g}": gain for vin, gain in r["loopgain"].items()}
+        if "newton" in r:
+            out["newton"] = {"by_vin": {f"{vin:g}": value for vin, value in r["newton"].items()}}
         if "inversion" in r:
             inv = r["inversion"]
             out["inversion"] = {**inv, "by_vin": {f"{vin:g}": value for vin, value in inv["by_vin"].items()}}
@@ -131,10 +147,11 @@ class CellStudy:
         return out
 
 
-STAGES = (("hyst", "map"), ("refine",), ("cint", "repel", "loopgain"), ("expac", "expdc", "direct"), ("inversion",))
+STAGES = (("hyst", "map"), ("refine",), ("cint", "repel", "loopgain", "newton"), ("expac", "expdc", "direct"),
+          ("inversion",))
 NEEDS = {"hyst": (), "map": (), "refine": ("hyst", "map"), "cint": ("refine",), "repel": ("refine",),
-         "loopgain": ("refine",), "expac": ("cint",), "expdc": ("cint",), "direct": ("cint",),
-         "inversion": ("loopgain", "expac")}
+         "loopgain": ("refine",), "newton": ("refine",), "expac": ("cint",), "expdc": ("cint",),
+         "direct": ("cint", "newton"), "inversion": ("loopgain", "expac")}
 
 
 def run(studies, n_workers=None):
@@ -164,3 +181,11 @@ def write(summary, build):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     return path
+
+
+def hold_loop(setup, config):
+    """The static latch's storage loop (storage.py), as one job."""
+    start = time.perf_counter()
+    found = storage.run(setup, config)
+    return {"cell": setup.cell.name, "corner": setup.corner.name, "study": "hold", "pins": setup.pins,
+            "seconds": time.perf_counter() - start, **found}

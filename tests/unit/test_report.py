@@ -4,13 +4,14 @@ import json
 
 import pytest
 
-from foldscan import report
+from foldscan import loopgain, report
 
 CELL = "cell_a"
 RUN = "test run"
 PNG = b"\x89PNG\r\n\x1a\n"
 TESTED, UNSEEN = ("0.75", "0.9", "1.05"), ("0.8", "1")
 LEFT = "two-node loop: needs the two-node model"
+A2 = {"0.75": 3.0, "0.9": 9.0, "1.05": 4.0}  # the highest at 0.9
 
 
 def released(tau, vm):
@@ -24,6 +25,13 @@ def step3(vin_list, scale, shift):
                    for vin in vin_list} for load, base in (("2f", 1e-10), ("10f", 3e-10))}
 
 
+def inversion():
+    """Every tested Vin settled 0.2 mV above V_M^map, p from the highest A^2."""
+    by_vin = {vin: {"vm": 0.5 + float(vin) + 2e-4, "settled": True, "why": "", "rate": 5e7, "predicted_rate": 5.1e7,
+                    "remaining": 2e-4, "seed": 0.4 + float(vin), "t_run": 1e-7} for vin in TESTED}
+    return {"a2_max": 9.0, "p": loopgain.p_from(9.0), "p_printed": loopgain.p_printed(9.0), "by_vin": by_vin}
+
+
 def summary():
     window = {"vout": [0.389, 0.3895, 0.39], "i_out": [-1e-8, 0.0, 1e-8]}
     cint = {"cint": 2.225e-15, "by_load": {"2e-15": 2.227e-15, "1e-14": 2.224e-15},
@@ -31,7 +39,7 @@ def summary():
             "known_recovered": 1.998e-15, "known_pct": 0.0754, "up_down": {}}
     return {"cell": CELL, "corner": "tt", "errors": {}, "left_out": {},
             "seconds": {"hyst": 0.5, "map": 7.25, "refine": 0.25, "cint": 2.0, "repel": 5.5, "expac": 6.0,
-                        "direct": 4.0}, "ngspice_runs": 7,
+                        "direct": 4.0, "loopgain": 1.0, "inversion": 1.5}, "ngspice_runs": 9,
             "hyst": {"v_l": 0.688, "v_h": 1.087, "gamma_low": [[1.8, 1.2, 0.688], [0.0, 0.01, 0.03]],
                      "gamma_high": [[0.0, 0.6, 1.087], [1.8, 1.79, 1.77]]},
             "map": {"vin": [0.6, 0.9, 1.2], "vout": [0.0, 0.6, 1.2, 1.8],
@@ -43,7 +51,8 @@ def summary():
             "cint": {"by_vin": {"0.75": cint, "1.05": {"error": "the transient has 0 points in the C_int window"}},
                      "known_pct": float("inf"), "loads_pct": 0.145},
             "expac": step3(TESTED, 1.0, 4e-5), "expdc": step3(TESTED, 1.01, -4e-5), "direct": step3(UNSEEN, 1.0, 0.0),
-            "map_repel": {"failing_vin": [0.75], "count": 1}}
+            "map_repel": {"failing_vin": [0.75], "count": 1},
+            "loopgain": {vin: {"a2": a2, "closes": 1e-6} for vin, a2 in A2.items()}, "inversion": inversion()}
 
 
 def write_study(folder, content):
@@ -65,10 +74,16 @@ def test_report_holds_the_figures_and_the_plots(tmp_path):
                    "| 0.75 | 2.225 | 2.227 | 2.224 | 0.145 | 1.998 | 0.0754 |",
                    "| 1.05 | error: the transient has 0 points in the C_int window | - |",
                    "1 failing (Vin: 0.75)", "| 0.75 | 1.2500 | 1.2498 | 1.2503 | 13.91 |",
-                   "| 7.25 |", "| 25.50 | 7 |", "Errors: none.",
+                   "| 7.25 |", "| 28.00 | 9 |", "Errors: none.",
                    "| tau_expac_2f | 0.01 | no row | 2 | 0 | 0 | 0 | 0 |", "| tau_expdc_10f | 0.99 |",
                    "named on signoff/pending: 0.", "| map + refine | 7.50 | 5 tested and unseen, refined | 1.500 |",
-                   "| expac | 6.00 | 3 tested | 2.000 |", "| direct | 4.00 | 2 unseen | 2.000 |"):
+                   "| expac | 6.00 | 3 tested | 2.000 |", "| direct | 4.00 | 2 unseen | 2.000 |",
+                   "A^2 max = 9 (Vin 0.9 V); p from it = 1.029437; the printed '+' form of equation 7 gives 34.97",
+                   "p(700) = 1.000357, where the printed form gives 2799.", "equation 7 of the paper is derived for "
+                   "the inverter loop; A^2 is still measured and used", "| 0.9 | 1.4002 | 0.200 | yes | 0.200 | 50 | 51 "
+                   "| 100.0 |", "Unsettled runs: none.", "| inversion | 1.50 | 3 tested, simulated | 0.500 | 100.0 |",
+                   "0.333 times the map's wall time", "0.200 mV, limit no row; methods compared: inversion, map; "
+                   "points excused: none."):
         assert figure in text, figure
     for plot in report.PLOTS:
         png = tmp_path / "out" / f"{plot}_{CELL}.png"
@@ -133,6 +148,18 @@ def test_garbled_input_raises(tmp_path):
     with pytest.raises(ValueError, match="direct"):
         write(write_study(tmp_path / "study", content), tmp_path / "out")
     content = summary()
+    del content["inversion"]  # gone without an error or a left_out that says why
+    with pytest.raises(ValueError, match="inversion"):
+        write(write_study(tmp_path / "study", content), tmp_path / "out")
+    content = summary()
+    content["inversion"]["by_vin"]["0.9"] = {"vm": 1.4, "settled": False}  # unsettled without a reason
+    with pytest.raises(ValueError, match="Vin 0.9 did not settle and gives no reason"):
+        write(write_study(tmp_path / "study", content), tmp_path / "out")
+    content = summary()
+    content["inversion"]["a2_max"] = 4.0  # not the highest A^2 of the loop gain
+    with pytest.raises(ValueError, match="highest A"):
+        write(write_study(tmp_path / "study", content), tmp_path / "out")
+    content = summary()
     content["cint"] = content["cint"]["by_vin"]["0.75"]  # the old format, one C_int for the cell
     with pytest.raises(ValueError, match="by_vin"):
         write(write_study(tmp_path / "study", content), tmp_path / "out")
@@ -143,3 +170,32 @@ def test_garbled_input_raises(tmp_path):
     (tmp_path / "study" / f"{CELL}.json").write_text('{"cell": "cell_a", "err')
     with pytest.raises(json.JSONDecodeError):
         write(tmp_path / "study", tmp_path / "out")
+
+
+def test_left_out_inversion_states_its_reason(tmp_path):
+    content = summary()
+    del content["inversion"]
+    del content["seconds"]["inversion"]
+    content["left_out"]["inversion"] = LEFT
+    for gain in content["loopgain"].values():
+        gain["product"] = 1.01 * gain["a2"]  # a cell with a loop node
+    (tmp_path / "out").mkdir()
+    stale = tmp_path / "out" / f"inversion_{CELL}.png"
+    stale.write_bytes(b"from an earlier run")
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
+    assert f"Inversion: left out: {LEFT}" in text
+    assert "vm_spread (compare.vm_spread): not judged, one V_M method only (map)." in text
+    assert "derived for the inverter loop" not in text
+    assert not stale.exists()
+    assert (tmp_path / "out" / f"loopgain_{CELL}.png").read_bytes()[:8] == PNG
+
+
+def test_an_unsettled_point_shows_its_reason(tmp_path):
+    content = summary()
+    why = "ln|V'out| fell at 3e+07 /s, not 5e+07 /s"
+    content["inversion"]["by_vin"]["0.75"] = {"vm": 1.2491, "settled": False, "why": why, "seed": 1.1, "t_run": 2e-7}
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
+    assert "| 0.75 | 1.2491 | -0.900 | no | - | - | - | 200.0 |" in text
+    assert "- Vin 0.75: ln\\|V'out\\| fell at 3e+07 /s, not 5e+07 /s" in text  # pipes escaped for markdown
+    assert "0.900 mV, limit no row" in text
+    assert (tmp_path / "out" / f"inversion_{CELL}.png").read_bytes()[:8] == PNG

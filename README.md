@@ -3,13 +3,13 @@
 foldscan finds the metastable states and resolution constants of CMOS bistables on
 sky130 with ngspice, compares the ways of finding them on the same decks, and (from
 step 7 on) writes Liberty that OpenSTA and Yosys read. The plan is
-`shared/architecture.md` beside this repository; what is built so far is steps 1 to 3
-on the three Schmitt triggers (step 3 on two of them), and everything else stands in
-`signoff/pending`.
+`shared/architecture.md` beside this repository; what is built so far is steps 1 to 4
+on the three Schmitt triggers (steps 3 and the inversion on two of them), and
+everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job: steps 1-3 on the default cells at tt -> build/study/tt/*.json, build/report/
+    make study    # the main job: steps 1-4 on the default cells at tt -> build/study/tt/*.json, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
@@ -35,7 +35,7 @@ pytest. All are served by PyPI under those names.
 ## The flow
 
     cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, bias
-    decks/     SPICE deck templates, one per analysis (hyst.sp, dcmap.sp, release.sp)
+    decks/     SPICE deck templates, one per analysis (hyst.sp, dcmap.sp, release.sp, loopgain.sp, inversion.sp)
     foldscan/  kit.py      corners, model header, the kit's Liberty header
                cells.py    cells.toml
                ngspice.py  render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
@@ -45,7 +45,9 @@ pytest. All are served by PyPI under those names.
                map.py      step 2: I_out map, V_M^map in the refined window, map_repel
                cint.py     step 2: C_int(Vin) from released transients at two loads
                expfit.py   step 3: expAC, expDC, direct tau at the unseen Vin, tau(Vin) by PCHIP on ln tau
-               compare.py  the tau gates at the unseen Vin; the pending rows a run needs
+               loopgain.py step 4: A^2 with the loop broken at the feedback net, p from A^2
+               inversion.py step 4: V_M under the controller I_L = p I_out, the DR6 settle rule
+               compare.py  the tau gates at the unseen Vin, vm_spread; the pending rows a run needs
                pending.py  reads signoff/pending; an accuracy gate never stands there
                study.py    the steps in order over the cells; cli.py the commands
                report.py   markdown and PNG maps
