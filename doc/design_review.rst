@@ -34,6 +34,11 @@ its rule written here for that part and a row on ``signoff/pending`` (``review:N
    are sized from that tau; C_L + C_int stays for single-node cells. Status: still
    open, listed.
 
+   The static latch's storage loop has the same fault, as the case says: in hold
+   (``foldscan/storage.py``) its map and Newton agree and its loop gain is measured,
+   but the single-node C_int fit fails there, so its tau and inversion wait for the
+   same model (``plan:step5:dlatch_tau``).
+
    A finding on the way, for the single-node cells: C_int depends on the bias along
    the line (``foldscan_schmitt6``: 2.14 to 2.98 fF over the 11 Vin), so one C_int at
    one Vin put expDC up to 12.9 % from the direct runs at a 2 fF load. C_int is now

@@ -1,7 +1,8 @@
 """foldscan study | bench | report.
 
-study   steps 1 and 2 on the default cells (study.toml) at a corner; writes
-        build/study/CORNER/CELL.json and the report, and exits 1 if any step failed.
+study   steps 1 to 5 on the default cells (study.toml) at a corner, and the static
+        latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
+        report, and exits 1 if any step failed.
 bench   one cell's study under a signoff [[bench]]: models and netlist from
         $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 report  the markdown report and PNG maps from build/study.
@@ -22,7 +23,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="foldscan", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("study", help="steps 1 and 2 on the default cells")
+    run = commands.add_parser("study", help="steps 1 to 5 on the default cells")
     run.add_argument("--cells", nargs="*", help="cells of study.toml (default: all it lists)")
     run.add_argument("--corner", default=None)
     run.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
@@ -42,7 +43,8 @@ def main(argv=None):
 def run_study(args):
     config = study.settings()
     corner = kit.corner(args.corner or config["corner"])
-    names = args.cells or config["default_cells"]
+    hold = config["storage"]
+    names = [name for name in args.cells or config["default_cells"] if name != hold["cell"]]
     table = cells.load()
     unknown = [name for name in names if name not in table or name not in config["cells"]]
     if unknown:
@@ -58,9 +60,10 @@ def run_study(args):
         for step, reason in summary["errors"].items():
             print(f"  {step} failed: {reason}", file=sys.stderr)
             failed += 1
-    hold = config["storage"]
     if not args.cells or hold["cell"] in args.cells:
         failed += run_hold(table[hold["cell"]], hold, corner, config, args.build)
+    else:  # a hold summary left from an earlier run must not stand in this run's report
+        (Path(args.build) / "study" / corner.name / f"{hold['cell']}_hold.json").unlink(missing_ok=True)
     from foldscan import report
 
     print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names))
@@ -77,6 +80,7 @@ def run_hold(cell, hold, corner, config, build):
         print(f"{cell.name} (hold) failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     path = Path(build) / "study" / corner.name / f"{cell.name}_hold.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1))
     print(f"{cell.name} (hold): {path}")
     return 0

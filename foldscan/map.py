@@ -33,6 +33,8 @@ class MapTable:
     def at(self, vin, vout):
         """Bilinear I_out; a point off the table is an error (a table of one row reads along Vout only)."""
         vin, vout = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float))
+        if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+            raise MeasureError("I_map is asked for a point that is not a number")
         if vin.min() < self.vin[0] or vin.max() > self.vin[-1] or vout.min() < self.vout[0] or vout.max() > self.vout[-1]:
             raise MeasureError("I_map is asked for a point off its table")
         if len(self.vin) == 1:

@@ -5,7 +5,11 @@ expAC, expDC and the direct runs (tau_CELL.png), histograms of the tau gates' er
 the unseen Vin (tauerr_CELL.png, errors as compare.gates gives them) and V_M of expAC and
 expDC against V_M^map (vm_CELL.png); step 4: A^2 along the line with the slope product
 and its highest point (loopgain_CELL.png), V_M^inv - V_M^map by Vin and as a histogram
-(inversion_CELL.png), the inversion per Vin, vm_spread (compare.vm_spread) and its time.
+(inversion_CELL.png), the inversion per Vin; step 5: V_M^newton against V_M^map at every
+Vin point and its fall-offs. The proof: histograms of the V_M differences between the
+methods (proof_CELL.png), vm_spread and the tau gates, the misses by Vin and method, and
+the wall time of each method per Vin point beside the paper's Table I. Last, the static
+latch's storage loop in hold (CELL_hold.json), or the statement that its file is missing.
 
 A section a step did not produce must come with that step's error or the reason study.toml
 leaves the step out; a section that is missing without one, or a cell file that is
@@ -19,6 +23,7 @@ import os
 import shlex
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -32,26 +37,53 @@ from foldscan.measure import MeasureError
 # Each summary section and the study step that writes it (study.CellStudy.summary).
 SECTIONS = {"hyst": "hyst", "map": "map", "vm_map": "refine", "vm_map_unseen": "refine", "cint": "cint",
             "map_repel": "repel", "expac": "expac", "expdc": "expdc", "direct": "direct",
-            "loopgain": "loopgain", "inversion": "inversion"}
+            "loopgain": "loopgain", "inversion": "inversion", "newton": "newton"}
 STEP3 = ("expac", "expdc", "direct")
 STEPS = [step for stage in study.STAGES for step in stage]
 UA, FF, PS, MV, UV, NS, PER_US = 1e6, 1e15, 1e12, 1e3, 1e6, 1e9, 1e-6
-PLOTS = ("map", "tau", "tauerr", "vm", "loopgain", "inversion")
+PLOTS = ("map", "tau", "tauerr", "vm", "loopgain", "inversion", "proof")
 PAPER_A2 = 700  # the loop gain of the paper's worked value (section IV-C)
 SETTLED_KEYS = {"vm", "rate", "predicted_rate", "remaining", "t_run"}
 STYLE = {"expac": "expAC", "expdc": "expDC", "direct": "direct"}
+NEWTON_KEYS = {"vm", "solution", "seed", "fell", "reseeded"}
+VM_NAME = {"map": "V_M^map", "inversion": "V_M^inv", "newton": "V_M^newton", "expac": "V_M^expAC",
+           "expdc": "V_M^expDC"}
+VM_SECTION = {"map": "vm_map", "inversion": "inversion", "newton": "newton"}
+VM_PAIRS = (("map", "newton"), ("inversion", "newton"), ("map", "inversion"))
+
+# Efficient Metastability Characterization for Schmitt-Triggers, section IV-A, Table I: simulation time in s
+# of each method over the metastable grid points, columns std, loop, adjust (its 'static' is our Newton).
+PAPER_COLUMNS = ("std", "loop", "adjust")
+PAPER_GRID_POINTS = (282, 378, 125)
+PAPER_TABLE_I = {"hyst": (1.825, 2.012, 1.842), "binary": (232.279, 349.224, 104.585),
+                 "map": (310.826, 318.153, 362.692), "expAC": (526.149, 806.603, 233.369),
+                 "expDC": (2.047, 2.481, 1.310), "inversion": (901.588, 1552.542, 447.089),
+                 "static": (0.850, 0.939, 0.853)}
+PAPER_COLUMN = {"foldscan_schmitt6": "std", "foldscan_schmittloop": "loop", "foldscan_schmittadj": "adjust"}
+# Each method's row of the run-time table: its steps, the Vin points it runs, its row in Table I.
+METHOD_TIMES = (("map + refine", ("map", "refine"), "tested and unseen", "map"),
+                ("expAC", ("expac",), "tested", "expAC"),
+                ("expDC", ("expdc",), "tested", "expDC"),
+                ("inversion", ("inversion",), "tested, simulated", "inversion"),
+                ("Newton", ("newton",), "tested and unseen", "static"),
+                ("direct", ("direct",), "unseen", None))
 
 
-def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, rows=None, margin=None) -> Path:
+def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, rows=None, margin=None,
+          hold=None) -> Path:
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
-    rows, margin: the signoff/pending rows and the repeat margin of the tau gates
-    (default: the project's list and study.toml).
+    rows, margin: the signoff/pending rows and the repeat margin of the tau gates;
+    hold: the cell whose storage loop in hold is read from CELL_hold.json
+    (defaults: the project's list and study.toml).
     """
     study_folder, out = Path(study_folder), Path(out)
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]
     rows = pending.rows(pending.PATH.read_text()) if rows is None else rows
     margin = study.settings()["compare"]["repeat_margin"] if margin is None else margin
+    hold = study.settings()["storage"]["cell"] if hold is None else hold
+    hold_path = study_folder / f"{hold}_hold.json"
+    held = load_hold(hold_path, hold) if hold_path.is_file() else None
     out.mkdir(parents=True, exist_ok=True)
     source = study_folder.as_posix() if not study_folder.is_absolute() else os.path.relpath(study_folder)
     lines = ["# foldscan study report", "", f"Run: {run or this_run()}.", "",
@@ -61,6 +93,7 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
         gates = compare.gates(summary, rows, margin)
         drawn = draw_cell(summary, gates, out)
         lines += cell_section(summary, drawn, gates, rows, margin)
+    lines += hold_section(held, f"{source}/{hold_path.name}", hold)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -97,7 +130,38 @@ def load(path, cell):
         check_loopgain(path, summary["loopgain"])
     if "inversion" in summary:
         check_inversion(path, summary)
+    if "newton" in summary:
+        check_newton(path, summary)
     return summary
+
+
+def check_newton(path, summary):
+    """A point at each Vin of the map, each with V_M^newton or the reason it fell off."""
+    by_vin = summary["newton"].get("by_vin")
+    if not by_vin:
+        raise ValueError(f"{path}: newton holds no Vin")
+    mapped = map_points(summary)
+    for vin, point in by_vin.items():
+        if vin not in mapped:
+            raise ValueError(f"{path}: newton at Vin {vin}, where there is no V_M^map")
+        check_newton_point(f"{path}: newton at Vin {vin}", point)
+
+
+def check_newton_point(where, point):
+    missing = NEWTON_KEYS - set(point)
+    if missing:
+        raise ValueError(f"{where} lacks {', '.join(sorted(missing))}")
+    if (point["vm"] is None) != bool(point["fell"]):
+        raise ValueError(f"{where}: V_M^newton is {point['vm']} with the fall-off {point['fell']!r}: "
+                         "a V_M comes without a fall-off, a fall-off with its reason and no V_M")
+    if point["reseeded"] and not point.get("fell_first"):
+        raise ValueError(f"{where} was re-seeded without the reason it fell off first")
+
+
+def map_points(summary):
+    """{Vin string: (tested or unseen, V_M^map)} of every Vin point the map refined."""
+    return {**{vin: ("unseen", p["vm"]) for vin, p in summary.get("vm_map_unseen", {}).items()},
+            **{vin: ("tested", p["vm"]) for vin, p in summary.get("vm_map", {}).items()}}
 
 
 def check_loopgain(path, gains):
@@ -233,8 +297,10 @@ def cell_section(summary, drawn, gates, rows, margin):
     else:
         lines += [f"No heat map: {absent('map', summary)}", ""]
     lines += figures_table(summary) + [""] + cint_table(summary) + [""] + vm_table(summary) + [""]
-    lines += step3_section(summary, drawn, gates, rows, margin)
-    lines += step4_section(summary, drawn, rows, margin)
+    lines += step3_section(summary, drawn)
+    lines += step4_section(summary, drawn)
+    lines += newton_section(summary)
+    lines += proof_section(summary, drawn, gates, rows, margin)
     lines += ["Errors:" if errors else "Errors: none.", ""]
     lines += [f"- {step}: {plain(reason)}" for step, reason in errors.items()]
     return lines + ([""] if errors else [])
@@ -301,7 +367,7 @@ def vm_table(summary):
     return lines
 
 
-def step3_section(summary, drawn, gates, rows, margin):
+def step3_section(summary, drawn):
     cell = summary["cell"]
     lines = [f"### {cell}: step 3, tau and V_M (expAC, expDC, direct)", ""]
     left = [step for step in STEP3 if step in summary["left_out"]]
@@ -311,14 +377,14 @@ def step3_section(summary, drawn, gates, rows, margin):
     if left:
         lines += ["", "No tau plot: a step of step 3 is left out for this cell."]
     if "tau" in drawn:
-        lines += [f"![tau of {cell}]({drawn['tau']})", "", f"Points that failed (not drawn): {failed_text(summary)}."]
-    lines += [""] + gate_table(summary, gates, rows, margin)
-    lines += ["", f"Points of {cell} named on signoff/pending: {len(compare.named_points(rows, cell))}.", ""]
+        lines += [f"![tau of {cell}]({drawn['tau']})", "",
+                  f"Points that failed (not drawn): {failed_text(summary)}.", ""]
     if "tauerr" in drawn:
-        lines += [f"![tau errors of {cell} at the unseen Vin]({drawn['tauerr']})", ""]
+        lines += [f"![tau errors of {cell} at the unseen Vin]({drawn['tauerr']})", "",
+                  "The tau gates and their misses are in the proof section below.", ""]
     if "vm" in drawn:
         lines += [f"![V_M of expAC and expDC against V_M^map, {cell}]({drawn['vm']})", ""]
-    return lines + per_point_table(summary) + [""]
+    return lines
 
 
 def failed_text(summary):
@@ -352,20 +418,6 @@ def gate_table(summary, gates, rows, margin):
     return lines
 
 
-def per_point_table(summary):
-    """Wall time per Vin point of step 3 next to the map's; each step is one ngspice process over both loads."""
-    tested, unseen = len(summary.get("vm_map", {})), len(summary.get("vm_map_unseen", {}))
-    seconds = summary["seconds"]
-    rows = [("map + refine", ("map", "refine"), tested + unseen, "tested and unseen, refined"),
-            ("expac", ("expac",), tested, "tested"), ("direct", ("direct",), unseen, "unseen")]
-    lines = ["Wall time per Vin point (expAC and direct: an up and a down transient per load at each point; "
-             "expDC runs no ngspice):", "",
-             "| step | wall time [s] | Vin points | per point [s] |", "|---|---|---|---|"]
-    for label, steps, count, kind in rows:
-        lines.append(f"| {label} | {wall_text(summary, steps)} | {count} {kind} | {number(per_point(summary, steps, count), '.3f')} |")
-    return lines
-
-
 def map_per_point(summary):
     """The map's wall time per Vin point: map and refine over the tested and unseen Vin, as step 3 counts it."""
     return per_point(summary, ("map", "refine"), len(summary.get("vm_map", {})) + len(summary.get("vm_map_unseen", {})))
@@ -389,13 +441,239 @@ def number(value, spec):
     return "-" if value is None else format(value, spec)
 
 
-def step4_section(summary, drawn, rows, margin):
+def step4_section(summary, drawn):
     cell = summary["cell"]
     lines = [f"### {cell}: step 4, loop gain and inversion", ""]
-    lines += loopgain_text(summary, drawn) + [""] + inversion_text(summary, drawn) + [""]
+    return lines + loopgain_text(summary, drawn) + [""] + inversion_text(summary, drawn) + [""]
+
+
+def newton_section(summary):
+    """V_M^newton against V_M^map at every Vin point, and the fall-offs with their reasons."""
+    lines = [f"### {summary['cell']}: step 5, Newton", ""]
+    if "newton" not in summary:
+        return lines + [f"No Newton: {absent('newton', summary)}", ""]
+    by_vin, maps = summary["newton"]["by_vin"], map_points(summary)
+    lines += ["V_M^newton (ngspice op, one continuation along Vin) against V_M^map at each tested and unseen Vin:",
+              "", "| Vin [V] | Vin | V_M^newton [V] | V_M^map - V_M^newton [uV] | fell / reseeded |",
+              "|---|---|---|---|---|"]
+    for vin in vins(by_vin):
+        point, (kind, vm_map) = by_vin[vin], maps[vin]
+        offset = None if point["vm"] is None else (vm_map - point["vm"]) * UV
+        lines.append(f"| {float(vin):g} | {kind} | {number(point['vm'], '.6f')} | {number(offset, '.2f')} "
+                     f"| {newton_status(point)} |")
+    fallen = newton_fallen(by_vin)
+    lines += ["", "Fall-offs (each a miss):" if fallen else "Fall-offs: none."]
+    return lines + [f"- Vin {float(vin):g}: {newton_falls(by_vin[vin])}" for vin in fallen] + [""]
+
+
+def newton_fallen(by_vin):
+    """The Vin strings whose solution fell off the line, at first or after the re-seed."""
+    return [vin for vin in vins(by_vin) if by_vin[vin]["fell"] or by_vin[vin].get("fell_first")]
+
+
+def newton_status(point):
+    if not point["reseeded"]:
+        return "fell" if point["fell"] else "-"
+    return "fell, reseeded, fell again" if point["fell"] else "fell, reseeded onto the line"
+
+
+def newton_falls(point):
+    """A fall-off in words: its reason, and what the re-seed from the chord gave."""
+    if not point["reseeded"]:
+        return f"fell off: {plain(point['fell'])} (solution {point['solution']:.4f} V, seed {point['seed']:.4f} V)"
+    first = f"fell off: {plain(point['fell_first'])}; re-seeded from the chord at {point['seed']:.4f} V, "
+    if point["fell"]:
+        return first + f"fell off again: {plain(point['fell'])} (solution {point['solution']:.4f} V)"
+    return first + f"landed on the line at {point['vm']:.6f} V"
+
+
+# --- proof --------------------------------------------------------------------------------
+
+def proof_section(summary, drawn, gates, rows, margin):
+    """The methods against each other: histograms, vm_spread, the tau gates, the misses, the run time."""
+    cell = summary["cell"]
+    lines = [f"### {cell}: proof, the methods against each other", ""]
+    if "proof" in drawn:
+        lines += [f"![V_M differences between the methods, {cell}]({drawn['proof']})", ""]
+    else:
+        lines += [f"No proof histograms: {absent('vm_map', summary)}", ""]
+    lines += proof_table(summary) + [""]
     if "vm_map" in summary:
         lines += [vm_spread_text(summary, rows, margin), ""]
+    lines += gate_table(summary, gates, rows, margin)
+    lines += ["", f"Points of {cell} named on signoff/pending: {len(compare.named_points(rows, cell))} tau, "
+                  f"{len(compare.named_vm(rows, cell))} V_M.", ""]
+    return lines + misses_table(summary, gates, rows, margin) + [""] + method_time_table(summary) + [""]
+
+
+def proof_panels(summary):
+    """The histograms of the proof in rows: the V_M pairs, then expAC and expDC against Newton per load."""
+    values = compare.vm_values(summary) if "vm_map" in summary else {}
+    pairs = [vm_panel(summary, values, first, second) for first, second in VM_PAIRS]
+    return [pairs] + [release_panels(summary, values, method) for method in compare.METHODS]
+
+
+def panel(label, values=(), missing=0, why=None):
+    """One histogram: the differences in mV, the count of Vin without one, or why there is none at all."""
+    return {"label": label, "values": list(values), "missing": missing, "why": why}
+
+
+def differences(first, second):
+    """(first - second in mV at each Vin of first where both have a V_M, the count of Vin where one has none)."""
+    both = [(first[vin] - second[vin]) * MV for vin in first if first[vin] is not None and second.get(vin) is not None]
+    return both, len(first) - len(both)
+
+
+def vm_panel(summary, values, first, second):
+    label = f"{VM_NAME[first]} - {VM_NAME[second]}"
+    lacking = [method for method in (first, second) if method not in values]
+    if lacking:
+        return panel(label, why=f"{VM_NAME[lacking[0]]}: {absent(VM_SECTION[lacking[0]], summary)}")
+    return panel(label, *differences(values[first], values[second]))
+
+
+def release_panels(summary, values, method):
+    """V_M of expAC or expDC at each load against V_M^newton at the tested Vin."""
+    label = f"{VM_NAME[method]} - {VM_NAME['newton']}"
+    if method not in summary:
+        return [panel(label, why=f"{STYLE[method]}: {absent(method, summary)}")]
+    if "newton" not in values:
+        return [panel(label, why=f"{VM_NAME['newton']}: {absent('newton', summary)}")]
+    panels = []
+    for name in loads(summary[method]):
+        released = {vin: value.get("vm") for vin, value in summary[method][name].items()}
+        panels.append(panel(f"{label}, {name}F", *differences(released, values["newton"])))
+    return panels
+
+
+def proof_table(summary):
+    """The spread of each histogram in numbers, next to the plot."""
+    lines = ["The histograms in numbers (tested Vin; V_M of the map, inversion and Newton as compare.vm_values "
+             "gives them):", "", "| difference | Vin compared | Vin without a value | min [mV] | median [mV] "
+             "| max [mV] |", "|---|---|---|---|---|---|"]
+    for item in (item for row in proof_panels(summary) for item in row):
+        if item["why"]:
+            lines.append(f"| {item['label']} | none: {plain(item['why'])} | - | - | - | - |")
+            continue
+        spread = [number(f(item["values"]) if item["values"] else None, ".4f") for f in (min, np.median, max)]
+        lines.append(f"| {item['label']} | {len(item['values'])} | {item['missing']} | " + " | ".join(spread) + " |")
     return lines
+
+
+def misses_table(summary, gates, rows, margin):
+    """Every miss of the cell by Vin and method, with its measured figure."""
+    found = (tau_misses(summary, gates) + spread_misses(summary, rows, margin) + newton_misses(summary) +
+             inversion_misses(summary) + named_misses(summary, rows))
+    if not found:
+        return [f"Misses of {summary['cell']}: no misses."]
+    lines = [f"Misses of {summary['cell']} (tau gate points past their row's limit or failed, vm_spread past its "
+             "limit, Newton fall-offs, unsettled inversions, points named on signoff/pending):", "",
+             "| Vin [V] | method | measured |", "|---|---|---|"]
+    for vin, method, figure in sorted(found, key=lambda miss: (float(miss[0]), miss[1])):
+        lines.append(f"| {float(vin):g} | {method} | {figure} |")
+    return lines
+
+
+def tau_misses(summary, gates):
+    """(Vin, gate, figure) of each tau gate point whose error passes its row's limit, or that failed."""
+    found = []
+    for name, gate in gates.items():
+        limit = compare.spec_limit(f"{name}_{compare.short(summary['cell'])}")
+        method, load = name.split("_")[1:3]
+        found += [(vin, f"{name} (tested)", f"failed: {plain(summary[method][load][vin]['error'])}")
+                  for vin in gate["failed_tested"]]
+        for vin, error in gate["errors"].items():
+            named = " (named on signoff/pending)" if vin in gate["excused"] else ""
+            if error is None:
+                why = summary["direct"][load][vin].get("error", "no published tau curve")
+                found.append((vin, name, f"failed: {plain(why)}{named}"))
+            elif limit is not None and abs(error) > limit:
+                found.append((vin, name, f"{error:.2f} % against direct tau, limit {limit:g} %{named}"))
+    return found
+
+
+def spread_misses(summary, rows, margin):
+    """(Vin, vm_spread, figure) of each tested Vin whose spread passes the row's limit."""
+    values = compare.vm_values(summary)
+    limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
+    if "vm_map" not in summary or len(values) < 2 or limit is None:
+        return []
+    found = []
+    for vin, spread in compare.vm_spread(summary, rows, margin)["by_vin"].items():
+        if spread > limit:
+            lacking = ", ".join(VM_NAME[method] for method, by_vin in values.items() if by_vin.get(vin) is None)
+            figure = f"{spread:.3f} mV, limit {limit:g} mV" if math.isfinite(spread) else f"unbounded: no {lacking}"
+            found.append((vin, "vm_spread", figure))
+    return found
+
+
+def newton_misses(summary):
+    by_vin = summary.get("newton", {}).get("by_vin", {})
+    return [(vin, "newton", newton_falls(by_vin[vin])) for vin in newton_fallen(by_vin)]
+
+
+def inversion_misses(summary):
+    by_vin = summary.get("inversion", {}).get("by_vin", {})
+    offsets = {f"{vin:g}": offset for vin, offset, _ in inversion_offsets(summary)} if by_vin else {}
+    return [(vin, "inversion", f"unsettled: {plain(by_vin[vin]['why'])}" +
+             (f"; end value {offsets[vin]:.3f} mV from V_M^map" if vin in offsets else ""))
+            for vin in vins(by_vin) if not by_vin[vin]["settled"]]
+
+
+def named_misses(summary, rows):
+    cell = summary["cell"]
+    tau = [(vin, f"tau_{method}_{load}", f"named on signoff/pending: {plain(reason)}")
+           for (method, load, vin), reason in compare.named_points(rows, cell).items()]
+    return tau + [(vin, f"vm_{method}", f"named on signoff/pending: {plain(reason)}")
+                  for (method, vin), reason in compare.named_vm(rows, cell).items()]
+
+
+def paper_ratio(method, column):
+    """A method's time over the map's in one column of the paper's Table I."""
+    k = PAPER_COLUMNS.index(column)
+    return PAPER_TABLE_I[method][k] / PAPER_TABLE_I["map"][k]
+
+
+def point_count(summary, kind):
+    """The Vin points a method runs: tested, unseen, both, or the inversion runs that were simulated."""
+    tested, unseen = len(summary.get("vm_map", {})), len(summary.get("vm_map_unseen", {}))
+    if kind == "tested, simulated":
+        return sum("t_run" in run for run in summary.get("inversion", {}).get("by_vin", {}).values())
+    return {"tested": tested, "unseen": unseen, "tested and unseen": tested + unseen}[kind]
+
+
+def method_time_table(summary):
+    """Wall time per Vin point of each method on our decks and its ratio to the map's, beside the paper's ratio."""
+    column = PAPER_COLUMN.get(summary["cell"])
+    mapped = map_per_point(summary)
+    paper = f"Table I ({column}) / map" if column else "Table I / map"
+    lines = ["Run time of each method per Vin point on our decks (a step runs its points in one ngspice process, "
+             "Newton's re-seeds in a second) and its ratio to the map's, beside the same ratio in Table I of "
+             "Efficient Metastability Characterization for Schmitt-Triggers (section IV-A; its 'static' is our "
+             "Newton):", "",
+             f"| method | wall time [s] | Vin points | per point [s] | / map | {paper} |", "|---|---|---|---|---|---|"]
+    for label, steps, kind, row in METHOD_TIMES:
+        theirs = f"{paper_ratio(row, column):.3g}" if column and row else "-"
+        lines.append(f"| {label} | " + " | ".join(our_time(summary, steps, kind, mapped)) + f" | {theirs} |")
+    if column is None:
+        return lines + ["", f"{summary['cell']} has no column in the paper's Table I."]
+    k = PAPER_COLUMNS.index(column)
+    return lines + ["", f"Table I's times are totals over its {PAPER_GRID_POINTS[k]} metastable grid points, each "
+                        f"method approaching V_M within 10 uV; the map's is {PAPER_TABLE_I['map'][k]:g} s. Our map "
+                        "is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do "
+                        "the same work."]
+
+
+def our_time(summary, steps, kind, mapped):
+    """Wall time, Vin points, time per point and its ratio to the map's, of one method on our decks."""
+    if any(step in summary["left_out"] for step in steps):
+        return ["left out", "-", "-", "-"]
+    count = point_count(summary, kind)
+    if steps == ("expdc",):
+        return ["failed" if "expdc" in summary["errors"] else "no ngspice run", f"{count} {kind}", "-", "-"]
+    each = per_point(summary, steps, count)
+    ratio = each / mapped if each is not None and mapped else None
+    return [wall_text(summary, steps), f"{count} {kind}", number(each, ".3f"), number(ratio, ".3g")]
 
 
 def loopgain_text(summary, drawn):
@@ -443,7 +721,7 @@ def inversion_text(summary, drawn):
     unsettled = [vin for vin in vins(by_vin) if not by_vin[vin]["settled"]]
     lines += ["", "Unsettled runs (each a miss):" if unsettled else "Unsettled runs: none."]
     lines += [f"- Vin {float(vin):g}: {plain(by_vin[vin]['why'])}" for vin in unsettled]
-    return lines + [""] + settle_times(by_vin) + [""] + inversion_time_table(summary)
+    return lines + [""] + settle_times(by_vin)
 
 
 def scaled(run, key, unit):
@@ -460,24 +738,6 @@ def settle_times(by_vin):
             f"to {high:.1f} ns (Vin {float(high_vin):g} V), {len(times)} runs."]
 
 
-def inversion_time_table(summary):
-    """Wall time per Vin point of the inversion against the map's, and its simulated time per point."""
-    runs = [run for run in summary["inversion"]["by_vin"].values() if "t_run" in run]
-    inverse, mapped = per_point(summary, ("inversion",), len(runs)), map_per_point(summary)
-    simulated = sum(run["t_run"] for run in runs) / len(runs) * NS if runs else None
-    points = len(summary.get("vm_map", {})) + len(summary.get("vm_map_unseen", {}))
-    lines = ["Wall time per Vin point of the inversion (one ngspice process, a transient per Vin) against the map's:", "",
-             "| step | wall time [s] | Vin points | per point [s] | simulated per point [ns] |", "|---|---|---|---|---|",
-             f"| map + refine | {wall_text(summary, ('map', 'refine'))} | {points} tested and unseen, refined "
-             f"| {number(mapped, '.3f')} | - |",
-             f"| inversion | {wall_text(summary, ('inversion',))} | {len(runs)} tested, simulated "
-             f"| {number(inverse, '.3f')} | {number(simulated, '.1f')} |", ""]
-    if inverse is None or mapped is None:
-        return lines + ["Inversion against the map per point: no ratio (a wall time is missing)."]
-    return lines + [f"Inversion against the map per point: {inverse / mapped:.3g} times the map's wall time "
-                    "(the paper's Table I put the inversion as the slowest method)."]
-
-
 def vm_spread_text(summary, rows, margin):
     """Row vm_spread as compare.vm_spread gives it: the worst pairwise V_M difference over the tested Vin."""
     spread = compare.vm_spread(summary, rows, margin)
@@ -490,6 +750,101 @@ def vm_spread_text(summary, rows, margin):
     return (f"vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): {worst}, "
             f"limit {'no row' if limit is None else f'{limit:g} mV'}; methods compared: {methods}; "
             f"points excused: {excused}.")
+
+
+def hold_section(hold, shown, cell):
+    """The static latch's storage loop in hold (None: its file is missing, which is said)."""
+    lines = [f"## {cell}: storage loop in hold", ""]
+    if hold is None:
+        return lines + [f"No hold study: {shown} is missing. python -m foldscan study writes it when the hold loop "
+                        f"of {cell} runs and does not fail; this report has none of its figures.", ""]
+    gain = hold["loopgain"]
+    low, high = hold["stable"]
+    lines += [f"From {shown}: {cell} at {hold['corner']} with {pins_text(hold['pins'])}, wall time "
+              f"{hold['seconds']:.2f} s.", "", "| figure | value |", "|---|---|",
+              f"| stable roots | {low:.4f} V and {high:.4f} V |", f"| V_M^map | {hold['map']:.6f} V |",
+              f"| V_M^newton | {hold_newton_text(hold)} |", f"| A^2 | {gain['a2']:.4g} |",
+              f"| product of the inverters' slopes | {product_text(gain, cell)} |",
+              f"| C_int | {hold_cint_text(hold)} |"]
+    expac = hold.get("expac", {})
+    lines += [f"| tau (expAC) at {name}F | {hold_tau_text(expac[name])} |" for name in loads(expac)]
+    if "expac" not in hold:
+        lines.append(f"| tau (expAC) | not measured: {plain(hold['error'])} |")
+    lines.append(f"| inversion | {hold_inversion_text(hold)} |")
+    return lines + [""] + hold_misses(hold) + [""]
+
+
+def load_hold(path, cell):
+    """The hold loop's file; each of C_int, expAC and the inversion measured or its error given."""
+    hold = json.loads(path.read_text())
+    if hold.get("cell") != cell or hold.get("study") != "hold":
+        raise ValueError(f"{path} holds {hold.get('cell')!r}, study {hold.get('study')!r}, not {cell} in hold")
+    for key in ("corner", "pins", "seconds", "stable", "map", "newton", "loopgain"):
+        if key not in hold:
+            raise ValueError(f"{path} has no {key!r}")
+    if len(hold["stable"]) != 2 or not {"a2", "closes"} <= set(hold["loopgain"]):
+        raise ValueError(f"{path}: stable holds {len(hold['stable'])} roots, not 2, or loopgain lacks a2 or closes")
+    check_newton_point(f"{path}: newton", hold["newton"])
+    for key in ("cint", "expac", "inversion"):
+        if key not in hold and "error" not in hold:
+            raise ValueError(f"{path} has no {key!r} and no error that says why")
+    return hold
+
+
+def pins_text(pins):
+    return ", ".join(f"{pin} = {level}" for pin, level in pins.items()) or "no pins held"
+
+
+def hold_newton_text(hold):
+    point = hold["newton"]
+    if point["vm"] is None:
+        return newton_falls(point)
+    text = f"{point['vm']:.6f} V, V_M^map - V_M^newton = {(hold['map'] - point['vm']) * UV:.2f} uV"
+    return text + (f" ({newton_falls(point)})" if point["reseeded"] else "")
+
+
+def product_text(gain, cell):
+    """The slope product and its distance to A^2 as compare.loopgain_product gives it."""
+    error = compare.loopgain_product({"loopgain": {"hold": gain}})
+    if error is None:
+        return "not measured (no loop node)"
+    limit = compare.spec_limit(f"loopgain_product_{compare.short(cell)}")
+    return f"{gain['product']:.4g}, {error:.3g} % from A^2 (limit: {'no row' if limit is None else f'{limit:g} %'})"
+
+
+def hold_cint_text(hold):
+    if "cint" not in hold:
+        return f"not measured: {plain(hold['error'])}"
+    c = hold["cint"]
+    return f"failed: {plain(c['error'])}" if "error" in c else f"{c['cint'] * FF:.4g} fF"
+
+
+def hold_tau_text(value):
+    if "error" in value:
+        return f"failed: {plain(value['error'])}"
+    return f"{value['tau'] * PS:.4g} ps (up {value['tau_up'] * PS:.4g}, down {value['tau_down'] * PS:.4g})"
+
+
+def hold_inversion_text(hold):
+    if "inversion" not in hold:
+        return f"not run: {plain(hold['error'])}"
+    run = hold["inversion"]
+    vm = f"V_M^inv {run['vm']:.6f} V" if "vm" in run else "no V_M^inv"
+    if run["settled"]:
+        return f"{vm}, settled, p = {run['p']:.7g}"
+    return f"{vm}, unsettled (a miss): {plain(run['why'])}, p = {run['p']:.7g}"
+
+
+def hold_misses(hold):
+    """A Newton fall-off, an unsettled inversion, the error that stopped the loop's study."""
+    found = []
+    if hold["newton"]["fell"] or hold["newton"].get("fell_first"):
+        found.append(f"- newton: {newton_falls(hold['newton'])}")
+    if "inversion" in hold and not hold["inversion"]["settled"]:
+        found.append(f"- inversion: unsettled: {plain(hold['inversion']['why'])}")
+    if "error" in hold:
+        found.append(f"- the study stopped before the tau of the loop: {plain(hold['error'])}")
+    return ["Misses in hold:"] + found if found else ["Misses in hold: no misses."]
 
 
 def plain(text):
@@ -506,9 +861,10 @@ def draw_cell(summary, gates, out):
              "tauerr": bool(gates),
              "vm": "vm_map" in summary and any(m in summary for m in compare.METHODS),
              "loopgain": "loopgain" in summary,
-             "inversion": "inversion" in summary and bool(inversion_offsets(summary))}
+             "inversion": "inversion" in summary and bool(inversion_offsets(summary)),
+             "proof": "vm_map" in summary}
     draw = {"map": draw_map, "tau": draw_tau, "tauerr": lambda s, path: draw_tauerr(s, gates, path),
-            "vm": draw_vm, "loopgain": draw_loopgain, "inversion": draw_inversion}
+            "vm": draw_vm, "loopgain": draw_loopgain, "inversion": draw_inversion, "proof": draw_proof}
     drawn = {}
     for plot in PLOTS:
         png = out / f"{plot}_{summary['cell']}.png"
@@ -692,3 +1048,34 @@ def draw_inversion(summary, path):
         ax.yaxis.label.set_size(8)
     figure.suptitle(title(summary, "V_M of the inversion against the map"), fontsize=9)
     save(figure, path)
+
+
+def draw_proof(summary, path):
+    """A grid of histograms of the V_M differences in mV: the map, inversion and Newton pairwise, then expAC
+    and expDC against Newton per load; a panel without values names why instead."""
+    panels = proof_panels(summary)
+    columns = max(len(row) for row in panels)
+    figure = Figure(figsize=(2.6 * columns, 2.1 * len(panels)), dpi=80)
+    axes = figure.subplots(len(panels), columns, squeeze=False)
+    for row, items in enumerate(panels):
+        for column, ax in enumerate(axes[row]):
+            if column < len(items):
+                draw_panel(ax, items[column])
+            else:
+                ax.set_axis_off()
+    figure.suptitle(title(summary, "V_M differences between the methods at the tested Vin"), fontsize=9)
+    save(figure, path)
+
+
+def draw_panel(ax, item):
+    ax.set_title(item["label"], fontsize=7)
+    if item["why"] or not item["values"]:
+        ax.set_axis_off()
+        ax.text(0.5, 0.5, textwrap.fill(item["why"] or "no Vin where both have a V_M", 34), fontsize=6.5,
+                ha="center", va="center", transform=ax.transAxes, color="0.3")
+        return
+    ax.hist(item["values"], bins=10, color="tab:blue")
+    ax.axvline(0, color="0.4", lw=0.6)
+    ax.set_xlabel(f"mV ({len(item['values'])} Vin, {item['missing']} without a value)", fontsize=6.5)
+    ax.tick_params(labelsize=6)
+    ax.xaxis.get_offset_text().set_fontsize(6)

@@ -115,11 +115,16 @@ class CellStudy:
         self.results["inversion"] = {"a2_max": a2, "p": p, "p_printed": loopgain.p_printed(a2),
                                      "by_vin": dict(sorted(found.items()))}
 
+    def ngspice_runs(self):
+        """Each timed step is one ngspice process (expdc runs none); Newton's re-seeds take one more."""
+        reseeded = any(value.get("reseeded") for value in self.results.get("newton", {}).values())
+        return len(self.times) + reseeded
+
     def summary(self):
         r = self.results
         out = {"cell": self.setup.cell.name, "corner": self.setup.corner.name, "errors": self.errors,
                "left_out": self.left_out,
-               "seconds": self.times, "ngspice_runs": len(self.times)}  # each timed step is one ngspice process (expdc is not timed: it runs none)
+               "seconds": self.times, "ngspice_runs": self.ngspice_runs()}
         if "hyst" in r:
             out["hyst"] = r["hyst"].summary()
         if "map" in r:

@@ -4,9 +4,10 @@ import json
 
 import pytest
 
-from foldscan import loopgain, report
+from foldscan import loopgain, pending, report
 
 CELL = "cell_a"
+LATCH = "latch_a"
 RUN = "test run"
 PNG = b"\x89PNG\r\n\x1a\n"
 TESTED, UNSEEN = ("0.75", "0.9", "1.05"), ("0.8", "1")
@@ -32,6 +33,12 @@ def inversion():
     return {"a2_max": 9.0, "p": loopgain.p_from(9.0), "p_printed": loopgain.p_printed(9.0), "by_vin": by_vin}
 
 
+def newton():
+    """Every Vin point on the line 1 uV above V_M^map, none fell off."""
+    return {"by_vin": {vin: {"vm": 0.5 + float(vin) + 1e-6, "solution": 0.5 + float(vin) + 1e-6, "seed": 0.9,
+                             "fell": "", "reseeded": False} for vin in TESTED + UNSEEN}}
+
+
 def summary():
     window = {"vout": [0.389, 0.3895, 0.39], "i_out": [-1e-8, 0.0, 1e-8]}
     cint = {"cint": 2.225e-15, "by_load": {"2e-15": 2.227e-15, "1e-14": 2.224e-15},
@@ -39,7 +46,7 @@ def summary():
             "known_recovered": 1.998e-15, "known_pct": 0.0754, "up_down": {}}
     return {"cell": CELL, "corner": "tt", "errors": {}, "left_out": {},
             "seconds": {"hyst": 0.5, "map": 7.25, "refine": 0.25, "cint": 2.0, "repel": 5.5, "expac": 6.0,
-                        "direct": 4.0, "loopgain": 1.0, "inversion": 1.5}, "ngspice_runs": 9,
+                        "direct": 4.0, "loopgain": 1.0, "inversion": 1.5, "newton": 2.5}, "ngspice_runs": 10,
             "hyst": {"v_l": 0.688, "v_h": 1.087, "gamma_low": [[1.8, 1.2, 0.688], [0.0, 0.01, 0.03]],
                      "gamma_high": [[0.0, 0.6, 1.087], [1.8, 1.79, 1.77]]},
             "map": {"vin": [0.6, 0.9, 1.2], "vout": [0.0, 0.6, 1.2, 1.8],
@@ -52,7 +59,19 @@ def summary():
                      "known_pct": float("inf"), "loads_pct": 0.145},
             "expac": step3(TESTED, 1.0, 4e-5), "expdc": step3(TESTED, 1.01, -4e-5), "direct": step3(UNSEEN, 1.0, 0.0),
             "map_repel": {"failing_vin": [0.75], "count": 1},
-            "loopgain": {vin: {"a2": a2, "closes": 1e-6} for vin, a2 in A2.items()}, "inversion": inversion()}
+            "loopgain": {vin: {"a2": a2, "closes": 1e-6} for vin, a2 in A2.items()}, "inversion": inversion(),
+            "newton": newton()}
+
+
+def hold():
+    """The storage loop in hold, measured through the inversion, which did not settle."""
+    point = {"vm": 0.881017, "solution": 0.881017, "seed": 0.9, "fell": "", "reseeded": False}
+    tau = {"tau": 1.2e-10, "tau_up": 1.1e-10, "tau_down": 1.3e-10, "vm": 0.88102}
+    return {"cell": LATCH, "corner": "tt", "study": "hold", "pins": {"GATE": "0"}, "seconds": 4.0,
+            "stable": [1e-6, 1.8], "map": 0.8810171, "newton": point,
+            "loopgain": {"a2": 137.5, "closes": 1e-5, "product": 137.6}, "cint": {"cint": 5e-15},
+            "expac": {"2f": tau, "10f": {"error": "up: the band does not fit between the roots"}},
+            "inversion": {"p": 1.0036, "vm": 0.8812, "settled": False, "why": "the end point lies where dI/dVout < 0"}}
 
 
 def write_study(folder, content):
@@ -61,8 +80,8 @@ def write_study(folder, content):
     return folder
 
 
-def write(folder, out):
-    return report.write(folder, out, [CELL], run=RUN, rows=[], margin=0.5)
+def write(folder, out, rows=()):
+    return report.write(folder, out, [CELL], run=RUN, rows=list(rows), margin=0.5, hold=LATCH)
 
 
 def test_report_holds_the_figures_and_the_plots(tmp_path):
@@ -74,16 +93,23 @@ def test_report_holds_the_figures_and_the_plots(tmp_path):
                    "| 0.75 | 2.225 | 2.227 | 2.224 | 0.145 | 1.998 | 0.0754 |",
                    "| 1.05 | error: the transient has 0 points in the C_int window | - |",
                    "1 failing (Vin: 0.75)", "| 0.75 | 1.2500 | 1.2498 | 1.2503 | 13.91 |",
-                   "| 7.25 |", "| 28.00 | 9 |", "Errors: none.",
+                   "| 7.25 |", "| 30.50 | 10 |", "Errors: none.",
                    "| tau_expac_2f | 0.01 | no row | 2 | 0 | 0 | 0 | 0 |", "| tau_expdc_10f | 0.99 |",
-                   "named on signoff/pending: 0.", "| map + refine | 7.50 | 5 tested and unseen, refined | 1.500 |",
-                   "| expac | 6.00 | 3 tested | 2.000 |", "| direct | 4.00 | 2 unseen | 2.000 |",
+                   "named on signoff/pending: 0 tau, 0 V_M.", "| map + refine | 7.50 | 5 tested and unseen | 1.500 | 1 | - |",
+                   "| expAC | 6.00 | 3 tested | 2.000 | 1.33 | - |", "| expDC | no ngspice run | 3 tested | - | - | - |",
+                   "| direct | 4.00 | 2 unseen | 2.000 | 1.33 | - |", "| Newton | 2.50 | 5 tested and unseen | 0.500 | 0.333 | - |",
+                   "cell_a has no column in the paper's Table I.",
                    "A^2 max = 9 (Vin 0.9 V); p from it = 1.029437; the printed '+' form of equation 7 gives 34.97",
                    "p(700) = 1.000357, where the printed form gives 2799.", "equation 7 of the paper is derived for "
                    "the inverter loop; A^2 is still measured and used", "| 0.9 | 1.4002 | 0.200 | yes | 0.200 | 50 | 51 "
-                   "| 100.0 |", "Unsettled runs: none.", "| inversion | 1.50 | 3 tested, simulated | 0.500 | 100.0 |",
-                   "0.333 times the map's wall time", "0.200 mV, limit no row; methods compared: inversion, map; "
-                   "points excused: none."):
+                   "| 100.0 |", "Unsettled runs: none.", "| inversion | 1.50 | 3 tested, simulated | 0.500 | 0.333 | - |",
+                   "0.200 mV, limit no row; methods compared: inversion, map, newton; points excused: none.",
+                   "| 1 | unseen | 1.500001 | -1.00 | - |", "Fall-offs: none.",
+                   "| V_M^map - V_M^newton | 3 | 0 | -0.0010 | -0.0010 | -0.0010 |",
+                   "| V_M^inv - V_M^newton | 3 | 0 | 0.1990 | 0.1990 | 0.1990 |",
+                   "| V_M^expDC - V_M^newton, 10fF | 3 | 0 | -0.0410 | -0.0410 | -0.0410 |",
+                   "Misses of cell_a: no misses.",
+                   f"/{LATCH}_hold.json is missing. python -m foldscan study writes it when the hold loop of {LATCH} runs"):
         assert figure in text, figure
     for plot in report.PLOTS:
         png = tmp_path / "out" / f"{plot}_{CELL}.png"
@@ -184,7 +210,9 @@ def test_left_out_inversion_states_its_reason(tmp_path):
     stale.write_bytes(b"from an earlier run")
     text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
     assert f"Inversion: left out: {LEFT}" in text
-    assert "vm_spread (compare.vm_spread): not judged, one V_M method only (map)." in text
+    assert "methods compared: map, newton; points excused: none." in text
+    assert "| V_M^inv - V_M^newton | none: V_M^inv: left out: two-node loop" in text
+    assert "| inversion | left out | - | - | - | - |" in text
     assert "derived for the inverter loop" not in text
     assert not stale.exists()
     assert (tmp_path / "out" / f"loopgain_{CELL}.png").read_bytes()[:8] == PNG
@@ -197,5 +225,87 @@ def test_an_unsettled_point_shows_its_reason(tmp_path):
     text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
     assert "| 0.75 | 1.2491 | -0.900 | no | - | - | - | 200.0 |" in text
     assert "- Vin 0.75: ln\\|V'out\\| fell at 3e+07 /s, not 5e+07 /s" in text  # pipes escaped for markdown
-    assert "0.900 mV, limit no row" in text
+    assert "0.901 mV, limit no row" in text  # inversion to Newton
     assert (tmp_path / "out" / f"inversion_{CELL}.png").read_bytes()[:8] == PNG
+
+
+def test_newton_fall_offs_and_named_points_are_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(report.compare, "spec_limit", lambda row, spec=None: 5.0)  # a row for every figure
+    content = summary()
+    first = "dI_out/dVout = -1e-06 A/V: not a metastable root"
+    content["newton"]["by_vin"]["1"] = {"vm": None, "solution": 1.79, "seed": 1.3, "fell": "10.0 mV from a stable branch",
+                                        "reseeded": True, "fell_first": first}
+    content["newton"]["by_vin"]["0.75"] = {"vm": 1.2500012, "solution": 1.2500012, "seed": 1.2, "fell": "",
+                                           "reseeded": True, "fell_first": first}
+    content["newton"]["by_vin"]["1.05"] = {"vm": None, "solution": 0.02, "seed": 1.5, "fell": "3.0 mV from a stable "
+                                           "branch", "reseeded": True, "fell_first": first}
+    for load in ("2f", "10f"):
+        content["direct"][load]["1"] = {"error": "no V_M^newton to start from: 10.0 mV from a stable branch"}
+    rows = [pending.Row(f"points:tau_expac_2f:{CELL}/1", "the point failed: no V_M^newton to start from")]
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out", rows).read_text()
+    for figure in ("| 1 | unseen | - | - | fell, reseeded, fell again |", "| 0.75 | tested | 1.250001 | -1.20 "
+                   "| fell, reseeded onto the line |", "Fall-offs (each a miss):",
+                   f"- Vin 1: fell off: {first}; re-seeded from the chord at 1.3000 V, fell off again: 10.0 mV from "
+                   "a stable branch (solution 1.7900 V)", "landed on the line at 1.250001 V",
+                   "| V_M^map - V_M^newton | 2 | 1 |",
+                   "| 1.05 | vm_spread | unbounded: no V_M^newton |", "| 1.05 | newton | fell off: ",
+                   "| 1 | tau_expac_2f | failed: no V_M^newton to start from: 10.0 mV from a stable branch (named on "
+                   "signoff/pending) |", "| 1 | tau_expac_2f | named on signoff/pending: the point failed: no V_M^newton",
+                   "| 1 | tau_expdc_10f | failed: no V_M^newton to start from", "| 0.75 | newton | fell off: ",
+                   "named on signoff/pending: 1 tau, 0 V_M."):
+        assert figure in text, figure
+    assert "Misses of cell_a: no misses." not in text
+
+
+def write_hold(folder, out):
+    """The report of the hold loop alone (no cell: nothing to draw)."""
+    return report.write(folder, out, [], run=RUN, rows=[], margin=0.5, hold=LATCH)
+
+
+def test_hold_file_is_reported_and_checked(tmp_path):
+    study = tmp_path / "study"
+    study.mkdir()
+    (study / f"{LATCH}_hold.json").write_text(json.dumps(hold()))
+    text = write_hold(study, tmp_path / "out").read_text()
+    for figure in (f"## {LATCH}: storage loop in hold", "with GATE = 0, wall time 4.00 s",
+                   "| stable roots | 0.0000 V and 1.8000 V |", "| V_M^map | 0.881017 V |",
+                   "| V_M^newton | 0.881017 V, V_M^map - V_M^newton = 0.10 uV |", "| A^2 | 137.5 |",
+                   "| product of the inverters' slopes | 137.6, 0.0727 % from A^2 (limit: no row) |",
+                   "| C_int | 5 fF |", "| tau (expAC) at 2fF | 120 ps (up 110, down 130) |",
+                   "| tau (expAC) at 10fF | failed: up: the band does not fit between the roots |",
+                   "| inversion | V_M^inv 0.881200 V, unsettled (a miss): the end point lies where dI/dVout < 0, "
+                   "p = 1.0036 |", "- inversion: unsettled: the end point lies where dI/dVout < 0"):
+        assert figure in text, figure
+    failed = {**hold(), "error": "MeasureError: C_int of the hold loop: the transient has 0 points"}
+    for key in ("cint", "expac", "inversion"):
+        del failed[key]
+    (study / f"{LATCH}_hold.json").write_text(json.dumps(failed))
+    text = write_hold(study, tmp_path / "out").read_text()
+    assert "| inversion | not run: MeasureError: C_int of the hold loop: the transient has 0 points |" in text
+    for garble in ("stable", "cint"):
+        broken = hold()
+        del broken[garble]  # gone without an error that says why
+        (study / f"{LATCH}_hold.json").write_text(json.dumps(broken))
+        with pytest.raises(ValueError, match=garble):
+            write_hold(study, tmp_path / "out")
+
+
+def test_garbled_newton_raises(tmp_path):
+    for garble, match in ((lambda c: c.pop("newton"), "newton"),
+                          (lambda c: c["newton"]["by_vin"]["0.9"].update(vm=None), "a fall-off with its reason"),
+                          (lambda c: c["newton"]["by_vin"]["0.9"].update(reseeded=True), "re-seeded without"),
+                          (lambda c: c["newton"]["by_vin"]["0.9"].pop("seed"), "lacks seed")):
+        content = summary()
+        garble(content)
+        with pytest.raises(ValueError, match=match):
+            write(write_study(tmp_path / "study", content), tmp_path / "out")
+
+
+def test_paper_ratios_stand_beside_ours():
+    content = summary()
+    content["cell"] = "foldscan_schmitt6"
+    lines = report.method_time_table(content)
+    assert report.paper_ratio("static", "std") == pytest.approx(0.850 / 310.826)
+    assert "| Newton | 2.50 | 5 tested and unseen | 0.500 | 0.333 | 0.00273 |" in lines
+    assert "| inversion | 1.50 | 3 tested, simulated | 0.500 | 0.333 | 2.9 |" in lines
+    assert "| direct | 4.00 | 2 unseen | 2.000 | 1.33 | - |" in lines

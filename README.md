@@ -3,13 +3,13 @@
 foldscan finds the metastable states and resolution constants of CMOS bistables on
 sky130 with ngspice, compares the ways of finding them on the same decks, and (from
 step 7 on) writes Liberty that OpenSTA and Yosys read. The plan is
-`shared/architecture.md` beside this repository; what is built so far is steps 1 to 4
-on the three Schmitt triggers (steps 3 and the inversion on two of them), and
-everything else stands in `signoff/pending`.
+`shared/architecture.md` beside this repository; what is built so far is steps 1 to 5
+on the three Schmitt triggers (step 3 and the inversion on two of them) and the static
+latch's storage loop in hold; everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job: steps 1-4 on the default cells at tt -> build/study/tt/*.json, build/report/
+    make study    # the main job: steps 1-5 on the default cells at tt -> build/study/tt/*.json, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
@@ -35,7 +35,7 @@ pytest. All are served by PyPI under those names.
 ## The flow
 
     cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, bias
-    decks/     SPICE deck templates, one per analysis (hyst.sp, dcmap.sp, release.sp, loopgain.sp, inversion.sp)
+    decks/     SPICE deck templates, one per analysis (hyst.sp, dcmap.sp, release.sp, loopgain.sp, inversion.sp, newton.sp)
     foldscan/  kit.py      corners, model header, the kit's Liberty header
                cells.py    cells.toml
                ngspice.py  render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
@@ -47,6 +47,8 @@ pytest. All are served by PyPI under those names.
                expfit.py   step 3: expAC, expDC, direct tau at the unseen Vin, tau(Vin) by PCHIP on ln tau
                loopgain.py step 4: A^2 with the loop broken at the feedback net, p from A^2
                inversion.py step 4: V_M under the controller I_L = p I_out, the DR6 settle rule
+               newton.py   step 5: ngspice's op seeded on the chord, continuation along Vin
+               storage.py  the static latch's storage loop in hold, through steps 2 to 5
                compare.py  the tau gates at the unseen Vin, vm_spread; the pending rows a run needs
                pending.py  reads signoff/pending; an accuracy gate never stands there
                study.py    the steps in order over the cells; cli.py the commands
