@@ -76,6 +76,7 @@ foldscan's header for a corner is that corner's section of
 parameter files, the continuous fet models and the kit cells' special fets: loading
 the whole section takes about 14 s a process on this machine and 0.2 s without the
 resistor, capacitor, diode and RF models, which no cell here uses. Under a signoff
-bench the decks use `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` instead; the figures of
-the three Schmitt triggers printed under signoff equal those of `make study` (CI run
-of this commit, `build/signoff/foldscan/spec/*/tt/command.log`).
+bench the decks use `$SIGNOFF_HEADER` (the whole section) and `$SIGNOFF_NETLIST`
+instead. In this session's runs at commit 73402c9 the figures the three benches printed
+under signoff (`build/signoff/foldscan/spec/*/tt/command.log`) equalled those computed
+from `make study`'s JSON by `foldscan.cli.bench_figures`, to the six digits printed.
