@@ -16,6 +16,13 @@ Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`
 `.ci/run` installs the rest (the apt packages make and python3-venv), runs both and then
 `signoff run signoff/foldscan.toml` whole.
 
+## Status
+
+`signoff run signoff/foldscan.toml` ends SIGNOFF OPEN, not signed off: the rows
+cint_known and cint_loads of foldscan_schmittloop fail and stand on `signoff/pending`
+with their figures (a two-node loop that one output capacitance can't describe), and
+the parts of the plan not built yet stand there too. `.ci/run` prints the list.
+
 ## Tools the project needs
 
 These are used where the machine has them, and are not installed by the project:
@@ -77,6 +84,7 @@ parameter files, the continuous fet models and the kit cells' special fets: load
 the whole section takes about 14 s a process on this machine and 0.2 s without the
 resistor, capacitor, diode and RF models, which no cell here uses. Under a signoff
 bench the decks use `$SIGNOFF_HEADER` (the whole section) and `$SIGNOFF_NETLIST`
-instead. In this session's runs at commit 73402c9 the figures the three benches printed
-under signoff (`build/signoff/foldscan/spec/*/tt/command.log`) equalled those computed
-from `make study`'s JSON by `foldscan.cli.bench_figures`, to the six digits printed.
+instead. In the CI run of commit a1c6165 (this session, `.ci/run` in a fresh clone) the
+figures the three benches printed under signoff
+(`build/signoff/foldscan/spec/*/tt/command.log`) equalled, to the six digits printed,
+those that `foldscan.cli.bench_figures` computes from the same run's `make study` JSON.
