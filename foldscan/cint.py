@@ -1,7 +1,7 @@
 """Step 2, C_int: the cell's own output capacitance, from transients released at bracketing points.
 
 Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)). Least squares
-over the samples in the tau band (measure.tau_band: C_hat converts between I_out and
+over the samples in the tau band (measure.band_at: C_hat converts between I_out and
 V'out at the metastable line, so it is taken where tau is) gives C_hat, with I_map
 from the refined map window at that Vin; C_int = C_hat - C_L. It must agree between
 the two loads, and a known capacitor added to the cell must come back as itself.
@@ -16,7 +16,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from foldscan import ngspice
-from foldscan.measure import MeasureError, derivative, run_steps, tau_band
+from foldscan.measure import MeasureError, band_at, derivative, run_steps
 
 
 def fit_chat(t, vout, current_of, vm, band, least=10):
@@ -70,8 +70,7 @@ def run(setup, hysteresis, points, settings, tau_settings):
     by_vin = {}
     for vin, point in points.items():
         try:
-            roots = [hysteresis.branch_level(hysteresis.gamma_low, vin), hysteresis.branch_level(hysteresis.gamma_high, vin)]
-            band = tau_band(point["vm"], roots, tau_settings["band"][0], tau_settings["band"][1], tau_settings["share"])
+            band = band_at(hysteresis, vin, point["vm"], tau_settings)
             current_of, chat = window_current(point), {}
             for r in (r for r in runs if r["vin"] == vin):
                 raw = data[r["raw"]]

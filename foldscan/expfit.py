@@ -18,16 +18,11 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from foldscan import ngspice
-from foldscan.measure import MeasureError, derivative, fit_tau, run_steps, tau_band
+from foldscan.measure import MeasureError, band_at, derivative, fit_tau, run_steps
 
 
 def load_name(cl):
     return f"{cl * 1e15:g}f"
-
-
-def band_at(hysteresis, vin, vm, cfg):
-    roots = [hysteresis.branch_level(hysteresis.gamma_low, vin), hysteresis.branch_level(hysteresis.gamma_high, vin)]
-    return tau_band(vm, roots, cfg["band"][0], cfg["band"][1], cfg["share"])
 
 
 def tau_estimate(point, cl, cint_vin):

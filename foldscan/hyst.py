@@ -47,6 +47,10 @@ class Hysteresis:
         start, stop = end_l + toward * offset, end_h - toward * offset
         return float(start + (stop - start) * (vin - self.v_l) / (self.v_h - self.v_l))
 
+    def stable_levels(self, vin):
+        """The two stable roots at vin: gamma_low's and gamma_high's level."""
+        return self.branch_level(self.gamma_low, vin), self.branch_level(self.gamma_high, vin)
+
     def branch_level(self, branch, vin):
         """A stable branch's Vout at vin, where the branch exists there."""
         x, y = branch

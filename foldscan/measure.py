@@ -64,6 +64,11 @@ def tau_band(vm, roots, lo, hi, share):
     return lo, top
 
 
+def band_at(levels, vin, vm, settings):
+    """The tau band at vin, capped by the stable roots that levels (a hysteresis) gives there."""
+    return tau_band(vm, levels.stable_levels(vin), settings["band"][0], settings["band"][1], settings["share"])
+
+
 def run_steps(tau_estimate, start_distance, settings):
     """A released run's length and step, by count: from the start out past the band's top plus
     a margin of tau, settings["steps_per_tau"] steps a tau; the first drop_tau tau are dropped."""

@@ -35,8 +35,7 @@ def solve(setup, points, folder, settings):
 
 def fall_off(hysteresis, table, point, vin, v, falloff):
     """Why a solution is not on the metastable line, or '' where it is."""
-    branches = [hysteresis.branch_level(hysteresis.gamma_low, vin), hysteresis.branch_level(hysteresis.gamma_high, vin)]
-    near = min(abs(v - level) for level in branches)
+    near = min(abs(v - level) for level in hysteresis.stable_levels(vin))
     if near < falloff:
         return f"{near * 1e3:.1f} mV from a stable branch"
     slope = slope_at(table, point, vin, v)

@@ -31,6 +31,9 @@ class HoldLevels:
     def branch_level(self, branch, vin):
         return self.low if branch == "low" else self.high
 
+    def stable_levels(self, vin):
+        return self.low, self.high
+
     def chord(self, vin):
         return (self.low + self.high) / 2
 
