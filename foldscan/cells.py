@@ -1,4 +1,4 @@
-"""The cells of cells/cells.toml, and the instance line that puts one in a deck."""
+"""Cell table"""
 
 import os
 import tomllib
@@ -22,7 +22,12 @@ class Cell:
     clock: str = ""
     probes: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
+    loop_nodes: tuple = ()  # slow nodes besides the output: a multi-node loop
     dont_use: bool = False
+
+    @property
+    def multi_node(self):
+        return bool(self.loop_nodes)
 
     @property
     def inverting(self):
@@ -58,6 +63,7 @@ def load(path=ROOT / "cells/cells.toml"):
         entry = dict(entry)
         try:
             entry["ports"] = tuple(entry["ports"])
+            entry["loop_nodes"] = tuple(entry.get("loop_nodes", ()))
             cells[name] = Cell(name=name, **entry)
         except (KeyError, TypeError) as error:
             raise ValueError(f"{path}: {name}: {error}") from None

@@ -1,14 +1,9 @@
-"""Step 2, C_int: the cell's own output capacitance, from transients released at bracketing points.
+"""Output capacitance C_int
 
 Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)). Least squares
-over the samples in the tau band (measure.band_at: C_hat converts between I_out and
-V'out at the metastable line, so it is taken where tau is) gives C_hat, with I_map
-from the refined map window at that Vin; C_int = C_hat - C_L. It must agree between
-the two loads, and a known capacitor added to the cell must come back as itself.
-
-The capacitance depends on the bias along the line, so C_int is taken at a list of Vin
-(study.toml cint_vin) and C_int(Vin) is PCHIP through them; a Vin whose fit fails holds
-its reason, and counts as unbounded in the figures.
+over the samples in the tau band gives C_hat = C_L + C_int, with I_map from the refined
+map window at that Vin. C_int depends on the bias along the line, so it is taken at the
+cint_vin of study.toml and interpolated between them.
 """
 
 import numpy as np
@@ -16,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from foldscan import ngspice
-from foldscan.measure import MeasureError, band_at, derivative, run_steps
+from foldscan.measure import MeasureError, band_at, derivative, release
 
 
 def fit_chat(t, vout, current_of, vm, band, least=10):
@@ -45,40 +40,47 @@ def window_current(point):
     return current_of
 
 
-def runs_for(points, loads, known, guess, tau_settings):
-    """Up from each bracket's top and down from its bottom, at each load, bare and with the known capacitor.
-
-    Each run is sized by step count from the map's slope and a guessed C_int (study.toml)."""
-    runs = []
+def runs_for(points, levels, models, loads, known, tau_settings):
+    """Up from each bracket's top and down from its bottom, at each load, bare and with the known
+    capacitor; each run sized by the model's tau and stopped on the band's top."""
+    runs, failed = [], {}
     for n, (vin, point) in enumerate(points.items()):
-        for cx in (0.0, known):
-            for cl in loads:
-                estimate = (cl + cx + guess) / point["slope"]
-                for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
-                    run = {"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction,
-                           "raw": f"p{n}_{cl * 1e15:g}f_{cx * 1e15:g}f_{direction}.raw"}
-                    runs.append(run | run_steps(estimate, abs(v0 - point["vm"]), tau_settings))
-    return runs
-
-
-def run(setup, hysteresis, points, settings, tau_settings):
-    """C_int at each Vin of points, and the worst cint_loads and cint_known over them."""
-    runs = runs_for(points, settings["loads"], settings["known"], settings["guess"], tau_settings)
-    raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
-    text = ngspice.render("release.sp", runs=runs, reltol=tau_settings["reltol"], **setup.context())
-    data = ngspice.run(text, setup.folder("cint"), raws)
-    by_vin = {}
-    for vin, point in points.items():
         try:
-            band = band_at(hysteresis, vin, point["vm"], tau_settings)
+            band = band_at(levels, vin, point["vm"], tau_settings)
+            model = models.get(vin)
+            if model is None:
+                raise MeasureError("no small-signal model at this Vin")
+            for cx in (0.0, known):
+                for cl in loads:
+                    for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
+                        run = {"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction, "band": band,
+                               "nodes": [], "raw": f"p{n}_{cl * 1e15:g}f_{cx * 1e15:g}f_{direction}.raw"}
+                        runs.append(run | release(model.tau(cl + cx), point["vm"], band, direction, tau_settings))
+        except MeasureError as error:
+            failed[vin] = str(error)
+    return [run for run in runs if run["vin"] not in failed], failed
+
+
+def run(setup, levels, points, models, settings, tau_settings):
+    """C_int at each Vin of points, and the worst cint_loads and cint_known over them."""
+    runs, failed = runs_for(points, levels, models, settings["loads"], settings["known"], tau_settings)
+    raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1) for r in runs}
+    text = ngspice.render("release.sp", runs=runs, reltol=tau_settings["reltol"], start_nodes=[], **setup.context())
+    data = ngspice.run(text, setup.folder("cint"), raws) if runs else {}
+    by_vin = {vin: {"error": reason} for vin, reason in failed.items()}
+    for vin, point in points.items():
+        if vin in failed:
+            continue
+        try:
             current_of, chat = window_current(point), {}
             for r in (r for r in runs if r["vin"] == vin):
                 raw = data[r["raw"]]
                 chat[(r["cx"], r["cl"], r["direction"])] = fit_chat(raw["time"], raw["v(out)"], current_of,
-                                                                    point["vm"], band)
+                                                                    point["vm"], r["band"])
             by_vin[vin] = summarise(chat, settings["loads"], settings["known"])
         except MeasureError as error:
             by_vin[vin] = {"error": str(error)}
+    by_vin = dict(sorted(by_vin.items()))
     return {"by_vin": by_vin, "known_pct": worst(by_vin, "known_pct"), "loads_pct": worst(by_vin, "loads_pct")}
 
 

@@ -1,10 +1,10 @@
-"""foldscan study | bench | report.
+"""foldscan command line
 
-study   steps 1 to 5 on the default cells (study.toml) at a corner, and the static
-        latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
+study   the Schmitt triggers' study on the default cells (study.toml) at a corner, and the
+        static latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
         report, and exits 1 if any step failed.
-bench   one cell's study under a signoff [[bench]]: models and netlist from
-        $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
+bench   one cell's study under a signoff [[bench]] (--hold: the latch's storage loop),
+        on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 report  the markdown report and PNG maps from build/study.
 pending print signoff/pending; exit 1 if an accuracy gate stands on it.
 """
@@ -30,6 +30,7 @@ def main(argv=None):
     run.add_argument("--build", default="build")
     bench = commands.add_parser("bench", help="one cell's study under signoff")
     bench.add_argument("--cell", required=True)
+    bench.add_argument("--hold", action="store_true", help="the latch's storage loop in hold (study.toml [storage])")
     bench.add_argument("-j", "--jobs", type=int, default=2)
     report = commands.add_parser("report", help="the report from build/study")
     report.add_argument("--build", default="build")
@@ -90,6 +91,8 @@ def run_bench(args):
     config = study.settings()
     cell = cells.cell(args.cell)
     setup = ngspice.signoff_setup(cell, os.environ)
+    if args.hold:
+        return hold_bench(setup, config)
     summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
     study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
     rows = pending.rows(pending.PATH.read_text())
@@ -102,6 +105,24 @@ def run_bench(args):
     return 1 if any("NgspiceError" in reason for reason in summary["errors"].values()) else 0
 
 
+def hold_bench(setup, config):
+    """The storage loop's figures; a failed simulation fails the bench."""
+    hold = config["storage"]
+    if setup.cell.name != hold["cell"]:
+        print(f"foldscan: study.toml [storage] names {hold['cell']}, not {setup.cell.name}", file=sys.stderr)
+        return 2
+    setup.pins, setup.study = dict(hold["pins"]), "hold"
+    try:
+        summary = study.hold_loop(setup, config)
+    except ngspice.NgspiceError as error:
+        print(f"foldscan: {error}", file=sys.stderr)
+        return 1
+    (Path(os.environ["SIGNOFF_DIR"]) / "hold.json").write_text(json.dumps(summary, indent=1))
+    for name, value in compare.hold_figures(summary):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def bench_figures(summary, rows, margin):
     """The figures of one cell's study, named as the [[spec]] rows read them; a missing value is inf."""
     figures = []
@@ -109,8 +130,12 @@ def bench_figures(summary, rows, margin):
         figures += [("v_l", summary["hyst"]["v_l"]), ("v_h", summary["hyst"]["v_h"])]
     if "map_repel" in summary:
         figures.append(("map_repel", summary["map_repel"]["count"]))
-    if "cint" in summary:
+    if "cint" in summary and not summary["multi_node"]:
         figures += [("cint_known", summary["cint"]["known_pct"]), ("cint_loads", summary["cint"]["loads_pct"])]
+    if "model" in summary:
+        figures += [("model_slope", compare.model_slope(summary)), ("model_pz", compare.model_pz(summary))]
+    if summary["multi_node"]:
+        figures.append(("model_known", compare.model_known(summary)))
     figures += [(name, gate["worst"]) for name, gate in compare.gates(summary, rows, margin).items()]
     if "loopgain" in summary:
         figures.append(("a2_max", max(gain["a2"] for gain in summary["loopgain"].values())))
@@ -135,6 +160,10 @@ def print_needed(summary, rows, margin):
     """The pending rows this run needs, for the list kept by hand."""
     for row in compare.needed_rows(summary, compare.gates(summary, rows, margin)):
         print(f"  needs on signoff/pending: {row}")
+    for name, value in bench_figures(summary, rows, margin):
+        limit = compare.spec_limit(f"{name}_{compare.short(summary['cell'])}")
+        if limit is not None and not value <= limit:
+            print(f"  needs on signoff/pending: foldscan:spec:{name}_{compare.short(summary['cell'])}  measured {value:.4g}")
     for point in stale(summary, rows, margin):
         print(f"  stale on signoff/pending: points for {summary['cell']}: {point}")
     if len(compare.vm_values(summary)) > 1:

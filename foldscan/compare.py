@@ -207,9 +207,53 @@ def stale_vm(summary, rows, limit):
     return stale
 
 
+def model_slope(summary):
+    """The worst |H(0) / DC slope - 1| (%) over the tested Vin; a Vin without a model is unbounded."""
+    model = summary["model"]
+    return max((abs(model["by_vin"][vin]["slope_pct"]) if "slope_pct" in model["by_vin"].get(vin, {}) else math.inf)
+               for vin in model["tested"])
+
+
+def model_pz(summary):
+    """|tau of the model / tau of .pz - 1| (%) at the one Vin of the .pz run."""
+    return abs(summary["pz"]["pct"]) if "pct" in summary.get("pz", {}) else math.inf
+
+
+def model_known(summary):
+    """|recovered - known| / known (%) of the capacitor added at the output."""
+    return summary["known"]["pct"] if "pct" in summary.get("known", {}) else math.inf
+
+
 def loopgain_product(summary):
     """The worst |product / A^2 - 1| (%) over the tested Vin (row loopgain_product); None without a loop node."""
     gains = summary["loopgain"].values()
     if not all("product" in gain for gain in gains):
         return None
     return max(100 * abs(gain["product"] / gain["a2"] - 1) for gain in gains)
+
+
+def hold_figures(hold):
+    """The storage loop's figures, named as its [[spec]] rows read them; a missing value is inf."""
+    def pct(value, reference):
+        return abs(100 * (value / reference - 1))
+
+    def tau_of(section, load):
+        value = hold.get(section, {}).get(load, {})
+        return value.get("tau", math.nan) if "error" not in value else math.nan
+
+    figures = []
+    model = hold.get("model", {})
+    figures.append(("model_slope", abs(model["slope_pct"]) if "slope_pct" in model else math.inf))
+    figures.append(("model_pz", abs(hold["pz"]["pct"]) if "pct" in hold.get("pz", {}) else math.inf))
+    figures.append(("model_known", hold["known"]["pct"] if "pct" in hold.get("known", {}) else math.inf))
+    for load in sorted(hold.get("direct", {})):
+        direct = tau_of("direct", load)
+        for method in METHODS:
+            error = pct(tau_of(method, load), direct)
+            figures.append((f"tau_{method}_{load}", error if math.isfinite(error) else math.inf))
+    values = [hold.get("map"), hold.get("newton", {}).get("vm"), hold.get("inversion", {}).get("vm")]
+    spread = (max(values) - min(values)) * 1e3 if all(v is not None for v in values) else math.inf
+    figures.append(("vm_spread", spread))
+    gains = hold.get("loopgain", {})
+    figures.append(("loopgain_product", pct(gains["product"], gains["a2"]) if "product" in gains else math.inf))
+    return figures

@@ -1,123 +1,172 @@
-"""Step 3: tau and V_M from the exponential departure from V_M (expAC, expDC), and direct tau.
-
-tau is one quantity (DR2): the small-signal resolution constant at V_M, taken where
-|Vout - V_M| lies in the band of measure.tau_band, up and down averaged.
-
-expAC   transients released at the refined bracket's two points, one resolving up and
-        one down; tau from the slope of ln|V'out| against t in the band (Efficient
-        Metastability Characterization for Schmitt-Triggers, section III-B).
-expDC   tau = C_hat / (dI_out/dVout), the slope fitted to the refined map window's
-        points in the band on each side, C_hat = C_L + C_int(Vin) (same paper, section
-        III-C), C_int(Vin) from cint.CintCurve.
-direct  at the unseen Vin, transients started at V_M +/- start (0.1 mV), tau as expAC's.
-
-Each run is sized by step count from the expDC estimate of tau, never by seconds.
-"""
+"""Exponential departure from V_M: expAC, expDC and direct tau"""
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from foldscan import ngspice
-from foldscan.measure import MeasureError, band_at, derivative, fit_tau, run_steps
+from foldscan.measure import MeasureError, band_at, derivative, fit_tau, halves_agree, release
 
 
 def load_name(cl):
     return f"{cl * 1e15:g}f"
 
 
-def tau_estimate(point, cl, cint_vin):
-    """The expDC value at the refined pair, used only to size runs."""
-    return (cl + cint_vin) / point["slope"]
+def released(point, model, levels, run, cfg, eigenvector):
+    """A run released at run['v0'], sized by the model's tau and stopped on the band's top.
+
+    On a multi-node loop every loop node starts on the unstable eigenvector; elsewhere only
+    the output is held and the other nodes settle to it."""
+    vin, load = run["vin"], run["cl"] + run["cx"]
+    band = band_at(levels, vin, point["vm"], cfg)
+    nodes = model.start(run["v0"], load) if eigenvector else {}
+    return run | {"vm": point["vm"], "band": band, "nodes": list(nodes.values()), "node_names": list(nodes),
+                  **release(model.tau(load), point["vm"], band, run["direction"], cfg)}
 
 
-def expac_runs(points, loads, cint, cfg):
-    runs = []
+def plan(points, models, levels, cfg, eigenvector, starts, loads, cx=0.0, tag=""):
+    """The runs of a method, and the (load, vin) keys whose runs could not be set up, with the reason."""
+    runs, failed = [], {}
     for n, (vin, point) in enumerate(points.items()):
         for cl in loads:
-            estimate = tau_estimate(point, cl, cint.at(vin))
-            for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
-                run = {"vin": vin, "v0": v0, "cl": cl, "cx": 0.0, "direction": direction,
-                       "raw": f"p{n}_{load_name(cl)}_{direction}.raw"}
-                runs.append(run | run_steps(estimate, abs(v0 - point["vm"]), cfg))
-    return runs
+            key = (load_name(cl), vin)
+            for direction, v0 in starts(point):
+                run = {"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction,
+                       "raw": f"p{n}_{load_name(cl)}{tag}_{direction}.raw"}
+                try:
+                    model = models.get(vin)
+                    if model is None:
+                        raise MeasureError("no small-signal model at this Vin")
+                    runs.append(released(point, model, levels, run, cfg, eigenvector))
+                except MeasureError as error:
+                    failed[key] = str(error)
+    return [run for run in runs if (load_name(run["cl"]), run["vin"]) not in failed], failed
 
 
-def direct_runs(points, loads, cint, cfg):
-    runs = []
-    for n, (vin, point) in enumerate(points.items()):
-        for cl in loads:
-            estimate = tau_estimate(point, cl, cint.at(vin))
-            for direction, sign in (("up", 1), ("down", -1)):
-                run = {"vin": vin, "v0": point["vm"] + sign * cfg["start"], "cl": cl, "cx": 0.0,
-                       "direction": direction, "raw": f"p{n}_{load_name(cl)}_{direction}.raw"}
-                runs.append(run | run_steps(estimate, cfg["start"], cfg))
-    return runs
-
-
-def simulate(setup, runs, cfg, analysis):
-    raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
-    text = ngspice.render("release.sp", runs=runs, reltol=cfg["reltol"], **setup.context())
+def simulate(setup, runs, cfg, analysis, eigenvector):
+    nodes = list(setup.cell.loop_nodes) if eigenvector else []
+    raws = {run["raw"]: ngspice.Sweep(["time", "v(out)"], -1) for run in runs}
+    text = ngspice.render("release.sp", runs=runs, reltol=cfg["reltol"], start_nodes=nodes, **setup.context())
     return ngspice.run(text, setup.folder(analysis), raws)
 
 
-def released_tau(setup, points, hysteresis, runs, cfg, analysis):
-    """tau up, down and their mean at each Vin and load; a point whose fit fails holds its reason."""
-    data = simulate(setup, runs, cfg, analysis)
-    fits = {}
+def fit_run(run, raw, cfg):
+    """tau of one released run, with the checks on its end and on the two halves of the band."""
+    t, v = raw["time"], raw["v(out)"]
+    past = v[-1] > run["stop"] if run["direction"] == "up" else v[-1] < run["stop"]
+    if not past:
+        raise MeasureError(f"the run ends at {abs(v[-1] - run['vm']) * 1e3:.3g} mV from V_M after "
+                           f"{cfg['limit_tau']} tau, short of the band's top")
+    tau, used, halves = fit_tau(t, v, run["vm"], run["band"], after=run["after"])
+    slope = derivative(t, v)
+    return {"tau": tau, "halves": list(halves), "v": float(np.mean(v[used])), "slope": float(np.mean(slope[used]))}
+
+
+def released_tau(setup, runs, failed, cfg, analysis, eigenvector):
+    """tau up, down and their mean at each load and Vin; a point whose runs fail holds the reason."""
+    data = simulate(setup, runs, cfg, analysis, eigenvector) if runs else {}
+    fits = {key: {"error": reason} for key, reason in failed.items()}
     for run in runs:
-        vin, point = run["vin"], points[run["vin"]]
-        key = (load_name(run["cl"]), vin)
+        fit = fits.setdefault((load_name(run["cl"]), run["vin"]), {})
         try:
-            band = band_at(hysteresis, vin, point["vm"], cfg)
-            raw = data[run["raw"]]
-            t, v = raw["time"], raw["v(out)"]
-            tau, used = fit_tau(t, v, point["vm"], band, after=run["after"])
-            slope = derivative(t, v)
-            fits.setdefault(key, {})[run["direction"]] = {"tau": tau, "v": float(np.mean(v[used])),
-                                                          "slope": float(np.mean(slope[used]))}
+            fit[run["direction"]] = fit_run(run, data[run["raw"]], cfg)
         except MeasureError as error:
-            fit = fits.setdefault(key, {})
             fit["error"] = "; ".join(filter(None, (fit.get("error"), f"{run['direction']}: {error}")))
-    return {key: combine(fit) for key, fit in fits.items()}
+    return {key: combine(fit, cfg["halves"]) for key, fit in fits.items()}
 
 
-def combine(fit):
-    """Up and down: their mean tau, V_M from each, and V_M where the two estimates meet."""
+def combine(fit, tolerance):
+    """Up and down: their mean tau, V_M from each, and V_M where the two estimates meet.
+
+    The band's lower and upper halves are compared as up and down means, like tau itself:
+    the curvature of I_out moves the two directions' halves apart in opposite senses, while
+    a second mode in the start moves them alike."""
     if "error" in fit:
         return {"error": fit["error"]}
     up, down = fit["up"], fit["down"]
+    halves = [(up["halves"][k] + down["halves"][k]) / 2 for k in (0, 1)]
+    why = halves_agree(halves, tolerance)
+    if why:
+        return {"error": why, "halves": halves}
     vm_up, vm_down = up["v"] - up["tau"] * up["slope"], down["v"] - down["tau"] * down["slope"]
-    # V_M(tau) = Vout - tau V'out from each direction; one tau makes them meet
+    # V_M = Vout - tau V'out from each direction; one tau makes the two meet
     tau_meet = (up["v"] - down["v"]) / (up["slope"] - down["slope"])
     return {"tau_up": up["tau"], "tau_down": down["tau"], "tau": (up["tau"] + down["tau"]) / 2,
+            "halves": halves, "halves_up": up["halves"], "halves_down": down["halves"],
             "vm_up": vm_up, "vm_down": vm_down, "tau_meet": tau_meet, "vm": up["v"] - tau_meet * up["slope"]}
 
 
-def expac(setup, points, hysteresis, cint, cfg):
-    runs = expac_runs(points, cfg["loads"], cint, cfg)
-    return nest(released_tau(setup, points, hysteresis, runs, cfg, "expac"))
+def expac(setup, points, levels, models, cfg):
+    """expAC: released at the refined bracket's two ends, one resolving up and one down."""
+    eigenvector = setup.cell.multi_node
+    runs, failed = plan(points, models, levels, cfg, eigenvector,
+                        lambda point: (("up", point["hi"]), ("down", point["lo"])), cfg["loads"])
+    return nest(released_tau(setup, runs, failed, cfg, "expac", eigenvector))
 
 
-def direct(setup, points, hysteresis, cint, cfg):
-    runs = direct_runs(points, cfg["loads"], cint, cfg)
-    return nest(released_tau(setup, points, hysteresis, runs, cfg, "directtau"))
+def direct(setup, points, levels, models, cfg):
+    """Direct tau: released at V_M^newton +/- start at the unseen Vin."""
+    eigenvector = setup.cell.multi_node
+    runs, failed = plan(points, models, levels, cfg, eigenvector, lambda point: (
+        ("up", point["vm"] + cfg["start"]), ("down", point["vm"] - cfg["start"])), cfg["loads"])
+    return nest(released_tau(setup, runs, failed, cfg, "directtau", eigenvector))
 
 
-def expdc(points, hysteresis, cint, cfg):
-    """tau = C_hat / slope on each side of V_M, the slope fitted in the band of the refined window."""
+def known(setup, vin, point, levels, model, cl, cx, cfg):
+    """A known capacitor cx at the output, recovered through the model from direct runs with and without it."""
+    eigenvector = setup.cell.multi_node
+    starts = lambda point: (("up", point["vm"] + cfg["start"]), ("down", point["vm"] - cfg["start"]))
+    runs, failed = [], {}
+    for added, tag in ((0.0, ""), (cx, "_known")):
+        more, missed = plan({vin: point}, {vin: model}, levels, cfg, eigenvector, starts, [cl], added, tag)
+        runs += more
+        failed |= {(key[0] + tag, key[1]): reason for key, reason in missed.items()}
+    for run in runs:
+        run["group"] = "known" if run["cx"] else "bare"
+    data = simulate(setup, runs, cfg, "known", eigenvector) if runs and not failed else {}
+    if failed:
+        raise MeasureError("; ".join(failed.values()))
+    taus = {}
+    for group in ("bare", "known"):
+        fit = {run["direction"]: fit_run(run, data[run["raw"]], cfg) for run in runs if run["group"] == group}
+        both = combine(fit, cfg["halves"])
+        if "error" in both:
+            raise MeasureError(f"{group}: {both['error']}")
+        taus[group] = both["tau"]
+    least, most = 0.5 * cl, 2 * (cl + cx)
+    recovered = model.load_for_tau(taus["known"], least, most) - model.load_for_tau(taus["bare"], least, most)
+    return {"vin": vin, "load": cl, "known": cx, "tau_bare": taus["bare"], "tau_known": taus["known"],
+            "recovered": recovered, "pct": 100 * abs(recovered - cx) / cx}
+
+
+def expdc(points, levels, cint, cfg):
+    """expDC of a single-node cell: tau = C_hat / (dI_out/dVout), the slope fitted in the band of the map window."""
     out = {}
     for cl in cfg["loads"]:
         for vin, point in points.items():
             try:
                 chat = cl + cint.at(vin)
-                out[(load_name(cl), vin)] = expdc_point(point, hysteresis, vin, chat, cfg)
+                out[(load_name(cl), vin)] = expdc_point(point, levels, vin, chat, cfg)
             except MeasureError as error:
                 out[(load_name(cl), vin)] = {"error": str(error)}
     return nest(out)
 
 
-def expdc_point(point, hysteresis, vin, chat, cfg):
-    band = band_at(hysteresis, vin, point["vm"], cfg)
+def expdc_model(points, models, cfg):
+    """expDC of a multi-node loop: the small-signal model's tau."""
+    out = {}
+    for cl in cfg["loads"]:
+        for vin in points:
+            try:
+                if models.get(vin) is None:
+                    raise MeasureError("no small-signal model at this Vin")
+                out[(load_name(cl), vin)] = {"tau": models[vin].tau(cl)}
+            except MeasureError as error:
+                out[(load_name(cl), vin)] = {"error": str(error)}
+    return nest(out)
+
+
+def expdc_point(point, levels, vin, chat, cfg):
+    band = band_at(levels, vin, point["vm"], cfg)
     vout, current = np.asarray(point["window"]["vout"]), np.asarray(point["window"]["i_out"])
     sides = {}
     for direction, sign in (("up", 1), ("down", -1)):

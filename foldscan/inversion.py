@@ -1,21 +1,16 @@
-"""Step 4, inversion: V_M as the stable point of the cell under a controller I_L = p I_out.
+"""Metastability inversion
 
 Efficient Metastability Characterization for Schmitt-Triggers, section III-E. The
-controller senses the current at the cell's pin, which leaves out what the cell's own
-capacitance takes, so near V_M the load sees
-    (C_L - (p - 1) C_int) V'out = -(p - 1) g (Vout - V_M),   g = C_hat / tau,
-and the mode at V_M has the rate (p - 1) g / (C_L - (p - 1) C_int), not (p - 1) / tau.
-tau is expAC's at the same Vin and load (step 3), C_int from cint.CintCurve.
+controller I_L = p I_out senses the current at the cell's pin, so the loaded cell's
+natural frequencies are the roots of (1 - p) N(s) - s C_L D(s), with H = N / D the
+small-signal model at V_M. For p > 1 the one near zero turns stable, and its rate
+sizes the run and is what ln|V'out| must fall at. For a single node, H = g - s C_int,
+the rate is (p - 1) g / (C_L - (p - 1) C_int), not (p - 1) / tau.
 
-The run starts on the seed chord (hyst.Hysteresis.chord) and lasts, by step count,
-(ln(seed error / settle) + 1) tau_inv, tau_inv = 1 / |rate|. It has settled (DR6) when
-
-  - |V'out| / rate < settle at its end: the distance still to go,
-  - ln|V'out| fell over the last tail_inv tau_inv at the predicted rate, within
-    rate_tolerance, and
-  - the end point lies where the map's dI_out/dVout > 0.
-
-An unsettled run reports its end value as its V_M and is a miss; nothing gets a default.
+A run has settled when the distance still to go, |V'out| / rate, is under settle at
+its end, ln|V'out| fell over the last tail_inv time constants at the predicted rate,
+and the end point lies where the map's dI_out/dVout > 0. An unsettled run reports its
+end value as its V_M and is a miss.
 """
 
 import math
@@ -27,15 +22,9 @@ from foldscan.map import window_slope
 from foldscan.measure import MeasureError, derivative
 
 
-def predicted_rate(mode, p, cl):
-    """The rate of the mode at V_M under the controller; negative where it grows (p < 1)."""
-    g = (cl + mode["cint"]) / mode["tau"]
-    return (p - 1) * g / (cl - (p - 1) * mode["cint"])
-
-
 def run_length(rate, seed_error, settings):
     tau_inv = 1 / abs(rate)
-    span = (math.log(max(seed_error, settings["settle"]) / settings["settle"]) + 1) * tau_inv
+    span = (math.log(max(seed_error, settings["settle"]) / settings["settle"]) + settings["margin_inv"]) * tau_inv
     step = tau_inv / settings["steps_per_tau_inv"]
     return {"tstop": span, "tmax": step, "tstep": step}
 
@@ -61,24 +50,29 @@ def settle(t, v, rate, point, settings):
             "rate": float(fell), "predicted_rate": float(rate), "remaining": float(remaining)}
 
 
-def runs_for(points, hysteresis, modes, p, settings):
-    runs = []
+def runs_for(points, hysteresis, models, p, settings):
+    """The runs, and the Vin whose model gives no rate to size a run by, with the reason."""
+    runs, failed = [], {}
     for n, (vin, point) in enumerate(points.items()):
         seed = float(hysteresis.chord(vin))
-        rate = predicted_rate(modes[vin], p, settings["load"])
+        try:
+            rate = models[vin].inversion_rate(p, settings["load"])
+        except MeasureError as error:
+            failed[vin] = {"settled": False, "why": str(error), "seed": seed}
+            continue
         sized = run_length(rate, abs(seed - point["vm"]), settings)
         runs.append({"vin": vin, "v0": seed, "p": p, "cl": settings["load"], "rate": rate, "raw": f"p{n}.raw", **sized})
-    return runs
+    return runs, failed
 
 
-def run(setup, points, hysteresis, modes, p, settings):
-    """V_M^inv at each Vin of points; modes holds expAC's tau and C_int there (settings['load'])."""
-    runs = runs_for(points, hysteresis, modes, p, settings)
+def run(setup, points, hysteresis, models, p, settings):
+    """V_M^inv at each Vin of points, each run sized by the small-signal model there."""
+    runs, failed = runs_for(points, hysteresis, models, p, settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
     context = {**setup.context(), "instance": setup.cell.instance(setup.nodes("y"))}
     text = ngspice.render("inversion.sp", runs=runs, reltol=settings["reltol"], **context)
-    data = ngspice.run(text, setup.folder("inversion"), raws)
-    out = {}
+    data = ngspice.run(text, setup.folder("inversion"), raws) if runs else {}
+    out = dict(failed)
     for r in runs:
         raw = data[r["raw"]]
         try:
@@ -86,4 +80,4 @@ def run(setup, points, hysteresis, modes, p, settings):
         except MeasureError as error:
             out[r["vin"]] = {"vm": float(raw["v(out)"][-1]), "settled": False, "why": str(error)}
         out[r["vin"]] |= {"seed": r["v0"], "t_run": r["tstop"]}
-    return out
+    return dict(sorted(out.items()))

@@ -142,7 +142,7 @@ def repel_runs(points, settings, step):
     runs = []
     for n, (vin, point) in enumerate(points.items()):
         for side, v0 in (("above", point["hi"] + step), ("below", point["lo"] - step)):
-            runs.append({"vin": vin, "v0": v0, "cl": settings["load"], "cx": 0.0, "side": side,
+            runs.append({"vin": vin, "v0": v0, "cl": settings["load"], "cx": 0.0, "side": side, "nodes": [],
                          "raw": f"repel{n}_{side}.raw", **tran})
     return runs
 
@@ -157,7 +157,7 @@ def repel(setup, points, settings, step):
     """map_repel: the tested Vin whose V_M^map does not repel transients on both sides."""
     runs = repel_runs(points, settings, step)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
-    text = ngspice.render("release.sp", runs=runs, reltol=settings["reltol"], **setup.context())
+    text = ngspice.render("release.sp", runs=runs, reltol=settings["reltol"], start_nodes=[], **setup.context())
     data = ngspice.run(text, setup.folder("repel"), raws)
     failing = []
     for n, vin in enumerate(points):

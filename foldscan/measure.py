@@ -1,4 +1,4 @@
-"""Measurement definitions shared by the methods (architecture section 3, 'Signs and names').
+"""Signs, brackets and the tau band
 
 I_out is the current the cell drives into its forced output node: positive charges a
 load. At fixed Vin a root of I_out(Vout) is metastable where dI_out/dVout > 0 and
@@ -50,7 +50,7 @@ def derivative(t, v):
 
 
 def tau_band(vm, roots, lo, hi, share):
-    """The band of |Vout - V_M| where every tau estimate is taken (DR2).
+    """The band of |Vout - V_M| where every tau estimate is taken.
 
     From lo to hi, capped at share of the distance to the nearer other root (a stable
     branch at this Vin); where the cap falls to lo or below, the band does not fit and
@@ -69,28 +69,45 @@ def band_at(levels, vin, vm, settings):
     return tau_band(vm, levels.stable_levels(vin), settings["band"][0], settings["band"][1], settings["share"])
 
 
-def run_steps(tau_estimate, start_distance, settings):
-    """A released run's length and step, by count: from the start out past the band's top plus
-    a margin of tau, settings["steps_per_tau"] steps a tau; the first drop_tau tau are dropped."""
-    taus = math.log(settings["band"][1] / max(start_distance, 1e-6)) + settings["margin_tau"]
-    step = tau_estimate / settings["steps_per_tau"]
-    return {"tstop": taus * tau_estimate, "tmax": step, "tstep": step, "after": settings["drop_tau"] * tau_estimate}
+def release(tau, vm, band, direction, settings):
+    """A released run's step, stop level and time limit, all by count from the model's tau.
+
+    The run halts where the output passes the band's top; one that has not by limit_tau
+    tau ends short of it and fails. The first drop_tau tau are left out of the fit."""
+    step = tau / settings["steps_per_tau"]
+    stop = vm + band[1] if direction == "up" else vm - band[1]
+    return {"tstop": settings["limit_tau"] * tau, "tmax": step, "tstep": step, "stop": stop,
+            "after": settings["drop_tau"] * tau}
 
 
 def fit_tau(t, v, vm, band, after=0.0, least=5):
     """tau from the slope of ln|V'out| against t over the samples in the band, after time `after`.
 
-    Returns (tau, mask of the samples used). A trace that never enters the band, or does
-    not grow away from V_M in it, is an error.
+    Returns (tau, mask of the samples used, (tau of the band's lower half, of its upper half)),
+    the halves split at the band's geometric middle. A trace that never enters the band, or
+    does not grow away from V_M in it, is an error.
     """
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     slope = derivative(t, v)
     distance = np.abs(v - vm)
     used = (distance >= band[0]) & (distance <= band[1]) & (t >= after) & (slope * (v - vm) > 0)
-    if used.sum() < least:
-        raise MeasureError(f"{used.sum()} samples of the trace lie in the band {band[0] * 1e3:g}-{band[1] * 1e3:.3g} mV "
-                           f"and leave V_M; the fit needs {least}")
-    rate = np.polyfit(t[used], np.log(np.abs(slope[used])), 1)[0]
-    if not rate > 0:
-        raise MeasureError(f"ln|V'out| does not grow in the band (slope {rate:.3g} /s)")
-    return 1 / rate, used
+    middle = math.sqrt(band[0] * band[1])
+    halves = []
+    for part in (used & (distance < middle), used & (distance >= middle), used):
+        if part.sum() < least:
+            raise MeasureError(f"{part.sum()} samples of the trace lie in the band {band[0] * 1e3:g}-"
+                               f"{band[1] * 1e3:.3g} mV (or one half of it) and leave V_M; the fit needs {least}")
+        rate = np.polyfit(t[part], np.log(np.abs(slope[part])), 1)[0]
+        if not rate > 0:
+            raise MeasureError(f"ln|V'out| does not grow in the band (slope {rate:.3g} /s)")
+        halves.append(1 / rate)
+    return halves[2], used, (halves[0], halves[1])
+
+
+def halves_agree(halves, tolerance):
+    """Why the two halves of the band disagree, or '' where they agree within tolerance."""
+    lower, upper = halves
+    if abs(lower / upper - 1) > tolerance:
+        return (f"the band's halves give {lower * 1e12:.4g} and {upper * 1e12:.4g} ps, more than "
+                f"{tolerance:.0%} apart: the start excites a second mode")
+    return ""

@@ -1,9 +1,4 @@
-"""Render a deck, run it as one ngspice process in its own folder, and read its raw files.
-
-Every failure is an error naming the deck: an ngspice error in the log, a failed .meas,
-a non-zero exit, or a raw file that is missing, cut short, or whose vectors, sweep
-values or lengths differ from what the deck asked for. Nothing gets a default.
-"""
+"""ngspice runs and raw files"""
 
 import re
 import subprocess
@@ -16,7 +11,7 @@ from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from foldscan import ROOT
 
 DECKS = ROOT / "decks"
-# ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, unless told here (DR8).
+# ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, unless told here.
 SPICEINIT = "set num_threads=1\nset filetype=binary\n"
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no convergence|"
                     r"singular matrix|unable to open|undefined parameter|is not a valid|no such vector|"
@@ -35,6 +30,7 @@ class Sweep:
     points: int
     expect: dict = field(default_factory=dict)  # vector -> exact values (sweep order check)
     ends: dict = field(default_factory=dict)  # vector -> its last value (a transient's stop time)
+    complex: bool = False  # an AC or pole-zero run: the vectors keep their imaginary parts
 
 
 def render(template, **context):
@@ -43,8 +39,10 @@ def render(template, **context):
     return env.get_template(template).render(**context)
 
 
-def run(deck, folder, raws, timeout=None):
-    """Run deck text in folder; return {raw name: {vector: array}} for the expected raw files."""
+def run(deck, folder, raws, timeout=None, allow=None):
+    """Run deck text in folder; return {raw name: {vector: array}} for the expected raw files.
+
+    allow: a pattern of log lines that the caller reads itself instead of failing on them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.raw"):
@@ -61,12 +59,12 @@ def run(deck, folder, raws, timeout=None):
         raise NgspiceError(f"{path}: ngspice did not finish in {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    check_log(log, path, done.returncode)
+    check_log(log, path, done.returncode, allow)
     return {name: read_raw(folder / name, sweep, path) for name, sweep in raws.items()}
 
 
-def check_log(log, deck, returncode=0):
-    bad = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+def check_log(log, deck, returncode=0, allow=None):
+    bad = [line.strip() for line in log.splitlines() if _ERROR.search(line) and not (allow and re.search(allow, line))]
     if bad:
         raise NgspiceError(f"{deck}: ngspice: {bad[0]}" + (f" (+{len(bad) - 1} more)" if len(bad) > 1 else ""))
     if returncode != 0:
@@ -83,26 +81,52 @@ def read_raw(path, sweep, deck="the deck"):
     try:
         raw = RawRead(str(path), verbose=False)
         names = [name.lower() for name in raw.get_trace_names()]
-        data = {name: np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex)) for name in names}
+        flags = str(raw.get_raw_property("Flags")).lower()
+        data = {name: np.asarray(raw.get_trace(name).get_wave()) for name in names}
     except NgspiceError:
         raise
     except Exception as error:  # spicelib's own reasons: cut short, garbled header
         raise NgspiceError(f"{deck}: raw file {path.name} can't be read: {error}") from None
+    if sweep.complex != ("complex" in flags):
+        want = "complex" if sweep.complex else "real"
+        raise NgspiceError(f"{deck}: raw file {path.name} is not {want} ({flags or 'no flags'})")
     missing = [vector for vector in sweep.vectors if vector.lower() not in data]
     if missing:
         raise NgspiceError(f"{deck}: raw file {path.name} lacks {', '.join(missing)}")
-    values = {vector: data[vector.lower()] for vector in sweep.vectors}
+    kind = complex if sweep.complex else float
+    values = {vector: np.asarray(data[vector.lower()], dtype=complex if sweep.complex else None).astype(kind)
+              for vector in sweep.vectors}
     lengths = {len(value) for value in values.values()}
     if lengths != {sweep.points} and sweep.points >= 0:
         raise NgspiceError(f"{deck}: raw file {path.name} has {sorted(lengths)} points, the deck asked for {sweep.points}")
+    if not all(np.all(np.isfinite(value)) for value in values.values()):
+        raise NgspiceError(f"{deck}: raw file {path.name} holds a value that is not a number")
     for vector, expected in sweep.expect.items():
-        got = values[vector]
-        if len(got) != len(expected) or not np.allclose(got, expected, rtol=0, atol=1e-9):
+        got = np.real(values[vector])
+        if len(got) != len(expected) or not np.allclose(got, expected, rtol=1e-12, atol=1e-9):
             raise NgspiceError(f"{deck}: raw file {path.name}: {vector} does not follow the deck's sweep order")
     for vector, last in sweep.ends.items():
         if not len(values[vector]) or abs(values[vector][-1] - last) > 1e-6 * abs(last):
             raise NgspiceError(f"{deck}: raw file {path.name}: {vector} does not end at {last:g}")
     return values
+
+
+def read_poles(path, deck="the deck"):
+    """The poles of a .pz run's raw file (write FILE all), as complex numbers in 1/s."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{deck}: raw file {path.name} is missing")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        names = [name for name in raw.get_trace_names() if name.lower().startswith("v(pole(")]
+        poles = [complex(np.asarray(raw.get_trace(name).get_wave())[0]) for name in names]
+    except Exception as error:  # spicelib's own reasons: cut short, garbled header
+        raise NgspiceError(f"{deck}: raw file {path.name} can't be read: {error}") from None
+    if not poles or not all(np.isfinite(pole) for pole in poles):
+        raise NgspiceError(f"{deck}: raw file {path.name} holds no poles, or one that is not a number")
+    return poles
 
 
 @dataclass

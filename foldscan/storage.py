@@ -1,18 +1,8 @@
-"""The static latch's storage loop in hold mode: map, Newton and inversion at its one metastable point.
-
-With GATE low and D low the input gate is off and foldscan_dlatch is a two-inverter loop
-closed through its feedback gate (Analysis of Metastable Operation in a CMOS Dynamic
-D-Latch, section 2). Q is forced for the map, whose I_out(Q) has two stable roots and one
-metastable root between them; the methods of steps 2 to 5 run there, and its small-signal
-tau (expAC) is the cross-check for the latch's skew fit (step 6, not built yet).
-
-HoldLevels stands in for the Schmitt triggers' hysteresis: the two stable roots are the
-'branches', and the chord is the level midway between them.
-"""
+"""Static latch storage loop in hold"""
 
 import numpy as np
 
-from foldscan import cint, expfit, inversion, loopgain, newton
+from foldscan import admittance, cint, expfit, inversion, loopgain, newton
 from foldscan import map as dcmap
 from foldscan.measure import MeasureError
 
@@ -20,7 +10,7 @@ VIN = 0.0  # D; in hold its gate is off, so the map has this one row
 
 
 class HoldLevels:
-    """The stable roots of the hold loop, in the shape that the methods ask a hysteresis for."""
+    """The hold loop's two stable roots, in the shape that the methods ask a hysteresis for."""
 
     def __init__(self, low, high):
         if not low < high:
@@ -41,19 +31,6 @@ class HoldLevels:
         return self.chord(vin)
 
 
-class PointCint:
-    """C_int measured at the one Vin of the loop."""
-
-    def __init__(self, by_vin):
-        value = by_vin[VIN]
-        if "error" in value:
-            raise MeasureError(f"C_int of the hold loop: {value['error']}")
-        self.value = value["cint"]
-
-    def at(self, vin):
-        return self.value
-
-
 def stable_roots(vout, current):
     """The falling sign changes of I_out: the stable roots, by linear interpolation."""
     falling = np.flatnonzero((current[:-1] > 0) & (current[1:] <= 0))
@@ -62,13 +39,22 @@ def stable_roots(vout, current):
     return [float(vout[k] - current[k] * (vout[k + 1] - vout[k]) / (current[k + 1] - current[k])) for k in falling]
 
 
-def run(setup, config):
-    """Every figure of the hold loop; a method that fails holds its reason."""
+def attempt(out, name, function, *args):
+    """Run one method; a method that fails holds its reason, and the ones after it still run."""
+    try:
+        out[name] = function(*args)
+        return out[name]
+    except MeasureError as error:
+        out[name] = {"error": f"{type(error).__name__}: {error}"}
+        return None
+
+
+def run(setup, config, loads, inversion_settings):
+    """Every figure of the hold loop at its one metastable point; loads of the model, and the inversion's settings."""
     out, step = {}, config["map"]["refine_step"] * 2
     table = dcmap.coarse_row(setup, VIN, step)
-    low, high = stable_roots(table.vout, table.current[0])
-    levels = HoldLevels(low, high)
-    out["stable"] = [low, high]
+    levels = HoldLevels(*stable_roots(table.vout, table.current[0]))
+    out["stable"] = [levels.low, levels.high]
     brackets = dcmap.coarse_brackets(table, levels, [VIN])
     points = dcmap.refine(setup, brackets, levels, config["map"]["refine_step"], config["tau"]["band"][1])
     out["map"] = points[VIN]["vm"]
@@ -76,16 +62,35 @@ def run(setup, config):
     out["newton"] = found
     gains = loopgain.run(setup, points, config["loopgain"])[VIN]
     out["loopgain"] = gains
+    if found["vm"] is None:
+        out["error"] = f"Newton fell off the metastable point: {found['fell']}"
+        return out
+
+    # small-signal model and its second simulations
+    entry = admittance.run(setup, {VIN: found["vm"]}, loads, config["model"])[VIN]
+    out["model"] = entry
+    if "error" in entry:
+        out["error"] = entry["error"]
+        return out
+    model = admittance.Model.from_summary(entry)
+    models = {VIN: model}
+    check_load = config["model"]["check_load"]
+    attempt(out, "pz", admittance.pz, setup, VIN, entry, check_load, config["model"])
+    start = {VIN: {**points[VIN], "vm": found["vm"]}}
+    attempt(out, "known", expfit.known, setup, VIN, start[VIN], levels, model, check_load, config["cint"]["known"],
+            config["tau"])
+
+    # transients on the eigenvector, and the single-node C_int as a finding
+    tau = config["tau"]
+    out["expac"] = {load: by_vin[VIN] for load, by_vin in expfit.expac(setup, points, levels, models, tau).items()}
+    out["direct"] = {load: by_vin[VIN] for load, by_vin in expfit.direct(setup, start, levels, models, tau).items()}
+    out["expdc"] = {load: by_vin[VIN] for load, by_vin in expfit.expdc_model(points, models, tau).items()}
+    out["cint"] = cint.run(setup, levels, points, models, config["cint"], tau)["by_vin"][VIN]
+
+    # inversion with p from the loop gain
     try:
-        measured = cint.run(setup, levels, points, config["cint"], config["tau"])
-        out["cint"] = measured["by_vin"][VIN]
-        curve = PointCint(measured["by_vin"])
-        tau = expfit.expac(setup, points, levels, curve, config["tau"])
-        out["expac"] = {load: by_vin[VIN] for load, by_vin in tau.items()}
-        load = expfit.load_name(config["inversion"]["load"])
-        mode = {"tau": out["expac"][load]["tau"], "cint": curve.at(VIN)}
         p = loopgain.p_from(gains["a2"])
-        out["inversion"] = {"p": p, **inversion.run(setup, points, levels, {VIN: mode}, p, config["inversion"])[VIN]}
+        out["inversion"] = {"p": p, **inversion.run(setup, points, levels, models, p, inversion_settings)[VIN]}
     except MeasureError as error:
-        out["error"] = f"{type(error).__name__}: {error}"
+        out["inversion"] = {"error": f"MeasureError: {error}"}
     return out

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from foldscan import loopgain, pending, report
+from foldscan import compare, loopgain, pending, report
 
 CELL = "cell_a"
 LATCH = "latch_a"
@@ -143,7 +143,9 @@ def test_left_out_steps_state_their_reason_and_draw_no_tau(tmp_path):
     text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
     for step in ("expac", "expdc", "direct"):
         assert f"- {step}: left out: {LEFT}" in text
-    assert "| left out | left out | left out |" in text  # the run-time table
+    head, row = [line.split(" | ") for line in text.splitlines() if line.startswith(("| cell |", f"| {CELL} |"))][:2]
+    timing = dict(zip(head, row))  # the run-time table by column
+    assert [timing[step] for step in ("expac", "expdc", "direct")] == ["left out"] * 3
     assert "tau_expac_2f" not in text
     for plot in ("tau", "tauerr", "vm"):
         assert not (tmp_path / "out" / f"{plot}_{CELL}.png").exists(), plot
@@ -152,7 +154,7 @@ def test_left_out_steps_state_their_reason_and_draw_no_tau(tmp_path):
 def test_a_failed_tau_is_counted_not_plotted(tmp_path):
     content = summary()
     content["direct"]["2f"]["1"] = {"error": "up: the band does not fit between the roots"}
-    gate = report.compare.gates(content, [], 0.5)["tau_expac_2f"]
+    gate = compare.gates(content, [], 0.5)["tau_expac_2f"]
     values, fails = report.gate_values(gate)
     assert (len(values), fails) == (1, 1)
     assert None not in values
@@ -230,7 +232,7 @@ def test_an_unsettled_point_shows_its_reason(tmp_path):
 
 
 def test_newton_fall_offs_and_named_points_are_misses(tmp_path, monkeypatch):
-    monkeypatch.setattr(report.compare, "spec_limit", lambda row, spec=None: 5.0)  # a row for every figure
+    monkeypatch.setattr(compare, "spec_limit", lambda row, spec=None: 5.0)  # a row for every figure
     content = summary()
     first = "dI_out/dVout = -1e-06 A/V: not a metastable root"
     content["newton"]["by_vin"]["1"] = {"vm": None, "solution": 1.79, "seed": 1.3, "fell": "10.0 mV from a stable branch",
