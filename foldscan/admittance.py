@@ -216,7 +216,7 @@ class Model:
         if not low <= tau <= high:
             raise MeasureError(f"tau {tau * 1e12:.4g} ps lies outside the model's {low * 1e12:.4g} to "
                                f"{high * 1e12:.4g} ps for loads of {least * 1e15:g} to {most * 1e15:g} fF")
-        return brentq(lambda cl: self.tau(cl) - tau, least, most, xtol=1e-22, rtol=1e-12)
+        return brentq(lambda cl: self.tau(cl) - tau, least, most, xtol=most * 1e-13, rtol=1e-12)
 
 
 def crossing(omega, h, cl):

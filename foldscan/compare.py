@@ -210,8 +210,8 @@ def stale_vm(summary, rows, limit):
 def model_slope(summary):
     """The worst |H(0) / DC slope - 1| (%) over the tested Vin; a Vin without a model is unbounded."""
     model = summary["model"]
-    return max((abs(model["by_vin"][vin]["slope_pct"]) if "slope_pct" in model["by_vin"].get(vin, {}) else math.inf)
-               for vin in model["tested"])
+    return max(((abs(model["by_vin"][vin]["slope_pct"]) if "slope_pct" in model["by_vin"].get(vin, {}) else math.inf)
+                for vin in model["tested"]), default=math.inf)
 
 
 def model_pz(summary):

@@ -8,6 +8,7 @@ from foldscan.report.common import plain, this_run
 from foldscan.report.hold import hold_section
 from foldscan.report.loop import step4_section
 from foldscan.report.maps import cint_table, figures_table, vm_table
+from foldscan.report.model import model_section
 from foldscan.report.newton import newton_section
 from foldscan.report.plots import PLOTS, draw_cell, gate_values
 from foldscan.report.proof import proof_section
@@ -59,6 +60,7 @@ def cell_section(summary, drawn, gates, rows, margin):
     lines += step3_section(summary, drawn)
     lines += step4_section(summary, drawn)
     lines += newton_section(summary)
+    lines += model_section(summary, drawn)
     lines += proof_section(summary, drawn, gates, rows, margin)
     lines += ["Errors:" if errors else "Errors: none.", ""]
     lines += [f"- {step}: {plain(reason)}" for step, reason in errors.items()]

@@ -13,7 +13,7 @@ from foldscan.report.proof import proof_panels
 from foldscan.report.reading import STEP3, good, highest_a2, inversion_offsets, loads, vins
 
 # Plots per cell, in drawing order
-PLOTS = ("map", "tau", "tauerr", "vm", "loopgain", "inversion", "proof")
+PLOTS = ("map", "tau", "tauerr", "vm", "loopgain", "inversion", "model", "proof")
 
 
 def draw_cell(summary, gates, out):
@@ -24,9 +24,11 @@ def draw_cell(summary, gates, out):
              "vm": "vm_map" in summary and any(m in summary for m in compare.METHODS),
              "loopgain": "loopgain" in summary,
              "inversion": "inversion" in summary and bool(inversion_offsets(summary)),
+             "model": "model" in summary and any("loads" in entry for entry in summary["model"]["by_vin"].values()),
              "proof": "vm_map" in summary}
     draw = {"map": draw_map, "tau": draw_tau, "tauerr": lambda s, path: draw_tauerr(s, gates, path),
-            "vm": draw_vm, "loopgain": draw_loopgain, "inversion": draw_inversion, "proof": draw_proof}
+            "vm": draw_vm, "loopgain": draw_loopgain, "inversion": draw_inversion, "model": draw_model,
+            "proof": draw_proof}
     drawn = {}
     for plot in PLOTS:
         png = out / f"{plot}_{summary['cell']}.png"
@@ -209,6 +211,29 @@ def draw_inversion(summary, path):
         ax.xaxis.label.set_size(8)
         ax.yaxis.label.set_size(8)
     figure.suptitle(title(summary, "V_M of the inversion against the map"), fontsize=9)
+    save(figure, path)
+
+
+def draw_model(summary, path):
+    """The model's tau against Vin at each of its loads, with expAC at the tested and direct at the unseen Vin."""
+    by_vin = summary["model"]["by_vin"]
+    names = loads({name for entry in by_vin.values() for name in entry.get("loads", {})})
+    figure = new_figure()
+    ax = figure.add_subplot()
+    for k, name in enumerate(names):
+        color = f"C{k}"
+        line = [(float(vin), by_vin[vin]["loads"][name]["tau"] * PS) for vin in vins(by_vin)
+                if name in by_vin[vin].get("loads", {})]
+        ax.plot(*zip(*line), lw=0.8, color=color, label=f"model {name}F")
+        for method, style in (("expac", dict(marker="^", mfc="none")), ("direct", dict(marker="o", mfc="none"))):
+            points = good(summary.get(method, {}).get(name, {}), "tau")
+            if points:
+                vin, tau = np.array(points).T
+                ax.plot(vin, tau * PS, ls="none", ms=4, color=color, label=f"{STYLE[method]} {name}F", **style)
+    plain_log(ax)
+    ax.set(xlabel="Vin [V]", ylabel="tau [ps]")
+    ax.set_title(title(summary, "tau of the small-signal model"), fontsize=9)
+    ax.legend(fontsize=6, ncols=2)
     save(figure, path)
 
 

@@ -11,12 +11,20 @@ from foldscan.report.common import MV, plain
 # Summary sections and their steps
 SECTIONS = {"hyst": "hyst", "map": "map", "vm_map": "refine", "vm_map_unseen": "refine", "cint": "cint",
             "map_repel": "repel", "expac": "expac", "expdc": "expdc", "direct": "direct",
-            "loopgain": "loopgain", "inversion": "inversion", "newton": "newton"}
+            "loopgain": "loopgain", "inversion": "inversion", "newton": "newton", "model": "admittance",
+            "pz": "pz", "known": "known"}
+MULTI_NODE_ONLY = {"known"}
 STEP3 = ("expac", "expdc", "direct")
+
+# Methods of the hold loop, in the order it runs them
+HOLD_METHODS = ("model", "pz", "known", "expac", "direct", "expdc", "cint", "inversion")
 
 # Keys a point must hold
 SETTLED_KEYS = {"vm", "rate", "predicted_rate", "remaining", "t_run"}
 NEWTON_KEYS = {"vm", "solution", "seed", "fell", "reseeded"}
+MODEL_KEYS = {"order", "residual", "band", "nodes", "vm", "h0", "dh0", "slope_dc", "slope_pct", "loads"}
+PZ_KEYS = {"vin", "load", "tau_pz", "tau_model", "pct", "search", "poles"}
+KNOWN_KEYS = {"vin", "load", "known", "tau_bare", "tau_known", "recovered", "pct"}
 
 
 def load(path, cell):
@@ -26,10 +34,11 @@ def load(path, cell):
     summary = json.loads(path.read_text())
     if summary.get("cell") != cell:
         raise ValueError(f"{path} holds cell {summary.get('cell')!r}, not {cell}")
-    for key in ("corner", "errors", "left_out", "seconds", "ngspice_runs"):
+    for key in ("corner", "errors", "left_out", "seconds", "ngspice_runs", "multi_node"):
         if key not in summary:
             raise ValueError(f"{path} has no {key!r}")
-    for section, step in SECTIONS.items():
+    for section in expected(summary):
+        step = SECTIONS[section]
         if section not in summary and step not in summary["errors"] and step not in summary["left_out"]:
             raise ValueError(f"{path} has no {section!r} and no error or left_out for step {step!r}")
     if "map" in summary:
@@ -44,6 +53,11 @@ def load(path, cell):
             for vin, value in by_vin.items():
                 if "tau" not in value and "error" not in value:
                     raise ValueError(f"{path}: {method} {load_name} at Vin {vin} has neither tau nor error")
+    if "model" in summary:
+        check_model(path, summary["model"])
+    for section, keys in (("pz", PZ_KEYS), ("known", KNOWN_KEYS)):
+        if section in summary and not keys <= set(summary[section]):
+            raise ValueError(f"{path}: {section} lacks {', '.join(sorted(keys - set(summary[section])))}")
     if "loopgain" in summary:
         check_loopgain(path, summary["loopgain"])
     if "inversion" in summary:
@@ -51,6 +65,33 @@ def load(path, cell):
     if "newton" in summary:
         check_newton(path, summary)
     return summary
+
+
+def expected(summary):
+    """The sections a cell's summary must hold or explain: known belongs to the multi-node loops only."""
+    return [section for section in SECTIONS if summary["multi_node"] or section not in MULTI_NODE_ONLY]
+
+
+def check_model(path, model):
+    """A model or the reason it failed at each Vin, and one at or for every tested Vin."""
+    if not {"by_vin", "tested"} <= set(model):
+        raise ValueError(f"{path}: model lacks by_vin or tested")
+    missing = [vin for vin in model["tested"] if vin not in model["by_vin"]]
+    if missing:
+        raise ValueError(f"{path}: model has no entry at the tested Vin {', '.join(missing)}")
+    for vin, entry in model["by_vin"].items():
+        check_model_entry(f"{path}: model at Vin {vin}", entry)
+
+
+def check_model_entry(where, entry):
+    if "error" in entry:
+        return
+    missing = MODEL_KEYS - set(entry)
+    if missing:
+        raise ValueError(f"{where} lacks {', '.join(sorted(missing))} and gives no error")
+    for name, value in entry["loads"].items():
+        if "tau" not in value:
+            raise ValueError(f"{where} has no tau at {name}F")
 
 
 def check_newton(path, summary):
@@ -154,7 +195,7 @@ def inversion_offsets(summary):
 
 
 def load_hold(path, cell):
-    """The hold loop's file; each of C_int, expAC and the inversion measured or its error given."""
+    """The hold loop's file; each method measured, its entry's error given, or the error that stopped the study."""
     hold = json.loads(path.read_text())
     if hold.get("cell") != cell or hold.get("study") != "hold":
         raise ValueError(f"{path} holds {hold.get('cell')!r}, study {hold.get('study')!r}, not {cell} in hold")
@@ -164,7 +205,20 @@ def load_hold(path, cell):
     if len(hold["stable"]) != 2 or not {"a2", "closes"} <= set(hold["loopgain"]):
         raise ValueError(f"{path}: stable holds {len(hold['stable'])} roots, not 2, or loopgain lacks a2 or closes")
     check_newton_point(f"{path}: newton", hold["newton"])
-    for key in ("cint", "expac", "inversion"):
+    for key in HOLD_METHODS:
         if key not in hold and "error" not in hold:
             raise ValueError(f"{path} has no {key!r} and no error that says why")
+    if "model" in hold:
+        check_model_entry(f"{path}: model", hold["model"])
+    for key, keys in (("pz", PZ_KEYS), ("known", KNOWN_KEYS), ("cint", {"cint"}), ("inversion", {"p", "settled"})):
+        entry = hold.get(key, {"error": ""})
+        if "error" not in entry and not keys <= set(entry):
+            raise ValueError(f"{path}: {key} lacks {', '.join(sorted(keys - set(entry)))} and gives no error")
+    for method in STEP3:
+        for name, value in hold.get(method, {}).items():
+            if "tau" not in value and "error" not in value:
+                raise ValueError(f"{path}: {method} at {name}F has neither tau nor error")
+    inversion = hold.get("inversion", {})
+    if "error" not in inversion and inversion.get("settled") is False and not inversion.get("why"):
+        raise ValueError(f"{path}: the inversion did not settle and gives no reason")
     return hold

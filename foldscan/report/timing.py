@@ -23,6 +23,7 @@ METHOD_TIMES = (("map + refine", ("map", "refine"), "tested and unseen", "map"),
                 ("expDC", ("expdc",), "tested", "expDC"),
                 ("inversion", ("inversion",), "tested, simulated", "inversion"),
                 ("Newton", ("newton",), "tested and unseen", "static"),
+                ("small-signal model", ("admittance",), "tested and unseen", None),
                 ("direct", ("direct",), "unseen", None))
 
 
@@ -30,17 +31,22 @@ def timing_table(summaries):
     """Wall time of each step and the ngspice runs, one row per cell."""
     lines = ["## Run time", "",
              "Wall time of each step in seconds (expdc runs no ngspice and is not timed); a step that was not "
-             "run shows its error or the reason it is left out below.",
+             "run shows its error or the reason it is left out below. The small-signal model is the admittance "
+             "step, checked by pz and, on the multi-node loops, by known.",
              "", "| cell | " + " | ".join(STEPS) + " | total | ngspice runs |", "|---" * (len(STEPS) + 3) + "|"]
     for s in summaries:
         lines.append(f"| {s['cell']} | " + " | ".join(step_time(s, step) for step in STEPS) +
                      f" | {sum(s['seconds'].values()):.2f} | {s['ngspice_runs']} |")
+    lines += ["", *(f"Step {step} runs on the multi-node loops only, so it shows - for the single-node cells."
+                    for step in study.ONLY)]
     return lines + [""]
 
 
 def step_time(summary, step):
     if step in summary["seconds"]:
         return f"{summary['seconds'][step]:.2f}"
+    if step in study.ONLY and not summary["multi_node"]:
+        return "-"
     if step in summary["left_out"]:
         return "left out"
     if step in summary["errors"]:

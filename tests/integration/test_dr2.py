@@ -1,13 +1,14 @@
-"""DR2 on foldscan_schmitt6 at tt: at Vin 0.89 V, expAC, expDC and the direct runs within 5 % of each
-other at both loads of study.toml [tau] (2 fF, comparable to C_int, and 10 fF).
+"""Three tau estimates on foldscan_schmitt6
 
-Built from the product's own steps: hyst, a coarse map at 10 mV steps, the refined windows padded by
-the band's top, C_int at three Vin (so C_int(Vin) has points on both sides of 0.89 V), then step 3.
+At Vin 0.89 V, expAC, expDC and the direct runs lie within 5 % of each other at both loads of
+study.toml [tau] (2 fF, comparable to C_int, and 10 fF). Built from the product's own steps: hyst,
+a coarse map at 10 mV steps, the refined windows, Newton, the small-signal model, C_int at three
+Vin (so C_int(Vin) has points on both sides of 0.89 V), then step 3.
 """
 
 import pytest
 
-from foldscan import cint, expfit, hyst, study
+from foldscan import admittance, cint, expfit, hyst, newton, study
 from foldscan import map as dcmap
 
 pytestmark = pytest.mark.ngspice
@@ -24,24 +25,38 @@ def hysteresis(schmitt6):
 
 
 @pytest.fixture(scope="module")
-def points(schmitt6, hysteresis):
-    table = dcmap.coarse(schmitt6, 0.01, 0.01)
+def table(schmitt6):
+    return dcmap.coarse(schmitt6, 0.01, 0.01)
+
+
+@pytest.fixture(scope="module")
+def points(schmitt6, hysteresis, table):
     brackets = dcmap.coarse_brackets(table, hysteresis, CINT_VIN)
     return dcmap.refine(schmitt6, brackets, hysteresis, SETTINGS["map"]["refine_step"], TAU["band"][1])
 
 
 @pytest.fixture(scope="module")
-def cint_measured(schmitt6, hysteresis, points):
-    return cint.run(schmitt6, hysteresis, points, SETTINGS["cint"], TAU)
+def models(schmitt6, hysteresis, table, points):
+    """The small-signal model at V_M^newton of each Vin."""
+    found = newton.run(schmitt6, points, hysteresis, table, SETTINGS["newton"])
+    entries = admittance.run(schmitt6, {vin: value["vm"] for vin, value in found.items()}, TAU["loads"],
+                             SETTINGS["model"])
+    return {vin: admittance.Model.from_summary(entry) for vin, entry in entries.items()}
 
 
 @pytest.fixture(scope="module")
-def taus(schmitt6, hysteresis, points, cint_measured):
+def cint_measured(schmitt6, hysteresis, points, models):
+    return cint.run(schmitt6, hysteresis, points, models, SETTINGS["cint"], TAU)
+
+
+@pytest.fixture(scope="module")
+def taus(schmitt6, hysteresis, points, models, cint_measured):
     """{load: {method: the mean of tau up and down}} at VIN; a method in error keeps its reason."""
     curve, one = cint.CintCurve(cint_measured["by_vin"]), {VIN: points[VIN]}
-    found = {"expac": expfit.expac(schmitt6, one, hysteresis, curve, TAU),
+    start = {VIN: {**points[VIN], "vm": models[VIN].vm}}
+    found = {"expac": expfit.expac(schmitt6, one, hysteresis, models, TAU),
              "expdc": expfit.expdc(one, hysteresis, curve, TAU),
-             "direct": expfit.direct(schmitt6, one, hysteresis, curve, TAU)}
+             "direct": expfit.direct(schmitt6, start, hysteresis, models, TAU)}
     return {load: {method: by_load[load][VIN] for method, by_load in found.items()}
             for load in (expfit.load_name(cl) for cl in TAU["loads"])}
 

@@ -52,7 +52,7 @@ def test_the_product_of_the_stage_slopes_reads_the_loop_gain(dc_gain):
     assert dc_gain["product"] == pytest.approx(A2, rel=0.01)
 
 
-AC_DECK = """* DR3: the linear loop broken for AC by a 1 GH choke and a 1 GF capacitor
+AC_DECK = """* the linear loop broken for AC by a 1 GH choke and a 1 GF capacitor
 .include "{case}"
 Vdd vdd 0 1.8
 Vin in 0 0
@@ -72,9 +72,9 @@ FREQUENCIES = [1e-5, 1e-4, 1e-3, 1e-2, 1e-1, 1.0]
 
 @pytest.fixture(scope="module")
 def ac_gain(tmp_path_factory):
-    sweep = ngspice.Sweep(["frequency", "gain"], len(FREQUENCIES), {"frequency": FREQUENCIES})
+    sweep = ngspice.Sweep(["frequency", "gain"], len(FREQUENCIES), {"frequency": FREQUENCIES}, complex=True)
     raw = ngspice.run(AC_DECK.format(case=CASE), tmp_path_factory.mktemp("ac"), {"ac.raw": sweep})["ac.raw"]
-    return dict(zip(FREQUENCIES, raw["gain"]))
+    return dict(zip(FREQUENCIES, raw["gain"].real))
 
 
 def test_ac_at_1e_5_hz_does_not_break_the_loop(ac_gain, dc_gain):

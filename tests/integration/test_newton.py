@@ -237,20 +237,20 @@ def planted_cint_failure(*args):
 
 @pytest.fixture(scope="module")
 def hold(tt, tmp_path_factory):
-    """The loop's summary as committed, and one whose C_int run returns a planted failure."""
+    """The loop's summary as it stands, and one whose C_int run returns a planted failure."""
     setup = hold_setup(tt, tmp_path_factory.mktemp("build"))
-    as_committed = study.hold_loop(setup, SETTINGS)
+    as_built = study.hold_loop(setup, SETTINGS)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(cint, "run", planted_cint_failure)
         planted = study.hold_loop(setup, SETTINGS)
-    return {"committed": as_committed, "planted": planted}
+    return {"built": as_built, "planted": planted}
 
 
 def test_hold_settings_are_the_briefs():
     assert (HOLD["cell"], HOLD["pins"]) == ("foldscan_dlatch", {"GATE": "0"})
 
 
-@pytest.mark.parametrize("run", ["committed", "planted"])
+@pytest.mark.parametrize("run", ["built", "planted"])
 def test_hold_newton_against_the_map(hold, run):
     summary = hold[run]
     assert summary["newton"]["fell"] == "" and summary["newton"]["reseeded"] is False
@@ -259,21 +259,26 @@ def test_hold_newton_against_the_map(hold, run):
     assert low + NEWTON["falloff"] < summary["map"] < high - NEWTON["falloff"]
 
 
-def test_a_failed_cint_leaves_its_error(hold):
+def test_a_failed_cint_is_a_finding_only(hold):
     summary = hold["planted"]
     assert summary["cint"] == {"error": "planted"}
-    assert summary["error"] == "MeasureError: C_int of the hold loop: planted"
-    assert "expac" not in summary and "inversion" not in summary
+    assert "error" not in summary
+    assert summary["expac"]["10f"]["tau"] == pytest.approx(hold["built"]["expac"]["10f"]["tau"], rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending plan:step5:dlatch_tau). run: C_int fails at study.toml's settings, 'the transient has 0 points "
-                                       "in the C_int window; it needs 10': the down runs, released 0.017 mV below "
-                                       "V_M^map 0.88102 V, end 0.17 to 0.21 mV below it (2 fF: 0.208 mV at 17.3 ps, "
-                                       "sized for a 1.99 ps tau from guess = 2.5 fF), short of the band's 0.5 mV")
-def test_hold_loop_reaches_expac(hold):
-    summary = hold["committed"]
+def test_hold_loop_reaches_expac_direct_and_the_inversion(hold):
+    summary = hold["built"]
     assert "error" not in summary, summary.get("error")
-    assert summary["expac"]
+    for load in ("2f", "10f"):
+        assert summary["expac"][load]["tau"] == pytest.approx(summary["direct"][load]["tau"], rel=0.05)
+        assert summary["expdc"][load]["tau"] == pytest.approx(summary["direct"][load]["tau"], rel=0.05)
+    assert summary["inversion"]["settled"], summary["inversion"]["why"]
+    assert abs(summary["inversion"]["vm"] - summary["newton"]["vm"]) < 1e-3
+
+
+def test_hold_model_against_pz(hold):
+    pz = hold["built"]["pz"]
+    assert pz["tau_model"] == pytest.approx(pz["tau_pz"], rel=0.01)
 
 
 def test_run_hold_writes_the_summary(hold, tt, tmp_path, monkeypatch):
@@ -281,7 +286,7 @@ def test_run_hold_writes_the_summary(hold, tt, tmp_path, monkeypatch):
     (tmp_path / "study" / tt.name).mkdir(parents=True)  # as run_study's study.write leaves it
     assert cli.run_hold(cells.cell(HOLD["cell"]), HOLD, tt, SETTINGS, tmp_path) == 0
     written = json.loads((tmp_path / "study" / tt.name / f"{HOLD['cell']}_hold.json").read_text())
-    assert written["error"] == hold["planted"]["error"]
+    assert written["cint"] == hold["planted"]["cint"]
     assert written["newton"]["vm"] == hold["planted"]["newton"]["vm"]
 
 

@@ -8,7 +8,9 @@ import pytest
 from scipy.interpolate import PchipInterpolator
 
 from foldscan.cint import CintCurve, fit_chat, runs_for, summarise, window_current, worst
-from foldscan.measure import MeasureError, run_steps
+from foldscan.admittance import Model, Rational
+from foldscan.hyst import Hysteresis
+from foldscan.measure import MeasureError
 
 C, G, VM = 12.2e-15, 4e-5, 0.9  # I_map(v) = G (v - VM); v(t) = VM + d exp(t / tau), tau = C / G
 TAU = C / G
@@ -83,15 +85,26 @@ def test_window_current_just_beyond_the_window_fails(v):
         window_current(POINT)(np.array([0.9, v]))
 
 
-# runs_for: two Vin, each sized from its own slope
-TAU_SETTINGS = {"band": [0.5e-3, 5e-3], "steps_per_tau": 200, "margin_tau": 3, "drop_tau": 0.5}
+# runs_for: two Vin, each sized by its own single-node model H = g - s C
+TAU_SETTINGS = {"band": [0.5e-3, 5e-3], "share": 0.05, "steps_per_tau": 200, "limit_tau": 40, "drop_tau": 0.5}
 POINTS = {0.83: {"vm": 0.9101, "lo": 0.91, "hi": 0.9105, "slope": 2e-5},
           0.89: {"vm": 0.8703, "lo": 0.87, "hi": 0.8705, "slope": 4e-5}}
 F = 1e-15
 
 
+def single_node(g, c, vm):
+    scale = g / c
+    return Model(Rational(np.array([g, -c * scale]), np.array([1.0]), scale), {}, vm, {}, (scale / 1e3, scale * 1e3))
+
+
+MODELS = {0.83: single_node(2e-5, 2.5 * F, 0.9101), 0.89: single_node(4e-5, 2.5 * F, 0.8703)}
+LEVELS = Hysteresis(0.69, 1.08, up=(np.array([0.0, 1.08]), np.array([1.75, 1.75])),
+                    down=(np.array([1.8, 0.69]), np.array([0.05, 0.05])), inverting=True)
+
+
 def test_runs_for_every_vin_load_capacitor_and_direction():
-    runs = runs_for(POINTS, [2 * F, 10 * F], 2 * F, 2.5 * F, TAU_SETTINGS)
+    runs, failed = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], 2 * F, TAU_SETTINGS)
+    assert not failed
     assert len(runs) == 2 * 2 * 2 * 2
     assert len({r["raw"] for r in runs}) == len(runs)
     assert {(r["vin"], r["direction"], r["v0"]) for r in runs} == {
@@ -99,16 +112,20 @@ def test_runs_for_every_vin_load_capacitor_and_direction():
 
 
 def test_runs_for_sized_by_hand():
-    runs = runs_for(POINTS, [2 * F, 10 * F], 2 * F, 2.5 * F, TAU_SETTINGS)
+    runs, _ = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], 2 * F, TAU_SETTINGS)
     run = next(r for r in runs if (r["vin"], r["cl"], r["cx"], r["direction"]) == (0.89, 10 * F, 2 * F, "up"))
-    # tau estimate (10 + 2 + 2.5) fF / 4e-5 A/V = 0.3625 ns; the up run starts 0.2 mV above V_M:
-    # ln(5 / 0.2) + 3 = 6.2189 tau = 2.2543 ns, step 0.3625 ns / 200 = 1.8125 ps, after 0.18125 ns
-    assert run["tstop"] == pytest.approx((math.log(25) + 3) * 0.3625e-9, rel=1e-6)
-    assert run["tstop"] == pytest.approx(2.2543e-9, rel=1e-4)
+    # the model's tau (10 + 2 + 2.5) fF / 4e-5 A/V = 0.3625 ns: step 1.8125 ps, limit 40 tau = 14.5 ns,
+    # drop 0.18125 ns; stop 5 mV above V_M (5 % of the 0.82 V to the high branch is more)
     assert run["tmax"] == run["tstep"] == pytest.approx(1.8125e-12, rel=1e-9)
+    assert run["tstop"] == pytest.approx(14.5e-9, rel=1e-9)
     assert run["after"] == pytest.approx(0.18125e-9, rel=1e-9)
-    expected = run_steps(0.3625e-9, 0.2e-3, TAU_SETTINGS)
-    assert {key: run[key] for key in expected} == pytest.approx(expected, rel=1e-12)
+    assert run["stop"] == pytest.approx(0.8703 + 5e-3, abs=1e-12)
+
+
+def test_runs_for_a_vin_without_a_model_fails_that_vin():
+    runs, failed = runs_for(POINTS, LEVELS, {0.83: MODELS[0.83]}, [2 * F], 2 * F, TAU_SETTINGS)
+    assert set(failed) == {0.89} and "no small-signal model" in failed[0.89]
+    assert {r["vin"] for r in runs} == {0.83}
 
 
 # C_hat by (cx, cl, direction), in fF:

@@ -1,4 +1,4 @@
-"""foldscan.expfit: the released runs, up and down combined, expDC on a synthetic map window, and tau(Vin)."""
+"""foldscan.expfit without ngspice"""
 
 import math
 
@@ -6,14 +6,15 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
+from foldscan.admittance import Model, Rational
 from foldscan.cint import CintCurve
-from foldscan.expfit import TauCurve, combine, direct_runs, expac_runs, expdc, expdc_point
+from foldscan.expfit import TauCurve, combine, expdc, expdc_model, expdc_point, plan
 from foldscan.hyst import Hysteresis
-from foldscan.measure import MeasureError, run_steps
+from foldscan.measure import MeasureError
 
 F = 1e-15
-CFG = {"band": [0.5e-3, 5e-3], "share": 0.05, "start": 1e-4, "steps_per_tau": 200, "margin_tau": 3, "drop_tau": 0.5,
-       "loads": [2 * F, 10 * F]}
+CFG = {"band": [0.5e-3, 5e-3], "share": 0.05, "start": 1e-4, "steps_per_tau": 200, "limit_tau": 40, "drop_tau": 0.5,
+       "loads": [2 * F, 10 * F], "halves": 0.01}
 # flat stable branches at 0.05 V (low, ends at V_L 0.69) and 1.75 V (high, ends at V_H 1.08)
 BRANCHES = Hysteresis(0.69, 1.08, up=(np.array([0.0, 1.08]), np.array([1.75, 1.75])),
                       down=(np.array([1.8, 0.69]), np.array([0.05, 0.05])), inverting=True)
@@ -22,13 +23,13 @@ CINT = CintCurve({0.8: {"cint": 2.0 * F}, 1.0: {"cint": 2.4 * F}})
 
 
 # combine: each direction is a sample of v = vm +/- x exp(t / tau), so v - tau V'out = vm
-def sample(vm, x, tau):
-    return {"tau": tau, "v": vm + x, "slope": x / tau}
+def sample(vm, x, tau, halves=None):
+    return {"tau": tau, "v": vm + x, "slope": x / tau, "halves": halves or (tau, tau)}
 
 
 @pytest.mark.parametrize("tau_up, tau_down", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
 def test_combine_takes_the_mean_tau(tau_up, tau_down):
-    c = combine({"up": sample(0.9, 2e-3, tau_up), "down": sample(0.9, -3e-3, tau_down)})
+    c = combine({"up": sample(0.9, 2e-3, tau_up), "down": sample(0.9, -3e-3, tau_down)}, 0.01)
     assert (c["tau_up"], c["tau_down"]) == (tau_up, tau_down)
     assert c["tau"] == pytest.approx(0.25e-9, rel=1e-12)
     assert c["vm_up"] == pytest.approx(0.9, abs=1e-12) and c["vm_down"] == pytest.approx(0.9, abs=1e-12)
@@ -37,50 +38,86 @@ def test_combine_takes_the_mean_tau(tau_up, tau_down):
 def test_combine_where_the_estimates_meet_by_hand():
     # up at 0.902 V, 1e7 V/s (tau 0.2 ns); down at 0.897 V, -1e7 V/s (tau 0.3 ns):
     # one tau makes them meet, (0.902 - 0.897) / (1e7 + 1e7) = 0.25 ns, at 0.902 - 0.25 ns * 1e7 V/s = 0.8995 V
-    c = combine({"up": sample(0.9, 2e-3, 0.2e-9), "down": sample(0.9, -3e-3, 0.3e-9)})
+    c = combine({"up": sample(0.9, 2e-3, 0.2e-9), "down": sample(0.9, -3e-3, 0.3e-9)}, 0.01)
     assert c["tau_meet"] == pytest.approx(0.25e-9, rel=1e-9)
     assert c["vm"] == pytest.approx(0.8995, abs=1e-12)
 
 
 def test_combine_of_one_exponential_gives_its_vm_back():
-    c = combine({"up": sample(0.9, 2e-3, 0.3e-9), "down": sample(0.9, -4e-3, 0.3e-9)})
+    c = combine({"up": sample(0.9, 2e-3, 0.3e-9), "down": sample(0.9, -4e-3, 0.3e-9)}, 0.01)
     assert c["vm"] == pytest.approx(0.9, abs=1e-12) and c["tau_meet"] == pytest.approx(0.3e-9, rel=1e-9)
 
 
 def test_combine_keeps_an_error():
     fit = {"up": sample(0.9, 2e-3, 0.3e-9), "error": "down: 0 samples of the trace lie in the band"}
-    assert combine(fit) == {"error": "down: 0 samples of the trace lie in the band"}
+    assert combine(fit, 0.01) == {"error": "down: 0 samples of the trace lie in the band"}
 
 
-# the released runs, sized from expDC's estimate (C_L + C_int) / slope
+@pytest.mark.parametrize("up, down", [((0.29e-9, 0.31e-9), (0.31e-9, 0.29e-9)),
+                                      ((0.31e-9, 0.29e-9), (0.29e-9, 0.31e-9))])
+def test_combine_halves_apart_in_opposite_senses_agree(up, down):
+    # the curvature of I_out moves the two directions' halves apart in opposite senses
+    c = combine({"up": sample(0.9, 2e-3, 0.3e-9, up), "down": sample(0.9, -2e-3, 0.3e-9, down)}, 0.01)
+    assert "error" not in c and c["halves"] == pytest.approx([0.3e-9, 0.3e-9], rel=1e-12)
+
+
+@pytest.mark.parametrize("lower, agree", [(0.29703e-9, True), (0.29697e-9, False)])
+def test_combine_halves_apart_alike_fail_past_one_percent(lower, agree):
+    # a second mode moves both directions' lower halves alike: lower / upper - 1 is -0.99 % and -1.01 %
+    both = (lower, 0.3e-9)
+    c = combine({"up": sample(0.9, 2e-3, 0.3e-9, both), "down": sample(0.9, -2e-3, 0.3e-9, both)}, 0.01)
+    assert ("error" not in c) is agree
+
+
+# the released runs, sized by a single-node model H = g - s C_int at each Vin
 POINTS = {0.9: {"vm": 0.9012, "lo": 0.901, "hi": 0.9015, "slope": 4e-5},
           0.95: {"vm": 0.8803, "lo": 0.88, "hi": 0.8805, "slope": 2e-5}}
 
 
+def single_node(g, c, vm):
+    scale = g / c
+    return Model(Rational(np.array([g, -c * scale]), np.array([1.0]), scale), {}, vm, {}, (scale / 1e3, scale * 1e3))
+
+
+MODELS = {0.9: single_node(4e-5, 2.2 * F, 0.9012), 0.95: single_node(2e-5, 2.3 * F, 0.8803)}
+
+
+def bracket(point):
+    return ("up", point["hi"]), ("down", point["lo"])
+
+
 def test_expac_runs_start_at_the_bracket_by_hand():
-    runs = expac_runs(POINTS, CFG["loads"], CINT, CFG)
-    assert len(runs) == 2 * 2 * 2 and len({r["raw"] for r in runs}) == len(runs)
+    runs, failed = plan(POINTS, MODELS, BRANCHES, CFG, False, bracket, CFG["loads"])
+    assert not failed and len(runs) == 2 * 2 * 2 and len({r["raw"] for r in runs}) == len(runs)
     run = next(r for r in runs if (r["vin"], r["cl"], r["direction"]) == (0.9, 2 * F, "down"))
-    # estimate (2 + 2.2) fF / 4e-5 A/V = 0.105 ns; the down run starts at 0.901, 0.2 mV below V_M
-    assert run["v0"] == 0.901
-    assert run["tstop"] == pytest.approx((math.log(5 / 0.2) + 3) * 0.105e-9, rel=1e-9)
+    # the model's tau (2 + 2.2) fF / 4e-5 A/V = 0.105 ns; the down run starts at 0.901 and stops 5 mV below V_M
+    assert run["v0"] == 0.901 and run["stop"] == pytest.approx(0.9012 - 5e-3, abs=1e-12)
+    assert run["tstop"] == pytest.approx(40 * 0.105e-9, rel=1e-9)
     assert run["tmax"] == pytest.approx(0.105e-9 / 200, rel=1e-9)
+    assert run["nodes"] == []
 
 
-def test_direct_runs_start_a_tenth_of_a_millivolt_off_vm_by_hand():
-    runs = direct_runs(POINTS, CFG["loads"], CINT, CFG)
-    starts = {(r["vin"], r["cl"], r["direction"]): r for r in runs}
-    assert starts[(0.95, 10 * F, "up")]["v0"] == pytest.approx(0.8804, abs=1e-12)
-    assert starts[(0.95, 10 * F, "down")]["v0"] == pytest.approx(0.8802, abs=1e-12)
-    # C_int(0.95) = 2.3 fF: estimate 12.3 fF / 2e-5 A/V = 0.615 ns; (ln(5 / 0.1) + 3) tau
-    expected = run_steps(0.615e-9, 1e-4, CFG)
-    assert starts[(0.95, 10 * F, "up")]["tstop"] == pytest.approx(expected["tstop"], rel=1e-9)
-    assert expected["tstop"] == pytest.approx(6.9120 * 0.615e-9, rel=1e-4)
+def test_runs_on_the_eigenvector_by_hand():
+    # a loop node n with T(s) = -2 / (1 + s / 1e10) and 0.7 V at V_M: at 1/tau = 1 / 0.105 ns = 9.524e9 /s,
+    # T = -2 / 1.9524 = -1.02439, so a start 0.2 mV below V_M puts n 0.204878 mV above 0.7 V
+    node = Rational(np.array([-2.0]), np.array([1.0, 1.0]), 1e10)
+    model = Model(MODELS[0.9].admittance, {"n": node}, 0.9012, {"n": 0.7}, MODELS[0.9].band)
+    runs, _ = plan({0.9: POINTS[0.9]}, {0.9: model}, BRANCHES, CFG, True, bracket, [2 * F])
+    down = next(r for r in runs if r["direction"] == "down")
+    assert down["node_names"] == ["n"]
+    assert down["nodes"][0] == pytest.approx(0.7 + 2 / (1 + 1 / (0.105e-9 * 1e10)) * 0.2e-3, abs=1e-12)
 
 
-def test_runs_at_a_vin_beyond_cint_fail():
-    with pytest.raises(MeasureError, match="beyond"):
-        expac_runs({1.05: POINTS[0.9]}, CFG["loads"], CINT, CFG)
+def test_runs_at_a_vin_without_a_model_fail_that_point():
+    runs, failed = plan(POINTS, {0.9: MODELS[0.9]}, BRANCHES, CFG, False, bracket, CFG["loads"])
+    assert set(failed) == {("2f", 0.95), ("10f", 0.95)} and "no small-signal model" in failed[("2f", 0.95)]
+    assert {r["vin"] for r in runs} == {0.9}
+
+
+def test_expdc_of_a_multi_node_loop_is_the_models_tau():
+    out = expdc_model(POINTS, MODELS, CFG)
+    assert out["10f"][0.95]["tau"] == pytest.approx(12.3e-15 / 2e-5, rel=1e-9)
+    assert "error" in expdc_model(POINTS, {0.9: MODELS[0.9]}, CFG)["2f"][0.95]
 
 
 # expDC on a refined map window of 0.5 mV steps around V_M = 0.9012 at Vin 0.9:

@@ -1,8 +1,7 @@
-"""foldscan.inversion without ngspice: the predicted rate, the run length, the DR6 settle rule, and the map
-window's slope that settle() reads (map.window_slope).
+"""foldscan.inversion without ngspice
 
-Hand figures (C_L 10 fF, C_int 2.5 fF, tau 274 ps):
-    g = C_hat / tau = 12.5 fF / 274 ps = 4.562044e-5 S
+Hand figures (C_L 10 fF, single-node model H = g - s C_int with C_int 2.5 fF, g = 12.5 fF / 274 ps
+= 4.562044e-5 S):
     p = 1.0264: rate = 0.0264 g / (10 fF - 0.0264 * 2.5 fF) = 1.204380e-6 / 9.934e-15 = 1.212381e8 /s
                 (the naive (p - 1) / tau = 9.635e7 /s is 21 % lower)
     p = 0.98:   rate = -0.02 g / (10 fF + 0.02 * 2.5 fF) = -9.124088e-7 / 1.005e-14 = -9.078694e7 /s
@@ -16,29 +15,33 @@ import numpy as np
 import pytest
 
 from foldscan import inversion
+from foldscan.admittance import Model, Rational
 from foldscan.map import window_slope
 from foldscan.measure import MeasureError
 
-MODE = {"cint": 2.5e-15, "tau": 274e-12}
-CL = 10e-15
-SETTINGS = {"settle": 0.5e-3, "tail_inv": 2, "rate_tolerance": 0.2, "steps_per_tau_inv": 50}
+CL, CINT = 10e-15, 2.5e-15
+G = 12.5e-15 / 274e-12
+SCALE = G / CINT
+MODEL = Model(Rational(np.array([G, -CINT * SCALE]), np.array([1.0]), SCALE), {}, 0.9, {}, (SCALE / 1e6, SCALE * 1e3))
+SETTINGS = {"settle": 0.5e-3, "tail_inv": 2, "rate_tolerance": 0.2, "steps_per_tau_inv": 50, "margin_inv": 1}
 VM, E0, RATE = 0.9, 30e-3, 1e8
 MV = 1e-3
 
 
 def test_predicted_rate_by_hand():
-    rate = inversion.predicted_rate(MODE, 1.0264, CL)
+    rate = MODEL.inversion_rate(1.0264, CL)
     assert rate == pytest.approx(1.212381e8, rel=1e-5)
-    assert rate != pytest.approx(0.0264 / MODE["tau"], rel=0.1)
+    assert rate != pytest.approx(0.0264 / 274e-12, rel=0.1)
 
 
 def test_p_below_one_gives_a_negative_rate():
-    assert inversion.predicted_rate(MODE, 0.98, CL) == pytest.approx(-9.078694e7, rel=1e-5)
+    assert MODEL.inversion_rate(0.98, CL) == pytest.approx(-9.078694e7, rel=1e-5)
 
 
-def test_predicted_rate_without_cint_fails():
-    with pytest.raises(KeyError):
-        inversion.predicted_rate({"tau": 274e-12}, 1.0264, CL)
+@pytest.mark.parametrize("margin, span", [(1, 30e-9), (3, 50e-9)])
+def test_run_length_margin(margin, span):
+    sized = inversion.run_length(1e8, 0.5 * MV * math.e ** 2, {**SETTINGS, "margin_inv": margin})
+    assert sized["tstop"] == pytest.approx(span, rel=1e-9)
 
 
 # run_length at |rate| 1e8 /s: tau_inv = 10 ns, step 10 ns / 50 = 0.2 ns.

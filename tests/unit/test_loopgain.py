@@ -156,7 +156,7 @@ def test_slope_with_a_nan_sweep_value_fails():
 # By hand: 707 / 700 - 1 = +1 %, 388 / 400 - 1 = -3 %.
 def bench_summary(gains):
     vins = [f"0.{8 + k}" for k in range(len(gains))]
-    return {"cell": "foldscan_nokitcell", "vm_map": {vin: {"vm": 0.9} for vin in vins},
+    return {"cell": "foldscan_nokitcell", "multi_node": False, "vm_map": {vin: {"vm": 0.9} for vin in vins},
             "loopgain": dict(zip(vins, gains)),
             "inversion": {"a2_max": 700.0, "p": 1.000357, "by_vin": {vin: {"vm": 0.9002} for vin in vins}}}
 

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from foldscan.measure import (MeasureError, derivative, fit_tau, nearest_pair, rising_pairs, root_in_pair, run_steps,
+from foldscan.measure import (MeasureError, derivative, fit_tau, halves_agree, nearest_pair, release, rising_pairs,
+                              root_in_pair,
                               tau_band)
 
 VOUT = np.linspace(0, 1, 11)
@@ -104,17 +105,18 @@ def test_band_cap_at_or_below_its_bottom_fails(nearest):
         tau_band(0.0, [nearest, -1.0], LO, HI, SHARE)
 
 
-# run_steps: sized by count from a tau estimate
-TAU_SETTINGS = {"band": [0.5e-3, 5e-3], "steps_per_tau": 200, "margin_tau": 3, "drop_tau": 0.5}
+# release: sized by count from the model's tau, stopped on the band's top
+TAU_SETTINGS = {"band": [0.5e-3, 5e-3], "steps_per_tau": 200, "limit_tau": 40, "drop_tau": 0.5}
 
 
-def test_run_steps_by_hand():
-    # tau 0.2 ns from 0.1 mV: (ln(5 / 0.1) + 3) tau = 6.9120 tau = 1.38240 ns; step 0.2 ns / 200 = 1 ps
-    run = run_steps(0.2e-9, 1e-4, TAU_SETTINGS)
-    assert run["tstop"] == pytest.approx(1.38240e-9, rel=1e-5)
-    assert run["tstop"] == pytest.approx((math.log(50) + 3) * 0.2e-9, rel=1e-12)
+@pytest.mark.parametrize("direction, stop", [("up", 0.9 + 4e-3), ("down", 0.9 - 4e-3)])
+def test_release_by_hand(direction, stop):
+    # tau 0.2 ns: step 0.2 ns / 200 = 1 ps, limit 40 tau = 8 ns, drop 0.1 ns; band top 4 mV
+    run = release(0.2e-9, 0.9, (0.5e-3, 4e-3), direction, TAU_SETTINGS)
     assert run["tstep"] == run["tmax"] == pytest.approx(1e-12, rel=1e-12)
+    assert run["tstop"] == pytest.approx(8e-9, rel=1e-12)
     assert run["after"] == pytest.approx(0.1e-9, rel=1e-12)
+    assert run["stop"] == pytest.approx(stop, abs=1e-15)
 
 
 # fit_tau on v = VM + d exp(t / TAU): ln|V'out| = ln|d / TAU| + t / TAU, whatever the sign of d
@@ -130,20 +132,21 @@ def exponential(d, span=6.0, points=601, rate=1 / TAU):
 @pytest.mark.parametrize("d", [1e-4, -1e-4])
 def test_fit_tau_of_an_exponential(d):
     t, v = exponential(d)
-    tau, used = fit_tau(t, v, VM, TAU_BAND)
+    tau, used, halves = fit_tau(t, v, VM, TAU_BAND)
     assert tau == pytest.approx(TAU, rel=1e-3)
+    assert halves == pytest.approx((TAU, TAU), rel=1e-3)
     # the band is t = ln 5 to ln 50 tau: 1.609 to 3.912 tau, 231 samples at 0.01 tau
     assert used.sum() == 231
 
 
 def test_fit_tau_after_drops_the_early_samples():
-    # a faster start (tau / 2) up to 1.5 mV, then the exponential of TAU: the samples before
+    # a faster start (tau / 2) up to 0.7 mV, then the exponential of TAU: the samples before
     # `after` would pull the fit away
     t, _ = exponential(1e-4)
-    t1 = 0.5 * TAU * math.log(15)
-    v = np.where(t < t1, VM + 1e-4 * np.exp(2 * t / TAU), VM + 1.5e-3 * np.exp((t - t1) / TAU))
+    t1 = 0.5 * TAU * math.log(7)
+    v = np.where(t < t1, VM + 1e-4 * np.exp(2 * t / TAU), VM + 0.7e-3 * np.exp((t - t1) / TAU))
     after = t1 + 0.03 * TAU
-    tau, used = fit_tau(t, v, VM, TAU_BAND, after=after)
+    tau, used, _ = fit_tau(t, v, VM, TAU_BAND, after=after)
     assert tau == pytest.approx(TAU, rel=1e-3)
     assert not used[t < after].any() and used[t >= after].sum() > 100
     assert fit_tau(t, v, VM, TAU_BAND)[0] != pytest.approx(TAU, rel=1e-2)
@@ -169,17 +172,34 @@ def test_fit_tau_of_a_trace_leaving_vm_ever_slower_fails():
         fit_tau(t, v, VM, TAU_BAND)
 
 
-def in_band(count):
-    """An exponential sampled at 0.2 and 0.3 mV, `count` levels between 0.6 and 4 mV, then 6 and 8 mV."""
-    levels = np.concatenate([[0.2e-3, 0.3e-3], np.geomspace(0.6e-3, 4e-3, count), [6e-3, 8e-3]])
+def in_band(lower, upper):
+    """An exponential sampled at 0.2 and 0.3 mV, lower levels from 0.6 to 1.4 mV and upper ones from
+    1.8 to 4.5 mV (the band's geometric middle is 1.58 mV), then 6 and 8 mV."""
+    levels = np.concatenate([[0.2e-3, 0.3e-3], np.geomspace(0.6e-3, 1.4e-3, lower), np.geomspace(1.8e-3, 4.5e-3, upper),
+                             [6e-3, 8e-3]])
     return TAU * np.log(levels / 1e-4), VM + levels
 
 
-@pytest.mark.parametrize("count, passes", [(5, True), (4, False)])
-def test_fit_tau_needs_five_samples(count, passes):
-    t, v = in_band(count)
+@pytest.mark.parametrize("lower, upper, passes", [(5, 5, True), (4, 5, False), (5, 4, False)])
+def test_fit_tau_needs_five_samples_in_each_half(lower, upper, passes):
+    t, v = in_band(lower, upper)
     if passes:
-        assert fit_tau(t, v, VM, TAU_BAND)[1].sum() == 5
+        assert fit_tau(t, v, VM, TAU_BAND)[1].sum() == 10
     else:
         with pytest.raises(MeasureError, match="4 samples"):
             fit_tau(t, v, VM, TAU_BAND)
+
+
+def test_fit_tau_halves_see_a_second_mode():
+    # a stable mode of 0.8 tau decaying beside the unstable one: the lower half reads it
+    t = np.linspace(0, 6 * TAU, 6001)
+    v = VM + 1e-4 * np.exp(t / TAU) + 2e-4 * np.exp(-t / (0.8 * TAU))
+    _, _, (lower, upper) = fit_tau(t, v, VM, TAU_BAND)
+    assert halves_agree((lower, upper), 0.01)
+    assert upper == pytest.approx(TAU, rel=0.01)
+
+
+@pytest.mark.parametrize("halves, agree", [((1.0, 1.0099), True), ((1.0099, 1.0), True),
+                                           ((1.0, 1.0102), False), ((1.0102, 1.0), False)])
+def test_halves_just_inside_and_past_one_percent(halves, agree):
+    assert (halves_agree(halves, 0.01) == "") is agree

@@ -7,10 +7,13 @@ The raw files are tests/cases/divider_*.raw (see divider.sp): V1 swept 0 to 1 V 
 import numpy as np
 import pytest
 
-from foldscan.ngspice import NgspiceError, Sweep, check_log, read_raw
+from foldscan.ngspice import NgspiceError, Sweep, check_log, read_poles, read_raw
 
 DC = Sweep(["v(in)", "v(out)"], 5, {"v(in)": [0, 0.25, 0.5, 0.75, 1.0]})
 TRAN = Sweep(["time", "v(out)"], -1, ends={"time": 5e-9})
+# rc_ac.raw (see rc_ac.sp): RC = 1 ns driven by 1 V AC, 5 points a decade from 1 MHz to 10 GHz
+FREQUENCY = np.logspace(6, 10, 21)
+AC = Sweep(["frequency", "v(out)", "i(v1)"], 21, {"frequency": FREQUENCY}, complex=True)
 
 
 def test_dc_sweep_reads(cases):
@@ -90,3 +93,51 @@ def test_log_with_error_fails(line):
 def test_nonzero_exit_fails():
     with pytest.raises(NgspiceError, match="exited with 1"):
         check_log("Circuit: * divider\n", "deck.sp", 1)
+
+
+# complex AC raw
+
+def test_ac_sweep_reads_complex(cases):
+    data = read_raw(cases / "rc_ac.raw", AC)
+    jwc = 2j * np.pi * FREQUENCY * 1e-12
+    assert np.all(np.abs(data["v(out)"] * (1 + jwc * 1e3) - 1) < 1e-9)
+    # ngspice counts a source's current into its + terminal, so i(v1) is minus the load current
+    assert np.all(np.abs(data["i(v1)"] * (1 + jwc * 1e3) / -jwc - 1) < 1e-9)
+
+
+def test_ac_sweep_read_as_real_fails(cases):
+    with pytest.raises(NgspiceError, match="not real"):
+        read_raw(cases / "rc_ac.raw", Sweep(["frequency", "v(out)"], 21))
+
+
+def test_real_sweep_read_as_complex_fails(cases):
+    with pytest.raises(NgspiceError, match="not complex"):
+        read_raw(cases / "divider_dc.raw", Sweep(["v(in)", "v(out)"], 5, complex=True))
+
+
+@pytest.mark.parametrize("cut", [1, 100])
+def test_truncated_ac_file_fails(cases, tmp_path, cut):
+    (tmp_path / "rc_ac.raw").write_bytes((cases / "rc_ac.raw").read_bytes()[:-cut])
+    with pytest.raises(NgspiceError, match="can't be read"):
+        read_raw(tmp_path / "rc_ac.raw", AC)
+
+
+def test_garbled_ac_header_fails(cases, tmp_path):
+    data = (cases / "rc_ac.raw").read_bytes()
+    assert b"No. Variables: 3" in data
+    (tmp_path / "garbled.raw").write_bytes(data.replace(b"No. Variables: 3", b"No. Variables: x"))
+    with pytest.raises(NgspiceError, match="can't be read"):
+        read_raw(tmp_path / "garbled.raw", AC)
+
+
+# pole files
+
+def test_poles_missing_file_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="missing"):
+        read_poles(tmp_path / "pz.raw")
+
+
+@pytest.mark.parametrize("name", ["rc_ac.raw", "divider_dc.raw"])
+def test_raw_without_poles_fails(cases, name):
+    with pytest.raises(NgspiceError, match="no poles"):
+        read_poles(cases / name)

@@ -1,4 +1,4 @@
-"""foldscan.storage without ngspice: the hold loop's stable roots, HoldLevels, PointCint, and the map
+"""foldscan.storage without ngspice: the hold loop's stable roots, HoldLevels, and the map
 table of one row that the loop's methods read."""
 
 import numpy as np
@@ -6,7 +6,7 @@ import pytest
 
 from foldscan.map import MapTable
 from foldscan.measure import MeasureError
-from foldscan.storage import VIN, HoldLevels, PointCint, stable_roots
+from foldscan.storage import VIN, HoldLevels, stable_roots
 
 VOUT = np.round(np.arange(7) * 0.3, 10)  # 0 to 1.8 V
 
@@ -54,20 +54,6 @@ def test_hold_levels_branches():
     levels = HoldLevels(0.05, 1.73)
     assert levels.branch_level(levels.gamma_low, VIN) == 0.05
     assert levels.branch_level(levels.gamma_high, VIN) == 1.73
-
-
-def test_point_cint():
-    assert PointCint({VIN: {"cint": 2.2e-15}}).at(0.5) == 2.2e-15
-
-
-def test_point_cint_with_an_error_fails():
-    with pytest.raises(MeasureError, match="C_int of the hold loop: no points"):
-        PointCint({VIN: {"error": "no points"}})
-
-
-def test_point_cint_without_its_vin_fails():
-    with pytest.raises(KeyError):
-        PointCint({0.9: {"cint": 2.2e-15}})
 
 
 @pytest.fixture
