@@ -1,7 +1,7 @@
 * foldscan loopgain: {{ cell.name }} at {{ corner.name }}. The loop is broken at the
 * feedback net: its gates hang on port FB of {{ cell.name }}_broken, driven by Vfb at the
 * metastable bias, and the slope of the broken net's own voltage (still driven) against
-* V(fb) is the loop gain A^2 (a DC slope, DR3).
+* V(fb) is the loop gain A^2, a DC slope, so no choke or AC frequency enters.
 {% if loop_node %}
 * Second simulation: xfwd has its loop node forced, so the broken net's slope against it
 * is the forward stage's own; with dV(loop)/dV(fb) of xdut their product is A^2 again.

@@ -1,67 +1,313 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Design review
+=============
 
-Cases filed against the plan (issue 7), each taken with the issue that builds steps 1
-and 2. A case whose part is built was run at tt; a case whose part is not built yet has
-its rule written here for that part and a row on ``signoff/pending`` (``review:N``).
+The table below holds every fault found in the plan and while building foldscan, with
+the case that fails, the fix or the reason there is none, and the test or sign-off row
+that covers it. Severity has three grades. High is a wrong figure that passes its gate
+or a gate that cannot fail, medium is a run that fails or a figure off by more than its
+bound, and low is cost or clarity.
 
-1. Static latch tau and MTBF ignore the load
-   The latch's output Q is a node of its storage loop (``cells/foldscan_dlatch.spice``:
-   no output buffer), so its load slows resolution. Not built yet (step 6).
-   Rule for step 6: the static latch's skew study runs over a stated load range;
-   every tau and T0 is written with its load; ``foldscan mtbf`` takes ``--load`` and
-   refuses a load outside the range. Pending: ``review:1:latch_load``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 28 25 8
 
-2. One output capacitance cannot model the two-node loop cells
-   Held. Runs: ``python -m foldscan study`` at tt in this session. With C_int fitted
-   over the whole departure (2 mV out to half the way to the stable branch, at Vin
-   0.8 V) the single-node fit gave ``foldscan_schmittloop`` C_int = 127 fF at a 2 fF
-   load and 155 fF at 10 fF (20.2 % apart) and recovered an added 2 fF as 8.1 fF
-   (307 % off). C_int is now fitted in the tau band at 11 Vin: at 5 of them the loads
-   differ by 74 to 81 % and the 2 fF comes back 382 to 679 % off, and at the other 6 the
-   runs, sized by the single-node estimate of tau, end before the output leaves the
-   band. For the single-node ``foldscan_schmitt6`` and ``foldscan_schmittadj`` the two
-   loads agree within 0.9 % and the 2 fF comes back within 0.4 % at every one of the 11
-   Vin. A trial outside the project, with the loop node n forced as a second source
-   (the map over Vout x Vn) and a two-column least squares per node, recovered the
-   2 fF as 1.8 fF and put the two loads 16 % apart: closer, not within 5 %, because the
-   forward inverter couples n and Y through a large, bias-dependent capacitance.
-   The case stays as the rows ``cint_known_schmittloop`` and ``cint_loads_schmittloop``
-   of ``signoff/foldscan.toml``, open on ``signoff/pending`` with those figures, and
-   step 3 is left out for this cell (``plan:step3:schmittloop``). Rule for the two-node
-   model: expDC of a loop cell takes its tau from a small-signal model with
-   conductances and capacitances at the output and at the loop node, and its runs
-   are sized from that tau; C_L + C_int stays for single-node cells. Status: still
-   open, listed.
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - DR1
+     - Yosys cannot map the synchroniser. With one latch, one inverter class, one buffer
+       class and no flop, a two-flop design stops in dfflibmap, and a master-slave
+       version makes abc abort ("Library with only 2 cell classes").
+     - medium
+     - The synchroniser is written as latches with two-phase clock ports (CLK, CLK_N),
+       abc runs only if combinational cells remain, and ``stat`` must show no $_ cell.
+       No Schmitt trigger serves as a clock inverter.
+     - The mapping of ``synth/sync2.v`` in CI, not built (``plan:synth:sync2``).
+     - open
+   * - DR2
+     - The three tau estimates measured different things. Direct (10 to 100 mV, one
+       direction), expAC and expDC differed by up to 41 % (277, 298 and 392 ps), and near
+       a fold the direct run never reached 100 mV.
+     - medium
+     - Every estimate is the small-signal tau from the slope of ``ln|V'out|`` in a 0.5 to
+       5 mV band capped at 5 % of the distance to the other root, up and down averaged,
+       with PCHIP on ln tau. Runs are sized by the model's tau and stop at the band's
+       top, so no run length rests on a guess.
+     - Rows ``tau_expac_*`` and ``tau_expdc_*`` of the three Schmitt triggers and
+       ``dlatchhold`` at 2 and 10 fF (worst 1.52 %).
+       ``tests/integration/test_dr2.py::test_three_estimates_within_five_percent``, and
+       the band cap and PCHIP in ``tests/unit/test_measure.py`` and
+       ``tests/unit/test_expfit.py``.
+     - fixed
+   * - DR3
+     - The loop is not broken at 1e-5 Hz. A linear loop of A^2 = 700 read 372 at
+       58 degrees there, and a wrong A^2 gives a wrong p.
+     - high
+     - A^2 is the DC slope with the loop broken at the feedback net by a source held at
+       the metastable bias, compared with the product of the two inverters' DC slopes.
+     - Rows ``loopgain_product_schmittloop`` (1.40 %) and
+       ``loopgain_product_dlatchhold``. ``tests/integration/test_loopgain.py``
+       (``test_ac_at_1e_5_hz_does_not_break_the_loop``,
+       ``test_the_dc_slope_reads_the_loop_gain``).
+     - fixed
+   * - DR4
+     - Latch fits and check skews fall outside the model (tr = 0, the dynamic latch's
+       region 2, the transparent region). Unresolved runs were labelled infinite,
+       one-sided windows halve T0, and tr near the window centre follows the step
+       control (dlxtp_1: 62 to 118 ps a decade).
+     - high
+     - Regions are classified first, and only the metastable region on both sides is
+       fitted, with T0 = T0_left + T0_right. Unresolved runs are censored, the skew is a
+       base time plus a 17-digit offset, and reltol 1e-5, vntol 1e-9, abstol 1e-14 and a
+       2 ps maximum step apply.
+     - Row ``tr_predict`` and unit tests of the classifier and the censoring, not built
+       (``plan:step6:skew``).
+     - open
+   * - DR5
+     - vm_spread could not fail. It ran over the published points only, and a point
+       that disagreed was unpublished.
+     - high
+     - vm_spread runs over every tested Vin, a missing value counts as unbounded, and
+       the map takes the rising pair nearest the seed chord. A pending row names cell,
+       Vin and method with the measured figure.
+     - Rows ``vm_spread_*`` (worst 0.10 mV, ``foldscan_schmittloop``) and the faults
+       ``flip_iout_sign_repel``, ``flip_iout_sign_spread`` and ``p_below_1``.
+       ``tests/unit/test_vm_spread.py`` and
+       ``tests/unit/test_measure.py::test_nearest_pair_takes_the_nearer``. The threshold
+       swap waits for step 6 (``plan:fault:swap_thresholds``).
+     - fixed for map, Newton and inversion
+   * - DR6
+     - The inversion's stop rule stopped at the seed. The old rule, ``|V'out|`` under
+       1 V/us, was met anywhere within 0.4 V of V_M, and a run seeded 30 mV off was
+       still 12 mV off after 1 us.
+     - high
+     - A run settles when ``|V'out|`` over the predicted rate is under 0.5 mV and
+       ``ln|V'out|`` falls at that rate, the slowest root of (1 - p) N(s) - s C_L D(s)
+       (for one node (p - 1) g / (C_L - (p - 1) C_int)). Runs last
+       (ln(seed error / 0.5 mV) + 3) tau_inv, because with + 1 the runs nearest the folds
+       of ``foldscan_schmittloop`` ended 0.51 to 0.73 mV short (seed errors 21 to 44 mV).
+     - ``tests/unit/test_inversion.py``, and rows ``vm_spread_*`` with the ``p_below_1``
+       fault.
+     - fixed
+   * - DR7
+     - The Newton seed assumed one orientation. For the non-inverting cell the wrong
+       chord lay 1.38 V from V_M, and re-seeding from it repeated the fall.
+     - medium
+     - Each chord end is taken from the branch that ends at that fold, offset 30 mV
+       toward the far branch, with the orientation from the cell's sense.
+     - ``tests/unit/test_newton.py``. ``tests/integration/test_newton.py``
+       (``test_the_first_seed_is_the_chord_of_the_cells_sense``,
+       ``test_the_reseed_is_the_chord_and_lands_on_the_map``).
+     - fixed
+   * - DR8
+     - One deck a point exceeds the CI budget. The Liberty alone needs about 3,900
+       decks at 2.5 s of model loading each, and ngspice runs two OpenMP threads
+       unless told otherwise.
+     - low
+     - One ngspice process per cell and analysis loops in ``.control``, with
+       ``num_threads=1`` in every run folder. The model adds one process per cell for
+       the AC sweep, one for ``.pz`` and, on multi-node cells, one for the known
+       capacitor.
+     - The wall time of each stage, printed by ``.ci/run``.
+     - fixed for steps 1 to 5
+   * - DR9
+     - Little headroom on the kit median. On the plain dlxtp_1 netlist with a straight
+       ramp, D to Q cell_rise had a median error of 20.2 % against the tt table.
+     - medium
+     - All eight dlxtp_1 tables are measured first in the Liberty step, driven by the
+       kit's driver waveform as stated in ``[models] waveform``. No bound moves.
+     - The reference median of each table in ``signoff/kitcells.toml``, not built
+       (``plan:step7:liberty``, ``plan:cells:dlxtp_1``).
+     - open
+   * - R2-1
+     - Static latch tau and MTBF ignore the load. Q is a node of the storage loop, and
+       the hold loop's model gives tau 28.81, 42.73, 55.73 and 71.52 ps at 0, 4, 10 and
+       20 fF.
+     - high
+     - The skew study runs over a stated load range and writes every tau and T0 with its
+       load. ``foldscan mtbf`` takes ``--load`` and refuses a load outside the range.
+     - Not built (``review:1:latch_load``).
+     - open
+   * - R2-2
+     - One output capacitance cannot model the two-node loop cells. For a known 2 fF the
+       single-node C_int came back 808 % off on ``foldscan_schmittloop`` (48 % between
+       loads) and 463 % off on the hold loop (54 %).
+     - medium
+     - The small-signal model at V_M replaces it (``foldscan/admittance.py``,
+       ``decks/admittance.sp``). With the output held at V_M^newton, ``.ac`` from 1 Hz to
+       1 THz gives i(Vout) and the loop nodes, a rational fit covers 1/100 to 100 times
+       1/tau, and tau(C_L) is the positive root of N(s) - s C_L D(s). On the cells with
+       ``loop_nodes`` in ``cells.toml`` expDC is the model's tau, and ``model_known``
+       replaces the ``cint`` rows.
+     - Rows ``model_known_schmittloop`` (0.001 %, 2.000 fF recovered at Vin 0.75 V and
+       10 fF), ``model_known_dlatchhold`` (0.28 %), ``model_pz_*`` (0.002 % at most),
+       ``model_slope_*`` (worst 0.11 %), and ``tau_expac_*`` and ``tau_expdc_*`` of
+       ``foldscan_schmittloop`` (1.08 to 1.28 %) and ``dlatchhold``.
+       ``tests/unit/test_admittance.py``. ``tests/integration/test_newton.py``
+       (``test_hold_loop_reaches_expac_direct_and_the_inversion``,
+       ``test_hold_model_against_pz``).
+     - fixed
+   * - R2-3
+     - One listed miss removed every method at that Vin from vm_spread.
+     - high
+     - A pending row ``points:vm_METHOD:CELL/VIN`` or ``points:tau_METHOD_LOAD:CELL/VIN``
+       leaves out one method at one Vin, and only while its error stays within the
+       recorded figure plus 0.5 (``foldscan/compare.py``). No accuracy gate may be
+       excused on ``signoff/pending``, so no such row stands there, and CI fails when
+       one stands there (``foldscan/pending.py``).
+     - ``tests/unit/test_vm_spread.py``, ``tests/unit/test_compare.py``,
+       ``tests/unit/test_pending.py::test_the_committed_list_reads_and_holds_no_gate``.
+     - fixed
+   * - R2-4
+     - No sign-off row holds tau or T0 of the two kit cells.
+     - high
+     - ``signoff/kitcells.toml`` gets skew benches for dlxtp_1 and dfrtp_1, with the
+       ``tr_predict`` and ``tr_meas`` rows and limits of foldscan's own latches.
+     - Not built (``review:4:kit_skew_rows``).
+     - open
+   * - R2-5
+     - The latch MTBF equations give a flop only half its resolving time. With
+       T0 = 3.9576 ns, tau = 0.18392 ns, 200 MHz and data at one sixteenth of it, MTBF is
+       5.3 ms at 2.0 ns of resolving time and 4.3e3 s at 4.5 ns.
+     - high
+     - For a flop the resolving time is the period less setup, with the master's tau
+       while the clock is high and the slave's while it is low. One flop case is checked
+       by hand.
+     - Not built (``review:5:flop_mtbf``, ``plan:step6:mtbf``).
+     - open
+   * - DR10
+     - The dynamic latch has no window centre. Region 2 is about 4 ps wide (4 kOhm gate,
+       3 fF node), wider than the 1 ps list around Tc, so a bisection on the final level
+       ends inside it and no point can be fitted.
+     - medium
+     - TC1 and TC2 come from the switch-node bisection. The sweep runs T - TC2
+       geometrically on the region-3 side only, where equation 6 is fitted and every
+       check skew lies.
+     - The region classification at each boundary, not built (``plan:step6:dynamic``).
+     - open
+   * - DR11
+     - tau is not linear in the static latch's load. A least-squares line through the
+       hold loop's model tau at 0, 4 and 10 fF misses them by up to 4.9 %, and at
+       200 MHz 3 % in tau is a factor of 10 in MTBF.
+     - high
+     - tau and T0 are recorded at each characterised load, and ``foldscan mtbf``
+       interpolates ln tau and ln T0 between neighbouring loads, with the model giving
+       tau between them. The Liberty carries one value per characterised load.
+     - tau and T0 at a load no fit saw, against its own sweep, not built
+       (``review:1:latch_load``, ``plan:step6:skew``).
+     - open
+   * - DR12
+     - Dropping samples fails on a symmetric loop. At A^2 = 137.5 the stable mode's time
+       constant is 0.84 of the unstable one, so it needs 5.8 tau to decay to 1e-3 while
+       the run reaches the band's top after 2.1 tau.
+     - high
+     - Every expAC, direct and known run on a multi-node cell starts on the unstable
+       eigenvector, each loop node set by ``.ic`` from the model's transfer at s = 1/tau.
+       The ``ln|V'out|`` slopes of the band's lower and upper halves, taken as up/down
+       means, must agree within 1 % (``study.toml [tau] halves``). Near a fold the
+       curvature of I_out moves one direction's halves apart (``foldscan_schmittloop``,
+       Vin 0.348 V, 10 fF: 407 and 419 ps up, 371 and 359 ps down, 389 and 389 ps as
+       means), whereas a second mode moves both directions alike.
+     - ``tests/integration/test_eigenvector.py`` on ``tests/cases/linear_pair.spice``
+       (hand tau 16.40 ps). On the eigenvector tau is within 0.5 % of it, and off it the
+       halves check fails. ``tests/unit/test_measure.py`` and
+       ``tests/unit/test_expfit.py`` (halves just inside and past 1 %).
+     - fixed
+   * - DR13
+     - ``stop when`` conditions pile up in one process, so that on
+       ``foldscan_schmittloop`` the second down run would halt at its first point.
+     - medium
+     - Every release run does ``delete all`` before its ``stop when``
+       (``decks/release.sp``). On ngspice 45 the pile-up does not occur, because
+       ``reset`` already drops every stop condition (without ``delete all`` the second
+       Vin's run still spanned the band, 791 points, 16.40 ps).
+     - ``tests/integration/test_eigenvector.py``
+       (``test_every_run_clears_the_stop_conditions_before_its_own``, and the strict
+       xfail ``test_without_delete_all_the_second_run_halts_at_once``, which records
+       that the halt does not happen on this ngspice).
+     - fixed (harmless on ngspice 45)
+   * - DR14
+     - The flop formula needs a slave tau that no step measured. At 200 MHz with
+       t_S = 0.5 ns and tau 40 ps, a slave tau 10 % off moves MTBF by about 150 times.
+     - high
+     - CLK stays high through every run of the master's sweep. The slave's tau comes
+       from the model of the slave loop in hold and from a sweep whose high phase ends
+       while the master is unresolved, and the flop records both.
+     - Both taus of dfrtp_1 with their agreement, not built (``review:5:flop_mtbf``,
+       ``plan:cells:dfrtp_1``).
+     - open
+   * - M1
+     - The ``.pz`` pole search gives up. ngspice printed "Pole-zero iteration limit
+       reached; giving up" on most cells, and at once when a second ``.pz`` or an op
+       ran before it in the same process.
+     - medium
+     - ``decks/pz.sp`` runs one ``.pz`` a process with op after it. That warning is the
+       one log line allowed in the deck and is kept in the result (``search``), and the
+       row still needs exactly one positive real pole, which agreed with the model
+       within 0.002 % wherever the search gave up.
+     - Rows ``model_pz_*``.
+     - fixed
+   * - M2
+     - Low-order fits show spurious positive roots. At a residual bound of 1e-2, Vin
+       0.729 V of ``foldscan_schmitt6`` and ``foldscan_schmittadj`` fitted at order 2
+       with a second positive root in the band, and the lowest order's tau differed from
+       order 5's by up to 0.3 %.
+     - medium
+     - ``study.toml [model] residual`` is 1e-3, so every cell fits at order 3 to 6 and
+       the chosen order's tau lies within 0.06 % of the order-6 fit's. Roots outside the
+       band are listed as ``beyond_band`` and not judged, and more than one positive
+       root in the band, a complex one or none is an error naming the cell and Vin.
+     - ``tests/unit/test_admittance.py`` (``test_residual_bound_decides_the_order``,
+       ``test_growth_needs_one_positive_root``,
+       ``test_positive_root_beyond_band_ignored``).
+     - fixed
+   * - M3
+     - The inverted ``foldscan_schmittloop`` rings at 10 fF. Its A^2 of 52 gives
+       p - 1 = 0.0048, and the loop makes the output's capacitance near DC 0.3 to 2.9 pF,
+       so (p - 1) times it nears the load. The slowest inverted root is then a complex
+       pair at 18 of 27 tested Vin (-1.5e9 +/- 2.7e9j 1/s at 0.65 V), and a run sized by
+       the nearest real root stopped after 0.5 ps.
+     - medium
+     - The inversion runs at 100 fF (``study.toml inversion_load``), where no tested Vin
+       rings, and a ringing slowest mode is an error naming the Vin. Too large a p
+       oscillates (Efficient Metastability Characterization for Schmitt-Triggers,
+       sections III-E and IV-C).
+     - Row ``vm_spread_schmittloop`` (0.10 mV).
+       ``tests/unit/test_admittance.py::test_inversion_rate_ringing_fails``.
+     - fixed
+   * - M4
+     - The single-node figures ``cint_known`` and ``cint_loads`` mean nothing on a
+       multi-node cell, where they read 808 % and 48 % (``foldscan_schmittloop``).
+     - low
+     - The bench prints them for single-node cells only, and the report keeps the
+       multi-node cells' C_int as a finding.
+     - The ``cint`` rows of ``signoff/foldscan.toml``, for ``foldscan_schmitt6`` and
+       ``foldscan_schmittadj`` only.
+       ``tests/integration/test_newton.py::test_a_failed_cint_is_a_finding_only``.
+     - fixed
 
-   The static latch's storage loop has the same fault, as the case says: in hold
-   (``foldscan/storage.py``) its map and Newton agree and its loop gain is measured,
-   but the single-node C_int fit fails there, so its tau and inversion wait for the
-   same model (``plan:step5:dlatch_tau``).
+Runs quoted
+-----------
 
-   A finding on the way, for the single-node cells: C_int depends on the bias along
-   the line (``foldscan_schmitt6``: 2.14 to 2.98 fF over the 11 Vin), so one C_int at
-   one Vin put expDC up to 12.9 % from the direct runs at a 2 fF load. C_int is now
-   measured at 11 Vin per cell and interpolated (``cint.CintCurve``).
+The figures of this round come from ``python -m foldscan study -j 8`` at tt
+(``build/study/tt/*.json``), from ``pytest tests/integration/test_eigenvector.py``, and,
+for M2, from scratch runs of the admittance fit at orders 1 to 6 over every Vin of
+``foldscan_schmitt6``. The other figures in the failing cases of DR1 to DR14 were
+measured on trial circuits of other sizing before the code was built (ngspice 45, sky130
+tt), not on the project's cells.
 
-3. One listed miss removes every method at that Vin from vm_spread
-   Fixed (``foldscan/compare.py``). A pending row ``points:vm_METHOD:CELL/VIN`` (and
-   ``points:tau_METHOD_LOAD:CELL/VIN`` for the tau gates) leaves out only that method's
-   value at that Vin; the other methods are still compared there. The point stays left
-   out only while its error stays within its recorded figure ('measured X mV') plus
-   study.toml's repeat margin (0.5 mV or 0.5 percentage points); past that it is judged
-   again and fails the row. Tests: ``tests/unit/test_vm_spread.py``,
-   ``tests/unit/test_compare.py``.
+DR1, DR4, DR9, DR10, DR11, DR14, R2-1, R2-4 and R2-5 have no test yet, because their
+parts (steps 6 and 7 and the synchroniser in ``synth/``) are not built. Their rows on
+``signoff/pending`` are these:
 
-4. No sign-off row holds tau or T0 of the two kit cells
-   Not built yet (step 6). Rule: signoff/kitcells.toml gets skew benches for
-   dlxtp_1 and dfrtp_1 with the tr_predict and tr_meas rows and limits of the own
-   latches. Pending: ``review:4:kit_skew_rows``.
-
-5. The latch MTBF equations give a flop only half its resolving time
-   Not built yet (step 6, ``foldscan mtbf``). The figures check by hand: with
-   T0 = 3.9576 ns, tau = 0.18392 ns, 200 MHz and data at one sixteenth,
-   e^(2.0/0.18392) / (T0 f_c f_d) = 5.3 ms for a resolving time of 2.0 ns and
-   4.3e3 s for 4.5 ns. Rule: for a flop the resolving time is the period less setup,
-   with the master's tau while the clock is high and the slave's while it is low;
-   one flop case is checked by hand. Pending: ``review:5:flop_mtbf``.
+- ``plan:synth:sync2`` (DR1)
+- ``plan:step6:skew`` (DR4, DR11)
+- ``plan:step7:liberty`` and ``plan:cells:dlxtp_1`` (DR9)
+- ``plan:step6:dynamic`` (DR10)
+- ``review:1:latch_load`` (R2-1, DR11)
+- ``review:4:kit_skew_rows`` (R2-4)
+- ``review:5:flop_mtbf`` and ``plan:step6:mtbf`` (R2-5, DR14)
+- ``plan:cells:dfrtp_1`` (DR14)

@@ -274,6 +274,8 @@ def deck_points(points, delta):
 
 def run(setup, points, loads, settings):
     """The model at each Vin of points ({vin: V_M^newton}); a Vin whose fit fails holds its reason."""
+    if not points:
+        return {}
     nodes = list(setup.cell.loop_nodes)
     delta = settings["slope_delta"]
     rows = deck_points(points, delta)

@@ -1,10 +1,4 @@
-"""Output capacitance C_int
-
-Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)). Least squares
-over the samples in the tau band gives C_hat = C_L + C_int, with I_map from the refined
-map window at that Vin. C_int depends on the bias along the line, so it is taken at the
-cint_vin of study.toml and interpolated between them.
-"""
+"""Output capacitance C_int"""
 
 import numpy as np
 
@@ -62,7 +56,10 @@ def runs_for(points, levels, models, loads, known, tau_settings):
 
 
 def run(setup, levels, points, models, settings, tau_settings):
-    """C_int at each Vin of points, and the worst cint_loads and cint_known over them."""
+    """C_int at each Vin of points, and the worst cint_loads and cint_known over them.
+
+    Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)); least squares over
+    the samples in the tau band gives C_hat = C_L + C_int, with I_map from the refined window."""
     runs, failed = runs_for(points, levels, models, settings["loads"], settings["known"], tau_settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1) for r in runs}
     text = ngspice.render("release.sp", runs=runs, reltol=tau_settings["reltol"], start_nodes=[], **setup.context())

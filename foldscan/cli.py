@@ -1,13 +1,4 @@
-"""foldscan command line
-
-study   the Schmitt triggers' study on the default cells (study.toml) at a corner, and the
-        static latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
-        report, and exits 1 if any step failed.
-bench   one cell's study under a signoff [[bench]] (--hold: the latch's storage loop),
-        on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
-report  the markdown report and PNG maps from build/study.
-pending print signoff/pending; exit 1 if an accuracy gate stands on it.
-"""
+"""foldscan command line"""
 
 import argparse
 import json
@@ -19,8 +10,20 @@ from pathlib import Path
 from foldscan import cells, compare, kit, ngspice, pending, study
 
 
+USAGE = """foldscan study | bench | report | pending
+
+study   the Schmitt triggers' study on the default cells (study.toml) at a corner, and the
+        static latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
+        report, and exits 1 if any step failed.
+bench   one cell's study under a signoff [[bench]] (--hold: the latch's storage loop),
+        on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
+report  the markdown report and PNG maps from build/study.
+pending print signoff/pending; exit 1 if an accuracy gate stands on it.
+"""
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="foldscan", description=__doc__,
+    parser = argparse.ArgumentParser(prog="foldscan", description=USAGE,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("study", help="steps 1 to 5 on the default cells")

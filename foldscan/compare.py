@@ -1,19 +1,4 @@
-"""Disagreement between methods: the tau gates at the unseen Vin, vm_spread over the tested Vin,
-and the pending rows a run needs.
-
-A method's published tau(Vin) is PCHIP on ln tau through its tested points, less those
-named on signoff/pending. Its gate (rows tau_expac_LOAD_CELL, tau_expdc_LOAD_CELL) is
-the worst relative error of that curve against the direct runs over every unseen Vin
-not named there; a value that is missing counts as unbounded.
-
-A point is named as  points:tau_METHOD_LOAD:CELL/VIN  reason  (or points:vm_METHOD:CELL/VIN
-for V_M, below). It is excused only for
-that method and load at that Vin (the others are still compared there), and only while
-it still misses: by no more than the figure it was recorded with ('measured X %') plus
-the repeatability margin, or by failing outright where it was recorded as failing. A
-row under which nothing misses is stale (row pending_stale). The program prints the
-rows a run needs; it never writes the list.
-"""
+"""Disagreement between methods"""
 
 import math
 import re
@@ -71,7 +56,12 @@ def curve(values, leave_out):
 
 
 def tau_gate(summary, method, load, named, margin):
-    """The worst error (%) of a method's published curve against the direct runs, and each point's."""
+    """The worst error (%) of a method's published curve against the direct runs, and each point's.
+
+    The published tau(Vin) is PCHIP on ln tau through the tested points; its gate is the worst
+    relative error against the direct runs over every unseen Vin, a missing value unbounded. A
+    point named on signoff/pending (points:tau_METHOD_LOAD:CELL/VIN) is left out for that method
+    and load only, and only while it misses by no more than its recorded figure plus margin."""
     tested = summary[method][load]
     # a named tested point leaves the curve while it still fails; with a value it is used, and its row is stale
     leave = {vin for (m, l, vin) in named if m == method and l == load and vin in tested and "error" in tested[vin]}
@@ -144,7 +134,7 @@ def stale_rows(summary, rows, margin, spec=SPEC):
     return stale
 
 
-# V_M: the worst pairwise difference of the methods at each tested Vin (row vm_spread, DR5).
+# V_M spread
 VM_METHODS = ("map", "inversion", "newton")
 
 

@@ -1,9 +1,4 @@
-"""Step 1, hyst: the stable branches and fold points from DC sweeps of Vin up and down.
-
-The up sweep follows the branch that ends at V_H, the down sweep the one that ends at
-V_L. Which of them is gamma_high follows from the cell's sense, and is checked against
-the levels the sweeps reach.
-"""
+"""Stable branches and folds"""
 
 from dataclasses import dataclass
 
@@ -30,12 +25,12 @@ class Hysteresis:
         return self.down if self.inverting else self.up
 
     def chord(self, vin):
-        """The straight line from the branch end at V_L to the branch end at V_H (DR7)."""
+        """The straight line from the branch end at V_L to the branch end at V_H."""
         end_l, end_h = self.down[1][-1], self.up[1][-1]
         return end_l + (end_h - end_l) * (np.asarray(vin) - self.v_l) / (self.v_h - self.v_l)
 
     def seed(self, vin, offset):
-        """Newton's seed: the chord with each end moved toward the far branch by offset (DR7).
+        """Newton's seed: the chord with each end moved toward the far branch by offset.
 
         The branch that ends at V_L lies at one end and the far branch is the one that ends
         at V_H; the cell's sense decides which is high, so the move takes the chord's sign.
@@ -91,6 +86,8 @@ def branch_end(vout, vdd):
 
 
 def analyse(vin_up, vout_up, vin_down, vout_down, inverting, vdd):
+    """The up sweep follows the branch that ends at V_H, the down sweep the one that ends at V_L;
+    which is gamma_high follows from the cell's sense, checked against the level the up sweep starts at."""
     k_up, k_down = branch_end(vout_up, vdd), branch_end(vout_down, vdd)
     up = (vin_up[: k_up + 1], vout_up[: k_up + 1])
     down = (vin_down[: k_down + 1], vout_down[: k_down + 1])

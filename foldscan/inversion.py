@@ -1,17 +1,4 @@
-"""Metastability inversion
-
-Efficient Metastability Characterization for Schmitt-Triggers, section III-E. The
-controller I_L = p I_out senses the current at the cell's pin, so the loaded cell's
-natural frequencies are the roots of (1 - p) N(s) - s C_L D(s), with H = N / D the
-small-signal model at V_M. For p > 1 the one near zero turns stable, and its rate
-sizes the run and is what ln|V'out| must fall at. For a single node, H = g - s C_int,
-the rate is (p - 1) g / (C_L - (p - 1) C_int), not (p - 1) / tau.
-
-A run has settled when the distance still to go, |V'out| / rate, is under settle at
-its end, ln|V'out| fell over the last tail_inv time constants at the predicted rate,
-and the end point lies where the map's dI_out/dVout > 0. An unsettled run reports its
-end value as its V_M and is a miss.
-"""
+"""Metastability inversion"""
 
 import math
 
@@ -30,7 +17,9 @@ def run_length(rate, seed_error, settings):
 
 
 def settle(t, v, rate, point, settings):
-    """The run's V_M (its end value) and whether, and why not, it settled."""
+    """The run's V_M (its end value) and whether, and why not, it settled: |V'out| / rate under
+    settle at the end, ln|V'out| falling at the predicted rate over the last tail_inv time
+    constants, and the end point where the map's dI_out/dVout > 0."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     slope = derivative(t, v)
     remaining = abs(slope[-1]) / rate if rate > 0 else math.inf
@@ -66,7 +55,12 @@ def runs_for(points, hysteresis, models, p, settings):
 
 
 def run(setup, points, hysteresis, models, p, settings):
-    """V_M^inv at each Vin of points, each run sized by the small-signal model there."""
+    """V_M^inv at each Vin of points (Efficient Metastability Characterization for Schmitt-Triggers,
+    section III-E), each run sized by the small-signal model there.
+
+    The controller I_L = p I_out senses the pin current, so the loaded cell's natural frequencies
+    are the roots of (1 - p) N(s) - s C_L D(s); for one node the rate is
+    (p - 1) g / (C_L - (p - 1) C_int), not (p - 1) / tau. An unsettled run reports its end value."""
     runs, failed = runs_for(points, hysteresis, models, p, settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1, ends={"time": r["tstop"]}) for r in runs}
     context = {**setup.context(), "instance": setup.cell.instance(setup.nodes("y"))}

@@ -1,7 +1,4 @@
-"""The process kit: corners, the model header of a corner, and the kit's Liberty header.
-
-Only the kits under $PDK_ROOT are known; any other name is an error, never a fallback.
-"""
+"""Process kit"""
 
 import os
 import re

@@ -1,16 +1,4 @@
-"""Step 4, loop gain: A^2 with the loop broken at the feedback net, and p for the inversion.
-
-The feedback net (cells.toml probes.feedback_in) drives the gates of the feedback
-devices. A copy of the cell's subcircuit, <cell>_broken, hangs those gates on a new port
-FB; held by a source at the metastable bias V_M, dV(out)/dV(FB) is the loop gain, a DC
-slope, so no choke or AC frequency enters (DR3). For a cell with a loop node (probes.loop)
-the product of the two inverters' slopes is the second simulation.
-
-p = 2 A^2 (1 - sqrt(1 - 1/A^2)) is equation 7 of Efficient Metastability
-Characterization for Schmitt-Triggers (section III-E) in the form that reproduces the
-worked value of its section IV-C (A^2 = 700 gives p = 1.000357); the printed '+' form
-gives about 2799.
-"""
+"""Loop gain and controller gain"""
 
 import math
 import re
@@ -25,7 +13,11 @@ _FET = re.compile(r"sky130_fd_pr__\w*fet\w*", re.I)
 
 
 def p_from(a2):
-    """The controller gain of the inversion from the loop gain."""
+    """The controller gain of the inversion, p = 2 A^2 (1 - sqrt(1 - 1/A^2)).
+
+    This is equation 7 of Efficient Metastability Characterization for Schmitt-Triggers
+    (section III-E) in the form that gives the worked value of its section IV-C (A^2 = 700,
+    p = 1.000357); the printed '+' form gives about 2799."""
     if not isinstance(a2, (int, float)) or not math.isfinite(a2) or a2 <= 1:
         raise MeasureError(f"A^2 = {a2} is not a loop gain above 1: p = 2 A^2 (1 - sqrt(1 - 1/A^2)) needs A^2 > 1")
     return 2 * a2 * (1 - math.sqrt(1 - 1 / a2))
@@ -81,7 +73,10 @@ def slope(x, y):
 
 
 def run(setup, points, settings):
-    """A^2 at each Vin of points (V_M from the map), and the slope product where there is a loop node."""
+    """A^2 at each Vin of points (V_M from the map), and the slope product where there is a loop node.
+
+    <cell>_broken hangs the feedback devices' gates on a port FB held at V_M, so the loop gain
+    is the DC slope of the broken net against FB and no choke or AC frequency enters."""
     cell, loop, net = setup.cell, setup.cell.probes.get("loop", ""), setup.cell.probes["feedback_in"]
     text = broken(netlist_text(setup.netlist), cell.name, net)
     # the broken net keeps its driver; its voltage against FB's is the loop gain

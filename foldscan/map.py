@@ -1,9 +1,4 @@
-"""Step 2, map: I_out over the Vin x Vout plane, the metastable line, and V_M^map.
-
-The coarse map brackets the line at each tested Vin with the rising sign-change pair
-nearest the seed chord (DR5, DR7); a refined window (study.toml's refine step) brackets
-V_M within that step, and linear interpolation in the pair gives V_M^map.
-"""
+"""I_out map and V_M^map"""
 
 from dataclasses import dataclass
 
@@ -76,7 +71,8 @@ def coarse_row(setup, vin, step_out):
 
 
 def coarse_brackets(table, hysteresis, vins):
-    """Per Vin: the coarse rising pair nearest the chord, as (lo, hi).
+    """Per Vin: the coarse rising pair nearest the chord, as (lo, hi); where a Vin has two rising
+    pairs, the one nearer the chord is the metastable line.
 
     A Vin between the map's rows takes the row interpolated in Vin; its pair may then lie
     one Vout step off, so its bracket is widened by a step on each side.

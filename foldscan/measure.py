@@ -1,9 +1,4 @@
-"""Signs, brackets and the tau band
-
-I_out is the current the cell drives into its forced output node: positive charges a
-load. At fixed Vin a root of I_out(Vout) is metastable where dI_out/dVout > 0 and
-stable where it is < 0.
-"""
+"""Signs, brackets and the tau band"""
 
 import math
 
@@ -16,6 +11,9 @@ class MeasureError(Exception):
 
 def rising_pairs(current):
     """Indices k where I_out goes from below zero to zero or above between points k and k+1.
+
+    I_out is the current the cell drives into its forced output node, positive charging a load;
+    a root where it rises with Vout is metastable, one where it falls is stable.
 
     The half-open test counts a root that falls exactly on a grid point once.
     """
@@ -32,7 +30,7 @@ def root_in_pair(vout, current, k):
 
 
 def nearest_pair(vout, current, seed):
-    """The rising pair whose midpoint lies nearest the seed (DR5); an error where there is none."""
+    """The rising pair whose midpoint lies nearest the seed; an error where there is none."""
     pairs = rising_pairs(current)
     if len(pairs) == 0:
         raise MeasureError("no rising sign change of I_out: no metastable root in this window")

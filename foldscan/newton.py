@@ -1,15 +1,4 @@
-"""Step 5, Newton: ngspice's own Newton-Raphson op, seeded near the metastable root.
-
-Efficient Metastability Characterization for Schmitt-Triggers, section III-F. One ngspice
-process runs the whole continuation along Vin, from V_L's end up (decks/newton.sp). The
-first seed lies on the chord, whose ends are the branch ends at the folds, each moved
-toward the far branch by study.toml's offset (hyst.Hysteresis.seed, DR7; the paper moves
-it by up to VDD/4). The next seeds extrapolate the previous solutions.
-
-A solution where dI_out/dVout <= 0, or within falloff of a stable branch, has fallen off
-the line: a miss, never a V_M. Each fall-off is seeded once more from the chord, in a
-second process; one that falls off again stays a miss.
-"""
+"""Newton's metastable roots"""
 
 from foldscan import ngspice
 from foldscan.map import slope_at
@@ -45,7 +34,12 @@ def fall_off(hysteresis, table, point, vin, v, falloff):
 
 
 def run(setup, points, hysteresis, table, settings):
-    """V_M^newton at each Vin of points (tested and unseen, in one continuation)."""
+    """V_M^newton at each Vin of points (tested and unseen, in one continuation from V_L's end up).
+
+    The first seed lies on the chord moved toward the far branch by study.toml's offset
+    (Efficient Metastability Characterization for Schmitt-Triggers, section III-F, moves it by
+    up to VDD/4). A solution that falls off the line is seeded once more from the chord in a
+    second process; one that falls off again stays a miss, never a V_M."""
     vins = sorted(points)
     found = solve(setup, continuation(vins, hysteresis.seed(vins[0], settings["offset"])), "newton", settings)
     out = {}

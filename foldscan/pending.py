@@ -1,9 +1,4 @@
-"""signoff/pending, read: the one list of what is not met or not built.
-
-The program only reads it (the list is edited by hand). An accuracy gate (a row of the
-unseen points, the kit median or the timed paths) never stands on it; a row that names
-one fails CI. Rows under plan: and review: are parts of the brief not built yet.
-"""
+"""Pending list"""
 
 import re
 from dataclasses import dataclass
@@ -12,8 +7,9 @@ from pathlib import Path
 from foldscan import ROOT
 
 PATH = ROOT / "signoff" / "pending"
-# signoff configurations' items that are accuracy gates
-ACCURACY = re.compile(r"^(foldscan|kitcells)[^:]*:(spec:(tau_expac|tau_expdc|vm_spread|tr_predict)\w*|reference|arcs)(:|$)")
+# signoff items that are accuracy gates, and the points rows that would excuse a point of one
+ACCURACY = re.compile(r"^((foldscan|kitcells)[^:]*:(spec:(tau_expac|tau_expdc|vm_spread|tr_predict)\w*|reference|arcs)(:|$)"
+                      r"|points:(tau|vm)_)")
 
 
 @dataclass(frozen=True)

@@ -1,8 +1,4 @@
-"""Thin job control: N workers, jobs started in a fixed order, results in that order.
-
-Each job is one ngspice process in its own folder, so threads suffice. A job that
-raises gives its exception back in its place; the caller decides what it means.
-"""
+"""Job pool"""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +11,10 @@ def workers(asked=None):
 
 
 def run(jobs, n_workers=None, label="jobs"):
-    """jobs: a list of (name, callable). Returns [(name, result or exception)] in the jobs' order."""
+    """jobs: a list of (name, callable). Returns [(name, result or exception)] in the jobs' order.
+
+    Each job is one ngspice process in its own folder, so threads suffice; a job that raises
+    gives its exception back in its place and the caller decides what it means."""
     results = [None] * len(jobs)
     with ThreadPoolExecutor(workers(n_workers)) as pool, Progress(transient=True) as progress:
         bar = progress.add_task(label, total=len(jobs))

@@ -1,15 +1,14 @@
-"""Three tau estimates on foldscan_schmitt6
-
-At Vin 0.89 V, expAC, expDC and the direct runs lie within 5 % of each other at both loads of
-study.toml [tau] (2 fF, comparable to C_int, and 10 fF). Built from the product's own steps: hyst,
-a coarse map at 10 mV steps, the refined windows, Newton, the small-signal model, C_int at three
-Vin (so C_int(Vin) has points on both sides of 0.89 V), then step 3.
-"""
+"""Three tau estimates on foldscan_schmitt6"""
 
 import pytest
 
 from foldscan import admittance, cint, expfit, hyst, newton, study
 from foldscan import map as dcmap
+
+# At Vin 0.89 V, expAC, expDC and the direct runs lie within 5 % of each other at both loads of
+# study.toml [tau] (2 fF, comparable to C_int, and 10 fF). Built from the product's own steps: hyst,
+# a coarse map at 10 mV steps, the refined windows, Newton, the small-signal model, C_int at three
+# Vin (so C_int(Vin) has points on both sides of 0.89 V), then step 3.
 
 pytestmark = pytest.mark.ngspice
 

@@ -1,22 +1,21 @@
-"""DR3 on a linear loop of known gain (tests/cases/linear_loop.sp, A^2 = 26.4575^2 = 699.9993, no kit models).
-
-The DC reading is loopgain.run itself, with study.toml's [loopgain] sweep: decks/loopgain.sp, the raw
-files and the slopes. loopgain.broken moves fet gates only and this loop has none (its stages are E
-sources), so broken is replaced here by the identity: the case file holds the broken form,
-linear_loop_broken, already. The loop node n makes run take the product of the two stages' slopes too.
-
-The AC reading breaks the loop with a 1 GH choke from Y to FB and a 1 GF capacitor from the source to
-FB, and takes |v(Y) / v(FB)|. FB draws no current, so by hand, with Z = j 2 pi f L and ro = 75 kOhm,
-    |v(Y) / v(FB)| = |ro + A^2 Z| / |ro + Z|
-    1e-5 Hz: Z = j 62832 Ohm, |75000 + j 4.39823e7| / |75000 + j 62832| = 449.53 (at 49.9 degrees)
-    1 Hz:    699.9993
-"""
+"""Loop gain of a linear loop"""
 
 from pathlib import Path
 
 import pytest
 
 from foldscan import cells, kit, loopgain, ngspice, study
+
+# The DC reading is loopgain.run itself, with study.toml's [loopgain] sweep: decks/loopgain.sp, the raw
+# files and the slopes. loopgain.broken moves fet gates only and this loop has none (its stages are E
+# sources), so broken is replaced here by the identity: the case file holds the broken form,
+# linear_loop_broken, already. The loop node n makes run take the product of the two stages' slopes too.
+#
+# The AC reading breaks the loop with a 1 GH choke from Y to FB and a 1 GF capacitor from the source to
+# FB, and takes |v(Y) / v(FB)|. FB draws no current, so by hand, with Z = j 2 pi f L and ro = 75 kOhm,
+#     |v(Y) / v(FB)| = |ro + A^2 Z| / |ro + Z|
+#     1e-5 Hz: Z = j 62832 Ohm, |75000 + j 4.39823e7| / |75000 + j 62832| = 449.53 (at 49.9 degrees)
+#     1 Hz:    699.9993
 
 pytestmark = pytest.mark.ngspice
 

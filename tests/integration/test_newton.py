@@ -1,10 +1,4 @@
-"""Step 5 with ngspice at tt: Newton on foldscan_schmitt6 (inverting) and foldscan_schmittloop
-(non-inverting), its fall-off and re-seed, its raw files, and the static latch's storage loop in hold.
-
-Built from the product's own steps: hyst at study.toml's step, a coarse map at 10 mV Vout steps
-(one row at the Vin of a single-point run; Vin steps of 20 mV for the continuation), the refined
-windows, then newton.run with study.toml's [newton].
-"""
+"""Newton and the hold loop with ngspice"""
 
 import itertools
 import json
@@ -18,6 +12,10 @@ from foldscan import map as dcmap
 from foldscan.map import slope_at
 from foldscan.measure import MeasureError
 from foldscan.storage import VIN as HOLD_VIN
+
+# Built from the product's own steps: hyst at study.toml's step, a coarse map at 10 mV Vout steps
+# (one row at the Vin of a single-point run; Vin steps of 20 mV for the continuation), the refined
+# windows, then newton.run with study.toml's [newton].
 
 pytestmark = pytest.mark.ngspice
 
@@ -58,7 +56,7 @@ def at_vin(setup, h, vin):
     return {"hyst": h, "table": table, "point": point, "found": newton.run(setup, {vin: point}, h, table, NEWTON)[vin]}
 
 
-# DR7's cells, inverting and not, each at its Vin of the brief and at the tested Vin 30 mV inside V_L,
+# an inverting and a non-inverting cell, each at a middle Vin and at the tested Vin 30 mV inside V_L,
 # where the chord of the other sense starts near the wrong branch.
 ONE_VIN = [("foldscan_schmitt6", 0.89), ("foldscan_schmitt6", 0.718),
            ("foldscan_schmittloop", 0.75), ("foldscan_schmittloop", 0.376)]
@@ -91,7 +89,7 @@ def test_newton_against_the_map_at_one_vin(at_one_vin, name, vin):
     found = run["found"]
     assert found["fell"] == "" and found["reseeded"] is False
     assert abs(found["vm"] - run["point"]["vm"]) < 1e-3
-    assert slope_at(run["table"], run["point"], vin, found["vm"]) > 0  # DR7: a metastable root
+    assert slope_at(run["table"], run["point"], vin, found["vm"]) > 0  # a metastable root
 
 
 def chord_by_sense(h, vin, inverting, offset):
@@ -246,7 +244,7 @@ def hold(tt, tmp_path_factory):
     return {"built": as_built, "planted": planted}
 
 
-def test_hold_settings_are_the_briefs():
+def test_hold_settings_are_the_plans():
     assert (HOLD["cell"], HOLD["pins"]) == ("foldscan_dlatch", {"GATE": "0"})
 
 

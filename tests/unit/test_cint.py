@@ -1,5 +1,4 @@
-"""foldscan.cint: C_hat by least squares on a synthetic trace, I_map in the refined window, the runs,
-the summary figures, the worst over Vin and C_int(Vin)."""
+"""C_int without ngspice"""
 
 import math
 

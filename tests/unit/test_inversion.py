@@ -1,13 +1,4 @@
-"""foldscan.inversion without ngspice
-
-Hand figures (C_L 10 fF, single-node model H = g - s C_int with C_int 2.5 fF, g = 12.5 fF / 274 ps
-= 4.562044e-5 S):
-    p = 1.0264: rate = 0.0264 g / (10 fF - 0.0264 * 2.5 fF) = 1.204380e-6 / 9.934e-15 = 1.212381e8 /s
-                (the naive (p - 1) / tau = 9.635e7 /s is 21 % lower)
-    p = 0.98:   rate = -0.02 g / (10 fF + 0.02 * 2.5 fF) = -9.124088e-7 / 1.005e-14 = -9.078694e7 /s
-Synthetic runs: v = V_M + e0 exp(-r t) on 4001 even steps, so |V'| / rate at the end is e0 exp(-r t_end)
-(r / rate) to within r dt / 2, under 0.1 % (np.gradient's one-sided end point).
-"""
+"""Inversion without ngspice"""
 
 import math
 
@@ -18,6 +9,14 @@ from foldscan import inversion
 from foldscan.admittance import Model, Rational
 from foldscan.map import window_slope
 from foldscan.measure import MeasureError
+
+# Hand figures (C_L 10 fF, single-node model H = g - s C_int with C_int 2.5 fF, g = 12.5 fF / 274 ps
+# = 4.562044e-5 S):
+#     p = 1.0264: rate = 0.0264 g / (10 fF - 0.0264 * 2.5 fF) = 1.204380e-6 / 9.934e-15 = 1.212381e8 /s
+#                 (the naive (p - 1) / tau = 9.635e7 /s is 21 % lower)
+#     p = 0.98:   rate = -0.02 g / (10 fF + 0.02 * 2.5 fF) = -9.124088e-7 / 1.005e-14 = -9.078694e7 /s
+# Synthetic runs: v = V_M + e0 exp(-r t) on 4001 even steps, so |V'| / rate at the end is e0 exp(-r t_end)
+# (r / rate) to within r dt / 2, under 0.1 % (np.gradient's one-sided end point).
 
 CL, CINT = 10e-15, 2.5e-15
 G = 12.5e-15 / 274e-12

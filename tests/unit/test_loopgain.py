@@ -1,12 +1,4 @@
-"""foldscan.loopgain without ngspice: p from A^2, the broken subcircuit, .include, the DC slope; and the
-bench's loop-gain figures (cli.bench_figures).
-
-Hand figures:
-    p(700) = 1400 (1 - sqrt(1 - 1/700)); with x = 1/700, 1 - sqrt(1 - x) = x/2 + x^2/8 + x^3/16
-           = 7.142857e-4 + 2.551e-7 + 1.8e-10 = 7.145410e-4, so p = 1.000357
-    printed form: 1400 (1 + 0.9992855) = 2799.0
-    A^2 = 1 + 1e-9: 1 - 1/A^2 = 1e-9, sqrt = 3.1622777e-5, p = 2 (1 + 1e-9)(1 - 3.1622777e-5) = 1.99993676
-"""
+"""Loop gain without ngspice"""
 
 import math
 
@@ -14,6 +6,12 @@ import pytest
 
 from foldscan import ROOT, cells, cli, loopgain
 from foldscan.measure import MeasureError
+
+# Hand figures:
+#     p(700) = 1400 (1 - sqrt(1 - 1/700)); with x = 1/700, 1 - sqrt(1 - x) = x/2 + x^2/8 + x^3/16
+#            = 7.142857e-4 + 2.551e-7 + 1.8e-10 = 7.145410e-4, so p = 1.000357
+#     printed form: 1400 (1 + 0.9992855) = 2799.0
+#     A^2 = 1 + 1e-9: 1 - 1/A^2 = 1e-9, sqrt = 3.1622777e-5, p = 2 (1 + 1e-9)(1 - 3.1622777e-5) = 1.99993676
 
 
 def test_p_of_the_papers_worked_value():

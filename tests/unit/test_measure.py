@@ -1,5 +1,4 @@
-"""foldscan.measure: rising sign-change pairs, the pair nearest a seed, the root in a pair, the tau band,
-the size of a released run and tau from ln|V'out|."""
+"""Signs, brackets and the tau band"""
 
 import math
 

@@ -1,13 +1,12 @@
-"""foldscan.ngspice.read_raw and check_log: every fault of a raw file or a log is an error.
-
-The raw files are tests/cases/divider_*.raw (see divider.sp): V1 swept 0 to 1 V in
-0.25 V steps with v(out) = v(in) / 2, and a transient that stops at 5 ns.
-"""
+"""Raw files and logs"""
 
 import numpy as np
 import pytest
 
 from foldscan.ngspice import NgspiceError, Sweep, check_log, read_poles, read_raw
+
+# The raw files are tests/cases/divider_*.raw (see divider.sp): V1 swept 0 to 1 V in
+# 0.25 V steps with v(out) = v(in) / 2, and a transient that stops at 5 ns.
 
 DC = Sweep(["v(in)", "v(out)"], 5, {"v(in)": [0, 0.25, 0.5, 0.75, 1.0]})
 TRAN = Sweep(["time", "v(out)"], -1, ends={"time": 5e-9})

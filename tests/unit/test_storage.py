@@ -1,5 +1,4 @@
-"""foldscan.storage without ngspice: the hold loop's stable roots, HoldLevels, and the map
-table of one row that the loop's methods read."""
+"""Hold loop without ngspice"""
 
 import numpy as np
 import pytest

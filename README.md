@@ -2,14 +2,14 @@
 
 foldscan finds the metastable states and resolution constants of CMOS bistables on
 sky130 with ngspice, compares the ways of finding them on the same decks, and (from
-step 7 on) writes Liberty that OpenSTA and Yosys read. The plan is
-`shared/architecture.md` beside this repository; what is built so far is steps 1 to 5
-on the three Schmitt triggers (step 3 and the inversion on two of them) and the static
-latch's storage loop in hold; everything else stands in `signoff/pending`.
+step 7 of the plan on) writes Liberty that OpenSTA and Yosys read. The plan is
+`shared/architecture.md` beside this repository. Built so far are steps 1 to 5 and the
+small-signal model at V_M on the three Schmitt triggers, and the static latch's storage
+loop in hold through the same methods; everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job: steps 1-5 on the default cells at tt -> build/study/tt/*.json, build/report/
+    make study    # the main job on the default cells at tt -> build/study/tt/*.json, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
@@ -18,10 +18,10 @@ Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`
 
 ## Status
 
-`signoff run signoff/foldscan.toml` ends SIGNOFF OPEN, not signed off: the rows
-cint_known and cint_loads of foldscan_schmittloop fail and stand on `signoff/pending`
-with their figures (a two-node loop that one output capacitance can't describe), and
-the parts of the plan not built yet stand there too. `.ci/run` prints the list.
+`signoff run signoff/foldscan.toml` ends SIGNOFF OPEN, not signed off: every row and
+fault it holds passes, and the parts of the plan not built yet (steps 6 and 7, the kit
+cells, the synchroniser, the playback, other corners and kits) stand on
+`signoff/pending`, which `.ci/run` prints.
 
 ## Tools the project needs
 
@@ -41,40 +41,75 @@ pytest. All are served by PyPI under those names.
 
 ## The flow
 
-    cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, bias
-    decks/     SPICE deck templates, one per analysis (hyst.sp, dcmap.sp, release.sp, loopgain.sp, inversion.sp, newton.sp)
-    foldscan/  kit.py      corners, model header, the kit's Liberty header
-               cells.py    cells.toml
-               ngspice.py  render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
-               pool.py     N workers, fixed job order, progress bar
-               measure.py  signs and the rising-pair rule, shared by the methods
-               hyst.py     step 1: stable branches, V_L, V_H, the chord (DR7)
-               map.py      step 2: I_out map, V_M^map in the refined window, map_repel
-               cint.py     step 2: C_int(Vin) from released transients at two loads
-               expfit.py   step 3: expAC, expDC, direct tau at the unseen Vin, tau(Vin) by PCHIP on ln tau
-               loopgain.py step 4: A^2 with the loop broken at the feedback net, p from A^2
-               inversion.py step 4: V_M under the controller I_L = p I_out, the DR6 settle rule
-               newton.py   step 5: ngspice's op seeded on the chord, continuation along Vin
-               storage.py  the static latch's storage loop in hold, through steps 2 to 5
-               compare.py  the tau gates at the unseen Vin, vm_spread; the pending rows a run needs
-               pending.py  reads signoff/pending; an accuracy gate never stands there
-               study.py    the steps in order over the cells; cli.py the commands
-               report.py   markdown and PNG maps
-    study.toml grids, loads, tested Vin, the limits of each step
+    cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, loop nodes, bias
+    decks/     SPICE deck templates, one per analysis: hyst.sp, dcmap.sp, release.sp, loopgain.sp,
+               inversion.sp, newton.sp, admittance.sp, pz.sp
+    foldscan/  kit.py        corners, model header, the kit's Liberty header
+               cells.py      cells.toml
+               ngspice.py    render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
+               pool.py       N workers, fixed job order, progress bar
+               measure.py    signs, the rising-pair rule, the tau band and the run sizing
+               hyst.py       stable branches, V_L, V_H, the chord
+               map.py        I_out map, V_M^map in the refined window, map_repel
+               admittance.py the small-signal model at V_M: AC fit, tau at any load, .pz check
+               cint.py       C_int(Vin) of the single-node cells, from released transients at two loads
+               expfit.py     expAC, expDC, direct tau at the unseen Vin, the known capacitor, tau(Vin)
+               loopgain.py   A^2 with the loop broken at the feedback net, p from A^2
+               inversion.py  V_M under the controller I_L = p I_out and its settle rule
+               newton.py     ngspice's op seeded on the chord, continuation along Vin
+               storage.py    the static latch's storage loop in hold, through the same methods
+               compare.py    the tau gates at the unseen Vin, vm_spread, the model's figures
+               pending.py    reads signoff/pending; an accuracy gate never stands there
+               study.py      the steps in order over the cells; cli.py the commands
+               report/       markdown and PNGs, one module a step
+    study.toml grids, loads, tested and unseen Vin, the limits of each step
     signoff/   foldscan.toml (benches and rows), pending (the one list of what is open)
+    doc/       design_review.rst, the design review table
     reports/   committed short reports, each naming the run that made it
     tests/     unit/, integration/ (small ngspice runs), cases/, fixtures/, faults/
 
 Every analysis is one ngspice process for one cell (a whole sweep or a list of
 transients in `.control`), run as `ngspice -b` in its own folder with a `.spiceinit`
 holding `set num_threads=1`. Any ngspice error, failed `.meas`, or raw file that is
-missing, cut short or does not follow the deck's sweep is an error naming the deck.
+missing, cut short, of the wrong kind (real or complex) or not following the deck's
+sweep is an error naming the deck.
 
-`release.sp` is the one transient template: it holds the output at a start voltage for
-the operating point (`.ic`, without `uic`, so every other node settles to it) and
-releases it. C_int (`cint.sp` in the plan), map_repel, expAC (`exptran.sp`) and the
-direct tau runs (`directtau.sp`) all use it: they differ only in where they start and
-how long they run, which the Python side sets by step count from an estimate of tau.
+### The small-signal model
+
+`admittance.sp` holds the output at V_M^newton with `ac 1` on the forcing source, so
+i(Vout) from 1 Hz to 1 THz is the cell's output admittance H(jw), and each loop node's
+voltage is its transfer from the output. A rational fit N(s)/D(s) in the band from
+1/100 to 100 times 1/tau (Sanathanan-Koerner iterations solved by `numpy.linalg.svd`,
+refined where needed by Levenberg-Marquardt, `scipy.optimize.least_squares`) is taken
+at the lowest order whose worst relative residual in the band is under
+`study.toml [model] residual`. From it come H(0), tau at any load as the one positive
+real root of N(s) - s C_L D(s) in the band, the slowest stable root, and the loop
+nodes' transfers at s = 1/tau. A fit that misses its bound at order 6, or a root
+structure other than one positive real root in the band, is an error naming the cell
+and Vin.
+
+The model is checked three ways: H(0) against the DC slope of the forced-output
+current over V_M^newton +/- 0.1 mV at every tested Vin (row model_slope), tau against
+the positive pole of ngspice's `.pz` on the loaded cell at the middle of the line
+(model_pz), and, on the multi-node cells, a known 2 fF at the output recovered from
+direct runs through the model's tau(C_L) (model_known).
+
+A cell with `loop_nodes` in cells.toml is a multi-node loop (foldscan_schmittloop, and
+foldscan_dlatch's storage loop in hold). Its expDC is the model's tau, and its expAC,
+direct and known-capacitor runs start on the unstable eigenvector: `.ic` sets every
+loop node from the model's transfer at s = 1/tau.
+
+### Released transients
+
+`release.sp` is the one transient template: it holds the output (and on a multi-node
+cell each loop node) at a start voltage for the operating point (`.ic`, without `uic`,
+so every other node settles to it) and releases it. C_int, map_repel, expAC, the direct
+tau runs and the known-capacitor runs all use it. A tau run's step is the model's tau
+over `steps_per_tau`, and it stops on the band's top by `stop when`, after `delete all`;
+a run that has not passed the top after `limit_tau` tau fails its point. The slopes of
+ln|V'out| over the band's lower and upper halves, taken as up/down means like tau itself,
+must agree within `study.toml [tau] halves`, which catches a start that excites a
+second mode.
 
 ## Own model header
 
@@ -84,7 +119,4 @@ parameter files, the continuous fet models and the kit cells' special fets: load
 the whole section takes about 14 s a process on this machine and 0.2 s without the
 resistor, capacitor, diode and RF models, which no cell here uses. Under a signoff
 bench the decks use `$SIGNOFF_HEADER` (the whole section) and `$SIGNOFF_NETLIST`
-instead. In the CI run of commit a1c6165 (this session, `.ci/run` in a fresh clone) the
-figures the three benches printed under signoff
-(`build/signoff/foldscan/spec/*/tt/command.log`) equalled, to the six digits printed,
-those that `foldscan.cli.bench_figures` computes from the same run's `make study` JSON.
+instead.

@@ -5,7 +5,9 @@ Five own cells, SPICE subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__p
 signal pins, then VPWR VGND VPB VNB. Sizes are subcircuit parameters (w, l in um, the
 units the sky130_fd_pr models take) whose defaults are the design values below; every
 length is the kit's least, 0.15 um. `cells.toml` gives each cell's kind, ports, sense,
-the internal nets the methods probe and its bias pins.
+the internal nets the methods probe, its bias pins and its loop nodes: the slow nodes
+besides the output (n of foldscan_schmittloop; x and y of foldscan_dlatch, whose storage
+loop closes through Q in hold). A cell with loop nodes is studied as a multi-node loop.
 
 The kit cells sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__dfrtp_1 are read from the
 kit's `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` and not copied.
