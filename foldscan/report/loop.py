@@ -1,8 +1,8 @@
 """Loop gain and inversion"""
 
-from foldscan import loopgain
+from foldscan import loopgain, study
 from foldscan.measure import MeasureError
-from foldscan.report.common import MV, NS, PER_US, UV, number, plain
+from foldscan.report.common import FF, MV, NS, PER_US, UV, number, plain
 from foldscan.report.reading import absent, highest_a2, inversion_offsets, vins
 
 # Worked A^2 of Efficient Metastability Characterization for Schmitt-Triggers, section IV-C
@@ -48,7 +48,11 @@ def inversion_text(summary, drawn):
     cell, by_vin = summary["cell"], summary["inversion"]["by_vin"]
     lines = [f"![V_M^inv - V_M^map of {cell}]({drawn['inversion']})", ""] if "inversion" in drawn else []
     offsets = {f"{vin:g}": offset for vin, offset, _ in inversion_offsets(summary)}
-    lines += [f"Inversion at each tested Vin (p = {summary['inversion']['p']:.7g}):", "",
+    config = study.settings()
+    load = study.inversion_settings(config, config["cells"].get(cell, {}))["load"]
+    lines += [f"Inversion at each tested Vin with p = {summary['inversion']['p']:.7g} and C_L = {load * FF:g} fF "
+              "(study.toml). The predicted rate is that of the model's slowest root of (1 - p) N(s) - s C_L D(s).",
+              "",
               "| Vin [V] | V_M^inv [V] | V_M^inv - V_M^map [mV] | settled | remaining [mV] | rate [1/us] "
               "| predicted rate [1/us] | t_run [ns] |", "|---|---|---|---|---|---|---|---|"]
     for vin in vins(by_vin):

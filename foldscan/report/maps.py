@@ -14,8 +14,9 @@ def figures_table(summary):
         rows += [("V_L, V_H", absent("hyst", summary))]
     if "cint" in summary:
         c = summary["cint"]
-        rows += [("cint_known (worst over Vin)", worst_text(c["known_pct"])),
-                 ("cint_loads (worst over Vin)", worst_text(c["loads_pct"]))]
+        finding = ", a finding that does not apply to a multi-node loop" if summary["multi_node"] else ""
+        rows += [(f"cint_known (worst over Vin{finding})", worst_text(c["known_pct"])),
+                 (f"cint_loads (worst over Vin{finding})", worst_text(c["loads_pct"]))]
     else:
         rows.append(("cint_known, cint_loads", absent("cint", summary)))
     if "map_repel" in summary:
@@ -39,7 +40,9 @@ def cint_table(summary):
     names = sorted({name for value in by_vin.values() for name in value.get("by_load", {})}, key=float)
     head = (["Vin [V]", "C_int [fF]"] + [f"at {float(name) * FF:g} fF [fF]" for name in names] +
             ["cint_loads [%]", "known recovered [fF]", "cint_known [%]"])
-    lines = ["C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):", "",
+    use = ("C_int(Vin) is PCHIP through them" if not summary["multi_node"] else
+           "a single-node figure, which this multi-node loop does not use")
+    lines = [f"C_int at each Vin where it is measured ({use}):", "",
              "| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for vin in vins(by_vin):
         c = by_vin[vin]

@@ -22,7 +22,9 @@ def model_section(summary, drawn):
     short = compare.short(cell)
     lines += check_table([slope_row(model, short), pz_row(summary, short)] +
                          ([known_row(summary, short)] if summary["multi_node"] else []))
-    lines += ["", *checks_text(summary.get("pz"), summary.get("known"), model["by_vin"])]
+    pz = summary.get("pz")
+    at_pz = model["by_vin"].get(f"{pz['vin']:g}", {}) if pz else {}
+    lines += ["", *checks_text(pz, summary.get("known"), at_pz)]
     if summary["multi_node"] and "cint" in summary:
         nodes = sorted({node for entry in model["by_vin"].values() for node in entry.get("nodes", {})})
         lines += ["", cint_finding(summary["cint"], nodes, worst=True)]
@@ -119,7 +121,9 @@ def limit_text(name, suffix):
 
 
 def check_table(rows):
-    return (["Checks of the model (rows model_slope, model_pz and model_known of signoff/foldscan.toml):", "",
+    names = [row[0] for row in rows]
+    listed = ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+    return ([f"Checks of the model (rows {listed} of signoff/foldscan.toml):", "",
              "| figure | at | reference | model | error [%] | limit [%] |", "|---|---|---|---|---|---|"] +
             [f"| {' | '.join(row)} |" for row in rows])
 
@@ -127,9 +131,10 @@ def check_table(rows):
 def slope_row(model, suffix):
     """model_slope: the tested Vin whose H(0) lies farthest from the DC slope."""
     tested = [vin for vin in model["tested"] if "slope_pct" in model["by_vin"][vin]]
+    failed = [f"{float(vin):g}" for vin in model["tested"] if vin not in tested]
     limit = limit_text("model_slope", suffix)
-    if len(tested) < len(model["tested"]):
-        return ["model_slope", "tested Vin", "a fit failed", "-", "unbounded", limit]
+    if failed:
+        return ["model_slope", "tested Vin", f"no fit at Vin {', '.join(failed)} V", "-", "unbounded", limit]
     vin = max(tested, key=lambda v: abs(model["by_vin"][v]["slope_pct"]))
     return slope_cells(model["by_vin"][vin], f"tested Vin, worst at {float(vin):g} V", limit)
 
@@ -144,10 +149,12 @@ def pz_row(summary, suffix):
                     limit_text("model_pz", suffix))
 
 
-def pz_cells(pz, limit):
+def pz_cells(pz, limit, point=None):
+    """The .pz row; point names where it ran (default: its Vin)."""
     if "error" in pz:
         return ["model_pz", f"not measured: {plain(pz['error'])}", "-", "-", "-", limit]
-    return ["model_pz", f"Vin {pz['vin']:g} V, {pz['load'] * FF:g} fF", f".pz tau {pz['tau_pz'] * PS:.5g} ps",
+    point = point or f"Vin {pz['vin']:g} V"
+    return ["model_pz", f"{point}, {pz['load'] * FF:g} fF", f".pz tau {pz['tau_pz'] * PS:.5g} ps",
             f"tau {pz['tau_model'] * PS:.5g} ps", f"{pz['pct']:.2g}", limit]
 
 
@@ -156,15 +163,17 @@ def known_row(summary, suffix):
                        limit_text("model_known", suffix))
 
 
-def known_cells(known, limit):
+def known_cells(known, limit, point=None):
     if "error" in known:
         return ["model_known", f"not measured: {plain(known['error'])}", "-", "-", "-", limit]
-    return ["model_known", f"Vin {known['vin']:g} V, {known['load'] * FF:g} fF", f"added {known['known'] * FF:g} fF",
+    point = point or f"Vin {known['vin']:g} V"
+    return ["model_known", f"{point}, {known['load'] * FF:g} fF", f"added {known['known'] * FF:g} fF",
             f"recovered {known['recovered'] * FF:.4f} fF", f"{known['pct']:.2g}", limit]
 
 
-def checks_text(pz, known, by_vin):
-    """How the .pz search ended, its slowest stable pole against the model's, and the known capacitor's runs."""
+def checks_text(pz, known, entry):
+    """How the .pz search ended, its slowest stable pole against the model's (entry: the model at its Vin),
+    and the known capacitor's runs."""
     lines = []
     if pz and "error" not in pz:
         if pz["search"] == "complete":
@@ -172,7 +181,6 @@ def checks_text(pz, known, by_vin):
         else:
             lines.append(f"The .pz pole search gave up before it was complete (ngspice: \"{plain(pz['search'])}\"), "
                          "so its list of stable poles may be short. The one positive pole is what is judged.")
-        entry = by_vin.get(f"{pz['vin']:g}", {})
         value = entry.get("loads", {}).get(f"{pz['load'] * FF:g}f")
         stable = [pole for pole in pz["poles"] if pole[0] < 0]
         if value and value["slowest_stable"] and stable:
@@ -189,16 +197,20 @@ def checks_text(pz, known, by_vin):
 def cint_finding(cint, nodes, worst):
     """The single-node C_int on a multi-node loop, where it does not apply (worst: figures over several Vin)."""
     known = study.settings()["cint"]["known"] * FF
-    lagging = f"the loop node {nodes[0]} lags" if len(nodes) == 1 else f"the loop nodes {' and '.join(nodes)} lag"
-    over = "up to " if worst else ""
+    if len(nodes) == 1:
+        lagging = f"the loop node {nodes[0]} lags"
+    else:
+        lagging = f"the loop nodes {' and '.join(nodes)} lag" if nodes else "the loop's own nodes lag"
     return (f"The single-node C_int is still measured here, as a finding that no gate uses. An added {known:g} fF "
-            f"comes back {over}{pct_text(cint['known_pct'])} off (cint_known) and the C_int of the two loads differ "
-            f"by {over}{pct_text(cint['loads_pct'])} (cint_loads), because {lagging} the output and no one output "
-            "capacitance describes the loop.")
+            f"comes back with an error of {amount(cint['known_pct'], worst)} (cint_known), and the C_int values of "
+            f"the two loads differ by {amount(cint['loads_pct'], worst)} (cint_loads), because {lagging} the output "
+            "and no one output capacitance describes the loop.")
 
 
-def pct_text(pct):
-    return f"{pct:.3g} %" if math.isfinite(pct) else "an unbounded amount (a point failed)"
+def amount(pct, worst):
+    if not math.isfinite(pct):
+        return "an unbounded figure, because a point failed"
+    return f"{'up to ' if worst else ''}{pct:.3g} %"
 
 
 def capacitance_table(summary):

@@ -68,6 +68,8 @@ def release_panels(summary, values, method):
         return [panel(label, why=f"{STYLE[method]}: {absent(method, summary)}")]
     if "newton" not in values:
         return [panel(label, why=f"{VM_NAME['newton']}: {absent('newton', summary)}")]
+    if method == "expdc" and summary["multi_node"]:
+        return [panel(label, why="expDC of a multi-node loop is the model's tau and gives no V_M")]
     panels = []
     for name in loads(summary[method]):
         released = {vin: value.get("vm") for vin, value in summary[method][name].items()}

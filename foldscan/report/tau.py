@@ -18,6 +18,10 @@ def step3_section(summary, drawn):
     lines += [f"- {step}: left out: {plain(summary['left_out'][step])}" for step in left]
     if len(left) == len(STEP3):
         return lines + [""]
+    if summary["multi_node"]:
+        lines += [f"{cell} is a multi-node loop. Its expDC is the small-signal model's tau at V_M^newton, which "
+                  "needs no C_int and gives no V_M, and its expAC and direct runs start every loop node on the "
+                  "model's unstable eigenvector.", ""]
     if left:
         lines += ["", "No tau plot: a step of step 3 is left out for this cell."]
     if "tau" in drawn:

@@ -39,14 +39,43 @@ def newton():
                              "fell": "", "reseeded": False} for vin in TESTED + UNSEEN}}
 
 
+def model_entry(vin, nodes=()):
+    """One Vin's small-signal model: H(0) 0.007 % under the DC slope, tau as step3 gives it at both loads."""
+    rise = 1 + (float(vin) - 0.9) ** 2
+    return {"order": 3, "residual": 2e-4, "band": [1e7, 1e12], "samples": 160,
+            "nodes": {node: {"order": 2, "residual": 1e-4} for node in nodes}, "vm": 0.5 + float(vin) + 1e-6,
+            "op": {node: 0.8 for node in nodes}, "h0": 1.391e-5, "dh0": -2.2e-15, "slope_dc": 1.3911e-5,
+            "slope_pct": 100 * (1.391 / 1.3911 - 1),
+            "loads": {name: {"tau": tau * rise, "slowest_stable": [-4.6e10, 0.0], "beyond_band": [[-9e12, 0.0]],
+                             "transfer": {node: -0.3 for node in nodes}}
+                      for name, tau in (("2f", 1e-10), ("10f", 3e-10))}}
+
+
+def model(nodes=()):
+    return {"by_vin": {vin: model_entry(vin, nodes) for vin in TESTED + UNSEEN}, "tested": list(TESTED)}
+
+
+def pz():
+    """The .pz run at 10 fF, where the pole search gave up."""
+    return {"vin": 0.9, "load": 1e-14, "op": 1.400001, "tau_pz": 2.9997e-10, "tau_model": 3e-10,
+            "search": "Pole-zero iteration limit reached; giving up after 416 trials", "pct": 0.01,
+            "poles": [[-4.61e10, 0.0], [3.33e9, 0.0]]}
+
+
+def known():
+    return {"vin": 0.9, "load": 1e-14, "known": 2e-15, "tau_bare": 3e-10, "tau_known": 3.2e-10,
+            "recovered": 2.01e-15, "pct": 0.5}
+
+
 def summary():
     window = {"vout": [0.389, 0.3895, 0.39], "i_out": [-1e-8, 0.0, 1e-8]}
     cint = {"cint": 2.225e-15, "by_load": {"2e-15": 2.227e-15, "1e-14": 2.224e-15},
             "with_known": {"2e-15": 4.224e-15, "1e-14": 4.224e-15}, "loads_pct": 0.145,
             "known_recovered": 1.998e-15, "known_pct": 0.0754, "up_down": {}}
-    return {"cell": CELL, "corner": "tt", "errors": {}, "left_out": {},
+    return {"cell": CELL, "corner": "tt", "errors": {}, "left_out": {}, "multi_node": False,
             "seconds": {"hyst": 0.5, "map": 7.25, "refine": 0.25, "cint": 2.0, "repel": 5.5, "expac": 6.0,
-                        "direct": 4.0, "loopgain": 1.0, "inversion": 1.5, "newton": 2.5}, "ngspice_runs": 10,
+                        "direct": 4.0, "loopgain": 1.0, "inversion": 1.5, "newton": 2.5, "admittance": 3.0,
+                        "pz": 0.5}, "ngspice_runs": 12,
             "hyst": {"v_l": 0.688, "v_h": 1.087, "gamma_low": [[1.8, 1.2, 0.688], [0.0, 0.01, 0.03]],
                      "gamma_high": [[0.0, 0.6, 1.087], [1.8, 1.79, 1.77]]},
             "map": {"vin": [0.6, 0.9, 1.2], "vout": [0.0, 0.6, 1.2, 1.8],
@@ -60,18 +89,35 @@ def summary():
             "expac": step3(TESTED, 1.0, 4e-5), "expdc": step3(TESTED, 1.01, -4e-5), "direct": step3(UNSEEN, 1.0, 0.0),
             "map_repel": {"failing_vin": [0.75], "count": 1},
             "loopgain": {vin: {"a2": a2, "closes": 1e-6} for vin, a2 in A2.items()}, "inversion": inversion(),
-            "newton": newton()}
+            "newton": newton(), "model": model(), "pz": pz()}
+
+
+def multi_node():
+    """The same cell as a two-node loop (loop node n), with its known capacitor."""
+    content = summary()
+    content |= {"multi_node": True, "model": model(("n",)), "known": known()}
+    content["seconds"]["known"] = 1.0
+    for by_vin in content["expdc"].values():
+        for value in by_vin.values():
+            del value["vm"], value["vm_up"], value["vm_down"], value["tau_up"], value["tau_down"]
+    return content
 
 
 def hold():
-    """The storage loop in hold, measured through the inversion, which did not settle."""
+    """The storage loop in hold, measured through the inversion, which did not settle; expAC failed at 10 fF."""
     point = {"vm": 0.881017, "solution": 0.881017, "seed": 0.9, "fell": "", "reseeded": False}
     tau = {"tau": 1.2e-10, "tau_up": 1.1e-10, "tau_down": 1.3e-10, "vm": 0.88102}
+    entry = model_entry("0.9", ("x", "y")) | {"vm": 0.881017}
+    cint = {"cint": 6.85e-14, "by_load": {"2e-15": 5e-14, "1e-14": 8.7e-14}, "loads_pct": 54.3, "known_pct": 462.5}
     return {"cell": LATCH, "corner": "tt", "study": "hold", "pins": {"GATE": "0"}, "seconds": 4.0,
             "stable": [1e-6, 1.8], "map": 0.8810171, "newton": point,
-            "loopgain": {"a2": 137.5, "closes": 1e-5, "product": 137.6}, "cint": {"cint": 5e-15},
+            "loopgain": {"a2": 137.5, "closes": 1e-5, "product": 137.6}, "model": entry,
+            "pz": {**pz(), "vin": 0.0, "op": 0.881017}, "known": {**known(), "vin": 0.0},
             "expac": {"2f": tau, "10f": {"error": "up: the band does not fit between the roots"}},
-            "inversion": {"p": 1.0036, "vm": 0.8812, "settled": False, "why": "the end point lies where dI/dVout < 0"}}
+            "direct": {"2f": {**tau, "tau": 1.25e-10}, "10f": {**tau, "tau": 3e-10}},
+            "expdc": {"2f": {"tau": 1e-10}, "10f": {"tau": 3e-10}}, "cint": cint,
+            "inversion": {"p": 1.0036, "vm": 0.8812, "settled": False, "why": "the end point lies where dI/dVout < 0",
+                          "rate": 4.6e8, "predicted_rate": 4.7e8, "remaining": 2e-4, "seed": 0.9, "t_run": 1.4e-8}}
 
 
 def write_study(folder, content):
@@ -93,7 +139,7 @@ def test_report_holds_the_figures_and_the_plots(tmp_path):
                    "| 0.75 | 2.225 | 2.227 | 2.224 | 0.145 | 1.998 | 0.0754 |",
                    "| 1.05 | error: the transient has 0 points in the C_int window | - |",
                    "1 failing (Vin: 0.75)", "| 0.75 | 1.2500 | 1.2498 | 1.2503 | 13.91 |",
-                   "| 7.25 |", "| 30.50 | 10 |", "Errors: none.",
+                   "| 7.25 |", "| 34.00 | 12 |", "Errors: none.",
                    "| tau_expac_2f | 0.01 | no row | 2 | 0 | 0 | 0 | 0 |", "| tau_expdc_10f | 0.99 |",
                    "named on signoff/pending: 0 tau, 0 V_M.", "| map + refine | 7.50 | 5 tested and unseen | 1.500 | 1 | - |",
                    "| expAC | 6.00 | 3 tested | 2.000 | 1.33 | - |", "| expDC | no ngspice run | 3 tested | - | - | - |",
@@ -273,23 +319,109 @@ def test_hold_file_is_reported_and_checked(tmp_path):
                    "| stable roots | 0.0000 V and 1.8000 V |", "| V_M^map | 0.881017 V |",
                    "| V_M^newton | 0.881017 V, V_M^map - V_M^newton = 0.10 uV |", "| A^2 | 137.5 |",
                    "| product of the inverters' slopes | 137.6, 0.0727 % from A^2 (limit: no row) |",
-                   "| C_int | 5 fF |", "| tau (expAC) at 2fF | 120 ps (up 110, down 130) |",
-                   "| tau (expAC) at 10fF | failed: up: the band does not fit between the roots |",
-                   "| inversion | V_M^inv 0.881200 V, unsettled (a miss): the end point lies where dI/dVout < 0, "
-                   "p = 1.0036 |", "- inversion: unsettled: the end point lies where dI/dVout < 0"):
+                   "| 0.881017 | 3 (x 2, y 2) | 0.0002 | 1e+07 to 1e+12 | 13.91 | 13.911 | -0.0072 | 100 | 300 |",
+                   "| model_pz | V_M^newton, 10 fF | .pz tau 299.97 ps | tau 300 ps | 0.01 | no row |",
+                   "| model_known | V_M^newton, 10 fF | added 2 fF | recovered 2.0100 fF | 0.5 | no row |",
+                   "giving up after 416 trials", "| 2 | 120 | 100 | 125 | -4 | -20 |",
+                   "| 10 | failed: up: the band does not fit between the roots | 300 | 300 | - | 0 |",
+                   "| 1.0036 | 0.881200 | 182.9 | 183.0 | no: the end point lies where dI/dVout < 0 |",
+                   "comes back with an error of 462 % (cint_known)", "differ by 54.3 % (cint_loads)",
+                   "- inversion: unsettled: the end point lies where dI/dVout < 0",
+                   "- expAC at 10fF: failed: up: the band does not fit between the roots"):
         assert figure in text, figure
-    failed = {**hold(), "error": "MeasureError: C_int of the hold loop: the transient has 0 points"}
-    for key in ("cint", "expac", "inversion"):
+    failed = {**hold(), "error": "Newton fell off the metastable point: 3.0 mV from a stable branch"}
+    for key in ("model", "pz", "known", "expac", "direct", "expdc", "cint", "inversion"):
         del failed[key]
     (study / f"{LATCH}_hold.json").write_text(json.dumps(failed))
     text = write_hold(study, tmp_path / "out").read_text()
-    assert "| inversion | not run: MeasureError: C_int of the hold loop: the transient has 0 points |" in text
-    for garble in ("stable", "cint"):
+    assert "The study of the loop stopped early: Newton fell off the metastable point" in text
+    assert "Inversion: not run, because the study stopped before it." in text
+    for garble in ("stable", "cint", "direct"):
         broken = hold()
         del broken[garble]  # gone without an error that says why
         (study / f"{LATCH}_hold.json").write_text(json.dumps(broken))
         with pytest.raises(ValueError, match=garble):
             write_hold(study, tmp_path / "out")
+
+
+def test_hold_prints_a_method_error(tmp_path):
+    study = tmp_path / "study"
+    study.mkdir()
+    content = hold()
+    content["pz"] = {"error": "MeasureError: the .pz op lies at 0.9 V, not at V_M 0.881017 V"}
+    content["inversion"] = {"error": "MeasureError: under p = 1.0036 at 10 fF the slowest mode rings"}
+    (study / f"{LATCH}_hold.json").write_text(json.dumps(content))
+    text = write_hold(study, tmp_path / "out").read_text()
+    for figure in ("| model_pz | not measured: MeasureError: the .pz op lies at 0.9 V, not at V_M 0.881017 V |",
+                   "Inversion: failed: MeasureError: under p = 1.0036 at 10 fF the slowest mode rings",
+                   "- pz: failed: MeasureError: the .pz op lies at 0.9 V",
+                   "- inversion: failed: MeasureError: under p = 1.0036"):
+        assert figure in text, figure
+
+
+def model_rows(text):
+    """The rows of the cell's model table, by their first cell."""
+    section = text.split(f"### {CELL}: small-signal model at V_M^newton")[1]
+    table = section.split("The model at each tested Vin:\n\n")[1].split("\n\n")[0].splitlines()
+    head = table[0]
+    assert head.startswith("| Vin [V] | order | worst residual |"), head
+    return {line.split(" | ")[0].removeprefix("| "): line for line in table[2:]}
+
+
+def test_model_table_has_a_row_per_tested_vin(tmp_path):
+    content = summary()
+    content["model"]["by_vin"]["1.05"] = {"vm": 1.55, "error": "cell_a at Vin 1.05: no fit reaches the bound"}
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
+    rows = model_rows(text)
+    assert list(rows) == list(TESTED)
+    assert rows["0.9"] == ("| 0.9 | 3 | 0.0002 | 1e+07 to 1e+12 | 13.91 | 13.911 | -0.0072 | 100 | 300 "
+                           "| -4.6e+10 / -4.6e+10 |")
+    assert "| 1.05 | failed: cell_a at Vin 1.05: no fit reaches the bound | - |" in rows["1.05"]
+    for figure in ("under 0.001 (study.toml [model] residual)", "fitted at the 2 unseen Vin too",
+                   "| model_slope | tested Vin | no fit at Vin 1.05 V | - | unbounded | no row |",
+                   "| model_pz | Vin 0.9 V, 10 fF | .pz tau 299.97 ps | tau 300 ps | 0.01 |",
+                   "The .pz pole search gave up before it was complete", "| 0.75 | 2.2 | 2.225 | 0.9888 |"):
+        assert figure in text, figure
+    assert "model_known" not in text  # a single-node cell recovers its known capacitor through C_int
+    assert (tmp_path / "out" / f"model_{CELL}.png").read_bytes()[:8] == PNG
+
+
+def test_multi_node_cell_reads_its_model(tmp_path):
+    text = write(write_study(tmp_path / "study", multi_node()), tmp_path / "out").read_text()
+    rows = model_rows(text)
+    assert rows["0.9"] == ("| 0.9 | 3 (n 2) | 0.0002 | 1e+07 to 1e+12 | 13.91 | 13.911 | -0.0072 | 100 | 300 "
+                           "| -4.6e+10 / -4.6e+10 | -0.3 / -0.3 |")
+    for figure in ("| model_known | Vin 0.9 V, 10 fF | added 2 fF | recovered 2.0100 fF | 0.5 |",
+                   "comes back with an error of an unbounded figure, because a point failed (cint_known)",
+                   "because the loop node n lags the output", "cell_a is a multi-node loop.",
+                   "| V_M^expDC - V_M^newton | none: expDC of a multi-node loop is the model's tau and gives no V_M",
+                   "| tau_expdc_10f | 0.99 |"):
+        assert figure in text, figure
+    content = multi_node()
+    del content["known"]  # gone without an error that says why
+    with pytest.raises(ValueError, match="'known'"):
+        write(write_study(tmp_path / "study", content), tmp_path / "out")
+
+
+def test_missing_model_needs_the_admittance_error(tmp_path):
+    content = summary()
+    del content["model"]
+    with pytest.raises(ValueError, match="no 'model' and no error or left_out for step 'admittance'"):
+        write(write_study(tmp_path / "study", content), tmp_path / "out")
+    content["errors"]["admittance"] = "NgspiceError: deck failed"
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
+    assert "No small-signal model: step admittance gave no result (NgspiceError: deck failed)." in text
+    assert not (tmp_path / "out" / f"model_{CELL}.png").exists()
+
+
+def test_run_time_has_the_model_steps(tmp_path):
+    for content, known_time in ((summary(), "-"), (multi_node(), "1.00")):
+        text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
+        lines = [line.split(" | ") for line in text.splitlines() if line.startswith(("| cell |", f"| {CELL} |"))]
+        timing = dict(zip(*lines[:2]))
+        assert (timing["admittance"], timing["pz"], timing["known"]) == ("3.00", "0.50", known_time)
+        assert "| small-signal model | 3.00 | 5 tested and unseen | 0.600 | 0.4 | - |" in text
+    assert "| model_slope | tested Vin, worst at 0.75 V | DC slope 13.911 uA/V | H(0) 13.91 uA/V | -0.0072 |" in text
 
 
 def test_garbled_newton_raises(tmp_path):
