@@ -71,8 +71,8 @@ bound, and low is cost or clarity.
        that disagreed was unpublished.
      - high
      - vm_spread runs over every tested Vin, a missing value counts as unbounded, and
-       the map takes the rising pair nearest the seed chord. A pending row names cell,
-       Vin and method with the measured figure.
+       the map takes the rising pair nearest the seed chord. No point of it may be
+       excused on the pending list.
      - Rows ``vm_spread_*`` (worst 0.10 mV, ``foldscan_schmittloop``) and the faults
        ``flip_iout_sign_repel``, ``flip_iout_sign_spread`` and ``p_below_1``.
        ``tests/unit/test_vm_spread.py`` and
@@ -153,13 +153,13 @@ bound, and low is cost or clarity.
    * - R2-3
      - One listed miss removed every method at that Vin from vm_spread.
      - high
-     - A pending row ``points:vm_METHOD:CELL/VIN`` or ``points:tau_METHOD_LOAD:CELL/VIN``
-       leaves out one method at one Vin, and only while its error stays within the
-       recorded figure plus 0.5 (``foldscan/compare.py``). No accuracy gate may be
-       excused on ``signoff/pending``, so no such row stands there, and CI fails when
-       one stands there (``foldscan/pending.py``).
+     - The rows that excused one method at one Vin were removed, because an accuracy
+       gate may never stand on the pending list. Every tested and unseen Vin counts in
+       the tau and V_M gates (``foldscan/compare.py``). ``foldscan/pending.py`` refuses
+       ``points:`` rows of these gates, and CI fails when one stands there.
      - ``tests/unit/test_vm_spread.py``, ``tests/unit/test_compare.py``,
-       ``tests/unit/test_pending.py::test_the_committed_list_reads_and_holds_no_gate``.
+       ``tests/unit/test_pending.py`` (``test_accuracy_gates_are_found``,
+       ``test_the_committed_list_reads_and_holds_no_gate``).
      - fixed
    * - R2-4
      - No sign-off row holds tau or T0 of the two kit cells.

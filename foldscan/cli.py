@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -56,11 +55,10 @@ def run_study(args):
         return 2
     studies = [study.CellStudy(ngspice.own_setup(table[name], corner, args.build), config) for name in names]
     failed = 0
-    rows = pending.rows(pending.PATH.read_text())
     for summary in study.run(studies, args.jobs):
         path = study.write(summary, args.build)
         print(f"{summary['cell']}: {path}")
-        print_needed(summary, rows, config["compare"]["repeat_margin"])
+        print_needed(summary)
         for step, reason in summary["errors"].items():
             print(f"  {step} failed: {reason}", file=sys.stderr)
             failed += 1
@@ -98,8 +96,7 @@ def run_bench(args):
         return hold_bench(setup, config)
     summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
     study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
-    rows = pending.rows(pending.PATH.read_text())
-    for name, value in bench_figures(summary, rows, config["compare"]["repeat_margin"]):
+    for name, value in bench_figures(summary):
         print(f"{name} = {value:.6g}")
     for step, reason in summary["errors"].items():
         print(f"foldscan: {step} failed: {reason}", file=sys.stderr)
@@ -126,7 +123,7 @@ def hold_bench(setup, config):
     return 0
 
 
-def bench_figures(summary, rows, margin):
+def bench_figures(summary):
     """The figures of one cell's study, named as the [[spec]] rows read them; a missing value is inf."""
     figures = []
     if "hyst" in summary:
@@ -139,7 +136,7 @@ def bench_figures(summary, rows, margin):
         figures += [("model_slope", compare.model_slope(summary)), ("model_pz", compare.model_pz(summary))]
     if summary["multi_node"]:
         figures.append(("model_known", compare.model_known(summary)))
-    figures += [(name, gate["worst"]) for name, gate in compare.gates(summary, rows, margin).items()]
+    figures += [(name, gate["worst"]) for name, gate in compare.gates(summary).items()]
     if "loopgain" in summary:
         figures.append(("a2_max", max(gain["a2"] for gain in summary["loopgain"].values())))
         if (product := compare.loopgain_product(summary)) is not None:
@@ -147,33 +144,24 @@ def bench_figures(summary, rows, margin):
     if "inversion" in summary:
         figures.append(("p", summary["inversion"]["p"]))
     if len(compare.vm_values(summary)) > 1:
-        figures.append(("vm_spread", compare.vm_spread(summary, rows, margin)["worst"]))
-    figures.append(("pending_stale", len(stale(summary, rows, margin))))
+        figures.append(("vm_spread", compare.vm_spread(summary)["worst"]))
     return figures
 
 
-def stale(summary, rows, margin):
-    """The points rows of this cell under which nothing misses (row pending_stale)."""
-    limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
-    vm = compare.stale_vm(summary, rows, limit) if limit is not None and len(compare.vm_values(summary)) > 1 else []
-    return compare.stale_rows(summary, rows, margin) + vm
-
-
-def print_needed(summary, rows, margin):
-    """The pending rows this run needs, for the list kept by hand."""
-    for row in compare.needed_rows(summary, compare.gates(summary, rows, margin)):
-        print(f"  needs on signoff/pending: {row}")
-    for name, value in bench_figures(summary, rows, margin):
-        limit = compare.spec_limit(f"{name}_{compare.short(summary['cell'])}")
-        if limit is not None and not value <= limit:
-            print(f"  needs on signoff/pending: foldscan:spec:{name}_{compare.short(summary['cell'])}  measured {value:.4g}")
-    for point in stale(summary, rows, margin):
-        print(f"  stale on signoff/pending: points for {summary['cell']}: {point}")
-    if len(compare.vm_values(summary)) > 1:
-        spread = compare.vm_spread(summary, rows, margin)
-        for vin, value in spread["by_vin"].items():
-            if value > (compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}") or math.inf):
-                print(f"  needs on signoff/pending: points:vm_METHOD:{summary['cell']}/{vin}  measured {value:.3g} mV")
+def print_needed(summary):
+    """Print what the run misses: accuracy gates as plain lines, other rows as the pending row they need."""
+    cell = compare.short(summary["cell"])
+    for name, value in bench_figures(summary):
+        row = f"{name}_{cell}"
+        limit = compare.spec_limit(row)
+        if limit is None or value <= limit:
+            continue
+        if pending.ACCURACY.match(f"foldscan:spec:{row}"):
+            print(f"  misses: {row}  measured {value:.4g}, limit {limit:g}")
+        else:
+            print(f"  needs on signoff/pending: foldscan:spec:{row}  measured {value:.4g}")
+    for line in compare.misses(summary, compare.gates(summary)):
+        print(f"  misses: {line}")
 
 
 def run_report(args):

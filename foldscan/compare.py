@@ -1,7 +1,6 @@
 """Disagreement between methods"""
 
 import math
-import re
 import tomllib
 
 from foldscan import ROOT
@@ -10,7 +9,6 @@ from foldscan.measure import MeasureError
 
 METHODS = ("expac", "expdc")
 SPEC = ROOT / "signoff" / "foldscan.toml"
-_RECORDED = re.compile(r"measured (-?[\d.]+(?:e-?\d+)?) (?:%|mV)")
 
 
 def short(cell):
@@ -25,113 +23,76 @@ def spec_limit(row, spec=SPEC):
     return found[0] if found else None
 
 
-def point_key(method, load, cell, vin):
-    return f"points:tau_{method}_{load}:{cell}/{vin}"
-
-
-def named_points(rows, cell):
-    """{(method, load, vin string): reason} of the pending rows that name points of this cell."""
-    named = {}
-    for row in rows:
-        match = re.fullmatch(rf"points:tau_(\w+?)_(\w+):{re.escape(cell)}/(\S+)", row.key)
-        if match:
-            named[(match[1], match[2], match[3])] = row.reason
-    return named
-
-
-def excused(reason, error, margin):
-    """Whether a named point still misses as recorded (error None: it failed outright)."""
-    recorded = _RECORDED.search(reason)
-    if error is None:
-        return recorded is None
-    if recorded is None:
-        return False
-    return abs(error) <= abs(float(recorded[1])) + margin
-
-
-def curve(values, leave_out):
-    """The published tau(Vin): the tested points that have a tau and are not left out."""
-    good = sorted((float(vin), value["tau"]) for vin, value in values.items() if "error" not in value and vin not in leave_out)
+def curve(values):
+    """The published tau(Vin): every tested point that has a tau."""
+    good = sorted((float(vin), value["tau"]) for vin, value in values.items() if "error" not in value)
     return TauCurve([vin for vin, _ in good], [tau for _, tau in good])
 
 
-def tau_gate(summary, method, load, named, margin):
-    """The worst error (%) of a method's published curve against the direct runs, and each point's.
+def tau_gate(summary, method, load):
+    """The worst |error| (%) of a method's published curve against the direct runs, and each unseen point's.
 
-    The published tau(Vin) is PCHIP on ln tau through the tested points; its gate is the worst
-    relative error against the direct runs over every unseen Vin, a missing value unbounded. A
-    point named on signoff/pending (points:tau_METHOD_LOAD:CELL/VIN) is left out for that method
-    and load only, and only while it misses by no more than its recorded figure plus margin."""
+    The published tau(Vin) is PCHIP on ln tau through the tested points. A tested point that
+    failed, or an unseen point without a value, leaves the gate unbounded."""
     tested = summary[method][load]
-    # a named tested point leaves the curve while it still fails; with a value it is used, and its row is stale
-    leave = {vin for (m, l, vin) in named if m == method and l == load and vin in tested and "error" in tested[vin]}
-    failed_tested = [vin for vin, value in tested.items() if "error" in value and vin not in leave]
-    errors = {}
+    failed_tested = [vin for vin, value in tested.items() if "error" in value]
     try:
-        published = curve(tested, leave)
+        published = curve(tested)
     except MeasureError:
         published = None
+
+    # compare at every unseen Vin
+    errors = {}
     for vin, direct in summary["direct"][load].items():
+        if "error" in direct or published is None:
+            errors[vin] = None
+            continue
         try:
-            if "error" in direct or published is None:
-                raise MeasureError(direct.get("error", "no published curve"))
             errors[vin] = 100 * (published.at(float(vin)) / direct["tau"] - 1)
         except MeasureError:
             errors[vin] = None
-    excused_vins = [vin for vin, error in errors.items()
-                    if (method, load, vin) in named and excused(named[(method, load, vin)], error, margin)]
-    judged = [error for vin, error in errors.items() if vin not in excused_vins]
-    worst = max((math.inf if error is None else abs(error) for error in judged), default=math.inf)
+
+    worst = max((math.inf if error is None else abs(error) for error in errors.values()), default=math.inf)
     if failed_tested:
-        worst = math.inf  # a tested point that failed and is not named leaves the curve unjudged
-    return {"worst": worst, "errors": errors, "excused": excused_vins, "left_out": sorted(leave),
-            "failed_tested": failed_tested}
+        worst = math.inf
+    return {"worst": worst, "errors": errors, "failed_tested": failed_tested}
 
 
-def gates(summary, rows, margin):
+def gates(summary):
     """Every tau gate of a cell that has step 3: {row figure name: gate}."""
-    named = named_points(rows, summary["cell"])
-    return {f"tau_{method}_{load}": tau_gate(summary, method, load, named, margin)
+    return {f"tau_{method}_{load}": tau_gate(summary, method, load)
             for method in METHODS if method in summary and "direct" in summary
             for load in summary[method]}
 
 
-def needed_rows(summary, found, spec=SPEC):
-    """The pending rows this run needs: each point whose error passes its row's limit, or that failed."""
-    cell, needed = summary["cell"], []
+def misses(summary, found, spec=SPEC):
+    """What the run measured at each point that fails an accuracy gate or passes its limit, a line each."""
+    cell, lines = short(summary["cell"]), []
+
+    # tau gates
     for name, gate in found.items():
-        limit = spec_limit(f"{name}_{short(cell)}", spec)
+        row = f"{name}_{cell}"
+        limit = spec_limit(row, spec)
         if limit is None:
             continue
         method, load = name.split("_")[1:3]
         for vin in gate["failed_tested"]:
-            needed.append(f"{point_key(method, load, cell, vin)}  the tested point failed: {summary[method][load][vin]['error']}")
+            lines.append(f"{row} at tested Vin {vin}: failed: {summary[method][load][vin]['error']}")
         for vin, error in gate["errors"].items():
             if error is None:
-                needed.append(f"{point_key(method, load, cell, vin)}  the point failed: no value to compare")
+                lines.append(f"{row} at unseen Vin {vin}: no value to compare")
             elif abs(error) > limit:
-                needed.append(f"{point_key(method, load, cell, vin)}  measured {error:.2f} % against direct tau")
-    return needed
+                lines.append(f"{row} at unseen Vin {vin}: {error:.2f} % against direct tau, limit {limit:g} %")
 
-
-def stale_rows(summary, rows, margin, spec=SPEC):
-    """The points rows of this cell under which nothing misses (the point has a value within its limit)."""
-    named = named_points(rows, summary["cell"])
-    found = gates(summary, rows, margin)
-    stale = []
-    for method, load, vin in named:
-        gate = found.get(f"tau_{method}_{load}")
-        tested = summary[method][load].get(vin) if gate is not None else None
-        if tested is not None:
-            misses = "error" in tested
-        elif gate is not None and vin in gate["errors"]:
-            limit, error = spec_limit(f"tau_{method}_{load}_{short(summary['cell'])}", spec), gate["errors"][vin]
-            misses = error is None or limit is None or abs(error) > limit
-        else:
-            misses = False
-        if not misses:
-            stale.append((method, load, vin))
-    return stale
+    # vm_spread
+    limit = spec_limit(f"vm_spread_{cell}", spec)
+    if limit is not None and "vm_map" in summary and len(vm_values(summary)) > 1:
+        for vin, spread in vm_spread(summary)["by_vin"].items():
+            if not math.isfinite(spread):
+                lines.append(f"vm_spread_{cell} at Vin {vin}: a V_M is missing")
+            elif spread > limit:
+                lines.append(f"vm_spread_{cell} at Vin {vin}: {spread:.3g} mV, limit {limit:g} mV")
+    return lines
 
 
 # V_M spread
@@ -147,54 +108,14 @@ def vm_values(summary):
     return values
 
 
-def named_vm(rows, cell):
-    """{(method, vin string): reason} of the pending rows points:vm_METHOD:CELL/VIN."""
-    named = {}
-    for row in rows:
-        match = re.fullmatch(rf"points:vm_(\w+):{re.escape(cell)}/(\S+)", row.key)
-        if match:
-            named[(match[1], match[2])] = row.reason
-    return named
-
-
-def method_error(values, method, vin):
-    """A method's V_M distance (mV) to the farthest other method at a Vin; None where a value is missing."""
-    own = values[method].get(vin)
-    others = [by_vin.get(vin) for name, by_vin in values.items() if name != method]
-    if own is None or any(other is None for other in others):
-        return None
-    return max(abs(own - other) for other in others) * 1e3
-
-
-def vm_spread(summary, rows, margin):
-    """The worst pairwise V_M difference (mV) over the tested Vin, each listed method's value left out
-    only at its own Vin and only while its error stays within its recorded figure plus margin (mV)."""
-    values, named = vm_values(summary), named_vm(rows, summary["cell"])
-    excused_points, by_vin = [], {}
+def vm_spread(summary):
+    """The worst pairwise V_M difference (mV) of the methods over every tested Vin, a missing value unbounded."""
+    values, by_vin = vm_values(summary), {}
     for vin in values["map"]:
-        kept = []
-        for method, by in values.items():
-            reason = named.get((method, vin))
-            if reason is not None and excused(reason, method_error(values, method, vin), margin):
-                excused_points.append((method, vin))
-            else:
-                kept.append(by.get(vin))
-        if any(value is None for value in kept):
-            by_vin[vin] = math.inf
-        else:
-            by_vin[vin] = (max(kept) - min(kept)) * 1e3 if len(kept) > 1 else 0.0
+        found = [by.get(vin) for by in values.values()]
+        by_vin[vin] = math.inf if any(value is None for value in found) else (max(found) - min(found)) * 1e3
     worst = max(by_vin.values(), default=math.inf) if len(values) > 1 else math.inf
-    return {"worst": worst, "by_vin": by_vin, "excused": excused_points, "methods": sorted(values)}
-
-
-def stale_vm(summary, rows, limit):
-    """The vm points rows of this cell under which nothing misses: the method's error within the limit (mV)."""
-    values, stale = vm_values(summary), []
-    for method, vin in named_vm(rows, summary["cell"]):
-        error = method_error(values, method, vin) if method in values else 0.0
-        if error is not None and error <= limit:
-            stale.append((method, vin))
-    return stale
+    return {"worst": worst, "by_vin": by_vin, "methods": sorted(values)}
 
 
 def model_slope(summary):

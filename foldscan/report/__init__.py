@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from foldscan import compare, pending, study
+from foldscan import compare, study
 from foldscan.report.common import plain, this_run
 from foldscan.report.hold import hold_section
 from foldscan.report.loop import step4_section
@@ -19,18 +19,13 @@ from foldscan.report.timing import method_time_table, paper_ratio, timing_table
 __all__ = ["PLOTS", "compare", "gate_values", "method_time_table", "paper_ratio", "write"]
 
 
-def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, rows=None, margin=None,
-          hold=None) -> Path:
+def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, hold=None) -> Path:
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
-    rows, margin: the signoff/pending rows and the repeat margin of the tau gates;
-    hold: the cell whose storage loop in hold is read from CELL_hold.json
-    (defaults: the project's list and study.toml).
+    hold: the cell whose storage loop in hold is read from CELL_hold.json (default: study.toml).
     """
     study_folder, out = Path(study_folder), Path(out)
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]
-    rows = pending.rows(pending.PATH.read_text()) if rows is None else rows
-    margin = study.settings()["compare"]["repeat_margin"] if margin is None else margin
     hold = study.settings()["storage"]["cell"] if hold is None else hold
     hold_path = study_folder / f"{hold}_hold.json"
     held = load_hold(hold_path, hold) if hold_path.is_file() else None
@@ -40,16 +35,16 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
              f"From {source}/CELL.json, cells: {', '.join(cells)}.", ""]
     lines += timing_table(summaries)
     for summary in summaries:
-        gates = compare.gates(summary, rows, margin)
+        gates = compare.gates(summary)
         drawn = draw_cell(summary, gates, out)
-        lines += cell_section(summary, drawn, gates, rows, margin)
+        lines += cell_section(summary, drawn, gates)
     lines += hold_section(held, f"{source}/{hold_path.name}", hold)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def cell_section(summary, drawn, gates, rows, margin):
+def cell_section(summary, drawn, gates):
     errors = summary["errors"]
     lines = [f"## {summary['cell']} ({summary['corner']})", ""]
     if "map" in drawn:
@@ -61,7 +56,7 @@ def cell_section(summary, drawn, gates, rows, margin):
     lines += step4_section(summary, drawn)
     lines += newton_section(summary)
     lines += model_section(summary, drawn)
-    lines += proof_section(summary, drawn, gates, rows, margin)
+    lines += proof_section(summary, drawn, gates)
     lines += ["Errors:" if errors else "Errors: none.", ""]
     lines += [f"- {step}: {plain(reason)}" for step, reason in errors.items()]
     return lines + ([""] if errors else [])

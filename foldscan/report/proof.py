@@ -18,7 +18,7 @@ VM_SECTION = {"map": "vm_map", "inversion": "inversion", "newton": "newton"}
 VM_PAIRS = (("map", "newton"), ("inversion", "newton"), ("map", "inversion"))
 
 
-def proof_section(summary, drawn, gates, rows, margin):
+def proof_section(summary, drawn, gates):
     """The methods against each other: histograms, vm_spread, the tau gates, the misses, the run time."""
     cell = summary["cell"]
     lines = [f"### {cell}: proof, the methods against each other", ""]
@@ -28,11 +28,9 @@ def proof_section(summary, drawn, gates, rows, margin):
         lines += [f"No proof histograms: {absent('vm_map', summary)}", ""]
     lines += proof_table(summary) + [""]
     if "vm_map" in summary:
-        lines += [vm_spread_text(summary, rows, margin), ""]
-    lines += gate_table(summary, gates, rows, margin)
-    lines += ["", f"Points of {cell} named on signoff/pending: {len(compare.named_points(rows, cell))} tau, "
-                  f"{len(compare.named_vm(rows, cell))} V_M.", ""]
-    return lines + misses_table(summary, gates, rows, margin) + [""] + method_time_table(summary) + [""]
+        lines += [vm_spread_text(summary), ""]
+    lines += gate_table(summary, gates) + [""]
+    return lines + misses_table(summary, gates) + [""] + method_time_table(summary) + [""]
 
 
 def proof_panels(summary):
@@ -91,14 +89,13 @@ def proof_table(summary):
     return lines
 
 
-def misses_table(summary, gates, rows, margin):
+def misses_table(summary, gates):
     """Every miss of the cell by Vin and method, with its measured figure."""
-    found = (tau_misses(summary, gates) + spread_misses(summary, rows, margin) + newton_misses(summary) +
-             inversion_misses(summary) + named_misses(summary, rows))
+    found = tau_misses(summary, gates) + spread_misses(summary) + newton_misses(summary) + inversion_misses(summary)
     if not found:
         return [f"Misses of {summary['cell']}: no misses."]
     lines = [f"Misses of {summary['cell']} (tau gate points past their row's limit or failed, vm_spread past its "
-             "limit, Newton fall-offs, unsettled inversions, points named on signoff/pending):", "",
+             "limit, Newton fall-offs, unsettled inversions):", "",
              "| Vin [V] | method | measured |", "|---|---|---|"]
     for vin, method, figure in sorted(found, key=lambda miss: (float(miss[0]), miss[1])):
         lines.append(f"| {float(vin):g} | {method} | {figure} |")
@@ -114,23 +111,22 @@ def tau_misses(summary, gates):
         found += [(vin, f"{name} (tested)", f"failed: {plain(summary[method][load][vin]['error'])}")
                   for vin in gate["failed_tested"]]
         for vin, error in gate["errors"].items():
-            named = " (named on signoff/pending)" if vin in gate["excused"] else ""
             if error is None:
                 why = summary["direct"][load][vin].get("error", "no published tau curve")
-                found.append((vin, name, f"failed: {plain(why)}{named}"))
+                found.append((vin, name, f"failed: {plain(why)}"))
             elif limit is not None and abs(error) > limit:
-                found.append((vin, name, f"{error:.2f} % against direct tau, limit {limit:g} %{named}"))
+                found.append((vin, name, f"{error:.2f} % against direct tau, limit {limit:g} %"))
     return found
 
 
-def spread_misses(summary, rows, margin):
+def spread_misses(summary):
     """(Vin, vm_spread, figure) of each tested Vin whose spread passes the row's limit."""
     values = compare.vm_values(summary)
     limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
     if "vm_map" not in summary or len(values) < 2 or limit is None:
         return []
     found = []
-    for vin, spread in compare.vm_spread(summary, rows, margin)["by_vin"].items():
+    for vin, spread in compare.vm_spread(summary)["by_vin"].items():
         if spread > limit:
             lacking = ", ".join(VM_NAME[method] for method, by_vin in values.items() if by_vin.get(vin) is None)
             figure = f"{spread:.3f} mV, limit {limit:g} mV" if math.isfinite(spread) else f"unbounded: no {lacking}"
@@ -151,23 +147,13 @@ def inversion_misses(summary):
             for vin in vins(by_vin) if not by_vin[vin]["settled"]]
 
 
-def named_misses(summary, rows):
-    cell = summary["cell"]
-    tau = [(vin, f"tau_{method}_{load}", f"named on signoff/pending: {plain(reason)}")
-           for (method, load, vin), reason in compare.named_points(rows, cell).items()]
-    return tau + [(vin, f"vm_{method}", f"named on signoff/pending: {plain(reason)}")
-                  for (method, vin), reason in compare.named_vm(rows, cell).items()]
-
-
-def vm_spread_text(summary, rows, margin):
+def vm_spread_text(summary):
     """Row vm_spread as compare.vm_spread gives it: the worst pairwise V_M difference over the tested Vin."""
-    spread = compare.vm_spread(summary, rows, margin)
+    spread = compare.vm_spread(summary)
     methods = ", ".join(spread["methods"])
     if len(spread["methods"]) < 2:
         return f"vm_spread (compare.vm_spread): not judged, one V_M method only ({methods})."
     limit = compare.spec_limit(f"vm_spread_{compare.short(summary['cell'])}")
-    excused = ", ".join(f"{method} at Vin {vin}" for method, vin in spread["excused"]) or "none"
     worst = f"{spread['worst']:.3f} mV" if math.isfinite(spread["worst"]) else "unbounded (a V_M is missing)"
     return (f"vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): {worst}, "
-            f"limit {'no row' if limit is None else f'{limit:g} mV'}; methods compared: {methods}; "
-            f"points excused: {excused}.")
+            f"limit {'no row' if limit is None else f'{limit:g} mV'}; methods compared: {methods}.")

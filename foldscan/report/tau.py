@@ -41,12 +41,12 @@ def failed_text(summary):
     return ", ".join(counts)
 
 
-def gate_table(summary, gates, rows, margin):
+def gate_table(summary, gates):
     """Each tau gate: its worst error, its limit, and how its unseen and tested points were counted."""
     lines = ["Tau gates (compare.gates): the error of each method's published tau(Vin) against the direct runs "
              "at the unseen Vin.", "",
-             "| figure | worst error [%] | limit [%] | unseen judged | unseen failed | unseen named, excused "
-             "| tested named, left out | tested failed |", "|---|---|---|---|---|---|---|---|"]
+             "| figure | worst error [%] | limit [%] | unseen judged | unseen failed | tested failed |",
+             "|---|---|---|---|---|---|"]
     for method in compare.METHODS:
         if method not in summary:
             lines.append(f"| tau_{method} | {absent(method, summary)} |")
@@ -58,9 +58,8 @@ def gate_table(summary, gates, rows, margin):
             figure = f"tau_{method}_{name}"
             gate = gates[figure]
             errors = gate["errors"]
-            excused = gate["excused"]
             limit = compare.spec_limit(f"{figure}_{compare.short(summary['cell'])}")
             lines.append(f"| {figure} | {pct_text(gate['worst'])} | {'no row' if limit is None else f'{limit:g}'} "
-                         f"| {len(errors) - len(excused)} | {sum(e is None for e in errors.values())} "
-                         f"| {len(excused)} | {len(gate['left_out'])} | {len(gate['failed_tested'])} |")
+                         f"| {len(errors)} | {sum(e is None for e in errors.values())} "
+                         f"| {len(gate['failed_tested'])} |")
     return lines

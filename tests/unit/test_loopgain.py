@@ -164,12 +164,12 @@ def bench_summary(gains):
     [{"a2": 400.0, "product": 388.0}, {"a2": 700.0, "product": 707.0}],
 ])
 def test_bench_figures_of_the_loop_gain(gains):
-    figures = dict(cli.bench_figures(bench_summary(gains), [], 0.5))
+    figures = dict(cli.bench_figures(bench_summary(gains)))
     assert figures["loopgain_product"] == pytest.approx(3.0, abs=1e-9)
     assert figures["a2_max"] == 700.0
     assert figures["p"] == 1.000357 and figures["vm_spread"] == pytest.approx(0.2, abs=1e-9)
 
 
 def test_no_product_row_without_a_loop_node():
-    figures = dict(cli.bench_figures(bench_summary([{"a2": 700.0}, {"a2": 400.0}]), [], 0.5))
+    figures = dict(cli.bench_figures(bench_summary([{"a2": 700.0}, {"a2": 400.0}])))
     assert "loopgain_product" not in figures and figures["a2_max"] == 700.0

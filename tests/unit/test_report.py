@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from foldscan import compare, loopgain, pending, report
+from foldscan import compare, loopgain, report
 
 CELL = "cell_a"
 LATCH = "latch_a"
@@ -126,8 +126,8 @@ def write_study(folder, content):
     return folder
 
 
-def write(folder, out, rows=()):
-    return report.write(folder, out, [CELL], run=RUN, rows=list(rows), margin=0.5, hold=LATCH)
+def write(folder, out):
+    return report.write(folder, out, [CELL], run=RUN, hold=LATCH)
 
 
 def test_report_holds_the_figures_and_the_plots(tmp_path):
@@ -140,8 +140,8 @@ def test_report_holds_the_figures_and_the_plots(tmp_path):
                    "| 1.05 | error: the transient has 0 points in the C_int window | - |",
                    "1 failing (Vin: 0.75)", "| 0.75 | 1.2500 | 1.2498 | 1.2503 | 13.91 |",
                    "| 7.25 |", "| 34.00 | 12 |", "Errors: none.",
-                   "| tau_expac_2f | 0.01 | no row | 2 | 0 | 0 | 0 | 0 |", "| tau_expdc_10f | 0.99 |",
-                   "named on signoff/pending: 0 tau, 0 V_M.", "| map + refine | 7.50 | 5 tested and unseen | 1.500 | 1 | - |",
+                   "| tau_expac_2f | 0.01 | no row | 2 | 0 | 0 |", "| tau_expdc_10f | 0.99 |",
+                   "| map + refine | 7.50 | 5 tested and unseen | 1.500 | 1 | - |",
                    "| expAC | 6.00 | 3 tested | 2.000 | 1.33 | - |", "| expDC | no ngspice run | 3 tested | - | - | - |",
                    "| direct | 4.00 | 2 unseen | 2.000 | 1.33 | - |", "| Newton | 2.50 | 5 tested and unseen | 0.500 | 0.333 | - |",
                    "cell_a has no column in the paper's Table I.",
@@ -149,7 +149,7 @@ def test_report_holds_the_figures_and_the_plots(tmp_path):
                    "p(700) = 1.000357, where the printed form gives 2799.", "equation 7 of the paper is derived for "
                    "the inverter loop; A^2 is still measured and used", "| 0.9 | 1.4002 | 0.200 | yes | 0.200 | 50 | 51 "
                    "| 100.0 |", "Unsettled runs: none.", "| inversion | 1.50 | 3 tested, simulated | 0.500 | 0.333 | - |",
-                   "0.200 mV, limit no row; methods compared: inversion, map, newton; points excused: none.",
+                   "0.200 mV, limit no row; methods compared: inversion, map, newton.",
                    "| 1 | unseen | 1.500001 | -1.00 | - |", "Fall-offs: none.",
                    "| V_M^map - V_M^newton | 3 | 0 | -0.0010 | -0.0010 | -0.0010 |",
                    "| V_M^inv - V_M^newton | 3 | 0 | 0.1990 | 0.1990 | 0.1990 |",
@@ -200,12 +200,12 @@ def test_left_out_steps_state_their_reason_and_draw_no_tau(tmp_path):
 def test_a_failed_tau_is_counted_not_plotted(tmp_path):
     content = summary()
     content["direct"]["2f"]["1"] = {"error": "up: the band does not fit between the roots"}
-    gate = compare.gates(content, [], 0.5)["tau_expac_2f"]
+    gate = compare.gates(content)["tau_expac_2f"]
     values, fails = report.gate_values(gate)
     assert (len(values), fails) == (1, 1)
     assert None not in values
     text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
-    assert "| tau_expac_2f | unbounded (a point failed) | no row | 2 | 1 | 0 | 0 | 0 |" in text
+    assert "| tau_expac_2f | unbounded (a point failed) | no row | 2 | 1 | 0 |" in text
     assert "direct 2f: 1" in text
     assert (tmp_path / "out" / f"tauerr_{CELL}.png").read_bytes()[:8] == PNG
 
@@ -213,7 +213,7 @@ def test_a_failed_tau_is_counted_not_plotted(tmp_path):
 def test_missing_cell_file_raises(tmp_path):
     study = write_study(tmp_path / "study", summary())
     with pytest.raises(FileNotFoundError, match="cell_b"):
-        report.write(study, tmp_path / "out", [CELL, "cell_b"], run=RUN, rows=[], margin=0.5)
+        report.write(study, tmp_path / "out", [CELL, "cell_b"], run=RUN)
 
 
 def test_garbled_input_raises(tmp_path):
@@ -258,7 +258,7 @@ def test_left_out_inversion_states_its_reason(tmp_path):
     stale.write_bytes(b"from an earlier run")
     text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
     assert f"Inversion: left out: {LEFT}" in text
-    assert "methods compared: map, newton; points excused: none." in text
+    assert "methods compared: map, newton." in text
     assert "| V_M^inv - V_M^newton | none: V_M^inv: left out: two-node loop" in text
     assert "| inversion | left out | - | - | - | - |" in text
     assert "derived for the inverter loop" not in text
@@ -277,7 +277,7 @@ def test_an_unsettled_point_shows_its_reason(tmp_path):
     assert (tmp_path / "out" / f"inversion_{CELL}.png").read_bytes()[:8] == PNG
 
 
-def test_newton_fall_offs_and_named_points_are_misses(tmp_path, monkeypatch):
+def test_newton_fall_offs_and_failed_points_are_misses(tmp_path, monkeypatch):
     monkeypatch.setattr(compare, "spec_limit", lambda row, spec=None: 5.0)  # a row for every figure
     content = summary()
     first = "dI_out/dVout = -1e-06 A/V: not a metastable root"
@@ -289,25 +289,24 @@ def test_newton_fall_offs_and_named_points_are_misses(tmp_path, monkeypatch):
                                            "branch", "reseeded": True, "fell_first": first}
     for load in ("2f", "10f"):
         content["direct"][load]["1"] = {"error": "no V_M^newton to start from: 10.0 mV from a stable branch"}
-    rows = [pending.Row(f"points:tau_expac_2f:{CELL}/1", "the point failed: no V_M^newton to start from")]
-    text = write(write_study(tmp_path / "study", content), tmp_path / "out", rows).read_text()
+    text = write(write_study(tmp_path / "study", content), tmp_path / "out").read_text()
     for figure in ("| 1 | unseen | - | - | fell, reseeded, fell again |", "| 0.75 | tested | 1.250001 | -1.20 "
                    "| fell, reseeded onto the line |", "Fall-offs (each a miss):",
                    f"- Vin 1: fell off: {first}; re-seeded from the chord at 1.3000 V, fell off again: 10.0 mV from "
                    "a stable branch (solution 1.7900 V)", "landed on the line at 1.250001 V",
                    "| V_M^map - V_M^newton | 2 | 1 |",
                    "| 1.05 | vm_spread | unbounded: no V_M^newton |", "| 1.05 | newton | fell off: ",
-                   "| 1 | tau_expac_2f | failed: no V_M^newton to start from: 10.0 mV from a stable branch (named on "
-                   "signoff/pending) |", "| 1 | tau_expac_2f | named on signoff/pending: the point failed: no V_M^newton",
+                   "| 1 | tau_expac_2f | failed: no V_M^newton to start from: 10.0 mV from a stable branch |",
                    "| 1 | tau_expdc_10f | failed: no V_M^newton to start from", "| 0.75 | newton | fell off: ",
-                   "named on signoff/pending: 1 tau, 0 V_M."):
+                   "| tau_expac_2f | unbounded (a point failed) | 5 | 2 | 1 | 0 |"):
         assert figure in text, figure
     assert "Misses of cell_a: no misses." not in text
+    assert "signoff/pending" not in text
 
 
 def write_hold(folder, out):
     """The report of the hold loop alone (no cell: nothing to draw)."""
-    return report.write(folder, out, [], run=RUN, rows=[], margin=0.5, hold=LATCH)
+    return report.write(folder, out, [], run=RUN, hold=LATCH)
 
 
 def test_hold_file_is_reported_and_checked(tmp_path):
