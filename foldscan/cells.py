@@ -23,6 +23,7 @@ class Cell:
     probes: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
     loop_nodes: tuple = ()  # slow nodes besides the output: a multi-node loop
+    closing: str = ""  # the clock edge that closes a latch or flop: rise or fall
     dont_use: bool = False
 
     @property

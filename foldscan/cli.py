@@ -33,14 +33,25 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="one cell's study under signoff")
     bench.add_argument("--cell", required=True)
     bench.add_argument("--hold", action="store_true", help="the latch's storage loop in hold (study.toml [storage])")
+    bench.add_argument("--skew", action="store_true", help="the latch's skew study (study.toml [latches.CELL])")
+    bench.add_argument("--meas", action="store_true", help="with --skew: one sweep only, for tr_meas")
     bench.add_argument("-j", "--jobs", type=int, default=2)
     report = commands.add_parser("report", help="the report from build/study")
     report.add_argument("--build", default="build")
     report.add_argument("--out", default=None, help="folder (default: BUILD/report)")
     report.add_argument("--corner", default=None)
     commands.add_parser("pending", help="print signoff/pending; fail on an accuracy row")
+    rate = commands.add_parser("mtbf", help="MTBF of a characterised latch at a load")
+    rate.add_argument("--cell", required=True)
+    rate.add_argument("--fclk", type=float, required=True, help="clock frequency, Hz")
+    rate.add_argument("--fdata", type=float, required=True, help="data transition rate, Hz")
+    rate.add_argument("--tsetup", type=float, required=True, help="setup time, s")
+    rate.add_argument("--load", type=float, required=True, help="load on the output, F")
+    rate.add_argument("--build", default="build")
+    rate.add_argument("--corner", default=None)
     args = parser.parse_args(argv)
-    return {"study": run_study, "bench": run_bench, "report": run_report, "pending": run_pending}[args.command](args)
+    return {"study": run_study, "bench": run_bench, "report": run_report, "pending": run_pending,
+            "mtbf": run_mtbf}[args.command](args)
 
 
 def run_study(args):
@@ -66,10 +77,32 @@ def run_study(args):
         failed += run_hold(table[hold["cell"]], hold, corner, config, args.build)
     else:  # a hold summary left from an earlier run must not stand in this run's report
         (Path(args.build) / "study" / corner.name / f"{hold['cell']}_hold.json").unlink(missing_ok=True)
+    for name in config["default_latches"]:
+        if not args.cells or name in args.cells:
+            failed += run_skew(table[name], corner, config, args.build, args.jobs)
     from foldscan import report
 
     print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names))
     return 1 if failed else 0
+
+
+def run_skew(cell, corner, config, build, jobs):
+    """A latch's skew study (study.toml [latches.CELL]); returns 1 if a sweep failed or a figure misses."""
+    from foldscan.latch import study as latch_study
+
+    setup = ngspice.own_setup(cell, corner, build)
+    summary = latch_study.run(setup, config, jobs)
+    path = Path(build) / "study" / corner.name / f"{cell.name}_skew.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=1))
+    print(f"{cell.name} (skew): {path}")
+    for key, reason in summary["errors"].items():
+        print(f"  sweep {key} failed: {reason}", file=sys.stderr)
+    for name, value in latch_study.bench_figures(summary):
+        limit = compare.spec_limit(f"{name}_{compare.short(cell.name)}", latch_study.spec_file(cell.name))
+        if limit is not None and not value <= limit:
+            print(f"  misses: {name}_{compare.short(cell.name)} measured {value:.4g}, limit {limit:g}")
+    return 1 if summary["errors"] else 0
 
 
 def run_hold(cell, hold, corner, config, build):
@@ -94,6 +127,8 @@ def run_bench(args):
     setup = ngspice.signoff_setup(cell, os.environ)
     if args.hold:
         return hold_bench(setup, config)
+    if args.skew:
+        return skew_bench(setup, config, args.meas, args.jobs)
     summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
     study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
     for name, value in bench_figures(summary):
@@ -103,6 +138,25 @@ def run_bench(args):
     # A failed measurement leaves its figure out, which fails its row; a failed
     # simulation fails the bench.
     return 1 if any("NgspiceError" in reason for reason in summary["errors"].values()) else 0
+
+
+def skew_bench(setup, config, meas_only, jobs):
+    """A latch's skew figures; a failed simulation fails the bench."""
+    from foldscan.latch import study as latch_study
+
+    if meas_only:
+        found = latch_study.meas_only(setup, config)
+        figures = [("tr_meas", found["meas"]["pct"])]
+        errors = {}
+    else:
+        summary = latch_study.run(setup, config, jobs)
+        (Path(os.environ["SIGNOFF_DIR"]) / "skew.json").write_text(json.dumps(summary, indent=1))
+        figures, errors = latch_study.bench_figures(summary), summary["errors"]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    for key, reason in errors.items():
+        print(f"foldscan: sweep {key} failed: {reason}", file=sys.stderr)
+    return 1 if any("NgspiceError" in reason for reason in errors.values()) else 0
 
 
 def hold_bench(setup, config):
@@ -172,6 +226,23 @@ def run_report(args):
     out = Path(args.out or Path(args.build) / "report")
     path = report.write(Path(args.build) / "study" / corner, out, config["default_cells"])
     print(path)
+    return 0
+
+
+def run_mtbf(args):
+    from foldscan.latch import mtbf
+    from foldscan.measure import MeasureError
+
+    config = study.settings()
+    corner = args.corner or config["corner"]
+    cell = cells.cell(args.cell)
+    path = Path(args.build) / "study" / corner / f"{cell.name}_skew.json"
+    try:
+        value = mtbf.from_study(path, cell.name, cell.kind, args.load, args.fclk, args.fdata, args.tsetup)
+    except MeasureError as error:
+        print(f"foldscan mtbf: {error}", file=sys.stderr)
+        return 2
+    print(f"MTBF = {value:.6g} s")
     return 0
 
 

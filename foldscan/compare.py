@@ -12,7 +12,7 @@ SPEC = ROOT / "signoff" / "foldscan.toml"
 
 
 def short(cell):
-    return cell.removeprefix("foldscan_")
+    return cell.removeprefix("foldscan_").removeprefix("sky130_fd_sc_hd__")
 
 
 def spec_limit(row, spec=SPEC):

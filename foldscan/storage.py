@@ -49,16 +49,33 @@ def attempt(out, name, function, *args):
         return None
 
 
-def run(setup, config, loads, inversion_settings):
-    """Every figure of the hold loop at its one metastable point; loads of the model, and the inversion's settings."""
-    out, step = {}, config["map"]["refine_step"] * 2
-    table = dcmap.coarse_row(setup, VIN, step)
+def hold_point(setup, config):
+    """The hold loop's levels, its refined point and V_M^newton (None where Newton fell off)."""
+    table = dcmap.coarse_row(setup, VIN, config["map"]["refine_step"] * 2)
     levels = HoldLevels(*stable_roots(table.vout, table.current[0]))
-    out["stable"] = [levels.low, levels.high]
     brackets = dcmap.coarse_brackets(table, levels, [VIN])
     points = dcmap.refine(setup, brackets, levels, config["map"]["refine_step"], config["tau"]["band"][1])
-    out["map"] = points[VIN]["vm"]
     found = newton.run(setup, points, levels, table, config["newton"])[VIN]
+    return table, levels, points, found
+
+
+def model(setup, config, loads):
+    """The small-signal model of the hold loop at V_M^newton; an error where there is none."""
+    _, _, _, found = hold_point(setup, config)
+    if found["vm"] is None:
+        raise MeasureError(f"Newton fell off the hold loop's metastable point: {found['fell']}")
+    entry = admittance.run(setup, {VIN: found["vm"]}, loads, config["model"])[VIN]
+    if "error" in entry:
+        raise MeasureError(entry["error"])
+    return entry
+
+
+def run(setup, config, loads, inversion_settings):
+    """Every figure of the hold loop at its one metastable point; loads of the model, and the inversion's settings."""
+    out = {}
+    table, levels, points, found = hold_point(setup, config)
+    out["stable"] = [levels.low, levels.high]
+    out["map"] = points[VIN]["vm"]
     out["newton"] = found
     gains = loopgain.run(setup, points, config["loopgain"])[VIN]
     out["loopgain"] = gains

@@ -1,0 +1,1 @@
+"""Latch and flop metastability"""
