@@ -20,7 +20,7 @@ def per_load(sweeps):
     means over the directions; from {direction: sweep}."""
     directions = {}
     for direction, sweep in sweeps.items():
-        sides = {side: {"tau": sweep["fits"][side]["tau"], "t0": sweep["fits"][side]["t0"]} for side in SIDES}
+        sides = {side: {key: sweep["fits"][side][key] for key in ("tau", "t0", "visible_from")} for side in SIDES}
         directions[direction] = {"sides": sides, "tau": sweep["tau"], "t0": sweep["t0"]}
     return {"directions": directions, "tau": float(np.mean([d["tau"] for d in directions.values()])),
             "t0": float(np.mean([d["t0"] for d in directions.values()]))}
@@ -32,7 +32,7 @@ class LoadCurve:
     Asked beyond the loads, an error. A side with no window at every load stays windowless;
     one with a window at some loads only can't be interpolated."""
 
-    def __init__(self, loads, taus, t0s):
+    def __init__(self, loads, taus, t0s, visible=None):
         loads = np.asarray(loads, dtype=float)
         if len(loads) < 2 or np.any(np.diff(loads) <= 0) or np.any(loads <= 0):
             raise MeasureError("tau and T0 against load need two or more positive loads in rising order")
@@ -48,6 +48,10 @@ class LoadCurve:
             raise MeasureError("tau and T0 must be finite and positive at every characterised load")
         self._tau = PchipInterpolator(np.log(loads), np.log(taus), extrapolate=False)
         self._t0 = PchipInterpolator(np.log(loads), np.log(t0s), extrapolate=False)
+        visible = np.zeros(len(loads)) if visible is None else np.asarray(visible, dtype=float)
+        if not np.all(np.isfinite(visible)):
+            raise MeasureError("a side with a window has no shortest tr")
+        self._visible = PchipInterpolator(np.log(loads), visible, extrapolate=False)
 
     def check(self, load):
         if not self.loads[0] <= load <= self.loads[-1]:
@@ -66,6 +70,11 @@ class LoadCurve:
         self.check(load)
         return 0.0 if self.windowless else float(np.exp(self._t0(math.log(load))))
 
+    def visible_from(self, load):
+        """The shortest tr the side shows at the output, between loads linear in ln load."""
+        self.check(load)
+        return math.inf if self.windowless else float(self._visible(math.log(load)))
+
 
 def curves(characterised):
     """{(direction, side): LoadCurve} from {load: per_load(...)}."""
@@ -75,7 +84,8 @@ def curves(characterised):
     for direction in first:
         for side in SIDES:
             values = [characterised[load]["directions"][direction]["sides"][side] for load in loads]
-            out[(direction, side)] = LoadCurve(loads, [v["tau"] for v in values], [v["t0"] for v in values])
+            out[(direction, side)] = LoadCurve(loads, [v["tau"] for v in values], [v["t0"] for v in values],
+                                               [v["visible_from"] for v in values])
     return out
 
 

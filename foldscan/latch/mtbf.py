@@ -20,8 +20,17 @@ def resolving_time(fclk, tsetup):
 
 
 def window(sides, tr):
-    """Delta T(tr) = sum over the window's sides of T0 exp(-tr / tau) (same paper, equation 1)."""
-    return sum(t0 * math.exp(-tr / tau) for t0, tau in sides if t0 > 0)
+    """Delta T(tr) = sum over the window's sides of T0 exp(-tr / tau) (same paper, equation 1).
+
+    A side is (T0, tau) or (T0, tau, visible_from): a buffered output shows a side's hang only
+    from that tr on, so shorter tr take the width there."""
+    width = 0.0
+    for side in sides:
+        t0, tau = side[0], side[1]
+        visible_from = side[2] if len(side) > 2 else 0.0
+        if t0 > 0:
+            width += t0 * math.exp(-max(tr, visible_from) / tau)
+    return width
 
 
 def latch(directions, fclk, fdata, tsetup):

@@ -182,7 +182,7 @@ def side_fit(deltas_, trs):
         raise MeasureError(f"{len(deltas_)} metastable runs on a side can't fix tau and T0; the fit needs 4")
     slope, intercept = np.polyfit(np.log(deltas_), trs, 1)
     tau = -slope
-    if not tau > 0:
+    if not tau > 0 or not intercept / tau < 700:
         raise MeasureError(f"tr does not grow as Delta T shrinks (slope {slope:.3g} s)")
     spread = float(np.max(np.abs(intercept + slope * np.log(deltas_) - trs)))
     return {"tau": float(tau), "t0": float(math.exp(intercept / tau)), "points": len(deltas_), "worst_residual": spread}
@@ -206,12 +206,19 @@ def side_tr(run, result):
     return result.tr if result.region == wanted else math.nan
 
 
+def hidden_error(predicted_tr, visible_from, share, least):
+    """A run that showed no change, against a fit that predicts tr: 0 where the prediction falls
+    short of the side's shortest tr seen, else how far past it as a share of the allowance."""
+    return max(0.0, predicted_tr - visible_from) / max(share * abs(visible_from), least)
+
+
 def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISING, FALLING)):
     """Tc, each run's outcome and region, the floor, the fits of both sides and the check skews.
 
-    A side where the output never leaves its level at any run of the list above the floor has
-    no window there (a buffered output can stay valid while its latch hangs): its T0 is 0, and
-    a check skew on it must show no change."""
+    A buffered output can stay valid while its latch hangs: on the kept side it then leaves its
+    level only where the hang is long. Each side records the shortest tr seen (visible_from);
+    a check skew that shows no change passes where its predicted tr falls short of that, within
+    its allowance. A side where no run above the floor leaves its level has no window: T0 0."""
     tc = printed(log, "tc")
     up = direction == "rise"
     ends = {name: float(data[f"{name}.raw"]["v(out)"][-1]) for name in ("end_lo", "end_hi")}
@@ -261,10 +268,12 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
         above = [run for run in sweep if run.delta >= limit]
         used = [run for run in above if regions[run.raw] == "metastable"]
         if not used and all(regions[run.raw] == "no change" for run in above):
-            fits[side] = {"tau": None, "t0": 0.0, "points": 0, "used": [], "window": "none"}
+            fits[side] = {"tau": None, "t0": 0.0, "points": 0, "used": [], "window": "none",
+                          "visible_from": math.inf}
             continue
         fits[side] = side_fit([run.delta for run in used], [found[run.raw].tr for run in used])
         fits[side]["used"] = [run.delta for run in used]
+        fits[side]["visible_from"] = min(found[run.raw].tr for run in used)
 
     # check skews against the fits
     checks = []
@@ -276,6 +285,11 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
         elif fit["t0"] == 0.0:
             entry["error"] = 0.0 if regions[run.raw] == "no change" else math.inf
             entry["why"] = f"the side has no window, and the run ends {regions[run.raw]}"
+        elif regions[run.raw] == "no change":
+            entry["predicted"] = predicted(fit, run.delta)
+            entry["error"] = hidden_error(entry["predicted"], fit["visible_from"], settings["check_share"],
+                                          settings["check_least"])
+            entry["why"] = "no change: judged against the shortest tr seen on the side"
         elif regions[run.raw] != "metastable":
             entry["error"], entry["why"] = math.inf, f"{regions[run.raw]}, not metastable"
         else:

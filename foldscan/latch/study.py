@@ -121,8 +121,9 @@ def load_moves(sweeps, loads):
             spreads.append(max(spread(s) for s in by_direction.values()))
     except KeyError:
         return {"ratio": math.inf}
-    moved = abs(taus[1] - taus[0])
-    return {"taus": taus, "moved": moved, "spread": max(spreads), "ratio": moved / max(spreads)}
+    moved, widest = abs(taus[1] - taus[0]), max(spreads)
+    ratio = moved / widest if widest > 0 else (0.0 if moved == 0 else math.inf)
+    return {"taus": taus, "moved": moved, "spread": widest, "ratio": ratio}
 
 
 def meas_only(setup, config):
