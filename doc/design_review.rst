@@ -62,10 +62,13 @@ bound, and low is cost or clarity.
      - Regions are classified first, and only the metastable region on both sides is
        fitted, with T0 = T0_left + T0_right. Unresolved runs are censored, the skew is a
        base time plus a 17-digit offset, and reltol 1e-5, vntol 1e-9, abstol 1e-14 and a
-       2 ps maximum step apply.
-     - Row ``tr_predict`` and unit tests of the classifier and the censoring, not built
-       (``plan:step6:skew``).
-     - open
+       2 ps maximum step apply. With these the tr gain a decade of ``foldscan_dlatch``
+       stays within 2 % of its median from 3e-14 down to about 3e-21 s, and the fits
+       stop at 100 times the floor.
+     - Rows ``tr_predict_dlatch`` (0.17 of the allowance), ``tr_meas_dlatch``,
+       ``tr_predict_dlxtp_1`` (0.95) and ``tr_meas_dlxtp_1``. ``tests/unit/test_skew.py``
+       (regions each way, censoring, the floor), ``tests/integration/test_skew.py``.
+     - fixed for the static latch and dlxtp_1
    * - DR5
      - vm_spread could not fail. It ran over the published points only, and a point
        that disagreed was unpublished.
@@ -124,13 +127,15 @@ bound, and low is cost or clarity.
      - open
    * - R2-1
      - Static latch tau and MTBF ignore the load. Q is a node of the storage loop, and
-       the hold loop's model gives tau 28.81, 42.73, 55.73 and 71.52 ps at 0, 4, 10 and
-       20 fF.
+       its tau runs from 30.9 to 75.9 ps and T0 from 51 ps to 1.13 ns between 0.5 and
+       23.4 fF.
      - high
-     - The skew study runs over a stated load range and writes every tau and T0 with its
-       load. ``foldscan mtbf`` takes ``--load`` and refuses a load outside the range.
-     - Not built (``review:1:latch_load``).
-     - open
+     - The skew study runs at the kit's load index points up to 23.4 fF and writes every
+       tau and T0 with its load. ``foldscan mtbf`` takes ``--load`` and refuses a load
+       outside the range.
+     - Rows ``load_predict_dlatch`` and ``model_tau_dlatch``.
+       ``tests/unit/test_mtbf.py`` (a load 1e-21 F outside the range fails).
+     - fixed
    * - R2-2
      - One output capacitance cannot model the two-node loop cells. For a known 2 fF the
        single-node C_int came back 808 % off on ``foldscan_schmittloop`` (48 % between
@@ -164,10 +169,11 @@ bound, and low is cost or clarity.
    * - R2-4
      - No sign-off row holds tau or T0 of the two kit cells.
      - high
-     - ``signoff/kitcells.toml`` gets skew benches for dlxtp_1 and dfrtp_1, with the
-       ``tr_predict`` and ``tr_meas`` rows and limits of foldscan's own latches.
-     - Not built (``review:4:kit_skew_rows``).
-     - open
+     - ``signoff/kitcells.toml`` gets skew benches with the ``tr_predict`` and
+       ``tr_meas`` rows and limits of foldscan's own latches.
+     - Rows ``tr_predict_dlxtp_1``, ``tr_meas_dlxtp_1`` and ``load_moves_dlxtp_1``.
+       dfrtp_1 is not built (``review:4:kit_skew_rows``).
+     - fixed for dlxtp_1
    * - R2-5
      - The latch MTBF equations give a flop only half its resolving time. With
        T0 = 3.9576 ns, tau = 0.18392 ns, 200 MHz and data at one sixteenth of it, MTBF is
@@ -193,12 +199,15 @@ bound, and low is cost or clarity.
        hold loop's model tau at 0, 4 and 10 fF misses them by up to 4.9 %, and at
        200 MHz 3 % in tau is a factor of 10 in MTBF.
      - high
-     - tau and T0 are recorded at each characterised load, and ``foldscan mtbf``
-       interpolates ln tau and ln T0 between neighbouring loads, with the model giving
-       tau between them. The Liberty carries one value per characterised load.
-     - tau and T0 at a load no fit saw, against its own sweep, not built
-       (``review:1:latch_load``, ``plan:step6:skew``).
-     - open
+     - Each side's tau and T0 are recorded at each characterised load, and ln tau and
+       ln T0 are interpolated (PCHIP) against ln load, the kit's load index being
+       geometric. At 15 fF, a load no fit sees, the curves put tau within 0.1 % of its
+       sweep, while each side's T0 is off by up to 23 %, because tau and T0 trade
+       against each other in a fit; so the curves are judged by the tr they predict at
+       that sweep's check skews. The hold loop's model gives tau at any load.
+     - Rows ``load_predict_dlatch`` (0.54 of the allowance) and ``model_tau_dlatch``
+       (1.05 %, at 0.5 fF). ``tests/unit/test_latch_fits.py``.
+     - fixed
    * - DR12
      - Dropping samples fails on a symmetric loop. At A^2 = 137.5 the stable mode's time
        constant is 0.84 of the unstable one, so it needs 5.8 tau to decay to 1e-3 while
@@ -288,6 +297,49 @@ bound, and low is cost or clarity.
        ``foldscan_schmittadj`` only.
        ``tests/integration/test_newton.py::test_a_failed_cint_is_a_finding_only``.
      - fixed
+   * - M5
+     - The control language hands numbers on with six digits (``$&x``), so a bisection
+       whose skew passes through ``alterparam`` stops at about 1e-16 s, far above the
+       floor. Vectors made by ``let`` also belong to the plot of the last run, so a later
+       run no longer finds them.
+     - high
+     - The skew travels as three parts of six digits each (``decks/skew_split.inc``),
+       and the numbers that outlive a run live in the const plot.
+     - ``tests/integration/test_skew.py`` (Tc inside the window, fits down to 1e-19 s).
+     - fixed
+   * - M6
+     - A buffered output hides the kept side. On dlxtp_1 at 23.4 fF with D falling, Q
+       stays above 1.657 V (90 % is 1.62 V) while the latch hangs, so no run of that side
+       leaves the old level; with D rising only hangs of Delta T at or below 1e-17 s
+       show. A fit over all skews then predicted tr where Q never moved.
+     - high
+     - A side with no run leaving its level has no window (T0 0). A side that shows only
+       part of its hang records its shortest tr (``visible_from``); a check skew with no
+       change passes where the fit predicts a shorter tr, within the allowance, and MTBF
+       takes the width there for shorter tr.
+     - Row ``tr_predict_dlxtp_1`` (worst 0.95 of the allowance, at 0.5 fF with D falling:
+       the kept side's check skew at 5.6e-15 s read 315 ps against 330 ps predicted,
+       next to the edge where the side starts to show). ``tests/unit/test_skew.py``,
+       ``tests/unit/test_mtbf.py``.
+     - fixed, with that small margin
+   * - M7
+     - The floor rule picked the knee. dlxtp_1's taken side gains 76 ps a decade at
+       1 ps, rising to 103 ps a decade far below, so the first decade under 80 % of the
+       median was the top one.
+     - medium
+     - The search for the floor starts at the first decade that gains the median.
+     - ``tests/unit/test_skew.py`` (a knee is no floor, a floor below a knee is found).
+     - fixed
+   * - M8
+     - dlxtp_1's tau moves with its load on the taken side, from 41.1 to 37.6 ps (D
+       rising) and from 44.3 to 40.8 ps (D falling) between 0.5 and 23.4 fF, although Q
+       is buffered. The mean over sides and directions moves 2.2 ps, within the 11 ps
+       that the two sides' fits lie apart.
+     - low
+     - None yet. Row ``load_moves_dlxtp_1`` passes on the fits' spread (0.21), and the
+       report shows each side's tau at both loads, so the move stays visible.
+     - Row ``load_moves_dlxtp_1``.
+     - open, recorded
 
 Runs quoted
 -----------
@@ -299,15 +351,16 @@ for M2, from scratch runs of the admittance fit at orders 1 to 6 over every Vin 
 measured on trial circuits of other sizing before the code was built (ngspice 45, sky130
 tt), not on the project's cells.
 
-DR1, DR4, DR9, DR10, DR11, DR14, R2-1, R2-4 and R2-5 have no test yet, because their
-parts (steps 6 and 7 and the synchroniser in ``synth/``) are not built. Their rows on
-``signoff/pending`` are these:
+The figures of DR4, DR11, R2-1 and M5 to M8 come from ``python -m foldscan study -j 8`` at
+tt with the latches' skew study (``build/study/tt/*_skew.json``).
+
+DR1, DR9, DR10, DR14 and R2-5 have no test yet, because their parts (the dynamic latch
+and dfrtp_1 in step 6, step 7 and the synchroniser in ``synth/``) are not built. Their rows
+on ``signoff/pending`` are these:
 
 - ``plan:synth:sync2`` (DR1)
-- ``plan:step6:skew`` (DR4, DR11)
 - ``plan:step7:liberty`` and ``plan:cells:dlxtp_1`` (DR9)
 - ``plan:step6:dynamic`` (DR10)
-- ``review:1:latch_load`` (R2-1, DR11)
-- ``review:4:kit_skew_rows`` (R2-4)
-- ``review:5:flop_mtbf`` and ``plan:step6:mtbf`` (R2-5, DR14)
+- ``review:4:kit_skew_rows`` (R2-4, dfrtp_1)
+- ``review:5:flop_mtbf`` (R2-5, DR14)
 - ``plan:cells:dfrtp_1`` (DR14)

@@ -80,9 +80,13 @@ def run_study(args):
     for name in config["default_latches"]:
         if not args.cells or name in args.cells:
             failed += run_skew(table[name], corner, config, args.build, args.jobs)
+        else:  # a skew summary left from an earlier run must not stand in this run's report
+            (Path(args.build) / "study" / corner.name / f"{name}_skew.json").unlink(missing_ok=True)
     from foldscan import report
 
-    print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names))
+    studied = [name for name in config["default_latches"] if not args.cells or name in args.cells]
+    print(report.write(Path(args.build) / "study" / corner.name, Path(args.build) / "report", names,
+                       required_latches=studied))
     return 1 if failed else 0
 
 

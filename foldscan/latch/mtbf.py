@@ -60,11 +60,19 @@ def characterised(summary):
 
 
 def at_load(summary, load):
-    """For each direction, the (T0, tau) of each side at load, interpolated between characterised loads."""
-    table = fits.curves(characterised(summary))
+    """For each direction, the (T0, tau, visible_from) of each side at load: a characterised load's
+    own fits, or between loads ln T0 and ln tau interpolated (a side whose window shows at some
+    loads only can't be, and is refused there)."""
+    known = characterised(summary)
+    exact = [value for value in known if abs(value - load) <= 1e-9 * value]
+    if exact:
+        found = known[exact[0]]["directions"]
+        return [[(side["t0"], side["tau"], side["visible_from"]) for side in direction["sides"].values()]
+                for direction in found.values()]
+    table = fits.curves(known)
     directions = {}
     for (direction, side), curve in table.items():
-        directions.setdefault(direction, []).append((curve.t0(load), curve.tau(load)))
+        directions.setdefault(direction, []).append((curve.t0(load), curve.tau(load), curve.visible_from(load)))
     return list(directions.values())
 
 

@@ -117,6 +117,8 @@ def load_moves(sweeps, loads):
         taus, spreads = [], []
         for load in loads:
             by_direction = sweeps[fits.load_name(load)]
+            if len(by_direction) < 2:
+                raise KeyError(load)
             taus.append(sum(s["tau"] for s in by_direction.values()) / len(by_direction))
             spreads.append(max(spread(s) for s in by_direction.values()))
     except KeyError:

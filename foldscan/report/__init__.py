@@ -6,6 +6,7 @@ from pathlib import Path
 from foldscan import compare, study
 from foldscan.report.common import plain, this_run
 from foldscan.report.hold import hold_section
+from foldscan.report.latch import latch_time_table, mtbf_section, read_skew, skew_intro, skew_section
 from foldscan.report.loop import step4_section
 from foldscan.report.maps import cint_table, figures_table, vm_table
 from foldscan.report.model import model_section
@@ -19,14 +20,22 @@ from foldscan.report.timing import method_time_table, paper_ratio, timing_table
 __all__ = ["PLOTS", "compare", "gate_values", "method_time_table", "paper_ratio", "write"]
 
 
-def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, hold=None) -> Path:
+def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, hold=None, latches=None,
+          required_latches=()) -> Path:
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
     hold: the cell whose storage loop in hold is read from CELL_hold.json (default: study.toml).
+    latches: the latches whose skew study is read from CELL_skew.json (default: study.toml default_latches).
+    A missing file is stated in the report, or raises for a latch in required_latches.
     """
     study_folder, out = Path(study_folder), Path(out)
+    config = study.settings()
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]
-    hold = study.settings()["storage"]["cell"] if hold is None else hold
+    hold = config["storage"]["cell"] if hold is None else hold
+    names = list(config["default_latches"] if latches is None else latches)
+    names += [cell for cell in required_latches if cell not in names]
+    directions = config["skew"]["directions"]
+    skews = [read_skew(study_folder, cell, directions, cell in required_latches) for cell in names]
     hold_path = study_folder / f"{hold}_hold.json"
     held = load_hold(hold_path, hold) if hold_path.is_file() else None
     out.mkdir(parents=True, exist_ok=True)
@@ -34,11 +43,19 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     lines = ["# foldscan study report", "", f"Run: {run or this_run()}.", "",
              f"From {source}/CELL.json, cells: {', '.join(cells)}.", ""]
     lines += timing_table(summaries)
+    latches_found = [(cell, skew, f"{source}/{cell}_skew.json") for cell, skew in zip(names, skews)]
+    lines += latch_time_table(latches_found)
     for summary in summaries:
         gates = compare.gates(summary)
         drawn = draw_cell(summary, gates, out)
         lines += cell_section(summary, drawn, gates)
     lines += hold_section(held, f"{source}/{hold_path.name}", hold)
+    if latches_found:
+        lines += skew_intro(config["skew"])
+    for cell, skew, shown in latches_found:
+        lines += skew_section(cell, skew, shown, config["skew"], out)
+    if latches_found:
+        lines += mtbf_section(latches_found, out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path

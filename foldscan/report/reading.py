@@ -222,3 +222,51 @@ def load_hold(path, cell):
     if "error" not in inversion and inversion.get("settled") is False and not inversion.get("why"):
         raise ValueError(f"{path}: the inversion did not settle and gives no reason")
     return hold
+
+
+# Keys a latch sweep and each side's fit must hold
+SWEEP_KEYS = {"tc", "tr0", "floor", "fit_limit", "fits", "tau", "t0", "checks", "check_worst", "meas", "runs",
+              "seconds"}
+FIT_KEYS = {"tau", "t0", "points", "visible_from"}
+
+
+def load_skew(path, cell, directions):
+    """A latch's skew study; each load and direction has its sweep or the error that stopped it."""
+    summary = json.loads(path.read_text())
+    if summary.get("cell") != cell:
+        raise ValueError(f"{path} holds cell {summary.get('cell')!r}, not {cell}")
+    for key in ("corner", "loads", "unseen_load", "sweeps", "errors", "figures"):
+        if key not in summary:
+            raise ValueError(f"{path} has no {key!r}")
+    for name in skew_loads(summary):
+        for direction in directions:
+            sweep = summary["sweeps"].get(name, {}).get(direction)
+            if sweep is None:
+                if f"{name}/{direction}" not in summary["errors"]:
+                    raise ValueError(f"{path} has no sweep {name}/{direction} and no error that says why")
+                continue
+            missing = SWEEP_KEYS - set(sweep)
+            if missing:
+                raise ValueError(f"{path}: sweep {name}/{direction} lacks {', '.join(sorted(missing))}")
+            for side in ("right", "left"):
+                lacking = FIT_KEYS - set(sweep["fits"].get(side, {}))
+                if lacking:
+                    raise ValueError(f"{path}: sweep {name}/{direction}, {side} side, lacks "
+                                     f"{', '.join(sorted(lacking))}")
+    return summary
+
+
+def skew_loads(summary):
+    """Load names of a latch's characterised loads and its unseen one, in rising capacitance."""
+    names = list(summary["loads"]) + ([summary["unseen_load"]] if summary.get("unseen_load") else [])
+    return sorted(names, key=farads)
+
+
+def farads(name):
+    """A load name ("23.4143f") in F."""
+    return float(name.rstrip("f")) * 1e-15
+
+
+def load_label(summary, name):
+    """A latch load in fF for a table or a panel, the unseen one marked."""
+    return f"{farads(name) * 1e15:g}" + (" (unseen)" if name == summary.get("unseen_load") else "")

@@ -133,3 +133,15 @@ def test_a_side_shown_from_a_tr_on_takes_its_width_there(tr, expected):
     # tau 0.5 ns, shown from tr 0.5 ns on: a shorter tr takes the width at 0.5 ns
     assert mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], tr) == pytest.approx(expected, rel=1e-12)
     assert mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], 0.2e-9) == pytest.approx(60e-12 * math.exp(-1.0), rel=1e-12)
+
+
+def test_at_a_characterised_load_its_own_fits_with_visible_from():
+    # a side shown only from 0.3 ns on keeps that at its own load, where no interpolation is needed
+    side = {"tau": 40e-12, "t0": 50e-12, "visible_from": 0.3e-9}
+    windowless = {"tau": None, "t0": 0.0, "visible_from": math.inf}
+    summary = {"cell": "foldscan_dlatch", "loads": ["1f", "4f"], "figures": {"per_load": {
+        "1f": {"load": 1e-15, "directions": {"rise": {"sides": {"right": side, "left": side}}}},
+        "4f": {"load": 4e-15, "directions": {"rise": {"sides": {"right": side, "left": windowless}}}}}}}
+    assert mtbf.at_load(summary, 4e-15) == [[(50e-12, 40e-12, 0.3e-9), (0.0, None, math.inf)]]
+    with pytest.raises(MeasureError, match="some loads only"):
+        mtbf.at_load(summary, 2e-15)

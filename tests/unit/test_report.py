@@ -1,10 +1,15 @@
 """report.write on a small synthetic study summary (no ngspice)."""
 
 import json
+import math
+import os
 
 import pytest
 
 from foldscan import compare, loopgain, report
+from foldscan.latch import fits, mtbf
+from foldscan.latch import skew as latch_skew
+from foldscan.latch import study as latch_study
 
 CELL = "cell_a"
 LATCH = "latch_a"
@@ -442,3 +447,150 @@ def test_paper_ratios_stand_beside_ours():
     assert "| Newton | 2.50 | 5 tested and unseen | 0.500 | 0.333 | 0.00273 |" in lines
     assert "| inversion | 1.50 | 3 tested, simulated | 0.500 | 0.333 | 2.9 |" in lines
     assert "| direct | 4.00 | 2 unseen | 2.000 | 1.33 | - |" in lines
+
+
+# latch skew study
+SKEW = "latch_b"
+DELTAS = [10.0 ** -k for k in range(12, 25)]  # 1 ps down to 1e-24 s, a run a decade
+CHECKS = (5.6e-15, 1.78e-17)
+FIT_LIMIT = 1e-20
+
+
+def tr_of(tau, t0, delta):
+    return tau * math.log(t0 / delta)
+
+
+def skew_side(side, tau, t0):
+    """One side's fit over the runs at fit_limit and above, its runs and its two check skews, 1 % over the fit."""
+    if t0 == 0.0:
+        fit = {"tau": None, "t0": 0.0, "points": 0, "used": [], "window": "none", "visible_from": math.inf}
+        runs = [{"side": side, "delta": delta, "kind": "sweep", "region": "no change", "tr": math.nan,
+                 "t_run": 4.99e-9} for delta in DELTAS]
+        checks = [{"side": side, "delta": delta, "region": "no change", "tr": math.nan, "error": 0.0,
+                   "why": "the side has no window, and the run ends no change"} for delta in CHECKS]
+        return fit, runs, checks
+    used = [delta for delta in DELTAS if delta >= FIT_LIMIT]
+    fit = {"tau": tau, "t0": t0, "points": len(used), "worst_residual": 1e-13, "used": used,
+           "visible_from": tr_of(tau, t0, used[0])}
+    runs = [{"side": side, "delta": delta, "kind": "sweep",
+             "region": "metastable" if delta >= FIT_LIMIT else "other side",
+             "tr": tr_of(tau, t0, max(delta, FIT_LIMIT)), "t_run": 4.99e-9} for delta in DELTAS]
+    checks = []
+    for delta in CHECKS:
+        predicted = tr_of(tau, t0, delta)
+        measured = 1.01 * predicted
+        checks.append({"side": side, "delta": delta, "region": "metastable", "tr": measured, "predicted": predicted,
+                       "error": latch_skew.check_error(predicted, measured, 0.05, 2e-12)})
+    return fit, runs, checks
+
+
+def skew_sweep(tau, t0_right, t0_left, seconds):
+    fits_, runs, checks = {}, [], []
+    for side, t0 in (("right", t0_right), ("left", t0_left)):
+        fits_[side], side_runs, side_checks = skew_side(side, tau, t0)
+        runs += side_runs
+        checks += side_checks
+    runs.append({"side": "right", "delta": 2e-11, "kind": "normal", "region": "normal", "tr": 5e-11, "t_run": 4.99e-9})
+    meas = tr_of(tau, t0_right, 1e-16)
+    floors = {"right": 1e-22, "left": None if t0_left == 0 else 1e-22}
+    return {"tc": 2e-11, "tr0": 5e-11, "tau_guess": tau, "floor": floors, "fit_limit": FIT_LIMIT, "fits": fits_,
+            "tau": tau, "t0": t0_right + t0_left, "checks": checks, "check_worst": max(check["error"] for check in checks),
+            "meas": {"delta": 1e-16, "side": "right", "tr": meas, "tr_meas": meas * (1 + 1e-6), "pct": 1e-4},
+            "runs": runs, "seconds": seconds}
+
+
+def skew_summary(errors=None):
+    """Two loads, both D directions; at 10 fF with D falling the left side has no window."""
+    sweeps = {"0.5f": {"rise": skew_sweep(4e-11, 5e-11, 2e-11, 50.0),
+                       "fall": skew_sweep(4.2e-11, 1e-11, 3e-11, 51.0)},
+              "10f": {"rise": skew_sweep(6e-11, 3e-10, 1e-10, 60.0),
+                      "fall": skew_sweep(6.1e-11, 2e-10, 0.0, 61.0)}}
+    errors = errors or {}
+    for key in errors:
+        name, direction = key.split("/")
+        del sweeps[name][direction]
+    summary = {"cell": SKEW, "corner": "tt", "loads": ["0.5f", "10f"], "unseen_load": None, "sweeps": sweeps,
+               "errors": errors}
+    every = [s for by in sweeps.values() for s in by.values()]
+    per_load = {name: fits.per_load(by) | {"load": float(name[:-1]) * 1e-15} for name, by in sweeps.items()
+                if len(by) == 2}
+    summary["figures"] = {"per_load": per_load, "tr_predict": fits.worst(s["check_worst"] for s in every),
+                          "tr_meas": fits.worst(s["meas"]["pct"] for s in every),
+                          "load_moves": latch_study.load_moves(sweeps, [0.5e-15, 10e-15])}
+    return summary
+
+
+def write_skew(folder, out, content=None, **options):
+    folder.mkdir(parents=True, exist_ok=True)
+    if content is not None:
+        (folder / f"{SKEW}_skew.json").write_text(json.dumps(content))
+    return report.write(folder, out, [], run=RUN, hold=LATCH, latches=[SKEW], **options).read_text()
+
+
+def sweep_rows(text):
+    """The rows of the latch's sweep table, by (load, direction)."""
+    section = text.split(f"## {SKEW}: skew study")[1]
+    table = section.split("| C_L [fF] | D | Tc [ps] |")[1].split("\n\n")[0].splitlines()[2:]
+    return {tuple(line.split(" | ")[:2]): line for line in table}
+
+
+def test_skew_table_has_a_row_per_load_and_direction(tmp_path):
+    text = write_skew(tmp_path / "study", tmp_path / "out", skew_summary())
+    rows = sweep_rows(text)
+    assert list(rows) == [("| 0.5", "rise"), ("| 0.5", "fall"), ("| 10", "rise"), ("| 10", "fall")]
+    assert rows[("| 0.5", "rise")] == ("| 0.5 | rise | 20 | 50 | 40 | 40 | 50 | 20 | 70 | 1e-22 | 1e-22 | 1e-20 "
+                                      "| 9 / 9 | 0.198 | 0.0001 | 50.0 |")
+    windowless = "| 10 | fall | 20 | 50 | 61 | no window | 200 | 0 | 200 | 1e-22 | none | 1e-20 | 9 / 0 |"
+    assert rows[("| 10", "fall")].startswith(windowless)
+    for figure in ("Failed runs: none.", "| tr_predict | 0.198 | no row |", "| tr_meas | 0.0001 % | no row |",
+                   "At 10 fF with D falling, the left side has no window.", f"### {SKEW}: tau at its two loads",
+                   "The histogram holds the 16 check skews of 4 sweeps",
+                   "| latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |",
+                   f"| {SKEW} | 4 | 0 | 222.0 | 61.0 | - |", "The latches' sweeps took 222.0 s in all."):
+        assert figure in text, figure
+    for plot in ("skew", "checks"):
+        assert (tmp_path / "out" / f"{plot}_{SKEW}.png").read_bytes()[:8] == PNG, plot
+    assert not (tmp_path / "out" / f"loads_{SKEW}.png").exists()  # no unseen load and no model
+    assert (tmp_path / "out" / "mtbf.png").read_bytes()[:8] == PNG
+
+
+def test_failed_sweep_is_printed_with_its_reason(tmp_path):
+    reason = "NgspiceError: timestep too small at 1.0423e-09"
+    text = write_skew(tmp_path / "study", tmp_path / "out", skew_summary({"10f/rise": reason}))
+    rows = sweep_rows(text)
+    assert rows[("| 10", "rise")].startswith("| 10 | rise | failed (below) | - |")
+    assert f"- sweep 10f/rise: {reason}" in text
+    assert f"| {SKEW}, 10 fF | none: a sweep at this load failed |" in text
+    assert "The loads can't be compared, because a sweep at one of them failed, so load_moves is unbounded." in text
+    content = skew_summary({"10f/rise": reason})
+    content["errors"] = {}  # the sweep is gone without the error that says why
+    with pytest.raises(ValueError, match="no sweep 10f/rise"):
+        write_skew(tmp_path / "study", tmp_path / "out", content)
+
+
+def test_missing_skew_file_is_stated(tmp_path):
+    stale = tmp_path / "out" / f"skew_{SKEW}.png"
+    stale.parent.mkdir()
+    stale.write_bytes(b"from an earlier run")
+    text = write_skew(tmp_path / "study", tmp_path / "out")
+    assert f"No skew study: {os.path.relpath(tmp_path / 'study')}/{SKEW}_skew.json is missing." in text
+    assert f"| {SKEW} | no skew study |" in text
+    assert "No latch has a skew study, so this report gives no MTBF." in text
+    assert not stale.exists()
+    with pytest.raises(FileNotFoundError, match=SKEW):
+        write_skew(tmp_path / "study", tmp_path / "out", required_latches=[SKEW])
+
+
+def test_mtbf_table_matches_the_formula(tmp_path):
+    content = skew_summary()
+    text = write_skew(tmp_path / "study", tmp_path / "out", content)
+    for name, load in (("0.5f", "0.5"), ("10f", "10")):
+        sides = [[(side["t0"], side["tau"], side["visible_from"]) for side in by["sides"].values()]
+                 for by in content["figures"]["per_load"][name]["directions"].values()]
+        at_200 = mtbf.latch(sides, 200e6, 200e6 / 16, 0.5e-9)
+        at_100 = mtbf.latch(sides, 100e6, 100e6 / 16, 0.5e-9)
+        assert f"| {SKEW}, {load} fF | {at_100:.3g} | {at_200:.3g} |" in text, name
+    paper = mtbf.latch([[(3.9576e-9, 0.18392e-9)]], 200e6, 12.5e6, 0.5e-9)
+    assert paper == pytest.approx(5.3e-3, rel=0.01)
+    assert f"| the paper's static latch | {mtbf.latch([[(3.9576e-9, 0.18392e-9)]], 100e6, 6.25e6, 0.5e-9):.3g} " \
+           f"| {paper:.3g} |" in text

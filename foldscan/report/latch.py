@@ -1,0 +1,426 @@
+"""Latch skew sections"""
+
+import math
+
+from foldscan import compare
+from foldscan.latch import mtbf
+from foldscan.latch import study as latch_study
+from foldscan.latch.fits import SIDES
+from foldscan.latch.skew import FALLING, RISING
+from foldscan.measure import MeasureError
+from foldscan.report.common import FF, PS, number, plain
+from foldscan.report.latch_plots import LATCH_PLOTS, draw_latch, draw_mtbf
+from foldscan.report.reading import farads, load_label, load_skew, skew_loads
+
+# MTBF conditions: data toggles at a sixteenth of the clock, setup 0.5 ns
+DATA_SHARE, SETUP = 1 / 16, 0.5e-9
+TABLE_CLOCKS = (100e6, 200e6)
+
+# Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5: the static latch's window
+PAPER_T0, PAPER_TAU = 3.9576e-9, 0.18392e-9
+
+# Figures printed in % (the others are shares of the check allowance)
+PERCENT = {"tr_meas", "model_tau"}
+
+DIRECTION_TEXT = {"rise": "rising", "fall": "falling"}
+
+
+def read_skew(folder, cell, directions, required=False):
+    """A latch's CELL_skew.json, or None where it is missing and the caller does not require it."""
+    path = folder / f"{cell}_skew.json"
+    if path.is_file():
+        return load_skew(path, cell, directions)
+    if required:
+        raise FileNotFoundError(f"no skew study for {cell}: {path} is missing (run python -m foldscan study)")
+    return None
+
+
+def sweeps_of(summary, directions):
+    """(load name, direction, sweep or None) in table order."""
+    return [(name, direction, summary["sweeps"].get(name, {}).get(direction))
+            for name in skew_loads(summary) for direction in directions]
+
+
+# Run time
+
+def latch_time_table(latches):
+    """Each latch's sweeps: how many, their summed and longest wall time, and the hold model's run."""
+    if not latches:
+        return []
+    lines = ["The latch sweeps run in parallel, one ngspice process for each load and D direction, so their summed "
+             "time is the work done rather than the time the study took:", "",
+             "| latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |",
+             "|---|---|---|---|---|---|"]
+    for cell, summary, _ in latches:
+        if summary is None:
+            lines.append(f"| {cell} | no skew study | - | - | - | - |")
+            continue
+        times = [sweep["seconds"] for by in summary["sweeps"].values() for sweep in by.values()]
+        failed = sum(key != "model" for key in summary["errors"])
+        model = summary.get("model", {}).get("seconds")
+        longest = number(max(times, default=None), ".1f")
+        lines.append(f"| {cell} | {len(times)} | {failed} | {sum(times):.1f} | {longest} | {number(model, '.2f')} |")
+    total = sum(sweep["seconds"] for _, summary, _ in latches if summary
+                for by in summary["sweeps"].values() for sweep in by.values())
+    return lines + ["", f"The latches' sweeps took {total:.1f} s in all.", ""]
+
+
+# Per latch
+
+def skew_section(cell, summary, shown, settings, out):
+    """One latch's skew study: figures, the sweep table, its plots and, where the file has them, the load sections."""
+    lines = [f"## {cell}: skew study", ""]
+    if summary is None:
+        for plot in LATCH_PLOTS:
+            (out / f"{plot}_{cell}.png").unlink(missing_ok=True)  # a plot left from an earlier run must not stand
+        return lines + [f"No skew study: {shown} is missing. python -m foldscan study writes it when the sweeps of "
+                        f"{cell} run; this report has none of its figures.", ""]
+    directions = settings["directions"]
+    drawn = draw_latch(summary, directions, out)
+    unseen = summary.get("unseen_load")
+    count = len(summary["loads"])
+    loads_text = f"{count} characterised loads" + (f" and the unseen load of {farads(unseen) * FF:g} fF"
+                                                   if unseen else "")
+    lines += [f"From {shown}: {cell} at {summary['corner']}, swept at {loads_text} with D "
+              f"{' and '.join(DIRECTION_TEXT.get(d, d) for d in directions)}. Its figures are judged by the rows "
+              f"NAME_{compare.short(cell)} of {latch_study.spec_file(cell).relative_to(latch_study.ROOT)}.", ""]
+    lines += figure_table(cell, summary) + [""]
+    lines += sweep_table(summary, directions) + [""]
+    lines += error_lines(summary)
+    if "skew" in drawn:
+        lines += [f"![tr against Delta T, {cell}]({drawn['skew']})", ""]
+    if "checks" in drawn:
+        lines += [f"![check skew errors, {cell}]({drawn['checks']})", "", check_count(summary), ""]
+    lines += [hidden_text(summary, directions), ""]
+    if "unseen" in summary["figures"] or "model" in summary["figures"]:
+        lines += load_section(cell, summary, drawn)
+    if "load_moves" in summary["figures"]:
+        lines += moves_section(cell, summary, directions)
+    return lines
+
+
+def figure_table(cell, summary):
+    """The figures the rows judge, with their limits."""
+    spec = latch_study.spec_file(cell)
+    lines = ["| figure | value | limit |", "|---|---|---|"]
+    for name, value in latch_study.bench_figures(summary):
+        unit = " %" if name in PERCENT else ""
+        limit = compare.spec_limit(f"{name}_{compare.short(cell)}", spec)
+        shown = f"{value:.3g}{unit}" if math.isfinite(value) else "unbounded (a sweep or a check failed)"
+        lines.append(f"| {name} | {shown} | {'no row' if limit is None else f'{limit:g}{unit}'} |")
+    return lines
+
+
+def sweep_table(summary, directions):
+    """A row per load and direction: Tc, tr0, each side's fit, the floors, the check skews, .meas, run time."""
+    head = ["C_L [fF]", "D", "Tc [ps]", "tr0 [ps]", "tau right [ps]", "tau left [ps]", "T0 right [ps]",
+            "T0 left [ps]", "T0 [ps]", "floor right [s]", "floor left [s]", "fit_limit [s]", "points right / left",
+            "worst check error", "tr against .meas [%]", "time [s]"]
+    lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
+    for name, direction, sweep in sweeps_of(summary, directions):
+        label = load_label(summary, name)
+        if sweep is None:
+            lines.append(f"| {label} | {direction} | failed (below) |" + " - |" * (len(head) - 3))
+            continue
+        fits = sweep["fits"]
+        cells = [f"{sweep['tc'] * PS:.4g}", f"{sweep['tr0'] * PS:.4g}",
+                 *(tau_text(fits[side]) for side in SIDES), *(f"{fits[side]['t0'] * PS:.4g}" for side in SIDES),
+                 f"{sweep['t0'] * PS:.4g}", *(floor_text(sweep["floor"].get(side)) for side in SIDES),
+                 f"{sweep['fit_limit']:.2g}", " / ".join(str(fits[side]["points"]) for side in SIDES),
+                 share_text(sweep["check_worst"]), f"{sweep['meas']['pct']:.2g}", f"{sweep['seconds']:.1f}"]
+        lines.append(f"| {label} | {direction} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def tau_text(fit):
+    return "no window" if fit["t0"] == 0.0 else f"{fit['tau'] * PS:.4g}"
+
+
+def floor_text(value):
+    return "none" if value is None else f"{value:.2g}"
+
+
+def share_text(value):
+    return f"{value:.3g}" if math.isfinite(value) else "unbounded"
+
+
+def skew_intro(settings):
+    """How a sweep runs and how to read its table and plot; said once for every latch."""
+    directions = " and ".join(DIRECTION_TEXT.get(d, d) for d in settings["directions"])
+    sweep = (f"Each latch is swept at its loads (study.toml [latches.CELL]) with D {directions}. A sweep is one "
+             f"ngspice process. It finds the window centre Tc by bisection, then moves D to Tc +/- Delta T on both "
+             f"sides, with Delta T from {settings['delta_max'] * PS:g} ps down to {settings['delta_min']:g} s "
+             f"({settings['per_decade']} runs a decade), and adds the check skews, which no fit uses, and a normal "
+             f"run. tr runs from the clock's 50 % point to the output's last crossing of {RISING * 100:g} % "
+             f"(rising) or {FALLING * 100:g} % (falling) of VDD. The right side (D before Tc) takes the new level "
+             "and the left side (D after Tc) keeps the old one. Each side has its own fit tr = tau ln(T0 / Delta T), "
+             "and T0 of the window is the sum of the sides' T0.")
+    return ["## Latch skew sweeps", "", sweep, "", sweep_notes(settings), "", plot_notes(), ""]
+
+
+def sweep_notes(settings):
+    return (f"In the tables below, Tc is the skew of D before the closing clock edge at the centre of the window, and tr0 is tr of the "
+            f"normal run {settings['normal_skew'] * PS:g} ps past it. A side's floor is the first Delta T, going "
+            f"down the list, where tr gains less than {settings['floor_share'] * 100:g} % of its median gain a decade "
+            f"(none: every decade gains enough). The fits use the metastable runs at Delta T of fit_limit and more, "
+            f"which is 100 times the higher floor. A check skew's error is |predicted - measured tr| as a share of "
+            f"its allowance, the larger of {settings['check_share'] * 100:g} % of tr and "
+            f"{settings['check_least'] * PS:g} ps, so 1 uses the whole allowance. The .meas column compares tr of the run nearest "
+            f"Delta T = {settings['meas_delta']:g} s on the right side with the deck's own .meas of it.")
+
+
+def error_lines(summary):
+    errors = summary["errors"]
+    if not errors:
+        return ["Failed runs: none.", ""]
+    lines = ["Failed runs (a failed sweep has no row values and no plot panel):", ""]
+    lines += [f"- {'hold model' if key == 'model' else f'sweep {key}'}: {plain(reason)}"
+              for key, reason in errors.items()]
+    return lines + [""]
+
+
+def plot_notes():
+    return ("In the plots of tr against Delta T, each row of panels is a load and each column a D direction. Filled markers are the right side (D before "
+            "Tc, the new level taken) and open markers the left side (D after Tc, the old level kept). Circles are "
+            "metastable runs, squares normal runs and crosses runs that ended on the other side's level. The lines "
+            "are each side's fit over the runs it uses, the stars the check skews, the dotted vertical line "
+            "fit_limit and the dotted horizontal line tr0. Runs that show no change or end censored have no tr and "
+            "are marked along the bottom of the panel.")
+
+
+def check_errors(summary):
+    """(side, error) of every check skew of every sweep."""
+    return [(check["side"], check["error"]) for by in summary["sweeps"].values() for sweep in by.values()
+            for check in sweep["checks"]]
+
+
+def check_count(summary):
+    errors = [error for _, error in check_errors(summary)]
+    unbounded = sum(not math.isfinite(error) for error in errors)
+    sweeps = sum(len(by) for by in summary["sweeps"].values())
+    return (f"The histogram holds {len(errors) - unbounded} check skews of {sweeps} sweeps, as shares of their "
+            f"allowance. {unbounded} more are unbounded (a check skew below fit_limit or not metastable) and are not "
+            "drawn." if unbounded else f"The histogram holds the {len(errors)} check skews of {sweeps} sweeps, as "
+            "shares of their allowance.")
+
+
+def hidden_sides(summary, directions):
+    """(load, direction, side, visible_from or None) of each side that shows its hang only from a tr on, or
+    (None) has no window at all.
+
+    A side is hidden where runs of its list above its first fitted run end with no change: the buffered output
+    stayed at its level while the latch hung for less than visible_from."""
+    found = []
+    for name, direction, sweep in sweeps_of(summary, directions):
+        if sweep is None:
+            continue
+        for side in SIDES:
+            fit = sweep["fits"][side]
+            if fit["t0"] == 0.0:
+                found.append((name, direction, side, None))
+                continue
+            top = max(fit.get("used") or [0.0])
+            quiet = any(run["side"] == side and run["kind"] == "sweep" and run["delta"] > top
+                        and run["region"] == "no change" for run in sweep["runs"])
+            if math.isfinite(fit["visible_from"]) and quiet:
+                found.append((name, direction, side, fit["visible_from"]))
+    return found
+
+
+def hidden_text(summary, directions):
+    found = hidden_sides(summary, directions)
+    if not found:
+        return "Every side of every sweep shows its hang at the output from the top of the Delta T list on."
+    shown, none = [], []
+    for name, direction, side, visible in found:
+        where = f"at {farads(name) * FF:g} fF with D {DIRECTION_TEXT.get(direction, direction)}, the {side} side"
+        if visible is None:
+            none.append(f"{where} has no window")
+        else:
+            shown.append(f"{where} shows only from tr = {visible * PS:.0f} ps on")
+    sentences = []
+    if shown:
+        sentences.append("The output hides a short hang on some sides, because it stays at its level until the latch "
+                         f"inside has hung for a while. {capital('; '.join(shown))}. The runs of these sides at larger "
+                         "Delta T show no change at the output.")
+    if none:
+        sentences.append(f"{capital('; '.join(none))}. None of the runs of such a side at fit_limit or above moves "
+                         "the output, so its T0 is 0.")
+    return " ".join(sentences)
+
+
+def capital(text):
+    return text[:1].upper() + text[1:]
+
+
+# tau and T0 against load
+
+def load_section(cell, summary, drawn):
+    """tau and T0 against load with the unseen load's tables and the hold loop's model."""
+    found = summary["figures"]
+    lines = [f"### {cell}: tau and T0 against load", ""]
+    if "loads" in drawn:
+        model = " The dashed black line is the tau of the hold loop's small-signal model." if "model" in summary else ""
+        lines += [f"![tau and T0 against load, {cell}]({drawn['loads']})", "",
+                  "Each side's tau and T0 are drawn at the characterised loads with the ln-load curves (PCHIP of "
+                  "ln tau and ln T0 against ln C_L) through them. Diamonds mark the sweep at the unseen load, which "
+                  f"no fit saw.{model}", ""]
+    unseen = found.get("unseen")
+    name = summary.get("unseen_load")
+    if unseen is not None and "error" in unseen:
+        lines += [f"The load curves could not be judged at {farads(name) * FF:g} fF: {plain(unseen['error'])}", ""]
+    elif unseen is not None:
+        lines += unseen_tables(summary, unseen) + [""]
+    if "model" in found:
+        lines += model_lines(summary) + [""]
+    elif "model" in summary["errors"]:
+        lines += [f"The hold loop's model failed: {plain(summary['errors']['model'])}", ""]
+    return lines
+
+
+def unseen_tables(summary, unseen):
+    load = farads(summary["unseen_load"]) * FF
+    lines = [f"At {load:g} fF the curves give each side's tau and T0, beside the sweep's own fits:", "",
+             "| D / side | tau of the curves [ps] | tau of the sweep [ps] | difference [%] | T0 of the curves [ps] "
+             "| T0 of the sweep [ps] | difference [%] |", "|---|---|---|---|---|---|---|"]
+    for key, side in unseen["sides"].items():
+        if side["t0"] == 0.0 or side["t0_sweep"] == 0.0:
+            lines.append(f"| {key} | {tau_or_none(side['tau'])} | {tau_or_none(side['tau_sweep'])} | - "
+                         f"| {side['t0'] * PS:.4g} | {side['t0_sweep'] * PS:.4g} | - |")
+            continue
+        lines.append(f"| {key} | {side['tau'] * PS:.4g} | {side['tau_sweep'] * PS:.4g} "
+                     f"| {100 * (side['tau'] / side['tau_sweep'] - 1):.2f} | {side['t0'] * PS:.4g} "
+                     f"| {side['t0_sweep'] * PS:.4g} | {100 * (side['t0'] / side['t0_sweep'] - 1):.1f} |")
+    lines += ["", f"The tr these curves predict at the check skews of the {load:g} fF sweep, against the tr measured "
+              "there (row load_predict: the worst error, as a share of the same allowance):", "",
+              "| D | side | Delta T [s] | measured tr [ps] | predicted tr [ps] | error |", "|---|---|---|---|---|---|"]
+    for check in unseen["checks"]:
+        predicted = number(check["predicted"] * PS if "predicted" in check else None, ".4g")
+        measured = f"{check['tr'] * PS:.4g}" if math.isfinite(check["tr"]) else "none"
+        lines.append(f"| {check['direction']} | {check['side']} | {check['delta']:.3g} | {measured} | {predicted} "
+                     f"| {share_text(check['error'])} |")
+    return lines
+
+
+def tau_or_none(tau):
+    return "no window" if tau is None else f"{tau * PS:.4g}"
+
+
+def model_lines(summary):
+    found = summary["figures"]["model"]
+    lines = ["The skew fits' tau (the mean over sides and directions) against the hold loop's small-signal model "
+             "at the same load (row model_tau: the worst difference):", "",
+             "| C_L [fF] | tau of the sweeps [ps] | tau of the model [ps] | difference [%] |", "|---|---|---|---|"]
+    for name in sorted(found["by_load"], key=farads):
+        entry = found["by_load"][name]
+        lines.append(f"| {load_label(summary, name)} | {entry['tau_skew'] * PS:.4g} | {entry['tau_model'] * PS:.4g} "
+                     f"| {entry['pct']:.2f} |")
+    return lines
+
+
+# Loads of a buffered latch
+
+def moves_section(cell, summary, directions):
+    """tau at the two loads and how far it moves against the spread of the fits."""
+    moves = summary["figures"]["load_moves"]
+    lines = [f"### {cell}: tau at its two loads", ""]
+    if "taus" not in moves:
+        return lines + ["The loads can't be compared, because a sweep at one of them failed, so load_moves is "
+                        "unbounded.", ""]
+    names = sorted(summary["loads"], key=farads)
+    lines += ["| C_L [fF] | " + " | ".join(f"tau {d} [ps]" for d in directions) +
+              " | tau [ps] | spread of the sides [ps] |", "|---" * (len(directions) + 3) + "|"]
+    for name, tau in zip(names, moves["taus"]):
+        by_direction = summary["sweeps"][name]
+        spread = max(latch_study.spread(sweep) for sweep in by_direction.values())
+        taus = [f"{by_direction[d]['tau'] * PS:.4g}" if d in by_direction else "failed" for d in directions]
+        lines.append(f"| {load_label(summary, name)} | " + " | ".join(taus) +
+                     f" | {tau * PS:.4g} | {spread * PS:.3g} |")
+    low, high = (farads(name) * FF for name in names)
+    limit = compare.spec_limit(f"load_moves_{compare.short(cell)}", latch_study.spec_file(cell))
+    bound = "load_moves has no row." if limit is None else f"Row load_moves limits the ratio to {limit:g}."
+    lines += ["", f"Between {low:g} and {high:g} fF, tau moves {moves['moved'] * PS:.3g} ps, which is "
+                  f"{moves['ratio']:.3g} times the widest spread of the fits ({moves['spread'] * PS:.3g} ps). "
+                  "The spread of a sweep is how far apart its two sides put tau, or the fit's worst residual "
+                  f"where one side has no window. {bound}"]
+    return lines + [""]
+
+
+# MTBF
+
+def mtbf_loads(summary):
+    """The characterised loads an MTBF curve is drawn at: all of them up to three, else the first, middle and last."""
+    names = sorted(summary["loads"], key=farads)
+    return names if len(names) <= 3 else [names[0], names[len(names) // 2], names[-1]]
+
+
+def directions_at(summary, name):
+    """For each direction, the (T0, tau, visible_from) of each side of the sweep at a characterised load."""
+    entry = summary["figures"]["per_load"][name]
+    return [[(side["t0"], side["tau"], side["visible_from"]) for side in (by["sides"][s] for s in SIDES)]
+            for by in entry["directions"].values()]
+
+
+def curves(latches):
+    """(cell, label, directions or the reason there are none) of each latch at its MTBF loads, then the paper's
+    latch with cell None."""
+    found = []
+    for cell, summary, _ in latches:
+        if summary is None:
+            continue
+        for name in mtbf_loads(summary):
+            label = f"{cell}, {farads(name) * FF:g} fF"
+            if name in summary["figures"]["per_load"]:
+                found.append((cell, label, directions_at(summary, name)))
+            else:
+                found.append((cell, label, "a sweep at this load failed"))
+    return found + [(None, "the paper's static latch", [[(PAPER_T0, PAPER_TAU)]])]
+
+
+def mtbf_at(directions, fclk):
+    return mtbf.latch(directions, fclk, DATA_SHARE * fclk, SETUP)
+
+
+def conditions():
+    return f"f_D = f_CK / {1 / DATA_SHARE:g}, t_S = {SETUP * 1e9:g} ns"
+
+
+def mtbf_section(latches, out):
+    lines = ["## Latch MTBF", ""]
+    missing = [cell for cell, summary, _ in latches if summary is None]
+    if len(missing) == len(latches):
+        (out / "mtbf.png").unlink(missing_ok=True)  # a plot left from an earlier run must not stand for this one
+        return lines + ["No latch has a skew study, so this report gives no MTBF.", ""]
+    found = curves(latches)
+    drawable = [(cell, label, value) for cell, label, value in found if not isinstance(value, str)]
+    corners = sorted({summary["corner"] for _, summary, _ in latches if summary is not None})
+    drawn = draw_mtbf(drawable, mtbf_at, ", ".join(corners + [conditions()]), out / "mtbf.png")
+    lines += [f"MTBF = 1 / (f_D f_CK Delta T(tr)), where Delta T(tr) is the sum over a window's sides of "
+              f"T0 exp(-tr / tau), averaged over D rising and falling, and tr = 1 / (2 f_CK) - t_S (Analysis of "
+              f"Metastable Operation in a CMOS Dynamic D-Latch, section 5, equations 11 to 14). Here the data "
+              f"toggles at 1/{1 / DATA_SHARE:g} of the clock and t_S = {SETUP * 1e9:g} ns. Each latch is taken at "
+              f"up to three of its characterised loads (the first, middle and last), with the fits of the sweeps "
+              f"at that load. The paper's static latch "
+              f"(T0 = {PAPER_T0 * 1e9:g} ns, tau = {PAPER_TAU * 1e9:g} ns) is drawn as a reference for the shape "
+              "of the curve.", ""]
+    if missing:
+        lines += [f"{', '.join(missing)} {'has' if len(missing) == 1 else 'have'} no skew study, so no curve.", ""]
+    if drawn:
+        lines += ["![MTBF against clock frequency](mtbf.png)", ""]
+    head = " | ".join(f"MTBF at {fclk / 1e6:g} MHz [s]" for fclk in TABLE_CLOCKS)
+    lines += [f"| latch and load | {head} |", "|---" * (len(TABLE_CLOCKS) + 1) + "|"]
+    for _, label, directions in found:
+        if isinstance(directions, str):
+            lines.append(f"| {label} | " + " | ".join([f"none: {directions}"] * len(TABLE_CLOCKS)) + " |")
+            continue
+        lines.append(f"| {label} | " + " | ".join(mtbf_text(directions, fclk) for fclk in TABLE_CLOCKS) + " |")
+    clocks = " and ".join(f"{(1 / (2 * fclk) - SETUP) * 1e9:g} ns at {fclk / 1e6:g} MHz" for fclk in TABLE_CLOCKS)
+    return lines + ["", f"The resolving time tr is {clocks}.", ""]
+
+
+def mtbf_text(directions, fclk):
+    try:
+        value = mtbf_at(directions, fclk)
+    except MeasureError as error:
+        return f"none: {plain(error)}"
+    return f"{value:.3g}" if math.isfinite(value) else "beyond 1e308"

@@ -4,24 +4,31 @@ foldscan finds the metastable states and resolution constants of CMOS bistables 
 sky130 with ngspice, compares the ways of finding them on the same decks, and (from
 step 7 of the plan on) writes Liberty that OpenSTA and Yosys read. The plan is
 `shared/architecture.md` beside this repository. Built so far are steps 1 to 5 and the
-small-signal model at V_M on the three Schmitt triggers, and the static latch's storage
-loop in hold through the same methods; everything else stands in `signoff/pending`.
+small-signal model at V_M on the three Schmitt triggers, the static latch's storage loop
+in hold through the same methods, and the skew study (step 6) with MTBF of the static
+latch and the kit's dlxtp_1; everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job on the default cells at tt -> build/study/tt/*.json, build/report/
+    make study    # the main job on the default cells and latches at tt -> build/study/tt/*.json, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
 `.ci/run` installs the rest (the apt packages make and python3-venv), runs both and then
-`signoff run signoff/foldscan.toml` whole.
+`signoff run` whole on `signoff/foldscan.toml` (own cells) and `signoff/kitcells.toml`
+(dlxtp_1).
+
+Once the study has run, you can ask for the MTBF of a characterised latch at any load
+within its characterised range:
+
+    .venv/bin/python -m foldscan mtbf --cell foldscan_dlatch --fclk 200e6 --fdata 12.5e6 --tsetup 0.5e-9 --load 5e-15
 
 ## Status
 
-`signoff run signoff/foldscan.toml` ends SIGNOFF OPEN, not signed off: every row and
-fault it holds passes, and the parts of the plan not built yet (steps 6 and 7, the kit
-cells, the synchroniser, the playback, other corners and kits) stand on
-`signoff/pending`, which `.ci/run` prints.
+`signoff run` passes every row and fault that `signoff/foldscan.toml` and
+`signoff/kitcells.toml` hold. That is not a release: the parts of the plan not built yet
+(the dynamic latch and dfrtp_1 in step 6, the Liberty of step 7, the synchroniser, the
+playback, other corners and kits) stand on `signoff/pending`, which `.ci/run` prints.
 
 ## Tools the project needs
 
@@ -43,7 +50,7 @@ pytest. All are served by PyPI under those names.
 
     cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, loop nodes, bias
     decks/     SPICE deck templates, one per analysis: hyst.sp, dcmap.sp, release.sp, loopgain.sp,
-               inversion.sp, newton.sp, admittance.sp, pz.sp
+               inversion.sp, newton.sp, admittance.sp, pz.sp, skew.sp
     foldscan/  kit.py        corners, model header, the kit's Liberty header
                cells.py      cells.toml
                ngspice.py    render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
@@ -58,12 +65,14 @@ pytest. All are served by PyPI under those names.
                inversion.py  V_M under the controller I_L = p I_out and its settle rule
                newton.py     ngspice's op seeded on the chord, continuation along Vin
                storage.py    the static latch's storage loop in hold, through the same methods
+               latch/        skew.py (sweeps, regions, floor, side fits, check skews), fits.py
+                             (tau and T0 against load), mtbf.py, study.py (a latch's sweeps and figures)
                compare.py    the tau gates at the unseen Vin, vm_spread, the model's figures
                pending.py    reads signoff/pending; an accuracy gate never stands there
                study.py      the steps in order over the cells; cli.py the commands
                report/       markdown and PNGs, one module a step
     study.toml grids, loads, tested and unseen Vin, the limits of each step
-    signoff/   foldscan.toml (benches and rows), pending (the one list of what is open)
+    signoff/   foldscan.toml and kitcells.toml (benches and rows), pending (the one list of what is open)
     doc/       design_review.rst, the design review table
     reports/   committed short reports, each naming the run that made it
     tests/     unit/, integration/ (small ngspice runs), cases/, fixtures/, faults/
@@ -110,6 +119,36 @@ a run that has not passed the top after `limit_tau` tau fails its point. The slo
 ln|V'out| over the band's lower and upper halves, taken as up/down means like tau itself,
 must agree within `study.toml [tau] halves`, which catches a start that excites a
 second mode.
+
+### Latch skew sweeps
+
+For a latch, each load and D direction is one ngspice process (`decks/skew.sp`). D moves
+at skew T before the closing clock edge. The process first finds the window centre Tc by
+a bisection of `bisect_steps` halvings on the output's final level, then runs D at
+T = Tc + Delta T (the side where the new level is taken) and Tc - Delta T (the side where
+the old level is kept), Delta T from 1 ps down to 1e-24 s, and the check skews between
+them. The control language passes numbers on with six digits, so the skew travels as
+three six-digit parts. tr runs from the clock's 50 % point to the output's last crossing
+of 90 % of VDD (rising) or 10 % (falling), and the deck's `.meas` takes one run's tr again
+with those thresholds written in the deck (row tr_meas).
+
+Each run falls in a region: metastable (tr above tr0 plus twice the tau that the list's
+median gain gives), normal, no change, censored (ended between the thresholds), or the
+other side (below the floor, where Tc itself is unsure). The floor is the first decade
+below the knee whose tr gain falls under 80 % of the median; each side's fit,
+tr = tau ln(T0 / Delta T), uses its metastable runs at 100 times the floor and above, and
+the window's T0 is the sum of the sides'. A buffered output can stay at its level while
+the latch hangs; such a side records the shortest tr it shows (`visible_from`), or has no
+window at all. The check skews, never fitted, judge the fits (row tr_predict: the worst
+error as a share of the larger of 5 % of tr and 2 ps).
+
+foldscan_dlatch's Q is a loop node, so its sweeps run at the kit's load index points up
+to 23.4 fF. ln tau and ln T0 of each side are interpolated against ln load, and judged at
+15 fF, a load no fit sees, by the tr they predict at that sweep's check skews
+(load_predict); the hold loop's small-signal model gives tau at each load (model_tau).
+`foldscan mtbf` evaluates MTBF = 1 / (f_D f_CK Delta T(tr)), tr = 1 / (2 f_CK) - t_S
+(Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5), with the window
+of each D direction at the load, and refuses a load outside the characterised range.
 
 ## Own model header
 
