@@ -2,17 +2,18 @@
 * at skew T before the closing {{ cell.clock }} edge at tclose. The control language hands numbers
 * on with six digits, so T travels as three parts (a1 + a2 + a3) that keep its full precision.
 * First the window centre Tc by a bisection of fixed step count on the final level of the
-* output, then the runs at T = Tc + offset, each written to its own raw file. The numbers that
+* output, then the runs at T = Tc + offset, each written to its own raw file. A flop's clock
+* first gives a pulse (preload) that loads D's old level into both its stages. The numbers that
 * must outlive a run live in the const plot, because every tran starts a plot of its own.
 .include "{{ header }}"
 .include "{{ netlist }}"
 .param a1=0 a2=0 a3=0
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14
+.options reltol={{ reltol }} vntol=1e-9 abstol=1e-14
 Vdd vdd 0 {{ corner.vdd }}
 {% for pin, volts in bias.items() %}
 V{{ pin }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
-Vclock clk 0 pwl(0 {{ clock_open }} {{ tclose }} {{ clock_open }} {{ tclose + clock_edge }} {{ clock_shut }})
+Vclock clk 0 pwl(0 {{ clock_open }}{% if preload %} {{ preload[0] }} {{ clock_open }} {{ preload[0] + clock_edge }} {{ clock_shut }} {{ preload[1] }} {{ clock_shut }} {{ preload[1] + clock_edge }} {{ clock_open }}{% endif %} {{ tclose }} {{ clock_open }} {{ tclose + clock_edge }} {{ clock_shut }}{% if clock_high is not none %} {{ tclose + clock_high }} {{ clock_shut }} {{ tclose + clock_high + clock_edge }} {{ clock_open }}{% endif %})
 Vdata in 0 pwl(0 {{ d_from }} { {{ tclose }} - a1 - a2 - a3 - {{ data_edge / 2 }} } {{ d_from }} { {{ tclose }} - a1 - a2 - a3 + {{ data_edge / 2 }} } {{ d_to }})
 Cl out 0 {{ load }}
 {{ instance }}
@@ -33,7 +34,7 @@ let skew = (lo + hi) / 2
 {% include "skew_split.inc" %}
   tran {{ tstep }} {{ bisect_stop }} 0 {{ tmax }}
   let last = v(out)[length(v(out)) - 1]
-  if last {{ ">" if d_to > d_from else "<" }} {{ corner.vdd / 2 }}
+  if last {{ ">" if out_rises else "<" }} {{ corner.vdd / 2 }}
     setplot const
     let hi = skew
   else
@@ -54,10 +55,11 @@ write {{ run.raw }} v(out) v(clk)
 {% if run.meas %}
 * tr again by .meas, its thresholds written here: the clock's 50 % point to the output's last
 * crossing of 90 % (rising) or 10 % (falling) of VDD
-{% if direction == "rise" %}
-meas tran trmeas TRIG v(clk) VAL={{ 0.5 * corner.vdd }} {{ "FALL" if closing == "fall" else "RISE" }}=1 TARG v(out) VAL={{ 0.9 * corner.vdd }} RISE=LAST
+{% set edge = ("RISE" if closing == "fall" else "FALL") if clock_high is not none else ("FALL" if closing == "fall" else "RISE") %}
+{% if out_rises %}
+meas tran trmeas TRIG v(clk) VAL={{ 0.5 * corner.vdd }} {{ edge }}={{ 2 if preload else 1 }} TARG v(out) VAL={{ 0.9 * corner.vdd }} RISE=LAST
 {% else %}
-meas tran trmeas TRIG v(clk) VAL={{ 0.5 * corner.vdd }} {{ "FALL" if closing == "fall" else "RISE" }}=1 TARG v(out) VAL={{ 0.1 * corner.vdd }} FALL=LAST
+meas tran trmeas TRIG v(clk) VAL={{ 0.5 * corner.vdd }} {{ edge }}={{ 2 if preload else 1 }} TARG v(out) VAL={{ 0.1 * corner.vdd }} FALL=LAST
 {% endif %}
 print trmeas
 {% endif %}

@@ -77,10 +77,13 @@ def sanathanan_koerner(x, h, degree_n, degree_d, iterations):
     return numerator, denominator
 
 
-def refine(x, h, numerator, denominator):
+def refine(x, h, numerator, denominator, rounds=1):
     """Levenberg-Marquardt (scipy.optimize.least_squares, MINPACK) on the relative residual.
 
-    The denominator's largest coefficient is held, which removes the common scale of N and D."""
+    The denominator's largest coefficient is held, which removes the common scale of N and D.
+    With rounds above 1 the samples are reweighted after each round toward the worst ones
+    (Lawson's iteration), which drives down the worst residual that the bound is on; the best
+    round is kept."""
     fixed = int(np.argmax(np.abs(denominator)))
     numerator, denominator = numerator / denominator[fixed], denominator / denominator[fixed]
     split = len(numerator)
@@ -89,16 +92,24 @@ def refine(x, h, numerator, denominator):
         den = np.insert(free[split:], fixed, 1.0)
         return free[:split], den
 
-    def residual(free):
+    def error(free):
         num, den = unpack(free)
-        error = polynomial.polyval(x, num) / (polynomial.polyval(x, den) * h) - 1
-        return np.concatenate([error.real, error.imag])
+        return polynomial.polyval(x, num) / (polynomial.polyval(x, den) * h) - 1
 
     start = np.concatenate([numerator, np.delete(denominator, fixed)])
     if len(start) >= 2 * len(x):
         return numerator, denominator
-    found = least_squares(residual, start, method="lm", xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=200 * len(start))
-    return unpack(found.x)
+    weight, best, free = np.ones(len(x)), (math.inf, start), start
+    for _ in range(rounds):
+        found = least_squares(lambda f: np.concatenate([(weight * error(f)).real, (weight * error(f)).imag]),
+                              free, method="lm", xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=200 * len(start))
+        free = found.x
+        worst = np.abs(error(free))
+        if worst.max() < best[0]:
+            best = (worst.max(), free)
+        weight = np.maximum(weight * np.sqrt(worst / worst.max()), 1e-3)
+        weight /= weight.max()
+    return unpack(best[1])
 
 
 def normalised(rational):
@@ -106,10 +117,11 @@ def normalised(rational):
     return Rational(rational.numerator / largest, rational.denominator / largest, rational.scale)
 
 
-def fit(s, h, degree_n, degree_d, scale, bound=0.0, iterations=30):
+def fit(s, h, degree_n, degree_d, scale, bound=0.0, iterations=30, rounds=30):
     """The rational function of the given degrees nearest h at s (rad/s, on the imaginary axis).
 
-    Levenberg-Marquardt refines the Sanathanan-Koerner result only where that misses bound."""
+    Levenberg-Marquardt refines the Sanathanan-Koerner result only where that misses bound, and
+    Lawson's reweighting only where that still does."""
     s, h = np.asarray(s, dtype=complex), np.asarray(h, dtype=complex)
     if len(s) < degree_n + degree_d + 2:
         raise MeasureError(f"{len(s)} samples can't fix a fit of degrees {degree_n}/{degree_d}")
@@ -120,7 +132,11 @@ def fit(s, h, degree_n, degree_d, scale, bound=0.0, iterations=30):
     if worst_residual(first, s, h) < bound:
         return first
     second = normalised(Rational(*refine(x, h, first.numerator, first.denominator), scale))
-    return min((first, second), key=lambda rational: worst_residual(rational, s, h))
+    best = min((first, second), key=lambda rational: worst_residual(rational, s, h))
+    if worst_residual(best, s, h) < bound:
+        return best
+    third = normalised(Rational(*refine(x, h, best.numerator, best.denominator, rounds), scale))
+    return min((best, third), key=lambda rational: worst_residual(rational, s, h))
 
 
 def lowest_order(s, h, bound, scale, orders, extra):

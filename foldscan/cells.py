@@ -24,6 +24,8 @@ class Cell:
     bias: dict = field(default_factory=dict)
     loop_nodes: tuple = ()  # slow nodes besides the output: a multi-node loop
     closing: str = ""  # the clock edge that closes a latch or flop: rise or fall
+    slave_nodes: tuple = ()  # a flop's slave loop: the node to force, then its other loop nodes
+    slave_hold: dict = field(default_factory=dict)  # pins that hold the slave closed
     dont_use: bool = False
 
     @property
@@ -65,6 +67,7 @@ def load(path=ROOT / "cells/cells.toml"):
         try:
             entry["ports"] = tuple(entry["ports"])
             entry["loop_nodes"] = tuple(entry.get("loop_nodes", ()))
+            entry["slave_nodes"] = tuple(entry.get("slave_nodes", ()))
             cells[name] = Cell(name=name, **entry)
         except (KeyError, TypeError) as error:
             raise ValueError(f"{path}: {name}: {error}") from None

@@ -58,12 +58,13 @@ def run_study(args):
     config = study.settings()
     corner = kit.corner(args.corner or config["corner"])
     hold = config["storage"]
-    names = [name for name in args.cells or config["default_cells"] if name != hold["cell"]]
     table = cells.load()
-    unknown = [name for name in names if name not in table or name not in config["cells"]]
+    known = {*config["cells"], *config["latches"], hold["cell"]}
+    unknown = [name for name in args.cells or [] if name not in table or name not in known]
     if unknown:
         print(f"foldscan: no study settings for {', '.join(unknown)}", file=sys.stderr)
         return 2
+    names = [name for name in args.cells or config["default_cells"] if name in config["cells"]]
     studies = [study.CellStudy(ngspice.own_setup(table[name], corner, args.build), config) for name in names]
     failed = 0
     for summary in study.run(studies, args.jobs):

@@ -64,6 +64,25 @@ def broken(text, cell, net):
     return "\n".join(lines) + "\n"
 
 
+def promoted(text, cell, name, port, renames=None):
+    """<name>: the cell's subcircuit with its internal net `port[0]` made a new last port `port[1]`,
+    and other internal nets renamed (renames: {old: new}), so a deck can force and probe them."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    header, *body = match[0].splitlines()
+    words = header.split()
+    ports = [w for w in words[2:] if "=" not in w]
+    params = [w for w in words[2:] if "=" in w]
+    mapping = {port[0]: port[1], **(renames or {})}
+    for net in mapping:
+        if net in ports or not any(net in line.split() for line in body):
+            raise MeasureError(f"{cell} has no internal net {net}")
+    lines = [" ".join([".subckt", name, *ports, port[1], *params])]
+    lines += [" ".join(mapping.get(word, word) for word in line.split()) if line.strip() else line for line in body]
+    return "\n".join(lines) + "\n"
+
+
 def slope(x, y):
     """dy/dx at the middle of a short sweep: a straight line through its points."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)

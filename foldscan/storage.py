@@ -12,10 +12,10 @@ VIN = 0.0  # D; in hold its gate is off, so the map has this one row
 class HoldLevels:
     """The hold loop's two stable roots, in the shape that the methods ask a hysteresis for."""
 
-    def __init__(self, low, high):
+    def __init__(self, low, high, seed_level=None):
         if not low < high:
             raise MeasureError(f"the hold loop's stable roots {low:.4f} V and {high:.4f} V are not two")
-        self.low, self.high = low, high
+        self.low, self.high, self.seed_level = low, high, seed_level
         self.gamma_low, self.gamma_high = "low", "high"
 
     def branch_level(self, branch, vin):
@@ -28,7 +28,9 @@ class HoldLevels:
         return (self.low + self.high) / 2
 
     def seed(self, vin, offset):
-        return self.chord(vin)
+        """Newton's seed: the map's V_M where it is known, else the chord. A loop whose metastable
+        level lies well off the middle falls to a stable root from the chord."""
+        return self.chord(vin) if self.seed_level is None else self.seed_level
 
 
 def stable_roots(vout, current):
@@ -55,6 +57,7 @@ def hold_point(setup, config):
     levels = HoldLevels(*stable_roots(table.vout, table.current[0]))
     brackets = dcmap.coarse_brackets(table, levels, [VIN])
     points = dcmap.refine(setup, brackets, levels, config["map"]["refine_step"], config["tau"]["band"][1])
+    levels.seed_level = points[VIN]["vm"]
     found = newton.run(setup, points, levels, table, config["newton"])[VIN]
     return table, levels, points, found
 

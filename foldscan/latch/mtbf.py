@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+from foldscan.admittance import Model
 from foldscan.latch import fits
 from foldscan.measure import MeasureError
 
@@ -49,6 +50,33 @@ def latch(directions, fclk, fdata, tsetup):
     return 1 / (fdata * fclk * width)
 
 
+def dynamic(directions, fclk, fdata, tsetup):
+    """MTBF of the dynamic latch, 1 / (f_D f_CK (Delta T_1 + A exp(-tr / tau))) (same paper,
+    section 5, equations 13 and 16); Delta T_1 = TC2 - TC1 bounds it whatever tr (equation 18).
+    directions: (Delta T_1, A, tau) of each D direction, averaged."""
+    if not directions:
+        raise MeasureError("no window to judge")
+    if not fdata > 0:
+        raise MeasureError(f"a data rate of {fdata:g} Hz gives no failures to count")
+    tr = resolving_time(fclk, tsetup)
+    width = sum(dt1 + a * math.exp(-tr / tau) for dt1, a, tau in directions) / len(directions)
+    if not width > 0:
+        raise MeasureError("the window is empty: the formula gives no failures")
+    return 1 / (fdata * fclk * width)
+
+
+def flop(t0, tau_master, tau_slave, fclk, fdata, tsetup, duty=0.5):
+    """MTBF of a master-slave flop over the whole period less setup: the master resolves while the
+    clock is high and the slave while it is low, MTBF = exp(T_high / tau_m + (T_low - t_S) / tau_s)
+    / (T0 f_clk f_data)."""
+    if not (fclk > 0 and fdata > 0 and t0 > 0 and tau_master > 0 and tau_slave > 0 and 0 < duty < 1):
+        raise MeasureError("the flop formula needs positive rates, T0 and taus, and a duty between 0 and 1")
+    high, low = duty / fclk, (1 - duty) / fclk
+    if not low > tsetup >= 0:
+        raise MeasureError(f"the low phase of {low:g} s leaves no time to resolve after a setup of {tsetup:g} s")
+    return math.exp(high / tau_master + (low - tsetup) / tau_slave) / (t0 * fclk * fdata)
+
+
 def characterised(summary):
     """{load: per_load figures} of the loads a fit saw, from a latch study's summary."""
     names = summary.get("loads") or []
@@ -77,13 +105,48 @@ def at_load(summary, load):
 
 
 def from_study(path, cell, kind, load, fclk, fdata, tsetup):
-    """MTBF of a characterised latch at a load, from its study file."""
-    if kind != "latch":
-        raise MeasureError(f"{cell} is a {kind}; the latch formula does not apply to it")
+    """MTBF of a characterised latch or flop at a load, from its study file; a flop takes the
+    flop formula, never the latch one, and the dynamic latch its own."""
+    if kind not in ("latch", "flop"):
+        raise MeasureError(f"{cell} is a {kind}: no MTBF formula applies to it")
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{cell} has no skew study at {path}")
     summary = json.loads(path.read_text())
     if summary.get("cell") != cell:
         raise MeasureError(f"{path} holds {summary.get('cell')!r}, not {cell}")
+    mode = summary.get("mode", "static")
+    if (mode == "flop") != (kind == "flop"):
+        raise MeasureError(f"{cell} is a {kind}, and its study file is of a {mode} cell")
+    if mode == "flop":
+        return flop_from(summary, load, fclk, fdata, tsetup)
+    if mode == "dynamic":
+        return dynamic(dynamic_at(summary, load), fclk, fdata, tsetup)
     return latch(at_load(summary, load), fclk, fdata, tsetup)
+
+
+def exact_load(summary, load):
+    """The characterised load name equal to load; a flop or the dynamic latch is not interpolated."""
+    names = [name for name in summary.get("loads", []) if abs(float(name.removesuffix("f")) * 1e-15 - load)
+             <= 1e-9 * load]
+    if not names:
+        raise MeasureError(f"{summary.get('cell')} is characterised at {', '.join(summary.get('loads', []))} only, "
+                           f"not at {load * 1e15:g} fF")
+    return names[0]
+
+
+def dynamic_at(summary, load):
+    found = summary.get("figures", {}).get("per_load", {}).get(exact_load(summary, load))
+    if not found:
+        raise MeasureError(f"{summary.get('cell')} has no fit at {load * 1e15:g} fF")
+    return [(d["dt1"], d["a"], d["tau"]) for d in found["directions"].values()]
+
+
+def flop_from(summary, load, fclk, fdata, tsetup):
+    """The master's T0 and tau (means over the D directions) and the slave's tau from its model."""
+    name = exact_load(summary, load)
+    master = summary.get("figures", {}).get("per_load", {}).get(name)
+    slave = summary.get("slave_models", {}).get(name)
+    if not master or not slave:
+        raise MeasureError(f"{summary.get('cell')} has no master fit or no slave model at {load * 1e15:g} fF")
+    return flop(master["t0"], master["tau"], Model.from_summary(slave).tau(0.0), fclk, fdata, tsetup)

@@ -11,7 +11,7 @@ from foldscan.measure import MeasureError
 
 # the output crossing that ends tr, as a share of VDD
 RISING, FALLING = 0.9, 0.1
-_PRINTED = re.compile(r"^(tc|trmeas) = (\S+)\s*$", re.M)
+_PRINTED = re.compile(r"^(tc|tc1|tc2|trmeas) = (\S+)\s*$", re.M)
 
 
 @dataclass
@@ -61,6 +61,22 @@ def plan(settings):
     return runs
 
 
+def output_direction(cell, direction):
+    """The way the output moves when D moves: against it where the cell inverts."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"D direction {direction!r} is neither rise nor fall")
+    if not cell.inverting:
+        return direction
+    return "fall" if direction == "rise" else "rise"
+
+
+def clock_levels(closing, vdd):
+    """(open, shut): the clock's level while the latch is open and after its closing edge."""
+    if closing not in ("rise", "fall"):
+        raise MeasureError(f"closing edge {closing!r} is neither rise nor fall")
+    return (vdd, 0.0) if closing == "fall" else (0.0, vdd)
+
+
 def levels(direction, vdd):
     """(D before, D after) of a sweep whose D rises or falls."""
     if direction not in ("rise", "fall"):
@@ -76,16 +92,18 @@ def crossings(t, v, level):
     return times, above[k + 1]
 
 
-def clock_time(t, clock, vdd, closing):
-    """The closing edge's 50 % point."""
+def clock_time(t, clock, vdd, closing, after=0.0):
+    """The closing edge's 50 % point, the one edge of its kind after `after` (a preload pulse
+    comes before)."""
     times, rising = crossings(t, clock, vdd / 2)
     wanted = times[rising] if closing == "rise" else times[~rising]
+    wanted = wanted[wanted >= after]
     if len(wanted) != 1:
         raise MeasureError(f"the clock crosses 50 % of VDD on its closing edge {len(wanted)} times, not once")
     return float(wanted[0])
 
 
-def outcome(t, v, clock, vdd, direction, closing, thresholds=(RISING, FALLING)):
+def outcome(t, v, clock, vdd, direction, closing, thresholds=(RISING, FALLING), after=0.0):
     """Where the output went after the closing edge, and when it got there.
 
     Taken: it ends past the far threshold of the new level; tr runs to its last crossing
@@ -96,7 +114,7 @@ def outcome(t, v, clock, vdd, direction, closing, thresholds=(RISING, FALLING)):
         raise MeasureError("a skew run needs three or more finite points at rising times")
     rising_level, falling_level = thresholds[0] * vdd, thresholds[1] * vdd
     new_level, old_level = (rising_level, falling_level) if direction == "rise" else (falling_level, rising_level)
-    t_clk = clock_time(t, clock, vdd, closing)
+    t_clk = clock_time(t, clock, vdd, closing, after)
     t_run = float(t[-1] - t_clk)
     after = t > t_clk
     up = direction == "rise"
@@ -156,16 +174,19 @@ def simulate(setup, load, direction, settings, folder):
     vdd = setup.corner.vdd
     d_from, d_to = levels(direction, vdd)
     closing = setup.cell.closing
-    shut, open_ = (0.0, vdd) if closing == "fall" else (vdd, 0.0)
+    open_, shut = clock_levels(closing, vdd)
+    out = output_direction(setup.cell, direction)
     runs = plan(settings)
     setup.pins = {**setup.pins, setup.cell.clock: "clk"}
     context = setup.context()
-    text = ngspice.render("skew.sp", load=repr(float(load)), direction=direction, closing=closing,
+    text = ngspice.render("skew.sp", load=repr(float(load)), direction=direction, out_rises=out == "rise",
+                          closing=closing, clock_high=settings.get("clock_high"), preload=settings.get("preload"),
                           tclose=settings["tclose"], clock_edge=settings["clock_edge"], data_edge=settings["data_edge"],
                           clock_open=open_, clock_shut=shut, d_from=d_from, d_to=d_to,
                           window=[repr(float(x)) for x in settings["window"]], steps=settings["bisect_steps"],
                           bisect_stop=settings["tclose"] + settings["run_after"], tstep=settings["tmax"],
-                          tmax=settings["tmax"], runs=[{"offset": repr(run.offset), "raw": run.raw,
+                          tmax=settings["tmax"], reltol=settings["reltol"],
+                          runs=[{"offset": repr(run.offset), "raw": run.raw,
                                                         "tstop": run.tstop, "meas": run.meas} for run in runs],
                           **context)
     raws = {run.raw: ngspice.Sweep(["time", "v(out)", "v(clk)"], -1, ends={"time": run.tstop}) for run in runs}
@@ -213,7 +234,8 @@ def hidden_error(predicted_tr, visible_from, share, least):
 
 
 def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISING, FALLING)):
-    """Tc, each run's outcome and region, the floor, the fits of both sides and the check skews.
+    """Tc, each run's outcome and region, the floor, the fits of both sides and the check skews;
+    direction is the output's, closing the edge tr runs from.
 
     A buffered output can stay valid while its latch hangs: on the kept side it then leaves its
     level only where the hang is long. Each side records the shortest tr seen (visible_from);
@@ -228,7 +250,8 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
     found = {}
     for run in runs:
         raw = data[run.raw]
-        found[run.raw] = outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, direction, closing, thresholds)
+        found[run.raw] = outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, direction, closing, thresholds,
+                                 settings["tclose"])
     normal = next(run for run in runs if run.kind == "normal")
     if found[normal.raw].region != "taken":
         raise MeasureError(f"the normal run at Tc + {normal.delta:g} s ends {found[normal.raw].region}, not taken")
@@ -323,7 +346,8 @@ def meas_check(runs, found, log):
     trmeas, tr = printed(log, "trmeas"), found[run.raw].tr
     if not (math.isfinite(tr) and trmeas > 0):
         raise MeasureError(f"the .meas run ended {found[run.raw].region}: no tr to compare")
-    return {"delta": run.delta, "side": run.side, "tr": tr, "tr_meas": trmeas, "pct": 100 * abs(tr / trmeas - 1)}
+    return {"delta": getattr(run, "delta", getattr(run, "offset", None)), "side": getattr(run, "side", "right"),
+            "tr": tr, "tr_meas": trmeas, "pct": 100 * abs(tr / trmeas - 1)}
 
 
 def meas_only(setup, load, direction, settings, folder, thresholds=(RISING, FALLING)):
@@ -331,12 +355,22 @@ def meas_only(setup, load, direction, settings, folder, thresholds=(RISING, FALL
     runs, data, log = simulate(setup, load, direction, settings, folder)
     run = next(run for run in runs if run.meas)
     raw = data[run.raw]
-    found = {run.raw: outcome(raw["time"], raw["v(out)"], raw["v(clk)"], setup.corner.vdd, direction,
-                              setup.cell.closing, thresholds)}
+    found = {run.raw: outcome(raw["time"], raw["v(out)"], raw["v(clk)"], setup.corner.vdd,
+                              output_direction(setup.cell, direction), reference_edge(setup.cell, settings),
+                              thresholds, settings["tclose"])}
     return {"meas": meas_check(runs, found, log)}
 
 
 def sweep(setup, load, direction, settings, folder, thresholds=(RISING, FALLING)):
     """One (load, direction) sweep of a latch: simulate, then analyse."""
     runs, data, log = simulate(setup, load, direction, settings, folder)
-    return analyse(runs, data, log, setup.corner.vdd, direction, setup.cell.closing, settings, thresholds)
+    return analyse(runs, data, log, setup.corner.vdd, output_direction(setup.cell, direction),
+                   reference_edge(setup.cell, settings), settings, thresholds)
+
+
+def reference_edge(cell, settings):
+    """The clock edge tr runs from: the closing edge, or where the clock opens again after
+    clock_high (a flop's slave then closes and takes what its master holds)."""
+    if settings.get("clock_high") is None:
+        return cell.closing
+    return "fall" if cell.closing == "rise" else "rise"

@@ -4,8 +4,8 @@ import copy
 import math
 import time
 
-from foldscan import ROOT, admittance, pool, storage
-from foldscan.latch import fits, skew
+from foldscan import ROOT, admittance, cells, loopgain, pool, storage
+from foldscan.latch import dynamic, fits, skew
 from foldscan.measure import MeasureError
 
 
@@ -14,7 +14,8 @@ def settings_for(config, cell):
     own = config["latches"].get(cell)
     if own is None:
         raise KeyError(f"study.toml has no [latches.{cell}]")
-    return {**config["skew"], **{key: value for key, value in own.items() if key not in ("loads", "unseen_load")}}, own
+    skipped = ("loads", "unseen_load", "mode", "clock_high")
+    return {**config["skew"], **{key: value for key, value in own.items() if key not in skipped}}, own
 
 
 def sweep_job(setup, load, direction, settings):
@@ -39,6 +40,10 @@ def run(setup, config, n_workers=None):
     """Every sweep of a latch at its loads and the unseen one, both D directions, and the figures."""
     cell = setup.cell.name
     settings, own = settings_for(config, cell)
+    if own.get("mode") == "dynamic":
+        return run_dynamic(setup, settings, own, n_workers)
+    if setup.cell.kind == "flop":
+        return run_flop(setup, config, settings, own, n_workers)
     loads, unseen = sorted(own["loads"]), own.get("unseen_load")
     every = loads + ([unseen] if unseen is not None else [])
     jobs = [((load, direction), lambda load=load, direction=direction: sweep_job(setup, load, direction, settings))
@@ -141,15 +146,168 @@ def bench_figures(summary):
     """The figures of a latch's skew study, named as the [[spec]] rows read them; a missing value is inf."""
     found = summary["figures"]
     figures = [("tr_predict", found["tr_predict"]), ("tr_meas", found["tr_meas"])]
+    if "tc_agree" in found:
+        figures.append(("tc_agree", found["tc_agree"]))
     if "unseen" in found:
         figures.append(("load_predict", found["unseen"]["worst"]))
     if "model" in found:
         figures.append(("model_tau", found["model"]["worst_pct"]))
     if "load_moves" in found:
         figures.append(("load_moves", found["load_moves"]["ratio"]))
+    if "slave" in found:
+        figures.append(("slave_tau", found["slave"]["worst_pct"]))
     return figures
 
 
 def spec_file(cell):
     """The sign-off configuration that holds a cell's rows: the kit's cells have their own."""
     return ROOT / "signoff" / ("kitcells.toml" if cell.startswith("sky130_fd_sc_") else "foldscan.toml")
+
+
+def run_dynamic(setup, settings, own, n_workers=None):
+    """The dynamic latch: its output inverter's thresholds, then a sweep per load and D direction."""
+    cell, loads = setup.cell.name, sorted(own["loads"])
+    summary = {"cell": cell, "corner": setup.corner.name, "mode": "dynamic",
+               "loads": [fits.load_name(load) for load in loads], "sweeps": {}, "errors": {}}
+    local = copy.copy(setup)
+    local.pins = dict(setup.pins)
+    try:
+        levels = dynamic.transfer(local, settings)
+    except MeasureError as error:
+        summary["errors"]["transfer"] = f"MeasureError: {error}"
+        summary["figures"] = dynamic_figures(summary, settings)
+        return summary
+    summary["transfer"] = levels
+
+    def job(load, direction):
+        own_setup = copy.copy(setup)
+        own_setup.pins = dict(setup.pins)
+        start = time.perf_counter()
+        found = dynamic.sweep(own_setup, load, direction, levels, settings,
+                              own_setup.folder(f"skew/{fits.load_name(load)}_{direction}"))
+        return found | {"seconds": time.perf_counter() - start}
+
+    jobs = [((load, direction), lambda load=load, direction=direction: job(load, direction))
+            for load in loads for direction in settings["directions"]]
+    for (load, direction), outcome in pool.run(jobs, n_workers, label=f"{cell} skew"):
+        if isinstance(outcome, Exception):
+            summary["errors"][f"{fits.load_name(load)}/{direction}"] = f"{type(outcome).__name__}: {outcome}"
+        else:
+            summary["sweeps"].setdefault(fits.load_name(load), {})[direction] = outcome
+    summary["figures"] = dynamic_figures(summary, settings)
+    return summary
+
+
+def dynamic_figures(summary, settings):
+    """TC1, TC2, A and tau per load and direction, the RC estimate, and the rows' figures."""
+    everything = [s for by in summary["sweeps"].values() for s in by.values()]
+    failed = bool(summary["errors"])
+    out = {"tr_predict": math.inf if failed else fits.worst(s["check_worst"] for s in everything),
+           "tr_meas": math.inf if failed else fits.worst(s["meas"]["pct"] for s in everything),
+           "tc_agree": math.inf if failed else fits.worst(s["tc_agreement"] for s in everything), "per_load": {}}
+    levels = summary.get("transfer")
+    for name, by_direction in summary["sweeps"].items():
+        entry = {}
+        for direction, sweep in by_direction.items():
+            entry[direction] = {"tc1": sweep["tc1"], "tc2": sweep["tc2"], "dt1": sweep["tc2"] - sweep["tc1"],
+                                "a": sweep["a"], "tau": sweep["tau"]}
+            if levels is not None:
+                estimate = dynamic.rc_estimate(levels["tau_rc"], levels["v_til"], levels["v_tih"], levels["vdd"],
+                                               direction)
+                entry[direction]["rc_estimate"] = {"tc1": estimate[0], "tc2": estimate[1]}
+        out["per_load"][name] = {"directions": entry, "load": float(name.removesuffix("f")) * 1e-15}
+    return out
+
+
+def slave_setup(setup, config, load):
+    """The flop's slave loop as a cell of its own: the kit's subcircuit with the slave's storage
+    node made a port (SLAVE) and its other loop nodes renamed, its output loaded with load (the
+    output inverter's Miller capacitance on the loop depends on it), held closed by cells.toml's
+    pins."""
+    cell = setup.cell
+    if len(cell.slave_nodes) < 2:
+        raise MeasureError(f"{cell.name} names no slave loop in cells.toml (slave_nodes: the node to force, "
+                           "then the loop's other nodes)")
+    forced, *others = cell.slave_nodes
+    renames = {node: f"slave{k}" for k, node in enumerate(others)}
+    name = f"{cell.name}_slave"
+    text = loopgain.promoted(loopgain.netlist_text(setup.netlist), cell.name, name, (forced, "SLAVE"), renames)
+    text = text.replace("\n.ends", f"\nCload {cell.output} VGND {load!r}\n.ends", 1)
+    folder = setup.folder(f"slave_{fits.load_name(load)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "slave.spice").write_text(text)
+    slave = cells.Cell(name=name, kind="latch", netlist=str(folder / "slave.spice"), ports=(*cell.ports, "SLAVE"),
+                       input=cell.input, output="SLAVE", sense=cell.sense, clock=cell.clock, closing=cell.closing,
+                       loop_nodes=tuple(renames.values()), bias=dict(cell.bias))
+    local = copy.copy(setup)
+    local.cell, local.netlist, local.study = slave, folder / "slave.spice", f"slave_{fits.load_name(load)}"
+    local.pins = {**cell.slave_hold, cell.output: "q"}
+    return local
+
+
+def slave_model_job(setup, config, load):
+    """The slave loop's small-signal model in hold at an output load, nothing added at its storage node."""
+    start = time.perf_counter()
+    return storage.model(slave_setup(setup, config, load), config, [0.0]) | {"seconds": time.perf_counter() - start}
+
+
+def run_flop(setup, config, settings, own, n_workers=None):
+    """A flop: its master by sweeps that hold the clock high, its slave by the small-signal model of
+    its loop in hold and by sweeps whose clock falls while the master still hangs."""
+    cell, loads = setup.cell.name, sorted(own["loads"])
+    slave_settings = {**settings, "clock_high": own["clock_high"]}
+    jobs = []
+    for load in loads:
+        for direction in settings["directions"]:
+            jobs.append((("master", load, direction),
+                         lambda load=load, direction=direction: sweep_job(setup, load, direction, settings)))
+            jobs.append((("slave", load, direction),
+                         lambda load=load, direction=direction: slave_sweep_job(setup, load, direction,
+                                                                                slave_settings)))
+    for load in loads:
+        jobs.append((("model", load, None), lambda load=load: slave_model_job(setup, config, load)))
+    summary = {"cell": cell, "corner": setup.corner.name, "mode": "flop", "loads": [fits.load_name(l) for l in loads],
+               "clock_high": own["clock_high"], "sweeps": {}, "slave_sweeps": {}, "errors": {}}
+    for (part, load, direction), outcome in pool.run(jobs, n_workers, label=f"{cell} skew"):
+        key = f"slave model {fits.load_name(load)}" if part == "model" else f"{part} {fits.load_name(load)}/{direction}"
+        if isinstance(outcome, Exception):
+            summary["errors"][key] = f"{type(outcome).__name__}: {outcome}"
+        elif part == "model":
+            summary.setdefault("slave_models", {})[fits.load_name(load)] = outcome
+        else:
+            table = summary["sweeps"] if part == "master" else summary["slave_sweeps"]
+            table.setdefault(fits.load_name(load), {})[direction] = outcome
+    summary["figures"] = flop_figures(summary, loads, settings)
+    return summary
+
+
+def slave_sweep_job(setup, load, direction, settings):
+    local = copy.copy(setup)
+    local.pins = dict(setup.pins)
+    start = time.perf_counter()
+    found = skew.sweep(local, load, direction, settings, local.folder(f"skew/slave_{fits.load_name(load)}_{direction}"))
+    return found | {"seconds": time.perf_counter() - start}
+
+
+def flop_figures(summary, loads, settings):
+    """The master's tau and T0 per load, the slave's tau from the model and from its sweeps, and
+    the rows' figures."""
+    everything = [s for by in summary["sweeps"].values() for s in by.values()]  # the master's sweeps
+    failed = bool(summary["errors"])
+    out = {"tr_predict": math.inf if failed else fits.worst(s["check_worst"] for s in everything),
+           "tr_meas": math.inf if failed else fits.worst(s["meas"]["pct"] for s in everything), "per_load": {}}
+    for load in loads:
+        name = fits.load_name(load)
+        if len(summary["sweeps"].get(name, {})) == len(settings["directions"]):
+            out["per_load"][name] = fits.per_load(summary["sweeps"][name]) | {"load": load}
+    models = summary.get("slave_models", {})
+    compared = {}
+    for name, by_direction in summary["slave_sweeps"].items():
+        if len(by_direction) == len(settings["directions"]) and name in models:
+            tau_model = admittance.Model.from_summary(models[name]).tau(0.0)
+            tau_sweep = sum(s["tau"] for s in by_direction.values()) / len(by_direction)
+            compared[name] = {"tau_sweep": tau_sweep, "tau_model": tau_model, "pct": fits.pct(tau_sweep, tau_model)}
+    out["slave"] = {"by_load": compared,
+                    "worst_pct": fits.worst(c["pct"] for c in compared.values())
+                    if len(compared) == len(loads) and not failed else math.inf}
+    return out

@@ -138,7 +138,7 @@ def test_residual_bound_decides_the_order():
     h = response(s, ((0.02e-4, 3e9),))
     scale = math.sqrt(omega[0] * omega[-1])
     residual = admittance.worst_residual(admittance.fit(s, h, 1, 0, scale), s, h)
-    assert residual == pytest.approx(0.011388, rel=1e-4)
+    assert residual == pytest.approx(0.0086014, rel=1e-4)
 
     # just above: order 1
     rational, order, found = admittance.lowest_order(s, h, residual * (1 + 1e-6), scale, range(1, 3), 1)

@@ -3,8 +3,10 @@
 import json
 import math
 
+import numpy as np
 import pytest
 
+from foldscan.admittance import Rational
 from foldscan.latch import mtbf
 from foldscan.measure import MeasureError
 
@@ -145,3 +147,189 @@ def test_at_a_characterised_load_its_own_fits_with_visible_from():
     assert mtbf.at_load(summary, 4e-15) == [[(50e-12, 40e-12, 0.3e-9), (0.0, None, math.inf)]]
     with pytest.raises(MeasureError, match="some loads only"):
         mtbf.at_load(summary, 2e-15)
+
+
+# flop
+PS = 1e-12
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+# the same example over the whole period: 2.5 ns of master, 2.5 ns less 0.5 ns of slave
+FLOP_EXPECTED = math.exp(2.5 / 0.18392 + 2.0 / 0.18392) / (3.9576e-9 * 200e6 * 12.5e6)
+
+
+def test_flop_by_hand():
+    found = mtbf.flop(T0, TAU, TAU, FCLK, FDATA, TSETUP)
+    assert found == pytest.approx(4.3e3, rel=0.01)
+    assert found == pytest.approx(FLOP_EXPECTED, rel=1e-9)
+
+
+def test_flop_and_latch_formulas_are_decades_apart():
+    # the master's high phase adds exp(2.5 / 0.18392), some 8e5
+    ratio = mtbf.flop(T0, TAU, TAU, FCLK, FDATA, TSETUP) / mtbf.latch([[(T0, TAU)]], FCLK, FDATA, TSETUP)
+    assert ratio > 1e5
+    assert ratio == pytest.approx(math.exp(2.5 / 0.18392), rel=1e-9)
+
+
+@pytest.mark.parametrize("tau_master, tau_slave, exponent", [
+    (40 * PS, 60 * PS, 2.5 / 0.04 + 2.0 / 0.06),
+    (60 * PS, 40 * PS, 2.5 / 0.06 + 2.0 / 0.04),
+])
+def test_flop_with_unequal_taus_by_hand(tau_master, tau_slave, exponent):
+    found = mtbf.flop(T0, tau_master, tau_slave, FCLK, FDATA, TSETUP)
+    assert found == pytest.approx(math.exp(exponent) / (3.9576e-9 * 200e6 * 12.5e6), rel=1e-9)
+
+
+def test_flop_master_and_slave_taus_are_not_interchangeable():
+    # exponents 95.83 and 91.67
+    one = mtbf.flop(T0, 40 * PS, 60 * PS, FCLK, FDATA, TSETUP)
+    other = mtbf.flop(T0, 60 * PS, 40 * PS, FCLK, FDATA, TSETUP)
+    assert one / other == pytest.approx(math.exp(25 / 6), rel=1e-9)
+
+
+def test_flop_duty_by_hand():
+    # duty 0.3: 1.5 ns high, 3.5 ns low, so exp(1.5 / 0.04 + 3.0 / 0.06) = exp(87.5)
+    found = mtbf.flop(T0, 40 * PS, 60 * PS, FCLK, FDATA, TSETUP, duty=0.3)
+    assert found == pytest.approx(math.exp(87.5) / (3.9576e-9 * 200e6 * 12.5e6), rel=1e-9)
+
+    # with equal taus only the period less setup counts
+    assert mtbf.flop(T0, TAU, TAU, FCLK, FDATA, TSETUP, duty=0.3) == pytest.approx(FLOP_EXPECTED, rel=1e-9)
+
+
+@pytest.mark.parametrize("tsetup, duty", [(2.5 * NS, 0.5), (3 * NS, 0.5), (1.5 * NS, 0.7), (-0.1 * NS, 0.5)])
+def test_flop_setup_as_long_as_the_low_phase_fails(tsetup, duty):
+    with pytest.raises(MeasureError, match="leaves no time to resolve"):
+        mtbf.flop(T0, TAU, TAU, FCLK, FDATA, tsetup, duty)
+
+
+@pytest.mark.parametrize("t0, tau_master, tau_slave, fclk, fdata, duty", [
+    (0.0, TAU, TAU, FCLK, FDATA, 0.5),
+    (T0, 0.0, TAU, FCLK, FDATA, 0.5),
+    (T0, TAU, 0.0, FCLK, FDATA, 0.5),
+    (T0, TAU, TAU, 0.0, FDATA, 0.5),
+    (T0, TAU, TAU, FCLK, 0.0, 0.5),
+    (T0, TAU, TAU, FCLK, FDATA, 0.0),
+    (T0, TAU, TAU, FCLK, FDATA, 1.0),
+])
+def test_flop_without_rates_or_taus_fails(t0, tau_master, tau_slave, fclk, fdata, duty):
+    with pytest.raises(MeasureError, match="flop formula needs"):
+        mtbf.flop(t0, tau_master, tau_slave, fclk, fdata, TSETUP, duty)
+
+
+# dynamic latch at 20 MHz, data at a sixteenth of it: tr = 25 ns - 0.5 ns
+DT1 = 0.05933 * NS
+SLOW = (20e6, 20e6 / 16, 0.5 * NS)
+
+
+def test_dynamic_by_hand():
+    found = mtbf.dynamic([(DT1, 0.0, 80 * PS)], *SLOW)
+    assert found == pytest.approx(0.67e-3, rel=0.01)
+    assert found == pytest.approx(1 / (1.25e6 * 20e6 * 0.05933e-9), rel=1e-9)
+
+
+def test_dynamic_with_a_tail_by_hand():
+    # at 20 MHz exp(-24.5 ns / 80 ps) = exp(-306), so Delta T_1 alone counts
+    assert mtbf.dynamic([(DT1, 20 * PS, 80 * PS)], *SLOW) == pytest.approx(1 / (1.25e6 * 20e6 * DT1), rel=1e-9)
+
+    # at 1 GHz with a 0.2 ns setup tr = 0.3 ns: 20 ps exp(-3.75) = 0.470355 ps on top of 59.33 ps
+    found = mtbf.dynamic([(DT1, 20 * PS, 80 * PS)], 1e9, 1e9 / 16, 0.2 * NS)
+    assert found == pytest.approx(1 / (62.5e6 * 1e9 * 59.800355e-12), rel=1e-6)
+    assert found == pytest.approx(1 / (62.5e6 * 1e9 * (DT1 + 20 * PS * math.exp(-3.75))), rel=1e-9)
+
+
+def test_dynamic_directions_are_averaged():
+    # Delta T_1 of 1 and 2 times the example's average to 1.5 times it
+    found = mtbf.dynamic([(DT1, 0.0, 80 * PS), (2 * DT1, 0.0, 80 * PS)], *SLOW)
+    assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)
+
+
+@pytest.mark.parametrize("directions, rates, match", [
+    ([], SLOW, "no window"),
+    ([(0.0, 0.0, 80 * PS)], SLOW, "window is empty"),
+    ([(DT1, 0.0, 80 * PS)], (20e6, 0.0, 0.5 * NS), "no failures to count"),
+    ([(DT1, 0.0, 80 * PS)], (20e6, 1.25e6, 25 * NS), "no time to resolve"),
+])
+def test_dynamic_without_a_window_or_time_fails(directions, rates, match):
+    with pytest.raises(MeasureError, match=match):
+        mtbf.dynamic(directions, *rates)
+
+
+# flop and dynamic study files
+LOAD = 3.42157e-15
+TAU_SLAVE = 0.2 * NS
+
+
+def slave_model(tau, conductance=1e-4, scale=1e10):
+    """A single node H = g - sC: its one positive root g / C is 1 / tau at no load."""
+    rational = Rational(np.array([conductance, -conductance * tau * scale]), np.array([1.0]), scale)
+    return {"fit": rational.as_dict(), "vm": 0.9, "band": [0.01 / tau, 100 / tau]}
+
+
+def flop_file(folder, models=True):
+    summary = {"cell": FLOP, "corner": "tt", "mode": "flop", "loads": ["3.42157f"],
+               "figures": {"per_load": {"3.42157f": {"load": LOAD, "t0": T0, "tau": TAU}}}}
+    if models:
+        summary["slave_models"] = {"3.42157f": slave_model(TAU_SLAVE)}
+    path = folder / f"{FLOP}.json"
+    path.write_text(json.dumps(summary))
+    return path
+
+
+DYNAMIC = "foldscan_dlatchdyn"
+DYNAMIC_DIRECTIONS = {"rise": {"dt1": DT1, "a": 20 * PS, "tau": 80 * PS},
+                      "fall": {"dt1": 2 * DT1, "a": 30 * PS, "tau": 90 * PS}}
+
+
+def dynamic_file(folder):
+    summary = {"cell": DYNAMIC, "corner": "tt", "mode": "dynamic", "loads": ["3.42157f"],
+               "figures": {"per_load": {"3.42157f": {"load": LOAD, "directions": DYNAMIC_DIRECTIONS}}}}
+    path = folder / f"{DYNAMIC}.json"
+    path.write_text(json.dumps(summary))
+    return path
+
+
+def test_from_study_of_a_flop_by_hand(tmp_path):
+    found = mtbf.from_study(flop_file(tmp_path), FLOP, "flop", LOAD, FCLK, FDATA, TSETUP)
+    assert found == pytest.approx(mtbf.flop(T0, TAU, TAU_SLAVE, FCLK, FDATA, TSETUP), rel=1e-9)
+    assert found == pytest.approx(math.exp(2.5 / 0.18392 + 2.0 / 0.2) / (3.9576e-9 * 200e6 * 12.5e6), rel=1e-9)
+
+
+def test_from_study_refuses_the_latch_formula_for_a_flop(tmp_path):
+    with pytest.raises(MeasureError, match="is a latch, and its study file is of a flop cell"):
+        mtbf.from_study(flop_file(tmp_path), FLOP, "latch", LOAD, FCLK, FDATA, TSETUP)
+
+
+def test_from_study_of_a_flop_with_a_latch_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="is a flop, and its study file is of a static cell"):
+        mtbf.from_study(study_file(tmp_path), CELL, "flop", 1 * F, FCLK, FDATA, TSETUP)
+
+
+def test_from_study_of_a_flop_at_another_load_fails(tmp_path):
+    with pytest.raises(MeasureError, match="characterised at 3.42157f only, not at 4 fF"):
+        mtbf.from_study(flop_file(tmp_path), FLOP, "flop", 4 * F, FCLK, FDATA, TSETUP)
+
+
+def test_from_study_of_a_flop_without_its_slave_model_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no slave model"):
+        mtbf.from_study(flop_file(tmp_path, models=False), FLOP, "flop", LOAD, FCLK, FDATA, TSETUP)
+
+
+def test_from_study_of_the_dynamic_latch_by_hand(tmp_path):
+    found = mtbf.from_study(dynamic_file(tmp_path), DYNAMIC, "latch", LOAD, *SLOW)
+    expected = mtbf.dynamic([(DT1, 20 * PS, 80 * PS), (2 * DT1, 30 * PS, 90 * PS)], *SLOW)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)
+
+
+@pytest.mark.parametrize("load", [1 * F, LOAD * (1 + 1e-6)])
+def test_from_study_of_the_dynamic_latch_at_another_load_fails(tmp_path, load):
+    with pytest.raises(MeasureError, match="characterised at 3.42157f only"):
+        mtbf.from_study(dynamic_file(tmp_path), DYNAMIC, "latch", load, *SLOW)
+
+
+def test_from_study_of_the_dynamic_latch_as_a_flop_fails(tmp_path):
+    with pytest.raises(MeasureError, match="is a flop, and its study file is of a dynamic cell"):
+        mtbf.from_study(dynamic_file(tmp_path), DYNAMIC, "flop", LOAD, *SLOW)
+
+
+def test_from_study_of_a_schmitt_trigger_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no MTBF formula applies"):
+        mtbf.from_study(study_file(tmp_path), CELL, "schmitt", 1 * F, FCLK, FDATA, TSETUP)
