@@ -127,8 +127,7 @@ def from_study(path, cell, kind, load, fclk, fdata, tsetup):
 
 def exact_load(summary, load):
     """The characterised load name equal to load; a flop or the dynamic latch is not interpolated."""
-    names = [name for name in summary.get("loads", []) if abs(float(name.removesuffix("f")) * 1e-15 - load)
-             <= 1e-9 * load]
+    names = [name for name in summary.get("loads", []) if name == fits.load_name(load)]
     if not names:
         raise MeasureError(f"{summary.get('cell')} is characterised at {', '.join(summary.get('loads', []))} only, "
                            f"not at {load * 1e15:g} fF")

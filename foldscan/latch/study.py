@@ -175,7 +175,7 @@ def run_dynamic(setup, settings, own, n_workers=None):
         levels = dynamic.transfer(local, settings)
     except MeasureError as error:
         summary["errors"]["transfer"] = f"MeasureError: {error}"
-        summary["figures"] = dynamic_figures(summary, settings)
+        summary["figures"] = dynamic_figures(summary, settings, loads)
         return summary
     summary["transfer"] = levels
 
@@ -194,11 +194,11 @@ def run_dynamic(setup, settings, own, n_workers=None):
             summary["errors"][f"{fits.load_name(load)}/{direction}"] = f"{type(outcome).__name__}: {outcome}"
         else:
             summary["sweeps"].setdefault(fits.load_name(load), {})[direction] = outcome
-    summary["figures"] = dynamic_figures(summary, settings)
+    summary["figures"] = dynamic_figures(summary, settings, loads)
     return summary
 
 
-def dynamic_figures(summary, settings):
+def dynamic_figures(summary, settings, loads):
     """TC1, TC2, A and tau per load and direction, the RC estimate, and the rows' figures."""
     everything = [s for by in summary["sweeps"].values() for s in by.values()]
     failed = bool(summary["errors"])
@@ -215,7 +215,8 @@ def dynamic_figures(summary, settings):
                 estimate = dynamic.rc_estimate(levels["tau_rc"], levels["v_til"], levels["v_tih"], levels["vdd"],
                                                direction)
                 entry[direction]["rc_estimate"] = {"tc1": estimate[0], "tc2": estimate[1]}
-        out["per_load"][name] = {"directions": entry, "load": float(name.removesuffix("f")) * 1e-15}
+        out["per_load"][name] = {"directions": entry,
+                                 "load": next(load for load in loads if fits.load_name(load) == name)}
     return out
 
 

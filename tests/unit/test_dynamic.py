@@ -12,7 +12,7 @@ from foldscan.measure import MeasureError
 VDD = 1.8
 PS = 1e-12
 
-# regions: tr0 50 ps, tau 80 ps, so the region 3 and 4 boundary lies at 210 ps
+# regions 3 and 4 meet at tr0 + 2 tau = 210 ps
 TR0, TAU = 50 * PS, 80 * PS
 EDGE = 210 * PS
 
@@ -153,7 +153,7 @@ def ends(tc1, tc2):
     return data
 
 
-# output rising: TC1 at 0.18 V, TC2 at 1.62 V; output falling: TC1 at 1.62 V, TC2 at 0.18 V
+# TC1 lies at 0.18 V and TC2 at 1.62 V of a rising output, the other way round of a falling one
 @pytest.mark.parametrize("out_direction, tc1, tc2, name", [
     ("rise", (0.0, 0.1), (0.0, 1.8), "TC1"),
     ("rise", (0.5, 1.8), (0.0, 1.8), "TC1"),
@@ -181,8 +181,8 @@ def logistic(width, start=0.0):
 
 
 def test_unity_gain_by_hand():
-    # slope -(VDD / w) s (1 - s) with s = out / VDD; -1 where s (1 - s) = w / VDD = 1/36, so
-    # s = (1 +/- r) / 2 with r = sqrt(8/9), and x = 0.9 -/+ 2 w artanh(r) = 0.9 -/+ 0.1762747 V
+    # The slope is -(VDD / w) s (1 - s) with s = out / VDD. It is -1 where s (1 - s) = w / VDD = 1/36,
+    # at s = (1 +/- r) / 2 with r = sqrt(8/9), which is x = 0.9 -/+ 2 w artanh(r) = 0.9 -/+ 0.1762747 V.
     r = math.sqrt(8 / 9)
     found = dynamic.unity_gain(*logistic(WIDTH))
     assert found["v_til"] == pytest.approx(0.9 - 2 * WIDTH * math.atanh(r), abs=1e-5)
@@ -193,7 +193,7 @@ def test_unity_gain_by_hand():
 
 
 def test_a_transfer_never_as_steep_as_one_fails():
-    # w = 0.5 V: the steepest slope is VDD / 4w = 0.9
+    # with w = 0.5 V the steepest slope is VDD / 4w = 0.9
     with pytest.raises(MeasureError, match="does not pass -1 twice"):
         dynamic.unity_gain(*logistic(0.5))
 
@@ -209,7 +209,7 @@ def test_unity_gain_needs_five_rising_points(x):
         dynamic.unity_gain(x, [1.8 - value for value in x])
 
 
-# inverse of a straight falling line, out = 1.8 - 2x, on a 0.1 V grid
+# inverse of out = 1.8 - 2x on a 0.1 V grid
 LINE_X = np.linspace(0.0, 0.9, 10)
 LINE_OUT = VDD - 2 * LINE_X
 
@@ -243,7 +243,7 @@ def test_series_rc_recovers_r_and_c():
 
 @pytest.mark.parametrize("first, last", [(6, 8), (8, 13)])
 def test_a_sweep_short_of_the_rc_fails(first, last):
-    # RC = 112.5 ps: w RC reaches 0.07 at 100 MHz, and is already 0.07 there at the low end
+    # With RC = 112.5 ps, w RC is only 0.07 at 100 MHz. The first sweep ends there and the second starts there.
     with pytest.raises(MeasureError, match="does not reach both ends"):
         dynamic.series_rc(*admittance(first, last))
 
@@ -292,7 +292,7 @@ def dynamic_summary(errors=None):
 
 
 def test_dynamic_figures_by_hand():
-    found = study.dynamic_figures(dynamic_summary(), {})
+    found = study.dynamic_figures(dynamic_summary(), {}, [3.42157e-15])
     assert (found["tr_predict"], found["tr_meas"], found["tc_agree"]) == pytest.approx((0.7, 1.5, 0.4))
     entry = found["per_load"]["3.42157f"]
     assert entry["load"] == pytest.approx(3.42157e-15, rel=1e-12)
@@ -304,7 +304,7 @@ def test_dynamic_figures_by_hand():
 
 
 def test_a_failed_sweep_makes_the_dynamic_figures_inf():
-    found = study.dynamic_figures(dynamic_summary({"3.42157f/fall": "MeasureError: no"}), {})
+    found = study.dynamic_figures(dynamic_summary({"3.42157f/fall": "MeasureError: no"}), {}, [3.42157e-15])
     assert found["tr_predict"] == found["tr_meas"] == found["tc_agree"] == math.inf
 
 

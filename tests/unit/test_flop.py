@@ -52,7 +52,7 @@ def test_promoted_renames_a_net_everywhere():
     assert sum(line.count("SLAVE") for line in body) == 5
     assert body[1] == ["X1", "slave0", "SLAVE", "VPWR", "VPWR", "sky130_fd_pr__pfet_01v8", "w=1", "l=0.15"]
 
-    # supplies and model names hold the letters s and t, and stay as they are
+    # supplies and model names stay whole
     assert "VPWR" in text and "sky130_fd_pr__nfet_01v8" in text and "keeper_lvt" not in text
 
 
@@ -159,7 +159,7 @@ def test_master_per_load_by_hand():
 
 
 def test_slave_tau_against_the_model_at_the_same_load():
-    # 61 ps against 60 ps is 1.667 %, 75.75 ps against 75 ps is 1 %; crossed over they would be 18.7 % and 26.3 %
+    # 61 ps lies 1.667 % off 60 ps and 75.75 ps 1 % off 75 ps, where the crossed pairs would be 18.7 % and 26.3 %
     found = study.flop_figures(flop_summary(), LOADS, SETTINGS)["slave"]
     assert found["by_load"][NAMES[0]]["tau_model"] == pytest.approx(60 * PS, rel=1e-9)
     assert found["by_load"][NAMES[0]]["tau_sweep"] == pytest.approx(61 * PS, rel=1e-12)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from foldscan.admittance import Rational
-from foldscan.latch import mtbf
+from foldscan.latch import fits, mtbf
 from foldscan.measure import MeasureError
 
 NS, F = 1e-9, 1e-15
@@ -101,7 +101,8 @@ def test_from_study_outside_the_loads_fails(tmp_path, load):
 
 
 def test_from_study_of_a_flop_fails(tmp_path):
-    with pytest.raises(MeasureError, match="does not apply"):
+    # a static latch's file asked for as a flop
+    with pytest.raises(MeasureError, match="is a flop, and its study file is of a static cell"):
         mtbf.from_study(study_file(tmp_path), CELL, "flop", 2 * F, FCLK, FDATA, TSETUP)
 
 
@@ -163,7 +164,7 @@ def test_flop_by_hand():
 
 
 def test_flop_and_latch_formulas_are_decades_apart():
-    # the master's high phase adds exp(2.5 / 0.18392), some 8e5
+    # the master's high phase adds a factor of exp(2.5 / 0.18392), about 8e5
     ratio = mtbf.flop(T0, TAU, TAU, FCLK, FDATA, TSETUP) / mtbf.latch([[(T0, TAU)]], FCLK, FDATA, TSETUP)
     assert ratio > 1e5
     assert ratio == pytest.approx(math.exp(2.5 / 0.18392), rel=1e-9)
@@ -186,7 +187,7 @@ def test_flop_master_and_slave_taus_are_not_interchangeable():
 
 
 def test_flop_duty_by_hand():
-    # duty 0.3: 1.5 ns high, 3.5 ns low, so exp(1.5 / 0.04 + 3.0 / 0.06) = exp(87.5)
+    # a duty of 0.3 gives 1.5 ns high and 3.5 ns low, and exp(1.5 / 0.04 + 3.0 / 0.06) = exp(87.5)
     found = mtbf.flop(T0, 40 * PS, 60 * PS, FCLK, FDATA, TSETUP, duty=0.3)
     assert found == pytest.approx(math.exp(87.5) / (3.9576e-9 * 200e6 * 12.5e6), rel=1e-9)
 
@@ -214,7 +215,7 @@ def test_flop_without_rates_or_taus_fails(t0, tau_master, tau_slave, fclk, fdata
         mtbf.flop(t0, tau_master, tau_slave, fclk, fdata, TSETUP, duty)
 
 
-# dynamic latch at 20 MHz, data at a sixteenth of it: tr = 25 ns - 0.5 ns
+# dynamic latch at 20 MHz with data at a sixteenth of it
 DT1 = 0.05933 * NS
 SLOW = (20e6, 20e6 / 16, 0.5 * NS)
 
@@ -226,10 +227,10 @@ def test_dynamic_by_hand():
 
 
 def test_dynamic_with_a_tail_by_hand():
-    # at 20 MHz exp(-24.5 ns / 80 ps) = exp(-306), so Delta T_1 alone counts
+    # at 20 MHz the tail is exp(-24.5 ns / 80 ps) = exp(-306) of A and Delta T_1 alone counts
     assert mtbf.dynamic([(DT1, 20 * PS, 80 * PS)], *SLOW) == pytest.approx(1 / (1.25e6 * 20e6 * DT1), rel=1e-9)
 
-    # at 1 GHz with a 0.2 ns setup tr = 0.3 ns: 20 ps exp(-3.75) = 0.470355 ps on top of 59.33 ps
+    # at 1 GHz with a 0.2 ns setup tr is 0.3 ns, and 20 ps exp(-3.75) adds 0.470355 ps to 59.33 ps
     found = mtbf.dynamic([(DT1, 20 * PS, 80 * PS)], 1e9, 1e9 / 16, 0.2 * NS)
     assert found == pytest.approx(1 / (62.5e6 * 1e9 * 59.800355e-12), rel=1e-6)
     assert found == pytest.approx(1 / (62.5e6 * 1e9 * (DT1 + 20 * PS * math.exp(-3.75))), rel=1e-9)
@@ -263,11 +264,12 @@ def slave_model(tau, conductance=1e-4, scale=1e10):
     return {"fit": rational.as_dict(), "vm": 0.9, "band": [0.01 / tau, 100 / tau]}
 
 
-def flop_file(folder, models=True):
-    summary = {"cell": FLOP, "corner": "tt", "mode": "flop", "loads": ["3.42157f"],
-               "figures": {"per_load": {"3.42157f": {"load": LOAD, "t0": T0, "tau": TAU}}}}
+def flop_file(folder, models=True, load=LOAD):
+    name = fits.load_name(load)
+    summary = {"cell": FLOP, "corner": "tt", "mode": "flop", "loads": [name],
+               "figures": {"per_load": {name: {"load": load, "t0": T0, "tau": TAU}}}}
     if models:
-        summary["slave_models"] = {"3.42157f": slave_model(TAU_SLAVE)}
+        summary["slave_models"] = {name: slave_model(TAU_SLAVE)}
     path = folder / f"{FLOP}.json"
     path.write_text(json.dumps(summary))
     return path
@@ -278,9 +280,10 @@ DYNAMIC_DIRECTIONS = {"rise": {"dt1": DT1, "a": 20 * PS, "tau": 80 * PS},
                       "fall": {"dt1": 2 * DT1, "a": 30 * PS, "tau": 90 * PS}}
 
 
-def dynamic_file(folder):
-    summary = {"cell": DYNAMIC, "corner": "tt", "mode": "dynamic", "loads": ["3.42157f"],
-               "figures": {"per_load": {"3.42157f": {"load": LOAD, "directions": DYNAMIC_DIRECTIONS}}}}
+def dynamic_file(folder, load=LOAD):
+    name = fits.load_name(load)
+    summary = {"cell": DYNAMIC, "corner": "tt", "mode": "dynamic", "loads": [name],
+               "figures": {"per_load": {name: {"load": load, "directions": DYNAMIC_DIRECTIONS}}}}
     path = folder / f"{DYNAMIC}.json"
     path.write_text(json.dumps(summary))
     return path
@@ -319,10 +322,15 @@ def test_from_study_of_the_dynamic_latch_by_hand(tmp_path):
     assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)
 
 
-@pytest.mark.parametrize("load", [1 * F, LOAD * (1 + 1e-6)])
+@pytest.mark.parametrize("load", [1 * F, LOAD * (1 + 1e-4)])
 def test_from_study_of_the_dynamic_latch_at_another_load_fails(tmp_path, load):
     with pytest.raises(MeasureError, match="characterised at 3.42157f only"):
         mtbf.from_study(dynamic_file(tmp_path), DYNAMIC, "latch", load, *SLOW)
+
+
+def test_from_study_of_the_dynamic_latch_at_the_load_to_six_figures(tmp_path):
+    found = mtbf.from_study(dynamic_file(tmp_path), DYNAMIC, "latch", LOAD * (1 + 1e-7), *SLOW)
+    assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)
 
 
 def test_from_study_of_the_dynamic_latch_as_a_flop_fails(tmp_path):
@@ -333,3 +341,14 @@ def test_from_study_of_the_dynamic_latch_as_a_flop_fails(tmp_path):
 def test_from_study_of_a_schmitt_trigger_fails(tmp_path):
     with pytest.raises(MeasureError, match="no MTBF formula applies"):
         mtbf.from_study(study_file(tmp_path), CELL, "schmitt", 1 * F, FCLK, FDATA, TSETUP)
+
+
+@pytest.mark.parametrize("kind", ["flop", "dynamic"])
+def test_from_study_at_a_load_of_seven_figures(tmp_path, kind):
+    load = 8.950621e-15
+    if kind == "flop":
+        found = mtbf.from_study(flop_file(tmp_path, load=load), FLOP, "flop", load, FCLK, FDATA, TSETUP)
+        assert found == pytest.approx(mtbf.flop(T0, TAU, TAU_SLAVE, FCLK, FDATA, TSETUP), rel=1e-9)
+    else:
+        found = mtbf.from_study(dynamic_file(tmp_path, load=load), DYNAMIC, "latch", load, *SLOW)
+        assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)

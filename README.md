@@ -5,8 +5,8 @@ sky130 with ngspice, compares the ways of finding them on the same decks, and (f
 step 7 of the plan on) writes Liberty that OpenSTA and Yosys read. The plan is
 `shared/architecture.md` beside this repository. Built so far are steps 1 to 5 and the
 small-signal model at V_M on the three Schmitt triggers, the static latch's storage loop
-in hold through the same methods, and the skew study (step 6) with MTBF of the static
-latch and the kit's dlxtp_1; everything else stands in `signoff/pending`.
+in hold through the same methods, and the skew study (step 6) with MTBF of both own
+latches and of the kit's dlxtp_1 and dfrtp_1; everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
@@ -16,7 +16,7 @@ latch and the kit's dlxtp_1; everything else stands in `signoff/pending`.
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
 `.ci/run` installs the rest (the apt packages make and python3-venv), runs both and then
 `signoff run` whole on `signoff/foldscan.toml` (own cells) and `signoff/kitcells.toml`
-(dlxtp_1).
+(dlxtp_1 and dfrtp_1).
 
 Once the study has run, you can ask for the MTBF of a characterised latch at any load
 within its characterised range:
@@ -27,8 +27,8 @@ within its characterised range:
 
 `signoff run` passes every row and fault that `signoff/foldscan.toml` and
 `signoff/kitcells.toml` hold. That is not a release: the parts of the plan not built yet
-(the dynamic latch and dfrtp_1 in step 6, the Liberty of step 7, the synchroniser, the
-playback, other corners and kits) stand on `signoff/pending`, which `.ci/run` prints.
+(the Liberty of step 7, the synchroniser, the playback, other corners and kits) stand on
+`signoff/pending`, which `.ci/run` prints.
 
 ## Tools the project needs
 
@@ -149,6 +149,24 @@ to 23.4 fF. ln tau and ln T0 of each side are interpolated against ln load, and 
 `foldscan mtbf` evaluates MTBF = 1 / (f_D f_CK Delta T(tr)), tr = 1 / (2 f_CK) - t_S
 (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5), with the window
 of each D direction at the load, and refuses a load outside the characterised range.
+
+The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
+Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
+sweep into D the switch's R_eff and the node's C_X for the RC estimate of TC1 and TC2 (the
+same paper, equation 3), which the report prints as a figure only. The process bisects on
+the output's final level for TC1 (it leaves its old level) and TC2 (it reaches the new one),
+then runs a map across the four regions and the list of T - TC2 on the region-3 side, where
+Delta T_2 = A exp(-tr / tau) is fitted (equation 5) and judged at its check skews. The
+switch node's held level across the map gives TC1 and TC2 again (row tc_agree). Its MTBF is
+1 / (f_D f_CK (TC2 - TC1 + A exp(-tr / tau))).
+
+For dfrtp_1 the master's sweeps hold CLK high after the closing edge, after a clock pulse
+that loads D's old level into both stages. The slave's tau comes from the small-signal model
+of its loop in hold (CLK low; the loop nodes read from the kit's netlist and named in
+cells.toml), taken with the flop's load on Q, and again from sweeps whose CLK falls 200 ps
+after the closing edge while the master still hangs (row slave_tau). `foldscan mtbf` gives a
+flop exp(T_high / tau_m + (T_low - t_S) / tau_s) / (T0 f_clk f_data), and never the latch
+formula.
 
 ## Own model header
 
