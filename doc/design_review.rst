@@ -171,9 +171,9 @@ bound, and low is cost or clarity.
      - high
      - ``signoff/kitcells.toml`` gets skew benches with the ``tr_predict`` and
        ``tr_meas`` rows and limits of foldscan's own latches.
-     - Rows ``tr_predict_dlxtp_1``, ``tr_meas_dlxtp_1`` and ``load_moves_dlxtp_1``.
-       dfrtp_1 is not built (``review:4:kit_skew_rows``).
-     - fixed for dlxtp_1
+     - Rows ``tr_predict_dlxtp_1``, ``tr_meas_dlxtp_1``, ``load_moves_dlxtp_1``,
+       ``tr_predict_dfrtp_1``, ``tr_meas_dfrtp_1`` and ``slave_tau_dfrtp_1``.
+     - fixed
    * - R2-5
      - The latch MTBF equations give a flop only half its resolving time. With
        T0 = 3.9576 ns, tau = 0.18392 ns, 200 MHz and data at one sixteenth of it, MTBF is
@@ -182,8 +182,11 @@ bound, and low is cost or clarity.
      - For a flop the resolving time is the period less setup, with the master's tau
        while the clock is high and the slave's while it is low. One flop case is checked
        by hand.
-     - Not built (``review:5:flop_mtbf``, ``plan:step6:mtbf``).
-     - open
+     - ``tests/unit/test_mtbf.py`` (``test_flop_by_hand``,
+       ``test_flop_and_latch_formulas_are_decades_apart``,
+       ``test_flop_with_unequal_taus_by_hand`` in both orders,
+       ``test_from_study_refuses_the_latch_formula_for_a_flop``).
+     - fixed
    * - DR10
      - The dynamic latch has no window centre. Region 2 is about 4 ps wide (4 kOhm gate,
        3 fF node), wider than the 1 ps list around Tc, so a bisection on the final level
@@ -192,8 +195,10 @@ bound, and low is cost or clarity.
      - TC1 and TC2 come from the switch-node bisection. The sweep runs T - TC2
        geometrically on the region-3 side only, where equation 6 is fitted and every
        check skew lies.
-     - The region classification at each boundary, not built (``plan:step6:dynamic``).
-     - open
+     - Rows ``tr_predict_dlatchdyn``, ``tr_meas_dlatchdyn`` and ``tc_agree_dlatchdyn``.
+       ``tests/unit/test_dynamic.py`` (each boundary from both sides, a bisection without
+       a crossing fails).
+     - fixed
    * - DR11
      - tau is not linear in the static latch's load. A least-squares line through the
        hold loop's model tau at 0, 4 and 10 fF misses them by up to 4.9 %, and at
@@ -245,9 +250,10 @@ bound, and low is cost or clarity.
      - CLK stays high through every run of the master's sweep. The slave's tau comes
        from the model of the slave loop in hold and from a sweep whose high phase ends
        while the master is unresolved, and the flop records both.
-     - Both taus of dfrtp_1 with their agreement, not built (``review:5:flop_mtbf``,
-       ``plan:cells:dfrtp_1``).
-     - open
+     - Row ``slave_tau_dfrtp_1`` (model against the slave sweeps at the same Q load).
+       ``tests/unit/test_flop.py`` (a slave loop node missing from ``cells.toml`` or from
+       the netlist fails).
+     - fixed
    * - M1
      - The ``.pz`` pole search gives up. ngspice printed "Pole-zero iteration limit
        reached; giving up" on most cells, and at once when a second ``.pz`` or an op
@@ -340,6 +346,64 @@ bound, and low is cost or clarity.
        report shows each side's tau at both loads, so the move stays visible.
      - Row ``load_moves_dlxtp_1``.
      - open, recorded
+   * - M9
+     - The switch node at the closing edge does not mark where tr grows without bound. On
+       ``foldscan_dlatchdyn`` V_TIL and V_TIH (the output inverter's unity-gain points) are
+       0.748 and 1.000 V, and a run whose x sat at V_TIH when the clock closed still
+       resolved, with tr near 480 ps. Region boundaries taken from x at the edge then
+       put resolving runs in region 2.
+     - high
+     - TC1 and TC2 are the skews where the output's final level passes its 10 % and 90 %
+       thresholds, found by bisection in the deck, and each run's region follows what
+       the output did (kept, between the thresholds, taken late, taken in time). The
+       second measurement reads x at the end of each map run and takes the skews where it
+       passes the x levels at which the DC transfer gives those thresholds (0.810 and
+       0.951 V). The two agree within 0.041 of the allowance (1 % or 2 ps).
+     - Row ``tc_agree_dlatchdyn``. ``tests/unit/test_dynamic.py`` (each region from both
+       sides of its boundary, a bisection without a crossing fails).
+     - fixed
+   * - M10
+     - Equation 5 holds only over part of region 3. With T - TC2 from 1e-12 to 1e-14 s
+       the dynamic latch gains the same tr a decade within 5 %. From 1e-15 s down the
+       output's last approach to its threshold slows, and at reltol 1e-5 the charge held
+       on x jitters by 0.1 mV, which moves tr by 70 ps near TC2.
+     - medium
+     - The list runs over those two decades (``study.toml [latches.foldscan_dlatchdyn]``)
+       at reltol 1e-6, and every check skew lies inside it. A check skew below the list
+       or outside region 3 counts as a miss.
+     - Row ``tr_predict_dlatchdyn`` (0.59 of the allowance).
+     - fixed, over two decades only
+   * - M11
+     - The flop's Q has no defined old level at the first clock edge. The slave of
+       dfrtp_1 opens only while CLK is high, so before the first rising edge Q holds
+       whatever the operating point left there, not D's old level, and a run's outcome
+       (Q kept or taken) cannot be read.
+     - medium
+     - Each run first gives CLK a pulse (0.2 to 0.5 ns) while D holds its old level, which
+       loads it into both stages before the closing edge, and the ``.meas`` and the
+       analysis time the second rising edge.
+     - Rows ``tr_predict_dfrtp_1`` (0.10) and ``tr_meas_dfrtp_1``.
+     - fixed
+   * - M12
+     - The slave loop's tau depends on the flop's load. Q hangs on the slave loop, and
+       the model's tau is 60.4 ps with Q unloaded and 51.9 ps with 3.42 fF on it. The
+       unloaded figure is 14 % off the slave sweeps' 52.9 ps.
+     - high
+     - The slave loop's model carries the same load on Q as the sweeps
+       (``slave_setup``), and MTBF takes the slave tau at the flop's load only.
+     - Row ``slave_tau_dfrtp_1`` (1.99 %, limit 5 %). ``tests/unit/test_flop.py``
+       (``test_slave_tau_against_the_model_at_the_same_load``).
+     - fixed
+   * - M13
+     - The Sanathanan-Koerner fit with Levenberg-Marquardt stalls above its bound on the
+       slave loop of dfrtp_1: the worst relative residual at order 6 was 1.14e-3 against
+       1e-3.
+     - medium
+     - Where the refined fit is still above the bound, Lawson's reweighting of the
+       residual follows it, which brought the slave loop to 5.4e-4 (8.6e-4 at 3.42 fF).
+       The bound is unchanged.
+     - ``tests/unit/test_admittance.py::test_lawson_rounds_bring_the_worst_residual_under_the_bound``.
+     - fixed
 
 Runs quoted
 -----------
@@ -351,16 +415,12 @@ for M2, from scratch runs of the admittance fit at orders 1 to 6 over every Vin 
 measured on trial circuits of other sizing before the code was built (ngspice 45, sky130
 tt), not on the project's cells.
 
-The figures of DR4, DR11, R2-1 and M5 to M8 come from ``python -m foldscan study -j 8`` at
-tt with the latches' skew study (``build/study/tt/*_skew.json``).
+The figures of DR4, DR11, R2-1 and M5 to M13 come from ``python -m foldscan study -j 8`` at
+tt with the latches' skew study (``build/study/tt/*_skew.json``), run on commit 773a18c
+with the changes of the following commit.
 
-DR1, DR9, DR10, DR14 and R2-5 have no test yet, because their parts (the dynamic latch
-and dfrtp_1 in step 6, step 7 and the synchroniser in ``synth/``) are not built. Their rows
-on ``signoff/pending`` are these:
+DR1 and DR9 have no test yet, because their parts (step 7 and the synchroniser in
+``synth/``) are not built. Their rows on ``signoff/pending`` are these:
 
 - ``plan:synth:sync2`` (DR1)
 - ``plan:step7:liberty`` and ``plan:cells:dlxtp_1`` (DR9)
-- ``plan:step6:dynamic`` (DR10)
-- ``review:4:kit_skew_rows`` (R2-4, dfrtp_1)
-- ``review:5:flop_mtbf`` (R2-5, DR14)
-- ``plan:cells:dfrtp_1`` (DR14)

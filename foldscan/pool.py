@@ -7,7 +7,8 @@ from rich.progress import Progress
 
 
 def workers(asked=None):
-    return max(1, asked or os.cpu_count() or 1)
+    """asked, or the cores this process may run on (taskset and CI runners give fewer than cpu_count)."""
+    return max(1, asked or len(os.sched_getaffinity(0)))
 
 
 def run(jobs, n_workers=None, label="jobs"):

@@ -2,6 +2,7 @@
 
 import json
 import math
+import sys
 from pathlib import Path
 
 from foldscan.admittance import Model
@@ -43,16 +44,18 @@ def latch(directions, fclk, fdata, tsetup):
         raise MeasureError("no window to judge")
     if not fdata > 0:
         raise MeasureError(f"a data rate of {fdata:g} Hz gives no failures to count")
+    if not any(side[0] > 0 for sides in directions for side in sides):
+        raise MeasureError("the window is empty on every side: the formula gives no failures")
     tr = resolving_time(fclk, tsetup)
     width = sum(window(sides, tr) for sides in directions) / len(directions)
-    if not width > 0:
-        raise MeasureError("the window is empty on every side: the formula gives no failures")
-    return 1 / (fdata * fclk * width)
+
+    # report a window below the smallest float as an MTBF beyond the largest
+    return 1 / (fdata * fclk * width) if width > 0 else math.inf
 
 
 def dynamic(directions, fclk, fdata, tsetup):
     """MTBF of the dynamic latch, 1 / (f_D f_CK (Delta T_1 + A exp(-tr / tau))) (same paper,
-    section 5, equations 13 and 16); Delta T_1 = TC2 - TC1 bounds it whatever tr (equation 18).
+    section 5, equation 14); Delta T_1 = TC2 - TC1 bounds it whatever tr (equation 18).
     directions: (Delta T_1, A, tau) of each D direction, averaged."""
     if not directions:
         raise MeasureError("no window to judge")
@@ -74,7 +77,8 @@ def flop(t0, tau_master, tau_slave, fclk, fdata, tsetup, duty=0.5):
     high, low = duty / fclk, (1 - duty) / fclk
     if not low > tsetup >= 0:
         raise MeasureError(f"the low phase of {low:g} s leaves no time to resolve after a setup of {tsetup:g} s")
-    return math.exp(high / tau_master + (low - tsetup) / tau_slave) / (t0 * fclk * fdata)
+    exponent = high / tau_master + (low - tsetup) / tau_slave - math.log(t0 * fclk * fdata)
+    return math.exp(exponent) if exponent < math.log(sys.float_info.max) else math.inf
 
 
 def characterised(summary):
@@ -136,8 +140,8 @@ def exact_load(summary, load):
 
 def dynamic_at(summary, load):
     found = summary.get("figures", {}).get("per_load", {}).get(exact_load(summary, load))
-    if not found:
-        raise MeasureError(f"{summary.get('cell')} has no fit at {load * 1e15:g} fF")
+    if not found or set(found["directions"]) != {"rise", "fall"}:
+        raise MeasureError(f"{summary.get('cell')} has no fit of both D directions at {load * 1e15:g} fF")
     return [(d["dt1"], d["a"], d["tau"]) for d in found["directions"].values()]
 
 

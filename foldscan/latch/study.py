@@ -207,6 +207,9 @@ def dynamic_figures(summary, settings, loads):
            "tc_agree": math.inf if failed else fits.worst(s["tc_agreement"] for s in everything), "per_load": {}}
     levels = summary.get("transfer")
     for name, by_direction in summary["sweeps"].items():
+        # skip a load with a failed direction: D rises and falls equally often
+        if len(by_direction) != len(settings["directions"]):
+            continue
         entry = {}
         for direction, sweep in by_direction.items():
             entry[direction] = {"tc1": sweep["tc1"], "tc2": sweep["tc2"], "dt1": sweep["tc2"] - sweep["tc1"],

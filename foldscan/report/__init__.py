@@ -4,7 +4,10 @@ import os
 from pathlib import Path
 
 from foldscan import compare, study
+from foldscan.latch import study as latch_study
 from foldscan.report.common import plain, this_run
+from foldscan.report.dynamic import dynamic_section
+from foldscan.report.flop import flop_section
 from foldscan.report.hold import hold_section
 from foldscan.report.latch import latch_time_table, mtbf_section, read_skew, skew_intro, skew_section
 from foldscan.report.loop import step4_section
@@ -25,7 +28,8 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
     hold: the cell whose storage loop in hold is read from CELL_hold.json (default: study.toml).
-    latches: the latches whose skew study is read from CELL_skew.json (default: study.toml default_latches).
+    latches: the latches and flops whose skew study is read from CELL_skew.json (default: study.toml
+    default_latches); each file's mode (static, dynamic or flop) chooses its section.
     A missing file is stated in the report, or raises for a latch in required_latches.
     """
     study_folder, out = Path(study_folder), Path(out)
@@ -51,14 +55,22 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
         lines += cell_section(summary, drawn, gates)
     lines += hold_section(held, f"{source}/{hold_path.name}", hold)
     if latches_found:
-        lines += skew_intro(config["skew"])
+        lines += skew_intro(config["skew"], {skew.get("mode", "static") for _, skew, _ in latches_found if skew})
     for cell, skew, shown in latches_found:
-        lines += skew_section(cell, skew, shown, config["skew"], out)
+        lines += latch_section(cell, skew, shown, config, out)
     if latches_found:
         lines += mtbf_section(latches_found, out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def latch_section(cell, skew, shown, config, out):
+    """A latching cell's skew study by its mode, with the settings of its own study.toml section."""
+    settings = latch_study.settings_for(config, cell)[0] if cell in config["latches"] else config["skew"]
+    if skew is None or skew.get("mode", "static") == "static":
+        return skew_section(cell, skew, shown, settings, out)
+    return {"dynamic": dynamic_section, "flop": flop_section}[skew["mode"]](cell, skew, shown, settings, out)
 
 
 def cell_section(summary, drawn, gates):

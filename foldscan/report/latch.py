@@ -9,18 +9,22 @@ from foldscan.latch.fits import SIDES
 from foldscan.latch.skew import FALLING, RISING
 from foldscan.measure import MeasureError
 from foldscan.report.common import FF, PS, number, plain
-from foldscan.report.latch_plots import LATCH_PLOTS, draw_latch, draw_mtbf
-from foldscan.report.reading import farads, load_label, load_skew, skew_loads
+from foldscan.report.latch_plots import clear, draw_latch, draw_mtbf
+from foldscan.report.reading import farads, load_label, load_skew, skew_loads, sweep_errors
 
 # MTBF conditions: data toggles at a sixteenth of the clock, setup 0.5 ns
 DATA_SHARE, SETUP = 1 / 16, 0.5e-9
 TABLE_CLOCKS = (100e6, 200e6)
 
-# Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5: the static latch's window
+# Analysis of Metastable Operation in a CMOS Dynamic D-Latch: the static latch's window (section 5)
+# and the dynamic latch's TC1, TC2, A and tau (section 4)
 PAPER_T0, PAPER_TAU = 3.9576e-9, 0.18392e-9
+PAPER_TC1, PAPER_TC2, PAPER_A, PAPER_DYNAMIC_TAU = 0.05722e-9, 0.11655e-9, 0.59903e-9, 0.15014e-9
 
-# Figures printed in % (the others are shares of the check allowance)
-PERCENT = {"tr_meas", "model_tau"}
+# Figures printed in % (the others are shares of an allowance)
+PERCENT = {"tr_meas", "model_tau", "slave_tau"}
+
+MODE_TEXT = {"static": "static latch", "dynamic": "dynamic latch", "flop": "flop"}
 
 DIRECTION_TEXT = {"rise": "rising", "fall": "falling"}
 
@@ -44,25 +48,42 @@ def sweeps_of(summary, directions):
 # Run time
 
 def latch_time_table(latches):
-    """Each latch's sweeps: how many, their summed and longest wall time, and the hold model's run."""
+    """Each latching cell's sweeps: how many, their summed and longest wall time, and its models' run."""
     if not latches:
         return []
     lines = ["The latch sweeps run in parallel, one ngspice process for each load and D direction, so their summed "
              "time is the work done rather than the time the study took:", "",
              "| latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |",
              "|---|---|---|---|---|---|"]
+    total = 0.0
     for cell, summary, _ in latches:
         if summary is None:
             lines.append(f"| {cell} | no skew study | - | - | - | - |")
             continue
-        times = [sweep["seconds"] for by in summary["sweeps"].values() for sweep in by.values()]
-        failed = sum(key != "model" for key in summary["errors"])
-        model = summary.get("model", {}).get("seconds")
+        times = sweep_times(summary)
+        total += sum(times)
         longest = number(max(times, default=None), ".1f")
-        lines.append(f"| {cell} | {len(times)} | {failed} | {sum(times):.1f} | {longest} | {number(model, '.2f')} |")
-    total = sum(sweep["seconds"] for _, summary, _ in latches if summary
-                for by in summary["sweeps"].values() for sweep in by.values())
-    return lines + ["", f"The latches' sweeps took {total:.1f} s in all.", ""]
+        lines.append(f"| {cell} | {len(times)} | {len(sweep_errors(summary))} | {sum(times):.1f} | {longest} "
+                     f"| {number(model_seconds(summary), '.2f')} |")
+    lines += ["", f"The latches' sweeps took {total:.1f} s in all."]
+    if any(summary is not None and summary.get("mode") == "flop" for _, summary, _ in latches):
+        lines[-1] += (" A flop's sweeps are its master's and its slave's, and its model time is that of its slave "
+                      "loop's small-signal models.")
+    return lines + [""]
+
+
+def sweep_times(summary):
+    """Wall time of every sweep of a latch, a flop's master and slave alike."""
+    tables = [summary["sweeps"], summary.get("slave_sweeps", {})]
+    return [sweep["seconds"] for table in tables for by in table.values() for sweep in by.values()]
+
+
+def model_seconds(summary):
+    """Wall time of the hold loop's model, or the sum of a flop's slave models; None where there is none."""
+    if summary.get("mode") == "flop":
+        models = summary.get("slave_models", {})
+        return sum(model["seconds"] for model in models.values()) if models else None
+    return summary.get("model", {}).get("seconds")
 
 
 # Per latch
@@ -71,8 +92,7 @@ def skew_section(cell, summary, shown, settings, out):
     """One latch's skew study: figures, the sweep table, its plots and, where the file has them, the load sections."""
     lines = [f"## {cell}: skew study", ""]
     if summary is None:
-        for plot in LATCH_PLOTS:
-            (out / f"{plot}_{cell}.png").unlink(missing_ok=True)  # a plot left from an earlier run must not stand
+        clear(cell, out)
         return lines + [f"No skew study: {shown} is missing. python -m foldscan study writes it when the sweeps of "
                         f"{cell} run; this report has none of its figures.", ""]
     directions = settings["directions"]
@@ -82,8 +102,7 @@ def skew_section(cell, summary, shown, settings, out):
     loads_text = f"{count} characterised loads" + (f" and the unseen load of {farads(unseen) * FF:g} fF"
                                                    if unseen else "")
     lines += [f"From {shown}: {cell} at {summary['corner']}, swept at {loads_text} with D "
-              f"{' and '.join(DIRECTION_TEXT.get(d, d) for d in directions)}. Its figures are judged by the rows "
-              f"NAME_{compare.short(cell)} of {latch_study.spec_file(cell).relative_to(latch_study.ROOT)}.", ""]
+              f"{' and '.join(DIRECTION_TEXT.get(d, d) for d in directions)}. {rows_text(cell)}", ""]
     lines += figure_table(cell, summary) + [""]
     lines += sweep_table(summary, directions) + [""]
     lines += error_lines(summary)
@@ -97,6 +116,11 @@ def skew_section(cell, summary, shown, settings, out):
     if "load_moves" in summary["figures"]:
         lines += moves_section(cell, summary, directions)
     return lines
+
+
+def rows_text(cell):
+    spec = latch_study.spec_file(cell).relative_to(latch_study.ROOT)
+    return f"Its figures are judged by the rows NAME_{compare.short(cell)} of {spec}."
 
 
 def figure_table(cell, summary):
@@ -144,8 +168,9 @@ def share_text(value):
     return f"{value:.3g}" if math.isfinite(value) else "unbounded"
 
 
-def skew_intro(settings):
-    """How a sweep runs and how to read its table and plot; said once for every latch."""
+def skew_intro(settings, modes=()):
+    """How a sweep runs and how to read its table and plot; said once for every latch, with a note for each
+    other mode among them."""
     directions = " and ".join(DIRECTION_TEXT.get(d, d) for d in settings["directions"])
     sweep = (f"Each latch is swept at its loads (study.toml [latches.CELL]) with D {directions}. A sweep is one "
              f"ngspice process. It finds the window centre Tc by bisection, then moves D to Tc +/- Delta T on both "
@@ -155,7 +180,21 @@ def skew_intro(settings):
              f"(rising) or {FALLING * 100:g} % (falling) of VDD. The right side (D before Tc) takes the new level "
              "and the left side (D after Tc) keeps the old one. Each side has its own fit tr = tau ln(T0 / Delta T), "
              "and T0 of the window is the sum of the sides' T0.")
-    return ["## Latch skew sweeps", "", sweep, "", sweep_notes(settings), "", plot_notes(), ""]
+    lines = ["## Latch skew sweeps", "", sweep, "", sweep_notes(settings), "", plot_notes(), ""]
+    return lines + mode_notes(modes)
+
+
+def mode_notes(modes):
+    """Where the dynamic latch and a flop depart from the sweep above."""
+    notes = []
+    if "flop" in modes:
+        notes.append("A flop's master is swept in this way with CLK held high after the closing edge, and its "
+                     "slave again with CLK falling while the master still hangs. Its section adds the slave "
+                     "loop's small-signal model.")
+    if "dynamic" in modes:
+        notes.append("The dynamic latch has no loop and so no window centre. Its sweeps find the region boundaries "
+                     "TC1 and TC2 instead, and its section says how they run and how to read them.")
+    return [" ".join(notes), ""] if notes else []
 
 
 def sweep_notes(settings):
@@ -174,9 +213,20 @@ def error_lines(summary):
     if not errors:
         return ["Failed runs: none.", ""]
     lines = ["Failed runs (a failed sweep has no row values and no plot panel):", ""]
-    lines += [f"- {'hold model' if key == 'model' else f'sweep {key}'}: {plain(reason)}"
-              for key, reason in errors.items()]
+    lines += [f"- {error_label(key)}: {plain(reason)}" for key, reason in errors.items()]
     return lines + [""]
+
+
+def error_label(key):
+    """What an error key names: a sweep (a flop's says master or slave), a model or the dynamic latch's transfer."""
+    if key == "model":
+        return "hold model"
+    if key == "transfer":
+        return "output inverter's transfer"
+    if key.startswith(("master ", "slave ")) and "/" in key:
+        part, name = key.split(" ", 1)
+        return f"{part} sweep {name}"
+    return key if key.startswith("slave model ") else f"sweep {key}"
 
 
 def plot_notes():
@@ -361,24 +411,54 @@ def directions_at(summary, name):
             for by in entry["directions"].values()]
 
 
+def static_curve(summary, name):
+    if name not in summary["figures"]["per_load"]:
+        raise MeasureError("a sweep at this load failed")
+    directions = directions_at(summary, name)
+    return lambda fclk: mtbf.latch(directions, fclk, DATA_SHARE * fclk, SETUP)
+
+
+def dynamic_curve(summary, name):
+    if any(key.split("/")[0] == name for key in sweep_errors(summary)):
+        raise MeasureError("a sweep at this load failed")
+    directions = mtbf.dynamic_at(summary, farads(name))
+    return lambda fclk: mtbf.dynamic(directions, fclk, DATA_SHARE * fclk, SETUP)
+
+
+def flop_curve(summary, name):
+    def at(fclk):
+        return mtbf.flop_from(summary, farads(name), fclk, DATA_SHARE * fclk, SETUP)
+
+    # Evaluate it once, so that a missing fit or model is stated as the reason and not drawn as a blank curve
+    try:
+        at(TABLE_CLOCKS[-1])
+    except OverflowError:
+        pass
+    return at
+
+
+CURVES = {"static": static_curve, "dynamic": dynamic_curve, "flop": flop_curve}
+
+
 def curves(latches):
-    """(cell, label, directions or the reason there are none) of each latch at its MTBF loads, then the paper's
-    latch with cell None."""
+    """(cell, label, MTBF at a clock or the reason there is none) of each latching cell at its MTBF loads, by the
+    formula of its mode, then the paper's two latches with cell None."""
     found = []
     for cell, summary, _ in latches:
         if summary is None:
             continue
         for name in mtbf_loads(summary):
             label = f"{cell}, {farads(name) * FF:g} fF"
-            if name in summary["figures"]["per_load"]:
-                found.append((cell, label, directions_at(summary, name)))
-            else:
-                found.append((cell, label, "a sweep at this load failed"))
-    return found + [(None, "the paper's static latch", [[(PAPER_T0, PAPER_TAU)]])]
-
-
-def mtbf_at(directions, fclk):
-    return mtbf.latch(directions, fclk, DATA_SHARE * fclk, SETUP)
+            try:
+                found.append((cell, label, CURVES[summary.get("mode", "static")](summary, name)))
+            except MeasureError as error:
+                found.append((cell, label, str(error)))
+    static = [[(PAPER_T0, PAPER_TAU)]]
+    dynamic = [(PAPER_TC2 - PAPER_TC1, PAPER_A, PAPER_DYNAMIC_TAU)]
+    return found + [(None, "the paper's static latch",
+                     lambda fclk: mtbf.latch(static, fclk, DATA_SHARE * fclk, SETUP)),
+                    (None, "the paper's dynamic latch",
+                     lambda fclk: mtbf.dynamic(dynamic, fclk, DATA_SHARE * fclk, SETUP))]
 
 
 def conditions():
@@ -387,40 +467,71 @@ def conditions():
 
 def mtbf_section(latches, out):
     lines = ["## Latch MTBF", ""]
-    missing = [cell for cell, summary, _ in latches if summary is None]
-    if len(missing) == len(latches):
+    present = [(cell, summary) for cell, summary, _ in latches if summary is not None]
+    if not present:
         (out / "mtbf.png").unlink(missing_ok=True)  # a plot left from an earlier run must not stand for this one
         return lines + ["No latch has a skew study, so this report gives no MTBF.", ""]
+    missing = [cell for cell, summary, _ in latches if summary is None]
     found = curves(latches)
-    drawable = [(cell, label, value) for cell, label, value in found if not isinstance(value, str)]
-    corners = sorted({summary["corner"] for _, summary, _ in latches if summary is not None})
-    drawn = draw_mtbf(drawable, mtbf_at, ", ".join(corners + [conditions()]), out / "mtbf.png")
-    lines += [f"MTBF = 1 / (f_D f_CK Delta T(tr)), where Delta T(tr) is the sum over a window's sides of "
-              f"T0 exp(-tr / tau), averaged over D rising and falling, and tr = 1 / (2 f_CK) - t_S (Analysis of "
-              f"Metastable Operation in a CMOS Dynamic D-Latch, section 5, equations 11 to 14). Here the data "
-              f"toggles at 1/{1 / DATA_SHARE:g} of the clock and t_S = {SETUP * 1e9:g} ns. Each latch is taken at "
-              f"up to three of its characterised loads (the first, middle and last), with the fits of the sweeps "
-              f"at that load. The paper's static latch "
-              f"(T0 = {PAPER_T0 * 1e9:g} ns, tau = {PAPER_TAU * 1e9:g} ns) is drawn as a reference for the shape "
-              "of the curve.", ""]
+    drawable = [(cell, label, at) for cell, label, at in found if not isinstance(at, str)]
+    corners = sorted({summary["corner"] for _, summary in present})
+    drawn = draw_mtbf(drawable, ", ".join(corners + [conditions()]), out / "mtbf.png")
+    lines += [f"MTBF = 1 / (f_D f_CK Delta T(tr)), where Delta T(tr) is the width of the window that a resolving "
+              f"time tr leaves, and tr = 1 / (2 f_CK) - t_S (Analysis of Metastable Operation in a CMOS Dynamic "
+              f"D-Latch, section 5, equations 11 and 12). Here the data toggles at 1/{1 / DATA_SHARE:g} of the clock "
+              f"and t_S = {SETUP * 1e9:g} ns. Each cell takes the formula of its mode:", ""]
+    lines += formula_table(present) + [""]
+    lines += ["Each cell is taken at up to three of its characterised loads (the first, middle and last), with the "
+              "fits of its sweeps at each load. The flop's T0 and tau_master are the means over D rising and "
+              "falling of its master's fits, and tau_slave is the slave loop's small-signal model at the same "
+              "load. A load where a sweep or the slave's model failed has no curve. The paper's static "
+              f"latch (T0 = {PAPER_T0 * 1e9:g} ns, tau = {PAPER_TAU * 1e9:g} ns, section 5) and its dynamic latch "
+              f"(TC1 = {PAPER_TC1 * 1e9:g} ns, TC2 = {PAPER_TC2 * 1e9:g} ns, A = {PAPER_A * 1e9:g} ns, "
+              f"tau = {PAPER_DYNAMIC_TAU * 1e9:g} ns, section 4) are drawn in black as references for the shape "
+              "of the curves.", ""]
     if missing:
         lines += [f"{', '.join(missing)} {'has' if len(missing) == 1 else 'have'} no skew study, so no curve.", ""]
     if drawn:
         lines += ["![MTBF against clock frequency](mtbf.png)", ""]
     head = " | ".join(f"MTBF at {fclk / 1e6:g} MHz [s]" for fclk in TABLE_CLOCKS)
     lines += [f"| latch and load | {head} |", "|---" * (len(TABLE_CLOCKS) + 1) + "|"]
-    for _, label, directions in found:
-        if isinstance(directions, str):
-            lines.append(f"| {label} | " + " | ".join([f"none: {directions}"] * len(TABLE_CLOCKS)) + " |")
+    for _, label, at in found:
+        if isinstance(at, str):
+            lines.append(f"| {label} | " + " | ".join([f"none: {plain(at)}"] * len(TABLE_CLOCKS)) + " |")
             continue
-        lines.append(f"| {label} | " + " | ".join(mtbf_text(directions, fclk) for fclk in TABLE_CLOCKS) + " |")
+        lines.append(f"| {label} | " + " | ".join(mtbf_text(at, fclk) for fclk in TABLE_CLOCKS) + " |")
     clocks = " and ".join(f"{(1 / (2 * fclk) - SETUP) * 1e9:g} ns at {fclk / 1e6:g} MHz" for fclk in TABLE_CLOCKS)
-    return lines + ["", f"The resolving time tr is {clocks}.", ""]
+    lines += ["", f"The resolving time tr of a latch is {clocks}."]
+    if any(summary.get("mode") == "flop" for _, summary in present):
+        halves = " and ".join(f"{1 / (2 * fclk) * 1e9:g} ns and {(1 / (2 * fclk) - SETUP) * 1e9:g} ns at "
+                              f"{fclk / 1e6:g} MHz" for fclk in TABLE_CLOCKS)
+        lines[-1] += f" A flop's master resolves for T_high and its slave for T_low - t_S, {halves}."
+    return lines + [""]
 
 
-def mtbf_text(directions, fclk):
+def formula_table(present):
+    """The MTBF formula of each mode among the cells, with the cells that take it."""
+    rows = {"static": ("Delta T(tr) = the sum over the window's sides of T0 exp(-tr / tau), the mean of D rising and "
+                       "falling (T0 and tau window)", "section 5, equations 11 to 13"),
+            "dynamic": ("Delta T(tr) = TC2 - TC1 + A exp(-tr / tau), the mean of D rising and falling, never below "
+                        "TC2 - TC1 however long tr", "section 5, equations 14 and 18"),
+            "flop": ("MTBF = exp(T_high / tau_master + (T_low - t_S) / tau_slave) / (T0 f_CK f_D), "
+                     "T_high = T_low = 1 / (2 f_CK)", "the master resolves while CLK is high and the slave while it "
+                     "is low, less the setup")}
+    lines = ["| mode | cells | formula | basis |", "|---|---|---|---|"]
+    for mode, (formula, source) in rows.items():
+        cells = [cell for cell, summary in present if summary.get("mode", "static") == mode]
+        if cells:
+            lines.append(f"| {MODE_TEXT[mode]} | {', '.join(cells)} | {formula} | {source} |")
+    return lines
+
+
+def mtbf_text(at, fclk):
+    """MTBF at a clock for a table: beyond the largest float, or the formula's reason for none."""
     try:
-        value = mtbf_at(directions, fclk)
+        value = at(fclk)
     except MeasureError as error:
         return f"none: {plain(error)}"
+    except OverflowError:
+        return "beyond 1e308"
     return f"{value:.3g}" if math.isfinite(value) else "beyond 1e308"

@@ -14,8 +14,9 @@ from foldscan.report.common import FF, PS
 from foldscan.report.plots import plain_log
 from foldscan.report.reading import load_label, skew_loads
 
-# Plots per latch, in drawing order
+# Plots per latch, in drawing order, and those of the dynamic latch and the flop
 LATCH_PLOTS = ("skew", "checks", "loads")
+EVERY_PLOT = LATCH_PLOTS + ("slave", "regions", "delta")
 
 SIDE_COLOR = {"right": "tab:blue", "left": "tab:orange"}
 REGION_MARKER = {"metastable": "o", "normal": "s", "other side": "x"}
@@ -29,6 +30,12 @@ def title(summary, what):
 def save(figure, path, top=1.0):
     figure.tight_layout(rect=(0, 0, 1, top))
     figure.savefig(path)
+
+
+def clear(cell, out):
+    """Remove every skew plot of a cell: a plot left from an earlier run must not stand for this one."""
+    for plot in EVERY_PLOT:
+        (out / f"{plot}_{cell}.png").unlink(missing_ok=True)
 
 
 def draw_latch(summary, directions, out):
@@ -51,7 +58,7 @@ def draw_latch(summary, directions, out):
     return drawn
 
 
-def draw_skew(summary, directions, path):
+def draw_skew(summary, directions, path, what="tr against Delta T"):
     """tr against Delta T (log x) on both sides: a row per load, a column per D direction."""
     names = skew_loads(summary)
     figure = Figure(figsize=(3.6 * len(directions), 2.3 * len(names) + 0.6), dpi=80)
@@ -74,7 +81,7 @@ def draw_skew(summary, directions, path):
     height = figure.get_figheight()
     figure.legend(handles=skew_legend(), loc="upper center", ncols=4, fontsize=6, frameon=False,
                   bbox_to_anchor=(0.5, 1 - 0.22 / height))
-    figure.suptitle(title(summary, "tr against Delta T"), fontsize=9, y=1 - 0.04 / height)
+    figure.suptitle(title(summary, what), fontsize=9, y=1 - 0.04 / height)
     save(figure, path, top=1 - 0.55 / height)
 
 
@@ -193,30 +200,26 @@ def draw_loads(summary, path):
     save(figure, path)
 
 
-def draw_mtbf(found, mtbf_at, conditions, path):
-    """MTBF against clock frequency (log y) of each (cell, label, directions), a colour a cell and the reference
-    (cell None) dashed; False where there is nothing to draw."""
+def draw_mtbf(found, conditions, path):
+    """MTBF against clock frequency (log y) of each (cell, label, MTBF at a clock), a colour a cell and the
+    paper's latches (cell None) black; False where there is nothing to draw."""
     path.unlink(missing_ok=True)  # a plot left from an earlier run must not stand for this one
     if not found:
         return False
     clocks = np.linspace(20e6, 400e6, 200)
     figure = Figure(figsize=(6, 4.2), dpi=80)
     ax = figure.add_subplot()
-    colors, counts = {}, {}
-    for cell, label, directions in found:
-        values = []
-        for fclk in clocks:
-            try:
-                values.append(mtbf_at(directions, fclk))
-            except MeasureError:  # the window underflows: MTBF lies far above the frame
-                values.append(math.nan)
+    colors, counts, references = {}, {}, 0
+    for cell, label, at in found:
         if cell is None:
-            style = dict(color="k", ls="--", lw=1.2)
+            style = dict(color="k", ls=("--", ":")[references % 2], lw=1.2)
+            references += 1
         else:
             color = colors.setdefault(cell, f"C{len(colors)}")
             counts[cell] = counts.get(cell, -1) + 1
             style = dict(color=color, ls=("-", "-.", ":")[counts[cell] % 3], lw=1.1)
-        ax.plot(clocks / 1e6, np.where(np.isfinite(values), values, math.nan), label=label, **style)
+        # Clip far above the frame, where a log axis that autoscales near 1e308 overflows
+        ax.plot(clocks / 1e6, np.minimum(mtbf_values(at, clocks), 1e100), label=label, **style)
     ax.axhline(YEAR, color="0.6", lw=0.6)
     ax.annotate("1 year", (400, YEAR), xytext=(-2, 2), textcoords="offset points", ha="right", fontsize=7,
                 color="0.4")
@@ -224,7 +227,20 @@ def draw_mtbf(found, mtbf_at, conditions, path):
     ax.set_ylim(1e-8, 1e40)
     ax.set_xlim(20, 400)
     ax.set(xlabel="f_CK [MHz]", ylabel="MTBF [s]")
-    ax.set_title(f"MTBF of the latches ({conditions})", fontsize=9)
+    ax.set_title(f"MTBF of the latches and flops ({conditions})", fontsize=9)
     ax.legend(fontsize=6)
     save(figure, path)
     return True
+
+
+def mtbf_values(at, clocks):
+    """MTBF at each clock; NaN where the formula gives none or the value lies beyond a float, far above the
+    frame either way."""
+    values = []
+    for fclk in clocks:
+        try:
+            value = at(fclk)
+        except (MeasureError, OverflowError):
+            value = math.nan
+        values.append(value if math.isfinite(value) else math.nan)
+    return np.array(values)

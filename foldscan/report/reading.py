@@ -229,31 +229,154 @@ SWEEP_KEYS = {"tc", "tr0", "floor", "fit_limit", "fits", "tau", "t0", "checks", 
               "seconds"}
 FIT_KEYS = {"tau", "t0", "points", "visible_from"}
 
+# Keys of the dynamic latch: its output inverter's transfer, a sweep, its fit, runs, checks and figures
+TRANSFER_KEYS = {"v_til", "v_tih", "out_at_til", "out_at_tih", "r_eff", "c_x", "tau_rc", "vdd", "x_at_high",
+                 "x_at_low"}
+DYNAMIC_KEYS = {"tc1", "tc2", "tc1_node", "tc2_node", "tc_agreement", "tr0", "fit_limit", "fit", "a", "tau", "checks",
+                "check_worst", "meas", "node_levels", "runs", "seconds"}
+DYNAMIC_FIT_KEYS = {"tau", "t0", "points", "used"}
+DYNAMIC_RUN_KEYS = {"kind", "skew", "offset", "region", "outcome", "tr"}
+DYNAMIC_CHECK_KEYS = {"delta", "region", "tr", "error"}
+DYNAMIC_FIGURE_KEYS = {"tc1", "tc2", "dt1", "a", "tau"}
+
+# Keys a file must hold, by the mode it gives (a static latch gives none)
+SKEW_KEYS = {"static": ("corner", "loads", "unseen_load", "sweeps", "errors", "figures"),
+             "dynamic": ("corner", "loads", "sweeps", "errors", "figures"),
+             "flop": ("corner", "loads", "clock_high", "sweeps", "slave_sweeps", "errors", "figures")}
+FIGURE_KEYS = {"static": ("per_load", "tr_predict", "tr_meas"),
+               "dynamic": ("per_load", "tr_predict", "tr_meas", "tc_agree"),
+               "flop": ("per_load", "tr_predict", "tr_meas", "slave")}
+
 
 def load_skew(path, cell, directions):
-    """A latch's skew study; each load and direction has its sweep or the error that stopped it."""
-    summary = json.loads(path.read_text())
+    """A latching cell's skew study, checked by its mode: each load and direction has its sweep or
+    the error that stopped it."""
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not a JSON file: {error}") from error
+    if not isinstance(summary, dict):
+        raise ValueError(f"{path} holds no summary")
     if summary.get("cell") != cell:
         raise ValueError(f"{path} holds cell {summary.get('cell')!r}, not {cell}")
-    for key in ("corner", "loads", "unseen_load", "sweeps", "errors", "figures"):
+    mode = summary.get("mode", "static")
+    if mode not in SKEW_KEYS:
+        raise ValueError(f"{path} gives the mode {mode!r}, which the report does not know")
+    for key in SKEW_KEYS[mode]:
         if key not in summary:
             raise ValueError(f"{path} has no {key!r}")
+    for key in FIGURE_KEYS[mode]:
+        if key not in summary["figures"]:
+            raise ValueError(f"{path}: figures has no {key!r}")
+    if mode == "dynamic":
+        check_dynamic(path, summary, directions)
+    elif mode == "flop":
+        check_flop(path, summary, directions)
+    else:
+        for name, direction, sweep in present_sweeps(path, summary, "sweeps", directions,
+                                                     lambda name, d: f"{name}/{d}"):
+            check_sweep(f"{path}: sweep {name}/{direction}", sweep)
+        check_per_load(path, summary, directions)
+    return summary
+
+
+def check_per_load(path, summary, directions):
+    """The fits of every load whose sweeps all ran, as the MTBF reads them."""
+    for name in skew_loads(summary):
+        if len(summary["sweeps"].get(name, {})) < len(directions):
+            continue
+        entry = summary["figures"]["per_load"].get(name)
+        if entry is None:
+            raise ValueError(f"{path}: figures has no per_load {name}, where every sweep ran")
+        missing = {"directions", "tau", "t0", "load"} - set(entry)
+        if missing:
+            raise ValueError(f"{path}: figures per_load {name} lacks {', '.join(sorted(missing))}")
+
+
+def present_sweeps(path, summary, table, directions, key, stopped=()):
+    """(load, direction, sweep) of each sweep in the table; a missing one needs its error under key(load,
+    direction) or one of the errors in stopped, which end the whole study."""
+    found = []
     for name in skew_loads(summary):
         for direction in directions:
-            sweep = summary["sweeps"].get(name, {}).get(direction)
-            if sweep is None:
-                if f"{name}/{direction}" not in summary["errors"]:
-                    raise ValueError(f"{path} has no sweep {name}/{direction} and no error that says why")
-                continue
-            missing = SWEEP_KEYS - set(sweep)
+            sweep = summary[table].get(name, {}).get(direction)
+            if sweep is not None:
+                found.append((name, direction, sweep))
+            elif key(name, direction) not in summary["errors"] and not any(s in summary["errors"] for s in stopped):
+                raise ValueError(f"{path} has no sweep {key(name, direction)} and no error that says why")
+    return found
+
+
+def check_sweep(where, sweep):
+    missing = SWEEP_KEYS - set(sweep)
+    if missing:
+        raise ValueError(f"{where} lacks {', '.join(sorted(missing))}")
+    for side in ("right", "left"):
+        lacking = FIT_KEYS - set(sweep["fits"].get(side, {}))
+        if lacking:
+            raise ValueError(f"{where}, {side} side, lacks {', '.join(sorted(lacking))}")
+
+
+def check_dynamic(path, summary, directions):
+    """The transfer or its error, then each sweep with its fit, runs, checks and figures."""
+    if "transfer" in summary:
+        missing = TRANSFER_KEYS - set(summary["transfer"])
+        if missing:
+            raise ValueError(f"{path}: transfer lacks {', '.join(sorted(missing))}")
+    elif "transfer" not in summary["errors"]:
+        raise ValueError(f"{path} has no 'transfer' and no error that says why")
+    per_load = summary["figures"]["per_load"]
+    sweeps = present_sweeps(path, summary, "sweeps", directions, lambda name, d: f"{name}/{d}", stopped=("transfer",))
+    for name, direction, sweep in sweeps:
+        where = f"{path}: sweep {name}/{direction}"
+        for keys, value, what in ((DYNAMIC_KEYS, sweep, ""), (DYNAMIC_FIT_KEYS, sweep.get("fit", {}), " fit")):
+            missing = keys - set(value)
             if missing:
-                raise ValueError(f"{path}: sweep {name}/{direction} lacks {', '.join(sorted(missing))}")
-            for side in ("right", "left"):
-                lacking = FIT_KEYS - set(sweep["fits"].get(side, {}))
-                if lacking:
-                    raise ValueError(f"{path}: sweep {name}/{direction}, {side} side, lacks "
-                                     f"{', '.join(sorted(lacking))}")
-    return summary
+                raise ValueError(f"{where}{what} lacks {', '.join(sorted(missing))}")
+        for keys, entries, what in ((DYNAMIC_RUN_KEYS, sweep["runs"], "run"), (DYNAMIC_CHECK_KEYS, sweep["checks"],
+                                                                                 "check")):
+            for k, entry in enumerate(entries):
+                missing = keys - set(entry)
+                if missing:
+                    raise ValueError(f"{where}: {what} {k} lacks {', '.join(sorted(missing))}")
+        figure = per_load.get(name, {}).get("directions", {}).get(direction)
+        if figure is None:
+            raise ValueError(f"{path}: figures has no per_load {name}/{direction} for its sweep")
+        wanted = DYNAMIC_FIGURE_KEYS | ({"rc_estimate"} if "transfer" in summary else set())
+        missing = wanted - set(figure)
+        if missing:
+            raise ValueError(f"{path}: figures per_load {name}/{direction} lacks {', '.join(sorted(missing))}")
+
+
+def check_flop(path, summary, directions):
+    """The master's and the slave's sweeps and the slave's model at each load, or the errors that
+    say why not, and the slave's comparison."""
+    for table, part in (("sweeps", "master"), ("slave_sweeps", "slave")):
+        for name, direction, sweep in present_sweeps(path, summary, table, directions,
+                                                     lambda name, d, part=part: f"{part} {name}/{d}"):
+            check_sweep(f"{path}: {part} sweep {name}/{direction}", sweep)
+    models = summary.get("slave_models", {})
+    for name in skew_loads(summary):
+        if name in models:
+            check_model_entry(f"{path}: slave model {name}", models[name])
+            if "error" not in models[name] and "fit" not in models[name]:
+                raise ValueError(f"{path}: slave model {name} lacks fit")
+        elif f"slave model {name}" not in summary["errors"]:
+            raise ValueError(f"{path} has no slave model {name} and no error that says why")
+    check_per_load(path, summary, directions)
+    slave = summary["figures"]["slave"]
+    if not {"by_load", "worst_pct"} <= set(slave):
+        raise ValueError(f"{path}: figures slave lacks by_load or worst_pct")
+    for name, entry in slave["by_load"].items():
+        missing = {"tau_sweep", "tau_model", "pct"} - set(entry)
+        if missing:
+            raise ValueError(f"{path}: figures slave {name} lacks {', '.join(sorted(missing))}")
+
+
+def sweep_errors(summary):
+    """The errors of failed sweeps, whose keys name a load and a direction (LOAD/DIRECTION, for a flop
+    with master or slave before it), apart from a model's or the transfer's."""
+    return [key for key in summary["errors"] if "/" in key]
 
 
 def skew_loads(summary):

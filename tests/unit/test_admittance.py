@@ -256,3 +256,12 @@ def test_hold_figures_missing_are_unbounded():
     assert figures == {"model_slope": math.inf, "model_pz": math.inf, "model_known": math.inf,
                        "tau_expac_2f": math.inf, "tau_expdc_2f": math.inf, "vm_spread": math.inf,
                        "loopgain_product": math.inf}
+
+
+def test_lawson_rounds_bring_the_worst_residual_under_the_bound():
+    s = 1j * np.logspace(-2, 2, 81)
+    h = np.sqrt(1 + s / 3) / (1 + s)
+    once = admittance.fit(s, h, 3, 4, 1.0, bound=7e-3, rounds=1)
+    assert np.abs(once(s) / h - 1).max() > 7e-3
+    reweighted = admittance.fit(s, h, 3, 4, 1.0, bound=7e-3)
+    assert np.abs(reweighted(s) / h - 1).max() < 7e-3

@@ -284,6 +284,9 @@ def sweep_result(tc1, tc2, check_worst=0.2, pct=0.5, agreement=0.3):
             "meas": {"pct": pct}, "tc_agreement": agreement}
 
 
+DIRECTIONS = {"directions": ["rise", "fall"]}
+
+
 def dynamic_summary(errors=None):
     return {"mode": "dynamic", "errors": errors or {},
             "transfer": {"tau_rc": 100 * PS, "v_til": 0.5, "v_tih": 1.0, "vdd": VDD},
@@ -292,7 +295,7 @@ def dynamic_summary(errors=None):
 
 
 def test_dynamic_figures_by_hand():
-    found = study.dynamic_figures(dynamic_summary(), {}, [3.42157e-15])
+    found = study.dynamic_figures(dynamic_summary(), DIRECTIONS, [3.42157e-15])
     assert (found["tr_predict"], found["tr_meas"], found["tc_agree"]) == pytest.approx((0.7, 1.5, 0.4))
     entry = found["per_load"]["3.42157f"]
     assert entry["load"] == pytest.approx(3.42157e-15, rel=1e-12)
@@ -304,8 +307,11 @@ def test_dynamic_figures_by_hand():
 
 
 def test_a_failed_sweep_makes_the_dynamic_figures_inf():
-    found = study.dynamic_figures(dynamic_summary({"3.42157f/fall": "MeasureError: no"}), {}, [3.42157e-15])
+    summary = dynamic_summary({"3.42157f/fall": "MeasureError: no"})
+    summary["sweeps"]["3.42157f"].pop("fall")
+    found = study.dynamic_figures(summary, DIRECTIONS, [3.42157e-15])
     assert found["tr_predict"] == found["tr_meas"] == found["tc_agree"] == math.inf
+    assert found["per_load"] == {}
 
 
 def test_settings_of_the_dynamic_latch():

@@ -352,3 +352,25 @@ def test_from_study_at_a_load_of_seven_figures(tmp_path, kind):
     else:
         found = mtbf.from_study(dynamic_file(tmp_path, load=load), DYNAMIC, "latch", load, *SLOW)
         assert found == pytest.approx(1 / (1.25e6 * 20e6 * 1.5 * DT1), rel=1e-9)
+
+
+def test_from_study_of_the_dynamic_latch_with_one_direction_fails(tmp_path):
+    path = dynamic_file(tmp_path)
+    summary = json.loads(path.read_text())
+    summary["figures"]["per_load"]["3.42157f"]["directions"].pop("fall")
+    path.write_text(json.dumps(summary))
+    with pytest.raises(MeasureError, match="no fit of both D directions"):
+        mtbf.from_study(path, DYNAMIC, "latch", LOAD, *SLOW)
+
+
+def test_a_flop_beyond_the_largest_float_is_infinite():
+    # 25 ns / 44 ps alone is exp(568)
+    assert mtbf.flop(T0, 44e-12, 52e-12, 20e6, 1.25e6, TSETUP) == math.inf
+    assert math.isfinite(mtbf.flop(T0, 44e-12, 52e-12, 200e6, 12.5e6, TSETUP))
+
+
+def test_a_latch_window_below_the_smallest_float_is_infinite():
+    # 24.5 ns / 30 ps is exp(-817), under the smallest float
+    assert mtbf.latch([[(T0, 30e-12)]], 20e6, 1.25e6, TSETUP) == math.inf
+    with pytest.raises(MeasureError, match="window is empty"):
+        mtbf.latch([[(0.0, 30e-12)]], 20e6, 1.25e6, TSETUP)
