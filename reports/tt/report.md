@@ -1,18 +1,31 @@
 # foldscan study report
 
-Run: `python -m foldscan study`, git commit 488010c, 2026-12-19 21:24 UTC.
+Run: `python -m foldscan study`, git commit a55d8f3, 2026-12-20 01:22 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
 ## Run time
 
-Wall time of each step in seconds (expdc runs no ngspice and is not timed); a step that was not run shows its error or the reason it is left out below.
+Wall time of each step in seconds (expdc runs no ngspice and is not timed); a step that was not run shows its error or the reason it is left out below. The small-signal model is the admittance step, checked by pz and, on the multi-node loops, by known.
 
-| cell | hyst | map | refine | cint | repel | loopgain | newton | expac | expdc | direct | inversion | total | ngspice runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.67 | 7.58 | 0.61 | 13.39 | 9.37 | 0.68 | 3.40 | 12.93 | not timed | 13.18 | 1.89 | 63.71 | 10 |
-| foldscan_schmittloop | 0.66 | 7.42 | 0.76 | 13.00 | 11.02 | 0.98 | 4.39 | left out | left out | left out | left out | 38.23 | 7 |
-| foldscan_schmittadj | 0.63 | 8.48 | 0.67 | 14.85 | 9.77 | 0.73 | 3.31 | 14.59 | not timed | 14.18 | 1.99 | 69.20 | 10 |
+| cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| foldscan_schmitt6 | 0.61 | 6.02 | 0.46 | 7.50 | 0.47 | 2.90 | 460.45 | 0.38 | - | 8.61 | 9.59 | 9.87 | 2.14 | not timed | 509.00 | 12 |
+| foldscan_schmittloop | 0.60 | 7.46 | 0.58 | 10.16 | 0.57 | 3.49 | 385.42 | 0.39 | 0.69 | 7.70 | 11.13 | 11.68 | 2.54 | not timed | 442.41 | 13 |
+| foldscan_schmittadj | 0.59 | 7.77 | 0.57 | 6.93 | 0.41 | 2.53 | 457.63 | 0.28 | - | 7.40 | 9.34 | 10.11 | 2.20 | not timed | 505.76 | 12 |
+
+Step known runs on the multi-node loops only, so it shows - for the single-node cells.
+
+The latch sweeps run in parallel, one ngspice process for each load and D direction, so their summed time is the work done rather than the time the study took:
+
+| latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
+|---|---|---|---|---|---|
+| foldscan_dlatch | 12 | 0 | 615.1 | 56.7 | 22.96 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 309.5 | 81.7 | - |
+| foldscan_dlatchdyn | 2 | 0 | 49.3 | 25.3 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 459.8 | 121.9 | 25.86 |
+
+The latches' sweeps took 1433.6 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -23,24 +36,24 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 | V_L | 0.6880 V |
 | V_H | 1.0870 V |
 | cint_known (worst over Vin) | 0.308 % |
-| cint_loads (worst over Vin) | 0.858 % |
+| cint_loads (worst over Vin) | 0.859 % |
 | map_repel | 0 failing (Vin: none) |
 
 C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):
 
 | Vin [V] | C_int [fF] | at 2 fF [fF] | at 10 fF [fF] | cint_loads [%] | known recovered [fF] | cint_known [%] |
 |---|---|---|---|---|---|---|
-| 0.69 | 2.38 | 2.38 | 2.381 | 0.0604 | 2 | 0.0195 |
-| 0.698 | 2.219 | 2.22 | 2.219 | 0.0281 | 2 | 0.00891 |
-| 0.718 | 2.202 | 2.203 | 2.201 | 0.0803 | 2 | 0.0243 |
-| 0.77 | 2.348 | 2.347 | 2.349 | 0.0524 | 2 | 0.0175 |
-| 0.83 | 2.654 | 2.645 | 2.663 | 0.695 | 2.005 | 0.252 |
-| 0.89 | 2.657 | 2.646 | 2.669 | 0.858 | 2.006 | 0.308 |
-| 0.95 | 2.395 | 2.395 | 2.396 | 0.0512 | 2 | 0.0177 |
-| 1.01 | 2.164 | 2.168 | 2.16 | 0.406 | 1.998 | 0.118 |
-| 1.057 | 2.143 | 2.144 | 2.143 | 0.0476 | 2 | 0.0145 |
-| 1.077 | 2.411 | 2.405 | 2.417 | 0.514 | 2.003 | 0.167 |
-| 1.085 | 2.98 | 2.971 | 2.989 | 0.6 | 2.005 | 0.24 |
+| 0.69 | 2.38 | 2.38 | 2.381 | 0.0613 | 2 | 0.0205 |
+| 0.698 | 2.219 | 2.22 | 2.219 | 0.0285 | 2 | 0.00882 |
+| 0.718 | 2.202 | 2.203 | 2.201 | 0.0806 | 2 | 0.0248 |
+| 0.77 | 2.348 | 2.347 | 2.349 | 0.0523 | 2 | 0.0175 |
+| 0.83 | 2.654 | 2.645 | 2.663 | 0.696 | 2.005 | 0.252 |
+| 0.89 | 2.657 | 2.646 | 2.669 | 0.859 | 2.006 | 0.308 |
+| 0.95 | 2.395 | 2.395 | 2.396 | 0.0512 | 2 | 0.0173 |
+| 1.01 | 2.164 | 2.168 | 2.16 | 0.404 | 1.998 | 0.117 |
+| 1.057 | 2.143 | 2.144 | 2.143 | 0.0478 | 2 | 0.0144 |
+| 1.077 | 2.411 | 2.405 | 2.417 | 0.517 | 2.003 | 0.17 |
+| 1.085 | 2.98 | 2.971 | 2.989 | 0.599 | 2.005 | 0.242 |
 
 V_M^map at each tested Vin, the refined bracket and the slope there:
 
@@ -94,37 +107,37 @@ foldscan_schmitt6 has no loop node: equation 7 of the paper is derived for the i
 
 ![V_M^inv - V_M^map of foldscan_schmitt6](inversion_foldscan_schmitt6.png)
 
-Inversion at each tested Vin (p = 1.026429):
+Inversion at each tested Vin with p = 1.026429 and C_L = 10 fF (study.toml). The predicted rate is that of the model's slowest root of (1 - p) N(s) - s C_L D(s).
 
 | Vin [V] | V_M^inv [V] | V_M^inv - V_M^map [mV] | settled | remaining [mV] | rate [1/us] | predicted rate [1/us] | t_run [ns] |
 |---|---|---|---|---|---|---|---|
-| 0.69 | 0.0758 | -0.388 | yes | 0.389 | 7.102 | 7.351 | 698.2 |
-| 0.6915 | 0.0860 | -0.321 | yes | 0.323 | 8.66 | 8.844 | 592.8 |
-| 0.694 | 0.1012 | -0.286 | yes | 0.286 | 10.41 | 10.6 | 505.7 |
-| 0.698 | 0.1237 | -0.258 | yes | 0.260 | 12.42 | 12.52 | 437.9 |
-| 0.705 | 0.1611 | -0.258 | yes | 0.259 | 15.38 | 15.52 | 362.8 |
-| 0.718 | 0.2281 | -0.262 | yes | 0.264 | 20.92 | 21.08 | 275.9 |
-| 0.74 | 0.3390 | -0.263 | yes | 0.265 | 31.56 | 31.73 | 190.3 |
-| 0.77 | 0.4916 | -0.252 | yes | 0.253 | 46.93 | 47.11 | 133.6 |
-| 0.8 | 0.6500 | -0.255 | yes | 0.256 | 63.25 | 63.69 | 102.7 |
-| 0.83 | 0.7888 | -0.250 | yes | 0.250 | 96.9 | 97.1 | 68.0 |
-| 0.86 | 0.8987 | -0.191 | yes | 0.192 | 120.3 | 119.8 | 53.8 |
-| 0.89 | 0.9986 | -0.169 | yes | 0.170 | 123.2 | 122.9 | 50.0 |
-| 0.92 | 1.0980 | -0.162 | yes | 0.163 | 110.7 | 110.4 | 51.6 |
-| 0.95 | 1.2027 | -0.167 | yes | 0.166 | 89.29 | 88.98 | 56.9 |
-| 0.98 | 1.3142 | -0.176 | yes | 0.177 | 67.07 | 66.82 | 60.5 |
-| 1.01 | 1.4302 | 0.187 | yes | 0.189 | 47.19 | 47.42 | 65.4 |
-| 1.035 | 1.5284 | 0.204 | yes | 0.204 | 33.8 | 34.1 | 128.1 |
-| 1.057 | 1.6159 | 0.219 | yes | 0.220 | 24.12 | 24.33 | 197.6 |
-| 1.07 | 1.6686 | 0.237 | yes | 0.239 | 18.91 | 19.18 | 258.6 |
-| 1.077 | 1.6981 | 0.257 | yes | 0.258 | 15.47 | 15.71 | 317.8 |
-| 1.081 | 1.7164 | 0.285 | yes | 0.288 | 12.48 | 12.75 | 389.0 |
-| 1.0835 | 1.7294 | 0.322 | yes | 0.324 | 9.729 | 10.03 | 486.2 |
-| 1.085 | 1.7385 | 0.372 | yes | 0.375 | 7.403 | 7.781 | 612.2 |
+| 0.69 | 0.0762 | -0.053 | yes | 0.054 | 7.329 | 7.366 | 968.3 |
+| 0.6915 | 0.0863 | -0.043 | yes | 0.044 | 8.828 | 8.856 | 817.8 |
+| 0.694 | 0.1015 | -0.038 | yes | 0.038 | 10.55 | 10.56 | 696.8 |
+| 0.698 | 0.1240 | -0.036 | yes | 0.036 | 12.54 | 12.56 | 595.7 |
+| 0.705 | 0.1613 | -0.035 | yes | 0.035 | 15.5 | 15.52 | 491.6 |
+| 0.718 | 0.2283 | -0.036 | yes | 0.036 | 21.07 | 21.12 | 370.1 |
+| 0.74 | 0.3392 | -0.036 | yes | 0.036 | 31.74 | 31.78 | 253.0 |
+| 0.77 | 0.4918 | -0.034 | yes | 0.034 | 47.09 | 47.12 | 176.0 |
+| 0.8 | 0.6503 | -0.034 | yes | 0.034 | 63.42 | 63.46 | 134.6 |
+| 0.83 | 0.7890 | -0.034 | yes | 0.034 | 97.11 | 97.14 | 88.6 |
+| 0.86 | 0.8989 | -0.027 | yes | 0.027 | 120.3 | 120.3 | 70.2 |
+| 0.89 | 0.9987 | -0.023 | yes | 0.023 | 123 | 123 | 66.2 |
+| 0.92 | 1.0982 | -0.022 | yes | 0.022 | 110.5 | 110.5 | 69.7 |
+| 0.95 | 1.2028 | -0.023 | yes | 0.022 | 89.01 | 88.97 | 79.4 |
+| 0.98 | 1.3143 | -0.024 | yes | 0.024 | 66.79 | 66.76 | 90.5 |
+| 1.01 | 1.4301 | 0.025 | yes | 0.026 | 47.46 | 47.51 | 107.4 |
+| 1.035 | 1.5282 | 0.027 | yes | 0.028 | 34.04 | 34.08 | 186.9 |
+| 1.057 | 1.6157 | 0.030 | yes | 0.030 | 24.33 | 24.36 | 279.4 |
+| 1.07 | 1.6684 | 0.032 | yes | 0.032 | 19.12 | 19.16 | 363.4 |
+| 1.077 | 1.6979 | 0.034 | yes | 0.035 | 15.69 | 15.72 | 445.0 |
+| 1.081 | 1.7162 | 0.039 | yes | 0.040 | 12.75 | 12.79 | 544.0 |
+| 1.0835 | 1.7291 | 0.045 | yes | 0.045 | 10.04 | 10.09 | 681.6 |
+| 1.085 | 1.7382 | 0.051 | yes | 0.053 | 7.765 | 7.827 | 864.2 |
 
 Unsettled runs: none.
 
-Settle times (t_run, each run sized to settle from its seed): 50.0 ns (Vin 0.89 V) to 698.2 ns (Vin 0.69 V), 23 runs.
+Settle times (t_run, each run sized to settle from its seed): 66.2 ns (Vin 0.89 V) to 968.3 ns (Vin 0.69 V), 23 runs.
 
 ### foldscan_schmitt6: step 5, Newton
 
@@ -180,6 +193,67 @@ V_M^newton (ngspice op, one continuation along Vin) against V_M^map at each test
 
 Fall-offs: none.
 
+### foldscan_schmitt6: small-signal model at V_M^newton
+
+![tau of the model against expAC and direct, foldscan_schmitt6](model_foldscan_schmitt6.png)
+
+The output is held at V_M^newton and an AC sweep gives its admittance H(jw), fitted by N(s)/D(s) in a band from 1/100 to 100 times 1/tau. Each fit, of H and of every loop node's transfer from the output, must keep its worst relative residual in the band under 0.001 (study.toml [model] residual). The model's tau at a load C_L is 1/s of the positive root of N(s) - s C_L D(s), and a loop node's transfer is its voltage per volt at the output at s = 1/tau.
+
+The model at each tested Vin:
+
+| Vin [V] | order | worst residual | band [1/s] | H(0) [uA/V] | DC slope [uA/V] | H(0) error [%] | tau at 2 fF [ps] | tau at 10 fF [ps] | slowest stable root at 2 / 10 fF [1/s] |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.69 | 3 | 0.00046 | 2.24e+06 to 6.32e+10 | 2.7695 | 2.76951 | -0.00021 | 1581 | 4470 | -1.4e+10 / -1.38e+10 |
+| 0.6915 | 3 | 0.00075 | 2.7e+06 to 7.7e+10 | 3.33023 | 3.33025 | -0.00073 | 1298 | 3701 | -1.43e+10 / -1.42e+10 |
+| 0.694 | 3 | 0.00063 | 3.24e+06 to 9.31e+10 | 3.97215 | 3.97459 | -0.062 | 1074 | 3088 | -2.22e+10 / -2.21e+10 |
+| 0.698 | 3 | 0.00015 | 3.87e+06 to 1.12e+11 | 4.72427 | 4.72422 | 0.0012 | 893.1 | 2586 | -8.49e+10 / -8.59e+10 |
+| 0.705 | 4 | 7.4e-08 | 4.79e+06 to 1.39e+11 | 5.83727 | 5.83727 | 3.3e-05 | 718.6 | 2089 | -1.61e+10 / -1.61e+10 |
+| 0.718 | 3 | 0.00091 | 6.51e+06 to 1.89e+11 | 7.94449 | 7.93735 | 0.09 | 529.3 | 1536 | -3.67e+10 / -3.69e+10 |
+| 0.74 | 4 | 1.6e-06 | 9.75e+06 to 2.81e+11 | 11.9515 | 11.9515 | -5.2e-06 | 355.9 | 1025 | -2.77e+10 / -2.79e+10 |
+| 0.77 | 4 | 5.9e-06 | 1.43e+07 to 4.08e+11 | 17.717 | 17.7168 | 0.001 | 245.4 | 697 | -4.2e+10 / -4.23e+10 |
+| 0.8 | 3 | 5.9e-05 | 1.91e+07 to 5.33e+11 | 23.8545 | 23.8543 | 0.00056 | 187.7 | 523.3 | -7.85e+10 / -7.69e+10 |
+| 0.83 | 3 | 0.00042 | 2.88e+07 to 7.86e+11 | 36.4956 | 36.4967 | -0.0029 | 127.3 | 347 | -7.6e+10 / -7.33e+10 |
+| 0.86 | 4 | 9.9e-05 | 3.56e+07 to 9.64e+11 | 45.2034 | 45.2034 | -0.00012 | 103.7 | 281.2 | -5.81e+10 / -5.69e+10 |
+| 0.89 | 4 | 8.9e-05 | 3.65e+07 to 9.95e+11 | 46.219 | 46.219 | -9.1e-05 | 100.5 | 274.1 | -4.7e+10 / -4.62e+10 |
+| 0.92 | 4 | 6.2e-05 | 3.31e+07 to 9.13e+11 | 41.5128 | 41.5128 | -7.5e-05 | 109.5 | 302.6 | -3.58e+10 / -3.55e+10 |
+| 0.95 | 3 | 0.00044 | 2.7e+07 to 7.61e+11 | 33.4502 | 33.4501 | 0.00043 | 131.4 | 370.6 | -2.1e+11 / -2.09e+11 |
+| 0.98 | 3 | 0.00032 | 2.05e+07 to 5.9e+11 | 25.1085 | 25.1083 | 0.00093 | 169.5 | 487.8 | -1.91e+10 / -1.92e+10 |
+| 1.01 | 4 | 6.7e-07 | 1.47e+07 to 4.29e+11 | 17.8741 | 17.8741 | -1.2e-05 | 233.2 | 680.3 | -1.35e+10 / -1.36e+10 |
+| 1.035 | 4 | 6.4e-08 | 1.06e+07 to 3.1e+11 | 12.8218 | 12.823 | -0.0091 | 322.1 | 945.7 | -1.01e+10 / -1.01e+10 |
+| 1.057 | 3 | 0.00073 | 7.55e+06 to 2.21e+11 | 9.16539 | 9.1643 | 0.012 | 452.3 | 1325 | -1.71e+11 / -1.74e+11 |
+| 1.07 | 4 | 9.9e-09 | 5.89e+06 to 1.7e+11 | 7.20486 | 7.20486 | -2.5e-05 | 588 | 1699 | -6.7e+09 / -6.67e+09 |
+| 1.077 | 3 | 0.00068 | 4.76e+06 to 1.34e+11 | 5.90857 | 5.9125 | -0.066 | 745.2 | 2101 | -6.7e+09 / -6.61e+09 |
+| 1.081 | 3 | 0.00067 | 3.81e+06 to 1.04e+11 | 4.80645 | 4.81101 | -0.095 | 957.8 | 2626 | -6.55e+09 / -6.39e+09 |
+| 1.0835 | 3 | 0.00034 | 2.95e+06 to 7.89e+10 | 3.78915 | 3.79297 | -0.1 | 1268 | 3384 | -6.81e+09 / -6.57e+09 |
+| 1.085 | 3 | 0.00016 | 2.26e+06 to 5.91e+10 | 2.9379 | 2.94121 | -0.11 | 1692 | 4421 | -7.1e+09 / -6.8e+09 |
+
+The model is fitted at the 22 unseen Vin too, where the direct runs are sized by its tau, and none of these fits failed. Over all 45 Vin the worst residual is 0.00099 and the worst H(0) error is 0.11 %.
+
+Checks of the model (rows model_slope and model_pz of signoff/foldscan.toml):
+
+| figure | at | reference | model | error [%] | limit [%] |
+|---|---|---|---|---|---|
+| model_slope | tested Vin, worst at 1.085 V | DC slope 2.94121 uA/V | H(0) 2.9379 uA/V | -0.11 | 1 |
+| model_pz | Vin 0.89 V, 10 fF | .pz tau 274.1 ps | tau 274.1 ps | 0.00011 | 1 |
+
+The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 416 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -4.606e+10 1/s, and the model's at -4.615e+10 1/s.
+
+On a single-node cell the output's capacitance near DC, -dH/ds at s = 0, is the C_int that the transients measure. The two at each Vin where C_int is measured:
+
+| Vin [V] | -dH/ds(0) [fF] | C_int [fF] | ratio |
+|---|---|---|---|
+| 0.69 | 2.382 | 2.38 | 1.0007 |
+| 0.698 | 2.218 | 2.219 | 0.9996 |
+| 0.718 | 2.203 | 2.202 | 1.0005 |
+| 0.77 | 2.349 | 2.348 | 1.0006 |
+| 0.83 | 2.675 | 2.654 | 1.0077 |
+| 0.89 | 2.684 | 2.657 | 1.0102 |
+| 0.95 | 2.398 | 2.395 | 1.0012 |
+| 1.01 | 2.155 | 2.164 | 0.9957 |
+| 1.057 | 2.144 | 2.143 | 1.0004 |
+| 1.077 | 2.422 | 2.411 | 1.0046 |
+| 1.085 | 3 | 2.98 | 1.0068 |
+
 ### foldscan_schmitt6: proof, the methods against each other
 
 ![V_M differences between the methods, foldscan_schmitt6](proof_foldscan_schmitt6.png)
@@ -189,25 +263,23 @@ The histograms in numbers (tested Vin; V_M of the map, inversion and Newton as c
 | difference | Vin compared | Vin without a value | min [mV] | median [mV] | max [mV] |
 |---|---|---|---|---|---|
 | V_M^map - V_M^newton | 23 | 0 | -0.0010 | 0.0001 | 0.0013 |
-| V_M^inv - V_M^newton | 23 | 0 | -0.3890 | -0.1761 | 0.3729 |
-| V_M^map - V_M^inv | 23 | 0 | -0.3716 | 0.1763 | 0.3880 |
-| V_M^expAC - V_M^newton, 2fF | 23 | 0 | -0.0425 | 0.0058 | 0.0650 |
-| V_M^expAC - V_M^newton, 10fF | 23 | 0 | -0.0418 | 0.0065 | 0.0591 |
+| V_M^inv - V_M^newton | 23 | 0 | -0.0535 | -0.0237 | 0.0523 |
+| V_M^map - V_M^inv | 23 | 0 | -0.0510 | 0.0239 | 0.0525 |
+| V_M^expAC - V_M^newton, 2fF | 23 | 0 | -0.0424 | 0.0057 | 0.0651 |
+| V_M^expAC - V_M^newton, 10fF | 23 | 0 | -0.0419 | 0.0065 | 0.0591 |
 | V_M^expDC - V_M^newton, 2fF | 23 | 0 | -0.0580 | -0.0081 | 0.0417 |
 | V_M^expDC - V_M^newton, 10fF | 23 | 0 | -0.0580 | -0.0081 | 0.0417 |
 
-vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.389 mV, limit 5 mV; methods compared: inversion, map, newton; points excused: none.
+vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.054 mV, limit 5 mV; methods compared: inversion, map, newton.
 
 Tau gates (compare.gates): the error of each method's published tau(Vin) against the direct runs at the unseen Vin.
 
-| figure | worst error [%] | limit [%] | unseen judged | unseen failed | unseen named, excused | tested named, left out | tested failed |
-|---|---|---|---|---|---|---|---|
-| tau_expac_2f | 1.00 | 5 | 22 | 0 | 0 | 0 | 0 |
-| tau_expac_10f | 1.21 | 5 | 22 | 0 | 0 | 0 | 0 |
-| tau_expdc_2f | 1.39 | 5 | 22 | 0 | 0 | 0 | 0 |
-| tau_expdc_10f | 1.02 | 5 | 22 | 0 | 0 | 0 | 0 |
-
-Points of foldscan_schmitt6 named on signoff/pending: 0 tau, 0 V_M.
+| figure | worst error [%] | limit [%] | unseen judged | unseen failed | tested failed |
+|---|---|---|---|---|---|
+| tau_expac_2f | 1.00 | 5 | 22 | 0 | 0 |
+| tau_expac_10f | 1.21 | 5 | 22 | 0 | 0 |
+| tau_expdc_2f | 1.39 | 5 | 22 | 0 | 0 |
+| tau_expdc_10f | 1.02 | 5 | 22 | 0 | 0 |
 
 Misses of foldscan_schmitt6: no misses.
 
@@ -215,12 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.20 | 45 tested and unseen | 0.182 | 1 | 1 |
-| expAC | 12.93 | 23 tested | 0.562 | 3.09 | 1.69 |
+| map + refine | 6.48 | 45 tested and unseen | 0.144 | 1 | 1 |
+| expAC | 9.59 | 23 tested | 0.417 | 2.89 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 1.89 | 23 tested, simulated | 0.082 | 0.452 | 2.9 |
-| Newton | 3.40 | 45 tested and unseen | 0.076 | 0.415 | 0.00273 |
-| direct | 13.18 | 22 unseen | 0.599 | 3.29 | - |
+| inversion | 2.14 | 23 tested, simulated | 0.093 | 0.645 | 2.9 |
+| Newton | 2.90 | 45 tested and unseen | 0.065 | 0.448 | 0.00273 |
+| small-signal model | 460.45 | 45 tested and unseen | 10.232 | 71 | - |
+| direct | 9.87 | 22 unseen | 0.449 | 3.11 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -234,25 +307,25 @@ Errors: none.
 |---|---|
 | V_L | 0.3460 V |
 | V_H | 1.1650 V |
-| cint_known (worst over Vin) | unbounded (a point failed) |
-| cint_loads (worst over Vin) | unbounded (a point failed) |
+| cint_known (worst over Vin, a finding that does not apply to a multi-node loop) | 808 % |
+| cint_loads (worst over Vin, a finding that does not apply to a multi-node loop) | 48.3 % |
 | map_repel | 0 failing (Vin: none) |
 
-C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):
+C_int at each Vin where it is measured (a single-node figure, which this multi-node loop does not use):
 
 | Vin [V] | C_int [fF] | at 2 fF [fF] | at 10 fF [fF] | cint_loads [%] | known recovered [fF] | cint_known [%] |
 |---|---|---|---|---|---|---|
-| 0.348 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
-| 0.356 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
-| 0.376 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
-| 0.5 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
-| 0.65 | 38.52 | 23.13 | 53.9 | 79.9 | 9.648 | 382 |
-| 0.75 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
-| 0.85 | 41.54 | 24.94 | 58.15 | 80 | 10.26 | 413 |
-| 1 | 39.84 | 23.79 | 55.88 | 80.6 | 9.966 | 398 |
-| 1.135 | 50.99 | 31.53 | 70.46 | 76.4 | 11.59 | 480 |
-| 1.155 | 75.77 | 47.92 | 103.6 | 73.5 | 15.58 | 679 |
-| 1.163 | error: the transient has 0 points in the C_int window; it needs 10 | - | - | - | - | - |
+| 0.348 | 177.9 | 171.7 | 184.1 | 6.98 | 3.855 | 92.8 |
+| 0.356 | 144.4 | 123.5 | 165.2 | 28.8 | 11.14 | 457 |
+| 0.376 | 160.8 | 148.4 | 173.1 | 15.4 | 7.682 | 284 |
+| 0.5 | 114.5 | 95.46 | 133.4 | 33.2 | 11.48 | 474 |
+| 0.65 | 129 | 97.82 | 160.1 | 48.3 | 17.47 | 774 |
+| 0.75 | 151.2 | 123.4 | 179.1 | 36.8 | 15.75 | 688 |
+| 0.85 | 145.3 | 112.1 | 178.5 | 45.7 | 18.17 | 808 |
+| 1 | 137.8 | 108.5 | 167.2 | 42.5 | 16.67 | 733 |
+| 1.135 | 158.1 | 139.7 | 176.4 | 23.2 | 10.77 | 439 |
+| 1.155 | 234.5 | 225.4 | 243.6 | 7.77 | 6.507 | 225 |
+| 1.163 | 285.6 | 282.4 | 288.8 | 2.25 | 3.328 | 66.4 |
 
 V_M^map at each tested Vin, the refined bracket and the slope there:
 
@@ -288,9 +361,17 @@ V_M^map at each tested Vin, the refined bracket and the slope there:
 
 ### foldscan_schmittloop: step 3, tau and V_M (expAC, expDC, direct)
 
-- expac: left out: two-node loop: needs the two-node model (review case 2)
-- expdc: left out: two-node loop: needs the two-node model (review case 2)
-- direct: left out: two-node loop: needs the two-node model (review case 2)
+foldscan_schmittloop is a multi-node loop. Its expDC is the small-signal model's tau at V_M^newton, which needs no C_int and gives no V_M, and its expAC and direct runs start every loop node on the model's unstable eigenvector.
+
+![tau of foldscan_schmittloop](tau_foldscan_schmittloop.png)
+
+Points that failed (not drawn): expac 2f: 0, expac 10f: 0, expdc 2f: 0, expdc 10f: 0, direct 2f: 0, direct 10f: 0.
+
+![tau errors of foldscan_schmittloop at the unseen Vin](tauerr_foldscan_schmittloop.png)
+
+The tau gates and their misses are in the proof section below.
+
+![V_M of expAC and expDC against V_M^map, foldscan_schmittloop](vm_foldscan_schmittloop.png)
 
 ### foldscan_schmittloop: step 4, loop gain and inversion
 
@@ -300,7 +381,43 @@ A^2 max = 52.1 (Vin 0.8 V); p from it = 1.004845; the printed '+' form of equati
 
 The loop closes at V_M: |V(out) - V_M| at Vfb = V_M is at most 13.3 uV over the Vin.
 
-Inversion: left out: its runs are sized and judged by expAC's tau, left out for this cell
+![V_M^inv - V_M^map of foldscan_schmittloop](inversion_foldscan_schmittloop.png)
+
+Inversion at each tested Vin with p = 1.004845 and C_L = 100 fF (study.toml). The predicted rate is that of the model's slowest root of (1 - p) N(s) - s C_L D(s).
+
+| Vin [V] | V_M^inv [V] | V_M^inv - V_M^map [mV] | settled | remaining [mV] | rate [1/us] | predicted rate [1/us] | t_run [ns] |
+|---|---|---|---|---|---|---|---|
+| 0.348 | 1.7547 | 0.092 | yes | 0.093 | 27.15 | 27.7 | 243.7 |
+| 0.3495 | 1.7490 | 0.074 | yes | 0.076 | 34.73 | 35.21 | 194.9 |
+| 0.352 | 1.7408 | 0.062 | yes | 0.064 | 44.95 | 45.37 | 153.7 |
+| 0.356 | 1.7296 | 0.056 | yes | 0.056 | 58.17 | 58.56 | 120.8 |
+| 0.363 | 1.7123 | 0.048 | yes | 0.049 | 76.75 | 77.12 | 92.7 |
+| 0.376 | 1.6840 | 0.042 | yes | 0.042 | 103.9 | 104.3 | 68.8 |
+| 0.4 | 1.6377 | 0.034 | yes | 0.035 | 142.3 | 142.7 | 49.2 |
+| 0.45 | 1.5510 | 0.026 | yes | 0.027 | 196.7 | 196.9 | 29.6 |
+| 0.5 | 1.4700 | -0.023 | yes | 0.023 | 233 | 232.9 | 28.0 |
+| 0.55 | 1.3927 | -0.020 | yes | 0.020 | 266.6 | 266.4 | 28.2 |
+| 0.6 | 1.3182 | -0.019 | yes | 0.019 | 301.9 | 301.8 | 26.6 |
+| 0.65 | 1.2457 | -0.018 | yes | 0.018 | 340.3 | 340.1 | 24.7 |
+| 0.7 | 1.1734 | -0.017 | yes | 0.017 | 381.3 | 381 | 22.8 |
+| 0.75 | 1.0994 | -0.017 | yes | 0.017 | 420.4 | 420.1 | 21.1 |
+| 0.8 | 1.0209 | -0.019 | yes | 0.018 | 446.3 | 445.5 | 20.2 |
+| 0.85 | 0.9338 | -0.022 | yes | 0.022 | 440.2 | 439.4 | 20.7 |
+| 0.9 | 0.8299 | -0.028 | yes | 0.028 | 374.7 | 374.2 | 24.4 |
+| 0.95 | 0.6928 | -0.026 | yes | 0.026 | 285.4 | 285.4 | 31.4 |
+| 1 | 0.5392 | -0.026 | yes | 0.026 | 272.5 | 272.2 | 31.9 |
+| 1.05 | 0.3987 | -0.028 | yes | 0.028 | 262.1 | 261.9 | 32.2 |
+| 1.1 | 0.2667 | -0.032 | yes | 0.033 | 227 | 227 | 36.0 |
+| 1.135 | 0.1736 | -0.043 | yes | 0.044 | 174.6 | 174.9 | 45.3 |
+| 1.148 | 0.1360 | -0.053 | yes | 0.053 | 134.9 | 135.3 | 57.4 |
+| 1.155 | 0.1132 | -0.060 | yes | 0.061 | 103.8 | 104.3 | 73.0 |
+| 1.159 | 0.0983 | -0.069 | yes | 0.070 | 80.99 | 81.52 | 91.7 |
+| 1.1615 | 0.0874 | -0.082 | yes | 0.083 | 63.24 | 63.85 | 115.0 |
+| 1.163 | 0.0797 | -0.100 | yes | 0.102 | 50.07 | 50.79 | 142.1 |
+
+Unsettled runs: none.
+
+Settle times (t_run, each run sized to settle from its seed): 20.2 ns (Vin 0.8 V) to 243.7 ns (Vin 0.348 V), 27 runs.
 
 ### foldscan_schmittloop: step 5, Newton
 
@@ -364,6 +481,58 @@ V_M^newton (ngspice op, one continuation along Vin) against V_M^map at each test
 
 Fall-offs: none.
 
+### foldscan_schmittloop: small-signal model at V_M^newton
+
+![tau of the model against expAC and direct, foldscan_schmittloop](model_foldscan_schmittloop.png)
+
+The output is held at V_M^newton and an AC sweep gives its admittance H(jw), fitted by N(s)/D(s) in a band from 1/100 to 100 times 1/tau. Each fit, of H and of every loop node's transfer from the output, must keep its worst relative residual in the band under 0.001 (study.toml [model] residual). The model's tau at a load C_L is 1/s of the positive root of N(s) - s C_L D(s), and a loop node's transfer is its voltage per volt at the output at s = 1/tau.
+
+The model at each tested Vin:
+
+| Vin [V] | order | worst residual | band [1/s] | H(0) [uA/V] | DC slope [uA/V] | H(0) error [%] | tau at 2 fF [ps] | tau at 10 fF [ps] | tau at 100 fF [ps] | slowest stable root at 2 / 10 / 100 fF [1/s] | n at s = 1/tau, 2 / 10 / 100 fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.348 | 3 (n 2) | 6e-06 | 1.69e+07 to 2.73e+11 | 563.312 | 563.313 | -0.00014 | 366 | 386.5 | 590.7 | -1.15e+11 / -6.7e+10 / -1.69e+10 | -1.16 / -1.19 / -1.37 |
+| 0.3495 | 3 (n 2) | 1.3e-05 | 2.11e+07 to 3.48e+11 | 714.935 | 714.936 | -0.00011 | 287.7 | 305.2 | 474.8 | -1.15e+11 / -6.69e+10 / -1.71e+10 | -1.05 / -1.08 / -1.3 |
+| 0.352 | 3 (n 2) | 3.3e-05 | 2.64e+07 to 4.5e+11 | 919.626 | 919.626 | -9.4e-05 | 222.5 | 237.5 | 378.2 | -1.14e+11 / -6.66e+10 / -1.73e+10 | -0.925 / -0.962 / -1.21 |
+| 0.356 | 3 (n 2) | 7.5e-05 | 3.31e+07 to 5.86e+11 | 1183.98 | 1183.98 | -9.2e-05 | 170.8 | 183.9 | 301.8 | -1.13e+11 / -6.62e+10 / -1.76e+10 | -0.796 / -0.838 / -1.12 |
+| 0.363 | 3 (n 2) | 0.00024 | 4.22e+07 to 7.9e+11 | 1553.89 | 1553.89 | -0.00013 | 126.6 | 138.2 | 236.9 | -1.12e+11 / -6.54e+10 / -1.78e+10 | -0.655 / -0.705 / -1.02 |
+| 0.376 | 3 (n 3) | 0.00031 | 5.52e+07 to 1.14e+12 | 2090.65 | 2090.66 | -0.00029 | 87.96 | 98.48 | 181.2 | -1.1e+11 / -6.36e+10 / -1.81e+10 | -0.507 / -0.565 / -0.911 |
+| 0.4 | 3 (n 2) | 0.00099 | 7.34e+07 to 1.78e+12 | 2840.75 | 2840.77 | -0.00067 | 56.03 | 66.05 | 136.2 | -1.05e+11 / -6e+10 / -1.81e+10 | -0.365 / -0.437 / -0.819 |
+| 0.45 | 3 (n 2) | 0.00084 | 9.44e+07 to 2.82e+12 | 3871.37 | 3871.39 | -0.00047 | 35.47 | 45.24 | 105.9 | -9.72e+10 / -5.57e+10 / -1.81e+10 | -0.26 / -0.345 / -0.755 |
+| 0.5 | 3 (n 3) | 0.00019 | 1.02e+08 to 3.16e+12 | 4519.23 | 4519.22 | 2.3e-05 | 31.68 | 41.24 | 98.52 | -9.66e+10 / -5.52e+10 / -1.8e+10 | -0.239 / -0.326 / -0.745 |
+| 0.55 | 3 (n 3) | 0.00038 | 1.05e+08 to 3.26e+12 | 5090.44 | 5090.43 | 0.00026 | 30.7 | 40.07 | 95.41 | -9.74e+10 / -5.54e+10 / -1.8e+10 | -0.232 / -0.319 / -0.743 |
+| 0.6 | 3 (n 3) | 0.00048 | 1.07e+08 to 3.29e+12 | 5658.98 | 5658.96 | 0.00033 | 30.41 | 39.62 | 93.57 | -9.83e+10 / -5.57e+10 / -1.79e+10 | -0.228 / -0.315 / -0.741 |
+| 0.65 | 3 (n 3) | 0.00034 | 1.08e+08 to 3.3e+12 | 6235.25 | 6235.24 | 0.00024 | 30.33 | 39.41 | 92.23 | -9.92e+10 / -5.6e+10 / -1.78e+10 | -0.225 / -0.311 / -0.739 |
+| 0.7 | 3 (n 2) | 0.00077 | 1.1e+08 to 3.32e+12 | 6811.65 | 6811.65 | 4.8e-05 | 30.16 | 39.09 | 90.79 | -1e+11 / -5.65e+10 / -1.78e+10 | -0.224 / -0.31 / -0.74 |
+| 0.75 | 3 (n 2) | 0.00068 | 1.12e+08 to 3.36e+12 | 7338.77 | 7338.79 | -0.00024 | 29.73 | 38.48 | 88.95 | -1.02e+11 / -5.74e+10 / -1.8e+10 | -0.224 / -0.311 / -0.746 |
+| 0.8 | 3 (n 2) | 0.0006 | 1.14e+08 to 3.4e+12 | 7674.51 | 7679.04 | -0.059 | 29.39 | 38 | 87.56 | -1.04e+11 / -5.82e+10 / -1.82e+10 | -0.225 / -0.312 / -0.749 |
+| 0.85 | 3 (n 2) | 0.00079 | 1.13e+08 to 3.34e+12 | 7576.55 | 7582.48 | -0.078 | 29.99 | 38.66 | 88.73 | -1.04e+11 / -5.81e+10 / -1.81e+10 | -0.22 / -0.305 / -0.733 |
+| 0.9 | 3 (n 2) | 0.00095 | 1.03e+08 to 3e+12 | 6621.45 | 6626.04 | -0.069 | 33.32 | 42.61 | 96.83 | -1.01e+11 / -5.56e+10 / -1.71e+10 | -0.204 / -0.282 / -0.67 |
+| 0.95 | 3 (n 2) | 0.00097 | 9.04e+07 to 2.57e+12 | 5253.26 | 5253.28 | -0.00051 | 38.94 | 49.25 | 110.6 | -9.63e+10 / -5.22e+10 / -1.58e+10 | -0.185 / -0.253 / -0.591 |
+| 1 | 3 (n 3) | 0.00058 | 9.3e+07 to 2.68e+12 | 5090.38 | 5093.27 | -0.057 | 37.37 | 47.44 | 107.5 | -9.99e+10 / -5.41e+10 / -1.64e+10 | -0.192 / -0.261 / -0.605 |
+| 1.05 | 3 (n 3) | 0.00064 | 9.65e+07 to 2.81e+12 | 4966.72 | 4969.88 | -0.063 | 35.61 | 45.34 | 103.6 | -1.04e+11 / -5.66e+10 / -1.73e+10 | -0.204 / -0.276 / -0.631 |
+| 1.1 | 3 (n 2) | 0.00094 | 9.37e+07 to 2.66e+12 | 4389.12 | 4391.36 | -0.051 | 37.57 | 47.25 | 106.7 | -1.09e+11 / -5.88e+10 / -1.79e+10 | -0.223 / -0.294 / -0.645 |
+| 1.135 | 3 (n 2) | 0.00054 | 7.88e+07 to 1.92e+12 | 3439.75 | 3439.75 | -0.00016 | 52.17 | 61.8 | 127 | -1.23e+11 / -6.5e+10 / -1.84e+10 | -0.298 / -0.359 / -0.686 |
+| 1.148 | 3 (n 2) | 0.00011 | 6.21e+07 to 1.27e+12 | 2683.99 | 2683.99 | -2.4e-05 | 78.68 | 88.26 | 161 | -1.44e+11 / -7.39e+10 / -1.9e+10 | -0.424 / -0.473 / -0.765 |
+| 1.155 | 3 (n 2) | 2.5e-05 | 4.82e+07 to 8.68e+11 | 2081.2 | 2081.2 | 6.1e-05 | 115.2 | 125.1 | 207.4 | -1.62e+11 / -8.24e+10 / -1.95e+10 | -0.565 / -0.604 / -0.858 |
+| 1.159 | 3 (n 2) | 7.5e-06 | 3.79e+07 to 6.26e+11 | 1633.91 | 1633.91 | -3.8e-06 | 159.7 | 170.1 | 264.1 | -1.77e+11 / -8.93e+10 / -2e+10 | -0.698 / -0.729 / -0.947 |
+| 1.1615 | 3 (n 2) | 3e-06 | 2.98e+07 to 4.64e+11 | 1283.66 | 1283.66 | -7.7e-06 | 215.7 | 227.2 | 335.8 | -1.89e+11 / -9.5e+10 / -2.04e+10 | -0.822 / -0.847 / -1.03 |
+| 1.163 | 3 (n 2) | 1.5e-06 | 2.38e+07 to 3.55e+11 | 1023.48 | 1023.48 | 0.00044 | 281.8 | 294.6 | 420.8 | -1.98e+11 / -9.94e+10 / -2.07e+10 | -0.928 / -0.948 / -1.1 |
+
+The model is fitted at the 26 unseen Vin too, where the direct runs are sized by its tau and started on its unstable eigenvector, and none of these fits failed. Over all 53 Vin the worst residual is 0.00099 and the worst H(0) error is 0.078 %.
+
+Checks of the model (rows model_slope, model_pz and model_known of signoff/foldscan.toml):
+
+| figure | at | reference | model | error [%] | limit [%] |
+|---|---|---|---|---|---|
+| model_slope | tested Vin, worst at 0.85 V | DC slope 7582.48 uA/V | H(0) 7576.55 uA/V | -0.078 | 1 |
+| model_pz | Vin 0.75 V, 10 fF | .pz tau 38.484 ps | tau 38.485 ps | 0.0021 | 1 |
+| model_known | Vin 0.75 V, 10 fF | added 2 fF | recovered 2.0000 fF | 0.0012 | 5 |
+
+The .pz pole search was complete. Its slowest stable pole lies at -5.735e+10 1/s, and the model's at -5.736e+10 1/s. The direct runs of the known capacitor give a tau of 38.48 ps bare and 40.32 ps with it. The model's tau(C_L) converts each tau to a load, and the two loads differ by the recovered capacitance.
+
+The single-node C_int is still measured here, as a finding that no gate uses. An added 2 fF comes back with an error of up to 808 % (cint_known), and the C_int values of the two loads differ by up to 48.3 % (cint_loads), because the loop node n lags the output and no one output capacitance describes the loop.
+
 ### foldscan_schmittloop: proof, the methods against each other
 
 ![V_M differences between the methods, foldscan_schmittloop](proof_foldscan_schmittloop.png)
@@ -373,21 +542,22 @@ The histograms in numbers (tested Vin; V_M of the map, inversion and Newton as c
 | difference | Vin compared | Vin without a value | min [mV] | median [mV] | max [mV] |
 |---|---|---|---|---|---|
 | V_M^map - V_M^newton | 27 | 0 | -0.0013 | 0.0001 | 0.0015 |
-| V_M^inv - V_M^newton | none: V_M^inv: left out: its runs are sized and judged by expAC's tau, left out for this cell | - | - | - | - |
-| V_M^map - V_M^inv | none: V_M^inv: left out: its runs are sized and judged by expAC's tau, left out for this cell | - | - | - | - |
-| V_M^expAC - V_M^newton | none: expAC: left out: two-node loop: needs the two-node model (review case 2) | - | - | - | - |
-| V_M^expDC - V_M^newton | none: expDC: left out: two-node loop: needs the two-node model (review case 2) | - | - | - | - |
+| V_M^inv - V_M^newton | 27 | 0 | -0.1018 | -0.0201 | 0.0926 |
+| V_M^map - V_M^inv | 27 | 0 | -0.0916 | 0.0204 | 0.1005 |
+| V_M^expAC - V_M^newton, 2fF | 27 | 0 | -0.0768 | 0.0011 | 0.0604 |
+| V_M^expAC - V_M^newton, 10fF | 27 | 0 | -0.0696 | 0.0014 | 0.0544 |
+| V_M^expDC - V_M^newton | none: expDC of a multi-node loop is the model's tau and gives no V_M | - | - | - | - |
 
-vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.001 mV, limit 5 mV; methods compared: map, newton; points excused: none.
+vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.102 mV, limit 5 mV; methods compared: inversion, map, newton.
 
 Tau gates (compare.gates): the error of each method's published tau(Vin) against the direct runs at the unseen Vin.
 
-| figure | worst error [%] | limit [%] | unseen judged | unseen failed | unseen named, excused | tested named, left out | tested failed |
-|---|---|---|---|---|---|---|---|
-| tau_expac | left out: two-node loop: needs the two-node model (review case 2) |
-| tau_expdc | left out: two-node loop: needs the two-node model (review case 2) |
-
-Points of foldscan_schmittloop named on signoff/pending: 0 tau, 0 V_M.
+| figure | worst error [%] | limit [%] | unseen judged | unseen failed | tested failed |
+|---|---|---|---|---|---|
+| tau_expac_2f | 1.28 | 5 | 26 | 0 | 0 |
+| tau_expac_10f | 1.08 | 5 | 26 | 0 | 0 |
+| tau_expdc_2f | 1.27 | 5 | 26 | 0 | 0 |
+| tau_expdc_10f | 1.07 | 5 | 26 | 0 | 0 |
 
 Misses of foldscan_schmittloop: no misses.
 
@@ -395,12 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.18 | 53 tested and unseen | 0.154 | 1 | 1 |
-| expAC | left out | - | - | - | 2.54 |
-| expDC | left out | - | - | - | 0.0078 |
-| inversion | left out | - | - | - | 4.88 |
-| Newton | 4.39 | 53 tested and unseen | 0.083 | 0.537 | 0.00295 |
-| direct | left out | - | - | - | - |
+| map + refine | 8.04 | 53 tested and unseen | 0.152 | 1 | 1 |
+| expAC | 11.13 | 27 tested | 0.412 | 2.72 | 2.54 |
+| expDC | no ngspice run | 27 tested | - | - | 0.0078 |
+| inversion | 2.54 | 27 tested, simulated | 0.094 | 0.619 | 4.88 |
+| Newton | 3.49 | 53 tested and unseen | 0.066 | 0.435 | 0.00295 |
+| small-signal model | 385.42 | 53 tested and unseen | 7.272 | 47.9 | - |
+| direct | 11.68 | 26 unseen | 0.449 | 2.96 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -422,17 +593,17 @@ C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):
 
 | Vin [V] | C_int [fF] | at 2 fF [fF] | at 10 fF [fF] | cint_loads [%] | known recovered [fF] | cint_known [%] |
 |---|---|---|---|---|---|---|
-| 0.69 | 2.353 | 2.352 | 2.353 | 0.0634 | 2 | 0.0201 |
-| 0.698 | 2.191 | 2.192 | 2.191 | 0.0284 | 2 | 0.00855 |
-| 0.718 | 2.174 | 2.175 | 2.173 | 0.0804 | 2 | 0.0245 |
+| 0.69 | 2.353 | 2.352 | 2.353 | 0.0633 | 2 | 0.021 |
+| 0.698 | 2.191 | 2.192 | 2.191 | 0.0282 | 2 | 0.00873 |
+| 0.718 | 2.174 | 2.175 | 2.173 | 0.0809 | 2 | 0.0248 |
 | 0.77 | 2.327 | 2.322 | 2.331 | 0.388 | 2.002 | 0.114 |
 | 0.83 | 2.679 | 2.668 | 2.689 | 0.802 | 2.006 | 0.293 |
 | 0.89 | 2.654 | 2.645 | 2.663 | 0.698 | 2.005 | 0.251 |
-| 0.95 | 2.338 | 2.341 | 2.334 | 0.291 | 1.998 | 0.0909 |
-| 1 | 2.193 | 2.196 | 2.19 | 0.265 | 1.998 | 0.0786 |
-| 1.029 | 2.245 | 2.245 | 2.246 | 0.0153 | 2 | 0.00638 |
-| 1.04 | 2.504 | 2.5 | 2.509 | 0.379 | 2.003 | 0.129 |
-| 1.044 | 2.832 | 2.825 | 2.839 | 0.498 | 2.004 | 0.194 |
+| 0.95 | 2.338 | 2.341 | 2.334 | 0.292 | 1.998 | 0.0913 |
+| 1 | 2.193 | 2.196 | 2.19 | 0.264 | 1.998 | 0.078 |
+| 1.029 | 2.245 | 2.245 | 2.246 | 0.0152 | 2 | 0.00643 |
+| 1.04 | 2.504 | 2.5 | 2.509 | 0.381 | 2.003 | 0.129 |
+| 1.044 | 2.832 | 2.825 | 2.839 | 0.498 | 2.004 | 0.196 |
 
 V_M^map at each tested Vin, the refined bracket and the slope there:
 
@@ -485,36 +656,36 @@ foldscan_schmittadj has no loop node: equation 7 of the paper is derived for the
 
 ![V_M^inv - V_M^map of foldscan_schmittadj](inversion_foldscan_schmittadj.png)
 
-Inversion at each tested Vin (p = 1.029662):
+Inversion at each tested Vin with p = 1.029662 and C_L = 10 fF (study.toml). The predicted rate is that of the model's slowest root of (1 - p) N(s) - s C_L D(s).
 
 | Vin [V] | V_M^inv [V] | V_M^inv - V_M^map [mV] | settled | remaining [mV] | rate [1/us] | predicted rate [1/us] | t_run [ns] |
 |---|---|---|---|---|---|---|---|
-| 0.69 | 0.0759 | -0.373 | yes | 0.376 | 7.984 | 8.256 | 618.0 |
-| 0.6915 | 0.0860 | -0.308 | yes | 0.309 | 9.738 | 9.932 | 522.9 |
-| 0.694 | 0.1012 | -0.274 | yes | 0.275 | 11.7 | 11.9 | 443.9 |
-| 0.698 | 0.1237 | -0.246 | yes | 0.247 | 13.96 | 14.06 | 381.9 |
-| 0.705 | 0.1611 | -0.243 | yes | 0.245 | 17.27 | 17.42 | 313.2 |
-| 0.718 | 0.2281 | -0.239 | yes | 0.241 | 23.52 | 23.67 | 234.6 |
-| 0.74 | 0.3390 | -0.231 | yes | 0.233 | 35.48 | 35.64 | 158.6 |
-| 0.77 | 0.4917 | -0.218 | yes | 0.219 | 52.68 | 52.79 | 109.8 |
-| 0.8 | 0.6522 | -0.213 | yes | 0.214 | 68.59 | 68.76 | 87.7 |
-| 0.83 | 0.8025 | -0.213 | yes | 0.215 | 99.21 | 99.34 | 61.5 |
-| 0.86 | 0.9251 | -0.183 | yes | 0.185 | 125 | 124.4 | 46.6 |
-| 0.89 | 1.0367 | -0.178 | yes | 0.178 | 127.9 | 127.6 | 39.2 |
-| 0.92 | 1.1503 | 0.186 | yes | 0.186 | 111.3 | 111.6 | 26.8 |
-| 0.95 | 1.2716 | 0.203 | yes | 0.205 | 87.65 | 88.13 | 56.6 |
-| 0.98 | 1.3997 | 0.224 | yes | 0.226 | 64.95 | 65.22 | 83.7 |
-| 1 | 1.4882 | 0.250 | yes | 0.250 | 50.5 | 50.97 | 110.4 |
-| 1.016 | 1.5618 | 0.262 | yes | 0.263 | 39.41 | 39.73 | 143.4 |
-| 1.029 | 1.6251 | 0.275 | yes | 0.278 | 30.41 | 30.73 | 184.9 |
-| 1.036 | 1.6619 | 0.290 | yes | 0.293 | 24.93 | 25.2 | 223.2 |
-| 1.04 | 1.6849 | 0.322 | yes | 0.324 | 20.76 | 21.02 | 264.0 |
-| 1.0425 | 1.7010 | 0.387 | yes | 0.391 | 16.94 | 17.35 | 314.7 |
-| 1.044 | 1.7122 | 0.485 | yes | 0.484 | 13.63 | 14.2 | 378.0 |
+| 0.69 | 0.0762 | -0.050 | yes | 0.052 | 8.232 | 8.273 | 858.4 |
+| 0.6915 | 0.0863 | -0.042 | yes | 0.042 | 9.917 | 9.946 | 723.2 |
+| 0.694 | 0.1015 | -0.036 | yes | 0.037 | 11.84 | 11.86 | 614.0 |
+| 0.698 | 0.1240 | -0.034 | yes | 0.034 | 14.09 | 14.1 | 522.4 |
+| 0.705 | 0.1613 | -0.033 | yes | 0.033 | 17.4 | 17.43 | 427.9 |
+| 0.718 | 0.2283 | -0.032 | yes | 0.033 | 23.67 | 23.72 | 318.5 |
+| 0.74 | 0.3392 | -0.030 | yes | 0.032 | 35.68 | 35.68 | 214.5 |
+| 0.77 | 0.4918 | -0.029 | yes | 0.030 | 52.84 | 52.81 | 147.6 |
+| 0.8 | 0.6524 | -0.029 | yes | 0.029 | 68.73 | 68.75 | 116.8 |
+| 0.83 | 0.8027 | -0.029 | yes | 0.029 | 99.39 | 99.43 | 81.5 |
+| 0.86 | 0.9253 | -0.026 | yes | 0.026 | 125.1 | 125.1 | 62.3 |
+| 0.89 | 1.0369 | -0.024 | yes | 0.024 | 127.8 | 127.7 | 54.9 |
+| 0.92 | 1.1502 | 0.025 | yes | 0.025 | 111.5 | 111.6 | 44.8 |
+| 0.95 | 1.2715 | 0.027 | yes | 0.028 | 87.97 | 88.04 | 79.3 |
+| 0.98 | 1.3995 | 0.031 | yes | 0.031 | 65.29 | 65.3 | 114.3 |
+| 1 | 1.4880 | 0.033 | yes | 0.034 | 50.85 | 50.9 | 149.9 |
+| 1.016 | 1.5615 | 0.036 | yes | 0.036 | 39.72 | 39.78 | 193.5 |
+| 1.029 | 1.6248 | 0.037 | yes | 0.038 | 30.7 | 30.75 | 249.9 |
+| 1.036 | 1.6616 | 0.040 | yes | 0.040 | 25.22 | 25.27 | 301.7 |
+| 1.04 | 1.6846 | 0.045 | yes | 0.045 | 21.09 | 21.14 | 357.1 |
+| 1.0425 | 1.7007 | 0.053 | yes | 0.054 | 17.35 | 17.43 | 428.1 |
+| 1.044 | 1.7117 | 0.067 | yes | 0.068 | 14.17 | 14.26 | 516.7 |
 
 Unsettled runs: none.
 
-Settle times (t_run, each run sized to settle from its seed): 26.8 ns (Vin 0.92 V) to 618.0 ns (Vin 0.69 V), 22 runs.
+Settle times (t_run, each run sized to settle from its seed): 44.8 ns (Vin 0.92 V) to 858.4 ns (Vin 0.69 V), 22 runs.
 
 ### foldscan_schmittadj: step 5, Newton
 
@@ -568,6 +739,66 @@ V_M^newton (ngspice op, one continuation along Vin) against V_M^map at each test
 
 Fall-offs: none.
 
+### foldscan_schmittadj: small-signal model at V_M^newton
+
+![tau of the model against expAC and direct, foldscan_schmittadj](model_foldscan_schmittadj.png)
+
+The output is held at V_M^newton and an AC sweep gives its admittance H(jw), fitted by N(s)/D(s) in a band from 1/100 to 100 times 1/tau. Each fit, of H and of every loop node's transfer from the output, must keep its worst relative residual in the band under 0.001 (study.toml [model] residual). The model's tau at a load C_L is 1/s of the positive root of N(s) - s C_L D(s), and a loop node's transfer is its voltage per volt at the output at s = 1/tau.
+
+The model at each tested Vin:
+
+| Vin [V] | order | worst residual | band [1/s] | H(0) [uA/V] | DC slope [uA/V] | H(0) error [%] | tau at 2 fF [ps] | tau at 10 fF [ps] | slowest stable root at 2 / 10 fF [1/s] |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.69 | 3 | 0.00046 | 2.24e+06 to 6.36e+10 | 2.7695 | 2.76951 | -0.00043 | 1571 | 4460 | -1.4e+10 / -1.38e+10 |
+| 0.6915 | 3 | 0.00075 | 2.71e+06 to 7.75e+10 | 3.33022 | 3.33025 | -0.00093 | 1290 | 3692 | -1.43e+10 / -1.42e+10 |
+| 0.694 | 3 | 0.00063 | 3.25e+06 to 9.38e+10 | 3.97213 | 3.97459 | -0.062 | 1067 | 3081 | -2.21e+10 / -2.2e+10 |
+| 0.698 | 3 | 0.00015 | 3.88e+06 to 1.13e+11 | 4.72426 | 4.72422 | 0.00098 | 887.2 | 2580 | -8.52e+10 / -8.62e+10 |
+| 0.705 | 4 | 1.2e-07 | 4.8e+06 to 1.4e+11 | 5.83726 | 5.83727 | -0.00019 | 713.8 | 2084 | -1.61e+10 / -1.61e+10 |
+| 0.718 | 3 | 0.00092 | 6.52e+06 to 1.9e+11 | 7.9445 | 7.93733 | 0.09 | 525.8 | 1533 | -3.67e+10 / -3.7e+10 |
+| 0.74 | 4 | 2.4e-05 | 9.78e+06 to 2.83e+11 | 11.9505 | 11.9511 | -0.0049 | 353.6 | 1023 | -2.78e+10 / -2.79e+10 |
+| 0.77 | 4 | 0.00071 | 1.44e+07 to 4.09e+11 | 17.6801 | 17.6926 | -0.071 | 244.2 | 696.8 | -3.63e+10 / -3.64e+10 |
+| 0.8 | 4 | 7.6e-05 | 1.84e+07 to 5.12e+11 | 23.0023 | 23.0022 | 0.00045 | 195.3 | 544.4 | -5.77e+09 / -5.73e+09 |
+| 0.83 | 3 | 0.0008 | 2.62e+07 to 7.13e+11 | 33.2536 | 33.2562 | -0.0075 | 140.3 | 381.6 | -6.94e+10 / -6.66e+10 |
+| 0.86 | 4 | 7.7e-05 | 3.28e+07 to 8.88e+11 | 41.8215 | 41.8218 | -0.00068 | 112.6 | 304.4 | -5.75e+10 / -5.64e+10 |
+| 0.89 | 4 | 0.00011 | 3.37e+07 to 9.2e+11 | 42.7223 | 42.7225 | -0.00036 | 108.7 | 296.4 | -4.63e+10 / -4.57e+10 |
+| 0.92 | 4 | 0.00014 | 2.98e+07 to 8.29e+11 | 37.334 | 37.3342 | -0.00059 | 120.6 | 335.1 | -3.64e+10 / -3.63e+10 |
+| 0.95 | 4 | 0.00021 | 2.39e+07 to 6.79e+11 | 29.4758 | 29.4754 | 0.0014 | 147.3 | 418.5 | -2.56e+10 / -2.58e+10 |
+| 0.98 | 4 | 0.00093 | 1.79e+07 to 5.16e+11 | 21.8683 | 21.8885 | -0.092 | 193.7 | 559.1 | -1.5e+10 / -1.51e+10 |
+| 1 | 4 | 0.0007 | 1.4e+07 to 4.06e+11 | 17.0482 | 17.05 | -0.011 | 246.1 | 715 | -1.48e+10 / -1.49e+10 |
+| 1.016 | 4 | 0.00029 | 1.09e+07 to 3.18e+11 | 13.3231 | 13.3231 | -0.00027 | 314.7 | 914.9 | -1.24e+10 / -1.24e+10 |
+| 1.029 | 4 | 9e-05 | 8.41e+06 to 2.43e+11 | 10.297 | 10.297 | -0.00021 | 412.2 | 1189 | -1.1e+10 / -1.1e+10 |
+| 1.036 | 4 | 3.3e-05 | 6.85e+06 to 1.94e+11 | 8.45902 | 8.45903 | -5.2e-05 | 514.5 | 1461 | -1.02e+10 / -1.01e+10 |
+| 1.04 | 4 | 1.2e-05 | 5.66e+06 to 1.57e+11 | 7.07346 | 7.07372 | -0.0037 | 636 | 1768 | -9.97e+09 / -9.84e+09 |
+| 1.0425 | 4 | 3.9e-06 | 4.6e+06 to 1.25e+11 | 5.82773 | 5.8282 | -0.0079 | 800.9 | 2176 | -1.01e+10 / -9.87e+09 |
+| 1.044 | 4 | 1.3e-06 | 3.71e+06 to 9.88e+10 | 4.76652 | 4.76719 | -0.014 | 1012 | 2693 | -1.03e+10 / -1e+10 |
+
+The model is fitted at the 21 unseen Vin too, where the direct runs are sized by its tau, and none of these fits failed. Over all 43 Vin the worst residual is 0.00093 and the worst H(0) error is 0.092 %.
+
+Checks of the model (rows model_slope and model_pz of signoff/foldscan.toml):
+
+| figure | at | reference | model | error [%] | limit [%] |
+|---|---|---|---|---|---|
+| model_slope | tested Vin, worst at 0.98 V | DC slope 21.8885 uA/V | H(0) 21.8683 uA/V | -0.092 | 1 |
+| model_pz | Vin 0.86 V, 10 fF | .pz tau 304.42 ps | tau 304.42 ps | 0.0001 | 1 |
+
+The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 661 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -5.634e+10 1/s, and the model's at -5.635e+10 1/s.
+
+On a single-node cell the output's capacitance near DC, -dH/ds at s = 0, is the C_int that the transients measure. The two at each Vin where C_int is measured:
+
+| Vin [V] | -dH/ds(0) [fF] | C_int [fF] | ratio |
+|---|---|---|---|
+| 0.69 | 2.354 | 2.353 | 1.0007 |
+| 0.698 | 2.191 | 2.191 | 0.9996 |
+| 0.718 | 2.175 | 2.174 | 1.0005 |
+| 0.77 | 2.32 | 2.327 | 0.9971 |
+| 0.83 | 2.702 | 2.679 | 1.0086 |
+| 0.89 | 2.676 | 2.654 | 1.0082 |
+| 0.95 | 2.33 | 2.338 | 0.9966 |
+| 1 | 2.186 | 2.193 | 0.9970 |
+| 1.029 | 2.246 | 2.245 | 1.0001 |
+| 1.04 | 2.514 | 2.504 | 1.0037 |
+| 1.044 | 2.848 | 2.832 | 1.0055 |
+
 ### foldscan_schmittadj: proof, the methods against each other
 
 ![V_M differences between the methods, foldscan_schmittadj](proof_foldscan_schmittadj.png)
@@ -577,25 +808,23 @@ The histograms in numbers (tested Vin; V_M of the map, inversion and Newton as c
 | difference | Vin compared | Vin without a value | min [mV] | median [mV] | max [mV] |
 |---|---|---|---|---|---|
 | V_M^map - V_M^newton | 22 | 0 | -0.0010 | 0.0000 | 0.0009 |
-| V_M^inv - V_M^newton | 22 | 0 | -0.3741 | -0.1807 | 0.4856 |
-| V_M^map - V_M^inv | 22 | 0 | -0.4847 | 0.1807 | 0.3732 |
-| V_M^expAC - V_M^newton, 2fF | 22 | 0 | -0.0424 | 0.0019 | 0.0649 |
-| V_M^expAC - V_M^newton, 10fF | 22 | 0 | -0.0417 | 0.0024 | 0.0581 |
+| V_M^inv - V_M^newton | 22 | 0 | -0.0514 | -0.0249 | 0.0676 |
+| V_M^map - V_M^inv | 22 | 0 | -0.0668 | 0.0249 | 0.0504 |
+| V_M^expAC - V_M^newton, 2fF | 22 | 0 | -0.0425 | 0.0019 | 0.0647 |
+| V_M^expAC - V_M^newton, 10fF | 22 | 0 | -0.0418 | 0.0024 | 0.0580 |
 | V_M^expDC - V_M^newton, 2fF | 22 | 0 | -0.0504 | -0.0029 | 0.0417 |
 | V_M^expDC - V_M^newton, 10fF | 22 | 0 | -0.0504 | -0.0029 | 0.0417 |
 
-vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.486 mV, limit 5 mV; methods compared: inversion, map, newton; points excused: none.
+vm_spread (compare.vm_spread, worst pairwise V_M difference over the tested Vin): 0.068 mV, limit 5 mV; methods compared: inversion, map, newton.
 
 Tau gates (compare.gates): the error of each method's published tau(Vin) against the direct runs at the unseen Vin.
 
-| figure | worst error [%] | limit [%] | unseen judged | unseen failed | unseen named, excused | tested named, left out | tested failed |
-|---|---|---|---|---|---|---|---|
-| tau_expac_2f | 1.23 | 5 | 21 | 0 | 0 | 0 | 0 |
-| tau_expac_10f | 1.52 | 5 | 21 | 0 | 0 | 0 | 0 |
-| tau_expdc_2f | 1.13 | 5 | 21 | 0 | 0 | 0 | 0 |
-| tau_expdc_10f | 1.33 | 5 | 21 | 0 | 0 | 0 | 0 |
-
-Points of foldscan_schmittadj named on signoff/pending: 0 tau, 0 V_M.
+| figure | worst error [%] | limit [%] | unseen judged | unseen failed | tested failed |
+|---|---|---|---|---|---|
+| tau_expac_2f | 1.23 | 5 | 21 | 0 | 0 |
+| tau_expac_10f | 1.52 | 5 | 21 | 0 | 0 |
+| tau_expdc_2f | 1.14 | 5 | 21 | 0 | 0 |
+| tau_expdc_10f | 1.33 | 5 | 21 | 0 | 0 |
 
 Misses of foldscan_schmittadj: no misses.
 
@@ -603,12 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 9.15 | 43 tested and unseen | 0.213 | 1 | 1 |
-| expAC | 14.59 | 22 tested | 0.663 | 3.11 | 0.643 |
+| map + refine | 8.34 | 43 tested and unseen | 0.194 | 1 | 1 |
+| expAC | 9.34 | 22 tested | 0.425 | 2.19 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 1.99 | 22 tested, simulated | 0.091 | 0.426 | 1.23 |
-| Newton | 3.31 | 43 tested and unseen | 0.077 | 0.362 | 0.00235 |
-| direct | 14.18 | 21 unseen | 0.675 | 3.17 | - |
+| inversion | 2.20 | 22 tested, simulated | 0.100 | 0.515 | 1.23 |
+| Newton | 2.53 | 43 tested and unseen | 0.059 | 0.303 | 0.00235 |
+| small-signal model | 457.63 | 43 tested and unseen | 10.642 | 54.9 | - |
+| direct | 10.11 | 21 unseen | 0.482 | 2.48 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -616,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 3.08 s.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 26.33 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -624,11 +854,300 @@ From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE =
 | V_M^map | 0.881017 V |
 | V_M^newton | 0.881017 V, V_M^map - V_M^newton = 0.08 uV |
 | A^2 | 137.5 |
-| product of the inverters' slopes | 137.5, 0.00224 % from A^2 (limit: no row) |
-| C_int | failed: the transient has 0 points in the C_int window; it needs 10 |
-| tau (expAC) | not measured: MeasureError: C_int of the hold loop: the transient has 0 points in the C_int window; it needs 10 |
-| inversion | not run: MeasureError: C_int of the hold loop: the transient has 0 points in the C_int window; it needs 10 |
+| product of the inverters' slopes | 137.5, 0.00224 % from A^2 (limit: 5 %) |
 
-Misses in hold:
-- the study stopped before the tau of the loop: MeasureError: C_int of the hold loop: the transient has 0 points in the C_int window; it needs 10
+The small-signal model at V_M^newton:
+
+| V_M [V] | order | worst residual | band [1/s] | H(0) [uA/V] | DC slope [uA/V] | H(0) error [%] | tau at 2 fF [ps] | tau at 10 fF [ps] | slowest stable root at 2 / 10 fF [1/s] | x at s = 1/tau, 2 / 10 fF | y at s = 1/tau, 2 / 10 fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.881017 | 6 (x 5, y 5) | 0.00011 | 1.79e+08 to 2.71e+12 | 2270.97 | 2270.97 | 0.00025 | 36.86 | 55.73 | -3.78e+10 +/- 4.37e+10j / -2.57e+10 +/- 2.64e+10j | 0.304 / 0.391 | -0.688 / -1.28 |
+
+Checks of the model (rows model_slope, model_pz and model_known of signoff/foldscan.toml):
+
+| figure | at | reference | model | error [%] | limit [%] |
+|---|---|---|---|---|---|
+| model_slope | V_M^newton | DC slope 2270.97 uA/V | H(0) 2270.97 uA/V | 0.00025 | 1 |
+| model_pz | V_M^newton, 10 fF | .pz tau 55.725 ps | tau 55.725 ps | -3.1e-05 | 1 |
+| model_known | V_M^newton, 10 fF | added 2 fF | recovered 1.9945 fF | 0.28 | 5 |
+
+The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 419 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -2.568e+10 1/s, and the model's at -2.568e+10 1/s. The direct runs of the known capacitor give a tau of 55.54 ps bare and 59.1 ps with it. The model's tau(C_L) converts each tau to a load, and the two loads differ by the recovered capacitance.
+
+tau at each load, from expAC (released at the refined bracket's ends), expDC (the model's tau) and the direct runs from V_M^newton, every run started on the model's unstable eigenvector:
+
+| C_L [fF] | expAC [ps] | expDC [ps] | direct [ps] | expAC error [%] | expDC error [%] |
+|---|---|---|---|---|---|
+| 2 | 36.632 | 36.865 | 36.647 | -0.04 | 0.594 |
+| 10 | 55.557 | 55.725 | 55.544 | 0.0225 | 0.326 |
+
+The errors are against direct. Rows tau_expac_LOAD_dlatchhold and tau_expdc_LOAD_dlatchhold limit them to 5 %.
+
+The inversion, with p from A^2 and C_L = 10 fF:
+
+| p | V_M^inv [V] | V_M^inv - V_M^map [uV] | V_M^inv - V_M^newton [uV] | settled | remaining [mV] | rate [1/us] | predicted rate [1/us] |
+|---|---|---|---|---|---|---|---|
+| 1.001825 | 0.881050 | 32.8 | 32.9 | yes | 0.033 | 467.4 | 468.5 |
+
+vm_spread, the widest gap between V_M^map, V_M^newton and V_M^inv, is 0.0329 mV (limit: 5 mV).
+
+The single-node C_int is still measured here, as a finding that no gate uses. An added 2 fF comes back with an error of 463 % (cint_known), and the C_int values of the two loads differ by 54.3 % (cint_loads), because the loop nodes x and y lag the output and no one output capacitance describes the loop. Its value is 49.9 fF with the 2 fF load and 87.2 fF with the 10 fF load.
+
+Misses in hold: no misses.
+
+## Latch skew sweeps
+
+Each latch is swept at its loads (study.toml [latches.CELL]) with D rising and falling. A sweep is one ngspice process. It finds the window centre Tc by bisection, then moves D to Tc +/- Delta T on both sides, with Delta T from 1 ps down to 1e-24 s (2 runs a decade), and adds the check skews, which no fit uses, and a normal run. tr runs from the clock's 50 % point to the output's last crossing of 90 % (rising) or 10 % (falling) of VDD. The right side (D before Tc) takes the new level and the left side (D after Tc) keeps the old one. Each side has its own fit tr = tau ln(T0 / Delta T), and T0 of the window is the sum of the sides' T0.
+
+In the tables below, Tc is the skew of D before the closing clock edge at the centre of the window, and tr0 is tr of the normal run 20 ps past it. A side's floor is the first Delta T, going down the list, where tr gains less than 80 % of its median gain a decade (none: every decade gains enough). The fits use the metastable runs at Delta T of fit_limit and more, which is 100 times the higher floor. A check skew's error is |predicted - measured tr| as a share of its allowance, the larger of 5 % of tr and 2 ps, so 1 uses the whole allowance. The .meas column compares tr of the run nearest Delta T = 1e-16 s on the right side with the deck's own .meas of it.
+
+In the plots of tr against Delta T, each row of panels is a load and each column a D direction. Filled markers are the right side (D before Tc, the new level taken) and open markers the left side (D after Tc, the old level kept). Circles are metastable runs, squares normal runs and crosses runs that ended on the other side's level. The lines are each side's fit over the runs it uses, the stars the check skews, the dotted vertical line fit_limit and the dotted horizontal line tr0. Runs that show no change or end censored have no tr and are marked along the bottom of the panel.
+
+A flop's master is swept in this way with CLK held high after the closing edge, and its slave again with CLK falling while the master still hangs. Its section adds the slave loop's small-signal model. The dynamic latch has no loop and so no window centre. Its sweeps find the region boundaries TC1 and TC2 instead, and its section says how they run and how to read them.
+
+## foldscan_dlatch: skew study
+
+From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5 characterised loads and the unseen load of 15 fF with D rising and falling. Its figures are judged by the rows NAME_dlatch of signoff/foldscan.toml.
+
+| figure | value | limit |
+|---|---|---|
+| tr_predict | 0.17 | 1 |
+| tr_meas | 1.75e-05 % | 1 % |
+| load_predict | 0.535 | 1 |
+| model_tau | 1.05 % | 5 % |
+
+| C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 48.5 |
+| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 50.1 |
+| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 50.7 |
+| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 49.9 |
+| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 50.2 |
+| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 49.4 |
+| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 44.5 |
+| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 56.2 |
+| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 54.4 |
+| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 54.2 |
+| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 56.7 |
+| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 50.3 |
+
+Failed runs: none.
+
+![tr against Delta T, foldscan_dlatch](skew_foldscan_dlatch.png)
+
+![check skew errors, foldscan_dlatch](checks_foldscan_dlatch.png)
+
+The histogram holds the 96 check skews of 12 sweeps, as shares of their allowance.
+
+Every side of every sweep shows its hang at the output from the top of the Delta T list on.
+
+### foldscan_dlatch: tau and T0 against load
+
+![tau and T0 against load, foldscan_dlatch](loads_foldscan_dlatch.png)
+
+Each side's tau and T0 are drawn at the characterised loads with the ln-load curves (PCHIP of ln tau and ln T0 against ln C_L) through them. Diamonds mark the sweep at the unseen load, which no fit saw. The dashed black line is the tau of the hold loop's small-signal model.
+
+At 15 fF the curves give each side's tau and T0, beside the sweep's own fits:
+
+| D / side | tau of the curves [ps] | tau of the sweep [ps] | difference [%] | T0 of the curves [ps] | T0 of the sweep [ps] | difference [%] |
+|---|---|---|---|---|---|---|
+| rise/right | 63.96 | 64.01 | -0.08 | 448.5 | 499.4 | -10.2 |
+| rise/left | 63.97 | 64.05 | -0.13 | 106.6 | 118.3 | -9.9 |
+| fall/right | 63.88 | 63.98 | -0.15 | 43.05 | 54.64 | -21.2 |
+| fall/left | 63.99 | 64.06 | -0.10 | 172.9 | 223.8 | -22.8 |
+
+The tr these curves predict at the check skews of the 15 fF sweep, against the tr measured there (row load_predict: the worst error, as a share of the same allowance):
+
+| D | side | Delta T [s] | measured tr [ps] | predicted tr [ps] | error |
+|---|---|---|---|---|---|
+| rise | right | 5.6e-15 | 730.4 | 722.1 | 0.225 |
+| rise | right | 1.78e-16 | 950.8 | 942.7 | 0.169 |
+| rise | right | 5.6e-18 | 1172 | 1164 | 0.132 |
+| rise | right | 1.78e-19 | 1392 | 1385 | 0.11 |
+| rise | left | 5.6e-15 | 637.6 | 630.4 | 0.227 |
+| rise | left | 1.78e-16 | 858.8 | 851 | 0.181 |
+| rise | left | 5.6e-18 | 1080 | 1072 | 0.148 |
+| rise | left | 1.78e-19 | 1301 | 1293 | 0.131 |
+| fall | right | 5.6e-15 | 587 | 571.6 | 0.524 |
+| fall | right | 1.78e-16 | 807.8 | 791.9 | 0.394 |
+| fall | right | 5.6e-18 | 1030 | 1013 | 0.327 |
+| fall | right | 1.78e-19 | 1251 | 1233 | 0.28 |
+| fall | left | 5.6e-15 | 679.7 | 661.5 | 0.535 |
+| fall | left | 1.78e-16 | 900 | 882.2 | 0.395 |
+| fall | left | 5.6e-18 | 1121 | 1104 | 0.316 |
+| fall | left | 1.78e-19 | 1342 | 1324 | 0.259 |
+
+The skew fits' tau (the mean over sides and directions) against the hold loop's small-signal model at the same load (row model_tau: the worst difference):
+
+| C_L [fF] | tau of the sweeps [ps] | tau of the model [ps] | difference [%] |
+|---|---|---|---|
+| 0.5 | 30.86 | 31.19 | 1.05 |
+| 1.30797 | 34.13 | 34.44 | 0.90 |
+| 3.42157 | 40.89 | 41.17 | 0.66 |
+| 8.95062 | 53.58 | 53.75 | 0.31 |
+| 15 (unseen) | 64.03 | 64.18 | 0.23 |
+| 23.4143 | 75.95 | 76.11 | 0.21 |
+
+## sky130_fd_sc_hd__dlxtp_1: skew study
+
+From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1 at tt, swept at 2 characterised loads with D rising and falling. Its figures are judged by the rows NAME_dlxtp_1 of signoff/kitcells.toml.
+
+| figure | value | limit |
+|---|---|---|
+| tr_predict | 0.949 | 1 |
+| tr_meas | 8.47e-06 % | 1 % |
+| load_moves | 0.205 | 1 |
+
+| C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 81.7 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 80.0 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 75.9 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 72.0 |
+
+Failed runs: none.
+
+![tr against Delta T, sky130_fd_sc_hd__dlxtp_1](skew_sky130_fd_sc_hd__dlxtp_1.png)
+
+![check skew errors, sky130_fd_sc_hd__dlxtp_1](checks_sky130_fd_sc_hd__dlxtp_1.png)
+
+The histogram holds the 32 check skews of 4 sweeps, as shares of their allowance.
+
+The output hides a short hang on some sides, because it stays at its level until the latch inside has hung for a while. At 0.5 fF with D rising, the left side shows only from tr = 181 ps on; at 0.5 fF with D falling, the left side shows only from tr = 349 ps on; at 23.4143 fF with D rising, the left side shows only from tr = 597 ps on. The runs of these sides at larger Delta T show no change at the output. At 23.4143 fF with D falling, the left side has no window. None of the runs of such a side at fit_limit or above moves the output, so its T0 is 0.
+
+### sky130_fd_sc_hd__dlxtp_1: tau at its two loads
+
+| C_L [fF] | tau rise [ps] | tau fall [ps] | tau [ps] | spread of the sides [ps] |
+|---|---|---|---|---|
+| 0.5 | 43.23 | 45.15 | 44.19 | 4.28 |
+| 23.4143 | 43.12 | 40.76 | 41.94 | 11 |
+
+Between 0.5 and 23.4143 fF, tau moves 2.25 ps, which is 0.205 times the widest spread of the fits (11 ps). The spread of a sweep is how far apart its two sides put tau, or the fit's worst residual where one side has no window. Row load_moves limits the ratio to 1.
+
+## foldscan_dlatchdyn: skew study
+
+From build/study/tt/foldscan_dlatchdyn_skew.json: foldscan_dlatchdyn at tt, a dynamic latch swept at 1 load (3.42157 fF) with D rising and falling. Its figures are judged by the rows NAME_dlatchdyn of signoff/foldscan.toml.
+
+| figure | value | limit |
+|---|---|---|
+| tr_predict | 0.585 | 1 |
+| tr_meas | 7.43e-06 % | 1 % |
+| tc_agree | 0.0407 | 1 |
+
+The latch stores D as charge on its switch node, which drives the output inverter (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 3.1). The inverter's DC transfer from node x gives the unity-gain points V_TIL and V_TIH and the levels of x where the output passes 90 % and 10 % of VDD. An AC sweep into D, read as a resistor in series with a capacitor, gives the switch's R_eff and the node's C_X.
+
+| quantity | value |
+|---|---|
+| VDD [V] | 1.8 |
+| V_TIL [V] | 0.7482 |
+| output at V_TIL [V] | 1.7463 |
+| V_TIH [V] | 1.0005 |
+| output at V_TIH [V] | 0.0768 |
+| x where the output passes 90 % of VDD [V] | 0.8099 |
+| x where the output passes 10 % of VDD [V] | 0.9511 |
+| R_eff [kOhm] | 25.51 |
+| C_X [fF] | 4.517 |
+| R_eff C_X [ps] | 115.2 |
+
+Each sweep finds TC1, where the output just leaves its old level, and TC2, where it just reaches the new one, by bisection on the output's final level. A map of runs across the four regions then gives them again, where the switch node's held level passes the levels at which the output crosses 90 % and 10 % of VDD. The agreement is the larger of the two distances as a share of the larger of 1 % of TC and 2 ps (row tc_agree takes the worst). Equation 3 of section 3.2 estimates TC1 and TC2 from R_eff C_X for a switch that is one resistor and opens at once. It takes V_TIL and V_TIH, the unity-gain points, where the measured boundaries take the node levels of the output's 90 % and 10 % crossings. No row judges it, so it stands here as a figure only. Delta T_1 = TC2 - TC1 drops any offset common to both boundaries, so compare that column first.
+
+| C_L [fF] | D | TC1 bisection [ps] | TC1 map [ps] | TC2 bisection [ps] | TC2 map [ps] | agreement | Delta T_1 [ps] | TC1 RC [ps] | TC2 RC [ps] | Delta T_1 RC [ps] |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3.42157 | rise | 0.6531 | 0.6884 | 5.093 | 5.12 | 0.0177 | 4.44 | 61.9 | 93.5 | 31.6 |
+| 3.42157 | fall | 5.855 | 5.899 | 9.473 | 9.392 | 0.0407 | 3.618 | 67.66 | 101.1 | 33.48 |
+
+On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1e-12 s down to 1e-14 s (4 runs a decade), and fits Delta T_2 = A exp(-tr / tau) (section 3.2, equation 5) to the runs that end in region 3. The window is then Delta T(tr) = TC2 - TC1 + A exp(-tr / tau) (equation 6). The check skews, which no fit uses, judge the fit as for the static latches (row tr_predict), and tr0 is tr of the normal run 60 ps past TC2.
+
+| C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 25.3 |
+| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 23.9 |
+
+Failed runs: none.
+
+![tr against T, foldscan_dlatchdyn](regions_foldscan_dlatchdyn.png)
+
+Each panel is one sweep, every run drawn at its T and coloured by its region (section 3.2). Region-1 runs whose output never left its old level are drawn at tr = 0, as the paper's figure 13 draws them. A region-2 run ends between the output's thresholds, so tr is longer than the run and is not known. It is drawn as a triangle along the top of the panel, and the shaded band spans TC1 to TC2 of the bisections. Solid vertical lines are TC1 and TC2 by bisection and dashed ones the same from the map. Stars are the check skews. The region-3 runs crowd within a picosecond above TC2, where tr rises steeply, and the next plot spreads them out.
+
+![Delta T_2 against tr, foldscan_dlatchdyn](delta_foldscan_dlatchdyn.png)
+
+Delta T_2 = T - TC2 of the region-3 list against its tr, like the paper's figure 14a, a panel per load. Filled markers are the runs of the fit and open ones runs it leaves out. The lines are A exp(-tr / tau) over the fitted runs and the stars the check skews.
+
+## sky130_fd_sc_hd__dfrtp_1: skew study
+
+From build/study/tt/sky130_fd_sc_hd__dfrtp_1_skew.json: sky130_fd_sc_hd__dfrtp_1 at tt, a master-slave flop swept at 1 load (3.42157 fF) with D rising and falling. Its figures are judged by the rows NAME_dfrtp_1 of signoff/kitcells.toml.
+
+| figure | value | limit |
+|---|---|---|
+| tr_predict | 0.101 | 1 |
+| tr_meas | 5.54e-06 % | 1 % |
+| slave_tau | 1.99 % | 5 % |
+
+Failed runs: none.
+
+### dfrtp_1: master
+
+The master's sweeps hold CLK high through every run, so the slave passes the master's level on and only the master resolves. They run, and are read, as the static latches' sweeps are, and rows tr_predict and tr_meas come from them alone.
+
+| C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 121.9 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 106.9 |
+
+![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
+
+![check skew errors, sky130_fd_sc_hd__dfrtp_1 master](checks_sky130_fd_sc_hd__dfrtp_1.png)
+
+The histogram holds the 16 check skews of 2 sweeps, as shares of their allowance.
+
+At 3.42157 fF with D rising, the left side has no window; at 3.42157 fF with D falling, the left side has no window. None of the runs of such a side at fit_limit or above moves the output, so its T0 is 0.
+
+The master's tau (the mean of its sides) and T0 (their sum) of each sweep, and the means over D rising and falling that the MTBF below takes:
+
+| C_L [fF] | D | tau [ps] | T0 [ps] |
+|---|---|---|---|
+| 3.42157 | rise | 44.84 | 847.5 |
+| 3.42157 | fall | 43.93 | 1391 |
+| 3.42157 | mean | 44.38 | 1119 |
+
+### dfrtp_1: slave
+
+The slave's tau comes twice. The small-signal model of its loop in hold (CLK low), with the flop's load on Q, gives one. The other is the mean over sides and D directions of the sweeps whose CLK falls 200 ps after the closing edge, while the master still hangs. Row slave_tau takes the worst difference between them. The slave sweeps' check skews and .meas are shown below but judge nothing.
+
+| C_L [fF] | tau of the model [ps] | tau rise [ps] | tau fall [ps] | tau of the sweeps [ps] | difference [%] |
+|---|---|---|---|---|---|
+| 3.42157 | 51.9 | 51.87 | 54 | 52.93 | 1.99 |
+
+| C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 116.4 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 114.6 |
+
+![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
+
+## Latch MTBF
+
+MTBF = 1 / (f_D f_CK Delta T(tr)), where Delta T(tr) is the width of the window that a resolving time tr leaves, and tr = 1 / (2 f_CK) - t_S (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5, equations 11 and 12). Here the data toggles at 1/16 of the clock and t_S = 0.5 ns. Each cell takes the formula of its mode:
+
+| mode | cells | formula | basis |
+|---|---|---|---|
+| static latch | foldscan_dlatch, sky130_fd_sc_hd__dlxtp_1 | Delta T(tr) = the sum over the window's sides of T0 exp(-tr / tau), the mean of D rising and falling (T0 and tau window) | section 5, equations 11 to 13 |
+| dynamic latch | foldscan_dlatchdyn | Delta T(tr) = TC2 - TC1 + A exp(-tr / tau), the mean of D rising and falling, never below TC2 - TC1 however long tr | section 5, equations 14 and 18 |
+| flop | sky130_fd_sc_hd__dfrtp_1 | MTBF = exp(T_high / tau_master + (T_low - t_S) / tau_slave) / (T0 f_CK f_D), T_high = T_low = 1 / (2 f_CK) | the master resolves while CLK is high and the slave while it is low, less the setup |
+
+Each cell is taken at up to three of its characterised loads (the first, middle and last), with the fits of its sweeps at each load. The flop's T0 and tau_master are the means over D rising and falling of its master's fits, and tau_slave is the slave loop's small-signal model at the same load. A load where a sweep or the slave's model failed has no curve. The paper's static latch (T0 = 3.9576 ns, tau = 0.18392 ns, section 5) and its dynamic latch (TC1 = 0.05722 ns, TC2 = 0.11655 ns, A = 0.59903 ns, tau = 0.15014 ns, section 4) are drawn in black as references for the shape of the curves.
+
+![MTBF against clock frequency](mtbf.png)
+
+| latch and load | MTBF at 100 MHz [s] | MTBF at 200 MHz [s] |
+|---|---|---|
+| foldscan_dlatch, 0.5 fF | 5.69e+58 | 1.02e+23 |
+| foldscan_dlatch, 3.42157 fF | 9.34e+42 | 8.11e+15 |
+| foldscan_dlatch, 23.4143 fF | 7.66e+19 | 9.69e+04 |
+| sky130_fd_sc_hd__dlxtp_1, 0.5 fF | 6.43e+38 | 1.85e+14 |
+| sky130_fd_sc_hd__dlxtp_1, 23.4143 fF | 2.08e+37 | 2.59e+13 |
+| foldscan_dlatchdyn, 3.42157 fF | 0.000397 | 9.93e-05 |
+| sky130_fd_sc_hd__dfrtp_1, 3.42157 fF | 5.43e+80 | 5.63e+34 |
+| the paper's static latch | 1.71e+04 | 0.00534 |
+| the paper's dynamic latch | 2.7e-05 | 6.74e-06 |
+
+The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flop's master resolves for T_high and its slave for T_low - t_S, 5 ns and 4.5 ns at 100 MHz and 2.5 ns and 2 ns at 200 MHz.
 
