@@ -133,21 +133,25 @@ def fit(s, h, degree_n, degree_d, scale, bound=0.0, iterations=30, rounds=30):
         return first
     second = normalised(Rational(*refine(x, h, first.numerator, first.denominator), scale))
     best = min((first, second), key=lambda rational: worst_residual(rational, s, h))
-    if worst_residual(best, s, h) < bound:
+    if worst_residual(best, s, h) < bound or rounds < 2:
         return best
     third = normalised(Rational(*refine(x, h, best.numerator, best.denominator, rounds), scale))
     return min((best, third), key=lambda rational: worst_residual(rational, s, h))
 
 
-def lowest_order(s, h, bound, scale, orders, extra):
-    """The fit of lowest order whose worst relative residual is under bound; (rational, order, residual)."""
+def lowest_order(s, h, bound, scale, orders, extra, rounds=30):
+    """The fit of lowest order whose worst relative residual is under bound; (rational, order, residual).
+
+    Lawson's reweighting costs some thirty refinements a fit, so the orders are first tried
+    without it, and only if none reaches the bound are they tried again with it."""
     residuals = []
-    for order in orders:
-        rational = fit(s, h, order, order - extra, scale, bound)
-        residual = worst_residual(rational, s, h)
-        residuals.append(f"{order}: {residual:.2g}")
-        if residual < bound:
-            return rational, order, residual
+    for reweight in (0, rounds):
+        for order in orders:
+            rational = fit(s, h, order, order - extra, scale, bound, rounds=reweight)
+            residual = worst_residual(rational, s, h)
+            residuals.append(f"{order}{' reweighted' if reweight else ''}: {residual:.2g}")
+            if residual < bound:
+                return rational, order, residual
     raise MeasureError(f"no fit reaches the residual bound {bound:g} by order {orders[-1]} ({', '.join(residuals)})")
 
 

@@ -137,20 +137,26 @@ def test_residual_bound_decides_the_order():
     s = 1j * omega
     h = response(s, ((0.02e-4, 3e9),))
     scale = math.sqrt(omega[0] * omega[-1])
-    residual = admittance.worst_residual(admittance.fit(s, h, 1, 0, scale), s, h)
-    assert residual == pytest.approx(0.0086014, rel=1e-4)
+    plain = admittance.worst_residual(admittance.fit(s, h, 1, 0, scale, rounds=0), s, h)
+    reweighted = admittance.worst_residual(admittance.fit(s, h, 1, 0, scale), s, h)
+    assert plain == pytest.approx(0.0113876, rel=1e-4)
+    assert reweighted == pytest.approx(0.0086014, rel=1e-4)
 
-    # just above: order 1
-    rational, order, found = admittance.lowest_order(s, h, residual * (1 + 1e-6), scale, range(1, 3), 1)
-    assert order == 1 and found == residual
+    # just above the plain fit: order 1
+    rational, order, found = admittance.lowest_order(s, h, plain * (1 + 1e-6), scale, range(1, 3), 1)
+    assert order == 1 and found == plain
 
-    # just below: order 2
-    rational, order, found = admittance.lowest_order(s, h, residual * (1 - 1e-6), scale, range(1, 3), 1)
+    # just below it: order 2 without reweighting comes first
+    rational, order, found = admittance.lowest_order(s, h, plain * (1 - 1e-6), scale, range(1, 3), 1)
     assert order == 2 and found < 1e-9
 
-    # just below, order 1 only
+    # just below it, order 1 only: the reweighted fit
+    rational, order, found = admittance.lowest_order(s, h, plain * (1 - 1e-6), scale, range(1, 2), 1)
+    assert order == 1 and found == pytest.approx(reweighted, rel=1e-12)
+
+    # just below the reweighted fit, order 1 only
     with pytest.raises(MeasureError, match="no fit reaches"):
-        admittance.lowest_order(s, h, residual * (1 - 1e-6), scale, range(1, 2), 1)
+        admittance.lowest_order(s, h, reweighted * (1 - 1e-6), scale, range(1, 2), 1)
 
 
 # growth root checks
