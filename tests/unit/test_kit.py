@@ -66,3 +66,67 @@ def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.kit_root()
+
+
+@pytest.fixture(scope="module")
+def text(tt):
+    return kit.liberty_text(tt)
+
+
+def test_liberty_units_conditions_and_driver(liberty):
+    assert liberty["capacitive_load_unit"] == [1.0, "pf"]
+    assert liberty["leakage_power_unit"] == "1nW" and liberty["current_unit"] == "1mA"
+    assert liberty["operating_conditions"] == {"process": 1.0, "voltage": 1.8, "temperature": 25.0}
+    assert liberty["voltage_map"]["VPWR"] == 1.8 and liberty["voltage_map"]["VGND"] == 0.0
+    waveform = liberty["driver_waveform"]
+    assert waveform["name"] == "ramp" and waveform["voltages"] == [0.0, 0.5, 1.0]
+
+    # a straight ramp whose 20 to 80 % time is the slew: full swing in slew / 0.6
+    for slew, times in zip(waveform["slews"], waveform["times"]):
+        assert times[2] == pytest.approx(slew / 0.6, rel=1e-6)
+
+
+def test_a_truncated_liberty_fails(tt, text):
+    print("header cut before its first cell")
+    with pytest.raises(kit.KitError, match="cut short"):
+        kit.liberty_header(tt, text=text[:3000])
+
+
+def test_a_garbled_liberty_fails(tt, text):
+    garbled = text.replace('time_unit : "1ns";', 'time_unit : "1ns" {;', 1)
+    assert garbled != text
+    with pytest.raises(kit.KitError, match="does not parse"):
+        kit.liberty_header(tt, text=garbled)
+
+
+def test_a_liberty_without_a_threshold_fails(tt, text):
+    lacking = text.replace("slew_upper_threshold_pct_rise :  80.00000000;", "", 1)
+    assert lacking != text
+    with pytest.raises(kit.KitError, match="no slew_upper_threshold_pct_rise"):
+        kit.liberty_header(tt, text=lacking)
+
+
+def test_a_threshold_that_is_no_number_fails(tt, text):
+    garbled = text.replace("input_threshold_pct_rise : 50.000000000;", 'input_threshold_pct_rise : "half";', 1)
+    with pytest.raises(kit.KitError, match="not a number"):
+        kit.liberty_header(tt, text=garbled)
+
+
+def test_kit_cell_tables_of_dlxtp_1(tt, text):
+    tables = kit.cell_tables(kit.kit_cell(tt, "sky130_fd_sc_hd__dlxtp_1", text=text))
+    kinds = {(t["pin"], t["related"], t["timing_type"], t["table"]) for t in tables}
+    assert ("Q", "D", "combinational", "cell_rise") in kinds
+    assert ("Q", "GATE", "rising_edge", "fall_transition") in kinds
+    assert ("D", "GATE", "setup_falling", "rise_constraint") in kinds
+    assert ("GATE", "GATE", "min_pulse_width", "rise_constraint") in kinds
+    delay = next(t for t in tables if t["table"] == "cell_rise" and t["related"] == "D")
+    assert len(delay["index_1"]) == len(delay["index_2"]) == 7 and len(delay["values"]) == 7
+    assert delay["index_1"][0] == 0.01 and delay["index_2"][-1] == pytest.approx(0.160227)
+
+
+def test_a_cell_cut_short_or_absent_fails(tt, text):
+    start = text.index('cell ("sky130_fd_sc_hd__dlxtp_1")')
+    with pytest.raises(kit.KitError, match="cut short"):
+        kit.kit_cell(tt, "sky130_fd_sc_hd__dlxtp_1", text=text[:start + 5000])
+    with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__nocell"):
+        kit.kit_cell(tt, "sky130_fd_sc_hd__nocell", text=text)

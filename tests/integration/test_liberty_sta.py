@@ -1,0 +1,64 @@
+"""A written table read back by OpenSTA"""
+
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from foldscan import kit
+from foldscan.liberty import writer
+
+NS, PF = 1e-9, 1e-12
+SLEWS = [0.1 * NS, 0.5 * NS, 1.5 * NS]
+LOADS = [0.01 * PF, 0.05 * PF, 0.2 * PF]
+# every entry differs, so a swapped axis, edge or unit shows
+RISE = np.array([[0.10, 0.30, 0.90], [0.20, 0.70, 1.30], [0.45, 0.95, 2.10]]) * NS
+FALL = RISE * 1.1 + 0.01 * NS
+RISE_TRANSITION = np.array([[0.05, 0.20, 0.80], [0.08, 0.40, 1.00], [0.20, 0.55, 1.40]]) * NS
+FALL_TRANSITION = RISE_TRANSITION * 0.9
+
+
+def bilinear(table, slew, load):
+    """Hand interpolation inside the grid cell that holds (slew, load)."""
+    i = np.searchsorted(SLEWS, slew) - 1
+    j = np.searchsorted(LOADS, load) - 1
+    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j] + (1 - u) * v * table[i, j + 1]
+            + u * v * table[i + 1, j + 1])
+
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory, tt):
+    folder = tmp_path_factory.mktemp("sta")
+    tables = [writer.Table("cell_rise", "time", SLEWS, LOADS, RISE),
+              writer.Table("cell_fall", "time", SLEWS, LOADS, FALL),
+              writer.Table("rise_transition", "time", SLEWS, LOADS, RISE_TRANSITION),
+              writer.Table("fall_transition", "time", SLEWS, LOADS, FALL_TRANSITION)]
+    cell = writer.LibCell("buffer_a", 1.0, [writer.Pin("A", "input", capacitance=0.001 * PF),
+                                           writer.Pin("Y", "output", function="A",
+                                                      timings=[writer.Timing("A", "combinational", tables,
+                                                                             "positive_unate")])],
+                          [("VPWR", "primary_power"), ("VGND", "primary_ground")])
+    (folder / "cell.lib").write_text(writer.library("table_case", kit.liberty_header(tt), [cell], ["a test case"], {}))
+    (folder / "top.v").write_text("module top(a, y);\ninput a;\noutput y;\nbuffer_a u1 (.A(a), .Y(y));\nendmodule\n")
+    # off the grid in both axes, in the last interval of each
+    (folder / "read.tcl").write_text("read_liberty cell.lib\nread_verilog top.v\nlink_design top\n"
+                                     "create_clock -name clk -period 10\nset_input_delay 0 -clock clk [get_ports a]\n"
+                                     "set_input_transition 1.2 [get_ports a]\nset_load 0.13 [get_ports y]\n"
+                                     "report_dcalc -from u1/A -to u1/Y -digits 7\nexit\n")
+    print("OpenSTA reads the written table")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr and "Error" not in done.stdout + done.stderr
+    return done.stdout
+
+
+def test_the_four_tables_interpolate_as_by_hand(report):
+    values = [float(x) * NS for x in re.findall(r"Table value = (\S+)", report)]
+    # rise delay, rise transition, fall delay, fall transition
+    assert len(values) == 4, report
+    expected = [bilinear(table, 1.2 * NS, 0.13 * PF) for table in (RISE, RISE_TRANSITION, FALL, FALL_TRANSITION)]
+    assert values == pytest.approx(expected, rel=1e-5)
