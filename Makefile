@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: study report test signoff
+.PHONY: study liberty libcheck report test signoff
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -14,6 +14,18 @@ $(PY): pyproject.toml
 
 study: $(PY)
 	$(PY) -m foldscan study
+
+liberty: $(PY)
+	$(PY) -m foldscan liberty
+
+# OpenSTA and Yosys must read every written library without a warning
+libcheck:
+	sta -no_init -no_splash -exit sta/read_libs.tcl
+	set -e; for lib in build/lib/*/*.lib; do \
+	  yosys -q -p "read_liberty -lib $$lib" > build/yosys-read.log 2>&1 || { cat build/yosys-read.log; exit 1; }; \
+	  if grep -i -E "warning|error" build/yosys-read.log; then exit 1; fi; \
+	  echo "yosys: $$lib read"; \
+	done
 
 test: $(PY)
 	$(PY) -m pytest -q

@@ -18,7 +18,7 @@ Cl out 0 1e-15
 {% for source, pairs in point.pwl.items() %}
 alter @V{{ source }}[pwl] = [ {{ pairs }} ]
 {% endfor %}
-alter Cl = {{ point.load }}
+alter Cl = {{ point.cap }}
 tran {{ point.tstep }} {{ point.tstop }} 0 {{ point.tmax }}
 write {{ point.raw }} v(out){% for source in sources %} v({{ source }}){% endfor %}
 

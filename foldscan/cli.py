@@ -7,15 +7,20 @@ import sys
 from pathlib import Path
 
 from foldscan import cells, compare, kit, ngspice, pending, study
+from foldscan.measure import MeasureError
 
-
-USAGE = """foldscan study | bench | report | pending
+USAGE = """foldscan study | liberty | attrs | bench | report | pending | mtbf
 
 study   the Schmitt triggers' study on the default cells (study.toml) at a corner, and the
         static latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
         report, and exits 1 if any step failed.
 bench   one cell's study under a signoff [[bench]] (--hold: the latch's storage loop),
         on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
+liberty the Liberty of the own cells and of the kit's latch at a corner, from the study's files
+        in build/study/CORNER and its own runs: build/lib/CORNER/*.lib and the Verilog models;
+        exits 1 if a cell failed (it is left out of the library).
+attrs   a written Liberty's metastability attributes against the study's files; prints
+        liberty_attrs, the worst difference in %.
 report  the markdown report and PNG maps from build/study.
 pending print signoff/pending; exit 1 if an accuracy gate stands on it.
 """
@@ -36,6 +41,15 @@ def main(argv=None):
     bench.add_argument("--skew", action="store_true", help="the latch's skew study (study.toml [latches.CELL])")
     bench.add_argument("--meas", action="store_true", help="with --skew: one sweep only, for tr_meas")
     bench.add_argument("-j", "--jobs", type=int, default=2)
+    lib = commands.add_parser("liberty", help="the Liberty files at a corner")
+    lib.add_argument("--corner", default="tt")
+    lib.add_argument("--cells", nargs="*", help="cells of study.toml [liberty] (default: all it lists)")
+    lib.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
+    lib.add_argument("--build", default="build")
+    attrs = commands.add_parser("attrs", help="a Liberty's metastability attributes against the study")
+    attrs.add_argument("libs", nargs="+", help="written Liberty files")
+    attrs.add_argument("--corner", default="tt")
+    attrs.add_argument("--build", default="build")
     report = commands.add_parser("report", help="the report from build/study")
     report.add_argument("--build", default="build")
     report.add_argument("--out", default=None, help="folder (default: BUILD/report)")
@@ -50,8 +64,52 @@ def main(argv=None):
     rate.add_argument("--build", default="build")
     rate.add_argument("--corner", default=None)
     args = parser.parse_args(argv)
-    return {"study": run_study, "bench": run_bench, "report": run_report, "pending": run_pending,
-            "mtbf": run_mtbf}[args.command](args)
+    return {"study": run_study, "liberty": run_liberty, "bench": run_bench, "report": run_report,
+            "pending": run_pending, "mtbf": run_mtbf, "attrs": run_attrs}[args.command](args)
+
+
+def run_attrs(args):
+    """Prints liberty_attrs, the worst relative difference in % of any written attribute from the
+    study's files, and each cell's worst; exits 1 if a file is missing or an attribute differs."""
+    from foldscan.liberty import check
+
+    worst = 0.0
+    for path in args.libs:
+        try:
+            found = check.compare(path, Path(args.build) / "study" / args.corner, study.settings())
+        except (MeasureError, OSError, KeyError, ValueError) as error:
+            print(f"foldscan: {path}: {error}", file=sys.stderr)
+            return 1
+        for name, values in found.items():
+            cell_worst = max(values.values(), default=0.0)
+            print(f"liberty_attrs_{compare.short(name)} = {cell_worst:.6g}")
+            worst = max(worst, cell_worst)
+    print(f"liberty_attrs = {worst:.6g}")
+    return 0
+
+
+def run_liberty(args):
+    from foldscan.liberty import build
+
+    config = study.settings()
+    listed = config["liberty"]["own_cells"] + config["liberty"]["kit_cells"]
+    unknown = [name for name in args.cells or [] if name not in listed]
+    if unknown:
+        print(f"foldscan: study.toml [liberty] lists no {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    summary = build.run(args.corner, args.cells or listed, args.build, args.jobs, config)
+    for name, entry in summary["libraries"].items():
+        print(f"{name}: {entry['path']} ({', '.join(entry['cells'])})")
+    failed = 0
+    for name, entry in summary["cells"].items():
+        for table, errors in entry.get("figures", {}).get("against_kit", {}).items():
+            print(f"  {name} {table} against the kit's: median {errors['median_pct']:.1f} %, "
+                  f"worst {errors['worst_pct']:+.1f} %")
+        for key, reason in entry["errors"].items():
+            print(f"  {name} left out, {key} failed: {reason}", file=sys.stderr)
+            failed += 1
+    print(f"liberty: {summary['seconds']:.1f} s of jobs")
+    return 1 if failed else 0
 
 
 def run_study(args):
@@ -236,7 +294,6 @@ def run_report(args):
 
 def run_mtbf(args):
     from foldscan.latch import mtbf
-    from foldscan.measure import MeasureError
 
     config = study.settings()
     corner = args.corner or config["corner"]

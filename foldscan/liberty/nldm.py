@@ -74,60 +74,118 @@ def measure(t, v_in, v_out, event, vdd, thresholds, settled):
     return answered - moved, abs(high - low) * thresholds.derate
 
 
-def points(setup, arc, slews, loads, settings, waveform):
+def points(setup, arc, pairs, settings, waveform):
     """One deck point a (slew, load), each with its PWL sources, run length and events."""
     vdd = setup.corner.vdd
     nodes = source_nodes(setup.cell, arc)
     found = []
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            settle = settings["settle_least"] + settings["settle_per_farad"] * load
-            pins, events, end = stimulus(setup.cell, arc, slew, settings["fast_slew"], settle, vdd, waveform)
-            tstop = end
-            step = max(settings["tmax_least"], min(slew, settle) / settings["steps_per_edge"])
-            found.append({"i": i, "j": j, "load": repr(float(load)), "tstop": repr(float(tstop)), "tmax": repr(float(step)),
-                          "tstep": repr(float(step)), "raw": f"p{i}_{j}.raw", "events": events,
-                          "pwl": {nodes[pin]: " ".join(f"{float(t)!r} {float(v)!r}" for t, v in pairs) for pin, pairs in pins.items()}})
+    for k, (slew, load) in enumerate(pairs):
+        settle = settings["settle_least"] + settings["settle_per_farad"] * load
+        pins, events, end = stimulus(setup.cell, arc, slew, settings["fast_slew"], settle, vdd, waveform)
+        step = max(settings["tmax_least"], slew)
+        found.append({"slew": slew, "load": load, "cap": repr(float(load)), "tstop": repr(float(end)),
+                      "tmax": repr(float(step)), "tstep": repr(float(step)), "raw": f"p{k}.raw", "events": events,
+                      "pwl": {nodes[pin]: " ".join(f"{float(t)!r} {float(v)!r}" for t, v in pairs_)
+                              for pin, pairs_ in pins.items()}})
     return found
 
 
 def source_nodes(cell, arc):
-    """The node of each driven pin: the related pin's is 'in' unless it is the clock."""
+    """The node of each driven pin: the data input's is 'in', the clock's 'clk'."""
     nodes = {cell.input: "in"}
     if cell.clock:
         nodes[cell.clock] = "clk"
     return nodes
 
 
-def tables(setup, arc, slews, loads, settings, waveform, thresholds, folder):
-    """cell_rise, cell_fall, rise_transition and fall_transition of one arc, in s, indexed
-    [slew][load]."""
+def simulate(setup, arc, pairs, settings, waveform, thresholds, folder):
+    """Delay and transition of each output edge at each (slew, load), in one ngspice process:
+    {(slew, load): {"cell_rise": s, "rise_transition": s, ...}}."""
     cell = setup.cell
     nodes = source_nodes(cell, arc)
-    planned = points(setup, arc, slews, loads, settings, waveform)
+    planned = points(setup, arc, pairs, settings, waveform)
     setup.pins = {**setup.pins, **{pin: node for pin, node in nodes.items() if pin != cell.input}}
-    text = ngspice.render("nldm.sp", arc=arc, sources=sorted(set(nodes.values())), points=planned,
-                          reltol=settings["reltol"], **setup.context())
-    raws = {point["raw"]: ngspice.Sweep(["time", "v(out)", *(f"v({node})" for node in sorted(set(nodes.values())))],
-                                        -1, ends={"time": float(point["tstop"])}) for point in planned}
+    sources = sorted(set(nodes.values()))
+    text = ngspice.render("nldm.sp", arc=arc, sources=sources, points=planned, reltol=settings["reltol"],
+                          **setup.context())
+    raws = {point["raw"]: ngspice.Sweep(["time", "v(out)", *(f"v({node})" for node in sources)], -1,
+                                        ends={"time": float(point["tstop"])}) for point in planned}
     data = ngspice.run(text, folder, raws)
-    found = {name: np.full((len(slews), len(loads)), np.nan) for name in TABLES}
     related = nodes[arc.related]
+    found = {}
     for point in planned:
         raw = data[point["raw"]]
+        where = f"{arc.related} to {arc.pin}, slew {point['slew'] * 1e9:g} ns, load {point['load'] * 1e12:g} pF"
+        entry = {}
         for event in point["events"]:
-            where = f"{arc.related} to {arc.pin}, slew {slews[point['i']] * 1e9:g} ns, load {loads[point['j']] * 1e12:g} pF"
             try:
-                delay, transition = measure(raw["time"], raw[f"v({related})"], raw["v(out)"], event, setup.corner.vdd,
-                                            thresholds, settings["settled"])
+                delay, transition = measure(raw["time"], raw[f"v({related})"], raw["v(out)"], event,
+                                            setup.corner.vdd, thresholds, settings["settled"])
             except MeasureError as error:
                 raise MeasureError(f"{where}: {error}") from None
             edge = "rise" if event.out_rising else "fall"
-            if not np.isnan(found[f"cell_{edge}"][point["i"], point["j"]]):
+            if f"cell_{edge}" in entry:
                 raise MeasureError(f"{where}: two events measure cell_{edge}")
-            found[f"cell_{edge}"][point["i"], point["j"]] = delay
-            found[f"{edge}_transition"][point["i"], point["j"]] = transition
-    for name, table in found.items():
-        if np.isnan(table).any():
-            raise MeasureError(f"{arc.related} to {arc.pin}: no event measured {name}")
+            entry[f"cell_{edge}"], entry[f"{edge}_transition"] = delay, transition
+        missing = [name for name in TABLES if name not in entry]
+        if missing:
+            raise MeasureError(f"{where}: no event measures {', '.join(missing)}")
+        found[(point["slew"], point["load"])] = entry
     return found
+
+
+def bilinear(slews, loads, values, slew, load):
+    """Linear interpolation in both axes inside the grid cell that holds (slew, load)."""
+    i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
+    j = min(max(int(np.searchsorted(loads, load)) - 1, 0), len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+                 + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def between_errors(slews, loads, known, share, least):
+    """Each grid cell's midpoint error, the table's interpolation against the run there, as a share
+    of the allowance (the larger of share of the run and least): {table: [[error]] by interval}."""
+    errors = {}
+    for name in TABLES:
+        grid = [[known[(s, c)][name] for c in loads] for s in slews]
+        rows = []
+        for i in range(len(slews) - 1):
+            row = []
+            for j in range(len(loads) - 1):
+                middle = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                run = known[middle][name]
+                row.append(abs(bilinear(slews, loads, grid, *middle) - run) / max(share * abs(run), least))
+            rows.append(row)
+        errors[name] = rows
+    return errors
+
+
+def midpoints(slews, loads):
+    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def tables(setup, arc, slews, loads, settings, waveform, thresholds, folder):
+    """The four tables of one arc on the kit's grid. Where the run at a grid cell's midpoint misses
+    the table's interpolation by more than settings['between'] of the allowance, the midpoints of
+    both the cell's intervals join their axes, for at most settings['passes'] passes. Returns {"slews", "loads" (s, F),
+    "tables": {name: array [slew][load] in s}, "between": the last pass's midpoint errors}."""
+    slews, loads = sorted(float(x) for x in slews), sorted(float(x) for x in loads)
+    known = {}
+    for number in range(settings["passes"]):
+        wanted = [pair for pair in [(s, c) for s in slews for c in loads] + midpoints(slews, loads)
+                  if pair not in known]
+        known.update(simulate(setup, arc, wanted, settings, waveform, thresholds, folder / f"pass{number}"))
+        errors = between_errors(slews, loads, known, settings["arc_share"], settings["arc_least"])
+        worst = np.max([errors[name] for name in TABLES], axis=0)
+        added_slews = {(slews[i] + slews[i + 1]) / 2 for i in range(len(slews) - 1)
+                       if worst[i].max() > settings["between"]}
+        added_loads = {(loads[j] + loads[j + 1]) / 2 for j in range(len(loads) - 1)
+                       if worst[:, j].max() > settings["between"]}
+        if not added_slews and not added_loads or number == settings["passes"] - 1:
+            break
+        slews, loads = sorted(set(slews) | added_slews), sorted(set(loads) | added_loads)
+    found = {name: np.array([[known[(s, c)][name] for c in loads] for s in slews]) for name in TABLES}
+    return {"slews": slews, "loads": loads, "tables": found, "between": errors}

@@ -91,7 +91,7 @@ class LibCell:
     leakage: list = field(default_factory=list)  # (when, watts)
     latch: dict | None = None  # {"names": ("IQ", "IQ_N"), "data_in": ..., "enable": ...}
     dont_use: bool = False
-    attributes: dict = field(default_factory=dict)  # define()d cell attributes: name -> (value, kind)
+    attributes: dict = field(default_factory=dict)  # define()d cell floats: name -> (value in SI, unit kind)
     comment: str = ""
 
 
@@ -147,7 +147,9 @@ def templates(cells):
             for table in tables:
                 power = table.kind == "energy"
                 key = ("power_lut_template" if power else "lu_table_template", template_name(table))
-                lines = [f'    variable_1 : "{variables[table.index_1_kind]}";']
+                first = "input_transition_time" if power and table.index_1_kind == "time" else \
+                    variables[table.index_1_kind]
+                lines = [f'    variable_1 : "{first}";']
                 numbers = ", ".join(str(k + 1) for k in range(len(table.index_1)))
                 if table.index_2:
                     lines.append(f'    variable_2 : "{variables[table.index_2_kind]}";')
@@ -158,15 +160,16 @@ def templates(cells):
     return found
 
 
-def library(name, header, cells, generator, attributes):
-    """The whole Liberty text. header: the kit's header (foldscan.kit.liberty_header); attributes:
-    the define()d cell attributes, name -> 'float' or 'string'."""
+def library(name, header, cells, generator):
+    """The whole Liberty text. header: the kit's header (foldscan.kit.liberty_header); every cell
+    attribute is define()d as a cell float."""
     units = Units.from_header(header)
     load = header["capacitive_load_unit"]
     conditions = header["default_operating_conditions"]
     lines = [f"/* {line} */" for line in generator]
     lines += [f'library ("{name}") {{']
-    lines += [f"    define({key}, cell, {kind});" for key, kind in attributes.items()]
+    defined = sorted({key for cell in cells for key in cell.attributes})
+    lines += [f"    define({key}, cell, float);" for key in defined]
     lines += ['    technology("cmos");', f'    delay_model : "{header["delay_model"]}";']
     for key in ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit"):
         lines.append(f'    {key} : "{header[key]}";')
@@ -202,7 +205,7 @@ def cell_lines(cell, units):
     if cell.dont_use:
         lines.append("        dont_use : true;")
     for key, (value, kind) in cell.attributes.items():
-        lines.append(f'        {key} : {number(value) if kind == "float" else chr(34) + str(value) + chr(34)};')
+        lines.append(f"        {key} : {number(value / scale_of(kind, units))};")
     if cell.leakage:
         lines.append(f"        cell_leakage_power : {number(np.mean([w for _, w in cell.leakage]) / units.power)};")
         for when, watts in cell.leakage:

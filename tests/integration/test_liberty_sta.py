@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,6 +18,15 @@ RISE = np.array([[0.10, 0.30, 0.90], [0.20, 0.70, 1.30], [0.45, 0.95, 2.10]]) * 
 FALL = RISE * 1.1 + 0.01 * NS
 RISE_TRANSITION = np.array([[0.05, 0.20, 0.80], [0.08, 0.40, 1.00], [0.20, 0.55, 1.40]]) * NS
 FALL_TRANSITION = RISE_TRANSITION * 0.9
+
+
+class Report(str):
+    """OpenSTA's output, with the folder it ran in."""
+
+    def __new__(cls, text, folder):
+        made = super().__new__(cls, text)
+        made.folder = folder
+        return made
 
 
 def bilinear(table, slew, load):
@@ -41,7 +51,7 @@ def report(tmp_path_factory, tt):
                                                       timings=[writer.Timing("A", "combinational", tables,
                                                                              "positive_unate")])],
                           [("VPWR", "primary_power"), ("VGND", "primary_ground")])
-    (folder / "cell.lib").write_text(writer.library("table_case", kit.liberty_header(tt), [cell], ["a test case"], {}))
+    (folder / "cell.lib").write_text(writer.library("table_case", kit.liberty_header(tt), [cell], ["a test case"]))
     (folder / "top.v").write_text("module top(a, y);\ninput a;\noutput y;\nbuffer_a u1 (.A(a), .Y(y));\nendmodule\n")
     # off the grid in both axes, in the last interval of each
     (folder / "read.tcl").write_text("read_liberty cell.lib\nread_verilog top.v\nlink_design top\n"
@@ -53,7 +63,7 @@ def report(tmp_path_factory, tt):
                           text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "Warning" not in done.stdout + done.stderr and "Error" not in done.stdout + done.stderr
-    return done.stdout
+    return Report(done.stdout, folder)
 
 
 def test_the_four_tables_interpolate_as_by_hand(report):
@@ -62,3 +72,22 @@ def test_the_four_tables_interpolate_as_by_hand(report):
     assert len(values) == 4, report
     expected = [bilinear(table, 1.2 * NS, 0.13 * PF) for table in (RISE, RISE_TRANSITION, FALL, FALL_TRANSITION)]
     assert values == pytest.approx(expected, rel=1e-5)
+
+
+def read_libs(folder):
+    script = Path(__file__).resolve().parents[2] / "sta" / "read_libs.tcl"
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+
+
+@pytest.mark.parametrize("change, code", [(None, 0), ("timing_sense", 1), ("none", 1)])
+def test_read_libs_fails_on_a_warning_or_no_library(tmp_path, tt, report, change, code):
+    text = (Path(report.folder) / "cell.lib").read_text()
+    (tmp_path / "build" / "lib" / "tt").mkdir(parents=True)
+    if change == "timing_sense":
+        text = text.replace('timing_sense : "positive_unate"', 'timing_sense : "positive_unite"')
+    if change != "none":
+        (tmp_path / "build" / "lib" / "tt" / "cell.lib").write_text(text)
+    print(f"read_libs.tcl on {change or 'a clean library'}")
+    done = read_libs(tmp_path)
+    assert done.returncode == code, done.stdout + done.stderr

@@ -132,3 +132,58 @@ def test_an_output_that_never_moves_fails():
     with pytest.raises(MeasureError):
         nldm.measure(t, edge(t, 1 * NS, 1 * NS, True), np.full_like(t, VDD), Event(1 * NS, True, False, 9 * NS),
                      VDD, THRESHOLDS, 0.01)
+
+
+# interpolation and added points
+
+SLEWS = [0.01 * NS, 0.1 * NS, 1.0 * NS]
+LOADS = [1e-15, 10e-15, 100e-15]
+# every entry differs
+VALUES = [[1.0, 2.0, 4.0], [1.5, 3.0, 7.0], [2.5, 5.0, 11.0]]
+
+
+def test_bilinear_off_the_grid_in_the_last_interval():
+    # slew 0.55 ns is halfway along the last slew interval, 55 fF halfway along the last load interval
+    found = nldm.bilinear(SLEWS, LOADS, VALUES, 0.55 * NS, 55e-15)
+    assert found == pytest.approx((3.0 + 7.0 + 5.0 + 11.0) / 4, rel=1e-12)
+    # a quarter along the first slew interval, three quarters along the first load interval
+    found = nldm.bilinear(SLEWS, LOADS, VALUES, 0.0325 * NS, 7.75e-15)
+    expected = 0.75 * (0.25 * 1.0 + 0.75 * 2.0) + 0.25 * (0.25 * 1.5 + 0.75 * 3.0)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_on_the_grid_returns_the_entry():
+    assert nldm.bilinear(SLEWS, LOADS, VALUES, SLEWS[2], LOADS[1]) == pytest.approx(5.0)
+
+
+def fake_simulate(function):
+    def simulate(setup, arc, pairs, settings, waveform, thresholds, folder):
+        return {(s, c): {name: function(s, c) for name in nldm.TABLES} for s, c in pairs}
+    return simulate
+
+
+SETTINGS = {"passes": 3, "between": 0.5, "arc_share": 0.05, "arc_least": 2e-12}
+
+
+def test_a_plane_needs_no_added_points(monkeypatch, tmp_path):
+    monkeypatch.setattr(nldm, "simulate", fake_simulate(lambda s, c: 1e-10 + 0.5 * s + 1e3 * c))
+    found = nldm.tables(None, None, SLEWS, LOADS, SETTINGS, RAMP, THRESHOLDS, tmp_path)
+    assert found["slews"] == SLEWS and found["loads"] == LOADS
+    assert max(max(max(row) for row in rows) for rows in found["between"].values()) < 1e-9
+
+
+@pytest.mark.parametrize("bend, added", [(0.49, False), (0.51, True)])
+def test_a_load_interval_gains_its_midpoint_just_past_the_limit(monkeypatch, tmp_path, bend, added):
+    # 20 ps everywhere but the last load interval's midpoint, which lies bend of the 2 ps
+    # allowance off; 5 % of 20 ps is under 2 ps
+    def delay(s, c):
+        return 20e-12 + (bend * 2e-12 if abs(c - 55e-15) < 1e-24 else 0.0)
+
+    monkeypatch.setattr(nldm, "simulate", fake_simulate(delay))
+    found = nldm.tables(None, None, SLEWS, LOADS, {**SETTINGS, "passes": 2}, RAMP, THRESHOLDS, tmp_path)
+    # a cell that misses adds the midpoints of both its intervals
+    def holds(values, wanted):
+        return any(abs(value - wanted) <= 1e-9 * wanted for value in values)
+
+    assert holds(found["loads"], 55e-15) == added
+    assert holds(found["slews"], 0.55 * NS) == added and holds(found["slews"], 0.055 * NS) == added

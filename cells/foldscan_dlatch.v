@@ -1,0 +1,20 @@
+// Written by `python -m foldscan liberty --corner tt` at git commit e574558
+// from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
+// Liberty sky130_fd_sc_hd__tt_025C_1v80.
+`timescale 1ns / 1ps
+`celldefine
+module foldscan_dlatch (Q, D, GATE);
+    output Q;
+    input D;
+    input GATE;
+    reg stored;
+    always @*
+        if (GATE)
+            stored = D;
+    buf buf_Q (Q, stored);
+    specify
+        (D => Q) = (0.179, 0.164);
+        (posedge GATE => (Q +: D)) = (0.173, 0.138);
+    endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,20 @@
+// Written by `python -m foldscan liberty --corner tt` at git commit e574558
+// from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
+// Liberty sky130_fd_sc_hd__tt_025C_1v80.
+`timescale 1ns / 1ps
+`celldefine
+module foldscan_dlatchdyn (Q_N, D, GATE);
+    output Q_N;
+    input D;
+    input GATE;
+    reg stored;
+    always @*
+        if (GATE)
+            stored = D;
+    not not_Q_N (Q_N, stored);
+    specify
+        (D => Q_N) = (0.152, 0.157);
+        (posedge GATE => (Q_N -: D)) = (0.099, 0.109);
+    endspecify
+endmodule
+`endcelldefine

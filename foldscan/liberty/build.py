@@ -1,0 +1,250 @@
+"""Liberty build"""
+
+import json
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from foldscan import ROOT, cells, kit, ngspice, pool
+from foldscan.liberty import arcs, attributes, nldm, power, verilog, writer
+from foldscan.measure import MeasureError
+
+SUPPLY_PINS = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
+
+
+def kit_index(corner, name, text):
+    """Slews (s) and loads (F) of a kit cell's first delay table."""
+    tables = kit.cell_tables(kit.kit_cell(corner, name, text=text))
+    delay = next((table for table in tables if table["table"] == "cell_rise"), None)
+    if delay is None or not delay["index_2"]:
+        raise MeasureError(f"kit cell {name} has no two-axis cell_rise table")
+    return [x * 1e-9 for x in delay["index_1"]], [x * 1e-12 for x in delay["index_2"]]
+
+
+def kit_area(name):
+    """A kit cell's area in um^2, from the SIZE of its macro in the kit's LEF."""
+    lef = kit.kit_root() / "libs.ref" / kit.KITS["sky130A"] / "lef" / f"{kit.KITS['sky130A']}.lef"
+    found = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(),
+                      re.M | re.S)
+    if not found:
+        raise MeasureError(f"the kit's LEF has no SIZE for {name}")
+    return float(found[1]) * float(found[2])
+
+
+def git_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def metastability(cell, study_folder, config):
+    """The cell's define()d attributes from this corner's study files: {name: value in SI}."""
+    if cell.kind == "schmitt":
+        summary = json.loads((study_folder / f"{cell.name}.json").read_text())
+        return attributes.schmitt(summary, config["liberty"]["schmitt_load"])
+    path = study_folder / f"{cell.name}_skew.json"
+    if not path.is_file():
+        raise MeasureError(f"{cell.name} has no skew study at {path}")
+    summary = json.loads(path.read_text())
+    if summary.get("errors"):
+        raise MeasureError(f"{cell.name}'s skew study has failed sweeps: {', '.join(summary['errors'])}")
+    if summary.get("mode") == "dynamic":
+        return attributes.dynamic_latch(summary)
+    return attributes.static_latch(summary)
+
+
+def nldm_settings(config):
+    keys = ("between", "passes", "arc_share", "arc_least", "settle_least", "settle_per_farad", "settled", "fast_slew",
+            "tmax_least", "reltol")
+    return {key: config["liberty"][key] for key in keys}
+
+
+def jobs_for(setup, config, header, index, text, dynamic):
+    """(key, callable) of every ngspice job of one cell."""
+    kits = config["liberty"]["kit_cells"]
+    settings = nldm_settings(config)
+    thresholds = nldm.Thresholds.from_header(header)
+    waveform = header["driver_waveform"]
+    slews, loads = index
+    found = []
+    for arc in arcs.arcs(setup.cell):
+        def job(arc=arc):
+            local = ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
+                                  setup.study)
+            return nldm.tables(local, arc, slews, loads, settings, waveform, thresholds,
+                               local.folder(f"nldm_{arc.related}"))
+        found.append((("nldm", arc.related), job))
+
+    # capacitance, leakage and internal power in one job
+    cell = setup.cell
+    grid = kit.kit_cell(setup.corner, config["liberty"]["index_from"][cell.kind], text=text)
+    whens = power.kit_states(kit.kit_cell(setup.corner, cell.name, text=text)) if cell.name in kits else None
+
+    def power_job():
+        local = ngspice.Setup(cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
+                              setup.study)
+        return power.characterise(local, grid, header, config["liberty"]["power"], dynamic=dynamic, whens=whens)
+    found.append((("power",), power_job))
+    return found
+
+
+def assemble(cell, results, values, header, area):
+    """The Liberty cell from its jobs' results and its attributes."""
+    timings, worst = [], {}
+    for arc in arcs.arcs(cell):
+        found = results[("nldm", arc.related)]
+        slews, loads = found["slews"], found["loads"]
+        worst[arc.related] = {"slews": slews, "loads": loads, "between": found["between"],
+                              "worst": float(max(np.max(rows) for rows in found["between"].values()))}
+        timings.append(writer.Timing(arc.related, arc.timing_type, [writer.Table(name, "time", slews, loads,
+                                                                                  found["tables"][name])
+                                                                     for name in nldm.TABLES], arc.sense))
+    slews, loads = results[("nldm", cell.input)]["slews"], results[("nldm", cell.input)]["loads"]
+    figures = results[("power",)]
+    inputs = []
+    for pin, clock in [(cell.input, None)] + ([(cell.clock, True)] if cell.clock else []):
+        capacitance = figures.capacitance[pin]
+        inputs.append(writer.Pin(pin, "input", clock=clock, max_transition=max(slews),
+                                 capacitance=capacitance["capacitance"],
+                                 rise_capacitance=capacitance["rise_capacitance"],
+                                 fall_capacitance=capacitance["fall_capacitance"],
+                                 internal_power=figures.internal.get(pin, [])))
+    inputs += [writer.Pin(pin, "input") for pin in cell.bias]
+    if cell.kind == "latch":
+        names = ("IQ", "IQ_N")
+        function = names[1] if cell.inverting else names[0]
+        latch = {"names": names, "data_in": cell.input, "enable": cell.clock}
+    else:
+        function, latch = (f"!{cell.input}" if cell.inverting else cell.input), None
+    output = writer.Pin(cell.output, "output", function=function, max_capacitance=max(loads), timings=timings,
+                        internal_power=figures.internal.get(cell.output, []))
+    kinds = {name: (value, attributes.kind_of(name)) for name, value in values.items()}
+    libcell = writer.LibCell(cell.name, area, inputs + [output], SUPPLY_PINS, leakage=list(figures.leakage),
+                             latch=latch, dont_use=cell.dont_use, attributes=kinds)
+    capacitances = {pin: {key: value for key, value in entry.items() if key.endswith("capacitance")}
+                    for pin, entry in figures.capacitance.items()}
+    return libcell, {"arcs": worst, "capacitance": capacitances, "leakage": list(figures.leakage),
+                     "power_seconds": figures.seconds}
+
+
+def kit_errors(libcell, corner, text):
+    """For each delay and transition table of a kit cell, the median and the worst signed error of
+    ours against the kit's own table, at the kit's index points (ours holds them all)."""
+    found = {}
+    reference = kit.cell_tables(kit.kit_cell(corner, libcell.name, text=text))
+    for pin in libcell.pins:
+        for timing in pin.timings:
+            for table in timing.tables:
+                theirs = next((t for t in reference if (t["pin"], t["related"], t["table"]) ==
+                               (pin.name, timing.related_pin, table.name)), None)
+                if theirs is None:
+                    raise MeasureError(f"the kit's {libcell.name} has no {table.name} from {timing.related_pin}")
+                rows = [index_of(table.index_1, x * 1e-9) for x in theirs["index_1"]]
+                columns = [index_of(table.index_2, x * 1e-12) for x in theirs["index_2"]]
+                ours = np.asarray(table.values)[np.ix_(rows, columns)]
+                errors = (ours - np.asarray(theirs["values"]) * 1e-9) / (np.asarray(theirs["values"]) * 1e-9)
+                worst = errors.flat[int(np.argmax(np.abs(errors)))]
+                found[f"{pin.name}/{timing.related_pin}/{table.name}"] = {
+                    "median_pct": float(np.median(np.abs(errors)) * 100), "worst_pct": float(worst * 100)}
+    return found
+
+
+def index_of(values, wanted):
+    for k, value in enumerate(values):
+        if abs(value - wanted) <= 1e-9 * abs(wanted):
+            return k
+    raise MeasureError(f"our index lacks the kit's point {wanted:g}")
+
+
+def library_name(prefix, header):
+    return f"{prefix}_{header['default_operating_conditions']}"
+
+
+def write_library(path, name, header, libcells, generator):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(writer.library(name, header, libcells, generator))
+    return path
+
+
+def run(corner_name, names, build, n_workers=None, config=None):
+    """Characterise the cells, write the own cells' and the kit cells' libraries and the own
+    cells' Verilog models; returns a summary with each cell's error, figures and time."""
+    from foldscan import study
+
+    config = config or study.settings()
+    corner = kit.corner(corner_name)
+    text = kit.liberty_text(corner)
+    header = kit.liberty_header(corner, text=text)
+    table = cells.load()
+    study_folder = Path(build) / "study" / corner.name
+    out = Path(build) / "lib" / corner.name
+    own, kits = config["liberty"]["own_cells"], config["liberty"]["kit_cells"]
+    summary = {"corner": corner.name, "commit": git_commit(), "cells": {}, "libraries": {}}
+
+    # clear an earlier run's files, so that a cell left out now is absent, not stale
+    for prefix in ("foldscan", "foldscan_kit"):
+        (out / f"{library_name(prefix, header)}.lib").unlink(missing_ok=True)
+    for old in (out / "verilog").glob("*.v"):
+        old.unlink()
+    out.mkdir(parents=True, exist_ok=True)
+    jobs, prepared = [], {}
+    for name in names:
+        cell = table[name]
+        entry = summary["cells"].setdefault(name, {"errors": {}})
+        try:
+            index = kit_index(corner, config["liberty"]["index_from"][cell.kind], text)
+            values = metastability(cell, study_folder, config)
+            area = kit_area(name) if name in kits else 0.0
+        except (MeasureError, KeyError, OSError, ValueError) as error:
+            entry["errors"]["inputs"] = f"{type(error).__name__}: {error}"
+            continue
+        setup = ngspice.own_setup(cell, corner, build)
+        setup.study = "liberty"
+        prepared[name] = (cell, values, area)
+        dynamic = config["latches"].get(name, {}).get("mode") == "dynamic"
+        jobs += [((name, key), job) for key, job in jobs_for(setup, config, header, index, text, dynamic)]
+
+    # run every job, then assemble each cell whose jobs all passed
+    start = time.perf_counter()
+    results = {}
+    for (name, key), outcome in pool.run([(key, job) for key, job in jobs], n_workers, label="liberty"):
+        if isinstance(outcome, Exception):
+            summary["cells"][name]["errors"]["/".join(key)] = f"{type(outcome).__name__}: {outcome}"
+        else:
+            results.setdefault(name, {})[key] = outcome
+    summary["seconds"] = time.perf_counter() - start
+    libcells = {}
+    for name, (cell, values, area) in prepared.items():
+        entry = summary["cells"][name]
+        if entry["errors"]:
+            continue
+        libcells[name], entry["figures"] = assemble(cell, results[name], values, header, area)
+        entry["attributes"] = values
+        if name in kits:
+            entry["figures"]["against_kit"] = kit_errors(libcells[name], corner, text)
+
+    # write what passed; a failed cell is left out, never given defaults
+    generator = [f"Written by `python -m foldscan liberty --corner {corner.name}` at git commit {summary['commit']}",
+                 "from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's",
+                 f"Liberty {header['name']}."]
+    for prefix, members in (("foldscan", own), ("foldscan_kit", kits)):
+        chosen = [libcells[name] for name in members if name in libcells]
+        if not chosen:
+            continue
+        name = library_name(prefix, header)
+        path = write_library(out / f"{name}.lib", name, header, chosen, generator)
+        summary["libraries"][name] = {"path": str(path), "cells": [cell.name for cell in chosen]}
+        if prefix == "foldscan":
+            verilog.write_models(chosen, header, out / "verilog", generator)
+
+    # the committed sample: one cell's library
+    sample = config["liberty"]["sample"]
+    for old in (out / "sample").glob("*.lib"):
+        old.unlink()
+    if sample in libcells:
+        name = library_name(sample, header)
+        write_library(out / "sample" / f"{name}.lib", name, header, [libcells[sample]], generator)
+    (out / "liberty.json").write_text(json.dumps(summary, indent=1))
+    return summary

@@ -1,0 +1,55 @@
+"""Liberty build without ngspice"""
+
+import json
+
+import numpy as np
+import pytest
+
+from foldscan import study
+from foldscan.liberty import build, nldm, power
+from foldscan.measure import MeasureError
+
+from tests.unit.test_liberty_attrs import schmitt_summary
+
+
+def fake_tables(setup, arc, slews, loads, settings, waveform, thresholds, folder):
+    if setup.cell.name == "foldscan_schmittadj":
+        raise MeasureError("the output does not settle")
+    grid = np.add.outer(np.asarray(slews), np.asarray(loads) * 1e3) + 1e-11
+    between = [[0.1] * (len(loads) - 1) for _ in range(len(slews) - 1)]
+    return {"slews": list(slews), "loads": list(loads), "tables": {name: grid for name in nldm.TABLES},
+            "between": {name: between for name in nldm.TABLES}}
+
+
+def fake_power(setup, grid, header, settings, dynamic=False, whens=None):
+    pins = {"capacitance": 2e-15, "rise_capacitance": 2.1e-15, "fall_capacitance": 1.9e-15}
+    return power.Power({setup.cell.input: pins}, [("A", 3e-10), ("!A", 5e-10)], {}, {"capacitance": 0.1})
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(nldm, "tables", fake_tables)
+    monkeypatch.setattr(power, "characterise", fake_power)
+    (tmp_path / "study" / "tt").mkdir(parents=True)
+    for cell in ("foldscan_schmitt6", "foldscan_schmittadj"):
+        (tmp_path / "study" / "tt" / f"{cell}.json").write_text(json.dumps(schmitt_summary(cell)))
+    return tmp_path
+
+
+def test_a_failed_cell_is_left_out(folder):
+    print("two Schmitt triggers, one whose tables fail")
+    summary = build.run("tt", ["foldscan_schmitt6", "foldscan_schmittadj"], folder, 2, study.settings())
+    assert "does not settle" in summary["cells"]["foldscan_schmittadj"]["errors"]["nldm/A"]
+    assert not summary["cells"]["foldscan_schmitt6"]["errors"]
+    text = (folder / "lib" / "tt" / "foldscan_tt_025C_1v80.lib").read_text()
+    assert 'cell ("foldscan_schmitt6")' in text and "foldscan_schmittadj" not in text
+    assert (folder / "lib" / "tt" / "verilog" / "foldscan_schmitt6.v").is_file()
+    assert not (folder / "lib" / "tt" / "verilog" / "foldscan_schmittadj.v").exists()
+
+
+def test_a_cell_without_its_study_file_is_left_out(folder):
+    (folder / "study" / "tt" / "foldscan_schmitt6.json").unlink()
+    summary = build.run("tt", ["foldscan_schmitt6"], folder, 1, study.settings())
+    assert "No such file" in summary["cells"]["foldscan_schmitt6"]["errors"]["inputs"]
+    assert not summary["libraries"]
+    assert not (folder / "lib" / "tt" / "foldscan_tt_025C_1v80.lib").exists()

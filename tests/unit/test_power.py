@@ -1,0 +1,359 @@
+"""Pin capacitance, leakage and internal power"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from foldscan import kit, study
+from foldscan.cells import Cell
+from foldscan.liberty import power
+from foldscan.liberty.arcs import Event
+from foldscan.liberty.power import Change, State, Step
+from foldscan.measure import MeasureError
+from foldscan.ngspice import NgspiceError, Setup, Sweep, read_raw
+
+VDD = 1.8
+NS, FF = 1e-9, 1e-15
+RAMP = {"name": "ramp", "slews": [0.01, 0.5, 1.5], "voltages": [0.0, 0.5, 1.0],
+        "times": [[0.0, 0.0083333333, 0.016666667], [0.0, 0.41666667, 0.83333333], [0.0, 1.25, 2.5]]}
+SCHMITT = Cell("schmitt_a", "schmitt", "x.spice", ("A", "Y", "VPWR", "VGND", "VPB", "VNB"), "A", "Y", "inverting")
+LATCH = Cell("latch_a", "latch", "x.spice", ("D", "GATE", "Q", "VPWR", "VGND", "VPB", "VNB"), "D", "Q",
+             "non-inverting", clock="GATE", closing="fall")
+DYNAMIC = Cell("latch_n", "latch", "x.spice", ("D", "GATE", "Q_N", "VPWR", "VGND", "VPB", "VNB"), "D", "Q_N",
+               "inverting", clock="GATE", closing="fall")
+BIASED = Cell("schmitt_b", "schmitt", "x.spice", ("A", "VB", "Y", "VPWR", "VGND", "VPB", "VNB"), "A", "Y", "inverting",
+              bias={"VB": "vdd"})
+SETTINGS = study.settings()["liberty"]["power"]
+
+
+def setup_of(cell):
+    return Setup(cell, kit.corner("tt"), Path("h.spice"), Path("x.spice"), Path("runs"))
+
+
+# Charge and energy over a window
+
+def test_delivered_charge_less_the_standing_current():
+    print("a 2 fC pulse on a 1 uA standing current")
+    t = np.linspace(0, 4 * NS, 40001)
+    pulse = np.where((t >= 1 * NS) & (t < 1.1 * NS), 20e-6, 0.0)
+    current = -(1e-6 + pulse)  # a supply delivers negative current in ngspice
+    assert power.delivered(t, current, 0.5 * NS, 3.5 * NS) == pytest.approx(2 * FF, rel=1e-3)
+
+
+def test_ringing_from_step_to_step_does_not_move_the_standing_current():
+    print("the same pulse with 3 uA trapezoidal ringing on every sample")
+    t = np.linspace(0, 4 * NS, 40001)
+    pulse = np.where((t >= 1 * NS) & (t < 1.1 * NS), 20e-6, 0.0)
+    ringing = 3e-6 * (-1.0) ** np.arange(len(t))
+    current = -(1e-6 + pulse) + ringing
+    assert power.delivered(t, current, 0.5 * NS, 3.5 * NS) == pytest.approx(2 * FF, rel=2e-3)
+
+
+def test_charge_of_a_known_capacitor_from_ngspice(cases):
+    """rc.sp: 10 fF behind 1 kohm, and 1 Mohm to ground, driven by a 0.1 ns ramp of 1.8 V. By hand:
+    C V = 18 fC, less the standing 1.8 uA that the ramp draws for only half of its 0.1 ns (0.09 fC)."""
+    print("charge over swing of rc_tran.raw")
+    raw = read_raw(cases / "power/rc_tran.raw", Sweep(["time", "v(in)", "i(vin)", "i(vdd)"], -1))
+    rising = Change("A", True, 1 * NS, 4 * NS, (1, 0))
+    falling = Change("A", False, 4 * NS, 7 * NS, (0, 1))
+    rise = power.input_capacitance(power.delivered(raw["time"], raw["i(vin)"], 1 * NS, 4 * NS), rising, VDD)
+    fall = power.input_capacitance(power.delivered(raw["time"], raw["i(vin)"], 4 * NS, 7 * NS), falling, VDD)
+    assert rise == pytest.approx((18 - 0.09) / 1.8 * FF, rel=1e-3)
+    assert fall == pytest.approx((18 - 0.09) / 1.8 * FF, rel=1e-3)
+
+    # the supply's 1 Gohm only leaks
+    assert power.energy(raw, {"vdd": VDD}, 1 * NS, 4 * NS, 0.0) == pytest.approx(VDD ** 2 / 1e9 * 3 * NS, rel=1e-6)
+    assert abs(power.energy(raw, {"vdd": VDD}, 1 * NS, 4 * NS, VDD ** 2 / 1e9)) < 1e-24
+
+
+def test_a_raw_file_lacking_a_vector_fails(cases):
+    print("rc_tran.raw has no v(out)")
+    with pytest.raises(NgspiceError, match="lacks v\\(out\\)"):
+        read_raw(cases / "power/rc_tran.raw", Sweep(["time", *power.vectors(setup_of(SCHMITT))], -1))
+
+
+def test_a_raw_file_without_the_cells_nodes_fails(cases):
+    print("rc_tran.raw holds no node inside a cell")
+    with pytest.raises(NgspiceError, match="no node voltages"):
+        power.final_nodes(cases / "power/rc_tran.raw")
+
+
+def test_energy_of_every_supply_and_bias():
+    print("1 fC from vdd and 0.5 fC from vvb")
+    t = np.linspace(0, 4 * NS, 4001)
+    one = -np.where((t >= 1 * NS) & (t < 2 * NS), 1e-6, 0.0)
+    raw = {"time": t, "i(vdd)": one, "i(vvb)": one / 2}
+    sources = power.supplies(setup_of(BIASED))
+    assert sources == {"vdd": VDD, "vvb": VDD}
+    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 0.0) == pytest.approx(1.5 * FF * VDD, rel=1e-3)
+    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 1e-7) == pytest.approx(1.5 * FF * VDD - 0.3 * FF, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, fails", [(4 * NS * (1 + 2e-9), True), (4 * NS * (1 + 0.5e-9), False)])
+def test_a_window_past_the_run_fails(end, fails):
+    t = np.linspace(0, 4 * NS, 401)
+    current = np.zeros_like(t)
+    if fails:
+        with pytest.raises(MeasureError, match="outside the run"):
+            power.delivered(t, current, 1 * NS, end)
+    else:
+        power.delivered(t, current, 1 * NS, end)
+
+
+# Output levels at the window's ends
+
+@pytest.mark.parametrize("off, fails", [(1.01, True), (0.99, False)])
+def test_an_output_off_its_level_by_the_settled_share_fails(off, fails):
+    t = np.linspace(0, 4 * NS, 401)
+    settled = 1e-3
+    v_out = np.where(t < 2 * NS, VDD, off * settled * VDD)
+    change = Change("A", True, 1 * NS, 3 * NS, (1, 0))
+    if fails:
+        with pytest.raises(MeasureError, match="window's end"):
+            power.check_output(t, v_out, change, VDD, settled)
+    else:
+        power.check_output(t, v_out, change, VDD, settled)
+
+
+def test_a_quiet_change_must_leave_the_output_still():
+    t = np.linspace(0, 4 * NS, 401)
+    v_out = np.where(t < 2 * NS, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        power.check_output(t, v_out, Change("D", True, 1 * NS, 3 * NS, (0, 0)), VDD, 1e-3)
+
+
+# Capacitance
+
+@pytest.mark.parametrize("charge, rising, farads", [(1.8 * FF, True, 1 * FF), (-1.8 * FF, False, 1 * FF)])
+def test_charge_over_swing(charge, rising, farads):
+    change = Change("A", rising, 0.0, 1.0, (0, 1))
+    assert power.input_capacitance(charge, change, VDD) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("charge", [-1e-24, 0.0])
+def test_a_rise_that_returns_charge_fails(charge):
+    with pytest.raises(MeasureError, match="no capacitance"):
+        power.input_capacitance(charge, Change("A", True, 0.0, 1.0, (0, 1)), VDD)
+
+
+@pytest.mark.parametrize("rises", [[0.25 * FF, 1.5 * FF, 4 * FF], [4 * FF, 1.5 * FF, 0.25 * FF]])
+def test_rise_and_fall_capacitance_are_the_geometric_mean_of_the_ends(rises):
+    print(f"rises {[round(r / FF, 2) for r in rises]}")
+    found = power.pin_capacitance(rises, [2 * FF, 8 * FF])
+    assert found["rise_capacitance"] == pytest.approx(1 * FF)
+    assert found["fall_capacitance"] == pytest.approx(4 * FF)
+    assert found["capacitance"] == pytest.approx(2.5 * FF)
+
+    # every figure sits inside the spread of the changes
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert 0.25 * FF <= found[key] <= 8 * FF
+
+
+def test_a_pin_without_falls_fails():
+    with pytest.raises(MeasureError, match="needs both"):
+        power.pin_capacitance([1 * FF], [])
+
+
+# Leakage states
+
+def test_states_of_a_schmitt_trigger_and_of_the_latches():
+    assert power.states(SCHMITT) == ["A", "!A"]
+    assert power.states(LATCH) == ["D&GATE&Q", "D&!GATE&Q", "D&!GATE&!Q", "!D&GATE&!Q", "!D&!GATE&Q", "!D&!GATE&!Q"]
+    assert power.states(DYNAMIC) == ["D&GATE&!Q_N", "D&!GATE&Q_N", "D&!GATE&!Q_N", "!D&GATE&Q_N", "!D&!GATE&Q_N",
+                                     "!D&!GATE&!Q_N"]
+
+
+@pytest.mark.parametrize("cell, when, levels, stored, output", [
+    (SCHMITT, "A", {"A": 1}, None, 0),
+    (SCHMITT, "!A & Y", {"A": 0}, None, 1),
+    (LATCH, "!D&!GATE&Q", {"D": 0, "GATE": 0}, 1, 1),
+    (LATCH, "D&GATE", {"D": 1, "GATE": 1}, 1, 1),
+    (LATCH, "D&!GATE&!IQ", {"D": 1, "GATE": 0}, 0, 0),
+    (DYNAMIC, "D&!GATE&Q_N", {"D": 1, "GATE": 0}, 0, 1),
+])
+def test_a_state_from_its_when(cell, when, levels, stored, output):
+    assert power.parse_when(cell, when) == State(when, levels, stored, output)
+
+
+@pytest.mark.parametrize("cell, when, match", [
+    (LATCH, "D&GATE&QB", "names QB, which is no pin"),
+    (SCHMITT, "B", "names B, which is no pin"),
+    (LATCH, "D|GATE", "garbled"),
+    (LATCH, "D&&GATE", "garbled"),
+    (LATCH, "GATE&Q", "leaves D open"),
+    (LATCH, "D&!D&GATE", "both ways"),
+    (LATCH, "D&GATE&!Q", "cannot be reached"),
+    (SCHMITT, "A&Y", "cannot be reached"),
+    (LATCH, "D&!GATE", "names no stored level"),
+    (LATCH, "D&!GATE&Q&!IQ", "names both stored levels"),
+])
+def test_a_wrong_state_fails(cell, when, match):
+    with pytest.raises(MeasureError, match=match):
+        power.parse_when(cell, when)
+
+
+def test_steps_that_reach_each_state():
+    assert power.reach(LATCH, power.parse_when(LATCH, "!D&!GATE&Q")) == [Step("D", 1), Step("GATE", 0), Step("D", 0)]
+    assert power.reach(LATCH, power.parse_when(LATCH, "!D&GATE&!Q")) == []
+    assert power.reach(SCHMITT, power.parse_when(SCHMITT, "A")) == [Step("A", 1)]
+
+
+@pytest.mark.parametrize("powers, fails", [
+    ((1e-9 + 1.01 * 1.5e-9, 1e-9), True),  # the drift just past 1 nW plus half the lesser power
+    ((1e-9 + 0.99 * 1.5e-9, 1e-9), False),
+    ((3e-10, 2.9e-10), False),
+    ((3e-10, -1e-13), True),
+])
+def test_a_state_whose_power_hangs_on_gmin_fails(powers, fails):
+    state = State("A", {"A": 1}, None, 0)
+    if fails:
+        with pytest.raises(MeasureError):
+            power.standing_power(state, 0.0, powers, VDD, SETTINGS)
+    else:
+        assert power.standing_power(state, 0.0, powers, VDD, SETTINGS) == powers[1]
+
+
+@pytest.mark.parametrize("volts, fails", [(1.01e-3 * VDD, True), (0.99e-3 * VDD, False)])
+def test_an_operating_point_that_loses_its_state_fails(volts, fails):
+    state = State("A", {"A": 1}, None, 0)
+    if fails:
+        with pytest.raises(MeasureError, match="not at the level"):
+            power.standing_power(state, volts, (3e-10, 3e-10), VDD, SETTINGS)
+    else:
+        power.standing_power(state, volts, (3e-10, 3e-10), VDD, SETTINGS)
+
+
+def test_the_leakage_of_the_state_a_change_leaves():
+    leaks = [("D&GATE&Q", 9e-10), ("!D&!GATE&Q", 5e-10), ("!D&!GATE&!Q", 4e-10)]
+    held = Change("D", False, 0.0, 1.0, (1, 1), {"D": 0, "GATE": 0}, 1)
+    assert power.leakage_of(LATCH, leaks, held) == 5e-10
+    assert power.leakage_of(LATCH, leaks[::-1], held) == 5e-10
+    with pytest.raises(MeasureError, match="no leakage state"):
+        power.leakage_of(LATCH, leaks, Change("D", True, 0.0, 1.0, (0, 0), {"D": 1, "GATE": 0}, 0))
+
+
+def test_after_an_arc_event_the_latch_is_open_with_d_at_the_output():
+    assert power.after_event(LATCH, Event(0.0, True, True, 1.0)) == ({"D": 1, "GATE": 1}, 1)
+    assert power.after_event(DYNAMIC, Event(0.0, True, False, 1.0)) == ({"D": 1, "GATE": 1}, 1)
+    assert power.after_event(SCHMITT, Event(0.0, True, False, 1.0)) == ({"A": 1}, None)
+
+
+# Changes and stimuli
+
+def test_every_change_of_a_latch_input_in_every_state():
+    # (level the pin moves to, the output's level before) of the quiet changes; (level, after) of the others
+    moving = {"D": [(0, 0), (1, 1)], "GATE": [(1, 0), (1, 1)]}
+    for pin in ("D", "GATE"):
+        walked = power.walk(LATCH, power.steps(LATCH, pin))
+        measured = [(step.level, before, after) for step, before, after, _, _ in walked if step.measured]
+        print(pin, "changes (level, output before, after)", measured)
+        assert sorted((level, before) for level, before, after in measured if before == after) == \
+            [(0, 0), (0, 1), (1, 0), (1, 1)]
+        assert sorted((level, after) for level, before, after in measured if before != after) == moving[pin]
+
+
+def test_only_latch_inputs_leave_the_output_still():
+    assert power.quiet_pins(SCHMITT) == []
+    assert power.quiet_pins(LATCH) == ["D", "GATE"]
+    assert power.quiet_pins(DYNAMIC) == ["D", "GATE"]
+
+
+def test_a_step_that_moves_nothing_fails():
+    with pytest.raises(MeasureError, match="moves no input"):
+        power.walk(LATCH, [Step("GATE", 1)])
+    with pytest.raises(MeasureError, match="no input"):
+        power.steps(LATCH, "Q")
+
+
+def test_sequence_by_hand():
+    pwl, changes, end = power.sequence(SCHMITT, power.steps(SCHMITT, "A"), 0.6 * NS, 0.006 * NS, 2 * NS, VDD, RAMP)
+
+    # full ramps of 1 ns; each edge is followed by 2 ns
+    assert [change.start for change in changes] == pytest.approx([2 * NS, 5 * NS])
+    assert [change.end for change in changes] == pytest.approx([5 * NS, 8 * NS])
+    assert [(change.rising, change.output) for change in changes] == [(True, (1, 0)), (False, (0, 1))]
+    assert end == pytest.approx(8 * NS)
+    assert pwl["in"][:3] == [(0.0, 0.0), (2 * NS, 0.0), pytest.approx((3 * NS, VDD))]
+
+
+def test_a_latch_sequence_drives_the_clock_on_its_own_node():
+    pwl, changes, end = power.sequence(LATCH, power.steps(LATCH, "GATE"), 0.6 * NS, 0.006 * NS, 1 * NS, VDD, RAMP)
+    assert set(pwl) == {"in", "clk"}
+    assert all(change.pin == "GATE" for change in changes) and len(changes) == 6
+    for points in pwl.values():
+        times = [t for t, _ in points]
+        assert times == sorted(times) and times[-1] == pytest.approx(end)
+
+
+# Kit grids and states
+
+KIT_CELL = """
+    cell ("kit_a") {
+        leakage_power () {
+            value : 0.5;
+            when : "D&GATE&Q";
+        }
+        pin ("D") {
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1("0.01, 0.5, 1.5");
+                    values("0.1, 0.2, 0.3");
+                }
+            }
+        }
+        pin ("Q") {
+            internal_power () {
+                related_pin : "D";
+                rise_power ("power_outputs_1") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.16");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                fall_power ("power_outputs_1") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, %s");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+            }
+        }
+    }
+"""
+HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1.0, "pf"], "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+
+
+def kit_cell(text):
+    return kit.kit_cell(kit.corner("tt"), "kit_a", text=text)
+
+
+def test_kit_index_in_si():
+    group = kit_cell(KIT_CELL % "0.16")
+    slews, loads = power.kit_index(group, "power_outputs_1", HEADER)
+    assert slews == pytest.approx([0.01 * NS, 1.5 * NS]) and loads == pytest.approx([0.5 * FF, 160 * FF])
+    slews, loads = power.kit_index(group, "power_inputs_1", HEADER)
+    assert slews == pytest.approx([0.01 * NS, 0.5 * NS, 1.5 * NS]) and loads == []
+    assert power.kit_states(group) == ["D&GATE&Q"]
+
+
+def test_kit_tables_on_two_grids_fail():
+    with pytest.raises(MeasureError, match="2 index grids"):
+        power.kit_index(kit_cell(KIT_CELL % "0.17"), "power_outputs_1", HEADER)
+    with pytest.raises(MeasureError, match="0 index grids"):
+        power.kit_index(kit_cell(KIT_CELL % "0.16"), "power_other", HEADER)
+
+
+def test_a_kit_cell_without_leakage_fails():
+    text = KIT_CELL.replace('when : "D&GATE&Q";', "").replace("value : 0.5;", "")
+    with pytest.raises(MeasureError, match="states no leakage"):
+        power.kit_states(kit_cell(text % "0.16"))
+
+
+def test_energy_by_hand_is_c_v_squared():
+    """A load of 10 fF charged from the supply through any resistance: C V^2 = 32.4 fJ."""
+    t = np.linspace(0, 4 * NS, 40001)
+    tau = 0.05 * NS
+    current = -np.where(t >= 1 * NS, 10 * FF * VDD / tau * np.exp(-(t - 1 * NS) / tau), 0.0)
+    found = power.energy({"time": t, "i(vdd)": current}, {"vdd": VDD}, 0.5 * NS, 3.9 * NS, 0.0)
+    assert found == pytest.approx(10 * FF * VDD ** 2, rel=1e-3)
+    assert math.isclose(found - 10 * FF * VDD ** 2, 0.0, abs_tol=0.05 * FF)
