@@ -1,5 +1,6 @@
 # The two set-up commands of the README: `make study` runs the main job on the default
-# cells, `make test` passes the tests. Both make the venv .venv first.
+# cells (the study, the Liberty, and the report of both), `make test` passes the tests.
+# Both make the venv .venv first.
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -14,6 +15,8 @@ $(PY): pyproject.toml
 
 study: $(PY)
 	$(PY) -m foldscan study
+	$(PY) -m foldscan liberty
+	$(PY) -m foldscan report
 
 liberty: $(PY)
 	$(PY) -m foldscan liberty

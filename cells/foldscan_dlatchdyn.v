@@ -1,4 +1,4 @@
-// Written by `python -m foldscan liberty --corner tt` at git commit e574558
+// Written by `python -m foldscan liberty --corner tt` at git commit ab1f6c8
 // from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
 // Liberty sky130_fd_sc_hd__tt_025C_1v80.
 `timescale 1ns / 1ps
@@ -15,6 +15,9 @@ module foldscan_dlatchdyn (Q_N, D, GATE);
     specify
         (D => Q_N) = (0.152, 0.157);
         (posedge GATE => (Q_N -: D)) = (0.099, 0.109);
+        $setuphold (negedge GATE, posedge D, 0.451, -0.149);
+        $setuphold (negedge GATE, negedge D, 0.461, -0.145);
+        $width (posedge GATE, 0.449);
     endspecify
 endmodule
 `endcelldefine

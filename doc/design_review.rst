@@ -113,18 +113,28 @@ bound, and low is cost or clarity.
      - One ngspice process per cell and analysis loops in ``.control``, with
        ``num_threads=1`` in every run folder. The model adds one process per cell for
        the AC sweep, one for ``.pz`` and, on multi-node cells, one for the known
-       capacitor.
-     - The wall time of each stage, printed by ``.ci/run``.
-     - fixed for steps 1 to 5
+       capacitor. The Liberty is 30 processes: one for each arc's four tables, one for
+       each setup, hold and pulse width table, and one for a cell's capacitance,
+       leakage and internal power; together 1,322 s of job time (dlxtp_1's power
+       process the longest, 228 s).
+     - The wall time of each stage, printed by ``.ci/run``; the time of each Liberty
+       job, in ``liberty.json`` and the report.
+     - fixed
    * - DR9
      - Little headroom on the kit median. On the plain dlxtp_1 netlist with a straight
        ramp, D to Q cell_rise had a median error of 20.2 % against the tt table.
      - medium
-     - All eight dlxtp_1 tables are measured first in the Liberty step, driven by the
-       kit's driver waveform as stated in ``[models] waveform``. No bound moves.
-     - The reference median of each table in ``signoff/kitcells.toml``, not built
-       (``plan:step7:liberty``, ``plan:cells:dlxtp_1``).
-     - open
+     - All eight dlxtp_1 tables are measured against the kit's and each median printed
+       by ``foldscan liberty``: D to Q cell_rise 23.2 %, cell_fall 18.7 %,
+       rise_transition 12.4 %, fall_transition 15.0 %; GATE to Q 25.4 %, 34.3 %,
+       12.4 % and 15.1 %. The worst entries are all negative (ours faster), -29 to
+       -49 %. The kit's driver waveform is a straight ramp of full swing over
+       slew / 0.6, which is signoff's default, so ``[models] waveform`` is not set. No
+       bound moves.
+     - signoff's reference check on ``signoff/kitcells.toml``: 19.17 % at the median of
+       392 entries (at most 25 %). Two tables alone are above 25 %, so the margin rests
+       on the transition tables.
+     - fixed
    * - R2-1
      - Static latch tau and MTBF ignore the load. Q is a node of the storage loop, and
        its tau runs from 30.9 to 75.9 ps and T0 from 51 ps to 1.13 ns between 0.5 and
@@ -404,6 +414,79 @@ bound, and low is cost or clarity.
        The bound is unchanged.
      - ``tests/unit/test_admittance.py::test_lawson_rounds_bring_the_worst_residual_under_the_bound``.
      - fixed
+   * - L1
+     - ngspice's default accuracy moves the delay tables. At reltol 1e-6 a 49-point
+       table of ``foldscan_schmitt6`` moved by up to 0.25 of signoff's allowance (5 % or
+       2 ps) from a run at 0.1 ps maximum step, enough to fail a between-points item
+       that lies near its bound.
+     - medium
+     - reltol 1e-7 and a maximum step of the input slew, never under 2 ps
+       (``study.toml [liberty]``), which left every entry within 0.05 of the allowance
+       of that run.
+     - signoff's arcs check on both configurations (97 and 30 items).
+     - fixed
+   * - L2
+     - The kit's 7x7 index is too coarse for signoff's between-points check. A
+       straight line between grid points missed the run at the midpoint by up to 0.93
+       of the allowance on the plain inv_1 grid of a Schmitt trigger.
+     - high
+     - Each interval whose midpoint run misses the bilinear value by more than half of
+       the allowance gains that midpoint, over up to three passes; points are added,
+       never removed. The worst midpoint is now 0.47 of the allowance
+       (``foldscan_schmittloop`` rise_transition), and the Schmitt triggers' tables
+       grow to 12 by 14.
+     - ``tests/unit/test_nldm.py``
+       (``test_a_load_interval_gains_its_midpoint_just_past_the_limit``,
+       ``test_a_plane_needs_no_added_points``); signoff's arcs check.
+     - fixed
+   * - L3
+     - Setup and hold have no one definition. The tables are taken at a 10 % clock-to-Q
+       pushout (setup) and a 10 % of VDD glitch on Q (hold), while signoff checks that
+       the latch works at the value and is disturbed 30 % short of it, and the kit's
+       constraint tables lie 33 % from ours at the median.
+     - low
+     - None in the definitions: signoff's arcs check judges every setup, hold and
+       pulse width at a grid point by its own rule, and passes. The kit's constraints
+       are not a bound, as signoff states.
+     - ``tests/integration/test_constraint.py`` (each value works and is disturbed
+       short of it, in a second process); ``tests/unit/test_constraint.py``.
+     - open
+   * - L4
+     - The dynamic latch's leakage in its closed states is a drift, not a standing
+       current: with GATE low its storage node floats, and the state
+       ``D&!GATE&Q_N`` gives -12.7 pW. Its internal energy on Q_N from GATE is
+       negative too.
+     - low
+     - None: the figures are written as measured, and signoff leaves out the states
+       that its operating point loses. A dynamic cell's leakage would need a time
+       since the last edge, which Liberty has no place for.
+     - signoff's arcs check (its note on ``foldscan_dlatchdyn``).
+     - open
+   * - L5
+     - A job's closure read a name that a later job's set-up reused, as Python binds
+       closures late: the power job of a latch would run on the constraint grid.
+     - medium
+     - Each job's grid has a name of its own, bound as a default argument where it
+       changes in a loop.
+     - ``tests/unit/test_liberty_build.py::test_each_job_of_a_latch_keeps_its_own_grid``.
+     - fixed
+   * - L6
+     - A Verilog model's ``specify`` block holds one number a path, while the tables
+       hold 49 or more.
+     - low
+     - Each ``specify`` delay, setup and hold is the middle entry of its table; signoff's
+       liberty check holds each within its table's range.
+     - signoff's liberty check.
+     - fixed
+   * - M14
+     - The admittance model took 460 s a Schmitt trigger, as Lawson's reweighting ran
+       at every order.
+     - low
+     - Each order is tried without the reweighting first, which brings the step to
+       5 s a cell; the model's rows (model_slope, model_pz, model_known) pass as before.
+     - The wall time of the study stage in ``.ci/run``;
+       ``tests/unit/test_admittance.py``.
+     - fixed
 
 Runs quoted
 -----------
@@ -419,8 +502,11 @@ The figures of DR4, DR11, R2-1 and M5 to M13 come from ``python -m foldscan stud
 tt with the latches' skew study (``build/study/tt/*_skew.json``), run on commit 773a18c
 with the changes of the following commit.
 
-DR1 and DR9 have no test yet, because their parts (step 7 and the synchroniser in
-``synth/``) are not built. Their rows on ``signoff/pending`` are these:
+The figures of DR8, DR9 and L1 to L6 come from ``make study`` at tt (``python -m
+foldscan liberty``, 8 workers, ``build/lib/tt/liberty.json``) and signoff run whole on
+both configurations, on commit ab1f6c8 with the changes of the following commit. The
+0.93 of L2 and the 0.25 of L1 were measured by trial runs of the tables on the plain kit
+grid and at reltol 1e-6 before the refinement was built.
 
-- ``plan:synth:sync2`` (DR1)
-- ``plan:step7:liberty`` and ``plan:cells:dlxtp_1`` (DR9)
+DR1 has no test yet, because its part (the synchroniser in ``synth/``) is not built. Its
+row on ``signoff/pending`` is ``plan:synth:sync2``.

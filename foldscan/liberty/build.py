@@ -9,8 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from foldscan import ROOT, cells, kit, ngspice, pool
-from foldscan.liberty import arcs, attributes, nldm, power, verilog, writer
+from foldscan.liberty import arcs, attributes, constraint, nldm, power, verilog, writer
 from foldscan.measure import MeasureError
+
+# kinds of job, longest first: a latch's power job takes about three of its table jobs
+JOB_ORDER = ("power", "constraint", "nldm")
 
 SUPPLY_PINS = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
 
@@ -61,6 +64,12 @@ def nldm_settings(config):
     return {key: config["liberty"][key] for key in keys}
 
 
+def copy(setup):
+    """A setup of its own for one job, which may set pins on it."""
+    return ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
+                         setup.study)
+
+
 def jobs_for(setup, config, header, index, text, dynamic):
     """(key, callable) of every ngspice job of one cell."""
     kits = config["liberty"]["kit_cells"]
@@ -71,21 +80,37 @@ def jobs_for(setup, config, header, index, text, dynamic):
     found = []
     for arc in arcs.arcs(setup.cell):
         def job(arc=arc):
-            local = ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
-                                  setup.study)
+            local = copy(setup)
             return nldm.tables(local, arc, slews, loads, settings, waveform, thresholds,
                                local.folder(f"nldm_{arc.related}"))
         found.append((("nldm", arc.related), job))
 
-    # capacitance, leakage and internal power in one job
+    # setup and hold tables, and the pulse width, of a latch
     cell = setup.cell
-    grid = kit.kit_cell(setup.corner, config["liberty"]["index_from"][cell.kind], text=text)
+    if cell.kind == "latch":
+        timing = constraint.kit_grid(kit.kit_cell(setup.corner, config["liberty"]["index_from"]["latch"], text=text),
+                                     header)
+        limits = {**config["liberty"]["constraint"], "load": timing["load"], "pushout": timing["degrade"]}
+        for kind in ("setup", "hold"):
+            for direction in ("rise", "fall"):
+                def job(kind=kind, direction=direction):
+                    local = copy(setup)
+                    return constraint.setup_hold(local, kind, direction, timing["gate_slews"], timing["d_slews"], limits,
+                                                 waveform, local.folder(f"{kind}_{direction}"))
+                found.append((("constraint", kind, direction), job))
+
+        def pulse_job():
+            local = copy(setup)
+            return constraint.pulse_width(local, timing["pulse_slews"], limits, waveform, local.folder("pulse"))
+        found.append((("constraint", "pulse"), pulse_job))
+
+    # capacitance, leakage and internal power in one job
+    power_grid = kit.kit_cell(setup.corner, config["liberty"]["index_from"][cell.kind], text=text)
     whens = power.kit_states(kit.kit_cell(setup.corner, cell.name, text=text)) if cell.name in kits else None
 
     def power_job():
-        local = ngspice.Setup(cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
-                              setup.study)
-        return power.characterise(local, grid, header, config["liberty"]["power"], dynamic=dynamic, whens=whens)
+        local = copy(setup)
+        return power.characterise(local, power_grid, header, config["liberty"]["power"], dynamic=dynamic, whens=whens)
     found.append((("power",), power_job))
     return found
 
@@ -113,6 +138,12 @@ def assemble(cell, results, values, header, area):
                                  internal_power=figures.internal.get(pin, [])))
     inputs += [writer.Pin(pin, "input") for pin in cell.bias]
     if cell.kind == "latch":
+        closing = "falling" if cell.closing == "fall" else "rising"
+        for kind in ("setup", "hold"):
+            tables = [results[("constraint", kind, direction)] for direction in ("rise", "fall")]
+            inputs[0].timings.append(writer.Timing(cell.clock, f"{kind}_{closing}", tables))
+        inputs[1].timings.append(writer.Timing(cell.clock, "min_pulse_width", [results[("constraint", "pulse")]]))
+    if cell.kind == "latch":
         names = ("IQ", "IQ_N")
         function = names[1] if cell.inverting else names[0]
         latch = {"names": names, "data_in": cell.input, "enable": cell.clock}
@@ -136,9 +167,9 @@ def kit_errors(libcell, corner, text):
     reference = kit.cell_tables(kit.kit_cell(corner, libcell.name, text=text))
     for pin in libcell.pins:
         for timing in pin.timings:
-            for table in timing.tables:
-                theirs = next((t for t in reference if (t["pin"], t["related"], t["table"]) ==
-                               (pin.name, timing.related_pin, table.name)), None)
+            for table in (table for table in timing.tables if table.name in nldm.TABLES):
+                theirs = next((t for t in reference if (t["pin"], t["related"], t["timing_type"], t["table"]) ==
+                               (pin.name, timing.related_pin, timing.timing_type, table.name)), None)
                 if theirs is None:
                     raise MeasureError(f"the kit's {libcell.name} has no {table.name} from {timing.related_pin}")
                 rows = [index_of(table.index_1, x * 1e-9) for x in theirs["index_1"]]
@@ -147,7 +178,8 @@ def kit_errors(libcell, corner, text):
                 errors = (ours - np.asarray(theirs["values"]) * 1e-9) / (np.asarray(theirs["values"]) * 1e-9)
                 worst = errors.flat[int(np.argmax(np.abs(errors)))]
                 found[f"{pin.name}/{timing.related_pin}/{table.name}"] = {
-                    "median_pct": float(np.median(np.abs(errors)) * 100), "worst_pct": float(worst * 100)}
+                    "median_pct": float(np.median(np.abs(errors)) * 100), "worst_pct": float(worst * 100),
+                    "errors_pct": (errors * 100).tolist()}
     return found
 
 
@@ -156,6 +188,14 @@ def index_of(values, wanted):
         if abs(value - wanted) <= 1e-9 * abs(wanted):
             return k
     raise MeasureError(f"our index lacks the kit's point {wanted:g}")
+
+
+def timed(job):
+    """job returning (its result, its wall time in s)."""
+    def run():
+        start = time.perf_counter()
+        return job(), time.perf_counter() - start
+    return run
 
 
 def library_name(prefix, header):
@@ -206,14 +246,17 @@ def run(corner_name, names, build, n_workers=None, config=None):
         dynamic = config["latches"].get(name, {}).get("mode") == "dynamic"
         jobs += [((name, key), job) for key, job in jobs_for(setup, config, header, index, text, dynamic)]
 
-    # run every job, then assemble each cell whose jobs all passed
+    # run every job, the longest kinds first so that few workers end together, then assemble
+    # each cell whose jobs all passed
+    jobs.sort(key=lambda job: JOB_ORDER.index(job[0][1][0]))
     start = time.perf_counter()
     results = {}
-    for (name, key), outcome in pool.run([(key, job) for key, job in jobs], n_workers, label="liberty"):
+    for (name, key), outcome in pool.run([(key, timed(job)) for key, job in jobs], n_workers, label="liberty"):
         if isinstance(outcome, Exception):
             summary["cells"][name]["errors"]["/".join(key)] = f"{type(outcome).__name__}: {outcome}"
         else:
-            results.setdefault(name, {})[key] = outcome
+            results.setdefault(name, {})[key] = outcome[0]
+            summary["cells"][name].setdefault("seconds", {})["/".join(key)] = outcome[1]
     summary["seconds"] = time.perf_counter() - start
     libcells = {}
     for name, (cell, values, area) in prepared.items():

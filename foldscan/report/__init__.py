@@ -10,6 +10,7 @@ from foldscan.report.dynamic import dynamic_section
 from foldscan.report.flop import flop_section
 from foldscan.report.hold import hold_section
 from foldscan.report.latch import latch_time_table, mtbf_section, read_skew, skew_intro, skew_section
+from foldscan.report.liberty import liberty_section
 from foldscan.report.loop import step4_section
 from foldscan.report.maps import cint_table, figures_table, vm_table
 from foldscan.report.model import model_section
@@ -24,13 +25,15 @@ __all__ = ["PLOTS", "compare", "gate_values", "method_time_table", "paper_ratio"
 
 
 def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, hold=None, latches=None,
-          required_latches=()) -> Path:
+          required_latches=(), lib_folder=None, signoff_folder=None) -> Path:
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
     hold: the cell whose storage loop in hold is read from CELL_hold.json (default: study.toml).
     latches: the latches and flops whose skew study is read from CELL_skew.json (default: study.toml
     default_latches); each file's mode (static, dynamic or flop) chooses its section.
     A missing file is stated in the report, or raises for a latch in required_latches.
+    lib_folder: where liberty.json is read (default: BUILD/lib/CORNER beside the study's BUILD/study/CORNER);
+    signoff_folder: where signoff's NAME/report.json are read (default: BUILD/signoff).
     """
     study_folder, out = Path(study_folder), Path(out)
     config = study.settings()
@@ -60,6 +63,9 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
         lines += latch_section(cell, skew, shown, config, out)
     if latches_found:
         lines += mtbf_section(latches_found, out)
+    build = study_folder.parent.parent
+    lines += liberty_section(lib_folder or build / "lib" / study_folder.name, signoff_folder or build / "signoff",
+                             study_folder, config, out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path

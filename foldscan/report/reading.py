@@ -248,15 +248,21 @@ FIGURE_KEYS = {"static": ("per_load", "tr_predict", "tr_meas"),
                "flop": ("per_load", "tr_predict", "tr_meas", "slave")}
 
 
+def read_json(path):
+    """A summary file's content: a JSON object, or an error naming the file."""
+    try:
+        content = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not a JSON file: {error}") from error
+    if not isinstance(content, dict):
+        raise ValueError(f"{path} holds no summary")
+    return content
+
+
 def load_skew(path, cell, directions):
     """A latching cell's skew study, checked by its mode: each load and direction has its sweep or
     the error that stopped it."""
-    try:
-        summary = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not a JSON file: {error}") from error
-    if not isinstance(summary, dict):
-        raise ValueError(f"{path} holds no summary")
+    summary = read_json(path)
     if summary.get("cell") != cell:
         raise ValueError(f"{path} holds cell {summary.get('cell')!r}, not {cell}")
     mode = summary.get("mode", "static")

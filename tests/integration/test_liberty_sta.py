@@ -29,23 +29,28 @@ class Report(str):
         return made
 
 
-def bilinear(table, slew, load):
+# a 2x2 table: its one interval is the last in both axes
+SLEWS_2 = [0.1 * NS, 1.5 * NS]
+LOADS_2 = [0.01 * PF, 0.2 * PF]
+RISE_2 = np.array([[0.10, 0.90], [0.45, 2.10]]) * NS
+
+
+def bilinear(table, slews, loads, slew, load):
     """Hand interpolation inside the grid cell that holds (slew, load)."""
-    i = np.searchsorted(SLEWS, slew) - 1
-    j = np.searchsorted(LOADS, load) - 1
-    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    i = np.searchsorted(slews, slew) - 1
+    j = np.searchsorted(loads, load) - 1
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
     return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j] + (1 - u) * v * table[i, j + 1]
             + u * v * table[i + 1, j + 1])
 
 
-@pytest.fixture(scope="module")
-def report(tmp_path_factory, tt):
-    folder = tmp_path_factory.mktemp("sta")
-    tables = [writer.Table("cell_rise", "time", SLEWS, LOADS, RISE),
-              writer.Table("cell_fall", "time", SLEWS, LOADS, FALL),
-              writer.Table("rise_transition", "time", SLEWS, LOADS, RISE_TRANSITION),
-              writer.Table("fall_transition", "time", SLEWS, LOADS, FALL_TRANSITION)]
+def read_back(folder, tt, slews, loads, rise, fall, rise_transition, fall_transition):
+    """Write the four tables as one buffer's arc, and let OpenSTA take them at 1.2 ns and 0.13 pF."""
+    tables = [writer.Table("cell_rise", "time", slews, loads, rise),
+              writer.Table("cell_fall", "time", slews, loads, fall),
+              writer.Table("rise_transition", "time", slews, loads, rise_transition),
+              writer.Table("fall_transition", "time", slews, loads, fall_transition)]
     cell = writer.LibCell("buffer_a", 1.0, [writer.Pin("A", "input", capacitance=0.001 * PF),
                                            writer.Pin("Y", "output", function="A",
                                                       timings=[writer.Timing("A", "combinational", tables,
@@ -66,12 +71,32 @@ def report(tmp_path_factory, tt):
     return Report(done.stdout, folder)
 
 
-def test_the_four_tables_interpolate_as_by_hand(report):
+def table_values(report):
+    """rise delay, rise transition, fall delay, fall transition, as OpenSTA printed them"""
     values = [float(x) * NS for x in re.findall(r"Table value = (\S+)", report)]
-    # rise delay, rise transition, fall delay, fall transition
     assert len(values) == 4, report
-    expected = [bilinear(table, 1.2 * NS, 0.13 * PF) for table in (RISE, RISE_TRANSITION, FALL, FALL_TRANSITION)]
-    assert values == pytest.approx(expected, rel=1e-5)
+    return values
+
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory, tt):
+    return read_back(tmp_path_factory.mktemp("sta"), tt, SLEWS, LOADS, RISE, FALL, RISE_TRANSITION, FALL_TRANSITION)
+
+
+def test_the_four_tables_interpolate_as_by_hand(report):
+    expected = [bilinear(table, SLEWS, LOADS, 1.2 * NS, 0.13 * PF)
+                for table in (RISE, RISE_TRANSITION, FALL, FALL_TRANSITION)]
+    assert table_values(report) == pytest.approx(expected, rel=1e-5)
+
+
+def test_a_two_by_two_table_interpolates_as_by_hand(tmp_path, tt):
+    rise, fall, rise_transition, fall_transition = RISE_2, RISE_2 * 1.1, RISE_2 * 0.5, RISE_2 * 0.4
+    found = table_values(read_back(tmp_path, tt, SLEWS_2, LOADS_2, rise, fall, rise_transition, fall_transition))
+    expected = [bilinear(table, SLEWS_2, LOADS_2, 1.2 * NS, 0.13 * PF)
+                for table in (rise, rise_transition, fall, fall_transition)]
+    # by hand: u = 1.1 / 1.4, v = 0.12 / 0.19 on corners 0.10, 0.90, 0.45, 2.10 ns
+    assert expected[0] == pytest.approx(1.3020677 * NS, rel=1e-6)
+    assert found == pytest.approx(expected, rel=1e-5)
 
 
 def read_libs(folder):

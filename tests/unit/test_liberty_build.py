@@ -53,3 +53,30 @@ def test_a_cell_without_its_study_file_is_left_out(folder):
     assert "No such file" in summary["cells"]["foldscan_schmitt6"]["errors"]["inputs"]
     assert not summary["libraries"]
     assert not (folder / "lib" / "tt" / "foldscan_tt_025C_1v80.lib").exists()
+
+
+def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt):
+    seen = {}
+
+    def fake_constraint(setup, kind, direction, gate_slews, d_slews, limits, waveform, folder):
+        seen[(kind, direction)] = (tuple(gate_slews), tuple(d_slews), limits["load"])
+
+    def fake_characterise(setup, grid, header, settings, dynamic=False, whens=None):
+        seen["power"] = list(grid.args)
+
+    monkeypatch.setattr(build.constraint, "setup_hold", fake_constraint)
+    monkeypatch.setattr(power, "characterise", fake_characterise)
+    config = study.settings()
+    text = build.kit.liberty_text(tt)
+    header = build.kit.liberty_header(tt, text=text)
+    setup = build.ngspice.own_setup(build.cells.cell("foldscan_dlatch"), tt, tmp_path)
+    for key, job in build.jobs_for(setup, config, header, ([1e-11], [1e-15]), text, False):
+        if key[0] in ("constraint", "power") and key[-1] != "pulse":
+            job()
+    # every setup and hold job on the kit latch's 3x3 constraint index, the power job on the kit latch
+    grids = {seen[key] for key in seen if key != "power"}
+    assert len(grids) == 1 and len(seen) == 5
+    gate_slews, d_slews, load = next(iter(grids))
+    assert len(gate_slews) == 3 and len(d_slews) == 3 and load > 0
+    latch = build.kit.kit_cell(tt, config["liberty"]["index_from"]["latch"], text=text)
+    assert seen["power"] == list(latch.args) and "dlxtp_1" in str(seen["power"])

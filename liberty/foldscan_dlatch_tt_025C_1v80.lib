@@ -1,0 +1,406 @@
+/* Written by `python -m foldscan liberty --corner tt` at git commit ab1f6c8 */
+/* from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's */
+/* Liberty sky130_fd_sc_hd__tt_025C_1v80. */
+library ("foldscan_dlatch_tt_025C_1v80") {
+    define(metastability_load_1, cell, float);
+    define(metastability_load_2, cell, float);
+    define(metastability_load_3, cell, float);
+    define(metastability_load_4, cell, float);
+    define(metastability_load_5, cell, float);
+    define(metastability_t0_1, cell, float);
+    define(metastability_t0_2, cell, float);
+    define(metastability_t0_3, cell, float);
+    define(metastability_t0_4, cell, float);
+    define(metastability_t0_5, cell, float);
+    define(metastability_tau_1, cell, float);
+    define(metastability_tau_2, cell, float);
+    define(metastability_tau_3, cell, float);
+    define(metastability_tau_4, cell, float);
+    define(metastability_tau_5, cell, float);
+    define(metastability_window_1, cell, float);
+    define(metastability_window_2, cell, float);
+    define(metastability_window_3, cell, float);
+    define(metastability_window_4, cell, float);
+    define(metastability_window_5, cell, float);
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    nom_process : 1.0000000000;
+    nom_temperature : 25.0000000000;
+    nom_voltage : 1.8000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        process : 1.0000000000;
+        voltage : 1.8000000000;
+        temperature : 25.0000000000;
+    }
+    input_threshold_pct_rise : 50.0000000000;
+    input_threshold_pct_fall : 50.0000000000;
+    output_threshold_pct_rise : 50.0000000000;
+    output_threshold_pct_fall : 50.0000000000;
+    slew_lower_threshold_pct_rise : 20.0000000000;
+    slew_upper_threshold_pct_rise : 80.0000000000;
+    slew_lower_threshold_pct_fall : 20.0000000000;
+    slew_upper_threshold_pct_fall : 80.0000000000;
+    slew_derate_from_library : 1.0000000000;
+    default_max_transition : 1.5000000000;
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    lu_table_template ("related_3") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("related_constrained_3x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    lu_table_template ("time_capacitance_8x10") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
+    lu_table_template ("time_capacitance_9x10") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
+    power_lut_template ("time_7") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("time_capacitance_7x7") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    cell ("foldscan_dlatch") {
+        area : 0.0000000000;
+        metastability_load_1 : 0.0005000000;
+        metastability_tau_1 : 0.0308569085;
+        metastability_t0_1 : 0.0513786259;
+        metastability_window_1 : 0.0221852450;
+        metastability_load_2 : 0.0013079700;
+        metastability_tau_2 : 0.0341329656;
+        metastability_t0_2 : 0.0599395708;
+        metastability_window_2 : 0.0222486282;
+        metastability_load_3 : 0.0034215700;
+        metastability_tau_3 : 0.0408939445;
+        metastability_t0_3 : 0.0738280243;
+        metastability_window_3 : 0.0189755510;
+        metastability_load_4 : 0.0089506210;
+        metastability_tau_4 : 0.0535768280;
+        metastability_t0_4 : 0.1642288659;
+        metastability_window_4 : 0.0195847712;
+        metastability_load_5 : 0.0234142800;
+        metastability_tau_5 : 0.0759539152;
+        metastability_t0_5 : 1.1285646503;
+        metastability_window_5 : 0.0407076698;
+        cell_leakage_power : 0.6369049327;
+        leakage_power () {
+            value : 0.8847045097;
+            when : "D&GATE&Q";
+        }
+        leakage_power () {
+            value : 0.5046953730;
+            when : "D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.5067667161;
+            when : "D&!GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.8889107122;
+            when : "!D&GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.5274933490;
+            when : "!D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.5088589362;
+            when : "!D&!GATE&!Q";
+        }
+        latch ("IQ","IQ_N") {
+            data_in : "D";
+            enable : "GATE";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0009313651;
+            rise_capacitance : 0.0009313493;
+            fall_capacitance : 0.0009313810;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("time_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("-0.0003125941, -0.0003125916, -0.0003126088, -0.0003126267, -0.0003126197, -0.0003125813, -0.0003126089");
+                }
+                fall_power ("time_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0003126788, 0.0003126777, 0.0003126690, 0.0003126653, 0.0003126739, 0.0003127242, 0.0003125386");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "setup_falling";
+                rise_constraint ("related_constrained_3x3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0301884969, 0.1307670597, 0.1762255361", \
+                           "0.2848869332, 0.4198964456, 0.5038248729", \
+                           "0.8349520412, 1.1863606845, 1.2794952484");
+                }
+                fall_constraint ("related_constrained_3x3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0265274048, 0.1300277714, 0.2062052420", \
+                           "0.3158500681, 0.4639841737, 0.5292968783", \
+                           "0.9190330557, 1.2279459712, 1.3034210298");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "hold_falling";
+                rise_constraint ("related_constrained_3x3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.0165369670, -0.0682754519, -0.0483121239", \
+                           "-0.0332679750, -0.1690775561, -0.2355957046", \
+                           "-0.0456242882, -0.2302246108, -0.3802490262");
+                }
+                fall_constraint ("related_constrained_3x3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("-0.0225560506, -0.1032394412, -0.1473485319", \
+                           "-0.0724937441, -0.3561706559, -0.4096679713", \
+                           "-0.0709175114, -0.3959147160, -0.6998291066");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : "input";
+            capacitance : 0.0023488514;
+            rise_capacitance : 0.0023334504;
+            fall_capacitance : 0.0023642523;
+            max_transition : 1.5000000000;
+            clock : "true";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("time_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("-0.0019286427, -0.0021600149, -0.0023465340, -0.0023723723, -0.0019100510, -0.0001585492, 0.0045621576");
+                }
+                fall_power ("time_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0063982383, 0.0063084928, 0.0063539839, 0.0066128493, 0.0073563272, 0.0092900152, 0.0140999998");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "min_pulse_width";
+                rise_constraint ("related_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.0442743937, 0.4611587545, 1.3143158053");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.1602270000;
+            function : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "D";
+                rise_power ("time_capacitance_7x7") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
+                    values("0.0020549164, 0.0021651646, 0.0023562195, 0.0025647960, 0.0026886675, 0.0027343384, 0.0027486565", \
+                           "0.0019500589, 0.0020588176, 0.0022464172, 0.0024523862, 0.0025795986, 0.0026279658, 0.0026430910", \
+                           "0.0018739837, 0.0019749771, 0.0021485482, 0.0023456490, 0.0024846485, 0.0025464293, 0.0025672768", \
+                           "0.0020470892, 0.0021095114, 0.0022374567, 0.0024187524, 0.0025866237, 0.0026884064, 0.0027322550", \
+                           "0.0028819078, 0.0028967515, 0.0029560482, 0.0030862969, 0.0032572793, 0.0033984176, 0.0034762376", \
+                           "0.0053872135, 0.0053526496, 0.0053276264, 0.0053603994, 0.0054758170, 0.0056252714, 0.0057344507", \
+                           "0.0116721495, 0.0115558664, 0.0114221653, 0.0113045622, 0.0112811320, 0.0113655198, 0.0114736351");
+                }
+                fall_power ("time_capacitance_7x7") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
+                    values("0.0099593653, 0.0101481767, 0.0103926190, 0.0105614305, 0.0106313262, 0.0106550912, 0.0106631347", \
+                           "0.0098879219, 0.0100725642, 0.0103127879, 0.0104824958, 0.0105548933, 0.0105799134, 0.0105884438", \
+                           "0.0097907634, 0.0099615460, 0.0101947056, 0.0103783780, 0.0104678244, 0.0105011596, 0.0105130377", \
+                           "0.0097841450, 0.0099246823, 0.0101521403, 0.0103811886, 0.0105247211, 0.0105898463, 0.0106153659", \
+                           "0.0103695382, 0.0104674939, 0.0106596140, 0.0109053998, 0.0111022200, 0.0112117748, 0.0112602017", \
+                           "0.0124105308, 0.0124540112, 0.0125832116, 0.0128030315, 0.0130297971, 0.0131892174, 0.0132722552", \
+                           "0.0180259054, 0.0179598144, 0.0179781199, 0.0181182818, 0.0183397309, 0.0185423991, 0.0186723791");
+                }
+            }
+            internal_power () {
+                related_pin : "GATE";
+                rise_power ("time_capacitance_7x7") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
+                    values("0.0005226042, 0.0006344810, 0.0008276454, 0.0010225379, 0.0009865845, 0.0007591863, 0.0005759122", \
+                           "0.0003361127, 0.0004468853, 0.0006388634, 0.0008412796, 0.0008356787, 0.0006238598, 0.0004382837", \
+                           "0.0001924612, 0.0003024228, 0.0004930217, 0.0007016128, 0.0007371987, 0.0005432857, 0.0003409988", \
+                           "0.0001601228, 0.0002699256, 0.0004579436, 0.0006647534, 0.0007336077, 0.0005502181, 0.0003041883", \
+                           "0.0005662929, 0.0006756716, 0.0008644809, 0.0010751420, 0.0011626387, 0.0009543724, 0.0006079635", \
+                           "0.0021766795, 0.0022835740, 0.0024696029, 0.0026813846, 0.0027801253, 0.0025032451, 0.0019332019", \
+                           "0.0067091713, 0.0067999681, 0.0069571897, 0.0071234146, 0.0071993734, 0.0068395502, 0.0058519563");
+                }
+                fall_power ("time_capacitance_7x7") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
+                    values("0.0076560036, 0.0078432451, 0.0080867564, 0.0083189162, 0.0085115562, 0.0086276549, 0.0086821756", \
+                           "0.0073536184, 0.0075365185, 0.0077685574, 0.0079928308, 0.0082101213, 0.0083594565, 0.0084335160", \
+                           "0.0070439224, 0.0072217256, 0.0074474042, 0.0076502370, 0.0078828605, 0.0080836192, 0.0081959399", \
+                           "0.0069819034, 0.0071454670, 0.0073675380, 0.0075463224, 0.0077436826, 0.0079844274, 0.0081532022", \
+                           "0.0076534244, 0.0077874191, 0.0079902711, 0.0081505271, 0.0082515808, 0.0084421539, 0.0086522815", \
+                           "0.0101041185, 0.0101961647, 0.0103512848, 0.0104784806, 0.0104586767, 0.0104353789, 0.0105626681", \
+                           "0.0164159802, 0.0164639974, 0.0165524333, 0.0166261495, 0.0164975434, 0.0161389360, 0.0158918216");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("time_capacitance_9x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0685176414, 0.0712870890, 0.0738881306, 0.0803166534, 0.0864960765, 0.1022475292, 0.1177371168, 0.1977744428, 0.4060844447, 0.9506730707", \
+                           "0.0711080519, 0.0738768880, 0.0764761248, 0.0829021725, 0.0890780865, 0.1048210594, 0.1203115494, 0.2003600446, 0.4087261366, 0.9532893257", \
+                           "0.0819152689, 0.0846826458, 0.0872798599, 0.0936878710, 0.0998498786, 0.1155705113, 0.1310556898, 0.2111386902, 0.4195311931, 0.9641776879", \
+                           "0.1072849009, 0.1101348957, 0.1127697084, 0.1191968500, 0.1253443606, 0.1410352111, 0.1565298119, 0.2366775950, 0.4451487493, 0.9898852380", \
+                           "0.1432170066, 0.1467852704, 0.1498756637, 0.1568848764, 0.1632372203, 0.1790088368, 0.1945148655, 0.2748848747, 0.4834264805, 1.0282934101", \
+                           "0.1670399886, 0.1715384850, 0.1753784281, 0.1836422612, 0.1905911792, 0.2068393305, 0.2223819222, 0.3026923067, 0.5114934764, 1.0563259719", \
+                           "0.1823185229, 0.1876148672, 0.1921341228, 0.2018093423, 0.2096870354, 0.2269266437, 0.2427423224, 0.3231810117, 0.5321090221, 1.0769495748", \
+                           "0.2020657687, 0.2086701625, 0.2144241320, 0.2268816076, 0.2369784320, 0.2577861795, 0.2750098338, 0.3569934685, 0.5660795230, 1.1112014899", \
+                           "0.2115296389, 0.2189817365, 0.2255859880, 0.2401004662, 0.2520094652, 0.2765156304, 0.2960050345, 0.3807778805, 0.5911487198, 1.1364533866");
+                }
+                cell_fall ("time_capacitance_9x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0552057352, 0.0578245756, 0.0602235019, 0.0658915852, 0.0710798315, 0.0837400225, 0.0959233734, 0.1584955734, 0.3214252692, 0.7474356510", \
+                           "0.0597290065, 0.0623425365, 0.0647373761, 0.0704005391, 0.0755858064, 0.0882465158, 0.1004310618, 0.1629993669, 0.3259750328, 0.7519581357", \
+                           "0.0713516639, 0.0739511118, 0.0763370435, 0.0819889367, 0.0871753973, 0.0998530788, 0.1120544927, 0.1746590116, 0.3376375927, 0.7637356832", \
+                           "0.0961086550, 0.0988357310, 0.1013326602, 0.1072352099, 0.1126001553, 0.1255120844, 0.1378063417, 0.2005531367, 0.3636001761, 0.7896669952", \
+                           "0.1326341194, 0.1357599476, 0.1385363130, 0.1449215455, 0.1506271566, 0.1641587797, 0.1768394192, 0.2405766174, 0.4037256090, 0.8298323816", \
+                           "0.1603053572, 0.1639553282, 0.1671325159, 0.1741859473, 0.1802701580, 0.1943384211, 0.2072659217, 0.2710768162, 0.4351410990, 0.8611867261", \
+                           "0.1811393408, 0.1852080354, 0.1887602554, 0.1965447901, 0.2030745376, 0.2177282983, 0.2309353206, 0.2949888486, 0.4590625789, 0.8855437252", \
+                           "0.2169569185, 0.2217987741, 0.2260351808, 0.2353189631, 0.2430016297, 0.2593751861, 0.2734048418, 0.3385778711, 0.5024753077, 0.9297789189", \
+                           "0.2440721625, 0.2495013136, 0.2542861411, 0.2648571633, 0.2736279799, 0.2920336102, 0.3071937250, 0.3742330050, 0.5384514683, 0.9655643909");
+                }
+                rise_transition ("time_capacitance_9x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0126779154, 0.0156461501, 0.0186712056, 0.0268496170, 0.0352261385, 0.0575248679, 0.0799972903, 0.1980165480, 0.5069185555, 1.3151663092", \
+                           "0.0126875266, 0.0156518819, 0.0186920733, 0.0268579721, 0.0352343793, 0.0575265414, 0.0800004135, 0.1980166628, 0.5069999520, 1.3152149773", \
+                           "0.0127718385, 0.0157381858, 0.0187560915, 0.0269083999, 0.0352708669, 0.0575468704, 0.0799981343, 0.1980005051, 0.5070758880, 1.3153834616", \
+                           "0.0139891547, 0.0167545005, 0.0196216476, 0.0274910466, 0.0356871632, 0.0577445540, 0.0801094355, 0.1979971032, 0.5071336558, 1.3157901999", \
+                           "0.0191838724, 0.0215794069, 0.0239881331, 0.0307299791, 0.0380956265, 0.0590559941, 0.0810347816, 0.1984980902, 0.5071707951, 1.3157165419", \
+                           "0.0246527147, 0.0274647828, 0.0298279031, 0.0359494710, 0.0424644232, 0.0615599715, 0.0825514798, 0.1990096937, 0.5073943869, 1.3157868983", \
+                           "0.0294449442, 0.0326893431, 0.0355139785, 0.0417420211, 0.0478073399, 0.0654316619, 0.0851971438, 0.1996128464, 0.5078015711, 1.3156451179", \
+                           "0.0384105728, 0.0427443084, 0.0464363579, 0.0542924926, 0.0607421259, 0.0766822428, 0.0943758238, 0.2029686035, 0.5088641753, 1.3163192421", \
+                           "0.0455006420, 0.0506089637, 0.0550752381, 0.0645073143, 0.0720823908, 0.0886427057, 0.1051413263, 0.2083579874, 0.5110182753, 1.3165438574");
+                }
+                fall_transition ("time_capacitance_9x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0099150291, 0.0121957337, 0.0144202517, 0.0201585548, 0.0258891124, 0.0410381820, 0.0564057117, 0.1381895868, 0.3533623968, 0.9163603162", \
+                           "0.0099199757, 0.0122024788, 0.0144285627, 0.0201621483, 0.0258891022, 0.0410327686, 0.0564088672, 0.1381780039, 0.3533807519, 0.9164161755", \
+                           "0.0099600381, 0.0122463553, 0.0144716257, 0.0202000529, 0.0259245371, 0.0410551906, 0.0564144258, 0.1381806723, 0.3533717956, 0.9164044606", \
+                           "0.0110105475, 0.0133281497, 0.0155669649, 0.0212305032, 0.0268305488, 0.0416365905, 0.0567730661, 0.1382186682, 0.3533918990, 0.9162674575", \
+                           "0.0139729225, 0.0161921065, 0.0183125125, 0.0237726312, 0.0292456636, 0.0438145058, 0.0587864538, 0.1395062368, 0.3535381396, 0.9164212928", \
+                           "0.0170562545, 0.0194007924, 0.0215388102, 0.0267756145, 0.0319473530, 0.0458971057, 0.0603860174, 0.1403661693, 0.3545782848, 0.9164674010", \
+                           "0.0196118460, 0.0222018353, 0.0244635695, 0.0297360107, 0.0347485909, 0.0481230237, 0.0621515654, 0.1409004102, 0.3552812136, 0.9169686373", \
+                           "0.0246227501, 0.0276790087, 0.0303572910, 0.0361955843, 0.0412910790, 0.0539446485, 0.0670610461, 0.1429110768, 0.3557524202, 0.9180327516", \
+                           "0.0291595676, 0.0325833987, 0.0356060484, 0.0422074773, 0.0477415974, 0.0604053506, 0.0729724925, 0.1460783950, 0.3565173682, 0.9188358797");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("time_capacitance_8x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0828637596, 0.0856299682, 0.0882324891, 0.0946699870, 0.1008652668, 0.1166528724, 0.1321461222, 0.2117931537, 0.4193304859, 0.9633436741", \
+                           "0.0875797364, 0.0903460615, 0.0929447997, 0.0993761866, 0.1055632159, 0.1213390330, 0.1368238289, 0.2165433582, 0.4241408956, 0.9681402419", \
+                           "0.0992728473, 0.1020398008, 0.1046387595, 0.1110629038, 0.1172418699, 0.1329999031, 0.1484973743, 0.2282966511, 0.4359200660, 0.9799099826", \
+                           "0.1188749925, 0.1216392448, 0.1242359341, 0.1306574953, 0.1368311188, 0.1525815959, 0.1680779082, 0.2479656552, 0.4556530836, 0.9995481252", \
+                           "0.1397390338, 0.1425043838, 0.1451033266, 0.1515238105, 0.1576928741, 0.1734368176, 0.1889354476, 0.2688573293, 0.4764731907, 1.0200639237", \
+                           "0.1645962481, 0.1673689382, 0.1699706635, 0.1764029381, 0.1825829848, 0.1983408663, 0.2138478129, 0.2937938005, 0.5011269111, 1.0441186617", \
+                           "0.1818922017, 0.1846724704, 0.1872812404, 0.1937167867, 0.1999011746, 0.2156637135, 0.2311637990, 0.3110855492, 0.5182612406, 1.0605123935", \
+                           "0.1940220246, 0.1968077809, 0.1994226567, 0.2058598987, 0.2120528548, 0.2278146541, 0.2433097970, 0.3231404246, 0.5301629746, 1.0718074238");
+                }
+                cell_fall ("time_capacitance_8x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0582564016, 0.0608696248, 0.0632624015, 0.0689206129, 0.0741123112, 0.0868361122, 0.0991027183, 0.1619707342, 0.3251356590, 0.7512786650", \
+                           "0.0629646386, 0.0655750596, 0.0679639349, 0.0736083318, 0.0787876086, 0.0914914575, 0.1037585355, 0.1666848572, 0.3299597898, 0.7561363155", \
+                           "0.0733056673, 0.0759098217, 0.0782956229, 0.0839340899, 0.0891031716, 0.1017708002, 0.1140143715, 0.1769589972, 0.3403400296, 0.7666549480", \
+                           "0.0892398728, 0.0918519114, 0.0942477799, 0.0999200984, 0.1051100707, 0.1177965426, 0.1300092507, 0.1928510728, 0.3563047752, 0.7827752851", \
+                           "0.1089337184, 0.1115549963, 0.1139637458, 0.1196831541, 0.1249309778, 0.1377081804, 0.1499521139, 0.2126962457, 0.3760542855, 0.8025794577", \
+                           "0.1276851757, 0.1303669689, 0.1328192446, 0.1386200397, 0.1439316426, 0.1568280220, 0.1691329660, 0.2317501898, 0.3948262058, 0.8212561681", \
+                           "0.1322814800, 0.1350645794, 0.1375757421, 0.1434670722, 0.1488298919, 0.1618184038, 0.1741929877, 0.2368198483, 0.3996320524, 0.8259240220", \
+                           "0.1286013252, 0.1315065643, 0.1340993598, 0.1400916099, 0.1454949211, 0.1585018627, 0.1708879588, 0.2335897977, 0.3962760789, 0.8223833794");
+                }
+                rise_transition ("time_capacitance_8x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0126764801, 0.0156519570, 0.0186741356, 0.0268526395, 0.0352258082, 0.0575046696, 0.0799913607, 0.1980184296, 0.5069250626, 1.3151710195", \
+                           "0.0126709382, 0.0156498185, 0.0186828379, 0.0268514643, 0.0352269235, 0.0575258890, 0.0799766214, 0.1980162198, 0.5070752264, 1.3152058969", \
+                           "0.0126755619, 0.0156497705, 0.0186740775, 0.0268519892, 0.0352283634, 0.0575070503, 0.0800053922, 0.1979740466, 0.5071352156, 1.3153397328", \
+                           "0.0126655735, 0.0156370413, 0.0186687388, 0.0268451131, 0.0352238194, 0.0575243228, 0.0800032144, 0.1979805580, 0.5071094436, 1.3156863550", \
+                           "0.0126708696, 0.0156384073, 0.0186680471, 0.0268331320, 0.0352021387, 0.0574600809, 0.0798995848, 0.1979406881, 0.5071293377, 1.3154543616", \
+                           "0.0127382900, 0.0157062581, 0.0187360426, 0.0269055716, 0.0352712200, 0.0575169773, 0.0799738223, 0.1978722053, 0.5069739894, 1.3154173615", \
+                           "0.0128119649, 0.0157772467, 0.0188025493, 0.0269646000, 0.0353214857, 0.0575455404, 0.0799399213, 0.1977830726, 0.5068640467, 1.3152829015", \
+                           "0.0129019612, 0.0158544130, 0.0188739347, 0.0270213015, 0.0353684874, 0.0575415188, 0.0799214627, 0.1976116045, 0.5065821022, 1.3155008725");
+                }
+                fall_transition ("time_capacitance_8x10") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0009039850, 0.0013079700, 0.0023647700, 0.0034215700, 0.0061860950, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
+                    values("0.0099162501, 0.0121950968, 0.0144240706, 0.0201597968, 0.0258854228, 0.0410288369, 0.0563995654, 0.1381854580, 0.3533777424, 0.9163649779", \
+                           "0.0099177353, 0.0121955754, 0.0144219074, 0.0201655972, 0.0258959015, 0.0410343461, 0.0563988656, 0.1381837005, 0.3533781314, 0.9164462894", \
+                           "0.0099318042, 0.0122140075, 0.0144424945, 0.0201840339, 0.0259090290, 0.0410480608, 0.0564071984, 0.1381801666, 0.3533506888, 0.9164389342", \
+                           "0.0100601412, 0.0123457129, 0.0145828468, 0.0203069420, 0.0260263370, 0.0411283110, 0.0564701719, 0.1381854987, 0.3533849160, 0.9163585092", \
+                           "0.0103789711, 0.0126735731, 0.0149119779, 0.0206214919, 0.0263093064, 0.0413564607, 0.0566473448, 0.1382790521, 0.3534022486, 0.9163715250", \
+                           "0.0114661096, 0.0137652394, 0.0159845986, 0.0216450068, 0.0272557232, 0.0420983232, 0.0572115903, 0.1383942529, 0.3534790309, 0.9164406988", \
+                           "0.0126911160, 0.0149646852, 0.0171437623, 0.0227252460, 0.0282992258, 0.0430422117, 0.0580319649, 0.1386872281, 0.3534645535, 0.9164686996", \
+                           "0.0138349122, 0.0160578338, 0.0181933496, 0.0236663056, 0.0291378945, 0.0437566945, 0.0587167941, 0.1390763471, 0.3534774353, 0.9165490999");
+                }
+            }
+        }
+    }
+}

@@ -1,22 +1,24 @@
 # foldscan
 
 foldscan finds the metastable states and resolution constants of CMOS bistables on
-sky130 with ngspice, compares the ways of finding them on the same decks, and (from
-step 7 of the plan on) writes Liberty that OpenSTA and Yosys read. The plan is
-`shared/architecture.md` beside this repository. Built so far are steps 1 to 5 and the
-small-signal model at V_M on the three Schmitt triggers, the static latch's storage loop
-in hold through the same methods, and the skew study (step 6) with MTBF of both own
-latches and of the kit's dlxtp_1 and dfrtp_1; everything else stands in `signoff/pending`.
+sky130 with ngspice, compares the ways of finding them on the same decks, and writes
+Liberty that OpenSTA and Yosys read. The plan is `shared/architecture.md` beside this
+repository. Built so far are steps 1 to 5 and the small-signal model at V_M on the three
+Schmitt triggers, the static latch's storage loop in hold through the same methods, the
+skew study (step 6) with MTBF of both own latches and of the kit's dlxtp_1 and dfrtp_1,
+and the Liberty half of step 7: the five own cells and dlxtp_1 at tt with their
+metastability attributes. Everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
-    make study    # the main job on the default cells and latches at tt -> build/study/tt/*.json, build/report/
+    make study    # the study, the Liberty and the report at tt -> build/study/tt/, build/lib/tt/, build/report/
     make test     # the tests (pytest): unit tests and small ngspice runs
 
 Both make a venv in `.venv` first (`python3.11 -m venv`, then `pip install -e .`).
-`.ci/run` installs the rest (the apt packages make and python3-venv), runs both and then
+`.ci/run` installs the rest (the apt packages make and python3-venv), runs both, reads
+every written Liberty with OpenSTA and Yosys (`make libcheck`), and then runs
 `signoff run` whole on `signoff/foldscan.toml` (own cells) and `signoff/kitcells.toml`
-(dlxtp_1 and dfrtp_1).
+(dlxtp_1 and dfrtp_1). It prints the wall time of each stage.
 
 Once the study has run, you can ask for the MTBF of a characterised latch at any load
 within its characterised range:
@@ -25,10 +27,11 @@ within its characterised range:
 
 ## Status
 
-`signoff run` passes every row and fault that `signoff/foldscan.toml` and
-`signoff/kitcells.toml` hold. That is not a release: the parts of the plan not built yet
-(the Liberty of step 7, the synchroniser, the playback, other corners and kits) stand on
-`signoff/pending`, which `.ci/run` prints.
+`signoff run` on `signoff/foldscan.toml` and `signoff/kitcells.toml` ends in SIGNOFF
+OPEN or SIGNOFF PASS; only **SIGNOFF PASS** is signed off. Every item that fails stands
+on `signoff/pending` by name, and so does every part of the plan not built yet (the
+synchroniser, the playback, other corners and kits, dfrtp_1's Liberty). `.ci/run`
+prints that list; it is not a release while the list holds a row.
 
 ## Tools the project needs
 
@@ -37,20 +40,23 @@ These are used where the machine has them, and are not installed by the project:
 - **signoff**, the project's sign-off (`signoff help`). `make signoff` runs it with the
   venv on PATH, as CI does. Its last line is the verdict: only **SIGNOFF PASS** is
   signed off; SIGNOFF OPEN means all that failed is on `signoff/pending`.
-- **ngspice** 45, **OpenSTA** (`sta`) and **Yosys**; `.ci/run` fails with a message when
-  one is missing.
+- **ngspice** 45, **OpenSTA** (`sta`, which `sta/read_libs.tcl` runs on every written
+  Liberty) and **Yosys** (`read_liberty -lib`); `.ci/run` fails with a message when one
+  is missing.
 - The sky130A kit under `$PDK_ROOT`: device models from `libs.tech/combined`, the
   kit cells' SPICE and Liberty from `libs.ref/sky130_fd_sc_hd`.
 
 Python packages (pyproject.toml): numpy, scipy, matplotlib, spicelib (raw files),
-liberty-parser (the kit's Liberty header), jinja2 (deck templates), rich (progress),
+liberty-parser (the kit's Liberty: header, index grids, tables and driver waveform), jinja2 (deck templates), rich (progress),
 pytest. All are served by PyPI under those names.
 
 ## The flow
 
-    cells/     the five own cells (.spice) and cells.toml: ports, sense, probes, loop nodes, bias
+    cells/     the five own cells (.spice), their Verilog models (.v, copied from a `foldscan liberty`
+               build) and cells.toml: ports, sense, probes, loop nodes, bias
     decks/     SPICE deck templates, one per analysis: hyst.sp, dcmap.sp, release.sp, loopgain.sp,
-               inversion.sp, newton.sp, admittance.sp, pz.sp, skew.sp
+               inversion.sp, newton.sp, admittance.sp, pz.sp, transfer.sp, skew.sp, skewdyn.sp,
+               and for the Liberty nldm.sp, constraint.sp, power.sp
     foldscan/  kit.py        corners, model header, the kit's Liberty header
                cells.py      cells.toml
                ngspice.py    render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
@@ -67,12 +73,18 @@ pytest. All are served by PyPI under those names.
                storage.py    the static latch's storage loop in hold, through the same methods
                latch/        skew.py (sweeps, regions, floor, side fits, check skews), fits.py
                              (tau and T0 against load), mtbf.py, study.py (a latch's sweeps and figures)
+               liberty/      arcs.py (arcs and stimuli), nldm.py (delay and transition tables),
+                             constraint.py (setup, hold, min_pulse_width), power.py (capacitance,
+                             leakage, internal power), attributes.py (metastability), writer.py,
+                             verilog.py, check.py (liberty_attrs), build.py (jobs and files)
                compare.py    the tau gates at the unseen Vin, vm_spread, the model's figures
                pending.py    reads signoff/pending; an accuracy gate never stands there
                study.py      the steps in order over the cells; cli.py the commands
                report/       markdown and PNGs, one module a step
     study.toml grids, loads, tested and unseen Vin, the limits of each step
     signoff/   foldscan.toml and kitcells.toml (benches and rows), pending (the one list of what is open)
+    sta/       read_libs.tcl: OpenSTA reads every written Liberty, failing on any warning
+    liberty/   the committed sample of the written Liberty (one cell), held against each build
     doc/       design_review.rst, the design review table
     reports/   committed short reports, each naming the run that made it
     tests/     unit/, integration/ (small ngspice runs), cases/, fixtures/, faults/
@@ -167,6 +179,78 @@ cells.toml), taken with the flop's load on Q, and again from sweeps whose CLK fa
 after the closing edge while the master still hangs (row slave_tau). `foldscan mtbf` gives a
 flop exp(T_high / tau_m + (T_low - t_S) / tau_s) / (T0 f_clk f_data), and never the latch
 formula.
+
+## The Liberty
+
+    .venv/bin/python -m foldscan liberty --corner tt     # build/lib/tt/ (also run by make study)
+    .venv/bin/python -m foldscan attrs build/lib/tt/foldscan_tt_025C_1v80.lib
+    make libcheck                                        # OpenSTA and Yosys read every written file
+
+`foldscan liberty` writes, from its own ngspice runs only:
+
+- `build/lib/tt/foldscan_tt_025C_1v80.lib`: the five own cells;
+- `build/lib/tt/foldscan_kit_tt_025C_1v80.lib`: the kit's dlxtp_1, from the kit's SPICE;
+- `build/lib/tt/verilog/CELL.v`: each own cell's Verilog model (the committed `cells/*.v`
+  are copies of these);
+- `build/lib/tt/sample/foldscan_dlatch_tt_025C_1v80.lib`: the sample, one cell's library,
+  which `liberty/` holds committed and signoff's rebuilt check compares with each build;
+- `build/lib/tt/liberty.json`: each cell's errors, the wall time of each job, and the
+  figures the report shows.
+
+The header (units, 50 % delay and 20-80 % slew thresholds, the slew derate, nominal
+conditions) and the index grids are read from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`
+with liberty-parser, never typed in. The Schmitt triggers take the slew and load index
+of the kit's inv_1, the latches those of dlxtp_1, and the setup, hold and min_pulse_width
+index and the violation_delay_degrade_pct of dlxtp_1. The kit's driver waveform is a
+straight ramp of full swing over the slew divided by 0.6, which is signoff's default, so
+`[models] waveform` is not set.
+
+`foldscan liberty` prints the median error of each of dlxtp_1's eight delay and
+transition tables against the kit's. In the run of `make study` on commit ab1f6c8 with
+the changes of the following commit, they were 23.2, 18.7, 12.4 and 15.0 % (D to Q:
+cell_rise, cell_fall, rise_transition, fall_transition) and 25.4, 34.3, 12.4 and 15.1 %
+(GATE to Q), and signoff's reference check gave 19.17 % over all 392 entries, against
+its bound of 25 %.
+
+The cells and what each holds:
+
+| cell | pins and arcs |
+|---|---|
+| foldscan_schmitt6, foldscan_schmittadj | A to Y negative_unate; VB of the adjustable one an input with no arc, held at VPWR |
+| foldscan_schmittloop | A to Y positive_unate |
+| foldscan_dlatch | latch group; D to Q and GATE to Q (rising_edge); setup_falling and hold_falling of D; min_pulse_width of GATE |
+| foldscan_dlatchdyn | as the static latch, with Q_N, and dont_use |
+| sky130_fd_sc_hd__dlxtp_1 | the kit cell's pins and arcs |
+
+Each arc's delay and transition tables are one ngspice process (`decks/nldm.sp`), which
+alters the input's PWL source and the load between runs. Wherever the linear
+interpolation between two grid points misses a run at their midpoint by more than half
+of signoff's allowance (5 % or 2 ps), the midpoint joins the index (`study.toml
+[liberty] between` and `passes`); the kit's grid gains points and never loses one.
+Setup and hold (`decks/constraint.sp`) are bisections on the skew of D against GATE's
+closing edge, to a clock-to-Q pushout of the kit's 10 % for setup and to a glitch on Q of
+10 % of VDD for hold; min_pulse_width is the shortest GATE pulse that passes D in
+both directions. Each table is one process; a search that reaches its fixed step count
+without closing on the limit, or whose window does not straddle it, fails the cell. Input pin
+capacitance, the leakage of every state (for dlxtp_1 the kit's own `when` strings), and
+the internal power of each pin (`decks/power.sp`) make one more process a cell.
+
+Metastability goes in cell attributes declared with `define(NAME, cell, float)`, in the
+library's time, capacitance and voltage units:
+
+| cells | attributes |
+|---|---|
+| Schmitt triggers | metastability_load, metastability_tau_min, metastability_tau_max (expAC or expDC over the tested Vin), hysteresis_vl, hysteresis_vh |
+| foldscan_dlatch, dlxtp_1 | per characterised load K: metastability_load_K, metastability_tau_K, metastability_t0_K, metastability_window_K (T0 exp(-tr0 / tau)) |
+| foldscan_dlatchdyn | metastability_load, metastability_tc1, metastability_tc2, metastability_t0 (A), metastability_tau, metastability_window (TC2 - TC1 + A exp(-tr0 / tau)) |
+
+`foldscan attrs` reads them back and prints liberty_attrs, the worst difference in % from
+the study's files of the same build; signoff's row liberty_attrs bounds it at 1 %.
+
+A cell whose jobs do not all pass is left out of the written files (never given a
+default), `foldscan liberty` exits with 1, and `liberty.json` holds the error. A cell
+left out stands on `signoff/pending` as NAME:liberty:CELL/CORNER/present with its
+measured error.
 
 ## Own model header
 

@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan study`, git commit a55d8f3, 2026-12-20 01:22 UTC.
+Run: `python -m foldscan report --out reports/tt`, git commit ab1f6c8 with uncommitted changes, 2026-12-20 05:10 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -10,9 +10,9 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 
 | cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.61 | 6.02 | 0.46 | 7.50 | 0.47 | 2.90 | 460.45 | 0.38 | - | 8.61 | 9.59 | 9.87 | 2.14 | not timed | 509.00 | 12 |
-| foldscan_schmittloop | 0.60 | 7.46 | 0.58 | 10.16 | 0.57 | 3.49 | 385.42 | 0.39 | 0.69 | 7.70 | 11.13 | 11.68 | 2.54 | not timed | 442.41 | 13 |
-| foldscan_schmittadj | 0.59 | 7.77 | 0.57 | 6.93 | 0.41 | 2.53 | 457.63 | 0.28 | - | 7.40 | 9.34 | 10.11 | 2.20 | not timed | 505.76 | 12 |
+| foldscan_schmitt6 | 0.62 | 6.41 | 0.54 | 9.65 | 0.50 | 2.31 | 20.97 | 0.33 | - | 7.26 | 8.36 | 7.61 | 1.96 | not timed | 66.52 | 12 |
+| foldscan_schmittloop | 0.56 | 8.51 | 0.65 | 9.93 | 0.77 | 2.72 | 17.31 | 0.37 | 0.63 | 7.62 | 8.83 | 11.17 | 2.26 | not timed | 71.33 | 13 |
+| foldscan_schmittadj | 0.51 | 8.67 | 0.51 | 9.87 | 0.45 | 2.41 | 20.91 | 0.23 | - | 8.08 | 9.51 | 8.84 | 2.31 | not timed | 72.31 | 12 |
 
 Step known runs on the multi-node loops only, so it shows - for the single-node cells.
 
@@ -20,12 +20,12 @@ The latch sweeps run in parallel, one ngspice process for each load and D direct
 
 | latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
 |---|---|---|---|---|---|
-| foldscan_dlatch | 12 | 0 | 615.1 | 56.7 | 22.96 |
-| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 309.5 | 81.7 | - |
-| foldscan_dlatchdyn | 2 | 0 | 49.3 | 25.3 | - |
-| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 459.8 | 121.9 | 25.86 |
+| foldscan_dlatch | 12 | 0 | 497.9 | 47.7 | 2.19 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 263.2 | 68.4 | - |
+| foldscan_dlatchdyn | 2 | 0 | 56.2 | 29.6 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 450.8 | 117.0 | 13.33 |
 
-The latches' sweeps took 1433.6 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
+The latches' sweeps took 1268.0 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -52,7 +52,7 @@ C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):
 | 0.95 | 2.395 | 2.395 | 2.396 | 0.0512 | 2 | 0.0173 |
 | 1.01 | 2.164 | 2.168 | 2.16 | 0.404 | 1.998 | 0.117 |
 | 1.057 | 2.143 | 2.144 | 2.143 | 0.0478 | 2 | 0.0144 |
-| 1.077 | 2.411 | 2.405 | 2.417 | 0.517 | 2.003 | 0.17 |
+| 1.077 | 2.411 | 2.405 | 2.417 | 0.515 | 2.003 | 0.165 |
 | 1.085 | 2.98 | 2.971 | 2.989 | 0.599 | 2.005 | 0.242 |
 
 V_M^map at each tested Vin, the refined bracket and the slope there:
@@ -113,10 +113,10 @@ Inversion at each tested Vin with p = 1.026429 and C_L = 10 fF (study.toml). The
 |---|---|---|---|---|---|---|---|
 | 0.69 | 0.0762 | -0.053 | yes | 0.054 | 7.329 | 7.366 | 968.3 |
 | 0.6915 | 0.0863 | -0.043 | yes | 0.044 | 8.828 | 8.856 | 817.8 |
-| 0.694 | 0.1015 | -0.038 | yes | 0.038 | 10.55 | 10.56 | 696.8 |
+| 0.694 | 0.1015 | -0.038 | yes | 0.038 | 10.55 | 10.57 | 696.3 |
 | 0.698 | 0.1240 | -0.036 | yes | 0.036 | 12.54 | 12.56 | 595.7 |
 | 0.705 | 0.1613 | -0.035 | yes | 0.035 | 15.5 | 15.52 | 491.6 |
-| 0.718 | 0.2283 | -0.036 | yes | 0.036 | 21.07 | 21.12 | 370.1 |
+| 0.718 | 0.2283 | -0.035 | yes | 0.036 | 21.07 | 21.1 | 370.4 |
 | 0.74 | 0.3392 | -0.036 | yes | 0.036 | 31.74 | 31.78 | 253.0 |
 | 0.77 | 0.4918 | -0.034 | yes | 0.034 | 47.09 | 47.12 | 176.0 |
 | 0.8 | 0.6503 | -0.034 | yes | 0.034 | 63.42 | 63.46 | 134.6 |
@@ -130,7 +130,7 @@ Inversion at each tested Vin with p = 1.026429 and C_L = 10 fF (study.toml). The
 | 1.035 | 1.5282 | 0.027 | yes | 0.028 | 34.04 | 34.08 | 186.9 |
 | 1.057 | 1.6157 | 0.030 | yes | 0.030 | 24.33 | 24.36 | 279.4 |
 | 1.07 | 1.6684 | 0.032 | yes | 0.032 | 19.12 | 19.16 | 363.4 |
-| 1.077 | 1.6979 | 0.034 | yes | 0.035 | 15.69 | 15.72 | 445.0 |
+| 1.077 | 1.6979 | 0.035 | yes | 0.035 | 15.69 | 15.73 | 444.7 |
 | 1.081 | 1.7162 | 0.039 | yes | 0.040 | 12.75 | 12.79 | 544.0 |
 | 1.0835 | 1.7291 | 0.045 | yes | 0.045 | 10.04 | 10.09 | 681.6 |
 | 1.085 | 1.7382 | 0.051 | yes | 0.053 | 7.765 | 7.827 | 864.2 |
@@ -205,10 +205,10 @@ The model at each tested Vin:
 |---|---|---|---|---|---|---|---|---|---|
 | 0.69 | 3 | 0.00046 | 2.24e+06 to 6.32e+10 | 2.7695 | 2.76951 | -0.00021 | 1581 | 4470 | -1.4e+10 / -1.38e+10 |
 | 0.6915 | 3 | 0.00075 | 2.7e+06 to 7.7e+10 | 3.33023 | 3.33025 | -0.00073 | 1298 | 3701 | -1.43e+10 / -1.42e+10 |
-| 0.694 | 3 | 0.00063 | 3.24e+06 to 9.31e+10 | 3.97215 | 3.97459 | -0.062 | 1074 | 3088 | -2.22e+10 / -2.21e+10 |
+| 0.694 | 4 | 1.1e-08 | 3.24e+06 to 9.32e+10 | 3.9746 | 3.97459 | 0.00016 | 1073 | 3086 | -1.38e+10 / -1.37e+10 |
 | 0.698 | 3 | 0.00015 | 3.87e+06 to 1.12e+11 | 4.72427 | 4.72422 | 0.0012 | 893.1 | 2586 | -8.49e+10 / -8.59e+10 |
 | 0.705 | 4 | 7.4e-08 | 4.79e+06 to 1.39e+11 | 5.83727 | 5.83727 | 3.3e-05 | 718.6 | 2089 | -1.61e+10 / -1.61e+10 |
-| 0.718 | 3 | 0.00091 | 6.51e+06 to 1.89e+11 | 7.94449 | 7.93735 | 0.09 | 529.3 | 1536 | -3.67e+10 / -3.69e+10 |
+| 0.718 | 4 | 3.3e-07 | 6.51e+06 to 1.89e+11 | 7.93735 | 7.93735 | -3e-06 | 529.5 | 1537 | -1.98e+10 / -1.99e+10 |
 | 0.74 | 4 | 1.6e-06 | 9.75e+06 to 2.81e+11 | 11.9515 | 11.9515 | -5.2e-06 | 355.9 | 1025 | -2.77e+10 / -2.79e+10 |
 | 0.77 | 4 | 5.9e-06 | 1.43e+07 to 4.08e+11 | 17.717 | 17.7168 | 0.001 | 245.4 | 697 | -4.2e+10 / -4.23e+10 |
 | 0.8 | 3 | 5.9e-05 | 1.91e+07 to 5.33e+11 | 23.8545 | 23.8543 | 0.00056 | 187.7 | 523.3 | -7.85e+10 / -7.69e+10 |
@@ -222,7 +222,7 @@ The model at each tested Vin:
 | 1.035 | 4 | 6.4e-08 | 1.06e+07 to 3.1e+11 | 12.8218 | 12.823 | -0.0091 | 322.1 | 945.7 | -1.01e+10 / -1.01e+10 |
 | 1.057 | 3 | 0.00073 | 7.55e+06 to 2.21e+11 | 9.16539 | 9.1643 | 0.012 | 452.3 | 1325 | -1.71e+11 / -1.74e+11 |
 | 1.07 | 4 | 9.9e-09 | 5.89e+06 to 1.7e+11 | 7.20486 | 7.20486 | -2.5e-05 | 588 | 1699 | -6.7e+09 / -6.67e+09 |
-| 1.077 | 3 | 0.00068 | 4.76e+06 to 1.34e+11 | 5.90857 | 5.9125 | -0.066 | 745.2 | 2101 | -6.7e+09 / -6.61e+09 |
+| 1.077 | 4 | 6.3e-09 | 4.76e+06 to 1.34e+11 | 5.9125 | 5.9125 | -1.3e-05 | 744.7 | 2100 | -6.42e+09 / -6.34e+09 |
 | 1.081 | 3 | 0.00067 | 3.81e+06 to 1.04e+11 | 4.80645 | 4.81101 | -0.095 | 957.8 | 2626 | -6.55e+09 / -6.39e+09 |
 | 1.0835 | 3 | 0.00034 | 2.95e+06 to 7.89e+10 | 3.78915 | 3.79297 | -0.1 | 1268 | 3384 | -6.81e+09 / -6.57e+09 |
 | 1.085 | 3 | 0.00016 | 2.26e+06 to 5.91e+10 | 2.9379 | 2.94121 | -0.11 | 1692 | 4421 | -7.1e+09 / -6.8e+09 |
@@ -244,14 +244,14 @@ On a single-node cell the output's capacitance near DC, -dH/ds at s = 0, is the 
 |---|---|---|---|
 | 0.69 | 2.382 | 2.38 | 1.0007 |
 | 0.698 | 2.218 | 2.219 | 0.9996 |
-| 0.718 | 2.203 | 2.202 | 1.0005 |
+| 0.718 | 2.2 | 2.202 | 0.9991 |
 | 0.77 | 2.349 | 2.348 | 1.0006 |
 | 0.83 | 2.675 | 2.654 | 1.0077 |
 | 0.89 | 2.684 | 2.657 | 1.0102 |
 | 0.95 | 2.398 | 2.395 | 1.0012 |
 | 1.01 | 2.155 | 2.164 | 0.9957 |
 | 1.057 | 2.144 | 2.143 | 1.0004 |
-| 1.077 | 2.422 | 2.411 | 1.0046 |
+| 1.077 | 2.423 | 2.411 | 1.0050 |
 | 1.085 | 3 | 2.98 | 1.0068 |
 
 ### foldscan_schmitt6: proof, the methods against each other
@@ -265,8 +265,8 @@ The histograms in numbers (tested Vin; V_M of the map, inversion and Newton as c
 | V_M^map - V_M^newton | 23 | 0 | -0.0010 | 0.0001 | 0.0013 |
 | V_M^inv - V_M^newton | 23 | 0 | -0.0535 | -0.0237 | 0.0523 |
 | V_M^map - V_M^inv | 23 | 0 | -0.0510 | 0.0239 | 0.0525 |
-| V_M^expAC - V_M^newton, 2fF | 23 | 0 | -0.0424 | 0.0057 | 0.0651 |
-| V_M^expAC - V_M^newton, 10fF | 23 | 0 | -0.0419 | 0.0065 | 0.0591 |
+| V_M^expAC - V_M^newton, 2fF | 23 | 0 | -0.0424 | 0.0057 | 0.0652 |
+| V_M^expAC - V_M^newton, 10fF | 23 | 0 | -0.0419 | 0.0065 | 0.0589 |
 | V_M^expDC - V_M^newton, 2fF | 23 | 0 | -0.0580 | -0.0081 | 0.0417 |
 | V_M^expDC - V_M^newton, 10fF | 23 | 0 | -0.0580 | -0.0081 | 0.0417 |
 
@@ -287,13 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 6.48 | 45 tested and unseen | 0.144 | 1 | 1 |
-| expAC | 9.59 | 23 tested | 0.417 | 2.89 | 1.69 |
+| map + refine | 6.95 | 45 tested and unseen | 0.154 | 1 | 1 |
+| expAC | 8.36 | 23 tested | 0.363 | 2.35 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 2.14 | 23 tested, simulated | 0.093 | 0.645 | 2.9 |
-| Newton | 2.90 | 45 tested and unseen | 0.065 | 0.448 | 0.00273 |
-| small-signal model | 460.45 | 45 tested and unseen | 10.232 | 71 | - |
-| direct | 9.87 | 22 unseen | 0.449 | 3.11 | - |
+| inversion | 1.96 | 23 tested, simulated | 0.085 | 0.552 | 2.9 |
+| Newton | 2.31 | 45 tested and unseen | 0.051 | 0.332 | 0.00273 |
+| small-signal model | 20.97 | 45 tested and unseen | 0.466 | 3.02 | - |
+| direct | 7.61 | 22 unseen | 0.346 | 2.24 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -321,8 +321,8 @@ C_int at each Vin where it is measured (a single-node figure, which this multi-n
 | 0.5 | 114.5 | 95.46 | 133.4 | 33.2 | 11.48 | 474 |
 | 0.65 | 129 | 97.82 | 160.1 | 48.3 | 17.47 | 774 |
 | 0.75 | 151.2 | 123.4 | 179.1 | 36.8 | 15.75 | 688 |
-| 0.85 | 145.3 | 112.1 | 178.5 | 45.7 | 18.17 | 808 |
-| 1 | 137.8 | 108.5 | 167.2 | 42.5 | 16.67 | 733 |
+| 0.85 | 145.3 | 112 | 178.5 | 45.8 | 18.17 | 808 |
+| 1 | 137.8 | 108.5 | 167.1 | 42.5 | 16.67 | 733 |
 | 1.135 | 158.1 | 139.7 | 176.4 | 23.2 | 10.77 | 439 |
 | 1.155 | 234.5 | 225.4 | 243.6 | 7.77 | 6.507 | 225 |
 | 1.163 | 285.6 | 282.4 | 288.8 | 2.25 | 3.328 | 66.4 |
@@ -401,13 +401,13 @@ Inversion at each tested Vin with p = 1.004845 and C_L = 100 fF (study.toml). Th
 | 0.65 | 1.2457 | -0.018 | yes | 0.018 | 340.3 | 340.1 | 24.7 |
 | 0.7 | 1.1734 | -0.017 | yes | 0.017 | 381.3 | 381 | 22.8 |
 | 0.75 | 1.0994 | -0.017 | yes | 0.017 | 420.4 | 420.1 | 21.1 |
-| 0.8 | 1.0209 | -0.019 | yes | 0.018 | 446.3 | 445.5 | 20.2 |
-| 0.85 | 0.9338 | -0.022 | yes | 0.022 | 440.2 | 439.4 | 20.7 |
-| 0.9 | 0.8299 | -0.028 | yes | 0.028 | 374.7 | 374.2 | 24.4 |
+| 0.8 | 1.0209 | -0.019 | yes | 0.019 | 446.3 | 446 | 20.2 |
+| 0.85 | 0.9338 | -0.023 | yes | 0.023 | 440.2 | 439.9 | 20.7 |
+| 0.9 | 0.8299 | -0.028 | yes | 0.028 | 374.7 | 374.5 | 24.3 |
 | 0.95 | 0.6928 | -0.026 | yes | 0.026 | 285.4 | 285.4 | 31.4 |
-| 1 | 0.5392 | -0.026 | yes | 0.026 | 272.5 | 272.2 | 31.9 |
-| 1.05 | 0.3987 | -0.028 | yes | 0.028 | 262.1 | 261.9 | 32.2 |
-| 1.1 | 0.2667 | -0.032 | yes | 0.033 | 227 | 227 | 36.0 |
+| 1 | 0.5392 | -0.026 | yes | 0.026 | 272.5 | 272.4 | 31.9 |
+| 1.05 | 0.3987 | -0.028 | yes | 0.028 | 262.1 | 262.1 | 32.1 |
+| 1.1 | 0.2667 | -0.033 | yes | 0.033 | 227 | 227.1 | 35.9 |
 | 1.135 | 0.1736 | -0.043 | yes | 0.044 | 174.6 | 174.9 | 45.3 |
 | 1.148 | 0.1360 | -0.053 | yes | 0.053 | 134.9 | 135.3 | 57.4 |
 | 1.155 | 0.1132 | -0.060 | yes | 0.061 | 103.8 | 104.3 | 73.0 |
@@ -497,21 +497,21 @@ The model at each tested Vin:
 | 0.356 | 3 (n 2) | 7.5e-05 | 3.31e+07 to 5.86e+11 | 1183.98 | 1183.98 | -9.2e-05 | 170.8 | 183.9 | 301.8 | -1.13e+11 / -6.62e+10 / -1.76e+10 | -0.796 / -0.838 / -1.12 |
 | 0.363 | 3 (n 2) | 0.00024 | 4.22e+07 to 7.9e+11 | 1553.89 | 1553.89 | -0.00013 | 126.6 | 138.2 | 236.9 | -1.12e+11 / -6.54e+10 / -1.78e+10 | -0.655 / -0.705 / -1.02 |
 | 0.376 | 3 (n 3) | 0.00031 | 5.52e+07 to 1.14e+12 | 2090.65 | 2090.66 | -0.00029 | 87.96 | 98.48 | 181.2 | -1.1e+11 / -6.36e+10 / -1.81e+10 | -0.507 / -0.565 / -0.911 |
-| 0.4 | 3 (n 2) | 0.00099 | 7.34e+07 to 1.78e+12 | 2840.75 | 2840.77 | -0.00067 | 56.03 | 66.05 | 136.2 | -1.05e+11 / -6e+10 / -1.81e+10 | -0.365 / -0.437 / -0.819 |
+| 0.4 | 3 (n 3) | 0.00089 | 7.34e+07 to 1.78e+12 | 2840.75 | 2840.77 | -0.00067 | 56.03 | 66.05 | 136.2 | -1.05e+11 / -6e+10 / -1.81e+10 | -0.366 / -0.437 / -0.819 |
 | 0.45 | 3 (n 2) | 0.00084 | 9.44e+07 to 2.82e+12 | 3871.37 | 3871.39 | -0.00047 | 35.47 | 45.24 | 105.9 | -9.72e+10 / -5.57e+10 / -1.81e+10 | -0.26 / -0.345 / -0.755 |
 | 0.5 | 3 (n 3) | 0.00019 | 1.02e+08 to 3.16e+12 | 4519.23 | 4519.22 | 2.3e-05 | 31.68 | 41.24 | 98.52 | -9.66e+10 / -5.52e+10 / -1.8e+10 | -0.239 / -0.326 / -0.745 |
 | 0.55 | 3 (n 3) | 0.00038 | 1.05e+08 to 3.26e+12 | 5090.44 | 5090.43 | 0.00026 | 30.7 | 40.07 | 95.41 | -9.74e+10 / -5.54e+10 / -1.8e+10 | -0.232 / -0.319 / -0.743 |
 | 0.6 | 3 (n 3) | 0.00048 | 1.07e+08 to 3.29e+12 | 5658.98 | 5658.96 | 0.00033 | 30.41 | 39.62 | 93.57 | -9.83e+10 / -5.57e+10 / -1.79e+10 | -0.228 / -0.315 / -0.741 |
 | 0.65 | 3 (n 3) | 0.00034 | 1.08e+08 to 3.3e+12 | 6235.25 | 6235.24 | 0.00024 | 30.33 | 39.41 | 92.23 | -9.92e+10 / -5.6e+10 / -1.78e+10 | -0.225 / -0.311 / -0.739 |
-| 0.7 | 3 (n 2) | 0.00077 | 1.1e+08 to 3.32e+12 | 6811.65 | 6811.65 | 4.8e-05 | 30.16 | 39.09 | 90.79 | -1e+11 / -5.65e+10 / -1.78e+10 | -0.224 / -0.31 / -0.74 |
+| 0.7 | 3 (n 3) | 0.00021 | 1.1e+08 to 3.32e+12 | 6811.65 | 6811.65 | 4.8e-05 | 30.16 | 39.09 | 90.79 | -1e+11 / -5.65e+10 / -1.78e+10 | -0.223 / -0.31 / -0.74 |
 | 0.75 | 3 (n 2) | 0.00068 | 1.12e+08 to 3.36e+12 | 7338.77 | 7338.79 | -0.00024 | 29.73 | 38.48 | 88.95 | -1.02e+11 / -5.74e+10 / -1.8e+10 | -0.224 / -0.311 / -0.746 |
-| 0.8 | 3 (n 2) | 0.0006 | 1.14e+08 to 3.4e+12 | 7674.51 | 7679.04 | -0.059 | 29.39 | 38 | 87.56 | -1.04e+11 / -5.82e+10 / -1.82e+10 | -0.225 / -0.312 / -0.749 |
-| 0.85 | 3 (n 2) | 0.00079 | 1.13e+08 to 3.34e+12 | 7576.55 | 7582.48 | -0.078 | 29.99 | 38.66 | 88.73 | -1.04e+11 / -5.81e+10 / -1.81e+10 | -0.22 / -0.305 / -0.733 |
-| 0.9 | 3 (n 2) | 0.00095 | 1.03e+08 to 3e+12 | 6621.45 | 6626.04 | -0.069 | 33.32 | 42.61 | 96.83 | -1.01e+11 / -5.56e+10 / -1.71e+10 | -0.204 / -0.282 / -0.67 |
-| 0.95 | 3 (n 2) | 0.00097 | 9.04e+07 to 2.57e+12 | 5253.26 | 5253.28 | -0.00051 | 38.94 | 49.25 | 110.6 | -9.63e+10 / -5.22e+10 / -1.58e+10 | -0.185 / -0.253 / -0.591 |
-| 1 | 3 (n 3) | 0.00058 | 9.3e+07 to 2.68e+12 | 5090.38 | 5093.27 | -0.057 | 37.37 | 47.44 | 107.5 | -9.99e+10 / -5.41e+10 / -1.64e+10 | -0.192 / -0.261 / -0.605 |
-| 1.05 | 3 (n 3) | 0.00064 | 9.65e+07 to 2.81e+12 | 4966.72 | 4969.88 | -0.063 | 35.61 | 45.34 | 103.6 | -1.04e+11 / -5.66e+10 / -1.73e+10 | -0.204 / -0.276 / -0.631 |
-| 1.1 | 3 (n 2) | 0.00094 | 9.37e+07 to 2.66e+12 | 4389.12 | 4391.36 | -0.051 | 37.57 | 47.25 | 106.7 | -1.09e+11 / -5.88e+10 / -1.79e+10 | -0.223 / -0.294 / -0.645 |
+| 0.8 | 4 (n 2) | 0.00058 | 1.14e+08 to 3.4e+12 | 7679.05 | 7679.04 | 3.8e-05 | 29.38 | 37.99 | 87.55 | -1.04e+11 / -5.82e+10 / -1.82e+10 | -0.224 / -0.312 / -0.749 |
+| 0.85 | 4 (n 3) | 0.00011 | 1.13e+08 to 3.34e+12 | 7582.48 | 7582.48 | 3.5e-05 | 29.97 | 38.65 | 88.72 | -1.04e+11 / -5.81e+10 / -1.81e+10 | -0.22 / -0.306 / -0.733 |
+| 0.9 | 4 (n 3) | 5.7e-05 | 1.03e+08 to 3e+12 | 6626.04 | 6626.04 | 3.2e-05 | 33.31 | 42.6 | 96.82 | -1.01e+11 / -5.56e+10 / -1.71e+10 | -0.204 / -0.282 / -0.671 |
+| 0.95 | 3 (n 3) | 0.00097 | 9.04e+07 to 2.57e+12 | 5253.26 | 5253.28 | -0.00051 | 38.94 | 49.25 | 110.6 | -9.63e+10 / -5.22e+10 / -1.58e+10 | -0.185 / -0.253 / -0.591 |
+| 1 | 4 (n 3) | 2.7e-05 | 9.3e+07 to 2.68e+12 | 5093.27 | 5093.27 | 2e-05 | 37.35 | 47.43 | 107.5 | -9.98e+10 / -5.4e+10 / -1.64e+10 | -0.192 / -0.261 / -0.605 |
+| 1.05 | 4 (n 3) | 3.1e-05 | 9.65e+07 to 2.81e+12 | 4969.88 | 4969.88 | 2.2e-05 | 35.59 | 45.33 | 103.6 | -1.04e+11 / -5.65e+10 / -1.73e+10 | -0.204 / -0.276 / -0.631 |
+| 1.1 | 4 (n 3) | 2e-05 | 9.37e+07 to 2.66e+12 | 4391.36 | 4391.36 | 2.1e-05 | 37.56 | 47.24 | 106.7 | -1.09e+11 / -5.88e+10 / -1.79e+10 | -0.223 / -0.294 / -0.645 |
 | 1.135 | 3 (n 2) | 0.00054 | 7.88e+07 to 1.92e+12 | 3439.75 | 3439.75 | -0.00016 | 52.17 | 61.8 | 127 | -1.23e+11 / -6.5e+10 / -1.84e+10 | -0.298 / -0.359 / -0.686 |
 | 1.148 | 3 (n 2) | 0.00011 | 6.21e+07 to 1.27e+12 | 2683.99 | 2683.99 | -2.4e-05 | 78.68 | 88.26 | 161 | -1.44e+11 / -7.39e+10 / -1.9e+10 | -0.424 / -0.473 / -0.765 |
 | 1.155 | 3 (n 2) | 2.5e-05 | 4.82e+07 to 8.68e+11 | 2081.2 | 2081.2 | 6.1e-05 | 115.2 | 125.1 | 207.4 | -1.62e+11 / -8.24e+10 / -1.95e+10 | -0.565 / -0.604 / -0.858 |
@@ -519,13 +519,13 @@ The model at each tested Vin:
 | 1.1615 | 3 (n 2) | 3e-06 | 2.98e+07 to 4.64e+11 | 1283.66 | 1283.66 | -7.7e-06 | 215.7 | 227.2 | 335.8 | -1.89e+11 / -9.5e+10 / -2.04e+10 | -0.822 / -0.847 / -1.03 |
 | 1.163 | 3 (n 2) | 1.5e-06 | 2.38e+07 to 3.55e+11 | 1023.48 | 1023.48 | 0.00044 | 281.8 | 294.6 | 420.8 | -1.98e+11 / -9.94e+10 / -2.07e+10 | -0.928 / -0.948 / -1.1 |
 
-The model is fitted at the 26 unseen Vin too, where the direct runs are sized by its tau and started on its unstable eigenvector, and none of these fits failed. Over all 53 Vin the worst residual is 0.00099 and the worst H(0) error is 0.078 %.
+The model is fitted at the 26 unseen Vin too, where the direct runs are sized by its tau and started on its unstable eigenvector, and none of these fits failed. Over all 53 Vin the worst residual is 0.00098 and the worst H(0) error is 0.00067 %.
 
 Checks of the model (rows model_slope, model_pz and model_known of signoff/foldscan.toml):
 
 | figure | at | reference | model | error [%] | limit [%] |
 |---|---|---|---|---|---|
-| model_slope | tested Vin, worst at 0.85 V | DC slope 7582.48 uA/V | H(0) 7576.55 uA/V | -0.078 | 1 |
+| model_slope | tested Vin, worst at 0.4 V | DC slope 2840.77 uA/V | H(0) 2840.75 uA/V | -0.00067 | 1 |
 | model_pz | Vin 0.75 V, 10 fF | .pz tau 38.484 ps | tau 38.485 ps | 0.0021 | 1 |
 | model_known | Vin 0.75 V, 10 fF | added 2 fF | recovered 2.0000 fF | 0.0012 | 5 |
 
@@ -556,8 +556,8 @@ Tau gates (compare.gates): the error of each method's published tau(Vin) against
 |---|---|---|---|---|---|
 | tau_expac_2f | 1.28 | 5 | 26 | 0 | 0 |
 | tau_expac_10f | 1.08 | 5 | 26 | 0 | 0 |
-| tau_expdc_2f | 1.27 | 5 | 26 | 0 | 0 |
-| tau_expdc_10f | 1.07 | 5 | 26 | 0 | 0 |
+| tau_expdc_2f | 1.25 | 5 | 26 | 0 | 0 |
+| tau_expdc_10f | 1.08 | 5 | 26 | 0 | 0 |
 
 Misses of foldscan_schmittloop: no misses.
 
@@ -565,13 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.04 | 53 tested and unseen | 0.152 | 1 | 1 |
-| expAC | 11.13 | 27 tested | 0.412 | 2.72 | 2.54 |
+| map + refine | 9.17 | 53 tested and unseen | 0.173 | 1 | 1 |
+| expAC | 8.83 | 27 tested | 0.327 | 1.89 | 2.54 |
 | expDC | no ngspice run | 27 tested | - | - | 0.0078 |
-| inversion | 2.54 | 27 tested, simulated | 0.094 | 0.619 | 4.88 |
-| Newton | 3.49 | 53 tested and unseen | 0.066 | 0.435 | 0.00295 |
-| small-signal model | 385.42 | 53 tested and unseen | 7.272 | 47.9 | - |
-| direct | 11.68 | 26 unseen | 0.449 | 2.96 | - |
+| inversion | 2.26 | 27 tested, simulated | 0.084 | 0.484 | 4.88 |
+| Newton | 2.72 | 53 tested and unseen | 0.051 | 0.297 | 0.00295 |
+| small-signal model | 17.31 | 53 tested and unseen | 0.327 | 1.89 | - |
+| direct | 11.17 | 26 unseen | 0.429 | 2.48 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -595,7 +595,7 @@ C_int at each Vin where it is measured (C_int(Vin) is PCHIP through them):
 |---|---|---|---|---|---|---|
 | 0.69 | 2.353 | 2.352 | 2.353 | 0.0633 | 2 | 0.021 |
 | 0.698 | 2.191 | 2.192 | 2.191 | 0.0282 | 2 | 0.00873 |
-| 0.718 | 2.174 | 2.175 | 2.173 | 0.0809 | 2 | 0.0248 |
+| 0.718 | 2.174 | 2.175 | 2.173 | 0.0803 | 2 | 0.0245 |
 | 0.77 | 2.327 | 2.322 | 2.331 | 0.388 | 2.002 | 0.114 |
 | 0.83 | 2.679 | 2.668 | 2.689 | 0.802 | 2.006 | 0.293 |
 | 0.89 | 2.654 | 2.645 | 2.663 | 0.698 | 2.005 | 0.251 |
@@ -662,10 +662,10 @@ Inversion at each tested Vin with p = 1.029662 and C_L = 10 fF (study.toml). The
 |---|---|---|---|---|---|---|---|
 | 0.69 | 0.0762 | -0.050 | yes | 0.052 | 8.232 | 8.273 | 858.4 |
 | 0.6915 | 0.0863 | -0.042 | yes | 0.042 | 9.917 | 9.946 | 723.2 |
-| 0.694 | 0.1015 | -0.036 | yes | 0.037 | 11.84 | 11.86 | 614.0 |
+| 0.694 | 0.1015 | -0.037 | yes | 0.037 | 11.84 | 11.87 | 613.7 |
 | 0.698 | 0.1240 | -0.034 | yes | 0.034 | 14.09 | 14.1 | 522.4 |
 | 0.705 | 0.1613 | -0.033 | yes | 0.033 | 17.4 | 17.43 | 427.9 |
-| 0.718 | 0.2283 | -0.032 | yes | 0.033 | 23.67 | 23.72 | 318.5 |
+| 0.718 | 0.2283 | -0.032 | yes | 0.033 | 23.67 | 23.7 | 318.8 |
 | 0.74 | 0.3392 | -0.030 | yes | 0.032 | 35.68 | 35.68 | 214.5 |
 | 0.77 | 0.4918 | -0.029 | yes | 0.030 | 52.84 | 52.81 | 147.6 |
 | 0.8 | 0.6524 | -0.029 | yes | 0.029 | 68.73 | 68.75 | 116.8 |
@@ -674,7 +674,7 @@ Inversion at each tested Vin with p = 1.029662 and C_L = 10 fF (study.toml). The
 | 0.89 | 1.0369 | -0.024 | yes | 0.024 | 127.8 | 127.7 | 54.9 |
 | 0.92 | 1.1502 | 0.025 | yes | 0.025 | 111.5 | 111.6 | 44.8 |
 | 0.95 | 1.2715 | 0.027 | yes | 0.028 | 87.97 | 88.04 | 79.3 |
-| 0.98 | 1.3995 | 0.031 | yes | 0.031 | 65.29 | 65.3 | 114.3 |
+| 0.98 | 1.3995 | 0.031 | yes | 0.031 | 65.29 | 65.36 | 114.2 |
 | 1 | 1.4880 | 0.033 | yes | 0.034 | 50.85 | 50.9 | 149.9 |
 | 1.016 | 1.5615 | 0.036 | yes | 0.036 | 39.72 | 39.78 | 193.5 |
 | 1.029 | 1.6248 | 0.037 | yes | 0.038 | 30.7 | 30.75 | 249.9 |
@@ -751,10 +751,10 @@ The model at each tested Vin:
 |---|---|---|---|---|---|---|---|---|---|
 | 0.69 | 3 | 0.00046 | 2.24e+06 to 6.36e+10 | 2.7695 | 2.76951 | -0.00043 | 1571 | 4460 | -1.4e+10 / -1.38e+10 |
 | 0.6915 | 3 | 0.00075 | 2.71e+06 to 7.75e+10 | 3.33022 | 3.33025 | -0.00093 | 1290 | 3692 | -1.43e+10 / -1.42e+10 |
-| 0.694 | 3 | 0.00063 | 3.25e+06 to 9.38e+10 | 3.97213 | 3.97459 | -0.062 | 1067 | 3081 | -2.21e+10 / -2.2e+10 |
+| 0.694 | 4 | 1.1e-07 | 3.25e+06 to 9.38e+10 | 3.97459 | 3.97459 | -1.5e-05 | 1066 | 3079 | -1.38e+10 / -1.37e+10 |
 | 0.698 | 3 | 0.00015 | 3.88e+06 to 1.13e+11 | 4.72426 | 4.72422 | 0.00098 | 887.2 | 2580 | -8.52e+10 / -8.62e+10 |
 | 0.705 | 4 | 1.2e-07 | 4.8e+06 to 1.4e+11 | 5.83726 | 5.83727 | -0.00019 | 713.8 | 2084 | -1.61e+10 / -1.61e+10 |
-| 0.718 | 3 | 0.00092 | 6.52e+06 to 1.9e+11 | 7.9445 | 7.93733 | 0.09 | 525.8 | 1533 | -3.67e+10 / -3.7e+10 |
+| 0.718 | 4 | 4.8e-07 | 6.52e+06 to 1.9e+11 | 7.93729 | 7.93733 | -0.00058 | 525.9 | 1534 | -1.98e+10 / -1.99e+10 |
 | 0.74 | 4 | 2.4e-05 | 9.78e+06 to 2.83e+11 | 11.9505 | 11.9511 | -0.0049 | 353.6 | 1023 | -2.78e+10 / -2.79e+10 |
 | 0.77 | 4 | 0.00071 | 1.44e+07 to 4.09e+11 | 17.6801 | 17.6926 | -0.071 | 244.2 | 696.8 | -3.63e+10 / -3.64e+10 |
 | 0.8 | 4 | 7.6e-05 | 1.84e+07 to 5.12e+11 | 23.0023 | 23.0022 | 0.00045 | 195.3 | 544.4 | -5.77e+09 / -5.73e+09 |
@@ -763,7 +763,7 @@ The model at each tested Vin:
 | 0.89 | 4 | 0.00011 | 3.37e+07 to 9.2e+11 | 42.7223 | 42.7225 | -0.00036 | 108.7 | 296.4 | -4.63e+10 / -4.57e+10 |
 | 0.92 | 4 | 0.00014 | 2.98e+07 to 8.29e+11 | 37.334 | 37.3342 | -0.00059 | 120.6 | 335.1 | -3.64e+10 / -3.63e+10 |
 | 0.95 | 4 | 0.00021 | 2.39e+07 to 6.79e+11 | 29.4758 | 29.4754 | 0.0014 | 147.3 | 418.5 | -2.56e+10 / -2.58e+10 |
-| 0.98 | 4 | 0.00093 | 1.79e+07 to 5.16e+11 | 21.8683 | 21.8885 | -0.092 | 193.7 | 559.1 | -1.5e+10 / -1.51e+10 |
+| 0.98 | 5 | 3.8e-07 | 1.79e+07 to 5.17e+11 | 21.8884 | 21.8885 | -0.00058 | 193.5 | 558.6 | -1.85e+10 / -1.86e+10 |
 | 1 | 4 | 0.0007 | 1.4e+07 to 4.06e+11 | 17.0482 | 17.05 | -0.011 | 246.1 | 715 | -1.48e+10 / -1.49e+10 |
 | 1.016 | 4 | 0.00029 | 1.09e+07 to 3.18e+11 | 13.3231 | 13.3231 | -0.00027 | 314.7 | 914.9 | -1.24e+10 / -1.24e+10 |
 | 1.029 | 4 | 9e-05 | 8.41e+06 to 2.43e+11 | 10.297 | 10.297 | -0.00021 | 412.2 | 1189 | -1.1e+10 / -1.1e+10 |
@@ -772,13 +772,13 @@ The model at each tested Vin:
 | 1.0425 | 4 | 3.9e-06 | 4.6e+06 to 1.25e+11 | 5.82773 | 5.8282 | -0.0079 | 800.9 | 2176 | -1.01e+10 / -9.87e+09 |
 | 1.044 | 4 | 1.3e-06 | 3.71e+06 to 9.88e+10 | 4.76652 | 4.76719 | -0.014 | 1012 | 2693 | -1.03e+10 / -1e+10 |
 
-The model is fitted at the 21 unseen Vin too, where the direct runs are sized by its tau, and none of these fits failed. Over all 43 Vin the worst residual is 0.00093 and the worst H(0) error is 0.092 %.
+The model is fitted at the 21 unseen Vin too, where the direct runs are sized by its tau, and none of these fits failed. Over all 43 Vin the worst residual is 0.0008 and the worst H(0) error is 0.071 %.
 
 Checks of the model (rows model_slope and model_pz of signoff/foldscan.toml):
 
 | figure | at | reference | model | error [%] | limit [%] |
 |---|---|---|---|---|---|
-| model_slope | tested Vin, worst at 0.98 V | DC slope 21.8885 uA/V | H(0) 21.8683 uA/V | -0.092 | 1 |
+| model_slope | tested Vin, worst at 0.77 V | DC slope 17.6926 uA/V | H(0) 17.6801 uA/V | -0.071 | 1 |
 | model_pz | Vin 0.86 V, 10 fF | .pz tau 304.42 ps | tau 304.42 ps | 0.0001 | 1 |
 
 The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 661 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -5.634e+10 1/s, and the model's at -5.635e+10 1/s.
@@ -789,7 +789,7 @@ On a single-node cell the output's capacitance near DC, -dH/ds at s = 0, is the 
 |---|---|---|---|
 | 0.69 | 2.354 | 2.353 | 1.0007 |
 | 0.698 | 2.191 | 2.191 | 0.9996 |
-| 0.718 | 2.175 | 2.174 | 1.0005 |
+| 0.718 | 2.172 | 2.174 | 0.9990 |
 | 0.77 | 2.32 | 2.327 | 0.9971 |
 | 0.83 | 2.702 | 2.679 | 1.0086 |
 | 0.89 | 2.676 | 2.654 | 1.0082 |
@@ -832,13 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.34 | 43 tested and unseen | 0.194 | 1 | 1 |
-| expAC | 9.34 | 22 tested | 0.425 | 2.19 | 0.643 |
+| map + refine | 9.18 | 43 tested and unseen | 0.213 | 1 | 1 |
+| expAC | 9.51 | 22 tested | 0.432 | 2.03 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 2.20 | 22 tested, simulated | 0.100 | 0.515 | 1.23 |
-| Newton | 2.53 | 43 tested and unseen | 0.059 | 0.303 | 0.00235 |
-| small-signal model | 457.63 | 43 tested and unseen | 10.642 | 54.9 | - |
-| direct | 10.11 | 21 unseen | 0.482 | 2.48 | - |
+| inversion | 2.31 | 22 tested, simulated | 0.105 | 0.493 | 1.23 |
+| Newton | 2.41 | 43 tested and unseen | 0.056 | 0.262 | 0.00235 |
+| small-signal model | 20.91 | 43 tested and unseen | 0.486 | 2.28 | - |
+| direct | 8.84 | 21 unseen | 0.421 | 1.97 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -846,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 26.33 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 6.66 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -916,18 +916,18 @@ From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 48.5 |
-| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 50.1 |
-| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 50.7 |
-| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 49.9 |
-| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 50.2 |
-| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 49.4 |
-| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 44.5 |
-| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 56.2 |
-| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 54.4 |
-| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 54.2 |
-| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 56.7 |
-| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 50.3 |
+| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 47.7 |
+| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 41.2 |
+| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 41.1 |
+| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 42.8 |
+| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 41.3 |
+| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 41.9 |
+| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 45.1 |
+| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 42.1 |
+| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 44.2 |
+| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 37.6 |
+| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 39.1 |
+| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 33.8 |
 
 Failed runs: none.
 
@@ -998,10 +998,10 @@ From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 81.7 |
-| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 80.0 |
-| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 75.9 |
-| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 72.0 |
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 66.0 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 68.4 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 63.7 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 65.0 |
 
 Failed runs: none.
 
@@ -1058,8 +1058,8 @@ On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1
 
 | C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 25.3 |
-| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 23.9 |
+| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 26.5 |
+| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 29.6 |
 
 Failed runs: none.
 
@@ -1089,8 +1089,8 @@ The master's sweeps hold CLK high through every run, so the slave passes the mas
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 121.9 |
-| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 106.9 |
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 117.0 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 111.8 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1118,8 +1118,8 @@ The slave's tau comes twice. The small-signal model of its loop in hold (CLK low
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 116.4 |
-| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 114.6 |
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 110.7 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 111.2 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1150,4 +1150,197 @@ Each cell is taken at up to three of its characterised loads (the first, middle 
 | the paper's dynamic latch | 2.7e-05 | 6.74e-06 |
 
 The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flop's master resolves for T_high and its slave for T_low - t_S, 5 ns and 4.5 ns at 100 MHz and 2.5 ns and 2 ns at 200 MHz.
+
+## Liberty (tt)
+
+From build/lib/tt/liberty.json, written at git commit ab1f6c8, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
+
+| library | cells |
+|---|---|
+| foldscan_tt_025C_1v80 | foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj, foldscan_dlatch, foldscan_dlatchdyn |
+| foldscan_kit_tt_025C_1v80 | sky130_fd_sc_hd__dlxtp_1 |
+
+### Liberty run time
+
+Wall time of each characterisation job in seconds, beside the study's time for the same cell: that of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's skew sweeps and hold model summed.
+
+| cell | nldm/A | nldm/D | nldm/GATE | power | constraint/hold/fall | constraint/hold/rise | constraint/pulse | constraint/setup/fall | constraint/setup/rise | Liberty total | study |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| foldscan_schmitt6 | 18.3 | - | - | 21.6 | - | - | - | - | - | 39.8 | 66.5 |
+| foldscan_schmittloop | 8.6 | - | - | 23.5 | - | - | - | - | - | 32.1 | 71.3 |
+| foldscan_schmittadj | 21.7 | - | - | 25.4 | - | - | - | - | - | 47.1 | 72.3 |
+| foldscan_dlatch | - | 13.4 | 22.6 | 127.1 | 40.0 | 37.7 | 28.3 | 39.4 | 39.5 | 348.1 | 500.1 |
+| foldscan_dlatchdyn | - | 11.1 | 24.4 | 73.8 | 28.5 | 29.6 | 22.8 | 28.4 | 28.6 | 247.1 | 56.2 |
+| sky130_fd_sc_hd__dlxtp_1 | - | 17.4 | 38.9 | 227.9 | 63.2 | 66.3 | 54.2 | 71.4 | 68.7 | 608.0 | 263.2 |
+| total |  |  |  |  |  |  |  |  |  | 1322.3 | 1029.6 |
+
+The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 330.1 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
+
+### Delay and transition tables
+
+Each map is one table of one arc over its slew and load grid. A grid cell's colour is our own run at its midpoint against the table's bilinear interpolation there, as a share of the allowance, the larger of 5 % of the run and 2 ps. These midpoints are the last pass's: where a midpoint missed by more than 0.5 of the allowance, the midpoints of its two intervals were added to the axes and the grid run again, for at most 3 passes.
+
+The marks are signoff's independent re-simulation of the written Liberty at a few points, circles at grid points and diamonds between them, each labelled with the table's error against signoff's ngspice run as a share of the same allowance; where signoff's first and last crossings differ, the one further from the table counts.
+
+| cell | arc | slews x loads | worst midpoint | in | midpoints over 0.5 | signoff points | worst signoff point |
+|---|---|---|---|---|---|---|---|
+| foldscan_schmitt6 | A | 12 x 14 | 0.366 | fall_transition | 0 | 8 | 0.189 |
+| foldscan_schmittloop | A | 8 x 9 | 0.466 | rise_transition | 0 | 8 | 0.224 |
+| foldscan_schmittadj | A | 12 x 14 | 0.366 | fall_transition | 0 | 8 | 0.052 |
+| foldscan_dlatch | D | 9 x 10 | 0.439 | cell_rise | 0 | 8 | 0.305 |
+| foldscan_dlatch | GATE | 8 x 10 | 0.448 | cell_fall | 0 | 8 | 0.281 |
+| foldscan_dlatchdyn | D | 11 x 13 | 0.397 | fall_transition | 0 | 8 | 0.214 |
+| foldscan_dlatchdyn | GATE | 11 x 13 | 0.427 | cell_rise | 0 | 8 | 0.189 |
+| sky130_fd_sc_hd__dlxtp_1 | D | 7 x 7 | 0.280 | cell_rise | 0 | 8 | 0.349 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 7 x 7 | 0.441 | cell_fall | 0 | 8 | 0.122 |
+
+![Midpoint errors of foldscan_schmitt6's tables](liberty_foldscan_schmitt6.png)
+
+![Midpoint errors of foldscan_schmittloop's tables](liberty_foldscan_schmittloop.png)
+
+![Midpoint errors of foldscan_schmittadj's tables](liberty_foldscan_schmittadj.png)
+
+![Midpoint errors of foldscan_dlatch's tables](liberty_foldscan_dlatch.png)
+
+![Midpoint errors of foldscan_dlatchdyn's tables](liberty_foldscan_dlatchdyn.png)
+
+![Midpoint errors of sky130_fd_sc_hd__dlxtp_1's tables](liberty_sky130_fd_sc_hd__dlxtp_1.png)
+
+### sky130_fd_sc_hd__dlxtp_1 against the kit's tables
+
+Our tables against the kit's own at the kit's 7 x 7 index points, (ours - kit's) / kit's. The kit's tables come from extracted layouts and ours from the plain netlist; ours are the shorter in 324 of the 392 entries.
+
+| table | median abs. error [%] | worst [%] | ours shorter |
+|---|---|---|---|
+| Q/D/cell_rise | 23.2 | -40.3 | 43 of 49 |
+| Q/D/cell_fall | 18.7 | -29.3 | 49 of 49 |
+| Q/D/rise_transition | 12.4 | -37.3 | 21 of 49 |
+| Q/D/fall_transition | 15.0 | -36.8 | 49 of 49 |
+| Q/GATE/cell_rise | 25.4 | -41.8 | 43 of 49 |
+| Q/GATE/cell_fall | 34.3 | -48.7 | 49 of 49 |
+| Q/GATE/rise_transition | 12.4 | -36.6 | 21 of 49 |
+| Q/GATE/fall_transition | 15.1 | -36.6 | 49 of 49 |
+
+The median abs. error over all 392 entries is 19.17 %. Signoff's reference check reports 19.17 % (kit_median_error_tt_plain_pct).
+
+![sky130_fd_sc_hd__dlxtp_1 against the kit's tables](kit_sky130_fd_sc_hd__dlxtp_1.png)
+
+### Capacitance, leakage and attributes
+
+| cell | pin | capacitance [fF] | rise [fF] | fall [fF] |
+|---|---|---|---|---|
+| foldscan_schmitt6 | A | 7.698 | 7.733 | 7.663 |
+| foldscan_schmittloop | A | 3.187 | 3.187 | 3.187 |
+| foldscan_schmittadj | A | 7.685 | 7.723 | 7.648 |
+| foldscan_dlatch | D | 0.9314 | 0.9313 | 0.9314 |
+| foldscan_dlatch | GATE | 2.349 | 2.333 | 2.364 |
+| foldscan_dlatchdyn | D | 0.8931 | 0.8931 | 0.8931 |
+| foldscan_dlatchdyn | GATE | 2.03 | 2.025 | 2.035 |
+| sky130_fd_sc_hd__dlxtp_1 | D | 1.331 | 1.331 | 1.331 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 1.331 | 1.331 | 1.331 |
+
+Leakage by state:
+
+| cell | when | leakage [pW] |
+|---|---|---|
+| foldscan_schmitt6 | A | 260 |
+| foldscan_schmitt6 | !A | 504.8 |
+| foldscan_schmittloop | A | 998 |
+| foldscan_schmittloop | !A | 1451 |
+| foldscan_schmittadj | A | 260 |
+| foldscan_schmittadj | !A | 504.8 |
+| foldscan_dlatch | D&GATE&Q | 884.7 |
+| foldscan_dlatch | D&!GATE&Q | 504.7 |
+| foldscan_dlatch | D&!GATE&!Q | 506.8 |
+| foldscan_dlatch | !D&GATE&!Q | 888.9 |
+| foldscan_dlatch | !D&!GATE&Q | 527.5 |
+| foldscan_dlatch | !D&!GATE&!Q | 508.9 |
+| foldscan_dlatchdyn | D&GATE&!Q_N | 884.6 |
+| foldscan_dlatchdyn | D&!GATE&Q_N | -12.73 |
+| foldscan_dlatchdyn | D&!GATE&!Q_N | 126.7 |
+| foldscan_dlatchdyn | !D&GATE&Q_N | 380.3 |
+| foldscan_dlatchdyn | !D&!GATE&Q_N | 12.88 |
+| foldscan_dlatchdyn | !D&!GATE&!Q_N | 467.8 |
+| sky130_fd_sc_hd__dlxtp_1 | D&GATE&Q | 8.383 |
+| sky130_fd_sc_hd__dlxtp_1 | !D&!GATE&!Q | 9.981 |
+| sky130_fd_sc_hd__dlxtp_1 | !D&GATE&!Q | 9.941 |
+| sky130_fd_sc_hd__dlxtp_1 | D&!GATE&Q | 8.396 |
+| sky130_fd_sc_hd__dlxtp_1 | D&!GATE&!Q | 12.51 |
+| sky130_fd_sc_hd__dlxtp_1 | !D&!GATE&Q | 5.918 |
+
+Metastability attributes, written in the library's units and shown here in ps, fF and V:
+
+foldscan_schmitt6:
+
+| attribute | value | unit |
+|---|---|---|
+| hysteresis_vl | 0.688 | V |
+| hysteresis_vh | 1.087 | V |
+| metastability_load | 2 | fF |
+| metastability_tau_min | 100.5 | ps |
+| metastability_tau_max | 1702 | ps |
+
+foldscan_schmittloop:
+
+| attribute | value | unit |
+|---|---|---|
+| hysteresis_vl | 0.346 | V |
+| hysteresis_vh | 1.165 | V |
+| metastability_load | 2 | fF |
+| metastability_tau_min | 29.38 | ps |
+| metastability_tau_max | 369.6 | ps |
+
+foldscan_schmittadj:
+
+| attribute | value | unit |
+|---|---|---|
+| hysteresis_vl | 0.688 | V |
+| hysteresis_vh | 1.046 | V |
+| metastability_load | 2 | fF |
+| metastability_tau_min | 108.7 | ps |
+| metastability_tau_max | 1575 | ps |
+
+foldscan_dlatch, by load:
+
+| n | metastability_load [fF] | metastability_tau [ps] | metastability_t0 [ps] | metastability_window [ps] |
+|---|---|---|---|---|
+| 1 | 0.5 | 30.86 | 51.38 | 22.19 |
+| 2 | 1.308 | 34.13 | 59.94 | 22.25 |
+| 3 | 3.422 | 40.89 | 73.83 | 18.98 |
+| 4 | 8.951 | 53.58 | 164.2 | 19.58 |
+| 5 | 23.41 | 75.95 | 1129 | 40.71 |
+
+foldscan_dlatchdyn:
+
+| attribute | value | unit |
+|---|---|---|
+| metastability_load | 3.422 | fF |
+| metastability_tc1 | 3.254 | ps |
+| metastability_tc2 | 7.283 | ps |
+| metastability_t0 | 15.84 | ps |
+| metastability_tau | 83.29 | ps |
+| metastability_window | 19.42 | ps |
+
+sky130_fd_sc_hd__dlxtp_1, by load:
+
+| n | metastability_load [fF] | metastability_tau [ps] | metastability_t0 [ps] | metastability_window [ps] |
+|---|---|---|---|---|
+| 1 | 0.5 | 44.19 | 65.36 | 9.929 |
+| 2 | 23.41 | 41.94 | 1.445e+06 | 283.3 |
+
+### Signoff's arcs check
+
+Items passed of those checked at tt, by kind:
+
+| signoff | arcs check | delay | slew | capacitance | leakage | energy | setup | hold | pulse |
+|---|---|---|---|---|---|---|---|---|---|
+| foldscan | pass | 28 of 28 | 28 of 28 | 7 of 7 | 15 of 15 | 9 of 9 | 4 of 4 | 4 of 4 | 2 of 2 |
+| kitcells | pass | 8 of 8 | 8 of 8 | 2 of 2 | 4 of 4 | 3 of 3 | 2 of 2 | 2 of 2 | 1 of 1 |
+
+Its notes:
+
+- foldscan: leakage was not compared in states that the DC operating point loses: foldscan_dlatchdyn
+- foldscan: compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy
+- kitcells: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__dfrtp_1/tt
+- kitcells: compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy
 
