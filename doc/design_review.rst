@@ -432,12 +432,15 @@ bound, and low is cost or clarity.
      - high
      - Each interval whose midpoint run misses the bilinear value by more than half of
        the allowance gains that midpoint, over up to three passes; points are added,
-       never removed. The worst midpoint is now 0.47 of the allowance
-       (``foldscan_schmittloop`` rise_transition), and the Schmitt triggers' tables
-       grow to 12 by 14.
+       never removed; a midpoint still off by more than the allowance after the last pass
+       fails its arc, and the cell is left out. The worst midpoint is now 0.47 of the
+       allowance (``foldscan_schmittloop`` rise_transition), and the Schmitt triggers'
+       tables grow to 12 by 14.
      - ``tests/unit/test_nldm.py``
        (``test_a_load_interval_gains_its_midpoint_just_past_the_limit``,
-       ``test_a_plane_needs_no_added_points``); signoff's arcs check.
+       ``test_a_plane_needs_no_added_points``,
+       ``test_a_midpoint_off_by_the_allowance_after_the_last_pass_fails``); signoff's
+       arcs check.
      - fixed
    * - L3
      - Setup and hold have no one definition. The tables are taken at a 10 % clock-to-Q
@@ -452,14 +455,15 @@ bound, and low is cost or clarity.
        short of it, in a second process); ``tests/unit/test_constraint.py``.
      - open
    * - L4
-     - The dynamic latch's leakage in its closed states is a drift, not a standing
-       current: with GATE low its storage node floats, and the state
-       ``D&!GATE&Q_N`` gives -12.7 pW. Its internal energy on Q_N from GATE is
-       negative too.
+     - The dynamic latch's closed states give supply power that is not the leakage of a
+       held level. ``D&!GATE&Q_N`` gives -12.7 pW, steady to 0.01 pW over the last 4 ns of
+       its run, so current driven in by the D source leaves through the supply; in
+       ``!D&!GATE&!Q_N`` the power falls by 1.7 % over the same 4 ns as node x decays.
+       The internal energy on Q_N from GATE is negative too.
      - low
      - None: the figures are written as measured, and signoff leaves out the states
-       that its operating point loses. A dynamic cell's leakage would need a time
-       since the last edge, which Liberty has no place for.
+       that its operating point loses. A level held on a floating node would need a
+       time since the last edge, which Liberty has no place for.
      - signoff's arcs check (its note on ``foldscan_dlatchdyn``).
      - open
    * - L5
@@ -504,7 +508,8 @@ with the changes of the following commit.
 
 The figures of DR8, DR9 and L1 to L6 come from ``make study`` at tt (``python -m
 foldscan liberty``, 8 workers, ``build/lib/tt/liberty.json``) and signoff run whole on
-both configurations, on commit ab1f6c8 with the changes of the following commit. The
+both configurations, on commit ab1f6c8 with the changes of the following commit (L4's
+steadiness from the raw files of that run's leakage transients). The
 0.93 of L2 and the 0.25 of L1 were measured by trial runs of the tables on the plain kit
 grid and at reltol 1e-6 before the refinement was built.
 

@@ -123,7 +123,9 @@ def liberty_header(corner, kit="sky130A", text=None):
         except (TypeError, ValueError):
             raise KitError(f"the kit's Liberty gives {key} as {value(key)!r}, not a number") from None
 
-    header = {"name": _quoted(library.args[0]) if library.args else "",
+    if not library.args:
+        raise KitError(f"the library group of {corner.liberty} has no name")
+    header = {"name": _quoted(library.args[0]),
               "delay_model": _quoted(value("delay_model")),
               "capacitive_load_unit": [float(value("capacitive_load_unit")[0]),
                                        _quoted(value("capacitive_load_unit")[1])],

@@ -50,6 +50,11 @@ def ramp_time(slew, waveform):
     return slew * float(np.median(shares))
 
 
+def pwl_text(pairs):
+    """A PWL source's (time, volts) pairs as ngspice reads them, every digit kept."""
+    return " ".join(f"{float(t)!r} {float(v)!r}" for t, v in pairs)
+
+
 def stimulus(cell, arc, slew, fast, settle, vdd, waveform):
     """PWL points of each driven pin, and the measured events, for one grid point.
 

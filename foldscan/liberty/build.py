@@ -13,18 +13,19 @@ from foldscan.liberty import arcs, attributes, constraint, nldm, power, verilog,
 from foldscan.measure import MeasureError
 
 # kinds of job, longest first: a latch's power job takes about three of its table jobs
-JOB_ORDER = ("power", "constraint", "nldm")
+RUN_ORDER = ("power", "constraint", "nldm")
 
 SUPPLY_PINS = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
 
 
-def kit_index(corner, name, text):
+def kit_index(corner, name, text, header):
     """Slews (s) and loads (F) of a kit cell's first delay table."""
+    units = writer.Units.from_header(header)
     tables = kit.cell_tables(kit.kit_cell(corner, name, text=text))
     delay = next((table for table in tables if table["table"] == "cell_rise"), None)
     if delay is None or not delay["index_2"]:
         raise MeasureError(f"kit cell {name} has no two-axis cell_rise table")
-    return [x * 1e-9 for x in delay["index_1"]], [x * 1e-12 for x in delay["index_2"]]
+    return [x * units.time for x in delay["index_1"]], [x * units.capacitance for x in delay["index_2"]]
 
 
 def kit_area(name):
@@ -143,7 +144,6 @@ def assemble(cell, results, values, header, area):
             tables = [results[("constraint", kind, direction)] for direction in ("rise", "fall")]
             inputs[0].timings.append(writer.Timing(cell.clock, f"{kind}_{closing}", tables))
         inputs[1].timings.append(writer.Timing(cell.clock, "min_pulse_width", [results[("constraint", "pulse")]]))
-    if cell.kind == "latch":
         names = ("IQ", "IQ_N")
         function = names[1] if cell.inverting else names[0]
         latch = {"names": names, "data_in": cell.input, "enable": cell.clock}
@@ -160,10 +160,11 @@ def assemble(cell, results, values, header, area):
                      "power_seconds": figures.seconds}
 
 
-def kit_errors(libcell, corner, text):
+def kit_errors(libcell, corner, text, header):
     """For each delay and transition table of a kit cell, the median and the worst signed error of
     ours against the kit's own table, at the kit's index points (ours holds them all)."""
     found = {}
+    units = writer.Units.from_header(header)
     reference = kit.cell_tables(kit.kit_cell(corner, libcell.name, text=text))
     for pin in libcell.pins:
         for timing in pin.timings:
@@ -172,10 +173,10 @@ def kit_errors(libcell, corner, text):
                                (pin.name, timing.related_pin, timing.timing_type, table.name)), None)
                 if theirs is None:
                     raise MeasureError(f"the kit's {libcell.name} has no {table.name} from {timing.related_pin}")
-                rows = [index_of(table.index_1, x * 1e-9) for x in theirs["index_1"]]
-                columns = [index_of(table.index_2, x * 1e-12) for x in theirs["index_2"]]
-                ours = np.asarray(table.values)[np.ix_(rows, columns)]
-                errors = (ours - np.asarray(theirs["values"]) * 1e-9) / (np.asarray(theirs["values"]) * 1e-9)
+                rows = [index_of(table.index_1, x * units.time) for x in theirs["index_1"]]
+                columns = [index_of(table.index_2, x * units.capacitance) for x in theirs["index_2"]]
+                kits = np.asarray(theirs["values"]) * units.time
+                errors = (np.asarray(table.values)[np.ix_(rows, columns)] - kits) / kits
                 worst = errors.flat[int(np.argmax(np.abs(errors)))]
                 found[f"{pin.name}/{timing.related_pin}/{table.name}"] = {
                     "median_pct": float(np.median(np.abs(errors)) * 100), "worst_pct": float(worst * 100),
@@ -234,7 +235,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
         cell = table[name]
         entry = summary["cells"].setdefault(name, {"errors": {}})
         try:
-            index = kit_index(corner, config["liberty"]["index_from"][cell.kind], text)
+            index = kit_index(corner, config["liberty"]["index_from"][cell.kind], text, header)
             values = metastability(cell, study_folder, config)
             area = kit_area(name) if name in kits else 0.0
         except (MeasureError, KeyError, OSError, ValueError) as error:
@@ -248,7 +249,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
 
     # run every job, the longest kinds first so that few workers end together, then assemble
     # each cell whose jobs all passed
-    jobs.sort(key=lambda job: JOB_ORDER.index(job[0][1][0]))
+    jobs.sort(key=lambda job: RUN_ORDER.index(job[0][1][0]))
     start = time.perf_counter()
     results = {}
     for (name, key), outcome in pool.run([(key, timed(job)) for key, job in jobs], n_workers, label="liberty"):
@@ -266,7 +267,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
         libcells[name], entry["figures"] = assemble(cell, results[name], values, header, area)
         entry["attributes"] = values
         if name in kits:
-            entry["figures"]["against_kit"] = kit_errors(libcells[name], corner, text)
+            entry["figures"]["against_kit"] = kit_errors(libcells[name], corner, text, header)
 
     # write what passed; a failed cell is left out, never given defaults
     generator = [f"Written by `python -m foldscan liberty --corner {corner.name}` at git commit {summary['commit']}",
@@ -280,7 +281,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
         path = write_library(out / f"{name}.lib", name, header, chosen, generator)
         summary["libraries"][name] = {"path": str(path), "cells": [cell.name for cell in chosen]}
         if prefix == "foldscan":
-            verilog.write_models(chosen, header, out / "verilog", generator)
+            verilog.write_models(chosen, out / "verilog", generator)
 
     # the committed sample: one cell's library
     sample = config["liberty"]["sample"]

@@ -18,10 +18,12 @@ def read_library(path):
         library = parse_liberty(path.read_text())
     except Exception as error:  # the parser raises its own and lark's errors
         raise MeasureError(f"{path} does not parse: {type(error).__name__}: {str(error).splitlines()[0]}") from None
-    header = {key: str(library[key]).strip('"') for key in ("time_unit", "voltage_unit", "leakage_power_unit")}
+    keys = ("time_unit", "voltage_unit", "leakage_power_unit", "capacitive_load_unit")
+    lacking = [key for key in keys if library[key] is None]
+    if lacking:
+        raise MeasureError(f"{path} lacks {', '.join(lacking)}")
+    header = {key: str(library[key]).strip('"') for key in keys[:3]}
     load = library["capacitive_load_unit"]
-    if load is None or any(value is None for value in header.values()):
-        raise MeasureError(f"{path} lacks a unit")
     header["capacitive_load_unit"] = [float(load[0]), str(load[1]).strip('"')]
     units = writer.Units.from_header(header)
     found = {}

@@ -6,7 +6,7 @@ import numpy as np
 
 from foldscan import ngspice
 from foldscan.latch.skew import crossings
-from foldscan.liberty.arcs import stimulus
+from foldscan.liberty.arcs import pwl_text, stimulus
 from foldscan.measure import MeasureError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -85,8 +85,7 @@ def points(setup, arc, pairs, settings, waveform):
         step = max(settings["tmax_least"], slew)
         found.append({"slew": slew, "load": load, "cap": repr(float(load)), "tstop": repr(float(end)),
                       "tmax": repr(float(step)), "tstep": repr(float(step)), "raw": f"p{k}.raw", "events": events,
-                      "pwl": {nodes[pin]: " ".join(f"{float(t)!r} {float(v)!r}" for t, v in pairs_)
-                              for pin, pairs_ in pins.items()}})
+                      "pwl": {nodes[pin]: pwl_text(pin_pairs) for pin, pin_pairs in pins.items()}})
     return found
 
 
@@ -170,7 +169,8 @@ def midpoints(slews, loads):
 def tables(setup, arc, slews, loads, settings, waveform, thresholds, folder):
     """The four tables of one arc on the kit's grid. Where the run at a grid cell's midpoint misses
     the table's interpolation by more than settings['between'] of the allowance, the midpoints of
-    both the cell's intervals join their axes, for at most settings['passes'] passes. Returns {"slews", "loads" (s, F),
+    both the cell's intervals join their axes, for at most settings['passes'] passes; a midpoint still off by
+    more than the whole allowance after the last pass is an error. Returns {"slews", "loads" (s, F),
     "tables": {name: array [slew][load] in s}, "between": the last pass's midpoint errors}."""
     slews, loads = sorted(float(x) for x in slews), sorted(float(x) for x in loads)
     known = {}
@@ -187,5 +187,12 @@ def tables(setup, arc, slews, loads, settings, waveform, thresholds, folder):
         if not added_slews and not added_loads or number == settings["passes"] - 1:
             break
         slews, loads = sorted(set(slews) | added_slews), sorted(set(loads) | added_loads)
+
+    # a table that still misses a midpoint by the whole allowance fails its arc
+    i, j = np.unravel_index(int(np.argmax(worst)), worst.shape)
+    if worst[i, j] > 1:
+        raise MeasureError(f"after {number + 1} passes the tables miss the run at slew "
+                           f"{(slews[i] + slews[i + 1]) / 2 * 1e9:.4g} ns, load {(loads[j] + loads[j + 1]) / 2 * 1e12:.4g} "
+                           f"pF by {worst[i, j]:.3g} of the allowance")
     found = {name: np.array([[known[(s, c)][name] for c in loads] for s in slews]) for name in TABLES}
     return {"slews": slews, "loads": loads, "tables": found, "between": errors}

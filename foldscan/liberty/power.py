@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from foldscan import ngspice
-from foldscan.liberty.arcs import arcs, ramp_time, stimulus
+from foldscan.liberty.arcs import arcs, pwl_text, ramp_time, stimulus
 from foldscan.liberty.writer import Table, Units
 from foldscan.measure import MeasureError
 
@@ -240,10 +240,6 @@ def kit_index(group, template, header):
 
 
 # Stimuli
-
-def pwl_text(pairs):
-    return " ".join(f"{float(t)!r} {float(v)!r}" for t, v in pairs)
-
 
 def sequence(cell, path, slew, fast, settle_time, vdd, waveform):
     """PWL points of each input node, the measured changes and the run's end. Measured steps take slew,

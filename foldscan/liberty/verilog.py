@@ -2,8 +2,6 @@
 
 import numpy as np
 
-from foldscan.liberty.writer import Units
-
 
 def middle(table):
     """A table's entry at its middle indices, in s."""
@@ -11,13 +9,14 @@ def middle(table):
     return float(values[values.shape[0] // 2, values.shape[1] // 2])
 
 
-def ns(value, units):
-    return f"{value / units.time:.3f}"
+def ns(value):
+    """A time in s as ns to the ps, the models' timescale."""
+    return f"{value / 1e-9:.3f}"
 
 
-def model(cell, units, generator):
+def model(cell, generator):
     """A functional model with a specify block whose delays and limits are the tables' middle
-    entries, in the library's time unit."""
+    entries, in ns."""
     inputs = [pin for pin in cell.pins if pin.direction == "input"]
     outputs = [pin for pin in cell.pins if pin.direction == "output"]
     ports = [pin.name for pin in outputs + inputs]
@@ -41,7 +40,7 @@ def model(cell, units, generator):
     for pin in outputs:
         for timing in pin.timings:
             tables = {table.name: table for table in timing.tables}
-            rise, fall = ns(middle(tables["cell_rise"]), units), ns(middle(tables["cell_fall"]), units)
+            rise, fall = ns(middle(tables["cell_rise"])), ns(middle(tables["cell_fall"]))
             if timing.timing_type == "combinational":
                 lines.append(f"        ({timing.related_pin} => {pin.name}) = ({rise}, {fall});")
             else:
@@ -57,25 +56,24 @@ def model(cell, units, generator):
                 continue
             clock_edge = "negedge" if kind == "falling" else "posedge"
             for name, data_edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-                first = ns(middle(next(t for t in setup.tables if t.name == name)), units)
-                second = ns(middle(next(t for t in hold.tables if t.name == name)), units)
+                first = ns(middle(next(t for t in setup.tables if t.name == name)))
+                second = ns(middle(next(t for t in hold.tables if t.name == name)))
                 lines.append(f"        $setuphold ({clock_edge} {setup.related_pin}, {data_edge} {pin.name}, "
                              f"{first}, {second});")
         for timing in (t for t in pin.timings if t.timing_type == "min_pulse_width"):
             for table in timing.tables:
                 edge = "posedge" if table.name == "rise_constraint" else "negedge"
-                lines.append(f"        $width ({edge} {pin.name}, {ns(middle(table), units)});")
+                lines.append(f"        $width ({edge} {pin.name}, {ns(middle(table))});")
     lines += ["    endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def write_models(cells, header, folder, generator):
+def write_models(cells, folder, generator):
     """One file a cell, folder/CELL.v; returns their paths."""
-    units = Units.from_header(header)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell in cells:
         path = folder / f"{cell.name}.v"
-        path.write_text(model(cell, units, generator))
+        path.write_text(model(cell, generator))
         paths.append(path)
     return paths

@@ -90,7 +90,7 @@ def test_schmitt6_energy_against_meas(schmitt6, header, tmp_path):
     context = power.context(schmitt6)
     deck = MEAS_DECK.format(cell=schmitt6.cell.name, slew=slew, load=load, header=context["header"],
                             netlist=context["netlist"], reltol=SETTINGS["reltol"], vdd=VDD,
-                            pwl=power.pwl_text(pins["A"]), instance=context["instance"],
+                            pwl=arcs.pwl_text(pins["A"]), instance=context["instance"],
                             step=power.max_step(slew, settle, SETTINGS), end=end, start=events[0].start)
     ngspice.run(deck, tmp_path / "meas", {})
     log = (tmp_path / "meas" / "run.log").read_text()

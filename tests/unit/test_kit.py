@@ -112,6 +112,13 @@ def test_a_threshold_that_is_no_number_fails(tt, text):
         kit.liberty_header(tt, text=garbled)
 
 
+def test_a_library_without_its_name_fails(tt, text):
+    unnamed = text.replace('library ("sky130_fd_sc_hd__tt_025C_1v80")', "library ()", 1)
+    assert unnamed != text
+    with pytest.raises(kit.KitError, match="has no name"):
+        kit.liberty_header(tt, text=unnamed)
+
+
 def test_kit_cell_tables_of_dlxtp_1(tt, text):
     tables = kit.cell_tables(kit.kit_cell(tt, "sky130_fd_sc_hd__dlxtp_1", text=text))
     kinds = {(t["pin"], t["related"], t["timing_type"], t["table"]) for t in tables}

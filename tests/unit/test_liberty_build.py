@@ -80,3 +80,19 @@ def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt):
     assert len(gate_slews) == 3 and len(d_slews) == 3 and load > 0
     latch = build.kit.kit_cell(tt, config["liberty"]["index_from"]["latch"], text=text)
     assert seen["power"] == list(latch.args) and "dlxtp_1" in str(seen["power"])
+
+
+def test_a_verilog_model_takes_each_tables_middle_entry_in_ns():
+    from foldscan.liberty import verilog, writer
+
+    grid = [1e-11, 1e-10, 1e-9]
+    rise = np.array([[1, 2, 3], [4, 5, 6], [7, 8, 9]]) * 1e-11
+    tables = [writer.Table(name, "time", grid, grid, rise * k)
+              for k, name in enumerate(nldm.TABLES, start=1)]
+    cell = writer.LibCell("buffer_a", 1.0, [writer.Pin("A", "input"),
+                                           writer.Pin("Y", "output", function="!A",
+                                                      timings=[writer.Timing("A", "combinational", tables)])], [])
+    text = verilog.model(cell, ["a test case"])
+    # the middle entries: 5e-11 s (cell_rise) and 10e-11 s (cell_fall), on a 1 ns timescale
+    assert "(A => Y) = (0.050, 0.100);" in text and "`timescale 1ns / 1ps" in text
+    assert "not not_Y (Y, A);" in text

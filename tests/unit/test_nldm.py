@@ -187,3 +187,18 @@ def test_a_load_interval_gains_its_midpoint_just_past_the_limit(monkeypatch, tmp
 
     assert holds(found["loads"], 55e-15) == added
     assert holds(found["slews"], 0.55 * NS) == added and holds(found["slews"], 0.055 * NS) == added
+
+
+@pytest.mark.parametrize("bend, fails", [(0.99, False), (1.01, True)])
+def test_a_midpoint_off_by_the_allowance_after_the_last_pass_fails(monkeypatch, tmp_path, bend, fails):
+    # one pass, so nothing is added: the last load interval's midpoint stays bend of the allowance off
+    def delay(s, c):
+        return 20e-12 + (bend * 2e-12 if abs(c - 55e-15) < 1e-24 else 0.0)
+
+    monkeypatch.setattr(nldm, "simulate", fake_simulate(delay))
+    if fails:
+        with pytest.raises(MeasureError, match="load 0.055 pF by 1.01 of the allowance"):
+            nldm.tables(None, None, SLEWS, LOADS, {**SETTINGS, "passes": 1}, RAMP, THRESHOLDS, tmp_path)
+    else:
+        found = nldm.tables(None, None, SLEWS, LOADS, {**SETTINGS, "passes": 1}, RAMP, THRESHOLDS, tmp_path)
+        assert found["loads"] == LOADS

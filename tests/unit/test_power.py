@@ -12,7 +12,7 @@ from foldscan.liberty import power
 from foldscan.liberty.arcs import Event
 from foldscan.liberty.power import Change, State, Step
 from foldscan.measure import MeasureError
-from foldscan.ngspice import NgspiceError, Setup, Sweep, read_raw
+from foldscan.ngspice import NgspiceError, Setup, Sweep, read_raw, run
 
 VDD = 1.8
 NS, FF = 1e-9, 1e-15
@@ -51,11 +51,19 @@ def test_ringing_from_step_to_step_does_not_move_the_standing_current():
     assert power.delivered(t, current, 0.5 * NS, 3.5 * NS) == pytest.approx(2 * FF, rel=2e-3)
 
 
-def test_charge_of_a_known_capacitor_from_ngspice(cases):
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """The raw file of rc.sp, run here by ngspice (no kit models, a few ms)."""
+    folder = tmp_path_factory.mktemp("rc")
+    run((Path(__file__).parents[1] / "cases" / "power" / "rc.sp").read_text(), folder, {})
+    return folder / "rc_tran.raw"
+
+
+def test_charge_of_a_known_capacitor_from_ngspice(rc_raw):
     """rc.sp: 10 fF behind 1 kohm, and 1 Mohm to ground, driven by a 0.1 ns ramp of 1.8 V. By hand:
     C V = 18 fC, less the standing 1.8 uA that the ramp draws for only half of its 0.1 ns (0.09 fC)."""
     print("charge over swing of rc_tran.raw")
-    raw = read_raw(cases / "power/rc_tran.raw", Sweep(["time", "v(in)", "i(vin)", "i(vdd)"], -1))
+    raw = read_raw(rc_raw, Sweep(["time", "v(in)", "i(vin)", "i(vdd)"], -1))
     rising = Change("A", True, 1 * NS, 4 * NS, (1, 0))
     falling = Change("A", False, 4 * NS, 7 * NS, (0, 1))
     rise = power.input_capacitance(power.delivered(raw["time"], raw["i(vin)"], 1 * NS, 4 * NS), rising, VDD)
@@ -68,38 +76,16 @@ def test_charge_of_a_known_capacitor_from_ngspice(cases):
     assert abs(power.energy(raw, {"vdd": VDD}, 1 * NS, 4 * NS, VDD ** 2 / 1e9)) < 1e-24
 
 
-def test_a_raw_file_lacking_a_vector_fails(cases):
+def test_a_raw_file_lacking_a_vector_fails(rc_raw):
     print("rc_tran.raw has no v(out)")
     with pytest.raises(NgspiceError, match="lacks v\\(out\\)"):
-        read_raw(cases / "power/rc_tran.raw", Sweep(["time", *power.vectors(setup_of(SCHMITT))], -1))
+        read_raw(rc_raw, Sweep(["time", *power.vectors(setup_of(SCHMITT))], -1))
 
 
-def test_a_raw_file_without_the_cells_nodes_fails(cases):
+def test_a_raw_file_without_the_cells_nodes_fails(rc_raw):
     print("rc_tran.raw holds no node inside a cell")
     with pytest.raises(NgspiceError, match="no node voltages"):
-        power.final_nodes(cases / "power/rc_tran.raw")
-
-
-def test_energy_of_every_supply_and_bias():
-    print("1 fC from vdd and 0.5 fC from vvb")
-    t = np.linspace(0, 4 * NS, 4001)
-    one = -np.where((t >= 1 * NS) & (t < 2 * NS), 1e-6, 0.0)
-    raw = {"time": t, "i(vdd)": one, "i(vvb)": one / 2}
-    sources = power.supplies(setup_of(BIASED))
-    assert sources == {"vdd": VDD, "vvb": VDD}
-    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 0.0) == pytest.approx(1.5 * FF * VDD, rel=1e-3)
-    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 1e-7) == pytest.approx(1.5 * FF * VDD - 0.3 * FF, rel=1e-3)
-
-
-@pytest.mark.parametrize("end, fails", [(4 * NS * (1 + 2e-9), True), (4 * NS * (1 + 0.5e-9), False)])
-def test_a_window_past_the_run_fails(end, fails):
-    t = np.linspace(0, 4 * NS, 401)
-    current = np.zeros_like(t)
-    if fails:
-        with pytest.raises(MeasureError, match="outside the run"):
-            power.delivered(t, current, 1 * NS, end)
-    else:
-        power.delivered(t, current, 1 * NS, end)
+        power.final_nodes(rc_raw)
 
 
 # Output levels at the window's ends

@@ -226,7 +226,8 @@ Each arc's delay and transition tables are one ngspice process (`decks/nldm.sp`)
 alters the input's PWL source and the load between runs. Wherever the linear
 interpolation between two grid points misses a run at their midpoint by more than half
 of signoff's allowance (5 % or 2 ps), the midpoint joins the index (`study.toml
-[liberty] between` and `passes`); the kit's grid gains points and never loses one.
+[liberty] between` and `passes`); the kit's grid gains points and never loses one. A
+midpoint still off by more than the whole allowance after the last pass fails the cell.
 Setup and hold (`decks/constraint.sp`) are bisections on the skew of D against GATE's
 closing edge, to a clock-to-Q pushout of the kit's 10 % for setup and to a glitch on Q of
 10 % of VDD for hold; min_pulse_width is the shortest GATE pulse that passes D in
