@@ -88,6 +88,28 @@ def test_a_raw_file_without_the_cells_nodes_fails(rc_raw):
         power.final_nodes(rc_raw)
 
 
+def test_energy_of_every_supply_and_bias():
+    print("1 fC from vdd and 0.5 fC from vvb")
+    t = np.linspace(0, 4 * NS, 4001)
+    one = -np.where((t >= 1 * NS) & (t < 2 * NS), 1e-6, 0.0)
+    raw = {"time": t, "i(vdd)": one, "i(vvb)": one / 2}
+    sources = power.supplies(setup_of(BIASED))
+    assert sources == {"vdd": VDD, "vvb": VDD}
+    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 0.0) == pytest.approx(1.5 * FF * VDD, rel=1e-3)
+    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 1e-7) == pytest.approx(1.5 * FF * VDD - 0.3 * FF, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, fails", [(4 * NS * (1 + 2e-9), True), (4 * NS * (1 + 0.5e-9), False)])
+def test_a_window_past_the_run_fails(end, fails):
+    t = np.linspace(0, 4 * NS, 401)
+    current = np.zeros_like(t)
+    if fails:
+        with pytest.raises(MeasureError, match="outside the run"):
+            power.delivered(t, current, 1 * NS, end)
+    else:
+        power.delivered(t, current, 1 * NS, end)
+
+
 # Output levels at the window's ends
 
 @pytest.mark.parametrize("off, fails", [(1.01, True), (0.99, False)])
