@@ -264,6 +264,62 @@ bound, and low is cost or clarity.
        ``tests/unit/test_flop.py`` (a slave loop node missing from ``cells.toml`` or from
        the netlist fails).
      - fixed
+   * - DR15
+     - The fitted tau of a buffered cell is not its loop's tau. On dlxtp_1 at 23.4 fF the
+       side fits give 37.64 and 48.6 ps where ``.pz`` of the hold loop gives 40.78 ps, and
+       a pole at -3.5e8 1/s beside the saddle shows that the output stage has not settled
+       over the swept skews. Extrapolated from the deepest run (about 1.4 ns) to 5 ns,
+       8 % in tau is a factor of about 1,500 in MTBF.
+     - high
+     - Every latching cell gets its hold loop's small-signal model at each load, and past
+       the deepest run the window is carried toward the model's tau (DR18). Not built.
+     - ``plan:latch:hold_models`` on ``signoff/pending``.
+     - open
+   * - DR16
+     - CI is over its working limit before the corners. The 2-core runs took 43.7 and
+       51.3 of 60 minutes, because every bench ran its cell's whole study again under a
+       model header that takes about 14 s a process to load, and the Liberty stage took
+       727 s.
+     - medium
+     - The benches read the study files that ``make study`` wrote and simulate only what
+       their rows compare against. A fault in the study's code remakes the study of
+       ``foldscan_schmitt6`` first. The Liberty stage is cut (see the README's budget).
+     - The stage times printed by ``.ci/run``, held by the README's budget.
+       ``tests/unit/test_bench.py`` (a missing, garbled or stale study file fails),
+       ``tests/integration/test_bench.py`` (bench figures against the study's within 1 %).
+     - fixed
+   * - DR17
+     - Absolute arrival times let a factor of two pass. At 200 MHz the first latch's Q
+       reaches the next D at 2.582 ns, so 10 % of it is 258 ps against an 82 ps arc, and
+       a doubled GATE to Q reads 3.2 %.
+     - high
+     - sta_paths compares path delays, the endpoint's arrival less the launching clock
+       pin's 50 % crossing, with the SDC's clocks, loads and D timing in the ngspice
+       deck. Not built.
+     - ``plan:sta:sync2`` on ``signoff/pending``.
+     - open
+   * - DR18
+     - The anchored extrapolation ignores the slow pole behind it. At 23.4 fF one side's
+       slope stays at 37.8 ps to the deepest run, and a straight extrapolation with the
+       model's tau is 5.5 to 49 times pessimistic there and 6.6 to 77 times optimistic on
+       the other side. An anchor at 100 times the floor lies near 1e-20 s at every load,
+       so interpolating at anchors is about 3 tau off between loads.
+     - high
+     - Each side's deepest slope is carried toward the model's tau at the rate of the
+       slowest stable pole, checked past the floor by restarted runs, and ln W is
+       interpolated at common settling times. Not built.
+     - ``plan:latch:window_deep`` and ``plan:latch:window_unseen`` on
+       ``signoff/pending``.
+     - open
+   * - DR19
+     - A side hidden by a buffered output still fails at long settling times. On dlxtp_1
+       at 23.4 fF, D falling, Q relaxes toward 1.437 V with the 2.86 ns pole and crosses
+       0.9 VDD only after about 1.96 ns of hang, so the sweeps never show that side and
+       the published D-fall window is about half the real one.
+     - medium
+     - A side's presence and hang are decided on the loop node. Not built.
+     - ``plan:latch:hidden_side`` on ``signoff/pending``.
+     - open
    * - M1
      - The ``.pz`` pole search gives up. ngspice printed "Pole-zero iteration limit
        reached; giving up" on most cells, and at once when a second ``.pz`` or an op

@@ -292,6 +292,26 @@ def deck_points(points, delta):
             for n, (vin, vm) in enumerate(points.items())]
 
 
+def dc_raws(rows):
+    return {f"{row['raw']}_dc.raw": ngspice.Sweep(["v(out)", "i(vout)"], 3,
+                                                  {"v(out)": [row["lo"], row["vm"], row["hi"]]}) for row in rows}
+
+
+def central_slope(dc):
+    """dI_out/dVout from the sweep V_M - delta, V_M, V_M + delta."""
+    return float((dc["i(vout)"][2] - dc["i(vout)"][0]) / (dc["v(out)"][2] - dc["v(out)"][0]))
+
+
+def slopes(setup, points, delta):
+    """The central difference of the forced-output DC current at each Vin of points ({vin: V_M})."""
+    if not points:
+        return {}
+    rows = deck_points(points, delta)
+    text = ngspice.render("admittance.sp", points=rows, probes=[], per_decade=0, ac=False, **setup.context())
+    data = ngspice.run(text, setup.folder("slope"), dc_raws(rows))
+    return {row["vin"]: central_slope(data[f"{row['raw']}_dc.raw"]) for row in rows}
+
+
 def run(setup, points, loads, settings):
     """The model at each Vin of points ({vin: V_M^newton}); a Vin whose fit fails holds its reason."""
     if not points:
@@ -301,14 +321,12 @@ def run(setup, points, loads, settings):
     rows = deck_points(points, delta)
     probes = [f"v(xdut.{node})" for node in nodes]
     frequencies = np.logspace(0, 12, 12 * settings["per_decade"] + 1)
-    raws = {}
+    raws = dc_raws(rows)
     for row in rows:
         raws[f"{row['raw']}_op.raw"] = ngspice.Sweep(["v(out)", "i(vout)", *probes], 1, {"v(out)": [row["vm"]]})
         raws[f"{row['raw']}_ac.raw"] = ngspice.Sweep(["frequency", "i(vout)", *probes], len(frequencies),
                                                      {"frequency": frequencies}, complex=True)
-        raws[f"{row['raw']}_dc.raw"] = ngspice.Sweep(["v(out)", "i(vout)"], 3,
-                                                     {"v(out)": [row["lo"], row["vm"], row["hi"]]})
-    text = ngspice.render("admittance.sp", points=rows, probes=probes, per_decade=settings["per_decade"],
+    text = ngspice.render("admittance.sp", points=rows, probes=probes, per_decade=settings["per_decade"], ac=True,
                           **setup.context())
     data = ngspice.run(text, setup.folder("admittance"), raws)
     out = {}
@@ -321,7 +339,7 @@ def run(setup, points, loads, settings):
                               settings)
             entry |= {"vm": row["vm"], "op": {node: float(op[probe][0]) for node, probe in zip(nodes, probes)}}
             model = Model.from_summary(entry)
-            slope = float((dc["i(vout)"][2] - dc["i(vout)"][0]) / (dc["v(out)"][2] - dc["v(out)"][0]))
+            slope = central_slope(dc)
             entry |= {"h0": model.admittance.at_zero(), "dh0": model.admittance.slope_at_zero(), "slope_dc": slope,
                       "slope_pct": 100 * (model.admittance.at_zero() / slope - 1), "loads": describe(model, loads)}
             out[vin] = entry

@@ -34,9 +34,10 @@ def window_current(point):
     return current_of
 
 
-def runs_for(points, levels, models, loads, known, tau_settings):
-    """Up from each bracket's top and down from its bottom, at each load, bare and with the known
-    capacitor; each run sized by the model's tau and stopped on the band's top."""
+def runs_for(points, levels, models, loads, added, tau_settings):
+    """Up from each bracket's top and down from its bottom, at each load and with each capacitor
+    of added at the output (0 is the bare cell); each run sized by the model's tau and stopped
+    on the band's top."""
     runs, failed = [], {}
     for n, (vin, point) in enumerate(points.items()):
         try:
@@ -44,7 +45,7 @@ def runs_for(points, levels, models, loads, known, tau_settings):
             model = models.get(vin)
             if model is None:
                 raise MeasureError("no small-signal model at this Vin")
-            for cx in (0.0, known):
+            for cx in added:
                 for cl in loads:
                     for direction, v0 in (("up", point["hi"]), ("down", point["lo"])):
                         run = {"vin": vin, "v0": v0, "cl": cl, "cx": cx, "direction": direction, "band": band,
@@ -55,30 +56,55 @@ def runs_for(points, levels, models, loads, known, tau_settings):
     return [run for run in runs if run["vin"] not in failed], failed
 
 
-def run(setup, levels, points, models, settings, tau_settings):
-    """C_int at each Vin of points, and the worst cint_loads and cint_known over them.
+def chats(setup, levels, points, models, loads, added, tau_settings, analysis):
+    """C_hat of every run at each Vin, {(cx, cl, direction): C_hat}, or the reason it failed.
 
     Where one node resolves, (C_L + C_int) V'out(t) = I_map(Vin, Vout(t)); least squares over
     the samples in the tau band gives C_hat = C_L + C_int, with I_map from the refined window."""
-    runs, failed = runs_for(points, levels, models, settings["loads"], settings["known"], tau_settings)
+    runs, failed = runs_for(points, levels, models, loads, added, tau_settings)
     raws = {r["raw"]: ngspice.Sweep(["time", "v(out)"], -1) for r in runs}
     text = ngspice.render("release.sp", runs=runs, reltol=tau_settings["reltol"], start_nodes=[], **setup.context())
-    data = ngspice.run(text, setup.folder("cint"), raws) if runs else {}
+    data = ngspice.run(text, setup.folder(analysis), raws) if runs else {}
     by_vin = {vin: {"error": reason} for vin, reason in failed.items()}
     for vin, point in points.items():
         if vin in failed:
             continue
         try:
-            current_of, chat = window_current(point), {}
+            current_of, found = window_current(point), {}
             for r in (r for r in runs if r["vin"] == vin):
                 raw = data[r["raw"]]
-                chat[(r["cx"], r["cl"], r["direction"])] = fit_chat(raw["time"], raw["v(out)"], current_of,
-                                                                    point["vm"], r["band"])
-            by_vin[vin] = summarise(chat, settings["loads"], settings["known"])
+                found[(r["cx"], r["cl"], r["direction"])] = fit_chat(raw["time"], raw["v(out)"], current_of,
+                                                                     point["vm"], r["band"])
+            by_vin[vin] = found
         except MeasureError as error:
             by_vin[vin] = {"error": str(error)}
+    return by_vin
+
+
+def run(setup, levels, points, models, settings, tau_settings):
+    """C_int at each Vin of points, and the worst cint_loads and cint_known over them."""
+    found = chats(setup, levels, points, models, settings["loads"], (0.0, settings["known"]), tau_settings, "cint")
+    by_vin = {vin: chat if "error" in chat else summarise(chat, settings["loads"], settings["known"])
+              for vin, chat in found.items()}
     by_vin = dict(sorted(by_vin.items()))
     return {"by_vin": by_vin, "known_pct": worst(by_vin, "known_pct"), "loads_pct": worst(by_vin, "loads_pct")}
+
+
+def known_again(setup, levels, points, models, settings, tau_settings, bare):
+    """The known capacitor's runs alone, against the bare C_int of an earlier run ({vin: C_int}):
+    the recovered capacitor and its error in % at each Vin, and the worst."""
+    found = chats(setup, levels, points, models, settings["loads"], (settings["known"],), tau_settings, "known")
+    known, by_vin = settings["known"], {}
+    for vin, chat in sorted(found.items()):
+        if "error" in chat:
+            by_vin[vin] = chat
+            continue
+        added = np.mean([(chat[(known, cl, "up")] + chat[(known, cl, "down")]) / 2 - cl
+                         for cl in settings["loads"]])
+        recovered = float(added - bare[vin])
+        by_vin[vin] = {"with_known": float(added), "known_recovered": recovered,
+                       "known_pct": float(100 * abs(recovered - known) / known)}
+    return {"by_vin": by_vin, "known_pct": worst(by_vin, "known_pct")}
 
 
 def worst(by_vin, figure):

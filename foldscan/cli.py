@@ -6,16 +6,17 @@ import os
 import sys
 from pathlib import Path
 
-from foldscan import cells, compare, kit, ngspice, pending, study
+from foldscan import bench, cells, compare, kit, ngspice, pending, study
 from foldscan.measure import MeasureError
 
 USAGE = """foldscan study | liberty | attrs | bench | report | pending | mtbf
 
-study   the Schmitt triggers' study on the default cells (study.toml) at a corner, and the
-        static latch's storage loop in hold; writes build/study/CORNER/CELL.json and the
-        report, and exits 1 if any step failed.
-bench   one cell's study under a signoff [[bench]] (--hold: the latch's storage loop),
-        on $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints every figure as 'name = value'.
+study   the Schmitt triggers' study on the default cells (study.toml) at a corner, the
+        static latch's storage loop in hold and the latches' skew sweeps; writes
+        build/study/CORNER/*.json and the report, and exits 1 if any step failed.
+bench   one cell's fits from its study file judged under a signoff [[bench]] (--hold: the
+        latch's storage loop, --skew: the latch's sweeps) on $SIGNOFF_HEADER and
+        $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 liberty the Liberty of the own cells and of the kit's latch at a corner, from the study's files
         in build/study/CORNER and its own runs: build/lib/CORNER/*.lib and the Verilog models;
         exits 1 if a cell failed (it is left out of the library).
@@ -35,12 +36,16 @@ def main(argv=None):
     run.add_argument("--corner", default=None)
     run.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
     run.add_argument("--build", default="build")
-    bench = commands.add_parser("bench", help="one cell's study under signoff")
-    bench.add_argument("--cell", required=True)
-    bench.add_argument("--hold", action="store_true", help="the latch's storage loop in hold (study.toml [storage])")
-    bench.add_argument("--skew", action="store_true", help="the latch's skew study (study.toml [latches.CELL])")
-    bench.add_argument("--meas", action="store_true", help="with --skew: one sweep only, for tr_meas")
-    bench.add_argument("-j", "--jobs", type=int, default=2)
+    run.add_argument("--files-only", action="store_true",
+                     help="write the study files alone, no report, and exit 0 once they are written, even where "
+                          "a step failed (a fault's build)")
+    judge = commands.add_parser("bench", help="one cell's fits judged under signoff")
+    judge.add_argument("--cell", required=True)
+    judge.add_argument("--study", required=True, help="the study file that make study wrote (build/study/CORNER/...)")
+    judge.add_argument("--hold", action="store_true", help="the latch's storage loop in hold (study.toml [storage])")
+    judge.add_argument("--skew", action="store_true", help="the latch's skew study (study.toml [latches.CELL])")
+    judge.add_argument("--meas", action="store_true", help="with --skew: the .meas run alone, for tr_meas")
+    judge.add_argument("-j", "--jobs", type=int, default=2)
     lib = commands.add_parser("liberty", help="the Liberty files at a corner")
     lib.add_argument("--corner", default="tt")
     lib.add_argument("--cells", nargs="*", help="cells of study.toml [liberty] (default: all it lists)")
@@ -108,7 +113,8 @@ def run_liberty(args):
         for key, reason in entry["errors"].items():
             print(f"  {name} left out, {key} failed: {reason}", file=sys.stderr)
             failed += 1
-    print(f"liberty: {summary['seconds']:.1f} s of jobs")
+    summed = sum(sum(entry.get("seconds", {}).values()) for entry in summary["cells"].values())
+    print(f"liberty: {summary['seconds']:.1f} s wall, {summed:.1f} s summed over its jobs")
     return 1 if failed else 0
 
 
@@ -141,6 +147,8 @@ def run_study(args):
             failed += run_skew(table[name], corner, config, args.build, args.jobs)
         else:  # a skew summary left from an earlier run must not stand in this run's report
             (Path(args.build) / "study" / corner.name / f"{name}_skew.json").unlink(missing_ok=True)
+    if args.files_only:
+        return 0
     from foldscan import report
 
     studied = [name for name in config["default_latches"] if not args.cells or name in args.cells]
@@ -155,9 +163,7 @@ def run_skew(cell, corner, config, build, jobs):
 
     setup = ngspice.own_setup(cell, corner, build)
     summary = latch_study.run(setup, config, jobs)
-    path = Path(build) / "study" / corner.name / f"{cell.name}_skew.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=1))
+    path = study.write(summary, build, f"{cell.name}_skew")
     print(f"{cell.name} (skew): {path}")
     for key, reason in summary["errors"].items():
         print(f"  sweep {key} failed: {reason}", file=sys.stderr)
@@ -177,9 +183,7 @@ def run_hold(cell, hold, corner, config, build):
     except Exception as error:  # reported, never a default
         print(f"{cell.name} (hold) failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    path = Path(build) / "study" / corner.name / f"{cell.name}_hold.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=1))
+    path = study.write(summary, build, f"{cell.name}_hold")
     print(f"{cell.name} (hold): {path}")
     return 0
 
@@ -188,56 +192,31 @@ def run_bench(args):
     config = study.settings()
     cell = cells.cell(args.cell)
     setup = ngspice.signoff_setup(cell, os.environ)
-    if args.hold:
-        return hold_bench(setup, config)
-    if args.skew:
-        return skew_bench(setup, config, args.meas, args.jobs)
-    summary = study.run([study.CellStudy(setup, config)], args.jobs)[0]
-    study.write(summary, Path(os.environ["SIGNOFF_DIR"]))
-    for name, value in bench_figures(summary):
-        print(f"{name} = {value:.6g}")
-    for step, reason in summary["errors"].items():
-        print(f"foldscan: {step} failed: {reason}", file=sys.stderr)
-    # A failed measurement leaves its figure out, which fails its row; a failed
-    # simulation fails the bench.
-    return 1 if any("NgspiceError" in reason for reason in summary["errors"].values()) else 0
+    try:
+        summary = bench.read_study(args.study, cell.name, setup.corner.name)
+    except bench.StudyFileError as error:
+        print(f"foldscan bench: {error}", file=sys.stderr)
+        return 2
+    try:
+        if args.skew:
+            from foldscan.latch import bench as latch_bench
 
-
-def skew_bench(setup, config, meas_only, jobs):
-    """A latch's skew figures; a failed simulation fails the bench."""
-    from foldscan.latch import study as latch_study
-
-    if meas_only:
-        found = latch_study.meas_only(setup, config)
-        figures = [("tr_meas", found["meas"]["pct"])]
-        errors = {}
-    else:
-        summary = latch_study.run(setup, config, jobs)
-        (Path(os.environ["SIGNOFF_DIR"]) / "skew.json").write_text(json.dumps(summary, indent=1))
-        figures, errors = latch_study.bench_figures(summary), summary["errors"]
+            figures, errors = latch_bench.run(setup, config, summary, args.jobs, args.meas)
+        elif args.hold:
+            figures, errors = bench.hold(setup, config, summary, args.jobs)
+        else:
+            figures, errors = bench.schmitt(setup, config, summary, args.jobs)
+    except bench.StudyFileError as error:
+        print(f"foldscan bench: {args.study}: {error}", file=sys.stderr)
+        return 2
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     for key, reason in errors.items():
-        print(f"foldscan: sweep {key} failed: {reason}", file=sys.stderr)
+        print(f"foldscan: {key} failed: {reason}", file=sys.stderr)
+
+    # a failed measurement leaves its figure out, which fails its row; a failed simulation
+    # fails the bench
     return 1 if any("NgspiceError" in reason for reason in errors.values()) else 0
-
-
-def hold_bench(setup, config):
-    """The storage loop's figures; a failed simulation fails the bench."""
-    hold = config["storage"]
-    if setup.cell.name != hold["cell"]:
-        print(f"foldscan: study.toml [storage] names {hold['cell']}, not {setup.cell.name}", file=sys.stderr)
-        return 2
-    setup.pins, setup.study = dict(hold["pins"]), "hold"
-    try:
-        summary = study.hold_loop(setup, config)
-    except ngspice.NgspiceError as error:
-        print(f"foldscan: {error}", file=sys.stderr)
-        return 1
-    (Path(os.environ["SIGNOFF_DIR"]) / "hold.json").write_text(json.dumps(summary, indent=1))
-    for name, value in compare.hold_figures(summary):
-        print(f"{name} = {value:.6g}")
-    return 0
 
 
 def bench_figures(summary):
@@ -245,24 +224,14 @@ def bench_figures(summary):
     figures = []
     if "hyst" in summary:
         figures += [("v_l", summary["hyst"]["v_l"]), ("v_h", summary["hyst"]["v_h"])]
-    if "map_repel" in summary:
-        figures.append(("map_repel", summary["map_repel"]["count"]))
     if "cint" in summary and not summary["multi_node"]:
-        figures += [("cint_known", summary["cint"]["known_pct"]), ("cint_loads", summary["cint"]["loads_pct"])]
+        figures.append(("cint_known", summary["cint"]["known_pct"]))
     if "model" in summary:
         figures += [("model_slope", compare.model_slope(summary)), ("model_pz", compare.model_pz(summary))]
     if summary["multi_node"]:
         figures.append(("model_known", compare.model_known(summary)))
     figures += [(name, gate["worst"]) for name, gate in compare.gates(summary).items()]
-    if "loopgain" in summary:
-        figures.append(("a2_max", max(gain["a2"] for gain in summary["loopgain"].values())))
-        if (product := compare.loopgain_product(summary)) is not None:
-            figures.append(("loopgain_product", product))
-    if "inversion" in summary:
-        figures.append(("p", summary["inversion"]["p"]))
-    if len(compare.vm_values(summary)) > 1:
-        figures.append(("vm_spread", compare.vm_spread(summary)["worst"]))
-    return figures
+    return figures + bench.study_figures(summary)
 
 
 def print_needed(summary):

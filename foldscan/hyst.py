@@ -59,6 +59,13 @@ class Hysteresis:
                 "gamma_low": [list(map(float, v)) for v in self.gamma_low],
                 "gamma_high": [list(map(float, v)) for v in self.gamma_high]}
 
+    @classmethod
+    def from_summary(cls, entry, inverting):
+        """The branches as summary() wrote them, in their sweep order."""
+        low, high = (tuple(np.asarray(v, dtype=float) for v in entry[key]) for key in ("gamma_low", "gamma_high"))
+        up, down = (high, low) if inverting else (low, high)
+        return cls(float(entry["v_l"]), float(entry["v_h"]), up, down, inverting)
+
 
 def deck(setup, step):
     text = ngspice.render("hyst.sp", step=step, **setup.context())

@@ -47,6 +47,14 @@ def derivative(t, v):
     return np.gradient(v, t)
 
 
+def crossings(t, v, level):
+    """Times where v passes level, by linear interpolation, and whether each rises."""
+    above = v >= level
+    k = np.flatnonzero(above[1:] != above[:-1])
+    times = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return times, above[k + 1]
+
+
 def tau_band(vm, roots, lo, hi, share):
     """The band of |Vout - V_M| where every tau estimate is taken.
 

@@ -242,10 +242,13 @@ def run(studies, n_workers=None):
     return [study.summary() for study in studies]
 
 
-def write(summary, build):
-    path = Path(build) / "study" / summary["corner"] / f"{summary['cell']}.json"
+def write(summary, build, name=None):
+    """BUILD/study/CORNER/NAME.json (NAME: the cell's), stamped with the time it is written."""
+    from foldscan.bench import stamp
+
+    path = Path(build) / "study" / summary["corner"] / f"{name or summary['cell']}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary, indent=1))
+    path.write_text(json.dumps({**summary, "written": stamp()}, indent=1))
     return path
 
 

@@ -153,8 +153,9 @@ def output_levels(out_direction, vdd):
     return (falling, rising) if out_direction == "rise" else (rising, falling)
 
 
-def simulate(setup, load, direction, levels, settings, folder):
-    """One process: the two bisections, then every run of the plan; returns (runs, data, log)."""
+def simulate(setup, load, direction, settings, folder, runs=None):
+    """One process: the two bisections, then the runs (every run of the plan unless given);
+    returns (runs, data, log)."""
     vdd = setup.corner.vdd
     d_from, d_to = skew.levels(direction, vdd)
     closing = setup.cell.closing
@@ -163,7 +164,7 @@ def simulate(setup, load, direction, levels, settings, folder):
     out = skew.output_direction(setup.cell, direction)
     first, second = output_levels(out, vdd)
     setup.pins = {**setup.pins, setup.cell.clock: "clk"}
-    runs = plan(settings)
+    runs = plan(settings) if runs is None else runs
     text = ngspice.render(
         "skewdyn.sp", load=repr(float(load)), direction=direction, closing=closing, node=node,
         out_rises=out == "rise",
@@ -203,12 +204,9 @@ def region(outcome_, tr, tr0, tau):
     return 3 if tr > tr0 + 2 * tau else 4
 
 
-def analyse(runs, data, log, vdd, direction, out_direction, closing, levels, node, settings):
-    """TC1, TC2 by bisection and from the switch node across the runs, each run's region, the fit
-    of Delta T_2(tr) on the region-3 side (same paper, equations 5 and 6), its check skews and the
-    .meas check."""
-    tc1, tc2 = skew.printed(log, "tc1"), skew.printed(log, "tc2")
-    probe = f"v(xdut.{node})"
+def check_bisections(data, vdd, out_direction, settings):
+    """Each bisection's window must straddle its output level: the output ends short of it at
+    the window's low end and past it at the high end."""
     rising = out_direction == "rise"
     for name, level in zip(("tc1", "tc2"), output_levels(out_direction, vdd)):
         low, high = (float(data[f"{name}_{end}.raw"]["v(out)"][-1]) for end in ("lo", "hi"))
@@ -218,13 +216,55 @@ def analyse(runs, data, log, vdd, direction, out_direction, closing, levels, nod
                                f"a crossing: the output ends at {low:.4f} V and {high:.4f} V at the window's ends, "
                                f"which do not straddle {level:.4f} V")
 
+
+def outcomes(runs, data, vdd, out_direction, closing):
+    """{raw: Outcome} of every run."""
+    return {run.raw: skew.outcome(data[run.raw]["time"], data[run.raw]["v(out)"], data[run.raw]["v(clk)"], vdd,
+                                  out_direction, closing) for run in runs}
+
+
+def judge_checks(runs, found, reference, settings):
+    """The check runs among runs against the region-3 fit Delta T_2 = A exp(-tr / tau): reference
+    holds a, tau, fit_limit, tr0 and tau_guess, of the same process or of the study's sweep.
+
+    A check below the list, or outside region 3, is unbounded; a check at or above the list that
+    lasted under twice its predicted tr fails them all."""
+    fit = {"tau": reference["tau"], "t0": reference["a"]}
+    limit = reference["fit_limit"]
+    checked = [run for run in runs if run.kind == "check"]
+    checks = []
+    for run in checked:
+        result = found[run.raw]
+        kind = region(result.region, result.tr, reference["tr0"], reference["tau_guess"])
+        entry = {"delta": run.offset, "region": kind, "tr": result.tr}
+        if run.offset < limit:
+            entry["error"], entry["why"] = math.inf, f"below the list ({limit:.3g} s)"
+        elif kind != 3:
+            entry["error"], entry["why"] = math.inf, f"region {kind}, not 3"
+        else:
+            entry["predicted"] = skew.predicted(fit, run.offset)
+            entry["error"] = skew.check_error(entry["predicted"], result.tr, settings["check_share"],
+                                              settings["check_least"])
+        checks.append(entry)
+    short = [run.raw for run in checked
+             if run.offset >= limit and found[run.raw].t_run < 2 * skew.predicted(fit, run.offset)]
+    if short:
+        raise MeasureError(f"{', '.join(short)} ran under twice the predicted tr")
+    return checks
+
+
+def analyse(runs, data, log, vdd, direction, out_direction, closing, levels, node, settings):
+    """TC1, TC2 by bisection and from the switch node across the runs, each run's region, the fit
+    of Delta T_2(tr) on the region-3 side (same paper, equations 5 and 6), its check skews and the
+    .meas check."""
+    tc1, tc2 = skew.printed(log, "tc1"), skew.printed(log, "tc2")
+    probe = f"v(xdut.{node})"
+    check_bisections(data, vdd, out_direction, settings)
+
     # outcomes, held levels and skews
-    found, held, skews = {}, {}, {}
-    for run in runs:
-        raw = data[run.raw]
-        found[run.raw] = skew.outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, out_direction, closing)
-        held[run.raw] = float(raw[probe][-1])
-        skews[run.raw] = skew_of(run, tc1, tc2)
+    found = outcomes(runs, data, vdd, out_direction, closing)
+    held = {run.raw: float(data[run.raw][probe][-1]) for run in runs}
+    skews = {run.raw: skew_of(run, tc1, tc2) for run in runs}
     normal = next(run for run in runs if run.kind == "normal")
     if found[normal.raw].region != "taken":
         raise MeasureError(f"the normal run at TC2 + {normal.offset:g} s ends {found[normal.raw].region}, not taken")
@@ -251,22 +291,11 @@ def analyse(runs, data, log, vdd, direction, out_direction, closing, levels, nod
     # fit on the region-3 side above the floor
     used = [run for run in sweep if run.offset >= limit and regions[run.raw] == 3]
     fit = skew.side_fit([run.offset for run in used], [found[run.raw].tr for run in used])
-    checks = []
-    for run in (run for run in runs if run.kind == "check"):
-        result = found[run.raw]
-        entry = {"delta": run.offset, "region": regions[run.raw], "tr": result.tr}
-        if run.offset < limit:
-            entry["error"], entry["why"] = math.inf, f"below the list ({limit:.3g} s)"
-        elif regions[run.raw] != 3:
-            entry["error"], entry["why"] = math.inf, f"region {regions[run.raw]}, not 3"
-        else:
-            entry["predicted"] = skew.predicted(fit, run.offset)
-            entry["error"] = skew.check_error(entry["predicted"], result.tr, settings["check_share"],
-                                              settings["check_least"])
-        checks.append(entry)
     short = [run.raw for run in used if found[run.raw].t_run < 2 * skew.predicted(fit, run.offset)]
     if short:
         raise MeasureError(f"{', '.join(short)} ran under twice the predicted tr")
+    checks = judge_checks(runs, found, {"a": fit["t0"], "tau": fit["tau"], "fit_limit": limit, "tr0": tr0,
+                                        "tau_guess": tau_guess}, settings)
     meas = skew.meas_check([run for run in runs if run.kind == "sweep"], found, log)
     return {"tc1": tc1, "tc2": tc2, "tc1_node": tc1_node, "tc2_node": tc2_node, "tc_agreement": agree,
             "tr0": tr0, "tau_guess": tau_guess, "fit_limit": limit,
@@ -280,6 +309,6 @@ def analyse(runs, data, log, vdd, direction, out_direction, closing, levels, nod
 
 def sweep(setup, load, direction, levels, settings, folder):
     """One (load, direction) sweep of the dynamic latch: simulate, then analyse."""
-    runs, data, log = simulate(setup, load, direction, levels, settings, folder)
+    runs, data, log = simulate(setup, load, direction, settings, folder)
     return analyse(runs, data, log, setup.corner.vdd, direction, skew.output_direction(setup.cell, direction),
                    setup.cell.closing, levels, setup.cell.probes["storage"], settings)

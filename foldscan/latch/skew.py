@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from foldscan import ngspice
-from foldscan.measure import MeasureError
+from foldscan.measure import MeasureError, crossings
 
 # the output crossing that ends tr, as a share of VDD
 RISING, FALLING = 0.9, 0.1
@@ -82,14 +82,6 @@ def levels(direction, vdd):
     if direction not in ("rise", "fall"):
         raise MeasureError(f"D direction {direction!r} is neither rise nor fall")
     return (0.0, vdd) if direction == "rise" else (vdd, 0.0)
-
-
-def crossings(t, v, level):
-    """Times where v passes level, by linear interpolation, and whether each rises."""
-    above = v >= level
-    k = np.flatnonzero(above[1:] != above[:-1])
-    times = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return times, above[k + 1]
 
 
 def clock_time(t, clock, vdd, closing, after=0.0):
@@ -169,14 +161,15 @@ def printed(log, name):
         raise MeasureError(f"the deck printed {name} as {found[0]!r}") from None
 
 
-def simulate(setup, load, direction, settings, folder):
-    """One process: the bisection for Tc, then every run of the plan; returns (runs, data, log)."""
+def simulate(setup, load, direction, settings, folder, runs=None):
+    """One process: the bisection for Tc, then the runs (every run of the plan unless given);
+    returns (runs, data, log)."""
     vdd = setup.corner.vdd
     d_from, d_to = levels(direction, vdd)
     closing = setup.cell.closing
     open_, shut = clock_levels(closing, vdd)
     out = output_direction(setup.cell, direction)
-    runs = plan(settings)
+    runs = plan(settings) if runs is None else runs
     setup.pins = {**setup.pins, setup.cell.clock: "clk"}
     context = setup.context()
     text = ngspice.render("skew.sp", load=repr(float(load)), direction=direction, out_rises=out == "rise",
@@ -233,6 +226,86 @@ def hidden_error(predicted_tr, visible_from, share, least):
     return max(0.0, predicted_tr - visible_from) / max(share * abs(visible_from), least)
 
 
+def check_window(data, vdd, direction, settings):
+    """The bisection's window must hold Tc: the output ends on its old level at the window's
+    low end and on its new one at the high end."""
+    up = direction == "rise"
+    ends = {name: float(data[f"{name}.raw"]["v(out)"][-1]) for name in ("end_lo", "end_hi")}
+    if not ((ends["end_lo"] < vdd / 2) == up and (ends["end_hi"] > vdd / 2) == up):
+        raise MeasureError(f"the bisection's window does not hold Tc: the output ends at {ends['end_lo']:.3f} V "
+                           f"(skew {settings['window'][0]:g} s) and {ends['end_hi']:.3f} V (skew {settings['window'][1]:g} s)")
+
+
+def outcomes(runs, data, vdd, direction, closing, settings, thresholds=(RISING, FALLING)):
+    """{raw: Outcome} of every run."""
+    found = {}
+    for run in runs:
+        raw = data[run.raw]
+        found[run.raw] = outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, direction, closing, thresholds,
+                                 settings["tclose"])
+    return found
+
+
+def region(run, result, tr0, tau_guess):
+    """Metastable or normal where the run resolves on its own side (or is the normal run), by
+    tr0 + 2 tau_guess; else other side, no change or censored."""
+    if math.isfinite(side_tr(run, result)) or (run.kind == "normal" and result.region == "taken"):
+        return "metastable" if result.tr > tr0 + 2 * tau_guess else "normal"
+    if result.region in ("taken", "kept"):
+        return "other side"
+    return result.region
+
+
+def short_runs(runs, found, fits, limit):
+    """Runs judged against a fit that lasted under twice the tr it predicts for them."""
+    short = []
+    for run in runs:
+        if run.kind == "normal" or run.delta < limit or fits[run.side]["t0"] == 0.0:
+            continue
+        need = 2 * predicted(fits[run.side], run.delta)
+        if found[run.raw].t_run < need:
+            short.append(f"{run.raw} ran {found[run.raw].t_run:.3g} s after the clock, under twice its predicted tr")
+    return short
+
+
+def judge_checks(runs, found, reference, settings):
+    """The check runs among runs against a sweep's fits: reference holds fits (per side tau, t0,
+    visible_from), fit_limit, tr0 and tau_guess, of the same process or of the study's sweep.
+
+    A check below 100 times the floor, or in a region other than metastable, is unbounded. On a
+    side with no window only no change passes. A check that shows no change on a side with a
+    window passes where its predicted tr falls short of the side's shortest tr seen."""
+    fits, limit = reference["fits"], reference["fit_limit"]
+    share, least = settings["check_share"], settings["check_least"]
+    checked = [run for run in runs if run.kind == "check"]
+    checks = []
+    for run in checked:
+        result, fit = found[run.raw], fits[run.side]
+        kind = region(run, result, reference["tr0"], reference["tau_guess"])
+        entry = {"side": run.side, "delta": run.delta, "region": kind, "tr": result.tr}
+        if run.delta < limit:
+            entry["error"], entry["why"] = math.inf, f"below 100 times the floor ({limit:.3g} s)"
+        elif fit["t0"] == 0.0:
+            entry["error"] = 0.0 if kind == "no change" else math.inf
+            entry["why"] = f"the side has no window, and the run ends {kind}"
+        elif kind == "no change":
+            entry["predicted"] = predicted(fit, run.delta)
+            entry["error"] = hidden_error(entry["predicted"], fit["visible_from"], share, least)
+            entry["why"] = "no change: judged against the shortest tr seen on the side"
+        elif kind != "metastable":
+            entry["error"], entry["why"] = math.inf, f"{kind}, not metastable"
+        else:
+            entry["predicted"] = predicted(fit, run.delta)
+            entry["error"] = check_error(entry["predicted"], result.tr, share, least)
+        checks.append(entry)
+
+    # every judged run must last twice its predicted tr
+    short = short_runs(checked, found, fits, limit)
+    if short:
+        raise MeasureError("; ".join(short))
+    return checks
+
+
 def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISING, FALLING)):
     """Tc, each run's outcome and region, the floor, the fits of both sides and the check skews;
     direction is the output's, closing the edge tr runs from.
@@ -242,16 +315,8 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
     a check skew that shows no change passes where its predicted tr falls short of that, within
     its allowance. A side where no run above the floor leaves its level has no window: T0 0."""
     tc = printed(log, "tc")
-    up = direction == "rise"
-    ends = {name: float(data[f"{name}.raw"]["v(out)"][-1]) for name in ("end_lo", "end_hi")}
-    if not ((ends["end_lo"] < vdd / 2) == up and (ends["end_hi"] > vdd / 2) == up):
-        raise MeasureError(f"the bisection's window does not hold Tc: the output ends at {ends['end_lo']:.3f} V "
-                           f"(skew {settings['window'][0]:g} s) and {ends['end_hi']:.3f} V (skew {settings['window'][1]:g} s)")
-    found = {}
-    for run in runs:
-        raw = data[run.raw]
-        found[run.raw] = outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, direction, closing, thresholds,
-                                 settings["tclose"])
+    check_window(data, vdd, direction, settings)
+    found = outcomes(runs, data, vdd, direction, closing, settings, thresholds)
     normal = next(run for run in runs if run.kind == "normal")
     if found[normal.raw].region != "taken":
         raise MeasureError(f"the normal run at Tc + {normal.delta:g} s ends {found[normal.raw].region}, not taken")
@@ -273,17 +338,7 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
     tau_guess = float(np.mean(gains)) / math.log(10)
     lowest = min(run.delta for run in runs if run.kind == "sweep")
     limit = 100 * max([value for value in floors.values() if value is not None] or [lowest])
-
-    # regions
-    regions = {}
-    for run in runs:
-        result = found[run.raw]
-        if math.isfinite(side_tr(run, result)) or (run.kind == "normal" and result.region == "taken"):
-            regions[run.raw] = "metastable" if result.tr > tr0 + 2 * tau_guess else "normal"
-        elif result.region in ("taken", "kept"):
-            regions[run.raw] = "other side"
-        else:
-            regions[run.raw] = result.region
+    regions = {run.raw: region(run, found[run.raw], tr0, tau_guess) for run in runs}
 
     # fits of each side in the metastable region above the floor
     fits = {}
@@ -298,38 +353,12 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
         fits[side]["used"] = [run.delta for run in used]
         fits[side]["visible_from"] = min(found[run.raw].tr for run in used)
 
-    # check skews against the fits
-    checks = []
-    for run in (run for run in runs if run.kind == "check"):
-        result, fit = found[run.raw], fits[run.side]
-        entry = {"side": run.side, "delta": run.delta, "region": regions[run.raw], "tr": result.tr}
-        if run.delta < limit:
-            entry["error"], entry["why"] = math.inf, f"below 100 times the floor ({limit:.3g} s)"
-        elif fit["t0"] == 0.0:
-            entry["error"] = 0.0 if regions[run.raw] == "no change" else math.inf
-            entry["why"] = f"the side has no window, and the run ends {regions[run.raw]}"
-        elif regions[run.raw] == "no change":
-            entry["predicted"] = predicted(fit, run.delta)
-            entry["error"] = hidden_error(entry["predicted"], fit["visible_from"], settings["check_share"],
-                                          settings["check_least"])
-            entry["why"] = "no change: judged against the shortest tr seen on the side"
-        elif regions[run.raw] != "metastable":
-            entry["error"], entry["why"] = math.inf, f"{regions[run.raw]}, not metastable"
-        else:
-            entry["predicted"] = predicted(fit, run.delta)
-            entry["error"] = check_error(entry["predicted"], result.tr, settings["check_share"], settings["check_least"])
-        checks.append(entry)
-
-    # every judged run must last twice its predicted tr
-    short = []
-    for run in runs:
-        if run.kind == "normal" or run.delta < limit or fits[run.side]["t0"] == 0.0:
-            continue
-        need = 2 * predicted(fits[run.side], run.delta)
-        if found[run.raw].t_run < need:
-            short.append(f"{run.raw} ran {found[run.raw].t_run:.3g} s after the clock, under twice its predicted tr")
+    # every judged run must last twice its predicted tr, then the check skews
+    short = short_runs(runs, found, fits, limit)
     if short:
         raise MeasureError("; ".join(short))
+    checks = judge_checks(runs, found, {"fits": fits, "fit_limit": limit, "tr0": tr0, "tau_guess": tau_guess},
+                          settings)
 
     meas = meas_check(runs, found, log)
     windows = [fit["tau"] for fit in fits.values() if fit["t0"] > 0]
@@ -348,17 +377,6 @@ def meas_check(runs, found, log):
         raise MeasureError(f"the .meas run ended {found[run.raw].region}: no tr to compare")
     return {"delta": getattr(run, "delta", getattr(run, "offset", None)), "side": getattr(run, "side", "right"),
             "tr": tr, "tr_meas": trmeas, "pct": 100 * abs(tr / trmeas - 1)}
-
-
-def meas_only(setup, load, direction, settings, folder, thresholds=(RISING, FALLING)):
-    """One sweep's .meas check alone, with none of the fits."""
-    runs, data, log = simulate(setup, load, direction, settings, folder)
-    run = next(run for run in runs if run.meas)
-    raw = data[run.raw]
-    found = {run.raw: outcome(raw["time"], raw["v(out)"], raw["v(clk)"], setup.corner.vdd,
-                              output_direction(setup.cell, direction), reference_edge(setup.cell, settings),
-                              thresholds, settings["tclose"])}
-    return {"meas": meas_check(runs, found, log)}
 
 
 def sweep(setup, load, direction, settings, folder, thresholds=(RISING, FALLING)):

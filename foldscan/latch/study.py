@@ -133,15 +133,6 @@ def load_moves(sweeps, loads):
     return {"taus": taus, "moved": moved, "spread": widest, "ratio": ratio}
 
 
-def meas_only(setup, config):
-    """The first load's first sweep alone: tr by skew.py against the deck's .meas."""
-    settings, own = settings_for(config, setup.cell.name)
-    load, direction = sorted(own["loads"])[0], settings["directions"][0]
-    local = copy.copy(setup)
-    local.pins = dict(setup.pins)
-    return skew.meas_only(local, load, direction, settings, local.folder(f"skew/{fits.load_name(load)}_{direction}"))
-
-
 def bench_figures(summary):
     """The figures of a latch's skew study, named as the [[spec]] rows read them; a missing value is inf."""
     found = summary["figures"]

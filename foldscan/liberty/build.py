@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from foldscan import ROOT, cells, kit, ngspice, pool
-from foldscan.liberty import arcs, attributes, constraint, nldm, power, verilog, writer
+from foldscan import ROOT, bench, cells, kit, ngspice, pool
+from foldscan.liberty import arcs, attributes, constraint, nldm, power, stimuli, verilog, writer
 from foldscan.measure import MeasureError
 
-# kinds of job, longest first: a latch's power job takes about three of its table jobs
-RUN_ORDER = ("power", "constraint", "nldm")
+# kinds of job, longest first so that few workers end together: an output's power table, a
+# delay arc's tables, a constraint table, then the short power jobs
+RUN_ORDER = ("output power", "nldm", "constraint", "power")
 
 SUPPLY_PINS = [("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")]
 
@@ -105,19 +106,27 @@ def jobs_for(setup, config, header, index, text, dynamic):
             return constraint.pulse_width(local, timing["pulse_slews"], limits, waveform, local.folder("pulse"))
         found.append((("constraint", "pulse"), pulse_job))
 
-    # capacitance, leakage and internal power in one job
-    power_grid = kit.kit_cell(setup.corner, config["liberty"]["index_from"][cell.kind], text=text)
-    whens = power.kit_states(kit.kit_cell(setup.corner, cell.name, text=text)) if cell.name in kits else None
-
-    def power_job():
-        local = copy(setup)
-        return power.characterise(local, power_grid, header, config["liberty"]["power"], dynamic=dynamic, whens=whens)
-    found.append((("power",), power_job))
+    # capacitance, leakage and each internal power table, one job each
+    grid = power_grid(setup.corner, cell, config, text)
+    whens = stimuli.kit_states(kit.kit_cell(setup.corner, cell.name, text=text)) if cell.name in kits else None
+    found += [(("power", *key), job) for key, job in power.jobs(setup, grid, header, config["liberty"]["power"],
+                                                                   dynamic=dynamic, whens=whens, copy=copy)]
     return found
 
 
-def assemble(cell, results, values, header, area):
-    """The Liberty cell from its jobs' results and its attributes."""
+def power_grid(corner, cell, config, text):
+    """The parsed kit cell whose power index a cell's tables take."""
+    return kit.kit_cell(corner, config["liberty"]["index_from"][cell.kind], text=text)
+
+
+def run_rank(cell, key):
+    """Where a job runs in the queue: by kind, and a latch's arcs from the clock before those from D."""
+    kind = "output power" if key[0] == "power" and len(key) == 3 else key[0]
+    return RUN_ORDER.index(kind), 0 if cell.clock and cell.clock in key else 1
+
+
+def assemble(cell, results, values, header, area, grid, vdd):
+    """The Liberty cell from its jobs' results and its attributes; grid: the kit cell of its power index."""
     timings, worst = [], {}
     for arc in arcs.arcs(cell):
         found = results[("nldm", arc.related)]
@@ -128,7 +137,8 @@ def assemble(cell, results, values, header, area):
                                                                                   found["tables"][name])
                                                                      for name in nldm.TABLES], arc.sense))
     slews, loads = results[("nldm", cell.input)]["slews"], results[("nldm", cell.input)]["loads"]
-    figures = results[("power",)]
+    figures = power.assemble(cell, {key[1:]: found for key, found in results.items() if key[0] == "power"}, grid,
+                             header, vdd)
     inputs = []
     for pin, clock in [(cell.input, None)] + ([(cell.clock, True)] if cell.clock else []):
         capacitance = figures.capacitance[pin]
@@ -156,8 +166,7 @@ def assemble(cell, results, values, header, area):
                              latch=latch, dont_use=cell.dont_use, attributes=kinds)
     capacitances = {pin: {key: value for key, value in entry.items() if key.endswith("capacitance")}
                     for pin, entry in figures.capacitance.items()}
-    return libcell, {"arcs": worst, "capacitance": capacitances, "leakage": list(figures.leakage),
-                     "power_seconds": figures.seconds}
+    return libcell, {"arcs": worst, "capacitance": capacitances, "leakage": list(figures.leakage)}
 
 
 def kit_errors(libcell, corner, text, header):
@@ -249,7 +258,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
 
     # run every job, the longest kinds first so that few workers end together, then assemble
     # each cell whose jobs all passed
-    jobs.sort(key=lambda job: RUN_ORDER.index(job[0][1][0]))
+    jobs.sort(key=lambda job: run_rank(table[job[0][0]], job[0][1]))
     start = time.perf_counter()
     results = {}
     for (name, key), outcome in pool.run([(key, timed(job)) for key, job in jobs], n_workers, label="liberty"):
@@ -264,7 +273,12 @@ def run(corner_name, names, build, n_workers=None, config=None):
         entry = summary["cells"][name]
         if entry["errors"]:
             continue
-        libcells[name], entry["figures"] = assemble(cell, results[name], values, header, area)
+        try:
+            libcells[name], entry["figures"] = assemble(cell, results[name], values, header, area,
+                                                        power_grid(corner, cell, config, text), corner.vdd)
+        except MeasureError as error:
+            entry["errors"]["assemble"] = f"{type(error).__name__}: {error}"
+            continue
         entry["attributes"] = values
         if name in kits:
             entry["figures"]["against_kit"] = kit_errors(libcells[name], corner, text, header)
@@ -290,5 +304,6 @@ def run(corner_name, names, build, n_workers=None, config=None):
     if sample in libcells:
         name = library_name(sample, header)
         write_library(out / "sample" / f"{name}.lib", name, header, [libcells[sample]], generator)
+    summary["studies"] = bench.stamps(study_folder)
     (out / "liberty.json").write_text(json.dumps(summary, indent=1))
     return summary

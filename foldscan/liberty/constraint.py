@@ -6,14 +6,14 @@ import re
 import numpy as np
 
 from foldscan import kit, ngspice
-from foldscan.latch.skew import crossings, levels, output_direction
+from foldscan.latch.skew import levels, output_direction
 from foldscan.liberty.arcs import ramp_time
 from foldscan.liberty.writer import Table, unit
-from foldscan.measure import MeasureError
+from foldscan.measure import MeasureError, crossings
 
 KINDS = ("setup", "hold", "pulse")
 # what each search prints, as NAME_KEY = number
-KEYS = ("far", "farok", "oklo", "endlo", "okhi", "endhi", "lo", "hi")
+KEYS = ("far", "farok", "oklo", "endlo", "okhi", "endhi", "lo", "hi", "narrowed")
 _PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -57,18 +57,37 @@ def search(name, kind, cell, direction, gate_slew, d_slew, settings, waveform, v
     far, window = span(kind, gate_slew, d_slew, settings, waveform)
     return {"name": name, "rg": ramp_time(gate_slew, waveform), "rd": ramp_time(d_slew, waveform),
             "dfrom": dfrom, "dto": dto, "far": far, "window": window,
-            "out_rises": output_direction(cell, direction) == "rise"}
+            "out_rises": output_direction(cell, direction) == "rise", "far_from": None}
+
+
+def share_far_runs(searches):
+    """Setup searches of one D slew and direction take the far runs of the first of them. Whatever GATE's
+    slew, a setup far run starts D's ramp at lead and GATE's at lead + rd + far_skew, so it is the same run
+    until long after Q has answered D."""
+    first = {}
+    for entry in searches:
+        key = (entry["rd"], entry["dfrom"], entry["dto"])
+        if key in first:
+            entry["far_from"] = first[key]
+        else:
+            first[key] = entry["name"]
+    return searches
 
 
 def render(setup, kind, settings, waveform, searches=(), runs=()):
     """The deck of some searches, or of some fixed runs that write raw files."""
+    if not 0 <= settings["coarse_steps"] < settings["steps"] or settings["coarse_moves"] < 0:
+        raise MeasureError(f"coarse_steps {settings['coarse_steps']} must lie in 0 to steps - 1 ({settings['steps']}) "
+                           f"and coarse_moves {settings['coarse_moves']} must not be negative")
     setup.pins = {**setup.pins, setup.cell.clock: "clk"}
     return ngspice.render("constraint.sp", kind=kind, searches=list(searches), runs=list(runs),
                           load=repr(float(settings["load"])), lead=settings["lead"],
                           fast=ramp_time(settings["fast_slew"], waveform),
                           prepare=settings["prepare"], settle=settings["settle"], tmax=settings["tmax"],
                           reltol=settings["reltol"], steps=settings["steps"], settled=settings["settled"],
-                          pushout=settings["pushout"], glitch=settings["glitch"], **setup.context())
+                          pushout=settings["pushout"], glitch=settings["glitch"], keys=KEYS,
+                          coarse_steps=settings["coarse_steps"], coarse_tmax=settings["coarse_tmax"],
+                          coarse_moves=settings["coarse_moves"], **setup.context())
 
 
 def printed(log, name):
@@ -146,6 +165,8 @@ def setup_hold(setup, kind, direction, gate_slews, d_slews, settings, waveform, 
     cell, vdd = setup.cell, setup.corner.vdd
     searches = [search(f"s{i}_{j}", kind, cell, direction, gate_slew, d_slew, settings, waveform, vdd)
                 for i, gate_slew in enumerate(gate_slews) for j, d_slew in enumerate(d_slews)]
+    if kind == "setup":
+        share_far_runs(searches)
     found = solve(setup, kind, searches, settings, waveform, folder)
     values = np.array([[found[f"s{i}_{j}"]["value"] for j in range(len(d_slews))] for i in range(len(gate_slews))])
     return Table(f"{direction}_constraint", "time", list(gate_slews), list(d_slews), values,

@@ -5,9 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from foldscan import ngspice
-from foldscan.latch.skew import crossings
 from foldscan.liberty.arcs import pwl_text, stimulus
-from foldscan.measure import MeasureError
+from foldscan.measure import MeasureError, crossings
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

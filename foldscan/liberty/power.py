@@ -1,51 +1,19 @@
 """Pin capacitance, leakage and internal power"""
 
 import math
-import re
-import time
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from foldscan import ngspice
-from foldscan.liberty.arcs import arcs, pwl_text, ramp_time, stimulus
-from foldscan.liberty.writer import Table, Units
+from foldscan.liberty.arcs import arcs, stimulus
+from foldscan.liberty.stimuli import (Change, context, input_nodes, input_pins, kit_index, max_step, open_level,
+                                      parse_when, quiet_pins, reach, run_point, sequence, settle_for, states, steps,
+                                      supplies, transients)
+from foldscan.liberty.writer import Table
 from foldscan.measure import MeasureError
 
-# Times in s, capacitances in F, shares of VDD.
-
-
-@dataclass(frozen=True)
-class Step:
-    pin: str
-    level: int
-    measured: bool = False
-
-
-@dataclass(frozen=True)
-class Change:
-    """A measured input edge over its window [start, end], with the output's level before and after, and the
-    inputs' levels and the stored level it leaves."""
-    pin: str
-    rising: bool
-    start: float
-    end: float
-    output: tuple
-    levels: dict = field(default_factory=dict)
-    stored: int | None = None
-
-    @property
-    def quiet(self):
-        return self.output[0] == self.output[1]
-
-
-@dataclass(frozen=True)
-class State:
-    """A leakage state: its when, the input levels, the latch's stored level and the output's level."""
-    when: str
-    levels: dict
-    stored: int | None
-    output: int
+# Times in s, capacitances in F, energies in J.
 
 
 @dataclass
@@ -54,253 +22,20 @@ class Power:
     capacitance: dict
     leakage: list
     internal: dict = field(default_factory=dict)  # pin -> [(related pin or "", [Table])]
-    seconds: dict = field(default_factory=dict)  # step -> run time
 
 
-# Cell logic
-
-def input_pins(cell):
-    return [cell.input, cell.clock] if cell.kind == "latch" else [cell.input]
-
-
-def input_nodes(cell):
-    return {pin: node for pin, node in zip(input_pins(cell), ("in", "clk"))}
-
-
-def open_level(cell):
-    return 1 if cell.closing == "fall" else 0
+@dataclass(frozen=True)
+class Drawn:
+    """The supply energy over one measured change's window, before its leakage is taken out. i, j: its
+    slew and load in the table; edge: rise or fall."""
+    change: Change
+    joules: float
+    i: int
+    j: int = 0
+    edge: str = ""
 
 
-def settle(cell, levels, stored):
-    """The stored level and the output's level once the inputs have settled."""
-    if cell.kind == "schmitt":
-        return None, int(levels[cell.input] ^ cell.inverting)
-    if cell.kind != "latch":
-        raise MeasureError(f"{cell.name} is a {cell.kind}: foldscan writes no power for it")
-    if levels[cell.clock] == open_level(cell):
-        stored = levels[cell.input]
-    if stored is None:
-        raise MeasureError(f"{cell.name} starts closed, so its stored level is not known")
-    return stored, int(stored ^ cell.inverting)
-
-
-def start_levels(cell):
-    """The inputs at time 0: low, and a latch open, so the operating point has one solution."""
-    levels = {cell.input: 0}
-    if cell.kind == "latch":
-        levels[cell.clock] = open_level(cell)
-    return levels
-
-
-def steps(cell, pin):
-    """Every change of pin that the other inputs allow, measured, with the set-up steps between them."""
-    if pin not in input_pins(cell):
-        raise MeasureError(f"{cell.name} has no input {pin}")
-    if cell.kind == "schmitt":
-        return [Step(pin, 1, True), Step(pin, 0, True)]
-    data, clock, opened = cell.input, cell.clock, open_level(cell)
-    shut = 1 - opened
-    if pin == data:
-        # transparent, then held at 0, then held at 1
-        return [Step(data, 1, True), Step(data, 0, True), Step(clock, shut), Step(data, 1, True), Step(data, 0, True),
-                Step(clock, opened), Step(data, 1), Step(clock, shut), Step(data, 0, True), Step(data, 1, True)]
-    # with D at the stored level, at 0 and at 1, and opening onto the other level both ways
-    return [Step(clock, shut, True), Step(clock, opened, True), Step(clock, shut), Step(data, 1),
-            Step(clock, opened, True), Step(clock, shut, True), Step(clock, opened, True), Step(clock, shut),
-            Step(data, 0), Step(clock, opened, True)]
-
-
-def walk(cell, path):
-    """Each step with the output's level before and after it, the input levels and the stored level after it."""
-    levels = start_levels(cell)
-    stored, output = settle(cell, levels, None)
-    found = []
-    for step in path:
-        if levels.get(step.pin, step.level) == step.level:
-            raise MeasureError(f"{cell.name}: step {step.pin} to {step.level} moves no input of the cell")
-        levels[step.pin] = step.level
-        before = output
-        stored, output = settle(cell, levels, stored)
-        found.append((step, before, output, dict(levels), stored))
-    return found
-
-
-def quiet_pins(cell):
-    """The inputs with a change that leaves the output still."""
-    return [pin for pin in input_pins(cell) if any(step.measured and before == after
-                                                   for step, before, after, _, _ in walk(cell, steps(cell, pin)))]
-
-
-# Leakage states
-
-def parse_when(cell, when):
-    """A state from a when string of terms joined by &, each a pin (or a latch's IQ, IQ_N) with an optional !."""
-    stored_names = {cell.output: cell.inverting}
-    if cell.kind == "latch":
-        stored_names |= {"IQ": False, "IQ_N": True}
-    known = set(input_pins(cell)) | set(stored_names)
-    values = {}
-    for term in str(when).split("&"):
-        found = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
-        if not found:
-            raise MeasureError(f"{cell.name}: state {when!r} is garbled at {term!r}")
-        name, level = found[2], 0 if found[1] else 1
-        if name not in known:
-            raise MeasureError(f"{cell.name}: state {when!r} names {name}, which is no pin of the cell")
-        if values.get(name, level) != level:
-            raise MeasureError(f"{cell.name}: state {when!r} sets {name} both ways")
-        values[name] = level
-    missing = [pin for pin in input_pins(cell) if pin not in values]
-    if missing:
-        raise MeasureError(f"{cell.name}: state {when!r} leaves {', '.join(missing)} open")
-    levels = {pin: values[pin] for pin in input_pins(cell)}
-
-    # stored level: from the inputs while open, else from the output or IQ
-    named = {values[name] ^ inverted for name, inverted in stored_names.items() if name in values}
-    opened = cell.kind == "schmitt" or levels[cell.clock] == open_level(cell)
-    if opened:
-        stored, output = settle(cell, levels, None)
-        logical = output ^ cell.inverting if cell.kind == "schmitt" else stored
-        if named - {logical}:
-            raise MeasureError(f"{cell.name}: state {when!r} cannot be reached, its inputs set the output "
-                               "the other way")
-        return State(when, levels, stored, output)
-    if len(named) != 1:
-        raise MeasureError(f"{cell.name}: state {when!r} is closed and " + ("names no stored level" if not named else
-                                                                            "names both stored levels"))
-    stored = named.pop()
-    return State(when, levels, stored, int(stored ^ cell.inverting))
-
-
-def states(cell):
-    """The when strings of every reachable state: each input level of a Schmitt trigger; each D and GATE
-    of a latch, with either stored level while it is closed."""
-    def term(name, level):
-        return name if level else f"!{name}"
-
-    if cell.kind == "schmitt":
-        return [term(cell.input, 1), term(cell.input, 0)]
-    found = []
-    for data in (1, 0):
-        for clock in (1, 0):
-            for output in (1, 0):
-                when = "&".join([term(cell.input, data), term(cell.clock, clock), term(cell.output, output)])
-                try:
-                    parse_when(cell, when)
-                except MeasureError:
-                    continue
-                found.append(when)
-    return found
-
-
-def reach(cell, state):
-    """Steps from the start levels to a state: store its level while open, then close and set D."""
-    levels = start_levels(cell)
-    path = []
-    if cell.kind == "schmitt":
-        return [Step(cell.input, 1)] if state.levels[cell.input] else []
-    if state.stored != levels[cell.input]:
-        path.append(Step(cell.input, state.stored))
-        levels[cell.input] = state.stored
-    if state.levels[cell.clock] != levels[cell.clock]:
-        path.append(Step(cell.clock, state.levels[cell.clock]))
-    if state.levels[cell.input] != levels[cell.input]:
-        path.append(Step(cell.input, state.levels[cell.input]))
-    return path
-
-
-def kit_states(group):
-    """The when strings of a parsed kit cell's leakage_power groups."""
-    found = [str(entry["when"]).strip('"') for entry in group.get_groups("leakage_power") if entry["when"] is not None]
-    if not found:
-        raise MeasureError(f"kit cell {group.args[0]} states no leakage")
-    return found
-
-
-# Kit index grids
-
-def kit_index(group, template, header):
-    """index_1 (slews, s) and index_2 (loads, F; [] on a one-axis table) of every internal power table of a
-    parsed kit cell that uses template; they must all agree."""
-    units = Units.from_header(header)
-    found = set()
-    for pin in group.get_groups("pin"):
-        for power in pin.get_groups("internal_power"):
-            for table in power.groups:
-                if not table.args or str(table.args[0]).strip('"') != template:
-                    continue
-                first = tuple(float(x) * units.time for x in table.get_array("index_1")[0])
-                second = (tuple(float(x) * units.capacitance for x in table.get_array("index_2")[0])
-                          if table["index_2"] is not None else ())
-                found.add((first, second))
-    if len(found) != 1:
-        raise MeasureError(f"kit cell {group.args[0]} has {len(found)} index grids of {template}, not one")
-    first, second = found.pop()
-    return list(first), list(second)
-
-
-# Stimuli
-
-def sequence(cell, path, slew, fast, settle_time, vdd, waveform):
-    """PWL points of each input node, the measured changes and the run's end. Measured steps take slew,
-    the others fast; every step is followed by settle_time."""
-    levels = start_levels(cell)
-    pairs = {pin: [(0.0, levels[pin] * vdd)] for pin in input_pins(cell)}
-    changes, t = [], settle_time
-    for step, before, after, levels_after, stored in walk(cell, path):
-        ramp = ramp_time(slew if step.measured else fast, waveform)
-        pairs[step.pin] += [(t, (1 - step.level) * vdd), (t + ramp, step.level * vdd)]
-        end = t + ramp + settle_time
-        if step.measured:
-            changes.append(Change(step.pin, step.level == 1, t, end, (before, after), levels_after, stored))
-        t = end
-    nodes = input_nodes(cell)
-    return {nodes[pin]: points + [(t, points[-1][1])] for pin, points in pairs.items()}, changes, t
-
-
-def run_point(raw, pwl, load, tstop, step, every=False):
-    return {"raw": raw, "pwl": {node: pwl_text(points) for node, points in pwl.items()}, "load": repr(float(load)),
-            "tstop": repr(float(tstop)), "tstep": repr(float(step)), "tmax": repr(float(step)), "every": every}
-
-
-def max_step(slew, settle_time, settings):
-    return max(settings["tmax_least"], min(slew, settle_time) / settings["steps_per_edge"])
-
-
-def settle_for(load, settings):
-    return settings["settle_least"] + settings["settle_per_farad"] * load
-
-
-# Deck and raw files
-
-def supplies(setup):
-    """Source name -> volts of every supply: vdd and the bias pins."""
-    bias = setup.cell.bias_levels(setup.corner.vdd)
-    return {"vdd": setup.corner.vdd, **{f"v{pin.lower()}": volts for pin, volts in bias.items()}}
-
-
-def vectors(setup):
-    nodes = list(input_nodes(setup.cell).values())
-    return (["v(out)"] + [f"v({node})" for node in nodes] + [f"i({source})" for source in supplies(setup)]
-            + [f"i(v{node})" for node in nodes])
-
-
-def context(setup):
-    """The deck's context, the clock on its own node (Setup.context wires only the input and output)."""
-    cell = setup.cell
-    return {"cell": cell, "corner": setup.corner, "header": setup.header, "netlist": setup.netlist,
-            "instance": cell.instance({**setup.pins, **input_nodes(cell), cell.output: "out"}),
-            "bias": cell.bias_levels(setup.corner.vdd)}
-
-
-def transients(setup, points, folder, title, settings):
-    """One ngspice process, a transient a point; {raw name: vectors}."""
-    names = vectors(setup)
-    text = ngspice.render("power.sp", title=title, states=[], sources=sorted(input_nodes(setup.cell).values()),
-                          points=points, vectors=names, reltol=settings["reltol"], **context(setup))
-    raws = {point["raw"]: ngspice.Sweep(["time", *names], -1, ends={"time": float(point["tstop"])}) for point in points}
-    return ngspice.run(text, folder, raws)
-
+# Raw files
 
 def final_nodes(path, deck="the deck"):
     """The last value of the output and of every node inside the cell, from a raw file written whole."""
@@ -345,10 +80,14 @@ def delivered(t, current, start, end):
     return charge(t, current, start, end) + standing * (end - start)
 
 
-def energy(raw, sources, start, end, leakage):
-    """Energy from the supplies over a window, less the leakage of the state it leaves."""
-    drawn = sum(volts * charge(raw["time"], raw[f"i({source})"], start, end) for source, volts in sources.items())
-    return drawn - leakage * (end - start)
+def drawn(raw, sources, start, end):
+    """Energy from the supplies over a window."""
+    return sum(volts * charge(raw["time"], raw[f"i({source})"], start, end) for source, volts in sources.items())
+
+
+def less_leakage(joules, leakage, start, end):
+    """An energy over a window less the leakage of the state it leaves."""
+    return joules - leakage * (end - start)
 
 
 def leakage_of(cell, leaks, change):
@@ -445,11 +184,16 @@ def leakage(setup, whens, settings, waveform, folder, dynamic=False):
     transient's standing supply current instead, which the operating point cannot hold."""
     cell, vdd = setup.cell, setup.corner.vdd
     targets = [parse_when(cell, when) for when in whens]
+    closed = [k for k, state in enumerate(targets)
+              if dynamic and cell.kind == "latch" and state.levels[cell.clock] != open_level(cell)]
+
+    # set each state; a transient whose current is the figure takes the finer step limit
     points = []
     for k, state in enumerate(targets):
         pwl, _, end = sequence(cell, reach(cell, state), settings["fast_slew"], settings["fast_slew"],
                                settings["leakage_settle"], vdd, waveform)
-        step = max_step(settings["fast_slew"], settings["leakage_settle"], settings)
+        step = max_step(settings["fast_slew"], settings["leakage_settle"], settings,
+                        "leakage_tmax" if k in closed else "tmax_least")
         points.append(run_point(f"state{k}.raw", pwl, 0.0, end, step, every=True))
     data = transients(setup, points, folder / "set", "leakage states", settings)
 
@@ -461,8 +205,6 @@ def leakage(setup, whens, settings, waveform, folder, dynamic=False):
             raise MeasureError(f"{cell.name} state {state.when}: the transient leaves the output at {volts:.4g} V")
 
     # take a dynamic latch's closed states from the transient's last half settle
-    closed = [k for k, state in enumerate(targets)
-              if dynamic and cell.kind == "latch" and state.levels[cell.clock] != open_level(cell)]
     found = {}
     for k in closed:
         raw = data[points[k]["raw"]]
@@ -503,23 +245,22 @@ def after_event(cell, event):
     return levels, data if cell.kind == "latch" else None
 
 
-def output_tables(setup, arc, slews, loads, leaks, settings, waveform, folder):
-    """rise_power and fall_power of an output from one related pin, indexed [slew][load]: supply energy over
-    each output edge's window, less the leakage of the state it leaves (leaks: [(when, W)]) over the window,
-    and the rising edge's less the load's C VDD^2."""
+def output_energies(setup, arc, slews, loads, settings, waveform, folder):
+    """The supply energy over each output edge's window at each [slew][load] of one related pin, in one
+    ngspice process: [Drawn], one a table entry of rise_power and of fall_power."""
     cell, vdd = setup.cell, setup.corner.vdd
+    nodes = input_nodes(cell)
     planned = []
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             settle_time = settle_for(load, settings)
             pins, events, end = stimulus(cell, arc, slew, settings["fast_slew"], settle_time, vdd, waveform)
-            nodes = input_nodes(cell)
             point = run_point(f"p{i}_{j}.raw", {nodes[pin]: pairs for pin, pairs in pins.items()}, load, end,
                               max_step(slew, settle_time, settings))
             planned.append({**point, "i": i, "j": j, "events": events})
     data = transients(setup, planned, folder, f"internal power, {arc.related} to {arc.pin}", settings)
     sources = supplies(setup)
-    found = {"rise": np.full((len(slews), len(loads)), np.nan), "fall": np.full((len(slews), len(loads)), np.nan)}
+    found = {}
     for point in planned:
         raw, load = data[point["raw"]], loads[point["j"]]
         where = f"{arc.related} to {arc.pin}, slew {slews[point['i']] * 1e9:g} ns, load {load * 1e12:g} pF"
@@ -529,22 +270,36 @@ def output_tables(setup, arc, slews, loads, leaks, settings, waveform, folder):
             edge = "rise" if event.out_rising else "fall"
             try:
                 check_output(raw["time"], raw["v(out)"], change, vdd, settings["settled"])
-                joules = energy(raw, sources, change.start, change.end, leakage_of(cell, leaks, change))
             except MeasureError as error:
                 raise MeasureError(f"{cell.name} {where}: {error}") from None
-            if not np.isnan(found[edge][point["i"], point["j"]]):
+            if (point["i"], point["j"], edge) in found:
                 raise MeasureError(f"{cell.name} {where}: two events measure {edge}_power")
-            found[edge][point["i"], point["j"]] = joules - (load * vdd ** 2 if event.out_rising else 0.0)
+            joules = drawn(raw, sources, change.start, change.end)
+            found[(point["i"], point["j"], edge)] = Drawn(change, joules, point["i"], point["j"], edge)
+    for edge in ("rise", "fall"):
+        if len([key for key in found if key[2] == edge]) != len(slews) * len(loads):
+            raise MeasureError(f"{cell.name} {arc.related} to {arc.pin}: no event measured {edge}_power")
+    return list(found.values())
+
+
+def output_power(cell, slews, loads, energies, leaks, vdd):
+    """rise_power and fall_power of an output from one related pin, indexed [slew][load]: each entry's supply
+    energy less the leakage of the state it leaves (leaks: [(when, W)]) over the window, and the rising
+    edge's less the load's C VDD^2."""
+    found = {"rise": np.full((len(slews), len(loads)), np.nan), "fall": np.full((len(slews), len(loads)), np.nan)}
+    for entry in energies:
+        change, load = entry.change, loads[entry.j]
+        joules = less_leakage(entry.joules, leakage_of(cell, leaks, change), change.start, change.end)
+        found[entry.edge][entry.i, entry.j] = joules - (load * vdd ** 2 if entry.edge == "rise" else 0.0)
     for edge, table in found.items():
         if np.isnan(table).any():
-            raise MeasureError(f"{cell.name} {arc.related} to {arc.pin}: no event measured {edge}_power")
+            raise MeasureError(f"{cell.name}: an entry of {edge}_power was not measured")
     return [Table(f"{edge}_power", "energy", list(slews), list(loads), found[edge]) for edge in ("rise", "fall")]
 
 
-def input_tables(setup, pin, slews, load, leaks, settings, waveform, folder):
-    """rise_power and fall_power of an input on the slew index: supply energy over each of its changes that
-    leave the output still, less the leakage of the state it leaves over the window, the mean over the
-    states the other inputs allow."""
+def input_energies(setup, pin, slews, load, settings, waveform, folder):
+    """The supply energy over each change of an input that leaves the output still, at each slew, in one
+    ngspice process: [Drawn]."""
     cell, vdd = setup.cell, setup.corner.vdd
     settle_time = settle_for(load, settings)
     planned = []
@@ -556,57 +311,82 @@ def input_tables(setup, pin, slews, load, leaks, settings, waveform, folder):
         planned.append((run_point(f"p{i}.raw", pwl, load, end, max_step(slew, settle_time, settings)), quiet))
     data = transients(setup, [point for point, _ in planned], folder, f"internal power of {pin}", settings)
     sources = supplies(setup)
-    found = {"rise": [], "fall": []}
-    for slew, (point, quiet) in zip(slews, planned):
+    found = []
+    for i, (slew, (point, quiet)) in enumerate(zip(slews, planned)):
         raw = data[point["raw"]]
-        energies = {"rise": [], "fall": []}
         for change in quiet:
             try:
                 check_output(raw["time"], raw["v(out)"], change, vdd, settings["settled"])
-                joules = energy(raw, sources, change.start, change.end, leakage_of(cell, leaks, change))
-                energies["rise" if change.rising else "fall"].append(joules)
             except MeasureError as error:
                 raise MeasureError(f"{cell.name} {pin} at slew {slew * 1e9:g} ns: {error}") from None
-        for edge, values in energies.items():
+            found.append(Drawn(change, drawn(raw, sources, change.start, change.end), i))
+        for edge in (True, False):
+            if not any(change.rising == edge for change in quiet):
+                raise MeasureError(f"{cell.name}: {pin} has no {'rise' if edge else 'fall'} that leaves the "
+                                   "output still")
+    return found
+
+
+def input_power(cell, pin, slews, energies, leaks):
+    """rise_power and fall_power of an input on the slew index: the supply energy over each of its changes
+    that leave the output still, less the leakage of the state it leaves over the window, the mean over the
+    states the other inputs allow."""
+    found = {"rise": [], "fall": []}
+    for i, slew in enumerate(slews):
+        by_edge = {"rise": [], "fall": []}
+        for entry in (entry for entry in energies if entry.i == i):
+            change = entry.change
+            by_edge["rise" if change.rising else "fall"].append(
+                less_leakage(entry.joules, leakage_of(cell, leaks, change), change.start, change.end))
+        for edge, values in by_edge.items():
             if not values:
-                raise MeasureError(f"{cell.name}: {pin} has no {edge} that leaves the output still")
+                raise MeasureError(f"{cell.name}: {pin} has no {edge} at slew {slew * 1e9:g} ns")
             found[edge].append(float(np.mean(values)))
     return [Table(f"{edge}_power", "energy", list(slews), [], np.array(found[edge])) for edge in ("rise", "fall")]
 
 
-def characterise(setup, grid, header, settings, dynamic=False, whens=None):
-    """Capacitance, leakage and internal power of a Schmitt trigger or a latch. grid: the parsed kit cell
-    whose power_outputs_1 and power_inputs_1 indices the tables take; whens: the leakage states (default:
-    every reachable state)."""
+# Jobs
+
+def jobs(setup, grid, header, settings, dynamic=False, whens=None, copy=None):
+    """(key, callable) of each power job of a cell, one ngspice process a job but the leakage's two:
+    capacitance, leakage, each output's table from each related pin (key: output, related) and each
+    input's own table where a change leaves the output still. grid: the parsed kit cell whose
+    power_outputs_1 and power_inputs_1 indices the tables take; whens: the leakage states (default: every
+    reachable state); copy: gives each job a setup of its own."""
     cell, waveform = setup.cell, header["driver_waveform"]
+    copy = copy or (lambda setup: setup)
     slews, loads = kit_index(grid, "power_outputs_1", header)
     base = setup.folder("power")
-    seconds = {}
-
-    # capacitance and leakage
-    began = time.monotonic()
-    capacitance = capacitances(setup, loads[0], settings, waveform, base / "capacitance")
-    seconds["capacitance"] = time.monotonic() - began
-    began = time.monotonic()
-    leaks = leakage(setup, whens or states(cell), settings, waveform, base / "leakage", dynamic)
-    seconds["leakage"] = time.monotonic() - began
-
-    # output tables, one related pin each
-    internal = {cell.output: []}
+    found = [(("capacitance",), lambda: capacitances(copy(setup), loads[0], settings, waveform,
+                                                     base / "capacitance")),
+             (("leakage",), lambda: leakage(copy(setup), whens or states(cell), settings, waveform,
+                                            base / "leakage", dynamic))]
     for arc in arcs(cell):
-        began = time.monotonic()
-        folder = base / f"{arc.related.lower()}_{arc.pin.lower()}"
-        tables = output_tables(setup, arc, slews, loads, leaks, settings, waveform, folder)
-        internal[cell.output].append((arc.related, tables))
-        seconds[f"{arc.related}->{arc.pin}"] = time.monotonic() - began
-
-    # input tables where a change leaves the output still
+        def output_job(arc=arc):
+            return output_energies(copy(setup), arc, slews, loads, settings, waveform,
+                                   base / f"{arc.related.lower()}_{arc.pin.lower()}")
+        found.append(((arc.pin, arc.related), output_job))
     quiet = quiet_pins(cell)
     if quiet:
         input_slews, _ = kit_index(grid, "power_inputs_1", header)
         for pin in quiet:
-            began = time.monotonic()
-            tables = input_tables(setup, pin, input_slews, loads[0], leaks, settings, waveform, base / pin.lower())
-            internal[pin] = [("", tables)]
-            seconds[pin] = time.monotonic() - began
-    return Power(capacitance, leaks, internal, seconds)
+            def input_job(pin=pin):
+                return input_energies(copy(setup), pin, input_slews, loads[0], settings, waveform, base / pin.lower())
+            found.append(((pin,), input_job))
+    return found
+
+
+def assemble(cell, results, grid, header, vdd):
+    """A cell's Power from its jobs' results, keyed as jobs() keys them."""
+    slews, loads = kit_index(grid, "power_outputs_1", header)
+    leaks = results[("leakage",)]
+    internal = {cell.output: []}
+    for arc in arcs(cell):
+        energies = results[(arc.pin, arc.related)]
+        internal[cell.output].append((arc.related, output_power(cell, slews, loads, energies, leaks, vdd)))
+    quiet = quiet_pins(cell)
+    if quiet:
+        input_slews, _ = kit_index(grid, "power_inputs_1", header)
+        for pin in quiet:
+            internal[pin] = [("", input_power(cell, pin, input_slews, results[(pin,)], leaks))]
+    return Power(results[("capacitance",)], leaks, internal)

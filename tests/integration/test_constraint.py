@@ -1,5 +1,7 @@
 """Coarse setup, hold and pulse width of foldscan_dlatch, checked by a second process"""
 
+import re
+
 import pytest
 
 from foldscan import cells, kit, ngspice
@@ -12,7 +14,8 @@ PS, NS = 1e-12, 1e-9
 GATE_SLEW, D_SLEW = 0.5 * NS, 0.01 * NS
 COARSE = {"load": 0.5e-15, "lead": 0.1 * NS, "fast_slew": 10 * PS, "prepare": 0.5 * NS, "settle": 1 * NS,
           "tmax": 2 * PS, "reltol": 1e-5, "steps": 12, "resolution": 0.6 * PS, "settled": 0.1, "pushout": 0.1,
-          "glitch": 0.1, "window": [-0.5 * NS, 0.5 * NS], "pulse_window": [0.0, 0.5 * NS], "far_skew": 1 * NS}
+          "glitch": 0.1, "window": [-0.5 * NS, 0.5 * NS], "pulse_window": [0.0, 0.5 * NS], "far_skew": 1 * NS,
+          "coarse_steps": 7, "coarse_tmax": 10 * PS, "coarse_moves": 3}
 
 
 def show(found):
@@ -46,6 +49,33 @@ def test_setup_table_is_one_entry_on_the_related_and_constrained_axes(setup_rise
     table, far = setup_rise
     assert (table.name, table.index_1_kind, table.index_2_kind) == ("rise_constraint", "related", "constrained")
     assert table.values.shape == (1, 1) and 0 < far < 1 * NS
+
+
+@pytest.fixture(scope="module")
+def whole_window(latch):
+    setup, waveform = latch
+    print("setup, D rising, with all 12 halvings at full accuracy")
+    table = constraint.setup_hold(setup, "setup", "rise", [GATE_SLEW], [D_SLEW], {**COARSE, "coarse_steps": 0},
+                                  waveform, setup.folder("constraint_setup_whole"))
+    return float(table.values[0][0])
+
+
+# coarse runs at 40 ps leave a bracket on the limit; at 100 ps one a width off it, which moves once,
+# or with no move allowed sends the search back to the whole window
+@pytest.mark.parametrize("coarse_tmax, moves, moved, narrowed", [(40 * PS, 3, 0, 1), (100 * PS, 3, 1, 1),
+                                                                   (100 * PS, 0, 0, 0)])
+def test_coarse_runs_leave_the_value_of_a_whole_window_bisection(latch, whole_window, coarse_tmax, moves, moved,
+                                                                   narrowed):
+    setup, waveform = latch
+    folder = setup.folder(f"constraint_setup_coarse_{coarse_tmax * 1e12:g}_{moves}")
+    settings = {**COARSE, "coarse_steps": 10, "coarse_tmax": coarse_tmax, "coarse_moves": moves}
+    table = constraint.setup_hold(setup, "setup", "rise", [GATE_SLEW], [D_SLEW], settings, waveform, folder)
+    log = (folder / "run.log").read_text()
+    found = {key: float(value) for key, value in re.findall(r"^s0_0_(moves|narrowed) = (\S+)", log, re.M)}
+    print(f"coarse step limit {coarse_tmax * 1e12:g} ps: moved {found['moves']:g} times, narrowed {found['narrowed']:g}; "
+          f"{table.values[0][0] * 1e12:.4f} ps against {whole_window * 1e12:.4f} ps")
+    assert (found["moves"], found["narrowed"]) == (moved, narrowed)
+    assert float(table.values[0][0]) == whole_window
 
 
 def test_setup_works_at_its_value_and_is_disturbed_short_of_it(latch, setup_rise):

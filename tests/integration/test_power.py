@@ -6,7 +6,7 @@ import pytest
 
 from foldscan import kit, ngspice, study
 from foldscan.cells import Cell
-from foldscan.liberty import arcs, power
+from foldscan.liberty import arcs, power, stimuli
 
 pytestmark = pytest.mark.ngspice
 
@@ -66,8 +66,9 @@ def test_energy_of_a_known_load(known, header, tmp_path):
     print("internal power of power_known at two slews and two loads")
     arc = arcs.arcs(KNOWN)[0]
     leaks = [("A", VDD ** 2 / 1e9 + VDD ** 2 / 2e9), ("!A", VDD ** 2 / 1e9)]
-    rise, fall = power.output_tables(known, arc, [10 * PS, 500 * PS], [0.5 * FF, 50 * FF], leaks, SETTINGS,
-                                     header["driver_waveform"], tmp_path)
+    slews, loads = [10 * PS, 500 * PS], [0.5 * FF, 50 * FF]
+    energies = power.output_energies(known, arc, slews, loads, SETTINGS, header["driver_waveform"], tmp_path)
+    rise, fall = power.output_power(KNOWN, slews, loads, energies, leaks, VDD)
     print("rise_power fJ", (rise.values / FF).round(4).tolist(), "fall_power fJ", (fall.values / FF).round(4).tolist())
     assert (rise.name, fall.name, rise.kind) == ("rise_power", "fall_power", "energy")
     assert rise.values == pytest.approx(2 * FF * VDD ** 2, rel=0.02)
@@ -80,18 +81,18 @@ def test_schmitt6_energy_against_meas(schmitt6, header, tmp_path):
     slew, load = 10 * PS, 0.5 * FF
     arc = arcs.arcs(schmitt6.cell)[0]
     leaks = dict(power.leakage(schmitt6, ["A", "!A"], SETTINGS, waveform, tmp_path / "leakage"))
-    rise, fall = power.output_tables(schmitt6, arc, [slew], [load], list(leaks.items()), SETTINGS, waveform,
-                                     tmp_path / "tables")
+    energies = power.output_energies(schmitt6, arc, [slew], [load], SETTINGS, waveform, tmp_path / "tables")
+    rise, fall = power.output_power(schmitt6.cell, [slew], [load], energies, list(leaks.items()), VDD)
     tables = float(rise.values[0, 0] + fall.values[0, 0])
 
     # the same edges in a deck of its own
-    settle = power.settle_for(load, SETTINGS)
+    settle = stimuli.settle_for(load, SETTINGS)
     pins, events, end = arcs.stimulus(schmitt6.cell, arc, slew, SETTINGS["fast_slew"], settle, VDD, waveform)
-    context = power.context(schmitt6)
+    context = stimuli.context(schmitt6)
     deck = MEAS_DECK.format(cell=schmitt6.cell.name, slew=slew, load=load, header=context["header"],
                             netlist=context["netlist"], reltol=SETTINGS["reltol"], vdd=VDD,
                             pwl=arcs.pwl_text(pins["A"]), instance=context["instance"],
-                            step=power.max_step(slew, settle, SETTINGS), end=end, start=events[0].start)
+                            step=stimuli.max_step(slew, settle, SETTINGS), end=end, start=events[0].start)
     ngspice.run(deck, tmp_path / "meas", {})
     log = (tmp_path / "meas" / "run.log").read_text()
     charge = float(re.search(r"^charge\s*=\s*(\S+)", log, re.M)[1])

@@ -271,3 +271,14 @@ def test_lawson_rounds_bring_the_worst_residual_under_the_bound():
     assert np.abs(once(s) / h - 1).max() > 7e-3
     reweighted = admittance.fit(s, h, 3, 4, 1.0, bound=7e-3)
     assert np.abs(reweighted(s) / h - 1).max() < 7e-3
+
+
+def test_slopes_of_no_point_run_nothing():
+    # a study whose every model failed leaves the bench no Vin to hold; no deck is written
+    assert admittance.slopes(None, {}, 1e-4) == {}
+
+
+@pytest.mark.parametrize("low, high", [(-2e-6, 4e-6), (4e-6, -2e-6)])
+def test_central_slope_by_hand(low, high):
+    dc = {"v(out)": np.array([0.8999, 0.9, 0.9001]), "i(vout)": np.array([low, 1e-6, high])}
+    assert admittance.central_slope(dc) == pytest.approx((high - low) / 2e-4, rel=1e-9)

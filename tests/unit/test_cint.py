@@ -102,7 +102,7 @@ LEVELS = Hysteresis(0.69, 1.08, up=(np.array([0.0, 1.08]), np.array([1.75, 1.75]
 
 
 def test_runs_for_every_vin_load_capacitor_and_direction():
-    runs, failed = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], 2 * F, TAU_SETTINGS)
+    runs, failed = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], (0.0, 2 * F), TAU_SETTINGS)
     assert not failed
     assert len(runs) == 2 * 2 * 2 * 2
     assert len({r["raw"] for r in runs}) == len(runs)
@@ -111,7 +111,7 @@ def test_runs_for_every_vin_load_capacitor_and_direction():
 
 
 def test_runs_for_sized_by_hand():
-    runs, _ = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], 2 * F, TAU_SETTINGS)
+    runs, _ = runs_for(POINTS, LEVELS, MODELS, [2 * F, 10 * F], (0.0, 2 * F), TAU_SETTINGS)
     run = next(r for r in runs if (r["vin"], r["cl"], r["cx"], r["direction"]) == (0.89, 10 * F, 2 * F, "up"))
     # the model's tau (10 + 2 + 2.5) fF / 4e-5 A/V = 0.3625 ns: step 1.8125 ps, limit 40 tau = 14.5 ns,
     # drop 0.18125 ns; stop 5 mV above V_M (5 % of the 0.82 V to the high branch is more)
@@ -122,7 +122,7 @@ def test_runs_for_sized_by_hand():
 
 
 def test_runs_for_a_vin_without_a_model_fails_that_vin():
-    runs, failed = runs_for(POINTS, LEVELS, {0.83: MODELS[0.83]}, [2 * F], 2 * F, TAU_SETTINGS)
+    runs, failed = runs_for(POINTS, LEVELS, {0.83: MODELS[0.83]}, [2 * F], (0.0, 2 * F), TAU_SETTINGS)
     assert set(failed) == {0.89} and "no small-signal model" in failed[0.89]
     assert {r["vin"] for r in runs} == {0.83}
 

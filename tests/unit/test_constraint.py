@@ -18,7 +18,8 @@ RAMP = {"name": "ramp", "slews": [0.01, 0.5, 1.5], "voltages": [0.0, 0.5, 1.0],
         "times": [[0.0, 0.0083333333, 0.016666667], [0.0, 0.41666667, 0.83333333], [0.0, 1.25, 2.5]]}
 SETTINGS = {"load": 0.5e-15, "lead": 0.1 * NS, "fast_slew": 10 * PS, "prepare": 0.5 * NS, "settle": 1.5 * NS,
             "tmax": 2 * PS, "reltol": 1e-6, "steps": 16, "resolution": 0.25 * PS, "settled": 0.1, "pushout": 0.1,
-            "glitch": 0.1, "window": [-1 * NS, 1 * NS], "pulse_window": [0.0, 1 * NS], "far_skew": 2 * NS}
+            "glitch": 0.1, "window": [-1 * NS, 1 * NS], "pulse_window": [0.0, 1 * NS], "far_skew": 2 * NS,
+            "coarse_steps": 11, "coarse_tmax": 10 * PS, "coarse_moves": 3}
 LATCH = Cell("latch_a", "latch", "x.spice", ("D", "GATE", "Q", "VPWR", "VGND", "VPB", "VNB"), "D", "Q",
              "non-inverting", clock="GATE", closing="fall")
 INVERTING = Cell("latch_b", "latch", "x.spice", ("D", "GATE", "Q_N", "VPWR", "VGND", "VPB", "VNB"), "D", "Q_N",
@@ -28,7 +29,7 @@ WINDOW = [-1.5e-9, 1.5e-9]
 
 def printed_log(name="s0_0", **change):
     numbers = {"far": 2.1e-10, "farok": 1, "oklo": 0, "endlo": 1, "okhi": 1, "endhi": 2.1e-10, "lo": 1.4224e-10,
-               "hi": 1.4226e-10, **change}
+               "hi": 1.4226e-10, "narrowed": 1, **change}
     lines = ["Circuit: foldscan constraint", *(f"{name}_{key} = {value:.12e}" for key, value in numbers.items())]
     return "\n".join(lines) + "\n"
 
@@ -204,10 +205,42 @@ def test_the_deck_bisects_each_search_and_prints_its_numbers(kind):
     searches = [constraint.search(name, kind, LATCH, direction, 10 * PS, 0.5 * NS, SETTINGS, RAMP, VDD)
                 for name, direction in (("s0_0", "rise"), ("s0_1", "fall"))]
     text = constraint.render(fake_setup(), kind, SETTINGS, RAMP, searches)
-    assert text.count("repeat 16") == 2
+    # 11 coarse halvings, then 5 from the coarse bracket or all 16 from the whole window
+    assert text.count("repeat 11") == 2 and text.count("let left = 5") == 2 and text.count("let left = 16") == 2
+    assert text.count("tran 1e-11 ") > 0 and text.count("while left gt 0") == 4 and text.count("while rounds") == 2
     for name in ("s0_0", "s0_1"):
         assert f"print {' '.join(f'{name}_{key}' for key in constraint.KEYS)}" in text
     assert "xdut in clk out vdd 0 vdd 0 latch_a" in text
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "pulse"])
+def test_a_deck_without_coarse_runs_bisects_the_whole_window(kind):
+    entry = constraint.search("s0_0", kind, LATCH, "rise", 10 * PS, 10 * PS, SETTINGS, RAMP, VDD)
+    text = constraint.render(fake_setup(), kind, {**SETTINGS, "coarse_steps": 0}, RAMP, [entry])
+    assert "repeat" not in control(text) and "tran 1e-11 " not in text and text.count("let left = 16") == 1
+
+
+@pytest.mark.parametrize("change", [{"coarse_steps": 16}, {"coarse_steps": -1}, {"coarse_moves": -1}])
+def test_coarse_settings_outside_their_range_fail(change):
+    entry = constraint.search("s0_0", "setup", LATCH, "rise", 10 * PS, 10 * PS, SETTINGS, RAMP, VDD)
+    with pytest.raises(MeasureError, match="coarse"):
+        constraint.render(fake_setup(), "setup", {**SETTINGS, **change}, RAMP, [entry])
+
+
+def test_setup_searches_of_one_d_slew_share_their_far_runs():
+    searches = [constraint.search(f"s{i}_{j}", "setup", LATCH, "rise", gate, d, SETTINGS, RAMP, VDD)
+                for i, gate in enumerate((10 * PS, 0.5 * NS)) for j, d in enumerate((10 * PS, 0.5 * NS))]
+    constraint.share_far_runs(searches)
+    assert [entry["far_from"] for entry in searches] == [None, None, "s0_0", "s0_1"]
+    text = constraint.render(fake_setup(), "setup", SETTINGS, RAMP, searches)
+    assert "let s1_0_far = s0_0_far" in text and "let s1_1_farok = s0_1_farok" in text
+    assert "let s0_1_far = metric" in text and "let s1_1_far = metric" not in text
+
+
+def test_searches_of_other_d_levels_keep_their_own_far_runs():
+    searches = [constraint.search(f"s{k}", "setup", LATCH, direction, 10 * PS, 10 * PS, SETTINGS, RAMP, VDD)
+                for k, direction in enumerate(("rise", "fall"))]
+    assert [entry["far_from"] for entry in constraint.share_far_runs(searches)] == [None, None]
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold", "pulse"])

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from foldscan import study as cell_study
-from foldscan.latch import dynamic, study
+from foldscan.latch import dynamic, skew, study
 from foldscan.measure import MeasureError
 
 VDD = 1.8
@@ -322,3 +322,51 @@ def test_settings_of_the_dynamic_latch():
     assert settings["bisect_steps"] == 40
     with pytest.raises(KeyError, match="no \\[latches.foldscan_nolatch\\]"):
         study.settings_for(cell_study.settings(), "foldscan_nolatch")
+
+
+# region-3 check runs against the fit, as the study and the bench judge them
+DYNAMIC_REFERENCE = {"a": 20 * PS, "tau": TAU, "fit_limit": 1e-14, "tr0": TR0, "tau_guess": TAU}
+CHECK_SETTINGS = {"check_share": 0.05, "check_least": 2 * PS}
+
+
+def dynamic_judged(offset, tr, outcome="taken", t_run=5e-9):
+    run = dynamic.Run("check", "tc2", offset, "check0.raw", 6e-9)
+    result = skew.Outcome(outcome, tr, t_run)
+    return dynamic.judge_checks([run], {run.raw: result}, DYNAMIC_REFERENCE, CHECK_SETTINGS)
+
+
+def dynamic_law(offset):
+    # Delta T_2 = A exp(-tr / tau)
+    return TAU * math.log(20 * PS / offset)
+
+
+@pytest.mark.parametrize("share", [0.98, 1.02])
+def test_dynamic_check_at_its_allowance(share):
+    # 80 ps ln(20 ps / 2.37e-14 s) = 538.6 ps, whose 5 % is above 2 ps
+    predicted = dynamic_law(2.37e-14)
+    [entry] = dynamic_judged(2.37e-14, predicted / (1 - 0.05 * share))
+    assert entry["region"] == 3 and entry["error"] == pytest.approx(share, rel=1e-9)
+
+
+def test_dynamic_check_below_the_list_is_unbounded():
+    [above] = dynamic_judged(1.0001e-14, dynamic_law(1.0001e-14))
+    [below] = dynamic_judged(0.9999e-14, dynamic_law(0.9999e-14))
+    assert above["error"] == pytest.approx(0.0, abs=1e-9)
+    assert below["error"] == math.inf and "below the list" in below["why"]
+
+
+@pytest.mark.parametrize("outcome, tr, region", [("taken", EDGE - 1e-15, 4), ("censored", math.nan, 2),
+                                                 ("kept", 300 * PS, 1)])
+def test_dynamic_check_outside_region_3_is_unbounded(outcome, tr, region):
+    [entry] = dynamic_judged(2.37e-13, tr, outcome)
+    assert entry["region"] == region and entry["error"] == math.inf
+
+
+@pytest.mark.parametrize("factor, fails", [(1.999, True), (2.001, False)])
+def test_dynamic_check_shorter_than_twice_its_predicted_tr(factor, fails):
+    predicted = dynamic_law(2.37e-14)
+    if fails:
+        with pytest.raises(MeasureError, match="under twice the predicted tr"):
+            dynamic_judged(2.37e-14, predicted, t_run=factor * predicted)
+    else:
+        assert dynamic_judged(2.37e-14, predicted, t_run=factor * predicted)[0]["error"] < 1e-9

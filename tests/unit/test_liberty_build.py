@@ -21,15 +21,20 @@ def fake_tables(setup, arc, slews, loads, settings, waveform, thresholds, folder
             "between": {name: between for name in nldm.TABLES}}
 
 
-def fake_power(setup, grid, header, settings, dynamic=False, whens=None):
+def fake_power_jobs(setup, grid, header, settings, dynamic=False, whens=None, copy=None):
     pins = {"capacitance": 2e-15, "rise_capacitance": 2.1e-15, "fall_capacitance": 1.9e-15}
-    return power.Power({setup.cell.input: pins}, [("A", 3e-10), ("!A", 5e-10)], {}, {"capacitance": 0.1})
+    return [(("capacitance",), lambda: {setup.cell.input: pins}), (("leakage",), lambda: [("A", 3e-10), ("!A", 5e-10)])]
+
+
+def fake_assemble(cell, results, grid, header, vdd):
+    return power.Power(results[("capacitance",)], results[("leakage",)], {})
 
 
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setattr(nldm, "tables", fake_tables)
-    monkeypatch.setattr(power, "characterise", fake_power)
+    monkeypatch.setattr(power, "jobs", fake_power_jobs)
+    monkeypatch.setattr(power, "assemble", fake_assemble)
     (tmp_path / "study" / "tt").mkdir(parents=True)
     for cell in ("foldscan_schmitt6", "foldscan_schmittadj"):
         (tmp_path / "study" / "tt" / f"{cell}.json").write_text(json.dumps(schmitt_summary(cell)))
@@ -61,11 +66,11 @@ def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt):
     def fake_constraint(setup, kind, direction, gate_slews, d_slews, limits, waveform, folder):
         seen[(kind, direction)] = (tuple(gate_slews), tuple(d_slews), limits["load"])
 
-    def fake_characterise(setup, grid, header, settings, dynamic=False, whens=None):
-        seen["power"] = list(grid.args)
+    def fake_jobs(setup, grid, header, settings, dynamic=False, whens=None, copy=None):
+        return [(("leakage",), lambda: seen.setdefault("power", list(grid.args)))]
 
     monkeypatch.setattr(build.constraint, "setup_hold", fake_constraint)
-    monkeypatch.setattr(power, "characterise", fake_characterise)
+    monkeypatch.setattr(power, "jobs", fake_jobs)
     config = study.settings()
     text = build.kit.liberty_text(tt)
     header = build.kit.liberty_header(tt, text=text)
@@ -96,3 +101,24 @@ def test_a_verilog_model_takes_each_tables_middle_entry_in_ns():
     # the middle entries: 5e-11 s (cell_rise) and 10e-11 s (cell_fall), on a 1 ns timescale
     assert "(A => Y) = (0.050, 0.100);" in text and "`timescale 1ns / 1ps" in text
     assert "not not_Y (Y, A);" in text
+
+
+def test_the_queue_takes_output_power_first_and_the_short_power_jobs_last():
+    latch = build.cells.cell("foldscan_dlatch")
+    keys = [("power", "capacitance"), ("constraint", "setup", "rise"), ("nldm", "D"), ("power", "Q", "D"),
+            ("power", "leakage"), ("nldm", "GATE"), ("power", "Q", "GATE"), ("power", "D")]
+    ordered = sorted(keys, key=lambda key: build.run_rank(latch, key))
+    print(ordered)
+    assert ordered[:4] == [("power", "Q", "GATE"), ("power", "Q", "D"), ("nldm", "GATE"), ("nldm", "D")]
+    assert ordered[4] == ("constraint", "setup", "rise")
+    assert set(ordered[5:]) == {("power", "capacitance"), ("power", "leakage"), ("power", "D")}
+
+
+def test_a_cell_whose_power_tables_cannot_be_assembled_is_left_out(folder, monkeypatch):
+    def failing(cell, results, grid, header, vdd):
+        raise MeasureError("no leakage state has the inputs at {'A': 1}")
+
+    monkeypatch.setattr(power, "assemble", failing)
+    summary = build.run("tt", ["foldscan_schmitt6"], folder, 1, study.settings())
+    assert "no leakage state" in summary["cells"]["foldscan_schmitt6"]["errors"]["assemble"]
+    assert not summary["libraries"]

@@ -8,9 +8,9 @@ import pytest
 
 from foldscan import kit, study
 from foldscan.cells import Cell
-from foldscan.liberty import power
+from foldscan.liberty import power, stimuli
 from foldscan.liberty.arcs import Event
-from foldscan.liberty.power import Change, State, Step
+from foldscan.liberty.stimuli import Change, State, Step
 from foldscan.measure import MeasureError
 from foldscan.ngspice import NgspiceError, Setup, Sweep, read_raw, run
 
@@ -72,14 +72,14 @@ def test_charge_of_a_known_capacitor_from_ngspice(rc_raw):
     assert fall == pytest.approx((18 - 0.09) / 1.8 * FF, rel=1e-3)
 
     # the supply's 1 Gohm only leaks
-    assert power.energy(raw, {"vdd": VDD}, 1 * NS, 4 * NS, 0.0) == pytest.approx(VDD ** 2 / 1e9 * 3 * NS, rel=1e-6)
-    assert abs(power.energy(raw, {"vdd": VDD}, 1 * NS, 4 * NS, VDD ** 2 / 1e9)) < 1e-24
+    assert power.drawn(raw, {"vdd": VDD}, 1 * NS, 4 * NS) == pytest.approx(VDD ** 2 / 1e9 * 3 * NS, rel=1e-6)
+    assert abs(power.less_leakage(power.drawn(raw, {"vdd": VDD}, 1 * NS, 4 * NS), VDD ** 2 / 1e9, 1 * NS, 4 * NS)) < 1e-24
 
 
 def test_a_raw_file_lacking_a_vector_fails(rc_raw):
     print("rc_tran.raw has no v(out)")
     with pytest.raises(NgspiceError, match="lacks v\\(out\\)"):
-        read_raw(rc_raw, Sweep(["time", *power.vectors(setup_of(SCHMITT))], -1))
+        read_raw(rc_raw, Sweep(["time", *stimuli.vectors(setup_of(SCHMITT))], -1))
 
 
 def test_a_raw_file_without_the_cells_nodes_fails(rc_raw):
@@ -93,10 +93,10 @@ def test_energy_of_every_supply_and_bias():
     t = np.linspace(0, 4 * NS, 4001)
     one = -np.where((t >= 1 * NS) & (t < 2 * NS), 1e-6, 0.0)
     raw = {"time": t, "i(vdd)": one, "i(vvb)": one / 2}
-    sources = power.supplies(setup_of(BIASED))
+    sources = stimuli.supplies(setup_of(BIASED))
     assert sources == {"vdd": VDD, "vvb": VDD}
-    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 0.0) == pytest.approx(1.5 * FF * VDD, rel=1e-3)
-    assert power.energy(raw, sources, 0.5 * NS, 3.5 * NS, 1e-7) == pytest.approx(1.5 * FF * VDD - 0.3 * FF, rel=1e-3)
+    assert power.drawn(raw, sources, 0.5 * NS, 3.5 * NS) == pytest.approx(1.5 * FF * VDD, rel=1e-3)
+    assert power.less_leakage(power.drawn(raw, sources, 0.5 * NS, 3.5 * NS), 1e-7, 0.5 * NS, 3.5 * NS) == pytest.approx(1.5 * FF * VDD - 0.3 * FF, rel=1e-3)
 
 
 @pytest.mark.parametrize("end, fails", [(4 * NS * (1 + 2e-9), True), (4 * NS * (1 + 0.5e-9), False)])
@@ -167,9 +167,9 @@ def test_a_pin_without_falls_fails():
 # Leakage states
 
 def test_states_of_a_schmitt_trigger_and_of_the_latches():
-    assert power.states(SCHMITT) == ["A", "!A"]
-    assert power.states(LATCH) == ["D&GATE&Q", "D&!GATE&Q", "D&!GATE&!Q", "!D&GATE&!Q", "!D&!GATE&Q", "!D&!GATE&!Q"]
-    assert power.states(DYNAMIC) == ["D&GATE&!Q_N", "D&!GATE&Q_N", "D&!GATE&!Q_N", "!D&GATE&Q_N", "!D&!GATE&Q_N",
+    assert stimuli.states(SCHMITT) == ["A", "!A"]
+    assert stimuli.states(LATCH) == ["D&GATE&Q", "D&!GATE&Q", "D&!GATE&!Q", "!D&GATE&!Q", "!D&!GATE&Q", "!D&!GATE&!Q"]
+    assert stimuli.states(DYNAMIC) == ["D&GATE&!Q_N", "D&!GATE&Q_N", "D&!GATE&!Q_N", "!D&GATE&Q_N", "!D&!GATE&Q_N",
                                      "!D&!GATE&!Q_N"]
 
 
@@ -182,7 +182,7 @@ def test_states_of_a_schmitt_trigger_and_of_the_latches():
     (DYNAMIC, "D&!GATE&Q_N", {"D": 1, "GATE": 0}, 0, 1),
 ])
 def test_a_state_from_its_when(cell, when, levels, stored, output):
-    assert power.parse_when(cell, when) == State(when, levels, stored, output)
+    assert stimuli.parse_when(cell, when) == State(when, levels, stored, output)
 
 
 @pytest.mark.parametrize("cell, when, match", [
@@ -199,13 +199,13 @@ def test_a_state_from_its_when(cell, when, levels, stored, output):
 ])
 def test_a_wrong_state_fails(cell, when, match):
     with pytest.raises(MeasureError, match=match):
-        power.parse_when(cell, when)
+        stimuli.parse_when(cell, when)
 
 
 def test_steps_that_reach_each_state():
-    assert power.reach(LATCH, power.parse_when(LATCH, "!D&!GATE&Q")) == [Step("D", 1), Step("GATE", 0), Step("D", 0)]
-    assert power.reach(LATCH, power.parse_when(LATCH, "!D&GATE&!Q")) == []
-    assert power.reach(SCHMITT, power.parse_when(SCHMITT, "A")) == [Step("A", 1)]
+    assert stimuli.reach(LATCH, stimuli.parse_when(LATCH, "!D&!GATE&Q")) == [Step("D", 1), Step("GATE", 0), Step("D", 0)]
+    assert stimuli.reach(LATCH, stimuli.parse_when(LATCH, "!D&GATE&!Q")) == []
+    assert stimuli.reach(SCHMITT, stimuli.parse_when(SCHMITT, "A")) == [Step("A", 1)]
 
 
 @pytest.mark.parametrize("powers, fails", [
@@ -254,7 +254,7 @@ def test_every_change_of_a_latch_input_in_every_state():
     # (level the pin moves to, the output's level before) of the quiet changes; (level, after) of the others
     moving = {"D": [(0, 0), (1, 1)], "GATE": [(1, 0), (1, 1)]}
     for pin in ("D", "GATE"):
-        walked = power.walk(LATCH, power.steps(LATCH, pin))
+        walked = stimuli.walk(LATCH, stimuli.steps(LATCH, pin))
         measured = [(step.level, before, after) for step, before, after, _, _ in walked if step.measured]
         print(pin, "changes (level, output before, after)", measured)
         assert sorted((level, before) for level, before, after in measured if before == after) == \
@@ -263,20 +263,20 @@ def test_every_change_of_a_latch_input_in_every_state():
 
 
 def test_only_latch_inputs_leave_the_output_still():
-    assert power.quiet_pins(SCHMITT) == []
-    assert power.quiet_pins(LATCH) == ["D", "GATE"]
-    assert power.quiet_pins(DYNAMIC) == ["D", "GATE"]
+    assert stimuli.quiet_pins(SCHMITT) == []
+    assert stimuli.quiet_pins(LATCH) == ["D", "GATE"]
+    assert stimuli.quiet_pins(DYNAMIC) == ["D", "GATE"]
 
 
 def test_a_step_that_moves_nothing_fails():
     with pytest.raises(MeasureError, match="moves no input"):
-        power.walk(LATCH, [Step("GATE", 1)])
+        stimuli.walk(LATCH, [Step("GATE", 1)])
     with pytest.raises(MeasureError, match="no input"):
-        power.steps(LATCH, "Q")
+        stimuli.steps(LATCH, "Q")
 
 
 def test_sequence_by_hand():
-    pwl, changes, end = power.sequence(SCHMITT, power.steps(SCHMITT, "A"), 0.6 * NS, 0.006 * NS, 2 * NS, VDD, RAMP)
+    pwl, changes, end = stimuli.sequence(SCHMITT, stimuli.steps(SCHMITT, "A"), 0.6 * NS, 0.006 * NS, 2 * NS, VDD, RAMP)
 
     # full ramps of 1 ns; each edge is followed by 2 ns
     assert [change.start for change in changes] == pytest.approx([2 * NS, 5 * NS])
@@ -287,7 +287,7 @@ def test_sequence_by_hand():
 
 
 def test_a_latch_sequence_drives_the_clock_on_its_own_node():
-    pwl, changes, end = power.sequence(LATCH, power.steps(LATCH, "GATE"), 0.6 * NS, 0.006 * NS, 1 * NS, VDD, RAMP)
+    pwl, changes, end = stimuli.sequence(LATCH, stimuli.steps(LATCH, "GATE"), 0.6 * NS, 0.006 * NS, 1 * NS, VDD, RAMP)
     assert set(pwl) == {"in", "clk"}
     assert all(change.pin == "GATE" for change in changes) and len(changes) == 6
     for points in pwl.values():
@@ -337,24 +337,24 @@ def kit_cell(text):
 
 def test_kit_index_in_si():
     group = kit_cell(KIT_CELL % "0.16")
-    slews, loads = power.kit_index(group, "power_outputs_1", HEADER)
+    slews, loads = stimuli.kit_index(group, "power_outputs_1", HEADER)
     assert slews == pytest.approx([0.01 * NS, 1.5 * NS]) and loads == pytest.approx([0.5 * FF, 160 * FF])
-    slews, loads = power.kit_index(group, "power_inputs_1", HEADER)
+    slews, loads = stimuli.kit_index(group, "power_inputs_1", HEADER)
     assert slews == pytest.approx([0.01 * NS, 0.5 * NS, 1.5 * NS]) and loads == []
-    assert power.kit_states(group) == ["D&GATE&Q"]
+    assert stimuli.kit_states(group) == ["D&GATE&Q"]
 
 
 def test_kit_tables_on_two_grids_fail():
     with pytest.raises(MeasureError, match="2 index grids"):
-        power.kit_index(kit_cell(KIT_CELL % "0.17"), "power_outputs_1", HEADER)
+        stimuli.kit_index(kit_cell(KIT_CELL % "0.17"), "power_outputs_1", HEADER)
     with pytest.raises(MeasureError, match="0 index grids"):
-        power.kit_index(kit_cell(KIT_CELL % "0.16"), "power_other", HEADER)
+        stimuli.kit_index(kit_cell(KIT_CELL % "0.16"), "power_other", HEADER)
 
 
 def test_a_kit_cell_without_leakage_fails():
     text = KIT_CELL.replace('when : "D&GATE&Q";', "").replace("value : 0.5;", "")
     with pytest.raises(MeasureError, match="states no leakage"):
-        power.kit_states(kit_cell(text % "0.16"))
+        stimuli.kit_states(kit_cell(text % "0.16"))
 
 
 def test_energy_by_hand_is_c_v_squared():
@@ -362,6 +362,82 @@ def test_energy_by_hand_is_c_v_squared():
     t = np.linspace(0, 4 * NS, 40001)
     tau = 0.05 * NS
     current = -np.where(t >= 1 * NS, 10 * FF * VDD / tau * np.exp(-(t - 1 * NS) / tau), 0.0)
-    found = power.energy({"time": t, "i(vdd)": current}, {"vdd": VDD}, 0.5 * NS, 3.9 * NS, 0.0)
+    found = power.drawn({"time": t, "i(vdd)": current}, {"vdd": VDD}, 0.5 * NS, 3.9 * NS)
     assert found == pytest.approx(10 * FF * VDD ** 2, rel=1e-3)
     assert math.isclose(found - 10 * FF * VDD ** 2, 0.0, abs_tol=0.05 * FF)
+
+
+# Tables from the jobs' supply energies
+
+def drawn_change(rising, i, j=0, edge="", levels=None, stored=None, joules=10 * FF):
+    """An energy over a 2 ns window of D, by default one that leaves the open latch with D at Q."""
+    level = int(rising)
+    change = Change("D", rising, 1 * NS, 3 * NS, (1 - level, level), levels or {"D": level, "GATE": 1},
+                    level if stored is None else stored)
+    return power.Drawn(change, joules, i, j, edge)
+
+
+OPEN_LEAKS = [("D&GATE&Q", 1e-9), ("!D&GATE&!Q", 2e-9)]
+
+
+def test_output_tables_take_out_leakage_and_the_loads_charge():
+    print("rise_power less 1 nW over 2 ns and C VDD^2; fall_power less 2 nW over 2 ns")
+    loads = [1 * FF, 2 * FF]
+    energies = [drawn_change(rising, 0, j, "rise" if rising else "fall", joules=(j + 10) * FF)
+                for j in range(2) for rising in (True, False)]
+    rise, fall = power.output_power(LATCH, [1 * NS], loads, energies, OPEN_LEAKS, VDD)
+    assert (rise.name, fall.name) == ("rise_power", "fall_power")
+    expected = [(j + 10) * FF - 1e-9 * 2 * NS - loads[j] * VDD ** 2 for j in range(2)]
+    assert rise.values[0] == pytest.approx(expected, rel=1e-12)
+    assert fall.values[0] == pytest.approx([(j + 10) * FF - 2e-9 * 2 * NS for j in range(2)], rel=1e-12)
+
+
+def test_an_output_table_with_an_entry_missing_fails():
+    energies = [drawn_change(True, 0, 0, "rise"), drawn_change(False, 0, 0, "fall"), drawn_change(True, 0, 1, "rise")]
+    with pytest.raises(MeasureError, match="fall_power was not measured"):
+        power.output_power(LATCH, [1 * NS], [1 * FF, 2 * FF], energies, OPEN_LEAKS, VDD)
+
+
+def test_an_energy_whose_state_has_no_leakage_fails():
+    energies = [drawn_change(True, 0, 0, "rise"), drawn_change(False, 0, 0, "fall")]
+    with pytest.raises(MeasureError, match="no leakage state"):
+        power.output_power(LATCH, [1 * NS], [1 * FF], energies, OPEN_LEAKS[:1], VDD)
+
+
+def test_input_tables_take_the_mean_over_the_states():
+    print("D rising and falling while GATE is low, with Q at either level")
+    leaks = [("D&!GATE&Q", 1e-9), ("D&!GATE&!Q", 3e-9), ("!D&!GATE&Q", 0.0), ("!D&!GATE&!Q", 0.0)]
+    closed = [drawn_change(rising, 0, levels={"D": int(rising), "GATE": 0}, stored=stored, joules=joules)
+              for rising, stored, joules in ((True, 1, 4 * FF), (True, 0, 8 * FF), (False, 1, -2 * FF), (False, 0, 0.0))]
+    rise, fall = power.input_power(LATCH, "D", [1 * NS], closed, leaks)
+    assert rise.values == pytest.approx([(4 * FF - 2e-18 + 8 * FF - 6e-18) / 2], rel=1e-12)
+    assert fall.values == pytest.approx([-1 * FF], rel=1e-12)
+    rise_only = drawn_change(True, 1, levels={"D": 1, "GATE": 0}, stored=1)
+    with pytest.raises(MeasureError, match="D has no fall at slew 2 ns"):
+        power.input_power(LATCH, "D", [1 * NS, 2 * NS], closed + [rise_only], leaks)
+
+
+def test_the_power_jobs_of_a_latch():
+    header = {**HEADER, "driver_waveform": RAMP}
+    keys = [key for key, _ in power.jobs(setup_of(LATCH), kit_cell(KIT_CELL % "0.16"), header, SETTINGS)]
+    assert keys == [("capacitance",), ("leakage",), ("Q", "D"), ("Q", "GATE"), ("D",), ("GATE",)]
+    keys = [key for key, _ in power.jobs(setup_of(SCHMITT), kit_cell(KIT_CELL % "0.16"), header, SETTINGS)]
+    assert keys == [("capacitance",), ("leakage",), ("Y", "A")]
+
+
+def test_only_a_leakage_transient_whose_current_is_the_figure_takes_the_finer_step(monkeypatch):
+    print("the dynamic latch's closed states at leakage_tmax, every other state at tmax_least")
+    planned = {}
+
+    def capture(setup, points, folder, title, settings):
+        planned.update({point["raw"]: float(point["tmax"]) for point in points})
+        raise RuntimeError("captured")
+
+    monkeypatch.setattr(power, "transients", capture)
+    settings = {**SETTINGS, "tmax_least": 20e-12, "leakage_tmax": 1e-12}
+    whens = ["D&GATE&!Q_N", "D&!GATE&Q_N", "!D&!GATE&!Q_N"]
+    for dynamic, closed_step in ((True, 1e-12), (False, 20e-12)):
+        planned.clear()
+        with pytest.raises(RuntimeError, match="captured"):
+            power.leakage(setup_of(DYNAMIC), whens, settings, RAMP, Path("unused"), dynamic)
+        assert planned == {"state0.raw": 20e-12, "state1.raw": closed_step, "state2.raw": closed_step}

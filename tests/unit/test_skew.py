@@ -332,3 +332,101 @@ def test_run_shorter_than_twice_its_tr_fails():
 def test_normal_run_not_taken_fails():
     with pytest.raises(MeasureError, match="normal run"):
         skew.analyse(*synthetic("rise", "fall", censored="normal.raw"), VDD, "rise", "fall", SETTINGS)
+
+
+# check runs against a sweep's fits, as the study and the bench judge them
+REFERENCE = {"fits": {side: {"tau": tau, "t0": t0, "visible_from": 100 * PS} for side, (tau, t0) in LAWS.items()},
+             "fit_limit": 1e-18, "tr0": TR0, "tau_guess": 40 * PS}
+
+
+def check_run(side, delta):
+    return skew.Run(side, delta, "check", f"{side}_check.raw", END)
+
+
+def judged(side, delta, tr, region=None, t_run=RUN_AFTER, reference=REFERENCE):
+    run = check_run(side, delta)
+    result = skew.Outcome(region or ("taken" if side == "right" else "kept"), tr, t_run)
+    return skew.judge_checks([run], {run.raw: result}, reference, SETTINGS)
+
+
+def off_by(predicted, share):
+    """A measured tr whose error is share of its allowance (5 % of it, above 2 ps), predicted being short."""
+    return predicted / (1 - 0.05 * share)
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+@pytest.mark.parametrize("share", [0.98, 1.02])
+def test_check_at_its_allowance(side, share):
+    predicted = law(side, 1.78e-16)
+    [entry] = judged(side, 1.78e-16, off_by(predicted, share))
+    assert entry["region"] == "metastable" and entry["predicted"] == pytest.approx(predicted, rel=1e-12)
+    assert entry["error"] == pytest.approx(share, rel=1e-9)
+
+
+def test_check_just_above_and_below_the_floor_limit():
+    # the limit is 100 times the floor: 1e-18 s
+    [above] = judged("right", 1.0001e-18, law("right", 1.0001e-18))
+    [below] = judged("right", 0.9999e-18, law("right", 0.9999e-18))
+    assert above["error"] == pytest.approx(0.0, abs=1e-9)
+    assert below["error"] == math.inf and "below 100 times the floor" in below["why"]
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+@pytest.mark.parametrize("region, tr, error", [("no change", math.nan, 0.0), ("taken", 300 * PS, math.inf),
+                                               ("kept", 300 * PS, math.inf), ("censored", math.nan, math.inf)])
+def test_side_without_a_window(side, region, tr, error):
+    windowless = {"tau": None, "t0": 0.0, "visible_from": math.inf}
+    reference = {**REFERENCE, "fits": {**REFERENCE["fits"], side: windowless}}
+    [entry] = judged(side, 1.78e-16, tr, region, reference=reference)
+    assert entry["error"] == error and "no window" in entry["why"]
+
+
+@pytest.mark.parametrize("share", [0.0, 0.98, 1.02])
+def test_no_change_on_a_side_with_a_window(share):
+    # the side shows tr from visible_from on; its law predicts past that by share of the allowance
+    predicted = law("left", 1.78e-16)
+    visible_from = predicted / (1 + 0.05 * share) if share else predicted + 10 * PS
+    left = {**REFERENCE["fits"]["left"], "visible_from": visible_from}
+    [entry] = judged("left", 1.78e-16, math.nan, "no change", reference={**REFERENCE, "fits": {**REFERENCE["fits"],
+                                                                                               "left": left}})
+    assert entry["region"] == "no change"
+    assert entry["error"] == pytest.approx(share, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("tr, region, error", [
+    (TR0 + 80 * PS + 1e-15, "metastable", None),
+    (TR0 + 80 * PS - 1e-15, "normal", math.inf),
+])
+def test_region_rule_of_the_reference(tr, region, error):
+    # metastable beyond tr0 + 2 tau_guess = 130 ps; the check lies far from the law, so only its region counts
+    [entry] = judged("right", 5.6e-15, tr)
+    assert entry["region"] == region
+    if error is not None:
+        assert entry["error"] == error
+    else:
+        assert math.isfinite(entry["error"])
+
+
+@pytest.mark.parametrize("result, region", [(("kept", 300 * PS), "other side"), (("censored", math.nan), "censored")])
+def test_check_on_the_other_side_or_censored_is_unbounded(result, region):
+    [entry] = judged("right", 1.78e-16, result[1], result[0])
+    assert entry["region"] == region and entry["error"] == math.inf
+
+
+@pytest.mark.parametrize("factor, fails", [(1.999, True), (2.001, False)])
+def test_check_run_shorter_than_twice_its_predicted_tr(factor, fails):
+    predicted = law("right", 1.78e-16)
+    if fails:
+        with pytest.raises(MeasureError, match="under twice its predicted tr"):
+            judged("right", 1.78e-16, predicted, t_run=factor * predicted)
+    else:
+        assert judged("right", 1.78e-16, predicted, t_run=factor * predicted)[0]["error"] < 1e-9
+
+
+def test_analyse_and_the_bench_judge_alike():
+    # the study's own checks, judged again by the shared function against what analyse found
+    runs, data, log = synthetic("rise", "fall", censored="left_check1.raw")
+    found = skew.analyse(runs, data, log, VDD, "rise", "fall", SETTINGS)
+    outcomes = skew.outcomes(runs, data, VDD, "rise", "fall", SETTINGS)
+    checks = skew.judge_checks([run for run in runs if run.kind == "check"], outcomes, found, SETTINGS)
+    assert checks == found["checks"]

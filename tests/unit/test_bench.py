@@ -1,0 +1,207 @@
+"""Study files under a bench"""
+
+import json
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from foldscan import bench
+
+CELL, CORNER = "foldscan_schmitt6", "tt"
+LIBERTY_READ = "2026-12-20T08:50:09.101760+00:00"
+
+
+def lay_out(tmp_path, summary, recorded=LIBERTY_READ, name=f"{CELL}.json"):
+    """BUILD/study/tt/NAME and the Liberty build's record beside it."""
+    path = tmp_path / "build" / "study" / CORNER / name
+    path.parent.mkdir(parents=True)
+    path.write_text(summary if isinstance(summary, str) else json.dumps(summary))
+    record = tmp_path / "build" / "lib" / CORNER / "liberty.json"
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"studies": {name: recorded}} if recorded is not None else {"cells": {}}))
+    return path
+
+
+def study(**changes):
+    return {"cell": CELL, "corner": CORNER, "written": LIBERTY_READ, "errors": {}, **changes}
+
+
+def test_the_study_the_liberty_was_built_from_is_read(tmp_path):
+    print("a study file of the Liberty's build")
+    assert bench.read_study(lay_out(tmp_path, study()), CELL, CORNER)["cell"] == CELL
+
+
+def test_a_study_remade_after_the_liberty_is_read(tmp_path):
+    # a fault's build remakes the study after the Liberty was written
+    path = lay_out(tmp_path, study(written="2026-12-20T08:50:09.101761+00:00"))
+    assert bench.read_study(path, CELL, CORNER)["written"].endswith("101761+00:00")
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"written": "2026-12-20T08:50:09.101759+00:00"}, "older than the study file"),
+    ({"cell": "foldscan_schmittadj"}, "study of 'foldscan_schmittadj', not of foldscan_schmitt6"),
+    ({"corner": "ss"}, "corner 'ss', not at tt")])
+def test_a_stale_study_fails(tmp_path, changes, reason):
+    print(f"a stale study file: {reason}")
+    with pytest.raises(bench.StudyFileError, match=reason):
+        bench.read_study(lay_out(tmp_path, study(**changes)), CELL, CORNER)
+
+
+def test_stamps_in_other_zones_compare_as_times(tmp_path):
+    # 09:50:09.2 at +01:00 is 08:50:09.2 UTC, later than the record
+    path = lay_out(tmp_path, study(written="2026-12-20T09:50:09.200000+01:00"))
+    assert bench.read_study(path, CELL, CORNER)
+
+
+@pytest.mark.parametrize("written", [None, "yesterday", "2026-12-20T08:50:09"])
+def test_a_study_without_a_readable_stamp_fails(tmp_path, written):
+    path = lay_out(tmp_path, study(written=written))
+    with pytest.raises(bench.StudyFileError, match="time stamp"):
+        bench.read_study(path, CELL, CORNER)
+
+
+def test_a_missing_study_fails_by_name(tmp_path):
+    path = lay_out(tmp_path, study())
+    path.unlink()
+    with pytest.raises(bench.StudyFileError, match=f"{path}: the study file can't be read"):
+        bench.read_study(path, CELL, CORNER)
+
+
+@pytest.mark.parametrize("text", ['{"cell": "foldscan_schmitt6", ', "[1, 2]", ""])
+def test_a_garbled_study_fails(tmp_path, text):
+    with pytest.raises(bench.StudyFileError, match="not a study file"):
+        bench.read_study(lay_out(tmp_path, text), CELL, CORNER)
+
+
+def test_a_study_the_liberty_did_not_read_fails(tmp_path):
+    path = lay_out(tmp_path, study(), recorded=None)
+    with pytest.raises(bench.StudyFileError, match="does not record"):
+        bench.read_study(path, CELL, CORNER)
+
+
+def test_a_missing_liberty_record_fails(tmp_path):
+    path = lay_out(tmp_path, study())
+    (tmp_path / "build" / "lib" / CORNER / "liberty.json").unlink()
+    with pytest.raises(bench.StudyFileError, match="record can't be read"):
+        bench.read_study(path, CELL, CORNER)
+
+
+def test_a_garbled_record_entry_fails(tmp_path):
+    path = lay_out(tmp_path, study(), recorded="not a time")
+    with pytest.raises(bench.StudyFileError, match="time stamp"):
+        bench.read_study(path, CELL, CORNER)
+
+
+def test_stamps_record_every_study_file(tmp_path):
+    folder = tmp_path / "study"
+    folder.mkdir()
+    (folder / "a.json").write_text(json.dumps({"written": LIBERTY_READ}))
+    (folder / "b.json").write_text("{garbled")
+    (folder / "c.json").write_text(json.dumps({"cell": "x"}))
+    assert bench.stamps(folder) == {"a.json": LIBERTY_READ, "b.json": None, "c.json": None}
+
+
+def test_a_fresh_stamp_is_utc_and_readable():
+    assert bench._when(bench.stamp(), "now").utcoffset().total_seconds() == 0
+
+
+# figures printed from the study file
+def schmitt_summary():
+    branches = {"gamma_low": [[1.8, 0.688], [0.01, 0.02]], "gamma_high": [[0.0, 1.087], [1.79, 1.78]]}
+    return study(multi_node=False, hyst={"v_l": 0.688, "v_h": 1.087, **branches}, map_repel={"count": 0},
+                 cint={"loads_pct": 0.86},
+                 loopgain={"0.8": {"a2": 9.5}, "0.9": {"a2": 9.9}},
+                 inversion={"p": 1.026, "by_vin": {"0.8": {"vm": 0.9002}, "0.9": {"vm": 0.8501}}},
+                 newton={"by_vin": {"0.8": {"vm": 0.9}, "0.9": {"vm": 0.85}}},
+                 vm_map={"0.8": {"vm": 0.9001}, "0.9": {"vm": 0.8504}})
+
+
+def test_study_figures_as_the_study_found_them():
+    found = dict(bench.study_figures(schmitt_summary()))
+    assert found["map_repel"] == 0 and found["cint_loads"] == 0.86 and found["p"] == 1.026
+    # the highest A^2, and the worst spread: 0.4 mV at 0.9 (0.8501 - 0.8504 less than 0.8504 - 0.85)
+    assert found["a2_max"] == 9.9
+    assert found["vm_spread"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_study_figures_pick_the_worst_in_either_order():
+    summary = schmitt_summary()
+    summary["loopgain"] = {"0.8": {"a2": 9.9}, "0.9": {"a2": 9.5}}
+    summary["inversion"]["by_vin"] = {"0.8": {"vm": 0.8501}, "0.9": {"vm": 0.9002}}
+    summary["vm_map"] = {"0.8": {"vm": 0.8504}, "0.9": {"vm": 0.9001}}
+    summary["newton"]["by_vin"] = {"0.8": {"vm": 0.85}, "0.9": {"vm": 0.9}}
+    found = dict(bench.study_figures(summary))
+    assert found["a2_max"] == 9.9 and found["vm_spread"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_a_missing_method_or_cint_is_unbounded():
+    summary = schmitt_summary()
+    del summary["inversion"]["by_vin"]["0.9"], summary["cint"]["loads_pct"]
+    found = dict(bench.study_figures(summary))
+    assert math.isinf(found["vm_spread"]) and math.isinf(found["cint_loads"])
+
+
+@pytest.mark.parametrize("multi_node, known", [(False, "cint_known"), (True, "model_known")])
+def test_a_study_without_fits_leaves_every_simulated_figure_unbounded(multi_node, known):
+    print("a Schmitt study file without its model: nothing is simulated")
+    summary = {**schmitt_summary(), "multi_node": multi_node, "expac": {}, "expdc": {}}
+    cell = SimpleNamespace(name=CELL, inverting=True, multi_node=multi_node)
+    figures, errors = bench.schmitt(SimpleNamespace(cell=cell), {"tau": {"loads": [2e-15, 10e-15]}}, summary)
+    assert "model" in errors["study"] and "MeasureError" in errors["study"]
+    found = dict(figures)
+    unbounded = {"tau_expac_2f", "tau_expac_10f", "tau_expdc_2f", "tau_expdc_10f", "model_slope", "model_pz", known}
+    assert unbounded <= set(found) and all(math.isinf(found[name]) for name in unbounded)
+    assert found["map_repel"] == 0
+
+
+def test_the_bench_command_fails_on_a_stale_study(tmp_path, monkeypatch, capsys):
+    print("foldscan bench on a study file older than its Liberty's")
+    from foldscan import cli
+
+    path = lay_out(tmp_path, study(written="2026-12-20T08:00:00.000000+00:00"))
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25",
+                       "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                       "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+    assert cli.main(["bench", "--cell", CELL, "--study", str(path)]) == 2
+    assert f"{path} (written 2026-12-20T08:00:00.000000+00:00) is older" in capsys.readouterr().err
+
+
+def test_the_bench_command_needs_its_study_file():
+    from foldscan import cli
+
+    with pytest.raises(SystemExit):
+        cli.main(["bench", "--cell", CELL])
+
+
+# the bench's own folds against the study's
+CONFIG = {"cells": {CELL: {"tested_vin": [0.8, 0.9], "cint_vin": []}}, "hyst": {"step": 0.001},
+          "tau": {"loads": [2e-15, 10e-15]}, "model": {"check_load": 10e-15, "slope_delta": 1e-4},
+          "cint": {"known": 2e-15}}
+
+
+def folds_bench(monkeypatch, v_l, v_h):
+    from foldscan import hyst
+
+    summary = {**schmitt_summary(), "model": {"by_vin": {}, "tested": []}, "vm_map_unseen": {}}
+    found = hyst.Hysteresis.from_summary(summary["hyst"], True)
+    found.v_l, found.v_h = v_l, v_h
+    monkeypatch.setattr(hyst, "run", lambda setup, step: found)
+    cell = SimpleNamespace(name=CELL, inverting=True, multi_node=False)
+    return bench.schmitt(SimpleNamespace(cell=cell), CONFIG, summary, 1)
+
+
+@pytest.mark.parametrize("v_l, v_h", [(0.6886, 1.087), (0.688, 1.0864)])
+def test_folds_half_a_step_off_refuse_the_study(monkeypatch, v_l, v_h):
+    print("a netlist whose folds lie more than half a hyst step from the study's")
+    with pytest.raises(bench.StudyFileError, match="of another circuit"):
+        folds_bench(monkeypatch, v_l, v_h)
+
+
+def test_folds_within_half_a_step_are_printed_from_the_bench(monkeypatch):
+    figures, errors = folds_bench(monkeypatch, 0.6884, 1.0866)
+    found = dict(figures)
+    assert (found["v_l"], found["v_h"]) == (0.6884, 1.0866)
+    # nothing else could run: every simulated figure is unbounded
+    assert math.isinf(found["model_pz"]) and math.isinf(found["cint_known"]) and "pz" in errors

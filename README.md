@@ -78,6 +78,8 @@ pytest. All are served by PyPI under those names.
                              leakage, internal power), attributes.py (metastability), writer.py,
                              verilog.py, check.py (liberty_attrs), build.py (jobs and files)
                compare.py    the tau gates at the unseen Vin, vm_spread, the model's figures
+               bench.py      the study file under a bench (dated against the Liberty), the Schmitt
+                             triggers' and the hold loop's benches; latch/bench.py the latches'
                pending.py    reads signoff/pending; an accuracy gate never stands there
                study.py      the steps in order over the cells; cli.py the commands
                report/       markdown and PNGs, one module a step
@@ -252,6 +254,44 @@ A cell whose jobs do not all pass is left out of the written files (never given 
 default), `foldscan liberty` exits with 1, and `liberty.json` holds the error. A cell
 left out stands on `signoff/pending` as NAME:liberty:CELL/CORNER/present with its
 measured error.
+
+## Sign-off benches
+
+`make study` fits, and signoff's benches judge those fits on signoff's own model header
+and netlist. Each [[bench]] of `signoff/foldscan.toml` and `signoff/kitcells.toml` runs
+
+    python -m foldscan bench --cell CELL [--hold | --skew [--meas]] --study build/study/tt/FILE.json
+
+which reads the study file that `make study` wrote and simulates only what its rows
+compare against. The figures that compare the study's own methods with each other are
+printed from the file as the study found them.
+
+| bench | simulated under signoff | printed from the study file |
+|---|---|---|
+| schmitt6, schmittadj | direct runs at every unseen Vin and both loads, `.pz` at the middle Vin, the DC slope at every tested Vin, the known 2 fF at every `cint_vin` and both loads | expAC, expDC, the model's H(0), vm_spread, map_repel, cint_loads, a2_max, p |
+| schmittloop | as above, the known 2 fF recovered through the model at 10 fF | as above, with loopgain_product |
+| dlatchhold | the same four at the hold loop's one point | the same, for the hold loop |
+| dlatchskew, dlxtp1skew | at each characterised load and D direction, the bisection for Tc and the check skews of both sides; foldscan_dlatch's whole 15 fF sweep in both directions | the side fits, floors, tr0 and tau_guess the checks are judged by; model_tau, load_moves, the load curves |
+| dlatchmeas, dlxtp1meas | the bisection and the one `.meas` run of the first load's first D direction | - |
+| dlatchdynskew | the bisections for TC1 and TC2 and the region-3 check skews, with the `.meas` run in the first process | A and tau of each direction; tc_agree |
+| dfrtp1skew | the master's bisection and check skews, with the `.meas` run in the first process | the master's fits; slave_tau |
+
+Each check run of a skew bench is judged against the study's sweep of the same load and
+direction, by the same function that judges the study's own check skews: the side's fit,
+the limit of 100 times the floor, and tr0 and tau_guess for its region. The bench's Tc is
+its own, found with the study's window and step count. A study file that lacks a sweep or
+a value the judgement needs gives inf for the figure.
+
+A bench fails with exit status 2 and a message naming the file when the study file is
+missing, unreadable, of another cell or corner, or older than the one the Liberty of its
+build was made from. `foldscan liberty` records the time stamp of every study file in
+`build/lib/CORNER/liberty.json`, and every study file carries the time it was written. A
+study file remade after the Liberty is taken, because a fault's build remakes it: each
+[[fault]] whose patch changes the study's code builds `foldscan_schmitt6`'s study again
+with `python -m foldscan study --cells foldscan_schmitt6 --files-only` (the study files
+alone, exit 0 even where a step fails), so that its row fails on the patched figures. The
+fault swap_thresholds needs no build, because the `--meas` bench takes tr with the patched
+`skew.py` itself.
 
 ## Own model header
 

@@ -3,7 +3,7 @@
 Written from the runs named here; no command remakes this file.
 
 Whole process, `python -m foldscan study --cells foldscan_schmitt6 -j 1` (one worker, so
-one ngspice process at a time), on this session's 8-core machine, median of the counted
+one ngspice process at a time), on a machine of 8 cores, median of the counted
 runs after one warm-up:
 
 | commit | steps | runs counted | wall, median (range) | CPU, median |
