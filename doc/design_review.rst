@@ -113,10 +113,9 @@ bound, and low is cost or clarity.
      - One ngspice process per cell and analysis loops in ``.control``, with
        ``num_threads=1`` in every run folder. The model adds one process per cell for
        the AC sweep, one for ``.pz`` and, on multi-node cells, one for the known
-       capacitor. The Liberty is 30 processes: one for each arc's four tables, one for
-       each setup, hold and pulse width table, and one for a cell's capacitance,
-       leakage and internal power; together 1,322 s of job time (dlxtp_1's power
-       process the longest, 228 s).
+       capacitor. The Liberty is one process for each arc's four tables, one for each
+       setup, hold and pulse width table, one for a cell's capacitance, one for its
+       leakage and one for each internal power table (L7).
      - The wall time of each stage, printed by ``.ci/run``; the time of each Liberty
        job, in ``liberty.json`` and the report.
      - fixed
@@ -538,6 +537,27 @@ bound, and low is cost or clarity.
        liberty check holds each within its table's range.
      - signoff's liberty check.
      - fixed
+   * - L7
+     - The Liberty stage took 727 s of 2-core CI. Each constraint run re-parsed the
+       circuit through ``alterparam`` and ``reset`` (about 20 % of a table), every
+       halving ran at the 2 ps step limit, and the power runs stepped at 1 ps through
+       settle windows of up to 18 ns (dlxtp_1's GATE to Q energy table 744k time
+       points) in one process a cell, 158 s for dlxtp_1 alone.
+     - low
+     - The constraint deck alters full-precision PWL vectors without ``reset``. The
+       first 11 halvings run at a 10 ps step limit and the last 5 at 2 ps on the
+       midpoints of the whole window's bisection, the bracket moving up to 3 widths
+       toward a limit outside it before falling back to the whole window (20 of 126
+       coarse brackets moved, none fell back, 120 of 126 entries unchanged and the
+       rest within 0.138 ps). The power jobs are split by table, and their step limit
+       is a twentieth of the slew but no less than 20 ps, which moved no energy by more
+       than 0.16 % but a 20 aJ entry of foldscan_schmittadj by 0.51 %; the dynamic
+       latch's closed-state leakage keeps 1 ps, because its current moved 2.7 % at
+       20 ps. Every written value stays within 1 % or 0.5 ps of the earlier build.
+     - ``tests/integration/test_constraint.py`` (narrowed, moved and fallback searches
+       give the whole-window value), ``tests/unit/test_power.py``,
+       ``tests/unit/test_constraint.py``; signoff's arcs and rebuilt checks.
+     - fixed
    * - M14
      - The admittance model took 460 s a Schmitt trigger, as Lawson's reweighting ran
        at every order.
@@ -568,6 +588,13 @@ both configurations, on commit ab1f6c8 with the changes of the following commit 
 steadiness from the raw files of that run's leakage transients). The
 0.93 of L2 and the 0.25 of L1 were measured by trial runs of the tables on the plain kit
 grid and at reltol 1e-6 before the refinement was built.
+
+The figures of DR16 and L7 come from ``python -m foldscan liberty -j 2`` under
+``taskset -c 2,3`` (the build of 3eaaa02 against the build of a2fb577, run back to back in
+pairs, every written value compared), from ``signoff sim`` of each bench before and after,
+and from ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` (the stage table in the
+README). The figures in the failing cases of DR15 and DR17 to DR19 are quoted from the
+third review round and were not measured again here.
 
 DR1 has no test yet, because its part (the synchroniser in ``synth/``) is not built. Its
 row on ``signoff/pending`` is ``plan:synth:sync2``.

@@ -263,13 +263,14 @@ def stale_libraries(signoffs, summary, lib_folder):
 
 def time_section(summary, study_folder, config):
     """Each cell's jobs beside the study's time for it."""
-    jobs = sorted({key for entry in summary["cells"].values() for key in entry.get("seconds", {})} |
-                  {key for entry in summary["cells"].values() for key in entry["errors"] if key != "inputs"},
-                  key=job_rank)
+    jobs = sorted({column(key) for entry in summary["cells"].values() for key in entry.get("seconds", {})} |
+                  {column(key) for entry in summary["cells"].values() for key in entry["errors"]
+                   if key not in ("inputs", "assemble")}, key=job_rank)
     lines = ["### Liberty run time", "",
              "Wall time of each characterisation job in seconds, beside the study's time for the same cell: that "
              "of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's "
-             "skew sweeps and hold model summed.", "",
+             "skew sweeps and hold model summed. The power column sums a cell's capacitance, leakage and "
+             "internal power jobs.", "",
              "| cell | " + " | ".join(jobs) + " | Liberty total | study |", "|---" * (len(jobs) + 3) + "|"]
     liberty_total, study_times = 0.0, []
     for name, entry in summary["cells"].items():
@@ -278,8 +279,11 @@ def time_section(summary, study_folder, config):
         liberty_total += sum(seconds.values())
         if study_time is not None:
             study_times.append(study_time)
-        row = [f"{seconds[key]:.1f}" if key in seconds else "failed" if key in entry["errors"] else "-"
-               for key in jobs]
+        by_column = {}
+        for key, value in seconds.items():
+            by_column[column(key)] = by_column.get(column(key), 0.0) + value
+        failed = {column(key) for key in entry["errors"]}
+        row = ["failed" if key in failed else f"{by_column[key]:.1f}" if key in by_column else "-" for key in jobs]
         liberty_time = f"{sum(seconds.values()):.1f}" if seconds else "not run"
         lines.append(f"| {name} | " + " | ".join(row) + f" | {liberty_time} | {number(study_time, '.1f')} |")
     study_total = sum(study_times) if study_times else None
@@ -289,6 +293,11 @@ def time_section(summary, study_folder, config):
                   f"the last one's end took {summary['seconds']:.1f} s. A study shown as - has no file in "
                   f"{shown(Path(study_folder))}, and the total leaves it out.", ""]
     return lines
+
+
+def column(key):
+    """The table's column of a job: one for all of a cell's power jobs."""
+    return "power" if key.split("/")[0] == "power" else key
 
 
 def job_rank(key):

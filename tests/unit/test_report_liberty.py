@@ -238,3 +238,20 @@ def test_a_signoff_item_without_its_numbers_is_named(tmp_path):
     with pytest.raises(ValueError, match="kitcells/report.json: sky130_fd_sc_hd__dlxtp_1/tt/delay/D-Q/rise has no "
                                          "'ngspice_ps'"):
         write(build, tmp_path)
+
+
+@pytest.mark.parametrize("failed", [None, "power/leakage"])
+def test_power_jobs_share_one_column(tmp_path, failed):
+    print("a cell's power jobs summed into one column of the run-time table")
+    content = case("liberty.json")
+    entry = content["cells"][SCHMITT]
+    entry["seconds"] = {key: value for key, value in entry["seconds"].items() if not key.startswith("power")}
+    entry["seconds"] |= {"power/Y/A": 10.0, "power/capacitance": 2.5, "power/leakage": 1.25}
+    if failed:
+        entry["errors"] = {failed: "NgspiceError: the deck failed"}
+    text = section(write(build_tree(tmp_path, content=content), tmp_path), "Liberty run time")
+    header = next(line for line in text.splitlines() if line.startswith("| cell |"))
+    assert header.count("power") == 1 and "power/" not in header
+    row = next(line for line in text.splitlines() if line.startswith(f"| {SCHMITT} |")).split(" | ")
+    power = row[header.split(" | ").index("power")]
+    assert power == ("failed" if failed else "13.8")

@@ -25,6 +25,29 @@ within its characterised range:
 
     .venv/bin/python -m foldscan mtbf --cell foldscan_dlatch --fclk 200e6 --fdata 12.5e6 --tsetup 0.5e-9 --load 5e-15
 
+## CI budget
+
+`.ci/run` must end within 60 minutes on 2 cores, and 45 minutes is the working limit, so
+that a slower machine still lands. Each stage is held to the limit below, and a new part
+of the flow joins the stage that runs it only while that stage stays within its limit.
+The measured times come from `.ci/run` on a fresh clone of commit a2fb577 with an empty
+HOME under `taskset -c 0,1`, 19.4 minutes in all.
+
+| stage | what runs | measured [s] | limit [s] |
+|---|---|---|---|
+| install | apt packages, the venv | 44 | 120 |
+| tests | `make test` | 147 | 300 |
+| study | `make study`: the study (about 470 s), the Liberty (158 s) and the report | 631 | 1200 |
+| libcheck | OpenSTA and Yosys read every written Liberty | 1 | 30 |
+| signoff | `signoff run signoff/foldscan.toml` | 239 | 550 |
+| kitcells | `signoff run signoff/kitcells.toml` | 99 | 250 |
+| reserve | dfrtp_1's Liberty, the synchronisers, the playback, the restarted latch runs | - | 250 |
+| total | | 1161 | 2700 |
+
+The times vary by about 20 % between runs on the same machine. Under signoff, every
+ngspice process loads the kit's whole model section, so a bench simulates only what its
+rows judge (see Sign-off benches).
+
 ## Status
 
 `signoff run` on `signoff/foldscan.toml` and `signoff/kitcells.toml` ends in SIGNOFF
@@ -234,9 +257,25 @@ Setup and hold (`decks/constraint.sp`) are bisections on the skew of D against G
 closing edge, to a clock-to-Q pushout of the kit's 10 % for setup and to a glitch on Q of
 10 % of VDD for hold; min_pulse_width is the shortest GATE pulse that passes D in
 both directions. Each table is one process; a search that reaches its fixed step count
-without closing on the limit, or whose window does not straddle it, fails the cell. Input pin
-capacitance, the leakage of every state (for dlxtp_1 the kit's own `when` strings), and
-the internal power of each pin (`decks/power.sp`) make one more process a cell.
+without closing on the limit, or whose window does not straddle it, fails the cell.
+
+A search takes its first 11 halvings (`[liberty.constraint] coarse_steps`) with runs of a
+10 ps step limit and the last 5 at the full 2 ps, on the midpoints that a bisection of the
+whole window would take, so its value is that bisection's. Where the limit lies outside
+the coarse bracket, the bracket moves a width toward it up to 3 times before the search
+falls back to the whole window. The setup searches of one D slew share their far run.
+
+Input pin capacitance, the leakage of every state (for dlxtp_1 the kit's own `when`
+strings) and the internal power (`decks/power.sp`) are jobs of their own: one for a
+cell's pin capacitance, one for its leakage states, one for each output's internal power
+table from each related pin, and one for each input's own table. Each power job keeps
+the supply energy of its windows, and the leakage of the state each window leaves is
+taken out once all of the cell's jobs have ended. The capacitance and internal power runs
+limit their step to a twentieth of the measured slew but no less than 20 ps, and the
+leakage transients of a dynamic latch's closed states to 1 ps. The output power tables
+run first, then the delay and constraint tables, and the short power jobs last, so that
+two workers end together. You can read each job's time in `liberty.json` and in the
+report's Liberty run time table.
 
 Metastability goes in cell attributes declared with `define(NAME, cell, float)`, in the
 library's time, capacitance and voltage units:

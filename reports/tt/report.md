@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan report --out reports/tt`, git commit ab1f6c8 with uncommitted changes, 2026-12-20 05:10 UTC.
+Run: `python -m foldscan report --out reports/tt`, git commit a2fb577 with uncommitted changes, 2026-12-20 10:54 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -10,9 +10,9 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 
 | cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.62 | 6.41 | 0.54 | 9.65 | 0.50 | 2.31 | 20.97 | 0.33 | - | 7.26 | 8.36 | 7.61 | 1.96 | not timed | 66.52 | 12 |
-| foldscan_schmittloop | 0.56 | 8.51 | 0.65 | 9.93 | 0.77 | 2.72 | 17.31 | 0.37 | 0.63 | 7.62 | 8.83 | 11.17 | 2.26 | not timed | 71.33 | 13 |
-| foldscan_schmittadj | 0.51 | 8.67 | 0.51 | 9.87 | 0.45 | 2.41 | 20.91 | 0.23 | - | 8.08 | 9.51 | 8.84 | 2.31 | not timed | 72.31 | 12 |
+| foldscan_schmitt6 | 0.26 | 4.27 | 0.26 | 4.09 | 0.25 | 1.26 | 5.90 | 0.20 | - | 4.74 | 4.64 | 4.65 | 1.48 | not timed | 31.98 | 12 |
+| foldscan_schmittloop | 0.22 | 3.72 | 0.38 | 4.79 | 0.25 | 1.46 | 5.61 | 0.21 | 0.53 | 3.81 | 4.89 | 6.13 | 1.05 | not timed | 33.05 | 13 |
+| foldscan_schmittadj | 0.30 | 5.03 | 0.27 | 4.13 | 0.16 | 1.18 | 3.74 | 0.14 | - | 4.98 | 5.94 | 4.95 | 1.01 | not timed | 31.81 | 12 |
 
 Step known runs on the multi-node loops only, so it shows - for the single-node cells.
 
@@ -20,12 +20,12 @@ The latch sweeps run in parallel, one ngspice process for each load and D direct
 
 | latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
 |---|---|---|---|---|---|
-| foldscan_dlatch | 12 | 0 | 497.9 | 47.7 | 2.19 |
-| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 263.2 | 68.4 | - |
-| foldscan_dlatchdyn | 2 | 0 | 56.2 | 29.6 | - |
-| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 450.8 | 117.0 | 13.33 |
+| foldscan_dlatch | 12 | 0 | 291.0 | 29.7 | 0.85 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 158.3 | 41.9 | - |
+| foldscan_dlatchdyn | 2 | 0 | 34.9 | 19.7 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 244.2 | 63.9 | 5.52 |
 
-The latches' sweeps took 1268.0 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
+The latches' sweeps took 728.3 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -287,13 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 6.95 | 45 tested and unseen | 0.154 | 1 | 1 |
-| expAC | 8.36 | 23 tested | 0.363 | 2.35 | 1.69 |
+| map + refine | 4.52 | 45 tested and unseen | 0.101 | 1 | 1 |
+| expAC | 4.64 | 23 tested | 0.202 | 2.01 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 1.96 | 23 tested, simulated | 0.085 | 0.552 | 2.9 |
-| Newton | 2.31 | 45 tested and unseen | 0.051 | 0.332 | 0.00273 |
-| small-signal model | 20.97 | 45 tested and unseen | 0.466 | 3.02 | - |
-| direct | 7.61 | 22 unseen | 0.346 | 2.24 | - |
+| inversion | 1.48 | 23 tested, simulated | 0.064 | 0.642 | 2.9 |
+| Newton | 1.26 | 45 tested and unseen | 0.028 | 0.278 | 0.00273 |
+| small-signal model | 5.90 | 45 tested and unseen | 0.131 | 1.3 | - |
+| direct | 4.65 | 22 unseen | 0.211 | 2.1 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -565,13 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 9.17 | 53 tested and unseen | 0.173 | 1 | 1 |
-| expAC | 8.83 | 27 tested | 0.327 | 1.89 | 2.54 |
+| map + refine | 4.10 | 53 tested and unseen | 0.077 | 1 | 1 |
+| expAC | 4.89 | 27 tested | 0.181 | 2.34 | 2.54 |
 | expDC | no ngspice run | 27 tested | - | - | 0.0078 |
-| inversion | 2.26 | 27 tested, simulated | 0.084 | 0.484 | 4.88 |
-| Newton | 2.72 | 53 tested and unseen | 0.051 | 0.297 | 0.00295 |
-| small-signal model | 17.31 | 53 tested and unseen | 0.327 | 1.89 | - |
-| direct | 11.17 | 26 unseen | 0.429 | 2.48 | - |
+| inversion | 1.05 | 27 tested, simulated | 0.039 | 0.501 | 4.88 |
+| Newton | 1.46 | 53 tested and unseen | 0.028 | 0.356 | 0.00295 |
+| small-signal model | 5.61 | 53 tested and unseen | 0.106 | 1.37 | - |
+| direct | 6.13 | 26 unseen | 0.236 | 3.05 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -832,13 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 9.18 | 43 tested and unseen | 0.213 | 1 | 1 |
-| expAC | 9.51 | 22 tested | 0.432 | 2.03 | 0.643 |
+| map + refine | 5.30 | 43 tested and unseen | 0.123 | 1 | 1 |
+| expAC | 5.94 | 22 tested | 0.270 | 2.19 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 2.31 | 22 tested, simulated | 0.105 | 0.493 | 1.23 |
-| Newton | 2.41 | 43 tested and unseen | 0.056 | 0.262 | 0.00235 |
-| small-signal model | 20.91 | 43 tested and unseen | 0.486 | 2.28 | - |
-| direct | 8.84 | 21 unseen | 0.421 | 1.97 | - |
+| inversion | 1.01 | 22 tested, simulated | 0.046 | 0.371 | 1.23 |
+| Newton | 1.18 | 43 tested and unseen | 0.027 | 0.222 | 0.00235 |
+| small-signal model | 3.74 | 43 tested and unseen | 0.087 | 0.706 | - |
+| direct | 4.95 | 21 unseen | 0.236 | 1.91 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -846,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 6.66 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 4.59 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -916,18 +916,18 @@ From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 47.7 |
-| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 41.2 |
-| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 41.1 |
-| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 42.8 |
-| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 41.3 |
-| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 41.9 |
-| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 45.1 |
-| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 42.1 |
-| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 44.2 |
-| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 37.6 |
-| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 39.1 |
-| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 33.8 |
+| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 25.9 |
+| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 27.2 |
+| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 29.7 |
+| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 26.8 |
+| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 24.0 |
+| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 22.4 |
+| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 22.0 |
+| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 21.3 |
+| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 27.8 |
+| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 22.1 |
+| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 21.0 |
+| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 20.8 |
 
 Failed runs: none.
 
@@ -998,10 +998,10 @@ From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 66.0 |
-| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 68.4 |
-| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 63.7 |
-| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 65.0 |
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 41.9 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 40.0 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 39.1 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 37.3 |
 
 Failed runs: none.
 
@@ -1058,8 +1058,8 @@ On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1
 
 | C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 26.5 |
-| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 29.6 |
+| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 15.2 |
+| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 19.7 |
 
 Failed runs: none.
 
@@ -1089,8 +1089,8 @@ The master's sweeps hold CLK high through every run, so the slave passes the mas
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 117.0 |
-| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 111.8 |
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 60.9 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 63.9 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1118,8 +1118,8 @@ The slave's tau comes twice. The small-signal model of its loop in hold (CLK low
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 110.7 |
-| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 111.2 |
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 63.8 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 55.5 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1153,7 +1153,7 @@ The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flo
 
 ## Liberty (tt)
 
-From build/lib/tt/liberty.json, written at git commit ab1f6c8, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
+From build/lib/tt/liberty.json, written at git commit a2fb577, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
 
 | library | cells |
 |---|---|
@@ -1162,19 +1162,19 @@ From build/lib/tt/liberty.json, written at git commit ab1f6c8, and signoff's bui
 
 ### Liberty run time
 
-Wall time of each characterisation job in seconds, beside the study's time for the same cell: that of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's skew sweeps and hold model summed.
+Wall time of each characterisation job in seconds, beside the study's time for the same cell: that of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's skew sweeps and hold model summed. The power column sums a cell's capacitance, leakage and internal power jobs.
 
 | cell | nldm/A | nldm/D | nldm/GATE | power | constraint/hold/fall | constraint/hold/rise | constraint/pulse | constraint/setup/fall | constraint/setup/rise | Liberty total | study |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 18.3 | - | - | 21.6 | - | - | - | - | - | 39.8 | 66.5 |
-| foldscan_schmittloop | 8.6 | - | - | 23.5 | - | - | - | - | - | 32.1 | 71.3 |
-| foldscan_schmittadj | 21.7 | - | - | 25.4 | - | - | - | - | - | 47.1 | 72.3 |
-| foldscan_dlatch | - | 13.4 | 22.6 | 127.1 | 40.0 | 37.7 | 28.3 | 39.4 | 39.5 | 348.1 | 500.1 |
-| foldscan_dlatchdyn | - | 11.1 | 24.4 | 73.8 | 28.5 | 29.6 | 22.8 | 28.4 | 28.6 | 247.1 | 56.2 |
-| sky130_fd_sc_hd__dlxtp_1 | - | 17.4 | 38.9 | 227.9 | 63.2 | 66.3 | 54.2 | 71.4 | 68.7 | 608.0 | 263.2 |
-| total |  |  |  |  |  |  |  |  |  | 1322.3 | 1029.6 |
+| foldscan_schmitt6 | 9.1 | - | - | 2.7 | - | - | - | - | - | 11.8 | 32.0 |
+| foldscan_schmittloop | 4.2 | - | - | 2.8 | - | - | - | - | - | 7.0 | 33.0 |
+| foldscan_schmittadj | 13.0 | - | - | 3.0 | - | - | - | - | - | 16.0 | 31.8 |
+| foldscan_dlatch | - | 6.8 | 12.6 | 13.9 | 11.7 | 10.2 | 10.1 | 7.5 | 9.8 | 82.7 | 291.9 |
+| foldscan_dlatchdyn | - | 6.3 | 19.2 | 12.5 | 5.2 | 6.1 | 5.2 | 5.9 | 6.5 | 66.8 | 34.9 |
+| sky130_fd_sc_hd__dlxtp_1 | - | 11.3 | 17.0 | 33.5 | 14.8 | 14.7 | 15.6 | 11.4 | 12.9 | 131.2 | 158.3 |
+| total |  |  |  |  |  |  |  |  |  | 315.4 | 581.9 |
 
-The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 330.1 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
+The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 158.2 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
 
 ### Delay and transition tables
 
@@ -1232,7 +1232,7 @@ The median abs. error over all 392 entries is 19.17 %. Signoff's reference check
 | foldscan_schmitt6 | A | 7.698 | 7.733 | 7.663 |
 | foldscan_schmittloop | A | 3.187 | 3.187 | 3.187 |
 | foldscan_schmittadj | A | 7.685 | 7.723 | 7.648 |
-| foldscan_dlatch | D | 0.9314 | 0.9313 | 0.9314 |
+| foldscan_dlatch | D | 0.9314 | 0.9314 | 0.9313 |
 | foldscan_dlatch | GATE | 2.349 | 2.333 | 2.364 |
 | foldscan_dlatchdyn | D | 0.8931 | 0.8931 | 0.8931 |
 | foldscan_dlatchdyn | GATE | 2.03 | 2.025 | 2.035 |
