@@ -174,14 +174,15 @@ def schmitt(setup, config, summary, n_workers=None):
     found = parts(jobs, n_workers, f"{cell.name} bench", errors)
 
     # the folds of this netlist against the study's
-    figures = []
-    if "hyst" in found:
-        own_folds, study_folds = (found["hyst"].v_l, found["hyst"].v_h), (levels.v_l, levels.v_h)
-        if any(abs(mine - theirs) > config["hyst"]["step"] / 2 for mine, theirs in zip(own_folds, study_folds)):
-            raise StudyFileError(f"V_L and V_H of this netlist ({own_folds[0]:.4f} and {own_folds[1]:.4f} V) are not "
-                                 f"the study's ({levels.v_l:.4f} and {levels.v_h:.4f} V): the study file is of "
-                                 "another circuit")
-        figures += [("v_l", own_folds[0]), ("v_h", own_folds[1])]
+    if "hyst" not in found:
+        raise StudyFileError(f"this netlist's folds were not found ({errors['hyst']}), so the study file can't "
+                             "be matched to it")
+    own_folds, study_folds = (found["hyst"].v_l, found["hyst"].v_h), (levels.v_l, levels.v_h)
+    if any(abs(mine - theirs) > config["hyst"]["step"] / 2 for mine, theirs in zip(own_folds, study_folds)):
+        raise StudyFileError(f"V_L and V_H of this netlist ({own_folds[0]:.4f} and {own_folds[1]:.4f} V) are not "
+                             f"the study's ({levels.v_l:.4f} and {levels.v_h:.4f} V): the study file is of "
+                             "another circuit")
+    figures = [("v_l", own_folds[0]), ("v_h", own_folds[1])]
 
     # the tau gates against this bench's direct runs
     figures += study_figures(summary)

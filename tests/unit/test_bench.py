@@ -205,3 +205,18 @@ def test_folds_within_half_a_step_are_printed_from_the_bench(monkeypatch):
     assert (found["v_l"], found["v_h"]) == (0.6884, 1.0866)
     # nothing else could run: every simulated figure is unbounded
     assert math.isinf(found["model_pz"]) and math.isinf(found["cint_known"]) and "pz" in errors
+
+
+def test_folds_that_can_t_be_found_refuse_the_study(monkeypatch):
+    print("a netlist whose hysteresis sweep fails: the study can't be matched to it")
+    from foldscan import hyst
+    from foldscan.measure import MeasureError
+
+    def no_hysteresis(setup, step):
+        raise MeasureError("V_L 0.9000 V is not below V_H 0.9000 V: no hysteresis")
+
+    summary = {**schmitt_summary(), "model": {"by_vin": {}, "tested": []}, "vm_map_unseen": {}}
+    monkeypatch.setattr(hyst, "run", no_hysteresis)
+    cell = SimpleNamespace(name=CELL, inverting=True, multi_node=False)
+    with pytest.raises(bench.StudyFileError, match="folds were not found .*no hysteresis"):
+        bench.schmitt(SimpleNamespace(cell=cell), CONFIG, summary, 1)

@@ -325,7 +325,9 @@ A bench fails with exit status 2 and a message naming the file when the study fi
 missing, unreadable, of another cell or corner, or older than the one the Liberty of its
 build was made from. `foldscan liberty` records the time stamp of every study file in
 `build/lib/CORNER/liberty.json`, and every study file carries the time it was written. A
-study file remade after the Liberty is taken, because a fault's build remakes it: each
+Schmitt trigger's bench also sweeps the cell's hysteresis and refuses, in the same way, a
+study whose V_L or V_H lies more than half a hyst step from this netlist's, or a netlist
+whose folds it can't find. A study file remade after the Liberty is taken, because a fault's build remakes it: each
 [[fault]] whose patch changes the study's code builds `foldscan_schmitt6`'s study again
 with `python -m foldscan study --cells foldscan_schmitt6 --files-only` (the study files
 alone, exit 0 even where a step fails), so that its row fails on the patched figures. The
