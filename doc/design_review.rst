@@ -567,6 +567,61 @@ bound, and low is cost or clarity.
      - The wall time of the study stage in ``.ci/run``;
        ``tests/unit/test_admittance.py``.
      - fixed
+   * - B1
+     - The benches of foldscan_dlatchdyn and dfrtp_1 took tr_meas from the first load's
+       first D direction alone, so a swapped edge or threshold on the other direction
+       never reached the row. The static latches' ``--meas`` benches ran one direction
+       too.
+     - high
+     - Every bench runs a ``.meas`` run at the first load in each D direction, and the row
+       is the worse of the two. A process without its ``.meas`` run is an error, no longer
+       a crash.
+     - Rows ``tr_meas_*``. ``tests/unit/test_latch_bench.py``
+       (``test_meas_only_takes_the_worst_direction``, ``test_meas_missing_or_garbled``
+       in each direction, ``test_a_process_without_its_meas_run``).
+     - fixed
+   * - B2
+     - A latch or hold bench judged any study file of its cell and corner, whatever
+       netlist it was made on. The latch bench wrote its own Tc beside the study's and
+       judged nothing with it.
+     - high
+     - A skew bench refuses a study whose Tc differs from its own bisection by more than
+       the least Delta T that the study's fits used, so that every fitted point keeps its
+       side. The hold bench refuses a study whose V_M lies more than ``pz_op`` (1 uV) from
+       the operating point that its ``.pz`` run settles to from there.
+     - ``tests/unit/test_latch_bench.py`` (Tc 1.01 and 0.99 of the bound on both sides,
+       the least of either side's fitted skews, TC2 of the dynamic latch);
+       ``tests/integration/test_bench.py::test_a_study_v_m_off_this_netlist_s_op_is_refused``
+       (1.5 and 0.5 uV, both signs).
+     - fixed
+   * - B3
+     - ``foldscan/bench.py`` and ``foldscan/study.py`` imported each other.
+     - low
+     - The study file's writing, time stamp and reading under a bench live in
+       ``foldscan/studyfile.py``, which imports neither.
+     - ``tests/unit/test_studyfile.py``.
+     - fixed
+   * - B4
+     - ``pytest.approx`` passes any two values within 1e-12 of each other, so every test
+       of a figure in picoseconds, femtofarads or femtojoules passed whatever the code
+       gave. About 130 comparisons in the unit tests were of that kind; a mutant that
+       made a pin's rise capacitance the largest change (4 fF for 1 fF) passed.
+     - high
+     - ``tests/conftest.py`` makes ``pytest.approx`` relative (1e-6) unless a test names
+       ``abs``. One test then failed on its own input: the energy of a current step holds
+       the trapezoid's half sample (1e-3), now in its hand value.
+     - The unit and integration tests; the mutant of ``liberty/power.py:130`` fails
+       ``test_rise_and_fall_capacitance_are_the_geometric_mean_of_the_ends``.
+     - fixed
+   * - B5
+     - Two more mutants lived: ``inverse`` of the dynamic latch's transfer with ``<``
+       for ``<=`` (a sample exactly at the level), and ``slope_at_zero`` reading a second
+       numerator coefficient that a constant numerator lacks.
+     - low
+     - Tests with a last sample exactly at the level (and a level just past it), a plateau
+       at the level, and H(s) = g / (1 + s tau) against -g tau.
+     - ``tests/unit/test_dynamic.py``, ``tests/unit/test_admittance.py``.
+     - fixed
 
 Runs quoted
 -----------
@@ -598,3 +653,8 @@ third review round and were not measured again here.
 
 DR1 has no test yet, because its part (the synchroniser in ``synth/``) is not built. Its
 row on ``signoff/pending`` is ``plan:synth:sync2``.
+
+The count in B4 comes from a run of ``tests/unit`` with ``pytest.approx`` wrapped to list
+every call whose expected value was under 1e-9 in size and named no ``abs`` (130 lines in
+15 files). The mutants of B4 and B5 are those of the mutation draw on 346909c, applied one
+at a time and run under the tests of their module.

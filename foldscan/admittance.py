@@ -348,6 +348,14 @@ def run(setup, points, loads, settings):
     return out
 
 
+class OpError(MeasureError):
+    """An operating point away from the V_M it was started at; level is where it lies."""
+
+    def __init__(self, message, level):
+        super().__init__(message)
+        self.level = level
+
+
 def pz(setup, vin, entry, cl, settings):
     """ngspice's .pz on the cell loaded with cl at its metastable op: the positive pole against the model."""
     model = Model.from_summary(entry)
@@ -359,8 +367,8 @@ def pz(setup, vin, entry, cl, settings):
     level = float(data["op.raw"]["v(out)"][0])
     gave_up = re.search(GAVE_UP, (folder / "run.log").read_text())
     if abs(level - entry["vm"]) > settings["pz_op"]:
-        raise MeasureError(f"{setup.cell.name}: the .pz op at Vin {vin:g} lies at {level:.6f} V, "
-                           f"not at V_M {entry['vm']:.6f} V")
+        raise OpError(f"{setup.cell.name}: the .pz op at Vin {vin:g} lies at {level:.6f} V, "
+                      f"not at V_M {entry['vm']:.6f} V", level)
     poles = ngspice.read_poles(folder / "pz.raw", folder / "deck.sp")
     positive = [pole for pole in poles if pole.real > 0]
     if len(positive) != 1 or abs(positive[0].imag) > 1e-6 * abs(positive[0]):

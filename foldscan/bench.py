@@ -1,80 +1,8 @@
 """Sign-off benches on the study's fits"""
 
-import json
 import math
-from datetime import datetime, timezone
-from pathlib import Path
 
-
-class StudyFileError(Exception):
-    pass
-
-
-def stamp():
-    """The time a study file is written, in UTC to the microsecond."""
-    return datetime.now(timezone.utc).isoformat(timespec="microseconds")
-
-
-def _when(text, what):
-    try:
-        found = datetime.fromisoformat(text)
-    except (TypeError, ValueError):
-        raise StudyFileError(f"{what} has no readable time stamp ({text!r})") from None
-    if found.tzinfo is None:
-        raise StudyFileError(f"{what} has a time stamp without a zone ({text!r})")
-    return found
-
-
-def record_path(path, corner):
-    """The Liberty build's liberty.json beside a study file (BUILD/study/CORNER/NAME.json)."""
-    return Path(path).parents[2] / "lib" / corner / "liberty.json"
-
-
-def stamps(folder):
-    """{file name: time stamp} of every study file in a corner's folder, for the Liberty's record."""
-    found = {}
-    for path in sorted(Path(folder).glob("*.json")):
-        try:
-            found[path.name] = json.loads(path.read_text()).get("written")
-        except (OSError, ValueError, AttributeError):
-            found[path.name] = None
-    return found
-
-
-def read_study(path, cell, corner):
-    """A study file that a bench judges: it must be readable, of this cell and corner, and no
-    older than the file the Liberty of its build was made from. A fault's build may remake it
-    later, so a newer file is taken."""
-    path = Path(path)
-    try:
-        summary = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyFileError(f"{path}: the study file can't be read ({error.strerror})") from None
-    except ValueError as error:
-        raise StudyFileError(f"{path}: not a study file ({error})") from None
-    if not isinstance(summary, dict):
-        raise StudyFileError(f"{path}: not a study file (it holds no object)")
-    if summary.get("cell") != cell:
-        raise StudyFileError(f"{path} is the study of {summary.get('cell')!r}, not of {cell}")
-    if summary.get("corner") != corner:
-        raise StudyFileError(f"{path} is a study at corner {summary.get('corner')!r}, not at {corner}")
-    written = _when(summary.get("written"), str(path))
-
-    # against the Liberty build's record
-    record = record_path(path, corner)
-    try:
-        studies = json.loads(record.read_text())["studies"]
-        recorded = studies[path.name]
-    except OSError as error:
-        raise StudyFileError(f"{record}: the Liberty build's record can't be read ({error.strerror}), "
-                             f"so {path} can't be dated against it") from None
-    except (ValueError, KeyError, TypeError):
-        raise StudyFileError(f"{record} does not record {path.name} among the study files its Liberty "
-                             "was built from") from None
-    if written < _when(recorded, f"{record}'s entry for {path.name}"):
-        raise StudyFileError(f"{path} (written {summary['written']}) is older than the study file that "
-                             f"{record.parent}'s Liberty was built from ({recorded})")
-    return summary
+from foldscan.studyfile import StudyFileError
 
 
 # figures of the study's own methods
@@ -216,6 +144,15 @@ def simulated(summary, config, cell):
     return names + ["model_slope", "model_pz", "model_known" if cell.multi_node else "cint_known"]
 
 
+def tie_hold(found, vm, tolerance):
+    """Refuse a study of another hold loop: the .pz op, started at the study's V_M, must settle
+    within the study's own tolerance of it."""
+    if "pz" in found and not abs(found["pz"]["op"] - vm) <= tolerance:
+        raise StudyFileError(f"the hold loop's operating point on this netlist is {found['pz']['op']:.7f} V and "
+                             f"the study's V_M is {vm:.7f} V: they differ by more than {tolerance:g} V, so the "
+                             "study file is of another circuit")
+
+
 def hold(setup, config, summary, n_workers=None):
     """The static latch's storage loop in hold: direct tau, .pz, the DC slope and the known
     capacitor simulated here, against the study's model and methods."""
@@ -239,12 +176,20 @@ def hold(setup, config, summary, n_workers=None):
                                      if key not in ("direct", "pz", "known", "model")}), errors
     tau, check_load, vin = config["tau"], config["model"]["check_load"], storage.VIN
     point = {"vm": vm}
-    jobs = [("direct", lambda: expfit.direct(setup, {vin: point}, levels, {vin: model}, tau)),
-            ("pz", lambda: admittance.pz(setup, vin, entry, check_load, config["model"])),
+
+    def pz():
+        # an op away from V_M still gives the level that ties the study to this netlist
+        try:
+            return admittance.pz(setup, vin, entry, check_load, config["model"])
+        except admittance.OpError as error:
+            return {"op": error.level, "error": f"OpError: {error}"}
+
+    jobs = [("direct", lambda: expfit.direct(setup, {vin: point}, levels, {vin: model}, tau)), ("pz", pz),
             ("slopes", lambda: admittance.slopes(setup, {vin: entry["vm"]}, config["model"]["slope_delta"])),
             ("known", lambda: expfit.known(setup, vin, point, levels, model, check_load, config["cint"]["known"],
                                            tau))]
     found = parts(jobs, n_workers, f"{setup.cell.name} hold bench", errors)
+    tie_hold(found, vm, config["model"]["pz_op"])
 
     # the study's summary with this bench's runs in place of its own
     judged = {key: value for key, value in summary.items() if key not in ("direct", "pz", "known")}

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from foldscan import bench, cells, compare, kit, ngspice, pending, study
+from foldscan import bench, cells, compare, kit, ngspice, pending, study, studyfile
 from foldscan.measure import MeasureError
 
 USAGE = """foldscan study | liberty | attrs | bench | report | pending | mtbf
@@ -132,7 +132,7 @@ def run_study(args):
     studies = [study.CellStudy(ngspice.own_setup(table[name], corner, args.build), config) for name in names]
     failed = 0
     for summary in study.run(studies, args.jobs):
-        path = study.write(summary, args.build)
+        path = studyfile.write(summary, args.build)
         print(f"{summary['cell']}: {path}")
         print_needed(summary)
         for step, reason in summary["errors"].items():
@@ -163,7 +163,7 @@ def run_skew(cell, corner, config, build, jobs):
 
     setup = ngspice.own_setup(cell, corner, build)
     summary = latch_study.run(setup, config, jobs)
-    path = study.write(summary, build, f"{cell.name}_skew")
+    path = studyfile.write(summary, build, f"{cell.name}_skew")
     print(f"{cell.name} (skew): {path}")
     for key, reason in summary["errors"].items():
         print(f"  sweep {key} failed: {reason}", file=sys.stderr)
@@ -183,7 +183,7 @@ def run_hold(cell, hold, corner, config, build):
     except Exception as error:  # reported, never a default
         print(f"{cell.name} (hold) failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    path = study.write(summary, build, f"{cell.name}_hold")
+    path = studyfile.write(summary, build, f"{cell.name}_hold")
     print(f"{cell.name} (hold): {path}")
     return 0
 
@@ -193,8 +193,8 @@ def run_bench(args):
     cell = cells.cell(args.cell)
     setup = ngspice.signoff_setup(cell, os.environ)
     try:
-        summary = bench.read_study(args.study, cell.name, setup.corner.name)
-    except bench.StudyFileError as error:
+        summary = studyfile.read_study(args.study, cell.name, setup.corner.name)
+    except studyfile.StudyFileError as error:
         print(f"foldscan bench: {error}", file=sys.stderr)
         return 2
     try:
@@ -206,7 +206,7 @@ def run_bench(args):
             figures, errors = bench.hold(setup, config, summary, args.jobs)
         else:
             figures, errors = bench.schmitt(setup, config, summary, args.jobs)
-    except bench.StudyFileError as error:
+    except studyfile.StudyFileError as error:
         print(f"foldscan bench: {args.study}: {error}", file=sys.stderr)
         return 2
     for name, value in figures:

@@ -1,9 +1,7 @@
 """Schmitt trigger study"""
 
-import json
 import time
 import tomllib
-from pathlib import Path
 
 from foldscan import ROOT, admittance, cint, expfit, hyst, inversion, loopgain, newton, pool, storage
 from foldscan import map as dcmap
@@ -240,16 +238,6 @@ def run(studies, n_workers=None):
             else:
                 done[id(study)].add(step)
     return [study.summary() for study in studies]
-
-
-def write(summary, build, name=None):
-    """BUILD/study/CORNER/NAME.json (NAME: the cell's), stamped with the time it is written."""
-    from foldscan.bench import stamp
-
-    path = Path(build) / "study" / summary["corner"] / f"{name or summary['cell']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({**summary, "written": stamp()}, indent=1))
-    return path
 
 
 def hold_loop(setup, config):

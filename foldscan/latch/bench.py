@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 
 from foldscan import pool
-from foldscan.bench import StudyFileError
+from foldscan.studyfile import StudyFileError
 from foldscan.latch import dynamic, fits, skew, study
 from foldscan.measure import MeasureError
 
@@ -35,8 +35,9 @@ class Bench:
 
     @property
     def meas_at(self):
-        """The load and direction whose process carries the .meas run."""
-        return self.loads[0], self.directions[0]
+        """The (load, direction) of every process that carries a .meas run: the first load, each
+        D direction."""
+        return [(self.loads[0], direction) for direction in self.directions]
 
     @property
     def meas_in_checks(self):
@@ -110,6 +111,41 @@ def reference(bench, summary, name, direction):
     return found
 
 
+def nearest_skew(bench, summary, name, direction):
+    """The least |T - Tc| of the runs that the study's fits of a sweep used."""
+    path = ("sweeps", name, direction)
+    lists = [lookup(summary, *path, "fit", "used")] if bench.mode == "dynamic" else \
+        [lookup(summary, *path, "fits", side, "used") for side in fits.SIDES]
+    if not all(isinstance(used, list) for used in lists) or not any(lists):
+        raise StudyFileError(f"the study file's {'/'.join(path)} names no fitted skews")
+    used = [delta for listed in lists for delta in listed]
+    if any(isinstance(delta, bool) or not isinstance(delta, (int, float)) or not delta > 0 for delta in used):
+        raise StudyFileError(f"the study file's {'/'.join(path)} has a fitted skew that is not a positive number")
+    return float(min(used))
+
+
+def tie(bench, summary, results, errors):
+    """Refuse a study file made on another netlist or load: the bench's own Tc must lie within the
+    nearest fitted skew of the study's, so that every fitted point stays on its side."""
+    for (kind, load, direction), result in results.items():
+        if kind not in ("check", "meas") or not isinstance(result, dict):
+            continue
+        name = fits.load_name(load)
+        try:
+            ref = reference(bench, summary, name, direction)
+            bound = nearest_skew(bench, summary, name, direction)
+        except StudyFileError as error:
+            errors[f"tie {process_name(load, direction)}"] = f"Tc not compared with the study's: {error}"
+            continue
+        own, theirs = result["tc"], ref["tc"]
+        if not isinstance(theirs, (int, float)) or not math.isfinite(theirs):
+            raise StudyFileError(f"the study file's Tc at {name}/{direction} is {theirs!r}, not a number")
+        if not abs(own - theirs) <= bound:
+            raise StudyFileError(f"Tc of this netlist at {name}/{direction} is {own!r} s and the study's is "
+                                 f"{theirs!r} s: they differ by more than the nearest fitted skew ({bound:g} s), "
+                                 "so the study file is of another load or circuit")
+
+
 def characterised(bench, summary):
     """{load: per_load(...)} of the study's sweeps at the characterised loads, for the load curves."""
     found = {}
@@ -163,12 +199,12 @@ def jobs(bench, setup, summary):
     the unseen load."""
     found = []
     if bench.meas_only:
-        load, direction = bench.meas_at
-        return [(("meas", load, direction), lambda: check_process(bench, setup, load, direction, False, True))]
+        return [(("meas", load, direction), lambda load=load, direction=direction:
+                 check_process(bench, setup, load, direction, False, True)) for load, direction in bench.meas_at]
     for load in bench.loads:
         for direction in bench.directions:
             checks = judgeable(bench, summary, load, direction)
-            meas = bench.meas_in_checks and (load, direction) == bench.meas_at
+            meas = bench.meas_in_checks and (load, direction) in bench.meas_at
             if checks or meas:
                 found.append((("check", load, direction), lambda load=load, direction=direction, checks=checks,
                               meas=meas: check_process(bench, setup, load, direction, checks, meas)))
@@ -189,18 +225,25 @@ def process_name(load, direction):
 
 
 def tr_meas(bench, results, errors, details):
-    """tr of the .meas run against the deck's .meas, in %."""
-    result = results.get(("meas" if bench.meas_only else "check", *bench.meas_at))
-    if result is None:
-        errors["tr_meas"] = "MeasureError: the process of the .meas run did not run"
-    if result is None or isinstance(result, Exception):
-        return math.inf
-    try:
-        details["meas"] = skew.meas_check(result["runs"], result["found"], result["log"])
-    except MeasureError as error:
-        errors["tr_meas"] = reason(error)
-        return math.inf
-    return details["meas"]["pct"]
+    """tr of each .meas run against the deck's .meas, in %; the worst of the D directions."""
+    worst = []
+    for load, direction in bench.meas_at:
+        name = process_name(load, direction)
+        result = results.get(("meas" if bench.meas_only else "check", load, direction))
+        if result is None:
+            errors[f"tr_meas {name}"] = "MeasureError: the process of the .meas run did not run"
+        if result is None or isinstance(result, Exception):
+            worst.append(math.inf)
+            continue
+        try:
+            found = skew.meas_check(result["runs"], result["found"], result["log"])
+        except MeasureError as error:
+            errors[f"tr_meas {name}"] = reason(error)
+            worst.append(math.inf)
+            continue
+        details.setdefault("meas", {})[name] = found
+        worst.append(found["pct"])
+    return fits.worst(worst)
 
 
 def tr_predict(bench, summary, results, errors, details):
@@ -261,11 +304,12 @@ def load_predict(bench, summary, results, errors, details):
 def assemble(bench, summary, results):
     """The figures the rows read, the errors and the details, from the study file and the
     processes' results ({(kind, load, direction): result or exception}); a value that is
-    missing or failed is inf."""
+    missing or failed is inf. A study file of another netlist is refused."""
     errors, details = {}, {}
     for (_, load, direction), result in results.items():
         if isinstance(result, Exception):
             errors[process_name(load, direction)] = reason(result)
+    tie(bench, summary, results, errors)
     if bench.meas_only:
         return [("tr_meas", tr_meas(bench, results, errors, details))], errors, details
 

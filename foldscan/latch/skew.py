@@ -371,7 +371,9 @@ def analyse(runs, data, log, vdd, direction, closing, settings, thresholds=(RISI
 
 def meas_check(runs, found, log):
     """tr of the .meas run by these thresholds against the deck's own .meas (%)."""
-    run = next(run for run in runs if run.meas)
+    run = next((run for run in runs if run.meas), None)
+    if run is None:
+        raise MeasureError("the process ran no .meas run")
     trmeas, tr = printed(log, "trmeas"), found[run.raw].tr
     if not (math.isfinite(tr) and trmeas > 0):
         raise MeasureError(f"the .meas run ended {found[run.raw].region}: no tr to compare")

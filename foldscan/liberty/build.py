@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from foldscan import ROOT, bench, cells, kit, ngspice, pool
+from foldscan import ROOT, cells, kit, ngspice, pool, studyfile
 from foldscan.liberty import arcs, attributes, constraint, nldm, power, stimuli, verilog, writer
 from foldscan.measure import MeasureError
 
@@ -304,6 +304,6 @@ def run(corner_name, names, build, n_workers=None, config=None):
     if sample in libcells:
         name = library_name(sample, header)
         write_library(out / "sample" / f"{name}.lib", name, header, [libcells[sample]], generator)
-    summary["studies"] = bench.stamps(study_folder)
+    summary["studies"] = studyfile.stamps(study_folder)
     (out / "liberty.json").write_text(json.dumps(summary, indent=1))
     return summary

@@ -89,6 +89,13 @@ def test_fit_point_band_past_the_sweep_fails():
 
 
 # single node by hand
+@pytest.mark.parametrize("scale", [1.0, 1e9])
+def test_slope_at_zero_of_a_constant_numerator(scale):
+    # H(s) = g / (1 + s tau): dH/ds at 0 is -g tau
+    g, tau = 2e-5, 40e-12
+    model = admittance.Rational(np.array([g]), np.array([1.0, tau * scale]), scale)
+    assert model.slope_at_zero() == pytest.approx(-g * tau, rel=1e-12)
+
 
 @pytest.mark.parametrize("cl", LOADS, ids=LOAD_IDS)
 def test_single_node_tau_by_hand(cl):

@@ -219,6 +219,18 @@ def test_inverse_by_hand(level, expected):
     assert dynamic.inverse(LINE_X, LINE_OUT, level) == pytest.approx(expected, abs=1e-12)
 
 
+def test_inverse_at_a_sample_exactly_at_the_level():
+    # the last sample sits at the level; a level just under it is not passed
+    x, out = [0.0, 0.1, 0.2], [1.8, 1.2, 0.9]
+    assert dynamic.inverse(x, out, 0.9) == 0.2
+    with pytest.raises(MeasureError, match="does not pass"):
+        dynamic.inverse(x, out, 0.9 - 1e-9)
+
+
+def test_inverse_on_a_plateau_at_the_level_takes_its_first_sample():
+    assert dynamic.inverse([0.0, 0.1, 0.2, 0.3], [1.8, 0.9, 0.9, 0.0], 0.9) == 0.1
+
+
 @pytest.mark.parametrize("level", [-0.1, 1.9])
 def test_inverse_of_a_level_not_passed_fails(level):
     with pytest.raises(MeasureError, match="does not pass"):

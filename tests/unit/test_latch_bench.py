@@ -11,6 +11,7 @@ from foldscan import study as cell_study
 from foldscan.latch import bench, dynamic, skew
 from foldscan.latch import study as latch_study
 from foldscan.measure import MeasureError
+from foldscan.studyfile import StudyFileError
 
 PS = 1e-12
 SETTINGS = {"tclose": 1e-9, "run_after": 5e-9, "delta_max": 1e-12, "delta_min": 1e-20, "per_decade": 2,
@@ -40,15 +41,16 @@ def latch(meas_only=False, unseen=UNSEEN):
     return bench.Bench("foldscan_dlatch", "latch", LOADS, unseen, ["rise", "fall"], SETTINGS, True, meas_only)
 
 
-def process(shares=None, meas=False, t_run=5e-9):
-    """A check process's result on the laws; shares: {(side, delta): error as a share of the allowance}."""
+def process(shares=None, meas=False, t_run=5e-9, meas_off=1.002):
+    """A check process's result on the laws; shares: {(side, delta): error as a share of the allowance};
+    the deck's .meas prints meas_off times the Python tr."""
     runs = [run for run in skew.plan(SETTINGS) if run.kind == "check" or (meas and run.meas)]
     found, log = {}, "tc = 1e-11\n"
     for run in runs:
         tr = off_by(law(run.side, run.delta), (shares or {}).get((run.side, run.delta), 0.0))
         found[run.raw] = skew.Outcome("taken" if run.side == "right" else "kept", tr, t_run)
         if run.meas:
-            log += f"trmeas = {tr * 1.002!r}\n"
+            log += f"trmeas = {tr * meas_off!r}\n"
     return {"tc": 1e-11, "runs": runs, "found": found, "log": log, "seconds": 1.0}
 
 
@@ -232,24 +234,115 @@ def test_a_process_that_did_not_run(summary):
 
 
 # tr_meas
-def test_meas_only(summary):
-    found = {("meas", 1e-15, "rise"): process(meas=True)}
-    figures, errors = figures_of(latch(meas_only=True), summary, found)
-    assert figures == {"tr_meas": pytest.approx(100 * (1 / 1.002 - 1) * -1, rel=1e-9)} and errors == {}
+def meas_results(rise=1.002, fall=1.002):
+    return {("meas", 1e-15, "rise"): process(meas=True, meas_off=rise),
+            ("meas", 1e-15, "fall"): process(meas=True, meas_off=fall)}
+
+
+@pytest.mark.parametrize("rise, fall", [(1.002, 0.995), (0.995, 1.002)])
+def test_meas_only_takes_the_worst_direction(summary, rise, fall):
+    # |1/0.995 - 1| = 0.5025 % against |1/1.002 - 1| = 0.1996 %
+    figures, errors = figures_of(latch(meas_only=True), summary, meas_results(rise, fall))
+    assert figures == {"tr_meas": pytest.approx(100 * (1 / 0.995 - 1), rel=1e-9)} and errors == {}
 
 
 @pytest.mark.parametrize("log, match", [("tc = 1e-11\n", "0 times"), ("tc = 1e-11\ntrmeas = soon\n", "soon")])
-def test_meas_missing_or_garbled(summary, log, match):
-    result = process(meas=True)
-    result["log"] = log
-    figures, errors = figures_of(latch(meas_only=True), summary, {("meas", 1e-15, "rise"): result})
-    assert figures == {"tr_meas": math.inf} and match in errors["tr_meas"]
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_meas_missing_or_garbled(summary, log, match, direction):
+    found = meas_results()
+    found[("meas", 1e-15, direction)]["log"] = log
+    figures, errors = figures_of(latch(meas_only=True), summary, found)
+    assert figures == {"tr_meas": math.inf} and match in errors[f"tr_meas 1f/{direction}"]
+
+
+def test_meas_of_one_direction_that_did_not_run(summary):
+    found = meas_results()
+    del found[("meas", 1e-15, "fall")]
+    figures, errors = figures_of(latch(meas_only=True), summary, found)
+    assert figures == {"tr_meas": math.inf} and "did not run" in errors["tr_meas 1f/fall"]
 
 
 def test_meas_only_needs_no_study_sweep(summary):
     del summary["sweeps"]
-    figures, errors = figures_of(latch(meas_only=True), summary, {("meas", 1e-15, "rise"): process(meas=True)})
-    assert math.isfinite(figures["tr_meas"]) and errors == {}
+    figures, errors = figures_of(latch(meas_only=True), summary, meas_results())
+    assert math.isfinite(figures["tr_meas"])
+    assert set(errors) == {"tie 1f/rise", "tie 1f/fall"} and "not compared" in errors["tie 1f/rise"]
+
+
+# a study file tied to the bench's netlist by Tc
+def moved(process_, tc):
+    process_["tc"] = tc
+    return process_
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_study_tc_just_past_the_nearest_fitted_skew_is_refused(summary, sign):
+    # the case's fits reach 1e-18 s on the right and 3.16e-18 s on the left of Tc = 1e-11 s
+    found = results()
+    found[("check", 4e-15, "fall")] = moved(process(), 1e-11 + sign * 1.01e-18)
+    with pytest.raises(StudyFileError, match=r"Tc of this netlist at 4f/fall .* nearest fitted skew \(1e-18 s\)"):
+        figures_of(latch(), summary, found)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_study_tc_just_inside_the_nearest_fitted_skew_is_accepted(summary, sign):
+    found = results()
+    found[("check", 4e-15, "fall")] = moved(process(), 1e-11 + sign * 0.99e-18)
+    figures, errors = figures_of(latch(), summary, found)
+    assert figures["tr_predict"] == pytest.approx(0.0, abs=1e-9) and errors == {}
+
+
+@pytest.mark.parametrize("right, left", [(1e-18, 3e-18), (3e-18, 1e-18)])
+def test_the_bound_is_the_least_fitted_skew_of_either_side(summary, right, left):
+    for sweep in summary["sweeps"]["1f"].values():
+        sweep["fits"]["right"]["used"][-1], sweep["fits"]["left"]["used"][-1] = right, left
+    found = results()
+    found[("check", 1e-15, "rise")] = moved(process(), 1e-11 + 2e-18)
+    with pytest.raises(StudyFileError, match=r"\(1e-18 s\)"):
+        figures_of(latch(), summary, found)
+
+
+def test_a_meas_process_ties_its_study_too(summary):
+    found = meas_results()
+    found[("meas", 1e-15, "fall")]["tc"] = 1.1e-11
+    with pytest.raises(StudyFileError, match="1f/fall"):
+        figures_of(latch(meas_only=True), summary, found)
+
+
+@pytest.mark.parametrize("used", [None, [1e-16, -1e-18], [1e-16, "soon"]])
+def test_a_study_without_fitted_skews_is_not_tied(summary, used):
+    summary["sweeps"]["1f"]["rise"]["fits"]["left"]["used"] = used
+    figures, errors = figures_of(latch(), summary, results())
+    assert "not compared" in errors["tie 1f/rise"]
+
+
+def test_a_side_without_a_window_leaves_the_other_side_s_bound(summary):
+    fitted = summary["sweeps"]["1f"]["rise"]["fits"]
+    fitted["left"]["used"] = []
+    found = results()
+    found[("check", 1e-15, "rise")] = moved(process(), 1e-11 + 2e-18)
+    with pytest.raises(StudyFileError, match=r"\(1e-18 s\)"):
+        figures_of(latch(), summary, found)
+    fitted["right"]["used"] = []
+    assert "names no fitted skews" in figures_of(latch(), summary, results())[1]["tie 1f/rise"]
+
+
+@pytest.mark.parametrize("offset, refused", [(0.99e-14, False), (1.01e-14, True)])
+def test_a_dynamic_study_is_tied_by_tc2(offset, refused):
+    found = {("check", DYNAMIC_LOAD, "rise"): moved(dynamic_process(meas=True), 70 * PS + offset),
+             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(meas=True)}
+    if refused:
+        with pytest.raises(StudyFileError, match="3.42157f/rise"):
+            figures_of(dynamic_bench(), dynamic_summary(), found)
+    else:
+        assert figures_of(dynamic_bench(), dynamic_summary(), found)[1] == {}
+
+
+def test_a_process_without_its_meas_run(summary):
+    found = meas_results()
+    found[("meas", 1e-15, "rise")] = process(meas=False)
+    figures, errors = figures_of(latch(meas_only=True), summary, found)
+    assert figures == {"tr_meas": math.inf} and "no .meas run" in errors["tr_meas 1f/rise"]
 
 
 # the dynamic latch and the flop
@@ -261,19 +354,20 @@ A, TAU = 20 * PS, 80 * PS
 
 
 def dynamic_summary():
-    sweep = {"tc2": 70 * PS, "a": A, "tau": TAU, "fit_limit": 1e-14, "tr0": 50 * PS, "tau_guess": TAU}
+    sweep = {"tc2": 70 * PS, "a": A, "tau": TAU, "fit_limit": 1e-14, "tr0": 50 * PS, "tau_guess": TAU,
+             "fit": {"used": [1e-12, 1e-13, 1e-14]}}
     return {"cell": "foldscan_dlatchdyn", "mode": "dynamic", "errors": {},
             "sweeps": {"3.42157f": {"rise": dict(sweep), "fall": dict(sweep)}}, "figures": {"tc_agree": 0.04}}
 
 
-def dynamic_process(share=0.0, meas=False):
+def dynamic_process(share=0.0, meas=False, meas_off=1.0):
     runs = [run for run in dynamic.plan(DYNAMIC_SETTINGS) if run.kind == "check" or (meas and run.meas)]
     found, log = {}, "tc1 = 2e-11\ntc2 = 7e-11\n"
     for run in runs:
         tr = off_by(TAU * math.log(A / run.offset), share if run.offset == 7.5e-14 else 0.0)
         found[run.raw] = skew.Outcome("taken", tr, 5e-9)
         if run.meas:
-            log += f"trmeas = {tr!r}\n"
+            log += f"trmeas = {tr * meas_off!r}\n"
     return {"tc": 70 * PS, "runs": runs, "found": found, "log": log, "seconds": 1.0}
 
 
@@ -285,7 +379,7 @@ def dynamic_bench(meas_only=False):
 @pytest.mark.parametrize("rise, fall", [(0.2, 0.5), (0.5, 0.2)])
 def test_dynamic_figures_by_hand(rise, fall):
     found = {("check", DYNAMIC_LOAD, "rise"): dynamic_process(rise, meas=True),
-             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(fall)}
+             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(fall, meas=True)}
     figures, errors = figures_of(dynamic_bench(), dynamic_summary(), found)
     assert list(figures) == ["tr_predict", "tr_meas", "tc_agree"]
     assert figures["tr_predict"] == pytest.approx(0.5, rel=1e-9)
@@ -298,7 +392,7 @@ def test_dynamic_study_missing_a_key(key):
     summary = dynamic_summary()
     del summary["sweeps"]["3.42157f"]["fall"][key]
     found = {("check", DYNAMIC_LOAD, "rise"): dynamic_process(meas=True),
-             ("check", DYNAMIC_LOAD, "fall"): dynamic_process()}
+             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(meas=True)}
     figures, errors = figures_of(dynamic_bench(), summary, found)
     assert figures["tr_predict"] == math.inf and math.isfinite(figures["tr_meas"])
     assert f"sweeps/3.42157f/fall/{key}" in errors["study 3.42157f/fall"]
@@ -306,7 +400,7 @@ def test_dynamic_study_missing_a_key(key):
 
 def test_dynamic_meas_in_a_failed_process():
     found = {("check", DYNAMIC_LOAD, "rise"): ngspice.NgspiceError("deck.sp: ngspice exited with 1"),
-             ("check", DYNAMIC_LOAD, "fall"): dynamic_process()}
+             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(meas=True)}
     figures, errors = figures_of(dynamic_bench(), dynamic_summary(), found)
     assert figures["tr_predict"] == figures["tr_meas"] == math.inf
     assert "NgspiceError" in errors["3.42157f/rise"]
@@ -316,7 +410,7 @@ def test_dynamic_study_without_tc_agree():
     summary = dynamic_summary()
     del summary["figures"]["tc_agree"]
     found = {("check", DYNAMIC_LOAD, "rise"): dynamic_process(meas=True),
-             ("check", DYNAMIC_LOAD, "fall"): dynamic_process()}
+             ("check", DYNAMIC_LOAD, "fall"): dynamic_process(meas=True)}
     figures, errors = figures_of(dynamic_bench(), summary, found)
     assert figures["tc_agree"] == math.inf and "figures/tc_agree" in errors["study figures/tc_agree"]
 
@@ -334,7 +428,7 @@ def flop_summary(summary):
 
 def test_flop_figures_by_hand(summary):
     found = {("check", 1e-15, "rise"): process({("left", 5.6e-15): 0.4}, meas=True),
-             ("check", 1e-15, "fall"): process()}
+             ("check", 1e-15, "fall"): process(meas=True)}
     figures, errors = figures_of(flop_bench(), flop_summary(summary), found)
     assert list(figures) == ["tr_predict", "tr_meas", "slave_tau"]
     assert figures["tr_predict"] == pytest.approx(0.4, rel=1e-9)
@@ -345,7 +439,7 @@ def test_flop_figures_by_hand(summary):
 def test_flop_master_sweep_recorded_as_failed(summary):
     flop = flop_summary(summary)
     flop["errors"]["master 1f/fall"] = "MeasureError: no"
-    found = {("check", 1e-15, "rise"): process(meas=True), ("check", 1e-15, "fall"): process()}
+    found = {("check", 1e-15, "rise"): process(meas=True), ("check", 1e-15, "fall"): process(meas=True)}
     figures, errors = figures_of(flop_bench(), flop, found)
     assert figures["tr_predict"] == math.inf and "master 1f/fall as failed" in errors["study 1f/fall"]
 
@@ -400,18 +494,18 @@ def test_no_process_for_a_sweep_the_study_lacks(summary, calls):
     assert ("check", 4e-15, "rise") not in keys and len(keys) == 5
 
 
-def test_meas_only_is_one_process(summary, calls):
-    assert run_jobs(latch(meas_only=True), summary) == [("meas", 1e-15, "rise")]
-    assert calls == [("check", 1e-15, "rise", False, True)]
+def test_meas_only_is_one_process_a_direction(summary, calls):
+    assert run_jobs(latch(meas_only=True), summary) == [("meas", 1e-15, "rise"), ("meas", 1e-15, "fall")]
+    assert calls == [("check", 1e-15, "rise", False, True), ("check", 1e-15, "fall", False, True)]
 
 
-def test_dynamic_meas_rides_in_the_first_process(calls):
+def test_dynamic_meas_rides_in_the_first_load_s_processes(calls):
     run_jobs(dynamic_bench(), dynamic_summary())
-    assert calls == [("check", DYNAMIC_LOAD, "rise", True, True), ("check", DYNAMIC_LOAD, "fall", True, False)]
+    assert calls == [("check", DYNAMIC_LOAD, "rise", True, True), ("check", DYNAMIC_LOAD, "fall", True, True)]
 
 
 def test_dynamic_meas_runs_where_the_study_sweep_is_missing(calls):
     summary = dynamic_summary()
     del summary["sweeps"]["3.42157f"]["rise"]
     run_jobs(dynamic_bench(), summary)
-    assert calls == [("check", DYNAMIC_LOAD, "rise", False, True), ("check", DYNAMIC_LOAD, "fall", True, False)]
+    assert calls == [("check", DYNAMIC_LOAD, "rise", False, True), ("check", DYNAMIC_LOAD, "fall", True, True)]

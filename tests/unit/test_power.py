@@ -1,6 +1,5 @@
 """Pin capacitance, leakage and internal power"""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -363,8 +362,9 @@ def test_energy_by_hand_is_c_v_squared():
     tau = 0.05 * NS
     current = -np.where(t >= 1 * NS, 10 * FF * VDD / tau * np.exp(-(t - 1 * NS) / tau), 0.0)
     found = power.drawn({"time": t, "i(vdd)": current}, {"vdd": VDD}, 0.5 * NS, 3.9 * NS)
-    assert found == pytest.approx(10 * FF * VDD ** 2, rel=1e-3)
-    assert math.isclose(found - 10 * FF * VDD ** 2, 0.0, abs_tol=0.05 * FF)
+
+    # the trapezoid over the current's step at 1 ns adds half a sample, dt / (2 tau) = 1e-3
+    assert found == pytest.approx(10 * FF * VDD ** 2 * (1 + 0.1e-12 / (2 * tau)), rel=1e-5)
 
 
 # Tables from the jobs' supply energies

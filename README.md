@@ -101,8 +101,9 @@ pytest. All are served by PyPI under those names.
                              leakage, internal power), attributes.py (metastability), writer.py,
                              verilog.py, check.py (liberty_attrs), build.py (jobs and files)
                compare.py    the tau gates at the unseen Vin, vm_spread, the model's figures
-               bench.py      the study file under a bench (dated against the Liberty), the Schmitt
-                             triggers' and the hold loop's benches; latch/bench.py the latches'
+               studyfile.py  study files: writing, time stamps, reading under a bench (dated
+                             against the Liberty)
+               bench.py      the Schmitt triggers' and the hold loop's benches; latch/bench.py the latches'
                pending.py    reads signoff/pending; an accuracy gate never stands there
                study.py      the steps in order over the cells; cli.py the commands
                report/       markdown and PNGs, one module a step
@@ -167,7 +168,8 @@ the old level is kept), Delta T from 1 ps down to 1e-24 s, and the check skews b
 them. The control language passes numbers on with six digits, so the skew travels as
 three six-digit parts. tr runs from the clock's 50 % point to the output's last crossing
 of 90 % of VDD (rising) or 10 % (falling), and the deck's `.meas` takes one run's tr again
-with those thresholds written in the deck (row tr_meas).
+with those thresholds written in the deck, at the first load in each D direction (row
+tr_meas, the worse of the two).
 
 Each run falls in a region: metastable (tr above tr0 plus twice the tau that the list's
 median gain gives), normal, no change, censored (ended between the thresholds), or the
@@ -311,15 +313,22 @@ printed from the file as the study found them.
 | schmittloop | as above, the known 2 fF recovered through the model at 10 fF | as above, with loopgain_product |
 | dlatchhold | the same four at the hold loop's one point | the same, for the hold loop |
 | dlatchskew, dlxtp1skew | at each characterised load and D direction, the bisection for Tc and the check skews of both sides; foldscan_dlatch's whole 15 fF sweep in both directions | the side fits, floors, tr0 and tau_guess the checks are judged by; model_tau, load_moves, the load curves |
-| dlatchmeas, dlxtp1meas | the bisection and the one `.meas` run of the first load's first D direction | - |
-| dlatchdynskew | the bisections for TC1 and TC2 and the region-3 check skews, with the `.meas` run in the first process | A and tau of each direction; tc_agree |
-| dfrtp1skew | the master's bisection and check skews, with the `.meas` run in the first process | the master's fits; slave_tau |
+| dlatchmeas, dlxtp1meas | the bisection and the `.meas` run of the first load, in each D direction | - |
+| dlatchdynskew | the bisections for TC1 and TC2 and the region-3 check skews, with a `.meas` run in each D direction | A and tau of each direction; tc_agree |
+| dfrtp1skew | the master's bisection and check skews, with a `.meas` run in each D direction of the first load | the master's fits; slave_tau |
 
 Each check run of a skew bench is judged against the study's sweep of the same load and
 direction, by the same function that judges the study's own check skews: the side's fit,
 the limit of 100 times the floor, and tr0 and tau_guess for its region. The bench's Tc is
 its own, found with the study's window and step count. A study file that lacks a sweep or
 a value the judgement needs gives inf for the figure.
+
+A study file must have been made on the netlist that signoff simulates. A skew bench
+refuses one whose Tc (TC2 for the dynamic latch) at any load and direction it bisects
+lies further from its own than the study's nearest fitted skew, the least Delta T that
+the sweep's fits used (1e-21 to 3e-20 s on foldscan_dlatch), because a fitted point would then
+change sides. The hold bench refuses a study whose V_M lies further than the study's own
+`pz_op` (1 uV) from the operating point that its `.pz` run settles to from that V_M.
 
 A bench fails with exit status 2 and a message naming the file when the study file is
 missing, unreadable, of another cell or corner, or older than the one the Liberty of its
