@@ -270,10 +270,16 @@ bound, and low is cost or clarity.
        over the swept skews. Extrapolated from the deepest run (about 1.4 ns) to 5 ns,
        8 % in tau is a factor of about 1,500 in MTBF.
      - high
-     - Every latching cell gets its hold loop's small-signal model at each load, and past
-       the deepest run the window is carried toward the model's tau (DR18). Not built.
-     - ``plan:latch:hold_models`` on ``signoff/pending``.
-     - open
+     - Every latching cell has its hold loop's small-signal model at each load: the kit
+       cells' loops (``hold_nodes`` in ``cells/cells.toml``) are made cells of their own
+       with the storage node forced and the load on Q. The Liberty's
+       ``metastability_tau_K`` is the model's tau, and past the deepest run the window is
+       carried toward it (DR18).
+     - Rows ``model_pz_dlxtp_1`` and ``model_pz_dfrtp_1`` (``.pz`` simulated again under
+       signoff), ``model_pz_dlatchhold``; the report's local-slope plots;
+       ``tests/unit/test_latch_bench.py`` (model_pz), ``tests/unit/test_flop.py``
+       (``loop_setup``).
+     - fixed
    * - DR16
      - CI is over its working limit before the corners. The 2-core runs took 43.7 and
        51.3 of 60 minutes, because every bench ran its cell's whole study again under a
@@ -305,10 +311,20 @@ bound, and low is cost or clarity.
        so interpolating at anchors is about 3 tau off between loads.
      - high
      - Each side's deepest slope is carried toward the model's tau at the rate of the
-       slowest stable pole, checked past the floor by restarted runs, and ln W is
-       interpolated at common settling times. Not built.
-     - ``plan:latch:window_deep`` and ``plan:latch:window_unseen`` on
-       ``signoff/pending``.
+       slowest stable pole (``foldscan/latch/window.py``), and ``foldscan mtbf`` and the
+       Liberty use it past the deepest run. Restarted runs past the floor
+       (``foldscan/latch/restart.py``, by hand, every node moved along the step between
+       neighbouring runs) put it above their window at 2.5 ns by 10.6 % and 0.5 % on
+       foldscan_dlatch at 8.95 fF (D rise, right and left), and on dlxtp_1 by 3.9 % (0.5 fF,
+       D rise, right), 5.9 % and 237 % (23.4 fF, D rise, right and left) and 7.1 % (D fall,
+       right), against the 5 % that row window_deep allows. On foldscan_dlatch's right side
+       the restarted runs' slope stays 0.7 % under tau for two decades past the deepest run
+       and then equals the model's, so that side's bend is slower than any pole of the
+       model (its slowest stable root is 38 ps). The row is not built, and ln W at common
+       settling times is not built either.
+     - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
+       anchored window by hand), ``tests/unit/test_restart.py``; ``plan:latch:window_deep`` and
+       ``plan:latch:window_unseen`` on ``signoff/pending``.
      - open
    * - DR19
      - A side hidden by a buffered output still fails at long settling times. On dlxtp_1
@@ -316,7 +332,10 @@ bound, and low is cost or clarity.
        0.9 VDD only after about 1.96 ns of hang, so the sweeps never show that side and
        the published D-fall window is about half the real one.
      - medium
-     - A side's presence and hang are decided on the loop node. Not built.
+     - A side's presence and hang are decided on the loop node. Not built in the study.
+       The restarted runs decide each run's side on the loop node: on that side of
+       dlxtp_1 the output first crosses 0.9 VDD at a tr of 1571 ps, and its window at
+       2.5 ns (6.0e-37 s) is 4 % of the D-fall window that the Liberty counts.
      - ``plan:latch:hidden_side`` on ``signoff/pending``.
      - open
    * - M1
@@ -658,3 +677,11 @@ The count in B4 comes from a run of ``tests/unit`` with ``pytest.approx`` wrappe
 every call whose expected value was under 1e-9 in size and named no ``abs`` (130 lines in
 15 files). The mutants of B4 and B5 are those of the mutation draw on 346909c, applied one
 at a time and run under the tests of their module.
+
+The figures of DR15, DR18 and DR19 in the fix column come from ``python -m foldscan study``
+at tt on the commit that added ``foldscan/latch/window.py`` (the hold loop models, their
+``.pz`` and the anchors), from ``signoff run`` of both configurations on that build
+(model_pz 0.034 % for dlxtp_1 and 0.0065 % for dfrtp_1), and from ``python -m
+foldscan.latch.restart`` (``perturb = "blend"``) on the seven sides named, each against
+that study's anchors. The loop-node offset of the first restarts gave 9.1 %, 3.3 % and
+7.2 % on three of those sides.

@@ -26,6 +26,8 @@ class Cell:
     closing: str = ""  # the clock edge that closes a latch or flop: rise or fall
     slave_nodes: tuple = ()  # a flop's slave loop: the node to force, then its other loop nodes
     slave_hold: dict = field(default_factory=dict)  # pins that hold the slave closed
+    hold_nodes: tuple = ()  # a kit latch's (or a flop master's) hold loop: the node to force, then the others
+    hold_pins: dict = field(default_factory=dict)  # pins that hold that loop closed
     dont_use: bool = False
 
     @property
@@ -68,6 +70,7 @@ def load(path=ROOT / "cells/cells.toml"):
             entry["ports"] = tuple(entry["ports"])
             entry["loop_nodes"] = tuple(entry.get("loop_nodes", ()))
             entry["slave_nodes"] = tuple(entry.get("slave_nodes", ()))
+            entry["hold_nodes"] = tuple(entry.get("hold_nodes", ()))
             cells[name] = Cell(name=name, **entry)
         except (KeyError, TypeError) as error:
             raise ValueError(f"{path}: {name}: {error}") from None

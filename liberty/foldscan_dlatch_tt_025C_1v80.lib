@@ -1,12 +1,22 @@
-/* Written by `python -m foldscan liberty --corner tt` at git commit ab1f6c8 */
+/* Written by `python -m foldscan liberty --corner tt` at git commit fc9229e */
 /* from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's */
 /* Liberty sky130_fd_sc_hd__tt_025C_1v80. */
+/* A latch's metastability_tau_K and metastability_tau_s_K are its hold loop model's at load K; */
+/* metastability_t0_K sums the sides whose output shows a window, averaged over the D directions, */
+/* and T0 exp(-t / tau) holds within 1 % of that window from metastability_settle_K on. A side */
+/* whose buffered output never leaves its level over the sweep is not counted. */
+/* metastability_window_K is the side fits' window at tr0. */
 library ("foldscan_dlatch_tt_025C_1v80") {
     define(metastability_load_1, cell, float);
     define(metastability_load_2, cell, float);
     define(metastability_load_3, cell, float);
     define(metastability_load_4, cell, float);
     define(metastability_load_5, cell, float);
+    define(metastability_settle_1, cell, float);
+    define(metastability_settle_2, cell, float);
+    define(metastability_settle_3, cell, float);
+    define(metastability_settle_4, cell, float);
+    define(metastability_settle_5, cell, float);
     define(metastability_t0_1, cell, float);
     define(metastability_t0_2, cell, float);
     define(metastability_t0_3, cell, float);
@@ -17,6 +27,11 @@ library ("foldscan_dlatch_tt_025C_1v80") {
     define(metastability_tau_3, cell, float);
     define(metastability_tau_4, cell, float);
     define(metastability_tau_5, cell, float);
+    define(metastability_tau_s_1, cell, float);
+    define(metastability_tau_s_2, cell, float);
+    define(metastability_tau_s_3, cell, float);
+    define(metastability_tau_s_4, cell, float);
+    define(metastability_tau_s_5, cell, float);
     define(metastability_window_1, cell, float);
     define(metastability_window_2, cell, float);
     define(metastability_window_3, cell, float);
@@ -87,33 +102,43 @@ library ("foldscan_dlatch_tt_025C_1v80") {
     }
     cell ("foldscan_dlatch") {
         area : 0.0000000000;
-        metastability_load_1 : 0.0005000000;
-        metastability_tau_1 : 0.0308569085;
-        metastability_t0_1 : 0.0513786259;
-        metastability_window_1 : 0.0221852450;
-        metastability_load_2 : 0.0013079700;
-        metastability_tau_2 : 0.0341329656;
-        metastability_t0_2 : 0.0599395708;
-        metastability_window_2 : 0.0222486282;
-        metastability_load_3 : 0.0034215700;
-        metastability_tau_3 : 0.0408939445;
-        metastability_t0_3 : 0.0738280243;
-        metastability_window_3 : 0.0189755510;
-        metastability_load_4 : 0.0089506210;
-        metastability_tau_4 : 0.0535768280;
-        metastability_t0_4 : 0.1642288659;
-        metastability_window_4 : 0.0195847712;
-        metastability_load_5 : 0.0234142800;
-        metastability_tau_5 : 0.0759539152;
-        metastability_t0_5 : 1.1285646503;
-        metastability_window_5 : 0.0407076698;
-        cell_leakage_power : 0.6369049327;
+        metastability_load_1 : 0.0005;
+        metastability_tau_1 : 0.03118541654;
+        metastability_tau_s_1 : 0.01958535414;
+        metastability_t0_1 : 0.04165002089;
+        metastability_settle_1 : 0.68939171;
+        metastability_window_1 : 0.02218524497;
+        metastability_load_2 : 0.00130797;
+        metastability_tau_2 : 0.03444420841;
+        metastability_tau_s_2 : 0.02385866501;
+        metastability_t0_2 : 0.05033209218;
+        metastability_settle_2 : 0.8167240347;
+        metastability_window_2 : 0.02224862823;
+        metastability_load_3 : 0.00342157;
+        metastability_tau_3 : 0.0411657053;
+        metastability_tau_s_3 : 0.03030399937;
+        metastability_t0_3 : 0.06607014262;
+        metastability_settle_3 : 0.9917727304;
+        metastability_window_3 : 0.01897555104;
+        metastability_load_4 : 0.008950621;
+        metastability_tau_4 : 0.05374565005;
+        metastability_tau_s_4 : 0.03802811078;
+        metastability_t0_4 : 0.1537232077;
+        metastability_settle_4 : 1.324643164;
+        metastability_window_4 : 0.01958477123;
+        metastability_load_5 : 0.02341428;
+        metastability_tau_5 : 0.07611242505;
+        metastability_tau_s_5 : 0.04594711873;
+        metastability_t0_5 : 1.066859341;
+        metastability_settle_5 : 1.84704397;
+        metastability_window_5 : 0.04070766982;
+        cell_leakage_power : 0.6369049226;
         leakage_power () {
-            value : 0.8847045097;
+            value : 0.8847044972;
             when : "D&GATE&Q";
         }
         leakage_power () {
-            value : 0.5046953730;
+            value : 0.5046953355;
             when : "D&!GATE&Q";
         }
         leakage_power () {
@@ -129,7 +154,7 @@ library ("foldscan_dlatch_tt_025C_1v80") {
             when : "!D&!GATE&Q";
         }
         leakage_power () {
-            value : 0.5088589362;
+            value : 0.5088589253;
             when : "!D&!GATE&!Q";
         }
         latch ("IQ","IQ_N") {
@@ -154,20 +179,20 @@ library ("foldscan_dlatch_tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0009313651;
-            rise_capacitance : 0.0009313493;
-            fall_capacitance : 0.0009313810;
+            capacitance : 0.0009313764;
+            rise_capacitance : 0.0009314122;
+            fall_capacitance : 0.0009313406;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("time_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0003125941, -0.0003125916, -0.0003126088, -0.0003126267, -0.0003126197, -0.0003125813, -0.0003126089");
+                    values("-0.0003125942, -0.0003126016, -0.0003125996, -0.0003125899, -0.0003125986, -0.0003125813, -0.0003126089");
                 }
                 fall_power ("time_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0003126788, 0.0003126777, 0.0003126690, 0.0003126653, 0.0003126739, 0.0003127242, 0.0003125386");
+                    values("0.0003126794, 0.0003126765, 0.0003126612, 0.0003126970, 0.0003126772, 0.0003127242, 0.0003125386");
                 }
             }
             timing () {
@@ -177,7 +202,7 @@ library ("foldscan_dlatch_tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.0301884969, 0.1307670597, 0.1762255361", \
-                           "0.2848869332, 0.4198964456, 0.5038248729", \
+                           "0.2848434457, 0.4198964456, 0.5038248729", \
                            "0.8349520412, 1.1863606845, 1.2794952484");
                 }
                 fall_constraint ("related_constrained_3x3") {
@@ -202,16 +227,16 @@ library ("foldscan_dlatch_tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.0225560506, -0.1032394412, -0.1473485319", \
-                           "-0.0724937441, -0.3561706559, -0.4096679713", \
+                           "-0.0724937441, -0.3562266048, -0.4096679713", \
                            "-0.0709175114, -0.3959147160, -0.6998291066");
                 }
             }
         }
         pin ("GATE") {
             direction : "input";
-            capacitance : 0.0023488514;
-            rise_capacitance : 0.0023334504;
-            fall_capacitance : 0.0023642523;
+            capacitance : 0.0023488624;
+            rise_capacitance : 0.0023334475;
+            fall_capacitance : 0.0023642772;
             max_transition : 1.5000000000;
             clock : "true";
             related_power_pin : "VPWR";
@@ -219,11 +244,11 @@ library ("foldscan_dlatch_tt_025C_1v80") {
             internal_power () {
                 rise_power ("time_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("-0.0019286427, -0.0021600149, -0.0023465340, -0.0023723723, -0.0019100510, -0.0001585492, 0.0045621576");
+                    values("-0.0019286508, -0.0021599408, -0.0023465266, -0.0023720544, -0.0019099366, -0.0001585492, 0.0045621576");
                 }
                 fall_power ("time_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0063982383, 0.0063084928, 0.0063539839, 0.0066128493, 0.0073563272, 0.0092900152, 0.0140999998");
+                    values("0.0063982448, 0.0063090628, 0.0063548606, 0.0066133654, 0.0073577522, 0.0092900152, 0.0140999998");
                 }
             }
             timing () {
@@ -246,22 +271,22 @@ library ("foldscan_dlatch_tt_025C_1v80") {
                 rise_power ("time_capacitance_7x7") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
-                    values("0.0020549164, 0.0021651646, 0.0023562195, 0.0025647960, 0.0026886675, 0.0027343384, 0.0027486565", \
-                           "0.0019500589, 0.0020588176, 0.0022464172, 0.0024523862, 0.0025795986, 0.0026279658, 0.0026430910", \
-                           "0.0018739837, 0.0019749771, 0.0021485482, 0.0023456490, 0.0024846485, 0.0025464293, 0.0025672768", \
-                           "0.0020470892, 0.0021095114, 0.0022374567, 0.0024187524, 0.0025866237, 0.0026884064, 0.0027322550", \
-                           "0.0028819078, 0.0028967515, 0.0029560482, 0.0030862969, 0.0032572793, 0.0033984176, 0.0034762376", \
+                    values("0.0020555769, 0.0021656220, 0.0023563701, 0.0025648048, 0.0026886569, 0.0027342821, 0.0027485966", \
+                           "0.0019507354, 0.0020593726, 0.0022467167, 0.0024526266, 0.0025798472, 0.0026282072, 0.0026433090", \
+                           "0.0018740840, 0.0019749602, 0.0021485312, 0.0023455899, 0.0024846590, 0.0025464005, 0.0025672807", \
+                           "0.0020472067, 0.0021094033, 0.0022374387, 0.0024187323, 0.0025866080, 0.0026883554, 0.0027322134", \
+                           "0.0028816377, 0.0028968909, 0.0029560764, 0.0030862884, 0.0032571806, 0.0033983197, 0.0034760658", \
                            "0.0053872135, 0.0053526496, 0.0053276264, 0.0053603994, 0.0054758170, 0.0056252714, 0.0057344507", \
                            "0.0116721495, 0.0115558664, 0.0114221653, 0.0113045622, 0.0112811320, 0.0113655198, 0.0114736351");
                 }
                 fall_power ("time_capacitance_7x7") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
-                    values("0.0099593653, 0.0101481767, 0.0103926190, 0.0105614305, 0.0106313262, 0.0106550912, 0.0106631347", \
-                           "0.0098879219, 0.0100725642, 0.0103127879, 0.0104824958, 0.0105548933, 0.0105799134, 0.0105884438", \
-                           "0.0097907634, 0.0099615460, 0.0101947056, 0.0103783780, 0.0104678244, 0.0105011596, 0.0105130377", \
-                           "0.0097841450, 0.0099246823, 0.0101521403, 0.0103811886, 0.0105247211, 0.0105898463, 0.0106153659", \
-                           "0.0103695382, 0.0104674939, 0.0106596140, 0.0109053998, 0.0111022200, 0.0112117748, 0.0112602017", \
+                    values("0.0099593856, 0.0101482123, 0.0103926770, 0.0105615120, 0.0106313918, 0.0106551598, 0.0106631704", \
+                           "0.0098883699, 0.0100729750, 0.0103131389, 0.0104828052, 0.0105551919, 0.0105802233, 0.0105886971", \
+                           "0.0097907930, 0.0099615341, 0.0101947775, 0.0103783945, 0.0104675395, 0.0105012058, 0.0105130835", \
+                           "0.0097840885, 0.0099245554, 0.0101521692, 0.0103813241, 0.0105248124, 0.0105898268, 0.0106155118", \
+                           "0.0103698017, 0.0104676557, 0.0106597329, 0.0109055436, 0.0111023924, 0.0112120135, 0.0112603957", \
                            "0.0124105308, 0.0124540112, 0.0125832116, 0.0128030315, 0.0130297971, 0.0131892174, 0.0132722552", \
                            "0.0180259054, 0.0179598144, 0.0179781199, 0.0181182818, 0.0183397309, 0.0185423991, 0.0186723791");
                 }
@@ -271,22 +296,22 @@ library ("foldscan_dlatch_tt_025C_1v80") {
                 rise_power ("time_capacitance_7x7") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
-                    values("0.0005226042, 0.0006344810, 0.0008276454, 0.0010225379, 0.0009865845, 0.0007591863, 0.0005759122", \
-                           "0.0003361127, 0.0004468853, 0.0006388634, 0.0008412796, 0.0008356787, 0.0006238598, 0.0004382837", \
-                           "0.0001924612, 0.0003024228, 0.0004930217, 0.0007016128, 0.0007371987, 0.0005432857, 0.0003409988", \
-                           "0.0001601228, 0.0002699256, 0.0004579436, 0.0006647534, 0.0007336077, 0.0005502181, 0.0003041883", \
-                           "0.0005662929, 0.0006756716, 0.0008644809, 0.0010751420, 0.0011626387, 0.0009543724, 0.0006079635", \
+                    values("0.0005234082, 0.0006348786, 0.0008277670, 0.0010226939, 0.0009864170, 0.0007590618, 0.0005758861", \
+                           "0.0003366460, 0.0004473889, 0.0006389150, 0.0008413100, 0.0008357831, 0.0006241077, 0.0004383271", \
+                           "0.0001924470, 0.0003025845, 0.0004931280, 0.0007019773, 0.0007373350, 0.0005433895, 0.0003412460", \
+                           "0.0001601925, 0.0002701098, 0.0004582144, 0.0006647734, 0.0007337772, 0.0005504675, 0.0003041102", \
+                           "0.0005664896, 0.0006759973, 0.0008645306, 0.0010753182, 0.0011626349, 0.0009543347, 0.0006079006", \
                            "0.0021766795, 0.0022835740, 0.0024696029, 0.0026813846, 0.0027801253, 0.0025032451, 0.0019332019", \
                            "0.0067091713, 0.0067999681, 0.0069571897, 0.0071234146, 0.0071993734, 0.0068395502, 0.0058519563");
                 }
                 fall_power ("time_capacitance_7x7") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506210, 0.0234142800, 0.0612503600, 0.1602272000");
-                    values("0.0076560036, 0.0078432451, 0.0080867564, 0.0083189162, 0.0085115562, 0.0086276549, 0.0086821756", \
-                           "0.0073536184, 0.0075365185, 0.0077685574, 0.0079928308, 0.0082101213, 0.0083594565, 0.0084335160", \
-                           "0.0070439224, 0.0072217256, 0.0074474042, 0.0076502370, 0.0078828605, 0.0080836192, 0.0081959399", \
-                           "0.0069819034, 0.0071454670, 0.0073675380, 0.0075463224, 0.0077436826, 0.0079844274, 0.0081532022", \
-                           "0.0076534244, 0.0077874191, 0.0079902711, 0.0081505271, 0.0082515808, 0.0084421539, 0.0086522815", \
+                    values("0.0076559913, 0.0078432993, 0.0080868015, 0.0083189391, 0.0085114290, 0.0086277404, 0.0086820935", \
+                           "0.0073537804, 0.0075365595, 0.0077689132, 0.0079928926, 0.0082103887, 0.0083596838, 0.0084336657", \
+                           "0.0070445937, 0.0072220166, 0.0074474194, 0.0076504111, 0.0078829246, 0.0080836760, 0.0081961438", \
+                           "0.0069821089, 0.0071458680, 0.0073683150, 0.0075464517, 0.0077439777, 0.0079847880, 0.0081533228", \
+                           "0.0076537341, 0.0077878960, 0.0079906474, 0.0081512058, 0.0082525769, 0.0084424886, 0.0086522650", \
                            "0.0101041185, 0.0101961647, 0.0103512848, 0.0104784806, 0.0104586767, 0.0104353789, 0.0105626681", \
                            "0.0164159802, 0.0164639974, 0.0165524333, 0.0166261495, 0.0164975434, 0.0161389360, 0.0158918216");
                 }

@@ -6,7 +6,7 @@ import math
 import time
 from dataclasses import dataclass
 
-from foldscan import pool
+from foldscan import admittance, pool, storage
 from foldscan.studyfile import StudyFileError
 from foldscan.latch import dynamic, fits, skew, study
 from foldscan.measure import MeasureError
@@ -23,6 +23,7 @@ class Bench:
     settings: dict
     with_model: bool
     meas_only: bool
+    hold_pz: dict | None = None  # the model settings where the bench runs .pz of the hold loop
 
     @staticmethod
     def of(cell, config, meas_only):
@@ -30,8 +31,9 @@ class Bench:
         mode = "dynamic" if own.get("mode") == "dynamic" else "flop" if cell.kind == "flop" else "latch"
         unseen = own.get("unseen_load") if mode == "latch" else None
         with_model = mode == "latch" and bool(cell.loop_nodes) and config["storage"]["cell"] == cell.name
+        hold_pz = config["model"] if cell.hold_nodes and not meas_only else None
         return Bench(cell.name, mode, sorted(own["loads"]), unseen, list(settings["directions"]), settings,
-                     with_model, meas_only)
+                     with_model, meas_only, hold_pz)
 
     @property
     def meas_at(self):
@@ -212,7 +214,16 @@ def jobs(bench, setup, summary):
         for direction in bench.directions:
             found.append((("unseen", bench.unseen, direction), lambda direction=direction:
                           study.sweep_job(setup, bench.unseen, direction, bench.settings)))
+    if bench.hold_pz is not None:
+        found.append((("pz", bench.loads[0], None), lambda: hold_pz(bench, setup, summary)))
     return found
+
+
+def hold_pz(bench, setup, summary):
+    """.pz of the hold loop at the first load, on this bench's netlist, against the study's model there."""
+    entry = lookup(summary, "hold_models", fits.load_name(bench.loads[0]))
+    local = study.loop_setup(setup, bench.loads[0], "hold")
+    return admittance.pz(local, storage.VIN, entry, 0.0, bench.hold_pz)
 
 
 # figures
@@ -306,9 +317,9 @@ def assemble(bench, summary, results):
     processes' results ({(kind, load, direction): result or exception}); a value that is
     missing or failed is inf. A study file of another netlist is refused."""
     errors, details = {}, {}
-    for (_, load, direction), result in results.items():
+    for (kind, load, direction), result in results.items():
         if isinstance(result, Exception):
-            errors[process_name(load, direction)] = reason(result)
+            errors["model_pz" if kind == "pz" else process_name(load, direction)] = reason(result)
     tie(bench, summary, results, errors)
     if bench.meas_only:
         return [("tr_meas", tr_meas(bench, results, errors, details))], errors, details
@@ -318,6 +329,13 @@ def assemble(bench, summary, results):
         figures.append(("tr_meas", tr_meas(bench, results, errors, details)))
     if bench.unseen is not None:
         figures.append(("load_predict", load_predict(bench, summary, results, errors, details)))
+    if bench.hold_pz is not None:
+        found = results.get(("pz", bench.loads[0], None))
+        if found is None:
+            errors["model_pz"] = "MeasureError: its .pz run did not run"
+        figures.append(("model_pz", abs(found["pct"]) if isinstance(found, dict) else math.inf))
+        if isinstance(found, dict):
+            details["model_pz"] = found
 
     # rows that compare two of the study's own results
     for name, path in bench.study_figures:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from foldscan.admittance import Model
 from foldscan.latch import fits
+from foldscan.latch.window import Anchor
 from foldscan.measure import MeasureError
 
 
@@ -24,13 +25,18 @@ def resolving_time(fclk, tsetup):
 def window(sides, tr):
     """Delta T(tr) = sum over the window's sides of T0 exp(-tr / tau) (same paper, equation 1).
 
-    A side is (T0, tau) or (T0, tau, visible_from): a buffered output shows a side's hang only
-    from that tr on, so shorter tr take the width there."""
+    A side is (T0, tau), (T0, tau, visible_from) or (T0, tau, visible_from, anchor): a buffered
+    output shows a side's hang only from that tr on, so shorter tr take the width there, and
+    past the anchor's deepest run the width is carried toward the hold loop's tau
+    (foldscan/latch/window.py)."""
     width = 0.0
     for side in sides:
         t0, tau = side[0], side[1]
         visible_from = side[2] if len(side) > 2 else 0.0
-        if t0 > 0:
+        anchor = side[3] if len(side) > 3 else None
+        if t0 > 0 and anchor is not None and tr > anchor.t_d:
+            width += math.exp(anchor.ln_width(tr))
+        elif t0 > 0:
             width += t0 * math.exp(-max(tr, visible_from) / tau)
     return width
 
@@ -98,14 +104,28 @@ def at_load(summary, load):
     known = characterised(summary)
     exact = [value for value in known if abs(value - load) <= 1e-9 * value]
     if exact:
+        name = fits.load_name(exact[0])
         found = known[exact[0]]["directions"]
-        return [[(side["t0"], side["tau"], side["visible_from"]) for side in direction["sides"].values()]
-                for direction in found.values()]
+        anchors = summary.get("figures", {}).get("windows", {}).get(name, {})
+        return [[(side["t0"], side["tau"], side["visible_from"], anchor_of(anchors, direction, key, side))
+                 for key, side in sides["sides"].items()] for direction, sides in found.items()]
     table = fits.curves(known)
     directions = {}
     for (direction, side), curve in table.items():
         directions.setdefault(direction, []).append((curve.t0(load), curve.tau(load), curve.visible_from(load)))
     return list(directions.values())
+
+
+def anchor_of(anchors, direction, side, fit):
+    """A side's anchor past its deepest run; None for a side without a window, and an error for
+    a side with a window but no anchor."""
+    if fit["t0"] == 0.0:
+        return None
+    entry = anchors.get(direction, {}).get(side)
+    if entry is None or "error" in entry:
+        reason = entry["error"] if entry else "none was recorded"
+        raise MeasureError(f"the {direction} {side} side has no anchor past its deepest run: {reason}")
+    return Anchor.from_dict(entry)
 
 
 def from_study(path, cell, kind, load, fclk, fdata, tsetup):

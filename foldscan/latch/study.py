@@ -5,7 +5,7 @@ import math
 import time
 
 from foldscan import ROOT, admittance, cells, loopgain, pool, storage
-from foldscan.latch import dynamic, fits, skew
+from foldscan.latch import dynamic, fits, skew, window
 from foldscan.measure import MeasureError
 
 
@@ -29,11 +29,14 @@ def sweep_job(setup, load, direction, settings):
 
 
 def model_job(setup, config, loads):
-    """The hold loop's small-signal model, where the cell has loop nodes and a hold setting."""
+    """The hold loop's small-signal model, where the cell has loop nodes and a hold setting, with
+    tau_s and .pz at each load."""
     local = copy.copy(setup)
     local.pins, local.study = {**setup.pins, **config["storage"]["pins"]}, "hold"
     start = time.perf_counter()
-    return storage.model(local, config, loads) | {"seconds": time.perf_counter() - start}
+    entry = storage.model(local, config, loads)
+    entry["loop"] = {fits.load_name(load): with_pz(local, config, entry, load) for load in loads}
+    return entry | {"seconds": time.perf_counter() - start}
 
 
 def run(setup, config, n_workers=None):
@@ -46,25 +49,58 @@ def run(setup, config, n_workers=None):
         return run_flop(setup, config, settings, own, n_workers)
     loads, unseen = sorted(own["loads"]), own.get("unseen_load")
     every = loads + ([unseen] if unseen is not None else [])
-    jobs = [((load, direction), lambda load=load, direction=direction: sweep_job(setup, load, direction, settings))
-            for load in every for direction in settings["directions"]]
+    jobs = [(("sweep", load, direction), lambda load=load, direction=direction:
+             sweep_job(setup, load, direction, settings)) for load in every for direction in settings["directions"]]
     with_model = bool(setup.cell.loop_nodes) and config["storage"]["cell"] == cell
     if with_model:
-        jobs.append((("model", ""), lambda: model_job(setup, config, every)))
+        jobs.append((("model", None, None), lambda: model_job(setup, config, every)))
+    for load in loads if setup.cell.hold_nodes else ():
+        jobs.append((("hold", load, None), lambda load=load: loop_model_job(setup, config, load, "hold")))
     summary = {"cell": cell, "corner": setup.corner.name, "loads": [fits.load_name(load) for load in loads],
                "unseen_load": fits.load_name(unseen) if unseen is not None else None, "sweeps": {}, "errors": {}}
     model = None
-    for (load, direction), outcome in pool.run(jobs, n_workers, label=f"{cell} skew"):
+    for (part, load, direction), outcome in pool.run(jobs, n_workers, label=f"{cell} skew"):
+        key = {"model": "model", "hold": f"hold model {fits.load_name(load or 0)}"}.get(
+            part, f"{fits.load_name(load or 0)}/{direction}")
         if isinstance(outcome, Exception):
-            key = "model" if load == "model" else f"{fits.load_name(load)}/{direction}"
             summary["errors"][key] = f"{type(outcome).__name__}: {outcome}"
-        elif load == "model":
+        elif part == "model":
             model = outcome
             summary["model"] = outcome
+        elif part == "hold":
+            summary.setdefault("hold_models", {})[fits.load_name(load)] = outcome
         else:
             summary["sweeps"].setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = figures(summary, loads, unseen, model, settings)
+    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary, settings)
     return summary
+
+
+def loop_table(summary):
+    """{load name: tau, tau_s and .pz of the hold loop} from whichever model the study holds."""
+    if "model" in summary:
+        return dict(summary["model"].get("loop", {}))
+    return {name: entry["loop"] for name, entry in summary.get("hold_models", {}).items() if "loop" in entry}
+
+
+def loop_windows(summary, settings):
+    """The hold loop's figures per load and, for each sweep at a load with a model, each side's
+    anchor past its deepest run (or the reason there is none)."""
+    table = loop_table(summary)
+    anchors = {}
+    for name, loop in table.items():
+        for direction, sweep in summary["sweeps"].get(name, {}).items():
+            for side in fits.SIDES:
+                entry = anchors.setdefault(name, {}).setdefault(direction, {})
+                if sweep["fits"][side]["t0"] == 0.0:
+                    entry[side] = {"window": "none"}
+                    continue
+                try:
+                    entry[side] = window.anchor(sweep["runs"], side, sweep["fit_limit"], loop["tau"],
+                                                loop["tau_s"]).as_dict()
+                except MeasureError as error:
+                    entry[side] = {"error": str(error)}
+    return table, anchors
 
 
 def figures(summary, loads, unseen, model, settings):
@@ -214,36 +250,62 @@ def dynamic_figures(summary, settings, loads):
     return out
 
 
-def slave_setup(setup, config, load):
-    """The flop's slave loop as a cell of its own: the kit's subcircuit with the slave's storage
-    node made a port (SLAVE) and its other loop nodes renamed, its output loaded with load (the
-    output inverter's Miller capacitance on the loop depends on it), held closed by cells.toml's
-    pins."""
+def loop_setup(setup, load, part):
+    """A latching cell's loop as a cell of its own: the kit's subcircuit with the loop's storage
+    node made a port and its other loop nodes renamed, its output loaded with load (the output
+    stage's Miller capacitance on the loop depends on it), held closed by cells.toml's pins.
+    part: hold (a latch's loop, or a flop's master) or slave (a flop's slave)."""
     cell = setup.cell
-    if len(cell.slave_nodes) < 2:
-        raise MeasureError(f"{cell.name} names no slave loop in cells.toml (slave_nodes: the node to force, "
+    nodes, pins = (cell.slave_nodes, cell.slave_hold) if part == "slave" else (cell.hold_nodes, cell.hold_pins)
+    if len(nodes) < 2:
+        raise MeasureError(f"{cell.name} names no {part} loop in cells.toml ({part}_nodes: the node to force, "
                            "then the loop's other nodes)")
-    forced, *others = cell.slave_nodes
-    renames = {node: f"slave{k}" for k, node in enumerate(others)}
-    name = f"{cell.name}_slave"
-    text = loopgain.promoted(loopgain.netlist_text(setup.netlist), cell.name, name, (forced, "SLAVE"), renames)
+    forced, *others = nodes
+    port, renames = part.upper(), {node: f"{part}{k}" for k, node in enumerate(others)}
+    name = f"{cell.name}_{part}"
+    text = loopgain.promoted(loopgain.netlist_text(setup.netlist), cell.name, name, (forced, port), renames)
     text = text.replace("\n.ends", f"\nCload {cell.output} VGND {load!r}\n.ends", 1)
-    folder = setup.folder(f"slave_{fits.load_name(load)}")
+    folder = setup.folder(f"{part}_{fits.load_name(load)}")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "slave.spice").write_text(text)
-    slave = cells.Cell(name=name, kind="latch", netlist=str(folder / "slave.spice"), ports=(*cell.ports, "SLAVE"),
-                       input=cell.input, output="SLAVE", sense=cell.sense, clock=cell.clock, closing=cell.closing,
-                       loop_nodes=tuple(renames.values()), bias=dict(cell.bias))
+    (folder / f"{part}.spice").write_text(text)
+    loop = cells.Cell(name=name, kind="latch", netlist=str(folder / f"{part}.spice"), ports=(*cell.ports, port),
+                      input=cell.input, output=port, sense=cell.sense, clock=cell.clock, closing=cell.closing,
+                      loop_nodes=tuple(renames.values()), bias=dict(cell.bias))
     local = copy.copy(setup)
-    local.cell, local.netlist, local.study = slave, folder / "slave.spice", f"slave_{fits.load_name(load)}"
-    local.pins = {**cell.slave_hold, cell.output: "q"}
+    local.cell, local.netlist, local.study = loop, folder / f"{part}.spice", f"{part}_{fits.load_name(load)}"
+    local.pins = {**pins, cell.output: "q"}
     return local
 
 
-def slave_model_job(setup, config, load):
-    """The slave loop's small-signal model in hold at an output load, nothing added at its storage node."""
+def loop_figures(entry, cl):
+    """tau and the slowest stable pole's time constant tau_s of a model entry at load cl."""
+    model = admittance.Model.from_summary(entry)
+    slowest = model.slowest_stable(cl)
+    if slowest is None:
+        raise MeasureError(f"the model has no stable root in its band at {cl * 1e15:g} fF, so no tau_s")
+    return {"tau": model.tau(cl), "tau_s": -1 / slowest[0]}
+
+
+def with_pz(local, config, entry, cl):
+    """The model's tau and tau_s at cl, and .pz of the loaded cell there (its error if it fails)."""
+    found = loop_figures(entry, cl)
+    try:
+        pz = admittance.pz(local, storage.VIN, entry, cl, config["model"])
+        found |= {"tau_pz": pz["tau_pz"], "pz_pct": pz["pct"]}
+    except MeasureError as error:
+        found["pz_error"] = f"{type(error).__name__}: {error}"
+    return found
+
+
+def loop_model_job(setup, config, load, part):
+    """A loop's small-signal model in hold at an output load, nothing added at its storage
+    node; for the hold loop, with tau_s and .pz at that load."""
     start = time.perf_counter()
-    return storage.model(slave_setup(setup, config, load), config, [0.0]) | {"seconds": time.perf_counter() - start}
+    local = loop_setup(setup, load, part)
+    entry = storage.model(local, config, [0.0])
+    if part == "hold":
+        entry["loop"] = with_pz(local, config, entry, 0.0)
+    return entry | {"seconds": time.perf_counter() - start}
 
 
 def run_flop(setup, config, settings, own, n_workers=None):
@@ -260,19 +322,24 @@ def run_flop(setup, config, settings, own, n_workers=None):
                          lambda load=load, direction=direction: slave_sweep_job(setup, load, direction,
                                                                                 slave_settings)))
     for load in loads:
-        jobs.append((("model", load, None), lambda load=load: slave_model_job(setup, config, load)))
+        jobs.append((("model", load, None), lambda load=load: loop_model_job(setup, config, load, "slave")))
+        jobs.append((("hold", load, None), lambda load=load: loop_model_job(setup, config, load, "hold")))
     summary = {"cell": cell, "corner": setup.corner.name, "mode": "flop", "loads": [fits.load_name(l) for l in loads],
                "clock_high": own["clock_high"], "sweeps": {}, "slave_sweeps": {}, "errors": {}}
     for (part, load, direction), outcome in pool.run(jobs, n_workers, label=f"{cell} skew"):
-        key = f"slave model {fits.load_name(load)}" if part == "model" else f"{part} {fits.load_name(load)}/{direction}"
+        key = {"model": f"slave model {fits.load_name(load)}", "hold": f"hold model {fits.load_name(load)}"}.get(
+            part, f"{part} {fits.load_name(load)}/{direction}")
         if isinstance(outcome, Exception):
             summary["errors"][key] = f"{type(outcome).__name__}: {outcome}"
         elif part == "model":
             summary.setdefault("slave_models", {})[fits.load_name(load)] = outcome
+        elif part == "hold":
+            summary.setdefault("hold_models", {})[fits.load_name(load)] = outcome
         else:
             table = summary["sweeps"] if part == "master" else summary["slave_sweeps"]
             table.setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = flop_figures(summary, loads, settings)
+    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary, settings)
     return summary
 
 

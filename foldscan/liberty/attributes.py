@@ -2,13 +2,16 @@
 
 import math
 
+from foldscan.latch import window
 from foldscan.measure import MeasureError
 
 # every attribute is a define()d cell float; kind says which library unit it is written in
 KINDS = {"metastability_tau": "time", "metastability_t0": "time", "metastability_window": "time",
          "metastability_tc1": "time", "metastability_tc2": "time", "metastability_load": "capacitance",
-         "metastability_tau_min": "time", "metastability_tau_max": "time", "hysteresis_vl": "voltage",
-         "hysteresis_vh": "voltage"}
+         "metastability_tau_min": "time", "metastability_tau_max": "time", "metastability_tau_s": "time",
+         "metastability_settle": "time", "hysteresis_vl": "voltage", "hysteresis_vh": "voltage"}
+# the asymptote T0 exp(-t / tau) holds within this share of the window from metastability_settle on
+ASYMPTOTE_SHARE = 0.01
 
 
 def kind_of(name):
@@ -51,19 +54,28 @@ def tr0(summary, name):
 
 
 def static_latch(summary):
-    """tau, T0 and the window at tr0, T0 exp(-tr0 / tau), once per characterised load, numbered
-    from the least load (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, equation 1)."""
+    """Per characterised load, numbered from the least: the hold loop model's tau and tau_s, the
+    T0 of the window's asymptote T0 exp(-t / tau) past the deepest runs and the settling time
+    from which it holds within 1 %, and the swept window at tr0 from the side fits (Analysis of
+    Metastable Operation in a CMOS Dynamic D-Latch, equation 1). Sides whose output shows no
+    window are not counted."""
     cell = summary.get("cell")
-    per_load = summary.get("figures", {}).get("per_load", {})
+    figures = summary.get("figures", {})
+    per_load, loops, anchors = (figures.get(key, {}) for key in ("per_load", "loop", "windows"))
     names = summary.get("loads") or []
     if not names or any(name not in per_load for name in names):
         raise MeasureError(f"{cell} lacks the fits of some characterised load")
     found = {}
     for k, name in enumerate(sorted(names, key=lambda name: per_load[name]["load"]), start=1):
         entry = per_load[name]
+        if name not in loops or name not in anchors:
+            raise MeasureError(f"{cell} has no hold loop model or no anchors at {name}")
+        t0, settle = window.asymptote(anchors[name], ASYMPTOTE_SHARE)
         found[f"metastability_load_{k}"] = entry["load"]
-        found[f"metastability_tau_{k}"] = entry["tau"]
-        found[f"metastability_t0_{k}"] = entry["t0"]
+        found[f"metastability_tau_{k}"] = loops[name]["tau"]
+        found[f"metastability_tau_s_{k}"] = loops[name]["tau_s"]
+        found[f"metastability_t0_{k}"] = t0
+        found[f"metastability_settle_{k}"] = settle
         found[f"metastability_window_{k}"] = entry["t0"] * math.exp(-tr0(summary, name) / entry["tau"])
     return finite(found, cell)
 

@@ -284,9 +284,15 @@ def run(corner_name, names, build, n_workers=None, config=None):
             entry["figures"]["against_kit"] = kit_errors(libcells[name], corner, text, header)
 
     # write what passed; a failed cell is left out, never given defaults
-    generator = [f"Written by `python -m foldscan liberty --corner {corner.name}` at git commit {summary['commit']}",
-                 "from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's",
-                 f"Liberty {header['name']}."]
+    written_by = [f"Written by `python -m foldscan liberty --corner {corner.name}` at git commit {summary['commit']}",
+                  "from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's",
+                  f"Liberty {header['name']}."]
+    generator = written_by + [
+        "A latch's metastability_tau_K and metastability_tau_s_K are its hold loop model's at load K;",
+        "metastability_t0_K sums the sides whose output shows a window, averaged over the D directions,",
+        "and T0 exp(-t / tau) holds within 1 % of that window from metastability_settle_K on. A side",
+        "whose buffered output never leaves its level over the sweep is not counted.",
+        "metastability_window_K is the side fits' window at tr0."]
     for prefix, members in (("foldscan", own), ("foldscan_kit", kits)):
         chosen = [libcells[name] for name in members if name in libcells]
         if not chosen:
@@ -295,7 +301,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
         path = write_library(out / f"{name}.lib", name, header, chosen, generator)
         summary["libraries"][name] = {"path": str(path), "cells": [cell.name for cell in chosen]}
         if prefix == "foldscan":
-            verilog.write_models(chosen, out / "verilog", generator)
+            verilog.write_models(chosen, out / "verilog", written_by)
 
     # the committed sample: one cell's library
     sample = config["liberty"]["sample"]

@@ -204,8 +204,9 @@ def cell_lines(cell, units):
     lines += [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
     if cell.dont_use:
         lines.append("        dont_use : true;")
+    # ten significant digits: a T0 of 1e-15 s is 1e-6 ns, where number() keeps five
     for key, (value, kind) in cell.attributes.items():
-        lines.append(f"        {key} : {number(value / scale_of(kind, units))};")
+        lines.append(f"        {key} : {float(value / scale_of(kind, units)):.10g};")
     if cell.leakage:
         lines.append(f"        cell_leakage_power : {number(np.mean([w for _, w in cell.leakage]) / units.power)};")
         for when, watts in cell.leakage:

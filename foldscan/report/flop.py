@@ -1,6 +1,7 @@
 """Flop section"""
 
 from foldscan import compare
+from foldscan.report import slopes
 from foldscan.report.common import FF, PS, number
 from foldscan.report.latch import (DIRECTION_TEXT, check_count, error_lines, figure_table, hidden_text, rows_text,
                                    sweep_table)
@@ -38,6 +39,7 @@ def flop_section(cell, summary, shown, settings, out):
         lines += [f"![check skew errors, {cell} master]({drawn['checks']})", "", check_count(summary), ""]
     lines += [hidden_text(summary, directions), ""]
     lines += master_table(summary, directions) + [""]
+    lines += slopes.loop_section(cell, summary, directions, out, " (master)")
     lines += [f"### {short}: slave", ""]
     lines += slave_lines(summary, directions) + [""]
     lines += sweep_table(slave, directions) + [""]

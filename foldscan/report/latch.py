@@ -8,6 +8,7 @@ from foldscan.latch import study as latch_study
 from foldscan.latch.fits import SIDES
 from foldscan.latch.skew import FALLING, RISING
 from foldscan.measure import MeasureError
+from foldscan.report import slopes
 from foldscan.report.common import FF, PS, number, plain
 from foldscan.report.latch_plots import clear, draw_latch, draw_mtbf
 from foldscan.report.reading import farads, load_label, load_skew, skew_loads, sweep_errors
@@ -111,6 +112,7 @@ def skew_section(cell, summary, shown, settings, out):
     if "checks" in drawn:
         lines += [f"![check skew errors, {cell}]({drawn['checks']})", "", check_count(summary), ""]
     lines += [hidden_text(summary, directions), ""]
+    lines += slopes.loop_section(cell, summary, directions, out)
     if "unseen" in summary["figures"] or "model" in summary["figures"]:
         lines += load_section(cell, summary, drawn)
     if "load_moves" in summary["figures"]:

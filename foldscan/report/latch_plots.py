@@ -16,7 +16,7 @@ from foldscan.report.reading import load_label, skew_loads
 
 # Plots per latch, in drawing order, and those of the dynamic latch and the flop
 LATCH_PLOTS = ("skew", "checks", "loads")
-EVERY_PLOT = LATCH_PLOTS + ("slave", "regions", "delta")
+EVERY_PLOT = LATCH_PLOTS + ("slave", "regions", "delta", "slopes")
 
 SIDE_COLOR = {"right": "tab:blue", "left": "tab:orange"}
 REGION_MARKER = {"metastable": "o", "normal": "s", "other side": "x"}

@@ -79,7 +79,7 @@ def flop_setup(tmp_path, **changes):
 
 
 def test_slave_setup_of_the_kit_flop(tmp_path):
-    local = study.slave_setup(flop_setup(tmp_path), {}, 3.42157e-15)
+    local = study.loop_setup(flop_setup(tmp_path), 3.42157e-15, "slave")
     assert local.cell.name == f"{FLOP}_slave"
     assert local.cell.ports[-1] == "SLAVE" and local.cell.output == "SLAVE"
     assert local.cell.loop_nodes == ("slave0",)
@@ -95,7 +95,7 @@ def test_slave_setup_of_the_kit_flop(tmp_path):
 @pytest.mark.parametrize("nodes", [(), ("a_1108_47#",)])
 def test_slave_setup_without_slave_nodes_fails(tmp_path, nodes):
     with pytest.raises(MeasureError, match="names no slave loop in cells.toml"):
-        study.slave_setup(flop_setup(tmp_path, slave_nodes=nodes), {}, 3.42157e-15)
+        study.loop_setup(flop_setup(tmp_path, slave_nodes=nodes), 3.42157e-15, "slave")
 
 
 @pytest.mark.parametrize("nodes, net", [
@@ -105,7 +105,7 @@ def test_slave_setup_without_slave_nodes_fails(tmp_path, nodes):
 ])
 def test_slave_node_not_in_the_netlist_fails(tmp_path, nodes, net):
     with pytest.raises(MeasureError, match=f"{FLOP} has no internal net {net}"):
-        study.slave_setup(flop_setup(tmp_path, slave_nodes=nodes), {}, 3.42157e-15)
+        study.loop_setup(flop_setup(tmp_path, slave_nodes=nodes), 3.42157e-15, "slave")
 
 
 # figures of a flop study

@@ -447,9 +447,9 @@ def test_flop_master_sweep_recorded_as_failed(summary):
 # what each latch's bench prints, from study.toml
 PRINTED = {
     "foldscan_dlatch": ["tr_predict", "load_predict", "model_tau"],
-    "sky130_fd_sc_hd__dlxtp_1": ["tr_predict", "load_moves"],
+    "sky130_fd_sc_hd__dlxtp_1": ["tr_predict", "model_pz", "load_moves"],
     "foldscan_dlatchdyn": ["tr_predict", "tr_meas", "tc_agree"],
-    "sky130_fd_sc_hd__dfrtp_1": ["tr_predict", "tr_meas", "slave_tau"],
+    "sky130_fd_sc_hd__dfrtp_1": ["tr_predict", "tr_meas", "model_pz", "slave_tau"],
 }
 
 
@@ -509,3 +509,31 @@ def test_dynamic_meas_runs_where_the_study_sweep_is_missing(calls):
     del summary["sweeps"]["3.42157f"]["rise"]
     run_jobs(dynamic_bench(), summary)
     assert calls == [("check", DYNAMIC_LOAD, "rise", False, True), ("check", DYNAMIC_LOAD, "fall", True, True)]
+
+
+# model_pz of a kit latch's hold loop
+def kit_latch():
+    return bench.Bench.of(cells.cell("sky130_fd_sc_hd__dlxtp_1"), cell_study.settings(), False)
+
+
+@pytest.mark.parametrize("pct", [-0.4, 0.4])
+def test_model_pz_is_the_size_of_the_pz_difference(pct):
+    found = kit_latch()
+    figures, errors, details = bench.assemble(found, {}, {("pz", found.loads[0], None): {"pct": pct, "tau_pz": 4e-11}})
+    assert dict(figures)["model_pz"] == pytest.approx(0.4) and details["model_pz"]["tau_pz"] == 4e-11
+
+
+def test_a_failed_or_missing_pz_is_unbounded():
+    found = kit_latch()
+    failed = {("pz", found.loads[0], None): MeasureError(".pz gives 2 poles with a positive real part")}
+    figures, errors, _ = bench.assemble(found, {}, failed)
+    assert dict(figures)["model_pz"] == math.inf and "2 poles" in errors["model_pz"]
+    figures, errors, _ = bench.assemble(found, {}, {})
+    assert dict(figures)["model_pz"] == math.inf and "did not run" in errors["model_pz"]
+
+
+def test_the_kit_latch_bench_runs_pz_at_its_first_load(summary):
+    found = kit_latch()
+    keys = [key for key, _ in bench.jobs(found, None, summary)]
+    assert keys[-1] == ("pz", 0.5e-15, None)
+    assert not bench.Bench.of(cells.cell("sky130_fd_sc_hd__dlxtp_1"), cell_study.settings(), True).hold_pz

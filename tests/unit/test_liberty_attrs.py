@@ -22,8 +22,20 @@ def latch_summary(cell="foldscan_dlatch"):
     per_load = {"0.5f": {"load": 0.5 * FF, "tau": 30 * PS, "t0": 50 * PS},
                 "23.4143f": {"load": 23.41428 * FF, "tau": 75 * PS, "t0": 1100 * PS}}
     sweeps = {name: {"rise": {"tr0": 40 * PS}, "fall": {"tr0": 60 * PS}} for name in per_load}
-    return {"cell": cell, "loads": ["23.4143f", "0.5f"], "figures": {"per_load": per_load}, "sweeps": sweeps,
-            "errors": {}}
+    loop = {"0.5f": {"tau": 31 * PS, "tau_s": 100 * PS}, "23.4143f": {"tau": 75 * PS, "tau_s": 2800 * PS}}
+
+    # anchors at the deepest runs: at 0.5 fF slopes already at tau, at 23.4 fF one side 5 ps short
+    anchors = {"0.5f": {"rise": {"right": anchor(1000, 1e-20, 31, 31, 100), "left": {"window": "none"}},
+                        "fall": {"right": anchor(900, 2e-20, 31, 31, 100), "left": {"window": "none"}}},
+               "23.4143f": {"rise": {"right": anchor(1000, 1e-20, 70, 75, 2800), "left": {"window": "none"}},
+                            "fall": {"right": anchor(1000, 1e-20, 75, 75, 2800), "left": {"window": "none"}}}}
+    return {"cell": cell, "loads": ["23.4143f", "0.5f"], "errors": {}, "sweeps": sweeps,
+            "figures": {"per_load": per_load, "loop": loop, "windows": anchors}}
+
+
+def anchor(t_d, w_d, s_d, tau, tau_s):
+    """An anchor entry, times in ps."""
+    return {"t_d": t_d * PS, "w_d": w_d, "s_d": s_d * PS, "tau": tau * PS, "tau_s": tau_s * PS}
 
 
 def dynamic_summary():
@@ -55,11 +67,32 @@ def test_schmitt_without_tau_at_the_load_fails():
 
 def test_static_latch_per_load_by_hand():
     found = attributes.static_latch(latch_summary())
-    # numbered from the least load; the window at tr0 = 50 ps is T0 exp(-tr0 / tau)
+    # numbered from the least load; tau and tau_s are the hold loop model's
     assert found["metastability_load_1"] == 0.5 * FF and found["metastability_load_2"] == 23.41428 * FF
-    assert found["metastability_tau_2"] == 75 * PS and found["metastability_t0_1"] == 50 * PS
+    assert found["metastability_tau_1"] == 31 * PS and found["metastability_tau_s_2"] == 2800 * PS
+
+    # slopes at tau: T0 is W(t_d) exp(t_d / tau), the mean of the directions, from the later t_d
+    t0 = (1e-20 * math.exp(1000 / 31) + 2e-20 * math.exp(900 / 31)) / 2
+    assert found["metastability_t0_1"] == pytest.approx(t0, rel=1e-12)
+    assert found["metastability_settle_1"] == 1000 * PS
+
+    # 23.4 fF: D rise ends 5 ps short, bend (1/70 - 1/75) 2800 = 2.666667, T0 1e-20 exp(13.333333
+    # - 2.666667) = 4.29017e-16 s; D fall 1e-20 exp(13.333333) = 6.17438e-15 s; mean 3.30170e-15 s.
+    # The bend falls under ln 1.01 = 0.00995033 after 2800 ps ln(268.0) = 15654.7 ps
+    assert found["metastability_t0_2"] == pytest.approx(3.30170e-15, rel=1e-5)
+    assert found["metastability_settle_2"] == pytest.approx(16654.7 * PS, rel=1e-5)
+
+    # the window at tr0 = 50 ps is T0 exp(-tr0 / tau) of the side fits
     assert found["metastability_window_1"] == pytest.approx(50 * PS * math.exp(-50 / 30), rel=1e-12)
     assert found["metastability_window_2"] == pytest.approx(1100 * PS * math.exp(-50 / 75), rel=1e-12)
+
+
+@pytest.mark.parametrize("key", ["loop", "windows"])
+def test_static_latch_without_its_loop_or_anchors_fails(key):
+    summary = latch_summary()
+    summary["figures"][key].pop("0.5f")
+    with pytest.raises(MeasureError, match="no hold loop model or no anchors at 0.5f"):
+        attributes.static_latch(summary)
 
 
 def test_static_latch_lacking_a_load_fails():

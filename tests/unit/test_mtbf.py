@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from foldscan.admittance import Rational
-from foldscan.latch import fits, mtbf
+from foldscan.latch import fits, mtbf, window
 from foldscan.measure import MeasureError
 
 NS, F = 1e-9, 1e-15
@@ -74,10 +74,20 @@ def entry(load, t0, tau):
     return {"load": load, "directions": {"rise": direction(t0, tau), "fall": direction(t0, tau)}, "tau": tau, "t0": t0}
 
 
+def far_anchor(tau):
+    """An anchor whose deepest run lies past every settling time asked here, so the fits stand."""
+    return {"t_d": 1.0, "w_d": 1e-300, "s_d": tau, "tau": tau, "tau_s": 1e-9}
+
+
+def anchors(tau):
+    return {direction: {"right": far_anchor(tau), "left": {"window": "none"}} for direction in ("rise", "fall")}
+
+
 def study_file(folder, names=("1f", "4f"), cell=CELL):
     per_load = {"1f": entry(1 * F, T0, TAU), "4f": entry(4 * F, 5 * NS, 0.2 * NS)}
     summary = {"cell": cell, "corner": "tt", "loads": list(names), "unseen_load": None,
-               "figures": {"per_load": {name: per_load[name] for name in names}}}
+               "figures": {"per_load": {name: per_load[name] for name in names},
+                           "windows": {"1f": anchors(TAU), "4f": anchors(0.2 * NS)}}}
     path = folder / f"{cell}.json"
     path.write_text(json.dumps(summary))
     return path
@@ -144,8 +154,10 @@ def test_at_a_characterised_load_its_own_fits_with_visible_from():
     windowless = {"tau": None, "t0": 0.0, "visible_from": math.inf}
     summary = {"cell": "foldscan_dlatch", "loads": ["1f", "4f"], "figures": {"per_load": {
         "1f": {"load": 1e-15, "directions": {"rise": {"sides": {"right": side, "left": side}}}},
-        "4f": {"load": 4e-15, "directions": {"rise": {"sides": {"right": side, "left": windowless}}}}}}}
-    assert mtbf.at_load(summary, 4e-15) == [[(50e-12, 40e-12, 0.3e-9), (0.0, None, math.inf)]]
+        "4f": {"load": 4e-15, "directions": {"rise": {"sides": {"right": side, "left": windowless}}}}},
+        "windows": {"4f": {"rise": {"right": far_anchor(40e-12), "left": {"window": "none"}}}}}}
+    assert mtbf.at_load(summary, 4e-15) == [[(50e-12, 40e-12, 0.3e-9, window.Anchor(**far_anchor(40e-12))),
+                                             (0.0, None, math.inf, None)]]
     with pytest.raises(MeasureError, match="some loads only"):
         mtbf.at_load(summary, 2e-15)
 
@@ -374,3 +386,25 @@ def test_a_latch_window_below_the_smallest_float_is_infinite():
     assert mtbf.latch([[(T0, 30e-12)]], 20e6, 1.25e6, TSETUP) == math.inf
     with pytest.raises(MeasureError, match="window is empty"):
         mtbf.latch([[(0.0, 30e-12)]], 20e6, 1.25e6, TSETUP)
+
+
+# past the deepest run
+def test_past_its_anchor_a_side_is_carried_toward_the_loop_tau():
+    # a side fitted at 40 ps whose deepest run (1 ns, 1e-20 s) still slopes at 37.8 ps
+    found = window.Anchor(1e-9, 1e-20, 37.8e-12, 40.78e-12, 2.86e-9)
+    side = (60e-12, 40e-12, 0.0, found)
+    assert mtbf.window([side], 0.9e-9) == pytest.approx(60e-12 * math.exp(-0.9e-9 / 40e-12), rel=1e-12)
+    assert mtbf.window([side], 2.5e-9) == pytest.approx(math.exp(found.ln_width(2.5e-9)), rel=1e-12)
+
+
+@pytest.mark.parametrize("entry", [None, {"error": "the right side has 1 metastable runs above the fit limit"}])
+def test_a_side_with_a_window_but_no_anchor_fails(tmp_path, entry):
+    path = study_file(tmp_path)
+    summary = json.loads(path.read_text())
+    if entry is None:
+        del summary["figures"]["windows"]["1f"]["rise"]["right"]
+    else:
+        summary["figures"]["windows"]["1f"]["rise"]["right"] = entry
+    path.write_text(json.dumps(summary))
+    with pytest.raises(MeasureError, match="rise right side has no anchor"):
+        mtbf.from_study(path, CELL, "latch", 1 * F, FCLK, FDATA, TSETUP)

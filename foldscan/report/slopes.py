@@ -1,0 +1,116 @@
+"""Hold loop and local slopes"""
+
+import math
+
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+
+from foldscan.latch import fits, window
+from foldscan.report.common import NS, PS
+from foldscan.report.latch_plots import SIDE_COLOR, save, title
+from foldscan.report.reading import load_label
+
+
+def metastable(sweep, side):
+    """(Delta T, tr) of a side's metastable sweep runs."""
+    return [(run["delta"], run["tr"]) for run in sweep["runs"]
+            if run["side"] == side and run["kind"] == "sweep" and run["region"] == "metastable"]
+
+
+def loop_lines(summary, directions):
+    """The hold loop model against .pz, and each side's fitted tau and deepest slope against the
+    model's tau, per load."""
+    found = summary.get("figures", {})
+    loops, anchors = found.get("loop", {}), found.get("windows", {})
+    if not loops:
+        return ["No hold loop model is in this study file, so the window past the deepest run is not carried "
+                "toward a model's tau here.", ""]
+    lines = ["The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), "
+             "and ngspice's `.pz` of the loaded cell gives tau again. Past the deepest metastable run above the "
+             "fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the "
+             "rate of tau_s; W is that window at the settling time named.", "",
+             "| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | tau_s (ns) |", "|---|---|---|---|---|"]
+    for name in sorted(loops, key=lambda name: float(name.rstrip("f"))):
+        loop = loops[name]
+        pz = (f"{loop['tau_pz'] * PS:.4g} | {100 * (loop['tau'] / loop['tau_pz'] - 1):+.3f}" if "tau_pz" in loop
+              else f"failed: {loop.get('pz_error', 'not run')} | -")
+        lines.append(f"| {load_label(summary, name)} | {loop['tau'] * PS:.4g} | {pz} | {loop['tau_s'] * NS:.4g} |")
+    lines += ["", "| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | "
+              "s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) |", "|---" * 11 + "|"]
+    for name in sorted(anchors, key=lambda name: float(name.rstrip("f"))):
+        for direction in directions:
+            sweep = summary["sweeps"].get(name, {}).get(direction)
+            for side in fits.SIDES:
+                entry = anchors[name].get(direction, {}).get(side)
+                if sweep is None or entry is None:
+                    continue
+                lines.append(f"| {load_label(summary, name)} | {direction} | {side} | "
+                             + side_cells(sweep["fits"][side], entry, loops[name]["tau"]) + " |")
+    return lines + [""]
+
+
+def side_cells(fit, entry, tau):
+    if entry.get("window") == "none":
+        return "no window | - | " + f"{tau * PS:.4g} | - | - | - | - | -"
+    if "error" in entry:
+        return f"{fit['tau'] * PS:.4g} | no anchor: {entry['error']} | {tau * PS:.4g} | - | - | - | - | -"
+    anchor = window.Anchor.from_dict(entry)
+    widths = [math.exp(anchor.ln_width(max(t, anchor.t_d))) for t in (2.5e-9, 5e-9)]
+    return (f"{fit['tau'] * PS:.4g} | {anchor.s_d * PS:.4g} | {tau * PS:.4g} | {100 * (fit['tau'] / tau - 1):+.2f} | "
+            f"{100 * (anchor.s_d / tau - 1):+.2f} | {anchor.t_d * NS:.3f} | {widths[0]:.3g} | {widths[1]:.3g}")
+
+
+def draw_slopes(summary, directions, path):
+    """Each side's local slope -d tr / d ln Delta T against Delta T, with the model's tau: a row
+    per load with a model, a column per D direction. False where there is nothing to draw."""
+    loops = summary.get("figures", {}).get("loop", {})
+    names = [name for name in sorted(loops, key=lambda name: float(name.rstrip("f"))) if name in summary["sweeps"]]
+    if not names:
+        return False
+    figure = Figure(figsize=(3.6 * len(directions), 2.1 * len(names) + 0.6), dpi=80)
+    axes = figure.subplots(len(names), len(directions), sharex=True, squeeze=False)
+    for row, name in enumerate(names):
+        for column, direction in enumerate(directions):
+            ax = axes[row, column]
+            ax.set_title(f"C_L = {load_label(summary, name)} fF, D {direction}", fontsize=7)
+            ax.tick_params(labelsize=6)
+            ax.set_xscale("log")
+            sweep = summary["sweeps"][name].get(direction)
+            if sweep is None:
+                ax.text(0.5, 0.5, "sweep failed", ha="center", va="center", transform=ax.transAxes, fontsize=7)
+                continue
+            for side in fits.SIDES:
+                slopes = window.local_slopes(metastable(sweep, side))
+                if slopes:
+                    fill = SIDE_COLOR[side] if side == "right" else "none"
+                    ax.plot([deep for deep, _, _ in slopes], [slope * PS for _, _, slope in slopes], marker="o",
+                            ms=3, lw=0.6, color=SIDE_COLOR[side], mfc=fill)
+            ax.axhline(loops[name]["tau"] * PS, color="k", lw=0.8)
+            ax.axvline(sweep["fit_limit"], color="0.5", ls=":", lw=0.8)
+    for ax in axes[-1]:
+        ax.set_xlabel("Delta T [s]", fontsize=7)
+    for ax in axes[:, 0]:
+        ax.set_ylabel("local slope [ps]", fontsize=7)
+    legend = [Line2D([], [], marker="o", ms=4, lw=0.6, color=SIDE_COLOR["right"], label="right side"),
+              Line2D([], [], marker="o", ms=4, lw=0.6, mfc="none", color=SIDE_COLOR["left"], label="left side"),
+              Line2D([], [], color="k", lw=0.8, label="model tau"),
+              Line2D([], [], color="0.5", ls=":", lw=0.8, label="fit_limit")]
+    height = figure.get_figheight()
+    figure.legend(handles=legend, loc="upper center", ncols=4, fontsize=6, frameon=False,
+                  bbox_to_anchor=(0.5, 1 - 0.22 / height))
+    figure.suptitle(title(summary, "local slope of tr against ln Delta T"), fontsize=9, y=1 - 0.04 / height)
+    save(figure, path, top=1 - 0.55 / height)
+    return True
+
+
+def loop_section(cell, summary, directions, out, what=""):
+    """The hold loop subsection of a latch or a flop's master."""
+    png = out / f"slopes_{cell}.png"
+    png.unlink(missing_ok=True)  # a plot left from an earlier run must not stand for this one
+    lines = [f"### {cell}: hold loop{what}", ""] + loop_lines(summary, directions)
+    if draw_slopes(summary, directions, png):
+        lines += [f"![local slopes, {cell}]({png.name})", "",
+                  "Each point is the slope between a metastable run and the next one above it, placed at the "
+                  "deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the "
+                  "loop's tau, and the window past the deepest run bends toward the model's line.", ""]
+    return lines

@@ -95,7 +95,8 @@ pytest. All are served by PyPI under those names.
                newton.py     ngspice's op seeded on the chord, continuation along Vin
                storage.py    the static latch's storage loop in hold, through the same methods
                latch/        skew.py (sweeps, regions, floor, side fits, check skews), fits.py
-                             (tau and T0 against load), mtbf.py, study.py (a latch's sweeps and figures)
+                             (tau and T0 against load), mtbf.py, study.py (a latch's sweeps and figures),
+                             restart.py (restarted runs past the floor, by hand)
                liberty/      arcs.py (arcs and stimuli), nldm.py (delay and transition tables),
                              constraint.py (setup, hold, min_pulse_width), power.py (capacitance,
                              leakage, internal power), attributes.py (metastability), writer.py,
@@ -185,9 +186,62 @@ foldscan_dlatch's Q is a loop node, so its sweeps run at the kit's load index po
 to 23.4 fF. ln tau and ln T0 of each side are interpolated against ln load, and judged at
 15 fF, a load no fit sees, by the tr they predict at that sweep's check skews
 (load_predict); the hold loop's small-signal model gives tau at each load (model_tau).
+
+### The hold loop past the swept skews
+
+The side fits describe tr only over the skews that were run. On a cell with a slow node
+beside its loop (dlxtp_1's buffered Q, dfrtp_1's transparent slave) their slope has not
+reached the loop's own tau by the deepest run, so every latching cell has a small-signal
+model of its hold loop at each characterised load. foldscan_dlatch's is the storage
+loop's model of `foldscan/storage.py`. For the kit cells, the loop named by `hold_nodes`
+in `cells/cells.toml` is made a cell of its own: its first node becomes a port that the
+model forces, the load sits on Q inside the subcircuit, and `hold_pins` hold the loop
+closed.
+
+| cell | hold loop | held by |
+|---|---|---|
+| foldscan_dlatch | x, y, Q | GATE low |
+| dlxtp_1 | a_560_47#, a_713_21# (Q buffered behind it) | GATE low |
+| dfrtp_1, master | a_543_47#, a_761_289# (the slave transparent behind it) | CLK high |
+| dfrtp_1, slave | a_1108_47#, a_1283_21# | CLK low |
+
+Each model gives tau and tau_s, the time constant of its slowest stable root, and the
+study runs ngspice's `.pz` at each load against it. Past the deepest metastable run above
+the fit limit (tr t_d at Delta T W(t_d)), with s_d the local slope between that run and
+the one above it, the window of each side is carried toward the model's tau at the rate of
+tau_s:
+
+    ln W(t) = ln W(t_d) - (t - t_d) / tau - (1 / s_d - 1 / tau) tau_s (1 - exp(-(t - t_d) / tau_s))
+
+Inside the swept range the side fits stand, and a settling time shorter than a side's
+shortest swept tr is refused. The study file holds each side's anchor (t_d, W(t_d), s_d,
+tau, tau_s) under `figures/windows`, and the model's figures under `figures/loop`.
 `foldscan mtbf` evaluates MTBF = 1 / (f_D f_CK Delta T(tr)), tr = 1 / (2 f_CK) - t_S
 (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5), with the window
 of each D direction at the load, and refuses a load outside the characterised range.
+
+A second simulation, run by hand and by no study yet, carries a side past the floor
+(`foldscan/latch/restart.py`, `decks/restart.sp`, study.toml [restart]):
+
+    .venv/bin/python -m foldscan.latch.restart --cell foldscan_dlatch --load 8.95062f \
+        --direction rise --side right --study build/study/tt/foldscan_dlatch_skew.json
+
+The deepest metastable run above fit_limit and the next larger Delta T are run again at the
+study's Tc and cut at t_h inside their hang, every node saved. A new transient starts from
+the first state with `.ic` on every node, each node moved by a share a of its step toward
+the second state, and a is bisected to the separatrix a*. Along that step Delta T(a) =
+Delta T1 + a (Delta T2 - Delta T1), so a* must lie near -Delta T1 / (Delta T2 - Delta T1)
+(the ratio agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An
+operating point with the `.ic` nodes held sets the devices' internal body nodes, which take
+no `.ic` (`uic` leaves them at 0 V and moves the separatrix). The restart has a floor of
+its own near 1e-16 of a step, so a second stage restarts from two of the first stage's
+runs. Offsetting the loop node alone (`perturb = "loop"`) excites the loop's stable modes
+and leaves each stage's first decades about 0.6 % under tau. The run prints tr_total
+against Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output
+first crosses (the loop node decides each run's side). Row window_deep is not built yet,
+because at 2.5 ns the anchored extrapolation lies 0.5 to 11 % above the restarted runs'
+window on five of the sides run, and 3.4 times above on dlxtp_1's kept side at 23.4 fF
+with D rising (`signoff/pending`).
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
 Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
@@ -285,8 +339,15 @@ library's time, capacitance and voltage units:
 | cells | attributes |
 |---|---|
 | Schmitt triggers | metastability_load, metastability_tau_min, metastability_tau_max (expAC or expDC over the tested Vin), hysteresis_vl, hysteresis_vh |
-| foldscan_dlatch, dlxtp_1 | per characterised load K: metastability_load_K, metastability_tau_K, metastability_t0_K, metastability_window_K (T0 exp(-tr0 / tau)) |
+| foldscan_dlatch, dlxtp_1 | per characterised load K: metastability_load_K, metastability_tau_K and metastability_tau_s_K (the hold loop model's), metastability_t0_K and metastability_settle_K (the window W(t) = T0 exp(-t / tau) holds within 1 % from that settling time on), metastability_window_K (the side fits' T0 exp(-tr0 / tau) at tr0) |
 | foldscan_dlatchdyn | metastability_load, metastability_tc1, metastability_tc2, metastability_t0 (A), metastability_tau, metastability_window (TC2 - TC1 + A exp(-tr0 / tau)) |
+
+Each latch's T0 sums the sides whose output shows a window and averages the D
+directions. A side whose buffered output never leaves its level over the sweep is not
+counted, so dlxtp_1's D-fall window leaves out the side that keeps Q high
+(`plan:latch:hidden_side` on `signoff/pending`). From the settling time where the
+asymptote holds down to tr0, the window comes from the study file (`foldscan mtbf`),
+because the slow pole bends it there: at 23.4 fF on dlxtp_1, tau_s is 2.8 ns.
 
 `foldscan attrs` reads them back and prints liberty_attrs, the worst difference in % from
 the study's files of the same build; signoff's row liberty_attrs bounds it at 1 %.
