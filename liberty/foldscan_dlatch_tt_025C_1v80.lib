@@ -1,4 +1,4 @@
-/* Written by `python -m foldscan liberty --corner tt` at git commit fc9229e */
+/* Written by `python -m foldscan liberty --corner tt` at git commit 0d8fe88 */
 /* from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's */
 /* Liberty sky130_fd_sc_hd__tt_025C_1v80. */
 /* A latch's metastability_tau_K and metastability_tau_s_K are its hold loop model's at load K; */
