@@ -14,7 +14,7 @@ $(PY): pyproject.toml
 	touch $(PY)
 
 study: $(PY)
-	$(PY) -m foldscan study
+	$(PY) -m foldscan study --no-report
 	$(PY) -m foldscan liberty
 	$(PY) -m foldscan report
 

@@ -39,6 +39,8 @@ def main(argv=None):
     run.add_argument("--files-only", action="store_true",
                      help="write the study files alone, no report, and exit 0 once they are written, even where "
                           "a step failed (a fault's build)")
+    run.add_argument("--no-report", action="store_true",
+                     help="leave the report to a later foldscan report (make study writes it after the Liberty)")
     judge = commands.add_parser("bench", help="one cell's fits judged under signoff")
     judge.add_argument("--cell", required=True)
     judge.add_argument("--study", required=True, help="the study file that make study wrote (build/study/CORNER/...)")
@@ -142,13 +144,16 @@ def run_study(args):
         failed += run_hold(table[hold["cell"]], hold, corner, config, args.build)
     else:  # a hold summary left from an earlier run must not stand in this run's report
         (Path(args.build) / "study" / corner.name / f"{hold['cell']}_hold.json").unlink(missing_ok=True)
+    latches = [name for name in config["default_latches"] if not args.cells or name in args.cells]
     for name in config["default_latches"]:
-        if not args.cells or name in args.cells:
-            failed += run_skew(table[name], corner, config, args.build, args.jobs)
-        else:  # a skew summary left from an earlier run must not stand in this run's report
+        if name not in latches:  # a skew summary left from an earlier run must not stand in this run's report
             (Path(args.build) / "study" / corner.name / f"{name}_skew.json").unlink(missing_ok=True)
+    for name, summary in skew_studies([table[name] for name in latches], corner, config, args.build, args.jobs):
+        failed += write_skew(table[name], summary, args.build)
     if args.files_only:
         return 0
+    if args.no_report:
+        return 1 if failed else 0
     from foldscan import report
 
     studied = [name for name in config["default_latches"] if not args.cells or name in args.cells]
@@ -157,12 +162,26 @@ def run_study(args):
     return 1 if failed else 0
 
 
-def run_skew(cell, corner, config, build, jobs):
-    """A latch's skew study (study.toml [latches.CELL]); returns 1 if a sweep failed or a figure misses."""
+def skew_studies(latches, corner, config, build, jobs):
+    """The latches' skew studies (study.toml [latches.CELL]) side by side on one set of workers,
+    so that no worker idles at the end of one cell's sweeps; [(cell name, summary)] in order."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from foldscan import pool
     from foldscan.latch import study as latch_study
 
-    setup = ngspice.own_setup(cell, corner, build)
-    summary = latch_study.run(setup, config, jobs)
+    # the longest jobs first: a flop's master and slave sweeps, then the kit's latches
+    first = sorted(latches, key=lambda cell: (cell.kind != "flop", not cell.netlist.startswith("$PDK_ROOT")))
+    with pool.shared(jobs), ThreadPoolExecutor(max(1, len(first))) as cells:
+        futures = {cell.name: cells.submit(latch_study.run, ngspice.own_setup(cell, corner, build), config, jobs)
+                   for cell in first}
+        return [(cell.name, futures[cell.name].result()) for cell in latches]
+
+
+def write_skew(cell, summary, build):
+    """Write a latch's skew study and say what misses; returns 1 if a sweep failed or a figure misses."""
+    from foldscan.latch import study as latch_study
+
     path = studyfile.write(summary, build, f"{cell.name}_skew")
     print(f"{cell.name} (skew): {path}")
     for key, reason in summary["errors"].items():

@@ -140,3 +140,17 @@ def test_the_hold_study_is_tied_by_the_pz_op(op, refused):
 
 def test_a_hold_bench_without_its_pz_is_not_tied():
     bench.tie_hold({}, 0.6, 1e-6)
+
+
+# make study leaves the report to foldscan report
+@pytest.mark.parametrize("flags, written", [(["--no-report"], False), ([], True)])
+def test_the_study_writes_its_report_unless_told_not_to(tmp_path, monkeypatch, flags, written):
+    from foldscan import cli, report, study
+
+    calls = []
+    monkeypatch.setattr(study, "run", lambda studies, jobs: [])
+    monkeypatch.setattr(cli, "run_hold", lambda *args: 0)
+    monkeypatch.setattr(cli, "skew_studies", lambda *args: [])
+    monkeypatch.setattr(report, "write", lambda *args, **kwargs: calls.append(args) or "report.md")
+    assert cli.main(["study", "--cells", CELL, "--build", str(tmp_path), *flags]) == 0
+    assert bool(calls) == written

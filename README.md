@@ -83,7 +83,8 @@ pytest. All are served by PyPI under those names.
     foldscan/  kit.py        corners, model header, the kit's Liberty header
                cells.py      cells.toml
                ngspice.py    render a deck, run it in build/runs/CORNER/CELL/ANALYSIS/, read its raw files
-               pool.py       N workers, fixed job order, progress bar
+               pool.py       N workers, fixed job order, progress bar; one shared set of workers for
+                             the latches' studies side by side
                measure.py    signs, the rising-pair rule, the tau band and the run sizing
                hyst.py       stable branches, V_L, V_H, the chord
                map.py        I_out map, V_M^map in the refined window, map_repel
@@ -120,7 +121,10 @@ Every analysis is one ngspice process for one cell (a whole sweep or a list of
 transients in `.control`), run as `ngspice -b` in its own folder with a `.spiceinit`
 holding `set num_threads=1`. Any ngspice error, failed `.meas`, or raw file that is
 missing, cut short, of the wrong kind (real or complex) or not following the deck's
-sweep is an error naming the deck.
+sweep is an error naming the deck. The latches' skew studies run side by side on one set of
+workers, the flop's and the kit latch's long sweeps first, so that no worker idles while
+another cell's last sweep ends. `make study` runs `foldscan study --no-report` and leaves
+the report to `foldscan report` after the Liberty.
 
 ### The small-signal model
 
