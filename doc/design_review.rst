@@ -641,6 +641,17 @@ bound, and low is cost or clarity.
        at the level, and H(s) = g / (1 + s tau) against -g tau.
      - ``tests/unit/test_dynamic.py``, ``tests/unit/test_admittance.py``.
      - fixed
+   * - B6
+     - The study stage ran past its 1200 s budget (1253 s on 2 cores) once the hold loop
+       models joined it. ``make study`` wrote the report twice, and each latch's study left
+       a worker idle while its last sweep ran.
+     - low
+     - The latches' studies share one set of workers, the longest sweeps first, and
+       ``foldscan study --no-report`` leaves the report to ``foldscan report``. The study
+       files are the same run for run (every tr of the four latch studies compared).
+     - The stage table of ``.ci/run``; ``tests/unit/test_pool.py``,
+       ``tests/unit/test_bench.py::test_the_study_writes_its_report_unless_told_not_to``.
+     - fixed
 
 Runs quoted
 -----------

@@ -30,21 +30,22 @@ within its characterised range:
 `.ci/run` must end within 60 minutes on 2 cores, and 45 minutes is the working limit, so
 that a slower machine still lands. Each stage is held to the limit below, and a new part
 of the flow joins the stage that runs it only while that stage stays within its limit.
-The measured times come from `.ci/run` on a fresh clone of commit a2fb577 with an empty
-HOME under `taskset -c 0,1`, 19.4 minutes in all.
+The measured times come from `.ci/run` on a fresh clone of commit fd46f69 with an empty
+HOME under `taskset -c 0,1`, 31.0 minutes in all.
 
 | stage | what runs | measured [s] | limit [s] |
 |---|---|---|---|
-| install | apt packages, the venv | 44 | 120 |
-| tests | `make test` | 147 | 300 |
-| study | `make study`: the study (about 470 s), the Liberty (158 s) and the report | 631 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty | 1 | 30 |
-| signoff | `signoff run signoff/foldscan.toml` | 239 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml` | 99 | 250 |
+| install | apt packages, the venv | 60 | 120 |
+| tests | `make test` | 250 | 300 |
+| study | `make study`: the study (about 620 s, the latches' 521 s side by side), the Liberty (289 s) and the report | 978 | 1200 |
+| libcheck | OpenSTA and Yosys read every written Liberty | 0 | 30 |
+| signoff | `signoff run signoff/foldscan.toml` | 410 | 550 |
+| kitcells | `signoff run signoff/kitcells.toml` | 160 | 250 |
 | reserve | dfrtp_1's Liberty, the synchronisers, the playback, the restarted latch runs | - | 250 |
-| total | | 1161 | 2700 |
+| total | | 1858 | 2700 |
 
-The times vary by about 20 % between runs on the same machine. Under signoff, every
+The times vary between runs on the same machine, by up to 1.7 times between hours of the
+same day: the Liberty job, unchanged, took 182 s, 313 s and 289 s in three runs. Under signoff, every
 ngspice process loads the kit's whole model section, so a bench simulates only what its
 rows judge (see Sign-off benches).
 
