@@ -16,9 +16,6 @@ from foldscan import ngspice
 from foldscan.latch import fits, skew
 from foldscan.measure import MeasureError, crossings
 
-_PRINTED = re.compile(r"^(dstar|lo|hi|skew) = (\S+)\s*$", re.M)
-
-
 def settings_for(config, cell):
     """(skew settings of the cell, [restart] with the cell's loop node)."""
     from foldscan.latch import study
@@ -164,11 +161,10 @@ def restart_runs(setup, load, direction, state, settings, folder, with_list=True
             for name in ["end_lo.raw", "end_hi.raw"] + [run["raw"] for run in runs]}
     data = ngspice.run(text, folder, raws)
     log = (Path(folder) / "run.log").read_text()
-    printed = _PRINTED.findall(log)
-    dstar, lo, hi = (value(printed, name) for name in ("dstar", "lo", "hi"))
+    dstar, lo, hi = (skew.printed(log, name) for name in ("dstar", "lo", "hi"))
     ends = [ends_of(data[name], loop, vdd) for name in ("end_lo.raw", "end_hi.raw")]
     phase = separatrix(ends, (lo, hi), window)
-    offsets = [float(v) for key, v in printed if key == "skew"]
+    offsets = skew.printed_all(log, "skew")
     if len(offsets) != len(runs) + len(cuts):
         raise MeasureError(f"the deck printed {len(offsets)} offsets for {len(runs) + len(cuts)} listed runs")
     found = []
@@ -179,13 +175,6 @@ def restart_runs(setup, load, direction, state, settings, folder, with_list=True
     states = {(run["r"], run["sign"]): (dv, read_state(Path(folder) / run["raw"], cut, loop))
               for run, dv in zip(cuts, offsets[len(runs):])}
     return dstar, found, states
-
-
-def value(printed, name):
-    found = [v for key, v in printed if key == name]
-    if len(found) != 1:
-        raise MeasureError(f"the deck printed {name} {len(found)} times, not once")
-    return float(found[0])
 
 
 def ends_of(raw, loop, vdd):

@@ -11,7 +11,7 @@ from foldscan.measure import MeasureError, crossings
 
 # the output crossing that ends tr, as a share of VDD
 RISING, FALLING = 0.9, 0.1
-_PRINTED = re.compile(r"^(tc|tc1|tc2|trmeas) = (\S+)\s*$", re.M)
+_PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 @dataclass
@@ -151,14 +151,23 @@ def floor(deltas_, trs, share):
 
 
 def printed(log, name):
-    """A value the deck printed (print NAME) at full precision; missing or garbled, an error."""
-    found = [value for key, value in _PRINTED.findall(log) if key == name]
+    """A value the deck printed (print NAME) once at full precision; missing or garbled, an error."""
+    found = printed_all(log, name)
     if len(found) != 1:
         raise MeasureError(f"the deck printed {name} {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise MeasureError(f"the deck printed {name} as {found[0]!r}") from None
+    return found[0]
+
+
+def printed_all(log, name):
+    """Every value the deck printed as NAME, in order; a garbled one is an error."""
+    found = []
+    for key, value in _PRINTED.findall(log):
+        if key == name:
+            try:
+                found.append(float(value))
+            except ValueError:
+                raise MeasureError(f"the deck printed {name} as {value!r}") from None
+    return found
 
 
 def simulate(setup, load, direction, settings, folder, runs=None):

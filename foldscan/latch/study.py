@@ -72,7 +72,7 @@ def run(setup, config, n_workers=None):
         else:
             summary["sweeps"].setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = figures(summary, loads, unseen, model, settings)
-    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary, settings)
+    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary)
     return summary
 
 
@@ -83,7 +83,7 @@ def loop_table(summary):
     return {name: entry["loop"] for name, entry in summary.get("hold_models", {}).items() if "loop" in entry}
 
 
-def loop_windows(summary, settings):
+def loop_windows(summary):
     """The hold loop's figures per load and, for each sweep at a load with a model, each side's
     anchor past its deepest run (or the reason there is none)."""
     table = loop_table(summary)
@@ -339,7 +339,7 @@ def run_flop(setup, config, settings, own, n_workers=None):
             table = summary["sweeps"] if part == "master" else summary["slave_sweeps"]
             table.setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = flop_figures(summary, loads, settings)
-    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary, settings)
+    summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary)
     return summary
 
 

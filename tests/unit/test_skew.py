@@ -430,3 +430,11 @@ def test_analyse_and_the_bench_judge_alike():
     outcomes = skew.outcomes(runs, data, VDD, "rise", "fall", SETTINGS)
     checks = skew.judge_checks([run for run in runs if run.kind == "check"], outcomes, found, SETTINGS)
     assert checks == found["checks"]
+
+
+def test_printed_all_reads_every_value_of_its_name_in_order():
+    log = "skew = -3.9e-4\nlo = 1\nskew = -4.2e-4\nskews = 5\n"
+    assert skew.printed_all(log, "skew") == [-3.9e-4, -4.2e-4]
+    assert skew.printed_all(log, "hi") == []
+    with pytest.raises(MeasureError, match="garbage"):
+        skew.printed_all(log + "skew = garbage\n", "skew")

@@ -185,7 +185,7 @@ def test_a_study_s_anchors_from_its_kit_loop_models():
     loop = {"tau": TAU, "tau_s": TAU_S, "tau_pz": TAU}
     summary = {"sweeps": {"1f": {"rise": sweep_of(0.3), "fall": sweep_of(-0.3)}, "4f": {"rise": sweep_of(0.3)}},
                "hold_models": {"1f": {"loop": loop}, "4f": {"error": "no model"}}}
-    table, anchors = study.loop_windows(summary, {})
+    table, anchors = study.loop_windows(summary)
     assert table == {"1f": loop} and set(anchors) == {"1f"}
     assert anchors["1f"]["rise"]["left"] == {"window": "none"}
     expected = window.anchor(runs_of(0.3), "right", 1e-20, TAU, TAU_S).as_dict()
@@ -198,7 +198,7 @@ def test_a_study_side_without_enough_runs_records_why():
     sweep = sweep_of(0.3)
     sweep["runs"] = sweep["runs"][:1]
     summary = {"sweeps": {"1f": {"rise": sweep}}, "model": {"loop": {"1f": {"tau": TAU, "tau_s": TAU_S}}}}
-    _, anchors = study.loop_windows(summary, {})
+    _, anchors = study.loop_windows(summary)
     assert "has 1 metastable runs" in anchors["1f"]["rise"]["right"]["error"]
 
 
