@@ -314,14 +314,16 @@ bound, and low is cost or clarity.
        slowest stable pole (``foldscan/latch/window.py``), and ``foldscan mtbf`` and the
        Liberty use it past the deepest run. Restarted runs past the floor
        (``foldscan/latch/restart.py``, by hand, every node moved along the step between
-       neighbouring runs) put it above their window at 2.5 ns by 10.6 % and 0.5 % on
-       foldscan_dlatch at 8.95 fF (D rise, right and left), and on dlxtp_1 by 3.9 % (0.5 fF,
-       D rise, right), 5.9 % and 237 % (23.4 fF, D rise, right and left) and 7.1 % (D fall,
-       right), against the 5 % that row window_deep allows. On foldscan_dlatch's right side
-       the restarted runs' slope stays 0.7 % under tau for two decades past the deepest run
-       and then equals the model's, so that side's bend is slower than any pole of the
-       model (its slowest stable root is 38 ps). The row is not built, and ln W at common
-       settling times is not built either.
+       neighbouring runs, from a run three decades above fit_limit cut 10 tau before its
+       tr) lie within 0.3 ps of the sweep's runs down to fit_limit on foldscan_dlatch at
+       8.95 fF. Against them the extrapolation lies over the window at 2.0 ns by 7.0 % and
+       0.8 % (D rise, right and left) and 1.5 % and 7.3 % (D fall), and on dlxtp_1 at
+       23.4 fF 51 % under it (D rise, right) and 3.3 % over it (D fall, right), against
+       the 5 % that row window_deep allows. On the dlatch's two missing sides the sweep and
+       the restarted runs agree that the local slope stays 0.4 to 0.7 % under tau until
+       about 2.3 ns, a bend far slower than the model's slowest stable root (38 ps). The
+       second stage reaches its own floor near 2.4 ns on two sides. The row is not built,
+       and ln W at common settling times is not built either.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
        anchored window by hand), ``tests/unit/test_restart.py``; ``plan:latch:window_deep`` and
        ``plan:latch:window_unseen`` on ``signoff/pending``.
@@ -689,10 +691,13 @@ every call whose expected value was under 1e-9 in size and named no ``abs`` (130
 15 files). The mutants of B4 and B5 are those of the mutation draw on 346909c, applied one
 at a time and run under the tests of their module.
 
-The figures of DR15, DR18 and DR19 in the fix column come from ``python -m foldscan study``
+The figures of DR15 and DR19 in the fix column come from ``python -m foldscan study``
 at tt on the commit that added ``foldscan/latch/window.py`` (the hold loop models, their
 ``.pz`` and the anchors), from ``signoff run`` of both configurations on that build
 (model_pz 0.034 % for dlxtp_1 and 0.0065 % for dfrtp_1), and from ``python -m
-foldscan.latch.restart`` (``perturb = "blend"``) on the seven sides named, each against
-that study's anchors. The loop-node offset of the first restarts gave 9.1 %, 3.3 % and
-7.2 % on three of those sides.
+foldscan.latch.restart`` (``perturb = "blend"``) against that study's anchors. The
+figures of DR18 come from ``python -m foldscan.latch.restart`` with the base run three
+decades above fit_limit, on the six sides named, against ``make study`` of 430608b; a
+restart from the deepest run, cut at 0.6 of its tr, had put the extrapolation 10.6 %
+over the dlatch's D-rise right side at 2.5 ns, and one cut 6 tau before a run's tr lay
+2 ps off the sweep.

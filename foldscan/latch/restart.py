@@ -28,34 +28,41 @@ def settings_for(config, cell):
     return own, restart
 
 
-def pick(sweep, side):
-    """The deepest run of the side above fit_limit that ends on the side's own level, and the next
-    larger Delta T of the side's sweep list. A side with no window (its runs show no change
+def pick(sweep, side, above):
+    """The restart's base run: the deepest run of the side at least above times fit_limit that ends on
+    the side's own level, so that the restarted runs overlap the sweep for some decades; and the
+    next larger Delta T of the side's sweep list. A side with no window (its runs show no change
     because the buffered output never crosses) offers its runs that show no change."""
-    limit = sweep["fit_limit"]
+    limit = sweep["fit_limit"] * above * (1 - 1e-9)
     hidden = sweep["fits"][side]["t0"] == 0.0
     wanted = ("metastable", "no change") if hidden else ("metastable",)
     listed = sorted((run for run in sweep["runs"] if run["side"] == side and run["kind"] == "sweep"),
                     key=lambda run: run["delta"])
     usable = [run for run in listed if run["delta"] >= limit and run["region"] in wanted]
     if len(usable) < 2:
-        raise MeasureError(f"the {side} side has {len(usable)} runs above fit_limit that end on its level; "
-                           "the restart needs 2")
+        raise MeasureError(f"the {side} side has {len(usable)} runs at {above:g} times fit_limit or more that end "
+                           "on its level; the restart needs 2")
     return usable[0], usable[1]
 
 
-def hang_time(sweep, side, deepest, skew_settings, share):
-    """t_h: the clock's 50 % point plus share of the deepest run's tr. A hidden side has no tr:
-    it takes that of the other side's run at the same Delta T (the loop hangs as long)."""
-    tr = deepest["tr"]
+def hang_time(sweep, side, base, skew_settings, remaining, tau):
+    """t_h: remaining times tau before the base run's tr, so that its state there still lies on the
+    straight part of the hang and a blend of two runs' states is one of their Delta T. A hidden
+    side has no tr: it takes that of the other side's run at the same Delta T (the loop hangs as
+    long). A t_h before the end of the closing edge is refused."""
+    tr = base["tr"]
     if not (tr is not None and math.isfinite(tr)):
         other = "left" if side == "right" else "right"
         mirror = [run for run in sweep["runs"] if run["side"] == other and run["kind"] == "sweep"
-                  and run["region"] == "metastable" and math.isclose(run["delta"], deepest["delta"], rel_tol=1e-9)]
+                  and run["region"] == "metastable" and math.isclose(run["delta"], base["delta"], rel_tol=1e-9)]
         if not mirror:
-            raise MeasureError(f"the {side} side shows no tr at {deepest['delta']:g} s, nor does the {other} side")
+            raise MeasureError(f"the {side} side shows no tr at {base['delta']:g} s, nor does the {other} side")
         tr = mirror[0]["tr"]
-    return clock_half(skew_settings) + share * tr
+    after = tr - remaining * tau
+    if not after > skew_settings["clock_edge"] / 2:
+        raise MeasureError(f"t_h lies {after * 1e12:.1f} ps after the clock's 50 % point, inside its edge: the base "
+                           f"run's tr of {tr * 1e12:.1f} ps is shorter than {remaining:g} tau")
+    return clock_half(skew_settings) + after
 
 
 def clock_half(skew_settings):
@@ -220,7 +227,7 @@ def judge(run, t, out, loop, vdd, out_direction, in_phase):
 
 
 def equivalent(dv, dstar, delta):
-    """Delta T_equiv: the run's distance to the separatrix in volts, scaled by the deepest run's
+    """Delta T_equiv: the run's distance to the separatrix in volts, scaled by the base run's
     Delta T / |dstar|."""
     if dstar == 0.0:
         raise MeasureError("dstar is 0: the saved state lies on the separatrix, no scale to Delta T")
@@ -263,25 +270,26 @@ def side(setup, load, direction, side_name, sweep, config, folder):
     skew_settings, settings = settings_for(config, setup.cell.name)
     setup = copy.copy(setup)
     setup.pins = dict(setup.pins)
-    deepest, neighbour = pick(sweep, side_name)
+    base, neighbour = pick(sweep, side_name, settings["above"])
     t_clk = clock_half(skew_settings)
-    t_h = hang_time(sweep, side_name, deepest, skew_settings, settings["share"])
-    hangs = [Hang(run["delta"], side_name, f"hang{k}.raw", f"full{k}.raw") for k, run in enumerate((deepest, neighbour))]
+    t_h = hang_time(sweep, side_name, base, skew_settings, settings["remaining"], side_tau(sweep, side_name))
+    hangs = [Hang(run["delta"], side_name, f"hang{k}.raw", f"full{k}.raw") for k, run in enumerate((base, neighbour))]
     found = {"side": side_name, "t_h": t_h, "t_h_after_clock": t_h - t_clk, "seconds": {}}
     start = time.perf_counter()
     states, full = hang_runs(setup, load, direction, skew_settings, sweep["tc"], hangs, t_h, settings["loop"],
                               Path(folder) / "hang")
     found["seconds"]["hang"] = time.perf_counter() - start
     found["full"] = [{"delta": run["delta"], "study_tr": run["tr"], "tr": full[run["delta"]].tr,
-                      "region": full[run["delta"]].region} for run in (deepest, neighbour)]
-    pair = [(run["delta"], states[run["delta"]]) for run in (deepest, neighbour)]
+                      "region": full[run["delta"]].region} for run in (base, neighbour)]
+    pair = [(run["delta"], states[run["delta"]]) for run in (base, neighbour)]
     for delta, state in pair:
         if not 0.1 < state[settings["loop"]] / setup.corner.vdd < 0.9:
             raise MeasureError(f"the run at {delta:g} s has left its hang by t_h: loop node at {state[settings['loop']]:.3f} V")
     t_start, rows, found["stages"] = t_h, [], []
     for stage in range(settings["stages"]):
         last = stage + 1 == settings["stages"]
-        cut = None if last else side_tau(sweep, side_name) * math.log(1 / settings["cut_r"][0])
+        # the shallower cut run then lies as far from its escape as the base run at t_h
+        cut = None if last else side_tau(sweep, side_name) * math.log(1 / max(settings["cut_r"]))
         entry, restarted, cuts = run_stage(setup, load, direction, pair, settings, Path(folder) / f"stage{stage}", cut)
         found["stages"].append(entry | {"t_start_after_clock": t_start - t_clk})
         found["seconds"] |= {f"stage{stage} {key}": value for key, value in entry.pop("seconds").items()}
@@ -296,13 +304,35 @@ def side(setup, load, direction, side_name, sweep, config, folder):
         if cut is not None:
             pair = next_pair(restarted, cuts, settings["cut_r"], scale, dstar, "taken" if side_name == "right" else "kept")
             t_start += cut
+    found["sweep_overlap"] = sweep_overlap(rows, sweep, side_name)
     return found | summarise(rows, side_name, settings["w_at"], settings["floor_margin"], skew_settings["floor_share"])
+
+
+def sweep_overlap(rows, sweep, side_name):
+    """The restart against the sweep where they overlap: of the first stage's runs on the side's own
+    level whose Delta T_equiv lies among the sweep's metastable runs above fit_limit, the largest
+    tr_total less the sweep's tr there (ln Delta T interpolated linearly); None where none lies there."""
+    own = "taken" if side_name == "right" else "kept"
+    points = sorted((math.log(run["delta"]), run["tr"]) for run in sweep["runs"]
+                    if run["side"] == side_name and run["kind"] == "sweep" and run["region"] == "metastable"
+                    and run["delta"] >= sweep["fit_limit"] * (1 - 1e-9) and math.isfinite(run["tr"]))
+    if len(points) < 2:
+        return None
+    logs, trs = zip(*points)
+    gaps = [row["tr_total"] - float(np.interp(math.log(row["delta_equiv"]), logs, trs)) for row in rows
+            if row.get("stage", 0) == 0 and row["region"] == own and math.isfinite(row["tr_total"])
+            and logs[0] <= math.log(row["delta_equiv"]) <= logs[-1]]
+    return max(gaps, key=abs, default=None)
 
 
 def side_tau(sweep, side_name):
     """The side's fitted tau, or the other side's where the side has no window."""
-    taus = [sweep["fits"][name]["tau"] for name in (side_name, "left" if side_name == "right" else "right")]
-    return next(tau for tau in taus if tau is not None)
+    other = "left" if side_name == "right" else "right"
+    taus = (sweep["fits"].get(name, {}).get("tau") for name in (side_name, other))
+    found = next((tau for tau in taus if tau is not None), None)
+    if found is None:
+        raise MeasureError("neither side of the sweep has a fitted tau")
+    return found
 
 
 def run_stage(setup, load, direction, pair, settings, folder, cut):
@@ -438,7 +468,7 @@ def main(argv=None):
     parser.add_argument("--study", required=True, help="build/study/CORNER/CELL_skew.json")
     parser.add_argument("--build", default="build")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
-                        help="override a [restart] setting for this run, in TOML (e.g. share=0.7)")
+                        help="override a [restart] setting for this run, in TOML (e.g. remaining=12)")
     parser.add_argument("--tag", default="", help="a suffix of the run folder")
     args = parser.parse_args(argv)
     summary = json.loads(Path(args.study).read_text())
@@ -484,6 +514,8 @@ def report(found):
     print(f"  own side ({found['own']}): tr_total {low * 1e12:.1f} to {high * 1e12:.1f} ps, "
           f"slope {seconds_or(found['slope'], 1e12, 'ps')}, over its last 5 runs {seconds_or(found['slope_last'], 1e12, 'ps')}"
           + (f", stages' overlap off by {overlap * 1e12:.2f} ps at most" if overlap is not None else ""))
+    if found.get("sweep_overlap") is not None:
+        print(f"  against the sweep where they overlap: tr off by {found['sweep_overlap'] * 1e12:+.2f} ps at most")
     for t, w in found["W"].items():
         print(f"  W({float(t) * 1e9:g} ns) = {seconds_or(w)}")
     print("  seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in found["seconds"].items()))

@@ -275,3 +275,89 @@ def test_a_blend_of_states_with_other_nodes_fails(tmp_path):
     pair = [(3.162e-20, {LOOP: 0.88, "xdut.y": 0.9}), (1e-19, {LOOP: 0.881})]
     with pytest.raises(MeasureError, match="same nodes"):
         restart.blend_stage(None, 8.95e-15, "rise", pair, settings, tmp_path, None)
+
+
+# the base run and t_h
+
+
+def sweep_of(deltas, limit=1e-20, t0=1e-10):
+    return {"fit_limit": limit, "fits": {"right": {"t0": t0, "tau": 50e-12}},
+            "runs": [{"side": "right", "delta": delta, "kind": "sweep", "region": "metastable", "tr": 1e-9}
+                     for delta in deltas]}
+
+
+def test_base_run_is_the_deepest_at_above_times_the_limit():
+    base, neighbour = restart.pick(sweep_of([3.16e-18, 1e-17, 3.16e-17, 1e-16]), "right", 1000)
+    assert (base["delta"], neighbour["delta"]) == (1e-17, 3.16e-17)
+
+
+def test_a_run_just_under_above_times_the_limit_is_left():
+    base, _ = restart.pick(sweep_of([0.999e-17, 3.16e-17, 1e-16]), "right", 1000)
+    assert base["delta"] == 3.16e-17
+
+
+def test_fewer_than_two_runs_over_the_limit_fail():
+    with pytest.raises(MeasureError, match="needs 2"):
+        restart.pick(sweep_of([1e-18, 1e-17]), "right", 1000)
+
+
+SKEW = {"tclose": 1e-9, "clock_edge": 20e-12}
+
+
+def test_t_h_lies_remaining_tau_before_the_base_runs_tr_by_hand():
+    base = {"delta": 1e-17, "tr": 900e-12}
+    # 1e-9 + 10e-12 + 900e-12 - 10 * 50e-12
+    assert restart.hang_time({}, "right", base, SKEW, 10, 50e-12) == pytest.approx(1.41e-9, rel=1e-12)
+
+
+def test_t_h_inside_the_closing_edge_fails():
+    base = {"delta": 1e-17, "tr": 505e-12}
+    assert restart.hang_time({}, "right", base, SKEW, 10, 49.4e-12) == pytest.approx(1.021e-9, rel=1e-12)
+    with pytest.raises(MeasureError, match="inside its edge"):
+        restart.hang_time({}, "right", base, SKEW, 10, 49.6e-12)
+
+
+def test_a_hidden_side_takes_the_other_sides_tr():
+    sweep = {"runs": [{"side": "left", "kind": "sweep", "region": "metastable", "delta": 1e-17, "tr": 900e-12}]}
+    base = {"delta": 1e-17, "tr": math.nan}
+    assert restart.hang_time(sweep, "right", base, SKEW, 10, 50e-12) == pytest.approx(1.41e-9, rel=1e-12)
+
+
+# the restart against the sweep
+
+
+SWEEP_RUNS = {"fit_limit": 1e-21, "runs": [
+    {"side": "right", "kind": "sweep", "region": "metastable", "delta": delta, "tr": tr}
+    for delta, tr in ((1e-17, 900e-12), (1e-18, 1020e-12), (1e-19, 1150e-12), (1e-21, 1400e-12))]}
+
+
+def row(delta, tr, stage=0, region="taken"):
+    return {"stage": stage, "region": region, "delta_equiv": delta, "tr_total": tr}
+
+
+def test_overlap_off_the_sweeps_runs_by_hand():
+    # halfway in ln Delta T between 1e-18 (1020 ps) and 1e-19 (1150 ps): 1085 ps
+    gap = restart.sweep_overlap([row(10 ** -18.5, 1086e-12)], SWEEP_RUNS, "right")
+    assert gap == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_overlap_in_the_last_interval_by_hand():
+    # a quarter of the way from 1e-19 (1150 ps) to the deepest, 1e-21 (1400 ps): 1212.5 ps
+    gap = restart.sweep_overlap([row(10 ** -19.5, 1210e-12)], SWEEP_RUNS, "right")
+    assert gap == pytest.approx(-2.5e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlap_is_the_largest_gap_either_way(order):
+    rows = [row(1e-18, 1021e-12), row(1e-19, 1147e-12)][::order]
+    assert restart.sweep_overlap(rows, SWEEP_RUNS, "right") == pytest.approx(-3e-12, rel=1e-6)
+
+
+def test_overlap_leaves_runs_past_the_sweep_later_stages_and_the_other_level():
+    rows = [row(1e-23, 2000e-12), row(1e-18, 1030e-12, stage=1), row(1e-18, 1030e-12, region="kept")]
+    assert restart.sweep_overlap(rows, SWEEP_RUNS, "right") is None
+
+
+def test_sweep_runs_under_the_fit_limit_are_left():
+    # with fit_limit 1e-19 the deepest sweep run counted is 1e-19
+    assert restart.sweep_overlap([row(10 ** -19.5, 1210e-12)], dict(SWEEP_RUNS, fit_limit=1e-19), "right") is None

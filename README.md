@@ -231,22 +231,37 @@ A second simulation, run by hand and by no study yet, carries a side past the fl
     .venv/bin/python -m foldscan.latch.restart --cell foldscan_dlatch --load 8.95062f \
         --direction rise --side right --study build/study/tt/foldscan_dlatch_skew.json
 
-The deepest metastable run above fit_limit and the next larger Delta T are run again at the
-study's Tc and cut at t_h inside their hang, every node saved. A new transient starts from
-the first state with `.ic` on every node, each node moved by a share a of its step toward
-the second state, and a is bisected to the separatrix a*. Along that step Delta T(a) =
-Delta T1 + a (Delta T2 - Delta T1), so a* must lie near -Delta T1 / (Delta T2 - Delta T1)
-(the ratio agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An
-operating point with the `.ic` nodes held sets the devices' internal body nodes, which take
-no `.ic` (`uic` leaves them at 0 V and moves the separatrix). The restart has a floor of
-its own near 1e-16 of a step, so a second stage restarts from two of the first stage's
-runs. Offsetting the loop node alone (`perturb = "loop"`) excites the loop's stable modes
-and leaves each stage's first decades about 0.6 % under tau. The run prints tr_total
-against Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output
-first crosses (the loop node decides each run's side). Row window_deep is not built yet,
-because at 2.5 ns the anchored extrapolation lies 0.5 to 11 % above the restarted runs'
-window on five of the sides run, and 3.4 times above on dlxtp_1's kept side at 23.4 fF
-with D rising (`signoff/pending`).
+The base run, the deepest metastable run at `above` (1000) times fit_limit or more, and
+the next larger Delta T are run again at the study's Tc and cut at t_h, `remaining` (10)
+times the side's tau before the base run's tr, every node saved. There the base run's
+state still lies on the straight part of its hang; cut 6 tau before its tr, a blend of two
+states put the restarted runs 2 ps off the sweep's. A new transient starts from the first
+state with `.ic` on every node, each node moved by a share a of its step toward the second
+state, and a is bisected to the separatrix a*. Along that step Delta T(a) = Delta T1 + a
+(Delta T2 - Delta T1), so a* must lie near -Delta T1 / (Delta T2 - Delta T1) (the ratio
+agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An operating point
+with the `.ic` nodes held sets the devices' internal body nodes, which take no `.ic` (`uic`
+leaves them at 0 V and moves the separatrix). Because the base run lies three decades
+above fit_limit, the first restarted runs fall among the sweep's own runs, and the run
+prints the largest difference in tr there. A second stage restarts from two runs of the
+first at r = 1e-6 and 1e-5, cut where the shallower lies `remaining` tau from its escape.
+Offsetting the loop node alone (`perturb = "loop"`) excites the loop's stable modes and
+leaves each stage's first decades about 0.6 % under tau. The run prints tr_total against
+Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output first
+crosses (the loop node decides each run's side).
+
+Row window_deep is not built yet. On foldscan_dlatch at 8.95 fF the restarted runs lie
+within 0.3 ps of the sweep's runs down to fit_limit, and the anchored extrapolation lies
+above their window at 2.0 ns by 7.0 % and 0.8 % (D rise, right and left) and 1.5 % and
+7.3 % (D fall). On the two sides that miss, the sweep and the restarted runs agree that the
+local slope stays 0.4 to 0.7 % under the model's tau until about 2.3 ns, while the model's
+slowest stable root (38 ps) bends the anchor to tau at once. The second stage reaches its
+own floor near 2.4 ns on two sides, so 2.5 ns is not yet a settling time the restart can
+judge. On dlxtp_1 at 23.4 fF the extrapolation lies 51 % under the restarted window at
+2.0 ns (D rise, right) and 3.3 % over it (D fall, right); its D-rise left side has one run
+at 1000 times fit_limit and no restart. These figures come from `python -m
+foldscan.latch.restart` on each side named, against `make study` of 430608b
+(`signoff/pending`).
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
 Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
