@@ -1,7 +1,8 @@
 * foldscan restart: {{ cell.name }} at {{ corner.name }}, load {{ load }}, D {{ direction }}, {{ mode }}.
 {% if mode == "hang" %}
 * The skew deck's runs at T = Tc + offset, cut at t_h inside their hang, every node saved;
-* each then runs on to its full length (v(out), v(clk)), so its tr can be held against the study's.
+* each then runs on to its full length (v(out), v(clk), the loop node), so its tr can be held against
+* the study's and its loop node shows when it leaves the hang.
 {% else %}
 * From a hang run's state at t_h: every node set by .ic, the sources held at their levels of
 * t_h, the loop node {{ loop_node }} offset by dv{% if toward %} (here every node moved by dv times its step toward
@@ -49,7 +50,7 @@ setplot const
 let skew = {{ tc }} + {{ run.offset }}
 {% include "skew_split.inc" %}
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-write {{ run.full }} v(out) v(clk)
+write {{ run.full }} v(out) v(clk) v({{ loop_node }})
 {% endfor %}
 {% else %}
 * the window's ends must decide apart; lo and hi move toward the separatrix

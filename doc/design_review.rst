@@ -314,16 +314,18 @@ bound, and low is cost or clarity.
        slowest stable pole (``foldscan/latch/window.py``), and ``foldscan mtbf`` and the
        Liberty use it past the deepest run. Restarted runs past the floor
        (``foldscan/latch/restart.py``, by hand, every node moved along the step between
-       neighbouring runs, from a run three decades above fit_limit cut 10 tau before its
-       tr) lie within 0.3 ps of the sweep's runs down to fit_limit on foldscan_dlatch at
-       8.95 fF. Against them the extrapolation lies over the window at 2.0 ns by 7.0 % and
-       0.8 % (D rise, right and left) and 1.5 % and 7.3 % (D fall), and on dlxtp_1 at
-       23.4 fF 51 % under it (D rise, right) and 3.3 % over it (D fall, right), against
-       the 5 % that row window_deep allows. On the dlatch's two missing sides the sweep and
-       the restarted runs agree that the local slope stays 0.4 to 0.7 % under tau until
-       about 2.3 ns, a bend far slower than the model's slowest stable root (38 ps). The
-       second stage reaches its own floor near 2.4 ns on two sides. The row is not built,
-       and ln W at common settling times is not built either.
+       neighbouring runs; three stages) reach 2.5 ns on every side run and lie within 1.1 ps
+       of the sweep's runs where they overlap. Against them the extrapolation lies over the
+       window at 2.5 ns by 8.6 % and 1.2 % on foldscan_dlatch at 8.95 fF (D rise, right and
+       left) and 0.8 % and 11.4 % (D fall), against the 5 % that row window_deep allows. The
+       dlatch's two missing sides are those where Q ends high: their runs leave the saddle
+       at about 53.4 ps per e-fold until about 1.6 ns (D rise) and 2.3 ns (D fall), and each
+       restarted stage's first two decades again (B7). A bend of 0.6 to 1 ns instead of the
+       model's 38 ps would bring all four within 5 %, but no measured time constant of the
+       cell gives it. On dlxtp_1 at 23.4 fF the restarts' later stages miss their own ratio
+       check by 8 to 149 %, so their windows there (14.5 %, 227 % and 6.4 % from the
+       extrapolation on the D-rise right and left and D-fall right sides) judge nothing yet.
+       The row is not built, and ln W at common settling times is not built either.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
        anchored window by hand), ``tests/unit/test_restart.py``; ``plan:latch:window_deep`` and
        ``plan:latch:window_unseen`` on ``signoff/pending``.
@@ -654,6 +656,25 @@ bound, and low is cost or clarity.
      - The stage table of ``.ci/run``; ``tests/unit/test_pool.py``,
        ``tests/unit/test_bench.py::test_the_study_writes_its_report_unless_told_not_to``.
      - fixed
+   * - B7
+     - The hold loop model's tau is not the rate at which a transient leaves the saddle.
+       At 8.95 fF, foldscan_dlatch's model and ``.pz`` give 53.75 ps; two transients of the
+       whole cell started at V_M +- 0.1 uV part at 53.56 ps (0.35 % faster), and the side
+       fits of the sweeps lie at 53.46 to 53.64 ps. Single transients from V_M + dx and
+       V_M - dx (dx 1e-8 to 1e-4 V) escape at 53.40 ps per e-fold of dx where Q rises and at
+       53.74 ps where Q falls; from dx of 1e-9 V down both escape at 53.74 ps. reltol 1e-8,
+       vntol 1e-12, ``bypass=0``, tmax 0.1 ps and gear moved none of these by more than
+       0.03 %. Across the loads the saddle tau lies 0.21 to 0.89 % under the model's.
+     - medium
+     - The study measures the saddle tau at every load with a model
+       (``foldscan/latch/saddle.py``, ``decks/saddle.sp``) and the report prints it beside the
+       model's and ``.pz``'s. The Liberty still writes the model's tau, and the window past the
+       deepest run still bends toward it: which rate a side follows past its sweep depends on
+       the side and on how far its runs lie from the separatrix, and no rule for that is built.
+     - ``tests/unit/test_saddle.py``, ``tests/integration/test_saddle.py`` (53.55 ps at 10 fF
+       against the hold study's direct runs, 0.1 %); ``plan:latch:window_deep`` on
+       ``signoff/pending``.
+     - open
 
 Runs quoted
 -----------
@@ -696,8 +717,10 @@ at tt on the commit that added ``foldscan/latch/window.py`` (the hold loop model
 ``.pz`` and the anchors), from ``signoff run`` of both configurations on that build
 (model_pz 0.034 % for dlxtp_1 and 0.0065 % for dfrtp_1), and from ``python -m
 foldscan.latch.restart`` (``perturb = "blend"``) against that study's anchors. The
-figures of DR18 come from ``python -m foldscan.latch.restart`` with the base run three
-decades above fit_limit, on the six sides named, against ``make study`` of 430608b; a
-restart from the deepest run, cut at 0.6 of its tr, had put the extrapolation 10.6 %
-over the dlatch's D-rise right side at 2.5 ns, and one cut 6 tau before a run's tr lay
-2 ps off the sweep.
+figures of DR18 come from ``python -m foldscan.latch.restart`` with its settings of
+study.toml on the commit that added ``foldscan/latch/saddle.py``, on the six sides named,
+against the anchors of ``make study`` of 430608b (the same sweeps). Earlier restarts, from
+the deepest run cut at 0.6 of its tr, had put the extrapolation 10.6 % over the dlatch's
+D-rise right side at 2.5 ns, and one cut 6 tau before a run's tr lay 2 ps off the sweep.
+The figures of B7 come from that study's saddle runs and from single runs of
+``decks/saddle.sp``'s circuit by hand, each with one dx.

@@ -45,23 +45,28 @@ def pick(sweep, side, above):
     return usable[0], usable[1]
 
 
-def hang_time(sweep, side, base, skew_settings, remaining, tau):
-    """t_h: remaining times tau before the base run's tr, so that its state there still lies on the
-    straight part of the hang and a blend of two runs' states is one of their Delta T. A hidden
-    side has no tr: it takes that of the other side's run at the same Delta T (the loop hangs as
-    long). A t_h before the end of the closing edge is refused."""
-    tr = base["tr"]
-    if not (tr is not None and math.isfinite(tr)):
-        other = "left" if side == "right" else "right"
-        mirror = [run for run in sweep["runs"] if run["side"] == other and run["kind"] == "sweep"
-                  and run["region"] == "metastable" and math.isclose(run["delta"], base["delta"], rel_tol=1e-9)]
-        if not mirror:
-            raise MeasureError(f"the {side} side shows no tr at {base['delta']:g} s, nor does the {other} side")
-        tr = mirror[0]["tr"]
-    after = tr - remaining * tau
+def escape_time(t, loop, vdd, t_mid, share):
+    """When the loop node leaves its hang: the first time past t_mid at which it lies share of vdd
+    from its level at t_mid."""
+    t, loop = np.asarray(t, dtype=float), np.asarray(loop, dtype=float)
+    if not t[0] <= t_mid <= t[-1]:
+        raise MeasureError(f"the run ends before the middle of its hang at {t_mid:.4g} s")
+    level = float(np.interp(t_mid, t, loop))
+    away = (t > t_mid) & (np.abs(loop - level) > share * vdd)
+    if not away.any():
+        raise MeasureError(f"the loop node never leaves its hang level of {level:.4f} V by {share * vdd:.3g} V")
+    k = int(np.argmax(away))
+    return float(t[k])
+
+
+def hang_time(t_esc, skew_settings, remaining, tau):
+    """t_h: remaining times tau before the base run's loop node leaves its hang, so that its state
+    there still lies on the straight part of the hang and a blend of two runs' states is one of
+    their Delta T. A t_h before the end of the closing edge is refused."""
+    after = t_esc - clock_half(skew_settings) - remaining * tau
     if not after > skew_settings["clock_edge"] / 2:
         raise MeasureError(f"t_h lies {after * 1e12:.1f} ps after the clock's 50 % point, inside its edge: the base "
-                           f"run's tr of {tr * 1e12:.1f} ps is shorter than {remaining:g} tau")
+                           f"run's loop node leaves its hang less than {remaining:g} tau after it")
     return clock_half(skew_settings) + after
 
 
@@ -103,7 +108,7 @@ class Hang:
 
 def hang_runs(setup, load, direction, skew_settings, tc, hangs, t_h, loop, folder):
     """One process: each run cut at t_h (every node) and run on to its full length; returns
-    ({delta: state}, {delta: Outcome of the full run})."""
+    ({delta: state}, {delta: Outcome of the full run}, {delta: (time, loop node) of the full run})."""
     if skew_settings.get("preload") or skew_settings.get("clock_high") is not None:
         raise MeasureError("the restart knows latches only, not a flop's preload or clock_high")
     vdd = setup.corner.vdd
@@ -116,16 +121,17 @@ def hang_runs(setup, load, direction, skew_settings, tc, hangs, t_h, loop, folde
                           d_to=d_to, tc=repr(tc), t_h=repr(t_h), tstop=tstop, tstep=skew_settings["tmax"],
                           tmax=skew_settings["tmax"], reltol=skew_settings["reltol"],
                           runs=[{"offset": repr(h.offset), "hang": h.hang, "full": h.full} for h in hangs],
-                          **context(setup))
-    raws = {h.full: ngspice.Sweep(["time", "v(out)", "v(clk)"], -1, ends={"time": tstop}) for h in hangs}
+                          loop_node=loop, **context(setup))
+    raws = {h.full: ngspice.Sweep(["time", "v(out)", "v(clk)", f"v({loop})"], -1, ends={"time": tstop}) for h in hangs}
     data = ngspice.run(text, folder, raws)
     out = skew.output_direction(setup.cell, direction)
-    states, full = {}, {}
+    states, full, loops = {}, {}, {}
     for h in hangs:
         states[h.delta] = read_state(folder / h.hang, t_h, loop)
         raw = data[h.full]
         full[h.delta] = skew.outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, out, setup.cell.closing)
-    return states, full
+        loops[h.delta] = (raw["time"], raw[f"v({loop})"])
+    return states, full, loops
 
 
 def context(setup):
@@ -272,12 +278,22 @@ def side(setup, load, direction, side_name, sweep, config, folder):
     setup.pins = dict(setup.pins)
     base, neighbour = pick(sweep, side_name, settings["above"])
     t_clk = clock_half(skew_settings)
-    t_h = hang_time(sweep, side_name, base, skew_settings, settings["remaining"], side_tau(sweep, side_name))
-    hangs = [Hang(run["delta"], side_name, f"hang{k}.raw", f"full{k}.raw") for k, run in enumerate((base, neighbour))]
-    found = {"side": side_name, "t_h": t_h, "t_h_after_clock": t_h - t_clk, "seconds": {}}
+    tau = side_tau(sweep, side_name)
+    found = {"side": side_name, "seconds": {}}
+    # where the base run's loop node leaves its hang: a buffered output crosses later, or never
     start = time.perf_counter()
-    states, full = hang_runs(setup, load, direction, skew_settings, sweep["tc"], hangs, t_h, settings["loop"],
-                              Path(folder) / "hang")
+    _, _, probe = hang_runs(setup, load, direction, skew_settings, sweep["tc"],
+                            [Hang(base["delta"], side_name, "hang.raw", "full.raw")],
+                            t_clk + skew_settings["clock_edge"], settings["loop"], Path(folder) / "probe")
+    t, loop_wave = probe[base["delta"]]
+    t_esc = escape_time(t, loop_wave, setup.corner.vdd, t_clk + settings["hang_mid"] * tau, settings["escape"])
+    found["seconds"]["probe"] = time.perf_counter() - start
+    t_h = hang_time(t_esc, skew_settings, settings["remaining"], tau)
+    found |= {"t_escape_after_clock": t_esc - t_clk, "t_h": t_h, "t_h_after_clock": t_h - t_clk}
+    hangs = [Hang(run["delta"], side_name, f"hang{k}.raw", f"full{k}.raw") for k, run in enumerate((base, neighbour))]
+    start = time.perf_counter()
+    states, full, _ = hang_runs(setup, load, direction, skew_settings, sweep["tc"], hangs, t_h, settings["loop"],
+                                Path(folder) / "hang")
     found["seconds"]["hang"] = time.perf_counter() - start
     found["full"] = [{"delta": run["delta"], "study_tr": run["tr"], "tr": full[run["delta"]].tr,
                       "region": full[run["delta"]].region} for run in (base, neighbour)]

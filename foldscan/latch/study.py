@@ -5,7 +5,7 @@ import math
 import time
 
 from foldscan import ROOT, admittance, cells, loopgain, pool, storage
-from foldscan.latch import dynamic, fits, skew, window
+from foldscan.latch import dynamic, fits, saddle, skew, window
 from foldscan.measure import MeasureError
 
 
@@ -72,15 +72,49 @@ def run(setup, config, n_workers=None):
         else:
             summary["sweeps"].setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = figures(summary, loads, unseen, model, settings)
+    summary["saddle"] = saddle_taus(setup, config, summary, every)
     summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary)
     return summary
 
 
 def loop_table(summary):
-    """{load name: tau, tau_s and .pz of the hold loop} from whichever model the study holds."""
+    """{load name: tau, tau_s and .pz of the hold loop, and tau_tran where the saddle runs gave it}
+    from whichever model the study holds."""
     if "model" in summary:
-        return dict(summary["model"].get("loop", {}))
-    return {name: entry["loop"] for name, entry in summary.get("hold_models", {}).items() if "loop" in entry}
+        table = {name: dict(entry) for name, entry in summary["model"].get("loop", {}).items()}
+    else:
+        table = {name: dict(entry["loop"]) for name, entry in summary.get("hold_models", {}).items() if "loop" in entry}
+    for name, entry in table.items():
+        found = summary.get("saddle", {}).get(name, {})
+        if "tau" in found:
+            entry["tau_tran"] = found["tau"]
+            entry["tran_pct"] = 100 * (found["tau"] / entry["tau"] - 1)
+    return table
+
+
+def loop_vm(summary, name):
+    """V_M of the hold loop's forced node at a load, from whichever model the study holds."""
+    entry = summary["model"] if "model" in summary else summary.get("hold_models", {}).get(name)
+    if entry is None or "vm" not in entry:
+        raise MeasureError(f"the study has no hold loop model at {name}")
+    return entry["vm"]
+
+
+def saddle_taus(setup, config, summary, loads):
+    """tau_tran at each load with a hold loop model: the growth of two transients started at V_M
+    +- delta (foldscan/latch/saddle.py), held against the model's tau."""
+    found = {}
+    for load in loads:
+        name = fits.load_name(load)
+        if name not in loop_table(summary):
+            continue
+        try:
+            local = copy.copy(setup)
+            local.pins = dict(setup.pins)
+            found[name] = saddle.run(local, load, loop_vm(summary, name), config)
+        except MeasureError as error:
+            found[name] = {"error": f"{type(error).__name__}: {error}"}
+    return found
 
 
 def loop_windows(summary):
@@ -339,6 +373,7 @@ def run_flop(setup, config, settings, own, n_workers=None):
             table = summary["sweeps"] if part == "master" else summary["slave_sweeps"]
             table.setdefault(fits.load_name(load), {})[direction] = outcome
     summary["figures"] = flop_figures(summary, loads, settings)
+    summary["saddle"] = saddle_taus(setup, config, summary, loads)
     summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary)
     return summary
 

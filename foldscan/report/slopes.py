@@ -26,15 +26,19 @@ def loop_lines(summary, directions):
         return ["No hold loop model is in this study file, so the window past the deepest run is not carried "
                 "toward a model's tau here.", ""]
     lines = ["The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), "
-             "and ngspice's `.pz` of the loaded cell gives tau again. Past the deepest metastable run above the "
-             "fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the "
-             "rate of tau_s; W is that window at the settling time named.", "",
-             "| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | tau_s (ns) |", "|---|---|---|---|---|"]
+             "and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started "
+             "at V_M +- 0.1 uV part at the saddle tau. Past the deepest metastable run above the fit limit, a "
+             "side's window is carried from its last local slope s_d toward the model's tau at the rate of "
+             "tau_s; W is that window at the settling time named.", "",
+             "| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) "
+             "| tau_s (ns) |", "|---" * 7 + "|"]
     for name in sorted(loops, key=lambda name: float(name.rstrip("f"))):
         loop = loops[name]
         pz = (f"{loop['tau_pz'] * PS:.4g} | {100 * (loop['tau'] / loop['tau_pz'] - 1):+.3f}" if "tau_pz" in loop
               else f"failed: {loop.get('pz_error', 'not run')} | -")
-        lines.append(f"| {load_label(summary, name)} | {loop['tau'] * PS:.4g} | {pz} | {loop['tau_s'] * NS:.4g} |")
+        tran = (f"{loop['tau_tran'] * PS:.5g} | {100 * (loop['tau_tran'] / loop['tau'] - 1):+.3f}" if "tau_tran" in loop
+                else f"failed: {summary.get('saddle', {}).get(name, {}).get('error', 'not run')} | -")
+        lines.append(f"| {load_label(summary, name)} | {loop['tau'] * PS:.5g} | {pz} | {tran} | {loop['tau_s'] * NS:.4g} |")
     lines += ["", "| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | "
               "s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) |", "|---" * 11 + "|"]
     for name in sorted(anchors, key=lambda name: float(name.rstrip("f"))):
@@ -51,18 +55,19 @@ def loop_lines(summary, directions):
 
 def side_cells(fit, entry, tau):
     if entry.get("window") == "none":
-        return "no window | - | " + f"{tau * PS:.4g} | - | - | - | - | -"
+        return f"no window | - | {tau * PS:.5g} | - | - | - | - | -"
     if "error" in entry:
-        return f"{fit['tau'] * PS:.4g} | no anchor: {entry['error']} | {tau * PS:.4g} | - | - | - | - | -"
+        return f"{fit['tau'] * PS:.4g} | no anchor: {entry['error']} | {tau * PS:.5g} | - | - | - | - | -"
     anchor = window.Anchor.from_dict(entry)
     widths = [math.exp(anchor.ln_width(max(t, anchor.t_d))) for t in (2.5e-9, 5e-9)]
-    return (f"{fit['tau'] * PS:.4g} | {anchor.s_d * PS:.4g} | {tau * PS:.4g} | {100 * (fit['tau'] / tau - 1):+.2f} | "
-            f"{100 * (anchor.s_d / tau - 1):+.2f} | {anchor.t_d * NS:.3f} | {widths[0]:.3g} | {widths[1]:.3g}")
+    return (f"{fit['tau'] * PS:.4g} | {anchor.s_d * PS:.4g} | {anchor.tau * PS:.5g} | "
+            f"{100 * (fit['tau'] / anchor.tau - 1):+.2f} | {100 * (anchor.s_d / anchor.tau - 1):+.2f} | "
+            f"{anchor.t_d * NS:.3f} | {widths[0]:.3g} | {widths[1]:.3g}")
 
 
 def draw_slopes(summary, directions, path):
-    """Each side's local slope -d tr / d ln Delta T against Delta T, with the model's tau: a row
-    per load with a model, a column per D direction. False where there is nothing to draw."""
+    """Each side's local slope -d tr / d ln Delta T against Delta T, with the model's and the saddle's
+    tau: a row per load with a model, a column per D direction. False where there is nothing to draw."""
     loops = summary.get("figures", {}).get("loop", {})
     names = [name for name in sorted(loops, key=lambda name: float(name.rstrip("f"))) if name in summary["sweeps"]]
     if not names:
@@ -86,6 +91,8 @@ def draw_slopes(summary, directions, path):
                     ax.plot([deep for deep, _, _ in slopes], [slope * PS for _, _, slope in slopes], marker="o",
                             ms=3, lw=0.6, color=SIDE_COLOR[side], mfc=fill)
             ax.axhline(loops[name]["tau"] * PS, color="k", lw=0.8)
+            if "tau_tran" in loops[name]:
+                ax.axhline(loops[name]["tau_tran"] * PS, color="k", ls="--", lw=0.8)
             ax.axvline(sweep["fit_limit"], color="0.5", ls=":", lw=0.8)
     for ax in axes[-1]:
         ax.set_xlabel("Delta T [s]", fontsize=7)
@@ -94,9 +101,10 @@ def draw_slopes(summary, directions, path):
     legend = [Line2D([], [], marker="o", ms=4, lw=0.6, color=SIDE_COLOR["right"], label="right side"),
               Line2D([], [], marker="o", ms=4, lw=0.6, mfc="none", color=SIDE_COLOR["left"], label="left side"),
               Line2D([], [], color="k", lw=0.8, label="model tau"),
+              Line2D([], [], color="k", ls="--", lw=0.8, label="saddle tau"),
               Line2D([], [], color="0.5", ls=":", lw=0.8, label="fit_limit")]
     height = figure.get_figheight()
-    figure.legend(handles=legend, loc="upper center", ncols=4, fontsize=6, frameon=False,
+    figure.legend(handles=legend, loc="upper center", ncols=5, fontsize=6, frameon=False,
                   bbox_to_anchor=(0.5, 1 - 0.22 / height))
     figure.suptitle(title(summary, "local slope of tr against ln Delta T"), fontsize=9, y=1 - 0.04 / height)
     save(figure, path, top=1 - 0.55 / height)

@@ -23,7 +23,7 @@ def summary():
              "fits": {"right": {"tau": 40 * PS, "t0": 1e-10}, "left": {"tau": 47 * PS, "t0": 2e-10}}}
     anchors = {"right": {"t_d": 1 * NS, "w_d": 1e-15, "s_d": 40 * PS, "tau": 41 * PS, "tau_s": 2 * NS},
                "left": {"error": "the left side has 1 metastable runs above the fit limit: no local slope"}}
-    loop = {"tau": 41 * PS, "tau_s": 2 * NS, "tau_pz": 40.9 * PS, "pz_pct": 100 * (41 / 40.9 - 1)}
+    loop = {"tau": 41 * PS, "tau_s": 2 * NS, "tau_pz": 40.9 * PS, "pz_pct": 100 * (41 / 40.9 - 1), "tau_tran": 40.8 * PS}
     return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "tt", "loads": ["0.5f"], "unseen_load": None,
             "sweeps": {"0.5f": {"rise": sweep}},
             "figures": {"loop": {"0.5f": loop}, "windows": {"0.5f": {"rise": anchors}}}}
@@ -34,8 +34,8 @@ def test_the_tables_by_hand():
     text = "\n".join(lines)
     print(text)
 
-    # model 41 ps against .pz 40.9 ps is +0.244 %; tau_s 2 ns
-    assert "| 0.5 | 41 | 40.9 | +0.244 | 2 |" in text
+    # model 41 ps against .pz 40.9 ps is +0.244 %; the saddle's 40.8 ps is 0.488 % under the model; tau_s 2 ns
+    assert "| 0.5 | 41 | 40.9 | +0.244 | 40.8 | -0.488 | 2 |" in text
 
     # the right side: fit 40 ps is 2.44 % under the model, s_d 40 ps too; W at 2.5 ns by the anchor
     anchor = slopes.window.Anchor(1 * NS, 1e-15, 40 * PS, 41 * PS, 2 * NS)
@@ -51,7 +51,16 @@ def test_a_failed_pz_and_a_windowless_side_are_written_as_such():
     found["figures"]["windows"]["0.5f"]["rise"]["left"] = {"window": "none"}
     text = "\n".join(slopes.loop_lines(found, ["rise"]))
     assert "failed: MeasureError: the .pz op lies at 1.2 V" in text
+    assert "| 40.8 | -0.488 |" in text
     assert "| 0.5 | rise | left | no window |" in text
+
+
+def test_a_failed_saddle_is_written_as_such():
+    found = summary()
+    del found["figures"]["loop"]["0.5f"]["tau_tran"]
+    found["saddle"] = {"0.5f": {"error": "MeasureError: the runs stop short"}}
+    text = "\n".join(slopes.loop_lines(found, ["rise"]))
+    assert "| 40.9 | +0.244 | failed: MeasureError: the runs stop short | - | 2 |" in text
 
 
 def test_a_study_without_a_model_says_so():

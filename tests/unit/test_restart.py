@@ -304,23 +304,41 @@ def test_fewer_than_two_runs_over_the_limit_fail():
 SKEW = {"tclose": 1e-9, "clock_edge": 20e-12}
 
 
-def test_t_h_lies_remaining_tau_before_the_base_runs_tr_by_hand():
-    base = {"delta": 1e-17, "tr": 900e-12}
-    # 1e-9 + 10e-12 + 900e-12 - 10 * 50e-12
-    assert restart.hang_time({}, "right", base, SKEW, 10, 50e-12) == pytest.approx(1.41e-9, rel=1e-12)
+def test_t_h_lies_remaining_tau_before_the_escape_by_hand():
+    # 1.91e-9 - 10 * 50e-12
+    assert restart.hang_time(1.91e-9, SKEW, 10, 50e-12) == pytest.approx(1.41e-9, rel=1e-12)
 
 
 def test_t_h_inside_the_closing_edge_fails():
-    base = {"delta": 1e-17, "tr": 505e-12}
-    assert restart.hang_time({}, "right", base, SKEW, 10, 49.4e-12) == pytest.approx(1.021e-9, rel=1e-12)
+    # the clock's 50 % point at 1.01 ns, its edge ends 10 ps later
+    assert restart.hang_time(1.515e-9, SKEW, 10, 49.4e-12) == pytest.approx(1.021e-9, rel=1e-12)
     with pytest.raises(MeasureError, match="inside its edge"):
-        restart.hang_time({}, "right", base, SKEW, 10, 49.6e-12)
+        restart.hang_time(1.515e-9, SKEW, 10, 49.6e-12)
 
 
-def test_a_hidden_side_takes_the_other_sides_tr():
-    sweep = {"runs": [{"side": "left", "kind": "sweep", "region": "metastable", "delta": 1e-17, "tr": 900e-12}]}
-    base = {"delta": 1e-17, "tr": math.nan}
-    assert restart.hang_time(sweep, "right", base, SKEW, 10, 50e-12) == pytest.approx(1.41e-9, rel=1e-12)
+def escape_wave(level=0.8, t_esc=1.5e-9, rising=True):
+    t = np.linspace(0, 3e-9, 3001)
+    away = np.where(t > t_esc, (t - t_esc) * 1e9, 0.0) * (1 if rising else -1)
+    return t, level + away
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_escape_is_where_the_loop_node_lies_share_of_vdd_from_its_hang_level(rising):
+    t, loop = escape_wave(rising=rising)
+    # 0.1 * 1.8 V at 1 V/ns: 180 ps after 1.5 ns, on the first point past it
+    assert restart.escape_time(t, loop, 1.8, 1e-9, 0.1) == pytest.approx(1.681e-9, abs=1.1e-12)
+
+
+def test_a_loop_node_that_stays_in_its_hang_fails():
+    t, loop = escape_wave(t_esc=2.9e-9)
+    with pytest.raises(MeasureError, match="never leaves"):
+        restart.escape_time(t, loop, 1.8, 1e-9, 0.1)
+
+
+def test_a_run_that_ends_before_the_middle_of_its_hang_fails():
+    t, loop = escape_wave()
+    with pytest.raises(MeasureError, match="ends before"):
+        restart.escape_time(t, loop, 1.8, 3.5e-9, 0.1)
 
 
 # the restart against the sweep

@@ -211,10 +211,17 @@ closed.
 | dfrtp_1, slave | a_1108_47#, a_1283_21# | CLK low |
 
 Each model gives tau and tau_s, the time constant of its slowest stable root, and the
-study runs ngspice's `.pz` at each load against it. Past the deepest metastable run above
-the fit limit (tr t_d at Delta T W(t_d)), with s_d the local slope between that run and
-the one above it, the window of each side is carried toward the model's tau at the rate of
-tau_s:
+study runs ngspice's `.pz` at each load against it. It also starts two transients of the
+whole cell, held closed, at V_M + 0.1 uV and V_M - 0.1 uV on the forced node
+(`foldscan/latch/saddle.py`, `decks/saddle.sp`, study.toml [saddle]): half their
+difference grows as exp(t / tau), and that saddle tau, fitted where it lies between 300
+times 0.1 uV and 1e-3 VDD, is printed beside the model's. On foldscan_dlatch it lies 0.21
+to 0.89 % under the model's, and the sweeps' side fits lie with it (review row B7 names
+the runs).
+
+Past the deepest metastable run above the fit limit (tr t_d at Delta T W(t_d)), with s_d
+the local slope between that run and the one above it, the window of each side is carried
+toward the model's tau at the rate of tau_s:
 
     ln W(t) = ln W(t_d) - (t - t_d) / tau - (1 / s_d - 1 / tau) tau_s (1 - exp(-(t - t_d) / tau_s))
 
@@ -231,35 +238,33 @@ A second simulation, run by hand and by no study yet, carries a side past the fl
     .venv/bin/python -m foldscan.latch.restart --cell foldscan_dlatch --load 8.95062f \
         --direction rise --side right --study build/study/tt/foldscan_dlatch_skew.json
 
-The base run, the deepest metastable run at `above` (1000) times fit_limit or more, and
-the next larger Delta T are run again at the study's Tc and cut at t_h, `remaining` (10)
-times the side's tau before the base run's tr, every node saved. There the base run's
-state still lies on the straight part of its hang; cut 6 tau before its tr, a blend of two
-states put the restarted runs 2 ps off the sweep's. A new transient starts from the first
-state with `.ic` on every node, each node moved by a share a of its step toward the second
-state, and a is bisected to the separatrix a*. Along that step Delta T(a) = Delta T1 + a
-(Delta T2 - Delta T1), so a* must lie near -Delta T1 / (Delta T2 - Delta T1) (the ratio
-agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An operating point
-with the `.ic` nodes held sets the devices' internal body nodes, which take no `.ic` (`uic`
-leaves them at 0 V and moves the separatrix). Because the base run lies three decades
-above fit_limit, the first restarted runs fall among the sweep's own runs, and the run
-prints the largest difference in tr there. A second stage restarts from two runs of the
-first at r = 1e-6 and 1e-5, cut where the shallower lies `remaining` tau from its escape.
-Offsetting the loop node alone (`perturb = "loop"`) excites the loop's stable modes and
-leaves each stage's first decades about 0.6 % under tau. The run prints tr_total against
-Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output first
-crosses (the loop node decides each run's side).
+The base run, the deepest metastable run at `above` (100) times fit_limit or more, is run
+once whole to find where its loop node leaves its hang (by 0.1 VDD from its level 8 tau
+after the clock); a buffered output crosses later, or never. The base run and the next
+larger Delta T are then run again and cut at t_h, `remaining` (9) times the side's tau
+before that escape, every node saved: there the state still lies on the straight part of
+the hang, and the clock edge's own transient has died. A new transient starts from the
+first state with `.ic` on every node, each node moved by a share a of its step toward the
+second state, and a is bisected to the separatrix a*. Along that step Delta T(a) = Delta
+T1 + a (Delta T2 - Delta T1), so a* must lie near -Delta T1 / (Delta T2 - Delta T1) (the
+ratio agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An operating
+point with the `.ic` nodes held sets the devices' internal body nodes, which take no `.ic`
+(`uic` leaves them at 0 V and moves the separatrix). The first restarted runs fall among
+the sweep's own deepest runs, and the run prints the largest difference in tr there. Each
+of the next two stages restarts from two runs of the one before, at r = 1e-6 and 1e-5,
+cut where the shallower lies `remaining` tau from its escape. Offsetting the loop node
+alone (`perturb = "loop"`) excites the loop's stable modes. The run prints tr_total
+against Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output
+first crosses (the loop node decides each run's side).
 
-Row window_deep is not built yet. On foldscan_dlatch at 8.95 fF the restarted runs lie
-within 0.3 ps of the sweep's runs down to fit_limit, and the anchored extrapolation lies
-above their window at 2.0 ns by 7.0 % and 0.8 % (D rise, right and left) and 1.5 % and
-7.3 % (D fall). On the two sides that miss, the sweep and the restarted runs agree that the
-local slope stays 0.4 to 0.7 % under the model's tau until about 2.3 ns, while the model's
-slowest stable root (38 ps) bends the anchor to tau at once. The second stage reaches its
-own floor near 2.4 ns on two sides, so 2.5 ns is not yet a settling time the restart can
-judge. On dlxtp_1 at 23.4 fF the extrapolation lies 51 % under the restarted window at
-2.0 ns (D rise, right) and 3.3 % over it (D fall, right); its D-rise left side has one run
-at 1000 times fit_limit and no restart. These figures come from `python -m
+Row window_deep is not built yet. On foldscan_dlatch at 8.95 fF the restarted runs reach
+2.5 ns on all four sides, lie within 1.1 ps of the sweep's runs where they overlap, and put
+the anchored extrapolation over their window at 2.5 ns by 8.6 % and 1.2 % (D rise, right
+and left) and 0.8 % and 11.4 % (D fall). The sides that miss are those where Q ends high,
+whose runs leave the saddle about 0.65 % faster than the model's tau for up to a
+nanosecond (review rows DR18 and B7). On dlxtp_1 the D-rise right side lies within 3.6 %
+at 0.5 fF; at 23.4 fF the restarts' later stages miss their own ratio check by 8 to 149 %,
+so they judge nothing there yet. These figures come from `python -m
 foldscan.latch.restart` on each side named, against `make study` of 430608b
 (`signoff/pending`).
 
