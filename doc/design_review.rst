@@ -312,24 +312,24 @@ bound, and low is cost or clarity.
      - high
      - Each side's deepest slope is carried toward the model's tau at the rate of the
        slowest stable pole (``foldscan/latch/window.py``), and ``foldscan mtbf`` and the
-       Liberty use it past the deepest run. Restarted runs past the floor
-       (``foldscan/latch/restart.py``, by hand, every node moved along the step between
-       neighbouring runs; three stages) reach 2.5 ns on every side run and lie within 1.1 ps
-       of the sweep's runs where they overlap. Against them the extrapolation lies over the
-       window at 2.5 ns by 8.6 % and 1.2 % on foldscan_dlatch at 8.95 fF (D rise, right and
-       left) and 0.8 % and 11.4 % (D fall), against the 5 % that row window_deep allows. The
-       dlatch's two missing sides are those where Q ends high: their runs leave the saddle
-       at about 53.4 ps per e-fold until about 1.6 ns (D rise) and 2.3 ns (D fall), and each
-       restarted stage's first two decades again (B7). A bend of 0.6 to 1 ns instead of the
-       model's 38 ps would bring all four within 5 %, but no measured time constant of the
-       cell gives it. On dlxtp_1 at 23.4 fF the restarts' later stages miss their own ratio
-       check by 8 to 149 %, so their windows there (14.5 %, 227 % and 6.4 % from the
-       extrapolation on the D-rise right and left and D-fall right sides) judge nothing yet.
-       The row is not built, and ln W at common settling times is not built either.
+       Liberty use it past the deepest run. Row window_deep (``foldscan/latch/deep.py``)
+       restarts every side with a window at the least characterised load past the floor
+       (``foldscan/latch/restart.py``: every node moved along the step between neighbouring
+       runs, three stages) and judges the anchored window at 2.5 ns within 5 %. dlxtp_1
+       passes at 0.5 fF (3.6 % at worst). foldscan_dlatch misses at 0.5 fF by 36 %, 6.0 %,
+       4.2 % and 77 % (D rise right and left, D fall right and left), and at 8.95 fF by
+       8.6 %, 1.2 %, 0.8 % and 11.4 %. The sides that miss most, where Q ends high, leave the
+       saddle about 0.65 % faster than the model's tau until their offset falls to a few
+       nV, for up to a nanosecond past the deepest run (B7). Its window past the deepest
+       run is left out of the Liberty. On dlxtp_1 at 23.4 fF, which
+       the row does not judge, the restarts' later stages miss their own ratio check by 8 to
+       149 %. ln W at common settling times is not built.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
-       anchored window by hand), ``tests/unit/test_restart.py``; ``plan:latch:window_deep`` and
-       ``plan:latch:window_unseen`` on ``signoff/pending``.
-     - open
+       anchored window by hand), ``tests/unit/test_restart.py``, ``tests/unit/test_deep.py``,
+       ``tests/integration/test_restart.py`` (a restarted run against the sweep's own at
+       1e-19 s); row window_deep_dlxtp_1 of ``signoff/kitcells.toml``;
+       ``window:foldscan_dlatch:tt`` and ``plan:latch:window_unseen`` on ``signoff/pending``.
+     - fixed on dlxtp_1 at 0.5 fF; open on foldscan_dlatch
    * - DR19
      - A side hidden by a buffered output still fails at long settling times. On dlxtp_1
        at 23.4 fF, D falling, Q relaxes toward 1.437 V with the 2.86 ns pole and crosses
@@ -664,15 +664,20 @@ bound, and low is cost or clarity.
        V_M - dx (dx 1e-8 to 1e-4 V) escape at 53.40 ps per e-fold of dx where Q rises and at
        53.74 ps where Q falls; from dx of 1e-9 V down both escape at 53.74 ps. reltol 1e-8,
        vntol 1e-12, ``bypass=0``, tmax 0.1 ps and gear moved none of these by more than
-       0.03 %. Across the loads the saddle tau lies 0.21 to 0.89 % under the model's.
-     - medium
+       0.03 %. With 1 nA drawn from x, so that the feedback transmission gate carries a
+       current and sits off Vds = 0, both directions escape at 53.38 to 53.48 ps: the
+       gate's transistors, at Vds = 0 in hold, give the loop a rate that depends on the sign
+       Vds takes, and the op's own few nV set the model's (the falling side's). Across the
+       loads the saddle tau lies 0.21 to 0.89 % under the model's.
+     - high
      - The study measures the saddle tau at every load with a model
        (``foldscan/latch/saddle.py``, ``decks/saddle.sp``) and the report prints it beside the
-       model's and ``.pz``'s. The Liberty still writes the model's tau, and the window past the
-       deepest run still bends toward it: which rate a side follows past its sweep depends on
-       the side and on how far its runs lie from the separatrix, and no rule for that is built.
+       model's and ``.pz``'s. The window past the deepest run still bends toward the model's
+       tau at the rate of the model's slowest stable root, which misses row window_deep on
+       the sides where Q ends high; foldscan_dlatch's window past its deepest run is
+       therefore left out of the Liberty (study.toml [liberty] window_left_out).
      - ``tests/unit/test_saddle.py``, ``tests/integration/test_saddle.py`` (53.55 ps at 10 fF
-       against the hold study's direct runs, 0.1 %); ``plan:latch:window_deep`` on
+       against the hold study's direct runs, 0.1 %); ``window:foldscan_dlatch:tt`` on
        ``signoff/pending``.
      - open
 

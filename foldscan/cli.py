@@ -15,7 +15,8 @@ study   the Schmitt triggers' study on the default cells (study.toml) at a corne
         static latch's storage loop in hold and the latches' skew sweeps; writes
         build/study/CORNER/*.json and the report, and exits 1 if any step failed.
 bench   one cell's fits from its study file judged under a signoff [[bench]] (--hold: the
-        latch's storage loop, --skew: the latch's sweeps) on $SIGNOFF_HEADER and
+        latch's storage loop, --skew: the latch's sweeps, --skew --deep: its window past the
+        deepest run against restarted runs) on $SIGNOFF_HEADER and
         $SIGNOFF_NETLIST; prints every figure as 'name = value'.
 liberty the Liberty of the own cells and of the kit's latch at a corner, from the study's files
         in build/study/CORNER and its own runs: build/lib/CORNER/*.lib and the Verilog models;
@@ -47,6 +48,8 @@ def main(argv=None):
     judge.add_argument("--hold", action="store_true", help="the latch's storage loop in hold (study.toml [storage])")
     judge.add_argument("--skew", action="store_true", help="the latch's skew study (study.toml [latches.CELL])")
     judge.add_argument("--meas", action="store_true", help="with --skew: the .meas run alone, for tr_meas")
+    judge.add_argument("--deep", action="store_true",
+                       help="with --skew: the window past the deepest run against restarted runs, for window_deep")
     judge.add_argument("-j", "--jobs", type=int, default=2)
     lib = commands.add_parser("liberty", help="the Liberty files at a corner")
     lib.add_argument("--corner", default="tt")
@@ -217,7 +220,11 @@ def run_bench(args):
         print(f"foldscan bench: {error}", file=sys.stderr)
         return 2
     try:
-        if args.skew:
+        if args.skew and args.deep:
+            from foldscan.latch import deep
+
+            figures, errors = deep.run(setup, config, summary, args.jobs)
+        elif args.skew:
             from foldscan.latch import bench as latch_bench
 
             figures, errors = latch_bench.run(setup, config, summary, args.jobs, args.meas)

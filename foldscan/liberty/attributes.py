@@ -1,6 +1,7 @@
 """Metastability attributes"""
 
 import math
+import re
 
 from foldscan.latch import window
 from foldscan.measure import MeasureError
@@ -78,6 +79,16 @@ def static_latch(summary):
         found[f"metastability_settle_{k}"] = settle
         found[f"metastability_window_{k}"] = entry["t0"] * math.exp(-tr0(summary, name) / entry["tau"])
     return finite(found, cell)
+
+
+PAST_THE_SWEEP = re.compile(r"^metastability_(tau|tau_s|t0|settle)_\d+$")
+
+
+def without_window(found):
+    """A latch's attributes less those of its window past the deepest run (tau, tau_s, T0 and
+    settle per load), for a cell whose window missed row window_deep; its loads and its swept
+    window at tr0 stay."""
+    return {key: value for key, value in found.items() if not PAST_THE_SWEEP.match(key)}
 
 
 def dynamic_latch(summary):

@@ -57,7 +57,20 @@ def metastability(cell, study_folder, config):
         raise MeasureError(f"{cell.name}'s skew study has failed sweeps: {', '.join(summary['errors'])}")
     if summary.get("mode") == "dynamic":
         return attributes.dynamic_latch(summary)
-    return attributes.static_latch(summary)
+    found = attributes.static_latch(summary)
+    if cell.name in config["liberty"]["window_left_out"]:
+        found = attributes.without_window(found)
+    return found
+
+
+def left_out_lines(chosen, config):
+    """The header's word on latches of this library whose window past the deepest run is not written."""
+    names = [cell.name for cell in chosen if cell.name in config["liberty"]["window_left_out"]]
+    if not names:
+        return []
+    return [f"Not written for {', '.join(names)}: metastability_tau_K, metastability_tau_s_K,",
+            "metastability_t0_K and metastability_settle_K, whose window past the deepest run missed",
+            "row window_deep (signoff/pending)."]
 
 
 def nldm_settings(config):
@@ -298,7 +311,7 @@ def run(corner_name, names, build, n_workers=None, config=None):
         if not chosen:
             continue
         name = library_name(prefix, header)
-        path = write_library(out / f"{name}.lib", name, header, chosen, generator)
+        path = write_library(out / f"{name}.lib", name, header, chosen, generator + left_out_lines(chosen, config))
         summary["libraries"][name] = {"path": str(path), "cells": [cell.name for cell in chosen]}
         if prefix == "foldscan":
             verilog.write_models(chosen, out / "verilog", written_by)
@@ -309,7 +322,8 @@ def run(corner_name, names, build, n_workers=None, config=None):
         old.unlink()
     if sample in libcells:
         name = library_name(sample, header)
-        write_library(out / "sample" / f"{name}.lib", name, header, [libcells[sample]], generator)
+        write_library(out / "sample" / f"{name}.lib", name, header, [libcells[sample]],
+                      generator + left_out_lines([libcells[sample]], config))
     summary["studies"] = studyfile.stamps(study_folder)
     (out / "liberty.json").write_text(json.dumps(summary, indent=1))
     return summary

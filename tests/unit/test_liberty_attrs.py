@@ -10,7 +10,8 @@ from foldscan.liberty import attributes, build, check, writer
 from foldscan.measure import MeasureError
 
 PS, FF = 1e-12, 1e-15
-CONFIG = {"liberty": {"schmitt_load": 2 * FF}}
+CONFIG = {"liberty": {"schmitt_load": 2 * FF, "window_left_out": []}}
+LEFT_OUT = {"liberty": {"schmitt_load": 2 * FF, "window_left_out": ["foldscan_dlatch"]}}
 
 
 def schmitt_summary(cell="foldscan_schmitt6"):
@@ -63,6 +64,12 @@ def test_schmitt_least_and_greatest_in_both_orders(order):
 def test_schmitt_without_tau_at_the_load_fails():
     with pytest.raises(MeasureError, match="no tau at 10 fF"):
         attributes.schmitt(schmitt_summary(), 10 * FF)
+
+
+def test_a_left_out_window_keeps_the_loads_and_the_swept_window_alone():
+    found = attributes.without_window(attributes.static_latch(latch_summary()))
+    assert sorted(found) == ["metastability_load_1", "metastability_load_2", "metastability_window_1",
+                             "metastability_window_2"]
 
 
 def test_static_latch_per_load_by_hand():
@@ -168,6 +175,18 @@ def test_an_attribute_on_one_side_only_fails(tmp_path, tt):
     values.pop("metastability_window_1")
     with pytest.raises(MeasureError, match="only in the study: metastability_window_1"):
         check.compare(written(tmp_path, tt, values), study_folder(tmp_path), CONFIG)
+
+
+def test_a_left_out_window_is_compared_without_it(tmp_path, tt):
+    values = attributes.without_window(attributes.static_latch(latch_summary()))
+    found = check.compare(written(tmp_path, tt, values), study_folder(tmp_path), LEFT_OUT)
+    assert sorted(found["foldscan_dlatch"]) == sorted(values)
+
+
+def test_a_left_out_window_written_all_the_same_fails(tmp_path, tt):
+    values = attributes.static_latch(latch_summary())
+    with pytest.raises(MeasureError, match="only written: metastability_settle_1"):
+        check.compare(written(tmp_path, tt, values), study_folder(tmp_path), LEFT_OUT)
 
 
 def test_a_missing_or_garbled_liberty_fails(tmp_path):

@@ -1,0 +1,95 @@
+"""Latch windows past the deepest run, against restarted runs"""
+
+import copy
+import math
+
+from foldscan import pool
+from foldscan.latch import fits, restart
+from foldscan.latch.window import Anchor
+from foldscan.measure import MeasureError
+
+
+def judged_load(summary):
+    """The load window_deep judges: the least characterised load."""
+    loads = summary.get("figures", {}).get("per_load", {})
+    named = [(loads[name]["load"], name) for name in summary.get("loads") or [] if name in loads]
+    if not named:
+        raise MeasureError(f"{summary.get('cell')} has no characterised load")
+    return min(named)
+
+
+def sides(summary, name):
+    """[(direction, side, anchor entry)] of every side with a window at load name; a side with a
+    window and no anchor is an error."""
+    windows = summary.get("figures", {}).get("windows", {}).get(name)
+    if not windows:
+        raise MeasureError(f"{summary.get('cell')} has no anchors at {name}")
+    found = []
+    for direction in sorted(windows):
+        for side in fits.SIDES:
+            entry = windows[direction].get(side)
+            if entry is None or "error" in entry:
+                reason = entry["error"] if entry else "none was recorded"
+                raise MeasureError(f"the {direction} {side} side at {name} has no anchor: {reason}")
+            if entry.get("window") != "none":
+                found.append((direction, side, entry))
+    if not found:
+        raise MeasureError(f"no side at {name} has a window")
+    return found
+
+
+def error_pct(entry, restarted, t):
+    """The anchored window at t over the restarted runs' window there, less 1, in %."""
+    if not (isinstance(restarted, (int, float)) and restarted > 0):
+        raise MeasureError(f"the restarted runs give no window at {t:.4g} s: {restarted}")
+    return 100 * (math.exp(Anchor.from_dict(entry).ln_width(t)) / restarted - 1)
+
+
+def worst(errors):
+    """The largest error in size; none is an error."""
+    if not errors:
+        raise MeasureError("no side was judged")
+    return max(errors, key=abs)
+
+
+def run(setup, config, summary, n_workers=None):
+    """window_deep: every side with a window at the judged load, restarted past the floor
+    (foldscan/latch/restart.py) on this setup's netlist, against the study's anchors at [restart]
+    deep_at; the figure is the largest error in size, in %."""
+    t = config["restart"]["deep_at"]
+    try:
+        if t not in config["restart"]["w_at"]:
+            raise MeasureError(f"study.toml [restart] w_at does not hold deep_at ({t:g} s)")
+        load, name = judged_load(summary)
+        judged = sides(summary, name)
+    except MeasureError as error:
+        return [("window_deep", math.inf)], {"window_deep": f"MeasureError: {error}"}
+
+    def job(direction, side):
+        local = copy.copy(setup)
+        local.pins = dict(setup.pins)
+        sweep = summary["sweeps"][name][direction]
+        return restart.side(local, load, direction, side, sweep, config, local.folder(f"deep/{name}_{direction}_{side}"))
+
+    jobs = [((direction, side), lambda direction=direction, side=side: job(direction, side))
+            for direction, side, _ in judged]
+    results = dict(pool.run(jobs, n_workers, label=f"{setup.cell.name} window_deep"))
+    errors, found = {}, []
+    for direction, side, entry in judged:
+        outcome = results[(direction, side)]
+        key = f"window_deep {name} {direction} {side}"
+        try:
+            if isinstance(outcome, Exception):
+                raise outcome
+            pct = error_pct(entry, outcome["W"].get(repr(t)), t)
+            found.append(pct)
+            print(f"{key}: {pct:+.2f} % (ratio agreement {max(s['ratio_agreement'] for s in outcome['stages']):.2%}, "
+                  f"against the sweep {sweep_text(outcome.get('sweep_overlap'))})")
+        except (MeasureError, KeyError, TypeError) as error:
+            errors[key] = f"{type(error).__name__}: {error}"
+    figure = abs(worst(found)) if found and not errors else math.inf  # a side that was not judged fails the row
+    return [("window_deep", figure)], errors
+
+
+def sweep_text(gap):
+    return "no overlap" if gap is None else f"{gap * 1e12:+.2f} ps"

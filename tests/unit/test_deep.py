@@ -1,0 +1,74 @@
+"""Latch windows past the deepest run against restarted runs, without ngspice"""
+
+import math
+
+import pytest
+
+from foldscan.latch import deep
+from foldscan.measure import MeasureError
+
+PS = 1e-12
+
+
+def anchor(t_d=1000, w_d=1e-20, s_d=50, tau=50, tau_s=40):
+    """An anchor entry, times in ps."""
+    return {"t_d": t_d * PS, "w_d": w_d, "s_d": s_d * PS, "tau": tau * PS, "tau_s": tau_s * PS}
+
+
+def summary(windows=None):
+    per_load = {"0.5f": {"load": 0.5e-15}, "23.4143f": {"load": 23.41428e-15}}
+    windows = windows or {"0.5f": {"rise": {"right": anchor(), "left": {"window": "none"}},
+                                   "fall": {"right": anchor(), "left": anchor(900)}}}
+    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "loads": ["23.4143f", "0.5f"],
+            "figures": {"per_load": per_load, "windows": windows}}
+
+
+def test_the_least_characterised_load_is_judged():
+    assert deep.judged_load(summary()) == (0.5e-15, "0.5f")
+
+
+def test_sides_without_a_window_are_left_and_the_others_listed():
+    found = [(direction, side) for direction, side, _ in deep.sides(summary(), "0.5f")]
+    assert found == [("fall", "right"), ("fall", "left"), ("rise", "right")]
+
+
+def test_a_side_with_a_window_and_no_anchor_fails():
+    windows = {"0.5f": {"rise": {"right": {"error": "one run above the limit"}, "left": anchor()}}}
+    with pytest.raises(MeasureError, match="has no anchor: one run above the limit"):
+        deep.sides(summary(windows), "0.5f")
+
+
+def test_a_load_without_anchors_fails():
+    with pytest.raises(MeasureError, match="no anchors at 23.4143f"):
+        deep.sides(summary(), "23.4143f")
+
+
+def test_error_by_hand():
+    # slope at tau: W(1500 ps) = 1e-20 exp(-500 / 50) = 4.539993e-25 s, against 4.3e-25 s restarted
+    assert deep.error_pct(anchor(), 4.3e-25, 1500 * PS) == pytest.approx(100 * (4.539993e-25 / 4.3e-25 - 1), rel=1e-6)
+
+
+def test_an_extrapolation_under_the_restarted_window_is_negative():
+    assert deep.error_pct(anchor(), 5e-25, 1500 * PS) == pytest.approx(100 * (4.539993e-25 / 5e-25 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("restarted", ["2.5e-09 s lies outside the restarted runs' tr_total", 0.0, None])
+def test_a_restart_without_a_window_there_fails(restarted):
+    with pytest.raises(MeasureError, match="no window"):
+        deep.error_pct(anchor(), restarted, 1500 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_is_the_largest_in_size_either_way(order):
+    assert deep.worst([4.9, -5.1, 1.0][::order]) == -5.1
+
+
+def test_no_judged_side_fails():
+    with pytest.raises(MeasureError, match="no side was judged"):
+        deep.worst([])
+
+
+def test_a_deep_time_the_restart_does_not_report_fails():
+    config = {"restart": {"deep_at": 3e-9, "w_at": [2e-9, 2.5e-9]}}
+    figures, errors = deep.run(None, config, summary())
+    assert figures == [("window_deep", math.inf)] and "w_at does not hold deep_at" in errors["window_deep"]

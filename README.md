@@ -40,8 +40,8 @@ HOME under `taskset -c 0,1`, 31.0 minutes in all.
 | study | `make study`: the study (about 620 s, the latches' 521 s side by side), the Liberty (289 s) and the report | 978 | 1200 |
 | libcheck | OpenSTA and Yosys read every written Liberty | 0 | 30 |
 | signoff | `signoff run signoff/foldscan.toml` | 410 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml` | 160 | 250 |
-| reserve | dfrtp_1's Liberty, the synchronisers, the playback, the restarted latch runs | - | 250 |
+| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs (about 190 s) | 160 | 400 |
+| reserve | dfrtp_1's Liberty, the synchronisers, the playback | - | 100 |
 | total | | 1858 | 2700 |
 
 The times vary between runs on the same machine, by up to 1.7 times between hours of the
@@ -257,16 +257,19 @@ alone (`perturb = "loop"`) excites the loop's stable modes. The run prints tr_to
 against Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output
 first crosses (the loop node decides each run's side).
 
-Row window_deep is not built yet. On foldscan_dlatch at 8.95 fF the restarted runs reach
-2.5 ns on all four sides, lie within 1.1 ps of the sweep's runs where they overlap, and put
-the anchored extrapolation over their window at 2.5 ns by 8.6 % and 1.2 % (D rise, right
-and left) and 0.8 % and 11.4 % (D fall). The sides that miss are those where Q ends high,
-whose runs leave the saddle about 0.65 % faster than the model's tau for up to a
-nanosecond (review rows DR18 and B7). On dlxtp_1 the D-rise right side lies within 3.6 %
-at 0.5 fF; at 23.4 fF the restarts' later stages miss their own ratio check by 8 to 149 %,
-so they judge nothing there yet. These figures come from `python -m
-foldscan.latch.restart` on each side named, against `make study` of 430608b
-(`signoff/pending`).
+Row window_deep (`python -m foldscan bench --skew --deep`, `foldscan/latch/deep.py`)
+restarts every side with a window at the least characterised load on signoff's netlist and
+judges the anchored window against the restarted runs' at 2.5 ns after the clock, within
+5 %. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 %. On foldscan_dlatch at 0.5 fF
+the anchored window lies over the restarted one by 36 % and 6.0 % (D rise, right and left)
+and 4.2 % and 77 % (D fall); at 8.95 fF, which the row does not judge, by 8.6 %, 1.2 %,
+0.8 % and 11.4 %. The sides that miss most, where Q ends high, leave the saddle faster
+than the model's tau for up to a nanosecond: the feedback transmission gate sits at
+Vds = 0 in hold, and the loop's rate depends on the sign Vds takes (review rows DR18 and
+B7). So foldscan_dlatch's window past
+its deepest run is left out of the Liberty until a model of that passes the row. These
+figures come from `python -m foldscan.latch.restart` on each side named, against the
+study of this commit (`signoff/pending`).
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
 Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
@@ -364,7 +367,8 @@ library's time, capacitance and voltage units:
 | cells | attributes |
 |---|---|
 | Schmitt triggers | metastability_load, metastability_tau_min, metastability_tau_max (expAC or expDC over the tested Vin), hysteresis_vl, hysteresis_vh |
-| foldscan_dlatch, dlxtp_1 | per characterised load K: metastability_load_K, metastability_tau_K and metastability_tau_s_K (the hold loop model's), metastability_t0_K and metastability_settle_K (the window W(t) = T0 exp(-t / tau) holds within 1 % from that settling time on), metastability_window_K (the side fits' T0 exp(-tr0 / tau) at tr0) |
+| dlxtp_1 | per characterised load K: metastability_load_K, metastability_tau_K and metastability_tau_s_K (the hold loop model's), metastability_t0_K and metastability_settle_K (the window W(t) = T0 exp(-t / tau) holds within 1 % from that settling time on), metastability_window_K (the side fits' T0 exp(-tr0 / tau) at tr0) |
+| foldscan_dlatch | per characterised load K: metastability_load_K and metastability_window_K; its window past the deepest run missed row window_deep, so its tau_K, tau_s_K, t0_K and settle_K are not written (study.toml [liberty] window_left_out, `signoff/pending`) |
 | foldscan_dlatchdyn | metastability_load, metastability_tc1, metastability_tc2, metastability_t0 (A), metastability_tau, metastability_window (TC2 - TC1 + A exp(-tr0 / tau)) |
 
 Each latch's T0 sums the sides whose output shows a window and averages the D
