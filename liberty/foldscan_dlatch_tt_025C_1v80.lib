@@ -1,4 +1,4 @@
-/* Written by `python -m foldscan liberty --corner tt` at git commit 0d8fe88 */
+/* Written by `python -m foldscan liberty --corner tt` at git commit e863813 */
 /* from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's */
 /* Liberty sky130_fd_sc_hd__tt_025C_1v80. */
 /* A latch's metastability_tau_K and metastability_tau_s_K are its hold loop model's at load K; */
@@ -6,32 +6,15 @@
 /* and T0 exp(-t / tau) holds within 1 % of that window from metastability_settle_K on. A side */
 /* whose buffered output never leaves its level over the sweep is not counted. */
 /* metastability_window_K is the side fits' window at tr0. */
+/* Not written for foldscan_dlatch: metastability_tau_K, metastability_tau_s_K, */
+/* metastability_t0_K and metastability_settle_K, whose window past the deepest run missed */
+/* row window_deep (signoff/pending). */
 library ("foldscan_dlatch_tt_025C_1v80") {
     define(metastability_load_1, cell, float);
     define(metastability_load_2, cell, float);
     define(metastability_load_3, cell, float);
     define(metastability_load_4, cell, float);
     define(metastability_load_5, cell, float);
-    define(metastability_settle_1, cell, float);
-    define(metastability_settle_2, cell, float);
-    define(metastability_settle_3, cell, float);
-    define(metastability_settle_4, cell, float);
-    define(metastability_settle_5, cell, float);
-    define(metastability_t0_1, cell, float);
-    define(metastability_t0_2, cell, float);
-    define(metastability_t0_3, cell, float);
-    define(metastability_t0_4, cell, float);
-    define(metastability_t0_5, cell, float);
-    define(metastability_tau_1, cell, float);
-    define(metastability_tau_2, cell, float);
-    define(metastability_tau_3, cell, float);
-    define(metastability_tau_4, cell, float);
-    define(metastability_tau_5, cell, float);
-    define(metastability_tau_s_1, cell, float);
-    define(metastability_tau_s_2, cell, float);
-    define(metastability_tau_s_3, cell, float);
-    define(metastability_tau_s_4, cell, float);
-    define(metastability_tau_s_5, cell, float);
     define(metastability_window_1, cell, float);
     define(metastability_window_2, cell, float);
     define(metastability_window_3, cell, float);
@@ -103,34 +86,14 @@ library ("foldscan_dlatch_tt_025C_1v80") {
     cell ("foldscan_dlatch") {
         area : 0.0000000000;
         metastability_load_1 : 0.0005;
-        metastability_tau_1 : 0.03118541654;
-        metastability_tau_s_1 : 0.01958535414;
-        metastability_t0_1 : 0.04165002089;
-        metastability_settle_1 : 0.68939171;
         metastability_window_1 : 0.02218524497;
         metastability_load_2 : 0.00130797;
-        metastability_tau_2 : 0.03444420841;
-        metastability_tau_s_2 : 0.02385866501;
-        metastability_t0_2 : 0.05033209218;
-        metastability_settle_2 : 0.8167240347;
         metastability_window_2 : 0.02224862823;
         metastability_load_3 : 0.00342157;
-        metastability_tau_3 : 0.0411657053;
-        metastability_tau_s_3 : 0.03030399937;
-        metastability_t0_3 : 0.06607014262;
-        metastability_settle_3 : 0.9917727304;
         metastability_window_3 : 0.01897555104;
         metastability_load_4 : 0.008950621;
-        metastability_tau_4 : 0.05374565005;
-        metastability_tau_s_4 : 0.03802811078;
-        metastability_t0_4 : 0.1537232077;
-        metastability_settle_4 : 1.324643164;
         metastability_window_4 : 0.01958477123;
         metastability_load_5 : 0.02341428;
-        metastability_tau_5 : 0.07611242505;
-        metastability_tau_s_5 : 0.04594711873;
-        metastability_t0_5 : 1.066859341;
-        metastability_settle_5 : 1.84704397;
         metastability_window_5 : 0.04070766982;
         cell_leakage_power : 0.6369049226;
         leakage_power () {
