@@ -1,6 +1,7 @@
 * foldscan restart: {{ cell.name }} at {{ corner.name }}, load {{ load }}, D {{ direction }}, {{ mode }}.
 {% if mode == "hang" %}
-* The skew deck's runs at T = Tc + offset, cut at t_h inside their hang, every node saved;
+* The skew deck's runs at T = Tc + offset (a flop's clock first gives its preload pulse), cut
+* at t_h inside their hang, every node saved;
 * each then runs on to its full length (v(out), v(clk), the loop node), so its tr can be held against
 * the study's and its loop node shows when it leaves the hang.
 {% else %}
@@ -20,7 +21,7 @@ Vdd vdd 0 {{ corner.vdd }}
 V{{ pin }} {{ pin | lower }} 0 {{ volts }}
 {% endfor %}
 {% if mode == "hang" %}
-Vclock clk 0 pwl(0 {{ clock_open }} {{ tclose }} {{ clock_open }} {{ tclose + clock_edge }} {{ clock_shut }})
+Vclock clk 0 pwl(0 {{ clock_open }}{% if preload %} {{ preload[0] }} {{ clock_open }} {{ preload[0] + clock_edge }} {{ clock_shut }} {{ preload[1] }} {{ clock_shut }} {{ preload[1] + clock_edge }} {{ clock_open }}{% endif %} {{ tclose }} {{ clock_open }} {{ tclose + clock_edge }} {{ clock_shut }})
 Vdata in 0 pwl(0 {{ d_from }} { {{ tclose }} - a1 - a2 - a3 - {{ data_edge / 2 }} } {{ d_from }} { {{ tclose }} - a1 - a2 - a3 + {{ data_edge / 2 }} } {{ d_to }})
 {% else %}
 Vclock clk 0 {{ clock_shut }}

@@ -323,7 +323,8 @@ bound, and low is cost or clarity.
        nV, for up to a nanosecond past the deepest run (B7). Its window past the deepest
        run is left out of the Liberty. On dlxtp_1 at 23.4 fF, which
        the row does not judge, the restarts' later stages miss their own ratio check by 8 to
-       149 %. ln W at common settling times is not built.
+       149 %, and on dfrtp_1's master at 3.42 fF those of the second and third stages by 7
+       to 119 %, so the row is not built for it. ln W at common settling times is not built.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
        anchored window by hand), ``tests/unit/test_restart.py``, ``tests/unit/test_deep.py``,
        ``tests/integration/test_restart.py`` (a restarted run against the sweep's own at

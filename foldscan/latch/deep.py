@@ -45,6 +45,22 @@ def error_pct(entry, restarted, t):
     return 100 * (math.exp(Anchor.from_dict(entry).ln_width(t)) / restarted - 1)
 
 
+def decided(found, tau, share):
+    """A restart judges a side only if every stage's separatrix lies within share of where its two
+    states put it (the ratio agreement), and its first stage's window matches the sweep's within
+    share where the two overlap (tau: the side's, to turn that tr into a window)."""
+    ratios = [stage["ratio_agreement"] for stage in found["stages"]]
+    if not ratios or max(ratios) > share:
+        raise MeasureError(f"a restarted stage's separatrix lies {max(ratios, default=math.inf):.2%} from its "
+                           f"prediction, more than {share:.0%}")
+    gap = found.get("sweep_overlap")
+    if gap is None:
+        raise MeasureError("no restarted run falls among the sweep's, so nothing ties the restart to it")
+    if math.expm1(abs(gap) / tau) > share:
+        raise MeasureError(f"the restarted runs lie {gap * 1e12:+.2f} ps off the sweep's, more than {share:.0%} "
+                           "in the window")
+
+
 def worst(errors):
     """The largest error in size; none is an error."""
     if not errors:
@@ -81,6 +97,7 @@ def run(setup, config, summary, n_workers=None):
         try:
             if isinstance(outcome, Exception):
                 raise outcome
+            decided(outcome, summary["sweeps"][name][direction]["fits"][side]["tau"], config["restart"]["decided_within"])
             pct = error_pct(entry, outcome["W"].get(repr(t)), t)
             found.append(pct)
             print(f"{key}: {pct:+.2f} % (ratio agreement {max(s['ratio_agreement'] for s in outcome['stages']):.2%}, "

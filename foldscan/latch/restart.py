@@ -109,8 +109,8 @@ class Hang:
 def hang_runs(setup, load, direction, skew_settings, tc, hangs, t_h, loop, folder):
     """One process: each run cut at t_h (every node) and run on to its full length; returns
     ({delta: state}, {delta: Outcome of the full run}, {delta: (time, loop node) of the full run})."""
-    if skew_settings.get("preload") or skew_settings.get("clock_high") is not None:
-        raise MeasureError("the restart knows latches only, not a flop's preload or clock_high")
+    if skew_settings.get("clock_high") is not None:
+        raise MeasureError("the restart knows a latch and a flop's master, not a slave's clock_high")
     vdd = setup.corner.vdd
     open_, shut = skew.clock_levels(setup.cell.closing, vdd)
     d_from, d_to = skew.levels(direction, vdd)
@@ -119,7 +119,7 @@ def hang_runs(setup, load, direction, skew_settings, tc, hangs, t_h, loop, folde
                           tclose=skew_settings["tclose"], clock_edge=skew_settings["clock_edge"],
                           data_edge=skew_settings["data_edge"], clock_open=open_, clock_shut=shut, d_from=d_from,
                           d_to=d_to, tc=repr(tc), t_h=repr(t_h), tstop=tstop, tstep=skew_settings["tmax"],
-                          tmax=skew_settings["tmax"], reltol=skew_settings["reltol"],
+                          tmax=skew_settings["tmax"], reltol=skew_settings["reltol"], preload=skew_settings.get("preload"),
                           runs=[{"offset": repr(h.offset), "hang": h.hang, "full": h.full} for h in hangs],
                           loop_node=loop, **context(setup))
     raws = {h.full: ngspice.Sweep(["time", "v(out)", "v(clk)", f"v({loop})"], -1, ends={"time": tstop}) for h in hangs}
@@ -129,7 +129,8 @@ def hang_runs(setup, load, direction, skew_settings, tc, hangs, t_h, loop, folde
     for h in hangs:
         states[h.delta] = read_state(folder / h.hang, t_h, loop)
         raw = data[h.full]
-        full[h.delta] = skew.outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, out, setup.cell.closing)
+        full[h.delta] = skew.outcome(raw["time"], raw["v(out)"], raw["v(clk)"], vdd, out, setup.cell.closing,
+                                     after=skew_settings["tclose"])
         loops[h.delta] = (raw["time"], raw[f"v({loop})"])
     return states, full, loops
 

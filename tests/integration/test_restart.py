@@ -44,3 +44,24 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     # a second simulation: the sweep's own run at 1e-19 s, within 0.5 ps (a factor 1.01 in Delta T)
     sweep_tr = 1.1479624642520268e-09 - TAU * math.log(taken[0]["delta_equiv"] / 1e-19)
     assert abs(taken[0]["tr_total"] - sweep_tr) < 0.5e-12
+
+
+# dfrtp_1's master sweep at 3.42157 fF, D rise (build/study/tt/sky130_fd_sc_hd__dfrtp_1_skew.json):
+# Tc and one run of the right side, whose clock first gives the preload pulse
+FLOP_TC = 1.938507323764043e-11
+FLOP_RUN = (9.999999999999999e-18, 8.180569218917258e-10)
+
+
+def test_a_flops_hang_runs_carry_its_preload_and_reproduce_the_study(tt, tmp_path):
+    config = settings()
+    skew_settings, own = restart.settings_for(config, "sky130_fd_sc_hd__dfrtp_1")
+    assert skew_settings["preload"] and own["loop"] == "xdut.a_543_47#"
+    setup = ngspice.own_setup(cells.cell("sky130_fd_sc_hd__dfrtp_1"), tt, tmp_path)
+    delta, tr = FLOP_RUN
+    t_h = restart.clock_half(skew_settings) + 300e-12
+    states, full, loops = restart.hang_runs(setup, 3.42157e-15, "rise", skew_settings, FLOP_TC,
+                                            [restart.Hang(delta, "right", "hang.raw", "full.raw")], t_h, own["loop"],
+                                            tmp_path / "hang")
+    assert full[delta].region == "taken" and full[delta].tr == pytest.approx(tr, rel=1e-6)
+    # in the hang the master's storage node lies between the rails
+    assert 0.1 < states[delta][own["loop"]] / tt.vdd < 0.9

@@ -72,3 +72,30 @@ def test_a_deep_time_the_restart_does_not_report_fails():
     config = {"restart": {"deep_at": 3e-9, "w_at": [2e-9, 2.5e-9]}}
     figures, errors = deep.run(None, config, summary())
     assert figures == [("window_deep", math.inf)] and "w_at does not hold deep_at" in errors["window_deep"]
+
+
+def restarted(ratios=(0.01, 0.02), gap=0.3 * PS):
+    return {"stages": [{"ratio_agreement": r} for r in ratios], "sweep_overlap": gap}
+
+
+def test_a_restart_within_its_checks_judges():
+    deep.decided(restarted(), 45 * PS, 0.05)
+
+
+def test_a_stage_just_past_the_ratio_bound_fails():
+    deep.decided(restarted((0.01, 0.0499)), 45 * PS, 0.05)
+    with pytest.raises(MeasureError, match="5.01% from its prediction"):
+        deep.decided(restarted((0.0501, 0.01)), 45 * PS, 0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_runs_just_past_the_sweep_bound_fail(sign):
+    # exp(gap / 45 ps) - 1 = 5 % at 2.1955 ps
+    deep.decided(restarted(gap=sign * 2.19 * PS), 45 * PS, 0.05)
+    with pytest.raises(MeasureError, match="off the sweep's"):
+        deep.decided(restarted(gap=sign * 2.20 * PS), 45 * PS, 0.05)
+
+
+def test_a_restart_that_never_meets_the_sweep_fails():
+    with pytest.raises(MeasureError, match="nothing ties"):
+        deep.decided(restarted(gap=None), 45 * PS, 0.05)

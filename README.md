@@ -260,7 +260,11 @@ first crosses (the loop node decides each run's side).
 Row window_deep (`python -m foldscan bench --skew --deep`, `foldscan/latch/deep.py`)
 restarts every side with a window at the least characterised load on signoff's netlist and
 judges the anchored window against the restarted runs' at 2.5 ns after the clock, within
-5 %. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 %. On foldscan_dlatch at 0.5 fF
+5 %. A restart judges a side only if each stage's ratio agreement lies within those 5 %,
+and its runs reproduce the sweep's window within 5 % where the two overlap; otherwise the
+row fails. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 % (ratio agreements up to
+4.8 %, the sweep matched within 0.4 ps). dfrtp_1's master has no row yet: its restarts'
+later stages miss their ratio agreement by 7 to 119 %. On foldscan_dlatch at 0.5 fF
 the anchored window lies over the restarted one by 36 % and 6.0 % (D rise, right and left)
 and 4.2 % and 77 % (D fall); at 8.95 fF, which the row does not judge, by 8.6 %, 1.2 %,
 0.8 % and 11.4 %. The sides that miss most, where Q ends high, leave the saddle faster
