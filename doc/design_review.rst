@@ -677,9 +677,9 @@ bound, and low is cost or clarity.
        tau at the rate of the model's slowest stable root, which misses row window_deep on
        the sides where Q ends high; foldscan_dlatch's window past its deepest run is
        therefore left out of the Liberty (study.toml [liberty] window_left_out).
-     - ``tests/unit/test_saddle.py``, ``tests/integration/test_saddle.py`` (53.55 ps at 10 fF
-       against the hold study's direct runs, 0.1 %); ``window:foldscan_dlatch:tt`` on
-       ``signoff/pending``.
+     - ``tests/unit/test_saddle.py``, ``tests/integration/test_saddle.py`` (55.542 ps at
+       10 fF against the hold study's direct runs' 55.544 ps, within 0.1 %);
+       ``window:foldscan_dlatch:tt`` on ``signoff/pending``.
      - open
 
 Runs quoted

@@ -61,11 +61,10 @@ def decided(found, tau, share):
                            "in the window")
 
 
-def worst(errors):
-    """The largest error in size; none is an error."""
-    if not errors:
-        raise MeasureError("no side was judged")
-    return max(errors, key=abs)
+def figure(found, errors):
+    """window_deep: the largest error in size over the judged sides; a side that was not judged,
+    or none judged, is unbounded."""
+    return math.inf if errors else fits.worst(abs(pct) for pct in found)
 
 
 def run(setup, config, summary, n_workers=None):
@@ -104,8 +103,7 @@ def run(setup, config, summary, n_workers=None):
                   f"against the sweep {sweep_text(outcome.get('sweep_overlap'))})")
         except (MeasureError, KeyError, TypeError) as error:
             errors[key] = f"{type(error).__name__}: {error}"
-    figure = abs(worst(found)) if found and not errors else math.inf  # a side that was not judged fails the row
-    return [("window_deep", figure)], errors
+    return [("window_deep", figure(found, errors))], errors
 
 
 def sweep_text(gap):

@@ -103,10 +103,10 @@ def loop_vm(summary, name):
 def saddle_taus(setup, config, summary, loads):
     """tau_tran at each load with a hold loop model: the growth of two transients started at V_M
     +- delta (foldscan/latch/saddle.py), held against the model's tau."""
-    found = {}
+    found, table = {}, loop_table(summary)
     for load in loads:
         name = fits.load_name(load)
-        if name not in loop_table(summary):
+        if name not in table:
             continue
         try:
             local = copy.copy(setup)

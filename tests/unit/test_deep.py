@@ -59,13 +59,13 @@ def test_a_restart_without_a_window_there_fails(restarted):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_worst_is_the_largest_in_size_either_way(order):
-    assert deep.worst([4.9, -5.1, 1.0][::order]) == -5.1
+def test_the_figure_is_the_largest_in_size_either_way(order):
+    assert deep.figure([4.9, -5.1, 1.0][::order], {}) == 5.1
 
 
-def test_no_judged_side_fails():
-    with pytest.raises(MeasureError, match="no side was judged"):
-        deep.worst([])
+def test_no_judged_side_or_a_side_not_judged_is_unbounded():
+    assert deep.figure([], {}) == math.inf
+    assert deep.figure([1.0], {"window_deep 0.5f rise right": "MeasureError: no window"}) == math.inf
 
 
 def test_a_deep_time_the_restart_does_not_report_fails():

@@ -97,3 +97,21 @@ def test_the_own_static_latch_starts_from_its_output():
 def test_a_latch_without_a_hold_loop_fails():
     with pytest.raises(MeasureError, match="names no hold loop"):
         saddle.storage(cells.cell("foldscan_dlatchdyn"), CONFIG)
+
+
+# the study's loop table
+
+
+def test_the_loop_table_carries_the_saddle_tau_and_its_difference_by_hand():
+    from foldscan.latch import study
+
+    summary = {"hold_models": {"0.5f": {"loop": {"tau": 44.70e-12, "tau_s": 128e-12}},
+                               "23.4143f": {"loop": {"tau": 40.79e-12, "tau_s": 2775e-12}}},
+               "saddle": {"0.5f": {"tau": 44.65e-12}, "23.4143f": {"error": "MeasureError: the runs stop short"}}}
+    table = study.loop_table(summary)
+    # 44.65 / 44.70 - 1 = -0.1119 %
+    assert table["0.5f"]["tau_tran"] == 44.65e-12
+    assert table["0.5f"]["tran_pct"] == pytest.approx(-0.111857, rel=1e-4)
+    assert "tau_tran" not in table["23.4143f"]
+    # the study's own entries are left as they were
+    assert "tau_tran" not in summary["hold_models"]["0.5f"]["loop"]
