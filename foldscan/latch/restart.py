@@ -306,7 +306,7 @@ def side(setup, load, direction, side_name, sweep, config, folder):
     for stage in range(settings["stages"]):
         last = stage + 1 == settings["stages"]
         # the shallower cut run then lies as far from its escape as the base run at t_h
-        cut = None if last else side_tau(sweep, side_name) * math.log(1 / max(settings["cut_r"]))
+        cut = None if last else tau * math.log(1 / max(settings["cut_r"]))
         entry, restarted, cuts = run_stage(setup, load, direction, pair, settings, Path(folder) / f"stage{stage}", cut)
         found["stages"].append(entry | {"t_start_after_clock": t_start - t_clk})
         found["seconds"] |= {f"stage{stage} {key}": value for key, value in entry.pop("seconds").items()}

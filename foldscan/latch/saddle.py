@@ -5,6 +5,7 @@ import copy
 import numpy as np
 
 from foldscan import ngspice
+from foldscan.latch import fits
 from foldscan.measure import MeasureError
 
 
@@ -60,7 +61,7 @@ def run(setup, load, vm, config):
                           runs=[("plus.raw", repr(delta)), ("minus.raw", repr(-delta))], tstop=tstop,
                           tmax=config["skew"]["tmax"], reltol=own["reltol"], **local.context())
     vectors = ["time", f"v({node})"]
-    folder = local.folder(f"saddle/{load * 1e15:.6g}f")
+    folder = local.folder(f"saddle/{fits.load_name(load)}")
     data = ngspice.run(text, folder, {name: ngspice.Sweep(vectors, -1, ends={"time": tstop})
                                       for name in ("plus.raw", "minus.raw")})
     t_plus, t_minus = data["plus.raw"]["time"], data["minus.raw"]["time"]
