@@ -280,6 +280,32 @@ def test_lawson_rounds_bring_the_worst_residual_under_the_bound():
     assert np.abs(reweighted(s) / h - 1).max() < 7e-3
 
 
+@pytest.mark.parametrize("numerator, denominator, samples", [
+    ([1.0, 0.3], [2.0], 1),  # 2 unknowns, 2 residuals
+    ([1.0, 0.3, 0.2], [2.0, 0.1, 0.05], 2),  # 5 unknowns, 4 residuals
+], ids=["equal", "more_unknowns"])
+def test_refine_returns_the_start_where_the_unknowns_reach_the_residuals(numerator, denominator, samples):
+    # each sample gives a real and an imaginary residual; the start comes back only scaled
+    x = 0.5j * np.arange(1, samples + 1)
+    h = np.full(samples, 2.0 - 1.0j)
+    found = admittance.refine(x, h, np.array(numerator), np.array(denominator))
+    assert found[0].tolist() == [c / 2 for c in numerator]
+    assert found[1].tolist() == [c / 2 for c in denominator]
+
+
+def test_lawson_rounds_keep_a_sample_the_first_round_fits_exactly():
+    # a constant against 1, 0.5 and eight 2s: least squares lands on exactly 1, which leaves the
+    # first sample no residual; the reweighting moves it to 0.8, where 0.5 and 2 both miss by 0.6
+    x = 1j * np.arange(1, 11)
+    h = np.array([1.0, 0.5] + [2.0] * 8, dtype=complex)
+    numerator, denominator = admittance.refine(x, h, np.array([1.0]), np.array([1.0]))
+    assert numerator[0] / denominator[0] == 1.0
+
+    numerator, denominator = admittance.refine(x, h, np.array([1.0]), np.array([1.0]), rounds=5)
+    assert numerator[0] / denominator[0] == pytest.approx(0.8, rel=1e-6)
+    assert np.abs(numerator[0] / denominator[0] / h - 1).max() == pytest.approx(0.6, rel=1e-6)
+
+
 def test_slopes_of_no_point_run_nothing():
     # a study whose every model failed leaves the bench no Vin to hold; no deck is written
     assert admittance.slopes(None, {}, 1e-4) == {}

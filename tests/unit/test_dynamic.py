@@ -382,3 +382,69 @@ def test_dynamic_check_shorter_than_twice_its_predicted_tr(factor, fails):
             dynamic_judged(2.37e-14, predicted, t_run=factor * predicted)
     else:
         assert dynamic_judged(2.37e-14, predicted, t_run=factor * predicted)[0]["error"] < 1e-9
+
+
+# analyse on synthetic runs that follow dynamic_law on the region-3 side
+T_CLK = SETTINGS["tclose"] + 10 * PS  # the closing edge's 50 % point
+ANALYSE_SETTINGS = {**SETTINGS, **CHECK_SETTINGS, "bisect_steps": 40, "tc_share": 0.01, "tc_least": 2 * PS}
+
+
+def dynamic_trace(tr, end, held):
+    """A run's raw: the output crosses 90 % of VDD tr after the clock (stays low where tr is nan),
+    and the switch node holds held."""
+    if math.isnan(tr):
+        out = [(0, 0), (end, 0)]
+    else:
+        out = [(0, 0), (T_CLK, 0.5 * VDD), (T_CLK + tr - 5 * PS, 0.8 * VDD), (T_CLK + tr + 5 * PS, VDD), (end, VDD)]
+    clock = [(0, VDD), (SETTINGS["tclose"], VDD), (SETTINGS["tclose"] + 20 * PS, 0.0), (end, 0.0)]
+    t = np.array(sorted({time for time, _ in out} | {time for time, _ in clock}))
+    return {"time": t, "v(out)": np.interp(t, *zip(*out)), "v(clk)": np.interp(t, *zip(*clock)),
+            "v(xdut.x)": np.full(len(t), held)}
+
+
+def dynamic_synthetic(short=None, factor=None):
+    """Runs, raw data and log of a D-rising sweep with TC1 1 ps and TC2 5 ps; the short run ends
+    factor times its law's tr after the clock."""
+    tc1, tc2 = 1e-12, 5e-12
+    runs = dynamic.plan(SETTINGS)
+    data = ends((0.0, VDD), (0.0, VDD))
+    for run in runs:
+        # the held level passes 0.7 V at TC1 and 1.0 V at TC2
+        held = min(max(0.7 + 0.3 * (dynamic.skew_of(run, tc1, tc2) - tc1) / (tc2 - tc1), 0.0), VDD)
+        if run.kind == "map":
+            tr = math.nan
+        elif run.kind == "normal":
+            tr = TR0
+        else:
+            tr = dynamic_law(run.offset)
+        end = T_CLK + factor * tr if run.raw == short else SETTINGS["tclose"] + SETTINGS["run_after"]
+        data[run.raw] = dynamic_trace(tr, end, held)
+    meas = next(run for run in runs if run.meas)
+    return runs, data, f"tc1 = {tc1!r}\ntc2 = {tc2!r}\ntrmeas = {dynamic_law(meas.offset)!r}\n"
+
+
+def dynamic_analyse(runs, data, log):
+    return dynamic.analyse(runs, data, log, VDD, "rise", "rise", "fall", LEVELS, "x", ANALYSE_SETTINGS)
+
+
+def test_dynamic_analyse_recovers_the_law_and_tc():
+    print("a D-rising sweep on dynamic_law, TC1 1 ps and TC2 5 ps")
+    found = dynamic_analyse(*dynamic_synthetic())
+    assert found["tau"] == pytest.approx(TAU, rel=1e-6) and found["a"] == pytest.approx(20 * PS, rel=1e-6)
+    assert found["tr0"] == pytest.approx(TR0, rel=1e-9) and found["tau_guess"] == pytest.approx(TAU, rel=1e-6)
+    assert found["tc1_node"] == pytest.approx(1e-12, rel=1e-9) and found["tc2_node"] == pytest.approx(5e-12, rel=1e-9)
+    assert len(found["fit"]["used"]) == 9 and found["check_worst"] < 1e-6
+
+
+@pytest.mark.parametrize("factor, fails", [(1.999, True), (2.001, False)])
+def test_dynamic_sweep_run_shorter_than_twice_its_predicted_tr(factor, fails):
+    print(f"sweep4 ends {factor} times its predicted tr after the clock")
+    runs, data, log = dynamic_synthetic("sweep4.raw", factor)
+    if fails:
+        with pytest.raises(MeasureError, match="sweep4.raw ran under twice the predicted tr"):
+            dynamic_analyse(runs, data, log)
+    else:
+        found = dynamic_analyse(runs, data, log)
+        [run] = [run for run in found["runs"] if run["t_run"] < SETTINGS["run_after"] / 2]
+        assert run["t_run"] == pytest.approx(factor * dynamic_law(run["offset"]), rel=1e-9)
+        assert found["tau"] == pytest.approx(TAU, rel=1e-6)

@@ -5,9 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from foldscan.measure import (MeasureError, derivative, fit_tau, halves_agree, nearest_pair, release, rising_pairs,
-                              root_in_pair,
-                              tau_band)
+from foldscan.measure import (MeasureError, crossings, derivative, fit_tau, halves_agree, nearest_pair, release,
+                              rising_pairs, root_in_pair, tau_band)
 
 VOUT = np.linspace(0, 1, 11)
 # rising at pairs 2 (0.2-0.3) and 7 (0.7-0.8), falling at pair 5 between them
@@ -75,6 +74,29 @@ def test_derivative_of_a_square_on_uneven_steps():
 def test_derivative_of_too_short_or_unordered_time_fails(t):
     with pytest.raises(MeasureError):
         derivative(t, np.zeros(len(t)))
+
+
+# crossings of a level, the level itself counting as above it
+def test_crossings_by_hand():
+    # 0.9 lies 0.9 / 1.8 of the way from 1 to 2 and 0.6 / 1.2 of the way from 3 to 4
+    times, rising = crossings(np.array([0.0, 1.0, 2.0, 3.0, 4.0]), np.array([0.0, 0.0, 1.8, 1.5, 0.3]), 0.9)
+    assert times == pytest.approx([1.5, 3.5], rel=1e-12)
+    assert rising.tolist() == [True, False]
+
+
+def test_a_trace_that_reaches_the_level_and_stays_crosses_on_arrival():
+    times, rising = crossings(np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 0.5, 0.5, 1.0]), 0.5)
+    assert times.tolist() == [1.0] and rising.tolist() == [True]
+
+
+def test_a_touch_of_the_level_from_below_crosses_twice():
+    times, rising = crossings(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.5, 0.0]), 0.5)
+    assert times.tolist() == [1.0, 1.0] and rising.tolist() == [True, False]
+
+
+def test_a_touch_of_the_level_from_above_does_not_cross():
+    times, _ = crossings(np.array([0.0, 1.0, 2.0]), np.array([1.0, 0.5, 1.0]), 0.5)
+    assert len(times) == 0
 
 
 # tau_band: 0.5 to 5 mV, capped at 5 % of the distance to the nearer other root

@@ -202,3 +202,20 @@ def test_a_midpoint_off_by_the_allowance_after_the_last_pass_fails(monkeypatch, 
     else:
         found = nldm.tables(None, None, SLEWS, LOADS, {**SETTINGS, "passes": 1}, RAMP, THRESHOLDS, tmp_path)
         assert found["loads"] == LOADS
+
+
+def test_a_midpoint_off_by_exactly_the_allowance_passes(monkeypatch, tmp_path):
+    # powers of two keep the midpoints, the interpolation and the error exact: the last load
+    # interval's midpoint lies 2^-39 s off a flat 2^-36 s table, and the allowance is 2^-39 s
+    slews, loads = [2.0 ** -33, 2.0 ** -32, 2.0 ** -31], [2.0 ** -50, 2.0 ** -49, 2.0 ** -48]
+    middle = (loads[1] + loads[2]) / 2
+
+    def delay(s, c):
+        return 2.0 ** -36 + (2.0 ** -39 if c == middle else 0.0)
+
+    monkeypatch.setattr(nldm, "simulate", fake_simulate(delay))
+    settings = {**SETTINGS, "passes": 1, "arc_least": 2.0 ** -39}
+    found = nldm.tables(None, None, slews, loads, settings, RAMP, THRESHOLDS, tmp_path)
+    assert max(max(max(row) for row in rows) for rows in found["between"].values()) == 1.0
+    assert found["slews"] == slews and found["loads"] == loads
+

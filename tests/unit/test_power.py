@@ -111,7 +111,7 @@ def test_a_window_past_the_run_fails(end, fails):
 
 # Output levels at the window's ends
 
-@pytest.mark.parametrize("off, fails", [(1.01, True), (0.99, False)])
+@pytest.mark.parametrize("off, fails", [(1.01, True), (1.0, False), (0.99, False)])
 def test_an_output_off_its_level_by_the_settled_share_fails(off, fails):
     t = np.linspace(0, 4 * NS, 401)
     settled = 1e-3
@@ -222,7 +222,8 @@ def test_a_state_whose_power_hangs_on_gmin_fails(powers, fails):
         assert power.standing_power(state, 0.0, powers, VDD, SETTINGS) == powers[1]
 
 
-@pytest.mark.parametrize("volts, fails", [(1.01e-3 * VDD, True), (0.99e-3 * VDD, False)])
+@pytest.mark.parametrize("volts, fails", [(1.01e-3 * VDD, True), (SETTINGS["settled"] * VDD, False),
+                                           (0.99e-3 * VDD, False)])
 def test_an_operating_point_that_loses_its_state_fails(volts, fails):
     state = State("A", {"A": 1}, None, 0)
     if fails:
@@ -441,3 +442,24 @@ def test_only_a_leakage_transient_whose_current_is_the_figure_takes_the_finer_st
         with pytest.raises(RuntimeError, match="captured"):
             power.leakage(setup_of(DYNAMIC), whens, settings, RAMP, Path("unused"), dynamic)
         assert planned == {"state0.raw": 20e-12, "state1.raw": closed_step, "state2.raw": closed_step}
+
+
+@pytest.mark.parametrize("off, fails", [(1.01, True), (1.0, False)])
+def test_a_leakage_transient_off_its_level_by_the_settled_share_fails(monkeypatch, off, fails):
+    print("the dynamic latch's two closed states, Q_N low ending off its rail by off of the settled share")
+    time = np.linspace(0, 2 * SETTINGS["leakage_settle"], 11)
+
+    def settled(setup, points, folder, title, settings):
+        ends = {"state0.raw": VDD, "state1.raw": off * SETTINGS["settled"] * VDD}
+        return {point["raw"]: {"time": time, "v(out)": np.full(len(time), ends[point["raw"]]),
+                               "i(vdd)": np.full(len(time), -1e-9)} for point in points}
+
+    monkeypatch.setattr(power, "transients", settled)
+    whens = ["D&!GATE&Q_N", "!D&!GATE&!Q_N"]
+    if fails:
+        with pytest.raises(MeasureError, match="state !D&!GATE&!Q_N: the transient leaves the output"):
+            power.leakage(setup_of(DYNAMIC), whens, SETTINGS, RAMP, Path("unused"), dynamic=True)
+    else:
+        found = power.leakage(setup_of(DYNAMIC), whens, SETTINGS, RAMP, Path("unused"), dynamic=True)
+        assert [when for when, _ in found] == whens
+        assert [watts for _, watts in found] == pytest.approx([1e-9 * VDD] * 2)

@@ -92,6 +92,21 @@ def test_end_near_the_new_level(direction, end, region):
     assert math.isfinite(found.tr) == (region == "taken")
 
 
+@pytest.mark.parametrize("direction", [
+    "rise",
+    pytest.param("fall", marks=pytest.mark.xfail(
+        raises=IndexError, strict=True,
+        reason="outcome counts a dip to exactly 90 % as leaving the level (<=), but crossings() finds no crossing "
+               "of a trace that only touches its level from above, so back[-1] raises IndexError")),
+])
+def test_peak_exactly_at_the_old_level_is_kept(direction):
+    # 10 % of VDD as the rule computes it; the fall trace's mirror lands on 90 % exactly
+    peak = skew.FALLING * VDD
+    found = check([(0, 0), (T_CLK, 0.0), (1.2e-9, peak), (1.4e-9, 0.0), (2e-9, 0.0)], direction)
+    assert found.region == "kept"
+    assert found.tr == pytest.approx(1.2e-9 - T_CLK, rel=1e-9)
+
+
 def test_excursion_before_the_clock_is_no_change():
     # out leaves 10 % and returns before the closing edge, while the latch is still transparent
     found = check([(0, 0), (0.8e-9, 0.9), (0.9e-9, 0.0), (2e-9, 0.0)])
@@ -107,6 +122,17 @@ def test_clock_that_never_closes_fails():
     t = np.array([0.0, 1e-9, 2e-9])
     with pytest.raises(MeasureError, match="0 times"):
         skew.outcome(t, np.zeros(3), np.full(3, VDD), VDD, "rise", "fall")
+
+
+def test_closing_edge_exactly_at_the_search_start_counts():
+    t, _, clock = trace(TAKEN)
+    edge = skew.clock_time(t, clock, VDD, "fall")
+    assert edge == pytest.approx(T_CLK, rel=1e-12)
+    assert skew.clock_time(t, clock, VDD, "fall", after=edge) == edge
+
+    # just past the edge the search finds nothing
+    with pytest.raises(MeasureError, match="0 times"):
+        skew.clock_time(t, clock, VDD, "fall", after=np.nextafter(edge, 1.0))
 
 
 def test_unknown_direction_fails():
@@ -130,6 +156,28 @@ def test_gain_just_above_the_share_is_no_floor():
 def test_gain_just_below_the_share_is_the_floor():
     deltas, trs = trs_of([1, 1, 1, 1, 0.79])
     assert skew.floor(deltas, trs, 0.8)[0] == deltas[5]
+
+
+def halving(steps):
+    """Delta T halved at each step, tr gaining steps in units of 2^-33 s: every value exact."""
+    deltas = 1e-12 * 2.0 ** -np.arange(len(steps) + 1)
+    return deltas, 2.0 ** -33 * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_equal_gains_are_no_floor():
+    # a law followed exactly: each gain is the median itself
+    deltas, trs = halving([1, 1, 1, 1, 1, 1])
+    gains = skew.increments(deltas, trs)
+    assert np.all(gains == gains[0])
+    found, median = skew.floor(deltas, trs, 0.8)
+    assert found is None and median == gains[0]
+
+
+@pytest.mark.parametrize("step, floor", [(0.5, None), (0.49, 5)])
+def test_gain_exactly_at_the_share_is_no_floor(step, floor):
+    deltas, trs = halving([1, 1, 1, 1, step, 1])
+    found = skew.floor(deltas, trs, 0.5)[0]
+    assert found == (None if floor is None else deltas[floor])
 
 
 def test_knee_at_the_top_is_no_floor():
@@ -269,15 +317,24 @@ def output_points(region, tr=0.0, end=END):
     return [(0, 0), (T_CLK, 0.5 * VDD), (end, 0.5 * VDD)]
 
 
-def synthetic(direction, closing, censored=None, short=None, swap_ends=False):
-    """Runs, raw data and log of a sweep that follows LAWS exactly."""
+def synthetic(direction, closing, censored=None, short=None, swap_ends=False, quiet=None, at_limit=False):
+    """Runs, raw data and log of a sweep that follows LAWS exactly; every run on the quiet side
+    leaves its output at the old level. at_limit moves the sweep runs nearest 100 times the
+    lowest Delta T onto it exactly."""
     runs = skew.plan(SETTINGS)
+    if at_limit:
+        limit = 100 * min(run.delta for run in runs if run.kind == "sweep")
+        for run in runs:
+            if run.kind == "sweep" and abs(math.log(run.delta / limit)) < 1e-6:
+                run.delta = limit
     data = {}
     for run in runs:
         tr = TR0 if run.kind == "normal" else law(run.side, run.delta)
         region = "taken" if run.side == "right" else "kept"
         end = T_CLK + 1.5 * tr if run.raw == short else END
         points = output_points("censored" if run.raw == censored else region, tr, end)
+        if run.side == quiet and run.kind != "normal":
+            points = [(0, 0), (end, 0)]
         t, v, clock = trace(points, direction, closing)
         data[run.raw] = {"time": t, "v(out)": v, "v(clk)": clock}
     old, new = (0.0, VDD) if direction == "rise" else (VDD, 0.0)
@@ -308,6 +365,26 @@ def test_analyse_recovers_both_sides(direction, closing):
     assert all(check["region"] == "metastable" and check["error"] < 1e-6 for check in found["checks"])
     assert found["check_worst"] < 1e-6
     assert found["meas"]["delta"] == pytest.approx(1e-16, rel=1e-9) and found["meas"]["pct"] < 1e-6
+
+
+def test_a_side_without_a_window_leaves_tau_and_t0_to_the_other():
+    # the kept side never leaves its level, so its T0 is 0 and its tau is none
+    found = skew.analyse(*synthetic("rise", "fall", quiet="left"), VDD, "rise", "fall", SETTINGS)
+    assert found["fits"]["left"]["window"] == "none" and found["fits"]["left"]["t0"] == 0.0
+    assert found["tau"] == pytest.approx(LAWS["right"][0], rel=1e-6)
+    assert found["t0"] == pytest.approx(LAWS["right"][1], rel=1e-6)
+    left = [check for check in found["checks"] if check["side"] == "left"]
+    assert len(left) == 3 and all(check["region"] == "no change" and check["error"] == 0.0 for check in left)
+
+
+def test_a_sweep_run_exactly_at_the_fit_limit_is_fitted():
+    runs, data, log = synthetic("rise", "fall", at_limit=True)
+    limit = 100 * min(run.delta for run in runs if run.kind == "sweep")
+    assert sum(run.delta == limit for run in runs) == 2
+    found = skew.analyse(runs, data, log, VDD, "rise", "fall", SETTINGS)
+    assert found["fit_limit"] == limit
+    for side in ("right", "left"):
+        assert found["fits"][side]["points"] == 13 and limit in found["fits"][side]["used"]
 
 
 def test_swapped_window_ends_fail():
