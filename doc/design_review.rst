@@ -315,13 +315,13 @@ bound, and low is cost or clarity.
        Liberty use it past the deepest run. Row window_deep (``foldscan/latch/deep.py``)
        restarts every side with a window at the least characterised load past the floor
        (``foldscan/latch/restart.py``: every node moved along the step between neighbouring
-       runs, three stages) and judges the anchored window at 2.5 ns within 5 %. dlxtp_1
-       passes at 0.5 fF (3.6 % at worst). foldscan_dlatch misses at 0.5 fF by 36 %, 6.0 %,
-       4.2 % and 77 % (D rise right and left, D fall right and left), and at 8.95 fF by
-       8.6 %, 1.2 %, 0.8 % and 11.4 %. The sides that miss most, where Q ends high, leave the
-       saddle about 0.65 % faster than the model's tau until their offset falls to a few
-       nV, for up to a nanosecond past the deepest run (B7). Its window past the deepest
-       run is left out of the Liberty. On dlxtp_1 at 23.4 fF, which
+       runs, up to six stages, until the runs pass 2.5 ns) and judges the anchored window
+       there within 5 %. dlxtp_1 passes at 0.5 fF (3.6 % at worst, three stages). On
+       foldscan_dlatch at 0.5 fF (``python -m foldscan.latch.deep``, five stages) the anchored
+       window lies 6.07 % over the restarted runs with D rising (left) and 77.4 % with D
+       falling (left), and neither right side is decided. On the sides where Q ends high the
+       restart is no second simulation (B7). Its window past the deepest run is left out of
+       the Liberty. On dlxtp_1 at 23.4 fF, which
        the row does not judge, the restarts' later stages miss their own ratio check by 8 to
        149 %, and on dfrtp_1's master at 3.42 fF those of the second and third stages by 7
        to 119 %, so the row is not built for it. ln W at common settling times is not built.
@@ -668,17 +668,28 @@ bound, and low is cost or clarity.
        0.03 %. With 1 nA drawn from x, so that the feedback transmission gate carries a
        current and sits off Vds = 0, both directions escape at 53.38 to 53.48 ps: the
        gate's transistors, at Vds = 0 in hold, give the loop a rate that depends on the sign
-       Vds takes, and the op's own few nV set the model's (the falling side's). Across the
-       loads the saddle tau lies 0.21 to 0.89 % under the model's.
+       Vds takes, and the op's own few nV set the model's (the falling side's). The op puts
+       Q 1.77 nV under x, and moving the op 4.4 uV off V_M with 10 nA into Q (scratch runs of
+       ``decks/pz.sp`` at 15 fF) changes that by 0.03 %, so no operating point gives the
+       rising side's rate. Across the loads the
+       saddle tau lies 0.21 to 0.89 % under the model's. At 0.5 fF the saddle runs fitted
+       each on its own grow at 30.67 ps with Q rising and 31.17 ps with Q falling (model
+       31.19 ps). Row window_deep's restarts inherit it: within one stage of the D-fall left
+       side, the runs started above a few nV gain 70.6 ps a decade (30.67 ps) and those below
+       71.8 ps (31.17 ps), while the stage's Delta T scale comes from two states above that
+       level, so its deeper runs are misplaced and the anchored window already lies 15.7 %
+       over them at 1.0 ns, inside the first stage.
      - high
      - The study measures the saddle tau at every load with a model
-       (``foldscan/latch/saddle.py``, ``decks/saddle.sp``) and the report prints it beside the
-       model's and ``.pz``'s. The window past the deepest run still bends toward the model's
+       (``foldscan/latch/saddle.py``, ``decks/saddle.sp``), with each run's own tau (the
+       forced node rising and falling), and the report prints them beside the model's and
+       ``.pz``'s. The window past the deepest run still bends toward the model's
        tau at the rate of the model's slowest stable root, which misses row window_deep on
        the sides where Q ends high; foldscan_dlatch's window past its deepest run is
        therefore left out of the Liberty (study.toml [liberty] window_left_out).
      - ``tests/unit/test_saddle.py``, ``tests/integration/test_saddle.py`` (55.542 ps at
-       10 fF against the hold study's direct runs' 55.544 ps, within 0.1 %);
+       10 fF against the hold study's direct runs' 55.544 ps, within 0.1 %; each run on its
+       own 55.39 ps with Q rising and 55.70 ps with Q falling, model 55.73 ps);
        ``window:foldscan_dlatch:tt`` on ``signoff/pending``.
      - open
 

@@ -1,7 +1,10 @@
 """Latch windows past the deepest run, against restarted runs"""
 
+import argparse
 import copy
+import json
 import math
+import sys
 
 from foldscan import pool
 from foldscan.latch import fits, restart
@@ -84,7 +87,14 @@ def run(setup, config, summary, n_workers=None):
         local = copy.copy(setup)
         local.pins = dict(setup.pins)
         sweep = summary["sweeps"][name][direction]
-        return restart.side(local, load, direction, side, sweep, config, local.folder(f"deep/{name}_{direction}_{side}"))
+        folder = local.folder(f"deep/{name}_{direction}_{side}")
+        try:
+            found = restart.side(local, load, direction, side, sweep, config, folder)
+        except Exception as error:  # kept with the side's runs for the report, then raised again
+            write(folder, {"side": side, "error": f"{type(error).__name__}: {error}"})
+            raise
+        write(folder, found)
+        return found
 
     jobs = [((direction, side), lambda direction=direction, side=side: job(direction, side))
             for direction, side, _ in judged]
@@ -106,5 +116,41 @@ def run(setup, config, summary, n_workers=None):
     return [("window_deep", figure(found, errors))], errors
 
 
+def write(folder, found):
+    """restart.json in a side's folder, which the report reads."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "restart.json").write_text(json.dumps(found, indent=1, default=str))
+
+
 def sweep_text(gap):
     return "no overlap" if gap is None else f"{gap * 1e12:+.2f} ps"
+
+
+def main(argv=None):
+    from foldscan import cells, kit, ngspice, studyfile
+    from foldscan.study import settings
+
+    parser = argparse.ArgumentParser(description="window_deep of a latching cell on foldscan's own header")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--study", required=True, help="build/study/CORNER/CELL_skew.json")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        summary = studyfile.read_study(args.study, args.cell, args.corner)
+    except studyfile.StudyFileError as error:
+        print(f"foldscan.latch.deep: {error}", file=sys.stderr)
+        return 2
+    setup = ngspice.own_setup(cells.cell(args.cell), kit.corner(summary["corner"]), args.build)
+    setup.study = "skew"
+    figures, errors = run(setup, settings(), summary, args.jobs)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    for key, reason in errors.items():
+        print(f"foldscan.latch.deep: {key} failed: {reason}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -303,6 +303,7 @@ def side(setup, load, direction, side_name, sweep, config, folder):
         if not 0.1 < state[settings["loop"]] / setup.corner.vdd < 0.9:
             raise MeasureError(f"the run at {delta:g} s has left its hang by t_h: loop node at {state[settings['loop']]:.3f} V")
     t_start, rows, found["stages"] = t_h, [], []
+    own = "taken" if side_name == "right" else "kept"
     for stage in range(settings["stages"]):
         last = stage + 1 == settings["stages"]
         # the shallower cut run then lies as far from its escape as the base run at t_h
@@ -318,11 +319,24 @@ def side(setup, load, direction, side_name, sweep, config, folder):
         rows += [{"stage": stage, "r": run.r, "dv": run.dv, "delta_equiv": scale(run.dv),
                   "decision": run.decision, "region": run.region, "loop_end": run.loop_end,
                   "tr_total": t_start - t_clk + run.tr_own} for run in restarted]
+        if reached(rows, stage, own, settings["w_at"], settings["floor_margin"], skew_settings["floor_share"]):
+            break
         if cut is not None:
-            pair = next_pair(restarted, cuts, settings["cut_r"], scale, dstar, "taken" if side_name == "right" else "kept")
+            pair = next_pair(restarted, cuts, settings["cut_r"], scale, dstar, own)
             t_start += cut
     found["sweep_overlap"] = sweep_overlap(rows, sweep, side_name)
     return found | summarise(rows, side_name, settings["w_at"], settings["floor_margin"], skew_settings["floor_share"])
+
+
+def reached(rows, stage, own, w_at, margin=100.0, share=0.8):
+    """Whether a stage's runs on the side's own level, from margin times its floor up as summarise
+    counts them, carry tr_total past every settling time of w_at, so that no later stage is
+    needed."""
+    mine = [row for row in rows if row["stage"] == stage]
+    floor = restart_floor(mine, own, share).get(stage)
+    trs = [row["tr_total"] for row in mine if row["region"] == own and math.isfinite(row["tr_total"])
+           and (floor is None or row["r"] >= margin * floor * (1 - 1e-9))]
+    return bool(trs) and max(trs) >= max(w_at, default=0.0)
 
 
 def sweep_overlap(rows, sweep, side_name):
@@ -452,7 +466,7 @@ def summarise(rows, side_name, w_at, margin=100.0, share=0.8):
                                                     [t for _, t in later])))
         bound = max([delta for delta, _ in by_stage[stage]] + ([bound] if bound is not None else []), default=None)
     mine = [row for row in above if row["decision"] == own]
-    found = {"runs": rows, "own": own, "restart_floor": floor,
+    found = {"runs": rows, "own": own, "restart_floor": floor, "floor_margin": margin,
              "tr_range": [min((tr for _, tr in points), default=math.nan),
                           max((tr for _, tr in points), default=math.nan)],
              "overlap": max(overlap, key=abs, default=None),
@@ -516,8 +530,9 @@ def report(found):
         for delta, dstar, loop in zip(stage["delta"], stage["dstar"], stage["loop_start"]):
             print(f"    Delta T {delta:.4g} s: loop node {loop:.6f} V, dstar {dstar:.6g} V, "
                   f"dstar / Delta T {dstar / delta:.6g} V/s")
+        floors = found["restart_floor"]  # read back from restart.json, its keys are strings
         print(f"    ratios agree within {stage['ratio_agreement']:.3%}; restart floor at r = "
-              f"{found['restart_floor'].get(k)}")
+              f"{floors.get(k, floors.get(str(k)))}")
     print(f"  {'stage':>5} {'dv (V)':>24} {'DT_equiv (s)':>12} {'loop':>6} {'region':>8} {'tr_total (ps)':>13}")
     for row in found["runs"]:
         print(f"  {row['stage']:5d} {row['dv']:24.17g} {row['delta_equiv']:12.4g} {row['decision']:>6} "

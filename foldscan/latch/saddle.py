@@ -28,22 +28,34 @@ def fit(t, plus, minus, delta, vdd, low, high):
         raise MeasureError(f"the saddle runs hold {len(plus)} and {len(minus)} points on {len(t)} times")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
         raise MeasureError("a saddle run holds a value that is not a number")
-    half = np.abs(plus - minus) / 2
-    inside = (half >= low * delta) & (half <= high * vdd)
+    return span_tau(t, np.abs(plus - minus) / 2, low * delta, high * vdd, "half the runs' difference")
+
+
+def each_run(t, plus, minus, vm, delta, vdd, low, high):
+    """tau of each run on its own, ln |v - V_M| over the same span as fit: (node rising, node
+    falling). They differ where the loop's growth depends on its direction, as behind a
+    transmission gate whose Vds changes sign with it."""
+    t = np.asarray(t, dtype=float)
+    return tuple(span_tau(t, np.abs(np.asarray(run, dtype=float) - vm), low * delta, high * vdd, f"the {name} run")["tau"]
+                 for run, name in ((plus, "rising"), (minus, "falling")))
+
+
+def span_tau(t, size, lo, hi, what):
+    """tau of size's growth from lo to hi, with the tau of each half of that span."""
+    inside = (size >= lo) & (size <= hi)
     if not inside.any():
-        raise MeasureError(f"half the runs' difference never lies between {low * delta:.3g} and {high * vdd:.3g} V")
+        raise MeasureError(f"{what} never lies between {lo:.3g} and {hi:.3g} V")
     first = int(np.argmax(inside))
     if inside[first:].all():
-        raise MeasureError(f"the runs stop short of half their difference reaching {high * vdd:.3g} V")
+        raise MeasureError(f"the runs stop short of {what} reaching {hi:.3g} V")
     last = first + int(np.argmin(inside[first:]))
     if last - first < 20:
-        raise MeasureError(f"half the runs' difference grows from {low * delta:.3g} V to {high * vdd:.3g} V "
-                           f"over {last - first} points only")
+        raise MeasureError(f"{what} grows from {lo:.3g} V to {hi:.3g} V over {last - first} points only")
     span = slice(first, last)
-    ts, logs = t[span], np.log(half[span])
+    ts, logs = t[span], np.log(size[span])
     slope = float(np.polyfit(ts, logs, 1)[0])
     if not slope > 0:
-        raise MeasureError("half the runs' difference does not grow")
+        raise MeasureError(f"{what} does not grow")
     middle = len(ts) // 2
     halves = [1 / float(np.polyfit(ts[part], logs[part], 1)[0]) for part in (slice(0, middle), slice(middle, None))]
     return {"tau": 1 / slope, "halves": halves, "from": float(ts[0]), "to": float(ts[-1])}
@@ -69,4 +81,5 @@ def run(setup, load, vm, config):
     plus = np.interp(grid, t_plus, data["plus.raw"][f"v({node})"])
     minus = np.interp(grid, t_minus, data["minus.raw"][f"v({node})"])
     found = fit(grid, plus, minus, delta, vdd, own["low"], own["high"])
-    return found | {"node": node, "vm": vm, "load": load}
+    rising, falling = each_run(grid, plus, minus, vm, delta, vdd, own["low"], own["high"])
+    return found | {"tau_rising": rising, "tau_falling": falling, "node": node, "vm": vm, "load": load}

@@ -116,11 +116,12 @@ def outcome(t, v, clock, vdd, direction, closing, thresholds=(RISING, FALLING), 
         last = times[rising == up]
         return Outcome("taken", float(last[-1] - t_clk), t_run) if len(last) else Outcome("taken", -math.inf, t_run)
     if (end < old_level) if up else (end > old_level):
-        left = np.any(v[after] >= old_level) if up else np.any(v[after] <= old_level)
-        if not left:
+        # mirror a falling output, so that touching the level counts as leaving it either way
+        sense = 1.0 if up else -1.0
+        if not np.any(sense * v[after] >= sense * old_level):
             return Outcome("no change", math.nan, t_run)
-        times, rising = crossings(t, v, old_level)
-        back = times[(rising != up) & (times > t_clk)]
+        times, rising = crossings(t, sense * v, sense * old_level)
+        back = times[~rising & (times > t_clk)]
         return Outcome("kept", float(back[-1] - t_clk), t_run)
     return Outcome("censored", math.nan, t_run)
 

@@ -89,6 +89,9 @@ def loop_table(summary):
         if "tau" in found:
             entry["tau_tran"] = found["tau"]
             entry["tran_pct"] = 100 * (found["tau"] / entry["tau"] - 1)
+        for key in ("tau_rising", "tau_falling"):
+            if key in found:
+                entry[key] = found[key]
     return table
 
 

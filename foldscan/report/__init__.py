@@ -5,6 +5,7 @@ from pathlib import Path
 
 from foldscan import compare, study
 from foldscan.latch import study as latch_study
+from foldscan.report import slopes
 from foldscan.report.common import plain, this_run
 from foldscan.report.dynamic import dynamic_section
 from foldscan.report.flop import flop_section
@@ -59,11 +60,12 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     lines += hold_section(held, f"{source}/{hold_path.name}", hold)
     if latches_found:
         lines += skew_intro(config["skew"], {skew.get("mode", "static") for _, skew, _ in latches_found if skew})
+    build = study_folder.parent.parent
     for cell, skew, shown in latches_found:
-        lines += latch_section(cell, skew, shown, config, out)
+        restarts = slopes.read_restarts(build, skew["corner"], cell) if skew else {}
+        lines += latch_section(cell, skew, shown, config, out, restarts)
     if latches_found:
         lines += mtbf_section(latches_found, out)
-    build = study_folder.parent.parent
     lines += liberty_section(lib_folder or build / "lib" / study_folder.name, signoff_folder or build / "signoff",
                              study_folder, config, out)
     path = out / "report.md"
@@ -71,12 +73,15 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     return path
 
 
-def latch_section(cell, skew, shown, config, out):
-    """A latching cell's skew study by its mode, with the settings of its own study.toml section."""
+def latch_section(cell, skew, shown, config, out, restarts=None):
+    """A latching cell's skew study by its mode, with the settings of its own study.toml section;
+    restarts: its window_deep runs (slopes.read_restarts)."""
     settings = latch_study.settings_for(config, cell)[0] if cell in config["latches"] else config["skew"]
     if skew is None or skew.get("mode", "static") == "static":
-        return skew_section(cell, skew, shown, settings, out)
-    return {"dynamic": dynamic_section, "flop": flop_section}[skew["mode"]](cell, skew, shown, settings, out)
+        return skew_section(cell, skew, shown, settings, out, restarts)
+    if skew["mode"] == "flop":
+        return flop_section(cell, skew, shown, settings, out, restarts)
+    return dynamic_section(cell, skew, shown, settings, out)
 
 
 def cell_section(summary, drawn, gates):

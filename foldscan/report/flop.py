@@ -9,7 +9,7 @@ from foldscan.report.latch_plots import clear, draw_latch, draw_skew
 from foldscan.report.reading import farads, load_label, skew_loads
 
 
-def flop_section(cell, summary, shown, settings, out):
+def flop_section(cell, summary, shown, settings, out, restarts=None):
     """A flop: its master's sweeps and fits, then its slave's tau from the model and from the sweeps."""
     directions = settings["directions"]
     clear(cell, out)
@@ -39,7 +39,7 @@ def flop_section(cell, summary, shown, settings, out):
         lines += [f"![check skew errors, {cell} master]({drawn['checks']})", "", check_count(summary), ""]
     lines += [hidden_text(summary, directions), ""]
     lines += master_table(summary, directions) + [""]
-    lines += slopes.loop_section(cell, summary, directions, out, " (master)")
+    lines += slopes.loop_section(cell, summary, directions, out, " (master)", restarts)
     lines += [f"### {short}: slave", ""]
     lines += slave_lines(summary, directions) + [""]
     lines += sweep_table(slave, directions) + [""]

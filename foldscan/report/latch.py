@@ -89,7 +89,7 @@ def model_seconds(summary):
 
 # Per latch
 
-def skew_section(cell, summary, shown, settings, out):
+def skew_section(cell, summary, shown, settings, out, restarts=None):
     """One latch's skew study: figures, the sweep table, its plots and, where the file has them, the load sections."""
     lines = [f"## {cell}: skew study", ""]
     if summary is None:
@@ -112,7 +112,7 @@ def skew_section(cell, summary, shown, settings, out):
     if "checks" in drawn:
         lines += [f"![check skew errors, {cell}]({drawn['checks']})", "", check_count(summary), ""]
     lines += [hidden_text(summary, directions), ""]
-    lines += slopes.loop_section(cell, summary, directions, out)
+    lines += slopes.loop_section(cell, summary, directions, out, restarts=restarts)
     if "unseen" in summary["figures"] or "model" in summary["figures"]:
         lines += load_section(cell, summary, drawn)
     if "load_moves" in summary["figures"]:

@@ -24,3 +24,7 @@ def test_saddle_tau_at_10ff_against_the_direct_runs(tt, tmp_path):
     assert found["tau"] == pytest.approx(TAU_DIRECT, rel=1e-3)
     assert abs(found["tau"] / TAU_MODEL - 1) > 2e-3
     assert found["halves"][0] == pytest.approx(found["halves"][1], rel=1e-3)
+    # each run on its own: with Q falling the loop grows at the model's tau (55.70 ps here); with Q
+    # rising the feedback gate's Vds changes sign and it grows 0.59 % faster (55.39 ps)
+    assert found["tau_falling"] == pytest.approx(TAU_MODEL, rel=1e-3)
+    assert found["tau_rising"] / TAU_MODEL - 1 < -4e-3

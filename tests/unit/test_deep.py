@@ -99,3 +99,14 @@ def test_runs_just_past_the_sweep_bound_fail(sign):
 def test_a_restart_that_never_meets_the_sweep_fails():
     with pytest.raises(MeasureError, match="nothing ties"):
         deep.decided(restarted(gap=None), 45 * PS, 0.05)
+
+
+def test_a_missing_study_file_is_refused(tmp_path, capsys):
+    assert deep.main(["--cell", "foldscan_dlatch", "--study", str(tmp_path / "none.json"),
+                      "--build", str(tmp_path)]) == 2
+    assert "can't be read" in capsys.readouterr().err
+
+
+def test_a_side_is_written_where_the_report_reads_it(tmp_path):
+    deep.write(tmp_path / "0.5f_rise_left", {"side": "left", "slope": 4.1e-11})
+    assert (tmp_path / "0.5f_rise_left" / "restart.json").read_text().startswith("{")

@@ -1,5 +1,6 @@
 """Restarted runs past the floor, without ngspice"""
 
+import json
 import math
 
 import numpy as np
@@ -379,3 +380,37 @@ def test_overlap_leaves_runs_past_the_sweep_later_stages_and_the_other_level():
 def test_sweep_runs_under_the_fit_limit_are_left():
     # with fit_limit 1e-19 the deepest sweep run counted is 1e-19
     assert restart.sweep_overlap([row(10 ** -19.5, 1210e-12)], dict(SWEEP_RUNS, fit_limit=1e-19), "right") is None
+
+
+def test_a_stage_reaches_past_the_settling_times_only_on_its_own_level():
+    rows = [{"stage": 1, "r": 1e-2, "decision": "kept", "region": "kept", "tr_total": 2.5e-9 * (1 - 1e-9)},
+            {"stage": 1, "r": 1e-2, "decision": "taken", "region": "taken", "tr_total": 3e-9},
+            {"stage": 0, "r": 1e-2, "decision": "kept", "region": "kept", "tr_total": 3e-9},
+            {"stage": 1, "r": 1e-3, "decision": "kept", "region": "kept", "tr_total": math.nan}]
+    assert not restart.reached(rows, 1, "kept", [2.0e-9, 2.5e-9])
+    rows.append({"stage": 1, "r": 1e-3, "decision": "taken", "region": "taken", "tr_total": 2.4e-9})
+    rows.append({"stage": 1, "r": 1e-4, "decision": "kept", "region": "kept", "tr_total": 2.5e-9})
+    rows.append({"stage": 1, "r": 1e-4, "decision": "taken", "region": "taken", "tr_total": 2.5e-9})
+    assert restart.reached(rows, 1, "kept", [2.5e-9, 2.0e-9])
+    assert not restart.reached(rows, 2, "kept", [2.5e-9])
+
+
+def test_runs_near_the_floor_do_not_reach():
+    # the pair at r = 1e-6 decides alike: the floor, so runs count from r = 1e-4 up
+    rows = [{"stage": 0, "r": r, "decision": decision, "region": decision, "tr_total": tr}
+            for r, tr in ((1e-2, 1.9e-9), (1e-3, 2.0e-9), (1e-4, 2.1e-9), (1e-5, 2.4e-9))
+            for decision in ("kept", "taken")]
+    rows += [{"stage": 0, "r": 1e-6, "decision": "kept", "region": "kept", "tr_total": 2.6e-9}] * 2
+    assert not restart.reached(rows, 0, "kept", [2.5e-9])
+    assert restart.reached(rows, 0, "kept", [2.1e-9])
+
+
+def test_the_report_reads_a_floor_back_from_restart_json(capsys):
+    found = {"side": "left", "t_h_after_clock": 241e-12, "full": [],
+             "stages": [{"delta": [3e-18, 1e-17], "dstar": [-0.46], "loop_start": [0.881], "ratio_agreement": 0.004,
+                         "t_start_after_clock": 241e-12}],
+             "restart_floor": {"0": 1e-10}, "runs": [], "hidden": [], "own": "kept", "visible_from": 6e-10,
+             "tr_range": [6e-10, 1.3e-9], "overlap": None, "slope": 31e-12, "slope_last": 31.2e-12,
+             "sweep_overlap": -0.2e-12, "W": {"2.5e-09": "outside"}, "seconds": {"hang": 1.5}}
+    restart.report(json.loads(json.dumps(found)))
+    assert "restart floor at r = 1e-10" in capsys.readouterr().out

@@ -74,6 +74,23 @@ def test_a_run_with_a_value_that_is_not_a_number_fails():
         saddle.fit(t, plus, minus, DELTA, VDD, 300, 1e-3)
 
 
+@pytest.mark.parametrize("up, down", [(30.67e-12, 31.17e-12), (31.17e-12, 30.67e-12)])
+def test_each_run_keeps_its_own_tau(up, down):
+    t = np.linspace(0, 1.2e-9, 6001)
+    plus = np.clip(VM + DELTA * np.exp(t / up), 0, VDD)
+    minus = np.clip(VM - DELTA * np.exp(t / down), 0, VDD)
+    rising, falling = saddle.each_run(t, plus, minus, VM, DELTA, VDD, 300, 1e-3)
+    assert (rising, falling) == (pytest.approx(up, rel=1e-6), pytest.approx(down, rel=1e-6))
+    # half the difference mixes the two
+    assert min(up, down) < saddle.fit(t, plus, minus, DELTA, VDD, 300, 1e-3)["tau"] < max(up, down)
+
+
+def test_a_run_that_stays_at_the_saddle_fails():
+    t, plus, _ = runs()
+    with pytest.raises(MeasureError, match="the falling run never lies"):
+        saddle.each_run(t, plus, np.full_like(t, VM), VM, DELTA, VDD, 300, 1e-3)
+
+
 # the node the runs start from
 
 
@@ -107,11 +124,13 @@ def test_the_loop_table_carries_the_saddle_tau_and_its_difference_by_hand():
 
     summary = {"hold_models": {"0.5f": {"loop": {"tau": 44.70e-12, "tau_s": 128e-12}},
                                "23.4143f": {"loop": {"tau": 40.79e-12, "tau_s": 2775e-12}}},
-               "saddle": {"0.5f": {"tau": 44.65e-12}, "23.4143f": {"error": "MeasureError: the runs stop short"}}}
+               "saddle": {"0.5f": {"tau": 44.65e-12, "tau_rising": 44.6e-12, "tau_falling": 44.7e-12},
+                          "23.4143f": {"error": "MeasureError: the runs stop short"}}}
     table = study.loop_table(summary)
     # 44.65 / 44.70 - 1 = -0.1119 %
     assert table["0.5f"]["tau_tran"] == 44.65e-12
     assert table["0.5f"]["tran_pct"] == pytest.approx(-0.111857, rel=1e-4)
-    assert "tau_tran" not in table["23.4143f"]
+    assert (table["0.5f"]["tau_rising"], table["0.5f"]["tau_falling"]) == (44.6e-12, 44.7e-12)
+    assert "tau_tran" not in table["23.4143f"] and "tau_rising" not in table["23.4143f"]
     # the study's own entries are left as they were
     assert "tau_tran" not in summary["hold_models"]["0.5f"]["loop"]

@@ -92,13 +92,7 @@ def test_end_near_the_new_level(direction, end, region):
     assert math.isfinite(found.tr) == (region == "taken")
 
 
-@pytest.mark.parametrize("direction", [
-    "rise",
-    pytest.param("fall", marks=pytest.mark.xfail(
-        raises=IndexError, strict=True,
-        reason="outcome counts a dip to exactly 90 % as leaving the level (<=), but crossings() finds no crossing "
-               "of a trace that only touches its level from above, so back[-1] raises IndexError")),
-])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_peak_exactly_at_the_old_level_is_kept(direction):
     # 10 % of VDD as the rule computes it; the fall trace's mirror lands on 90 % exactly
     peak = skew.FALLING * VDD

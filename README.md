@@ -100,7 +100,8 @@ pytest. All are served by PyPI under those names.
                storage.py    the static latch's storage loop in hold, through the same methods
                latch/        skew.py (sweeps, regions, floor, side fits, check skews), fits.py
                              (tau and T0 against load), mtbf.py, study.py (a latch's sweeps and figures),
-                             restart.py (restarted runs past the floor, by hand)
+                             restart.py (restarted runs past the floor), deep.py (row window_deep),
+                             saddle.py (growth at the saddle)
                liberty/      arcs.py (arcs and stimuli), nldm.py (delay and transition tables),
                              constraint.py (setup, hold, min_pulse_width), power.py (capacitance,
                              leakage, internal power), attributes.py (metastability), writer.py,
@@ -253,29 +254,32 @@ ratio agreement), and a run at a lies |a - a*| (Delta T2 - Delta T1) from Tc. An
 point with the `.ic` nodes held sets the devices' internal body nodes, which take no `.ic`
 (`uic` leaves them at 0 V and moves the separatrix). The first restarted runs fall among
 the sweep's own deepest runs, and the run prints the largest difference in tr there. Each
-of the next two stages restarts from two runs of the one before, at r = 1e-6 and 1e-5,
-cut where the shallower lies `remaining` tau from its escape. Offsetting the loop node
+later stage restarts from two runs of the one before, at r = 1e-6 and 1e-5, cut where the
+shallower lies `remaining` tau from its escape, until a stage's runs above its floor pass
+every settling time of `w_at`, at most `stages` (6) stages. Offsetting the loop node
 alone (`perturb = "loop"`) excites the loop's stable modes. The run prints tr_total
 against Delta T_equiv, the slope, W at 2 and 2.5 ns, and where a buffered side's output
 first crosses (the loop node decides each run's side).
 
-Row window_deep (`python -m foldscan bench --skew --deep`, `foldscan/latch/deep.py`)
+Row window_deep (`python -m foldscan bench --skew --deep` under signoff, `foldscan/latch/deep.py`)
 restarts every side with a window at the least characterised load on signoff's netlist and
 judges the anchored window against the restarted runs' at 2.5 ns after the clock, within
 5 %. A restart judges a side only if each stage's ratio agreement lies within those 5 %,
 and its runs reproduce the sweep's window within 5 % where the two overlap; otherwise the
-row fails. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 % (ratio agreements up to
-4.8 %, the sweep matched within 0.4 ps). dfrtp_1's master has no row yet: its restarts'
-later stages miss their ratio agreement by 7 to 119 %. On foldscan_dlatch at 0.5 fF
-the anchored window lies over the restarted one by 36 % and 6.0 % (D rise, right and left)
-and 4.2 % and 77 % (D fall); at 8.95 fF, which the row does not judge, by 8.6 %, 1.2 %,
-0.8 % and 11.4 %. The sides that miss most, where Q ends high, leave the saddle faster
-than the model's tau for up to a nanosecond: the feedback transmission gate sits at
-Vds = 0 in hold, and the loop's rate depends on the sign Vds takes (review rows DR18 and
-B7). So foldscan_dlatch's window past
-its deepest run is left out of the Liberty until a model of that passes the row. These
-figures come from `python -m foldscan.latch.restart` on each side named, against the
-study of this commit (`signoff/pending`).
+row fails. `python -m foldscan.latch.deep --cell CELL --study STUDY` runs the same on
+foldscan's own header, and both leave each side's `restart.json` under `deep/`, which the
+report's slope plots mark. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 % (three
+stages, ratio agreements up to 4.8 %, the sweep matched within 0.4 ps). dfrtp_1's master
+has no row yet: its restarts' third stage misses its ratio agreement by 19 % (D rise) and
+79 % (D fall). On foldscan_dlatch at 0.5 fF (five stages) the anchored window lies 6.07 %
+over the restarted one with D rising and 77.4 % with D falling, both on the left side, and
+neither right side is decided. The feedback transmission gate sits at Vds = 0 in hold,
+and the loop grows 1.6 % faster where Q rises than where it falls (30.67 against 31.17 ps
+at 0.5 fF, the saddle runs fitted each on its own). A restart's Delta T scale spans that
+change on the sides where Q ends high, so it is no second simulation there (review rows
+DR18 and B7). So foldscan_dlatch's window past its deepest run is left out of the Liberty
+(`signoff/pending`). These figures come from `python -m foldscan.latch.deep` on the
+study of this commit.
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
 Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
