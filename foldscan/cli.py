@@ -296,10 +296,15 @@ def run_mtbf(args):
     path = Path(args.build) / "study" / corner / f"{cell.name}_skew.json"
     try:
         value = mtbf.from_study(path, cell.name, cell.kind, args.load, args.fclk, args.fdata, args.tsetup)
+        summary = json.loads(path.read_text())
+        note = (mtbf.source(summary, args.load, mtbf.resolving_time(args.fclk, args.tsetup))
+                if summary.get("mode", "static") == "static" else None)
     except MeasureError as error:
         print(f"foldscan mtbf: {error}", file=sys.stderr)
         return 2
     print(f"MTBF = {value:.6g} s")
+    if note:
+        print(f"window {note}")
     return 0
 
 

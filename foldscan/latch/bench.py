@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from foldscan import admittance, pool, storage
 from foldscan.studyfile import StudyFileError
-from foldscan.latch import dynamic, fits, skew, study
+from foldscan.latch import dynamic, fits, mtbf, skew, study
 from foldscan.measure import MeasureError
 
 
@@ -312,6 +312,20 @@ def load_predict(bench, summary, results, errors, details):
     return found["worst"]
 
 
+def window_unseen(bench, summary, results, errors, details):
+    """The study's window interpolated to the unseen load against this bench's own sweeps there."""
+    sweeps = {direction: results.get(("unseen", bench.unseen, direction)) for direction in bench.directions}
+    if any(sweep is None or isinstance(sweep, Exception) for sweep in sweeps.values()):
+        return math.inf
+    try:
+        found = mtbf.window_unseen(summary, bench.unseen, sweeps)
+    except (StudyFileError, MeasureError, KeyError) as error:
+        errors["window_unseen"] = reason(error)
+        return math.inf
+    details["window_unseen"] = found
+    return found["worst"]
+
+
 def assemble(bench, summary, results):
     """The figures the rows read, the errors and the details, from the study file and the
     processes' results ({(kind, load, direction): result or exception}); a value that is
@@ -329,6 +343,7 @@ def assemble(bench, summary, results):
         figures.append(("tr_meas", tr_meas(bench, results, errors, details)))
     if bench.unseen is not None:
         figures.append(("load_predict", load_predict(bench, summary, results, errors, details)))
+        figures.append(("window_unseen", window_unseen(bench, summary, results, errors, details)))
     if bench.hold_pz is not None:
         found = results.get(("pz", bench.loads[0], None))
         if found is None:

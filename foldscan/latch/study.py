@@ -74,7 +74,23 @@ def run(setup, config, n_workers=None):
     summary["figures"] = figures(summary, loads, unseen, model, settings)
     summary["saddle"] = saddle_taus(setup, config, summary, every)
     summary["figures"]["loop"], summary["figures"]["windows"] = loop_windows(summary)
+    if unseen is not None:
+        summary["figures"]["window_unseen"] = unseen_window(summary, unseen)
     return summary
+
+
+def unseen_window(summary, unseen):
+    """The window interpolated between the characterised loads against the unseen load's own
+    sweeps (mtbf.window_unseen), or the reason there is none."""
+    from foldscan.latch import mtbf
+
+    try:
+        sweeps = summary["sweeps"].get(fits.load_name(unseen), {})
+        if not sweeps:
+            raise MeasureError("the unseen load has no sweep")
+        return mtbf.window_unseen(summary, unseen, sweeps)
+    except MeasureError as error:
+        return {"error": f"{type(error).__name__}: {error}", "worst": math.inf}
 
 
 def loop_table(summary):
@@ -214,6 +230,8 @@ def bench_figures(summary):
         figures.append(("tc_agree", found["tc_agree"]))
     if "unseen" in found:
         figures.append(("load_predict", found["unseen"]["worst"]))
+    if "window_unseen" in found:
+        figures.append(("window_unseen", found["window_unseen"]["worst"]))
     if "model" in found:
         figures.append(("model_tau", found["model"]["worst_pct"]))
     if "load_moves" in found:

@@ -85,14 +85,28 @@ def width(fit, found, t):
     """One side's window at settling time t: the side fit (tau, T0, visible_from) up to its
     anchor's t_d, the anchored extrapolation past it. A side with no window gives 0, and a t
     shorter than the side's shortest swept tr is refused."""
+    return math.exp(ln_width(fit, found, t))
+
+
+def ln_width(fit, found, t):
+    """ln of width(fit, found, t); a side with no window gives -inf."""
     if fit["t0"] == 0.0:
-        return 0.0
+        return -math.inf
     if t < fit["visible_from"]:
         raise MeasureError(f"a settling time of {t:.4g} s is shorter than the side's shortest swept tr "
                            f"({fit['visible_from']:.4g} s)")
     if found is None or t <= found.t_d:
-        return fit["t0"] * math.exp(-t / fit["tau"])
-    return math.exp(found.ln_width(t))
+        return math.log(fit["t0"]) - t / fit["tau"]
+    return found.ln_width(t)
+
+
+def ln_sum(values):
+    """ln of the sum of exp(value), exact where each term lies below the smallest float."""
+    values = [value for value in values if value != -math.inf]
+    if not values:
+        return -math.inf
+    top = max(values)
+    return top + math.log(sum(math.exp(value - top) for value in values))
 
 
 def asymptote(directions, share):

@@ -23,7 +23,7 @@ PAPER_T0, PAPER_TAU = 3.9576e-9, 0.18392e-9
 PAPER_TC1, PAPER_TC2, PAPER_A, PAPER_DYNAMIC_TAU = 0.05722e-9, 0.11655e-9, 0.59903e-9, 0.15014e-9
 
 # Figures printed in % (the others are shares of an allowance)
-PERCENT = {"tr_meas", "model_tau", "slave_tau"}
+PERCENT = {"tr_meas", "model_tau", "slave_tau", "window_unseen"}
 
 MODE_TEXT = {"static": "static latch", "dynamic": "dynamic latch", "flop": "flop"}
 
@@ -323,10 +323,26 @@ def load_section(cell, summary, drawn):
         lines += [f"The load curves could not be judged at {farads(name) * FF:g} fF: {plain(unseen['error'])}", ""]
     elif unseen is not None:
         lines += unseen_tables(summary, unseen) + [""]
+    if "window_unseen" in found:
+        lines += window_unseen_lines(summary, found["window_unseen"]) + [""]
     if "model" in found:
         lines += model_lines(summary) + [""]
     elif "model" in summary["errors"]:
         lines += [f"The hold loop's model failed: {plain(summary['errors']['model'])}", ""]
+    return lines
+
+
+def window_unseen_lines(summary, found):
+    """Row window_unseen: the window interpolated between the characterised loads against the
+    unseen load's own sweeps."""
+    load = farads(summary["unseen_load"]) * FF
+    if "error" in found:
+        return [f"The window could not be interpolated to {load:g} fF: {plain(found['error'])}"]
+    lines = [f"Row window_unseen: between the characterised loads, ln Delta T + t / tau against ln load, with tau "
+             f"the hold loop model's, gives the window at {load:g} fF, held against that sweep's own fits:", "",
+             "| settling time [ns] | interpolated [s] | own sweep [s] | difference [%] |", "|---|---|---|---|"]
+    for row in found["at"]:
+        lines.append(f"| {row['t'] * 1e9:.3f} | {row['interpolated']:.4g} | {row['own']:.4g} | {row['pct']:+.2f} |")
     return lines
 
 
@@ -406,18 +422,10 @@ def mtbf_loads(summary):
     return names if len(names) <= 3 else [names[0], names[len(names) // 2], names[-1]]
 
 
-def directions_at(summary, name):
-    """For each direction, the (T0, tau, visible_from) of each side of the sweep at a characterised load."""
-    entry = summary["figures"]["per_load"][name]
-    return [[(side["t0"], side["tau"], side["visible_from"]) for side in (by["sides"][s] for s in SIDES)]
-            for by in entry["directions"].values()]
-
-
 def static_curve(summary, name):
     if name not in summary["figures"]["per_load"]:
         raise MeasureError("a sweep at this load failed")
-    directions = directions_at(summary, name)
-    return lambda fclk: mtbf.latch(directions, fclk, DATA_SHARE * fclk, SETUP)
+    return lambda fclk: mtbf.latch_at(summary, farads(name), fclk, DATA_SHARE * fclk, SETUP)
 
 
 def dynamic_curve(summary, name):
@@ -483,8 +491,11 @@ def mtbf_section(latches, out):
               f"D-Latch, section 5, equations 11 and 12). Here the data toggles at 1/{1 / DATA_SHARE:g} of the clock "
               f"and t_S = {SETUP * 1e9:g} ns. Each cell takes the formula of its mode:", ""]
     lines += formula_table(present) + [""]
-    lines += ["Each cell is taken at up to three of its characterised loads (the first, middle and last), with the "
-              "fits of its sweeps at each load. The flop's T0 and tau_master are the means over D rising and "
+    lines += ["Each cell is taken at up to three of its characterised loads (the first, middle and last), with "
+              "each side's fit inside its swept range and its window carried past its deepest run, as `foldscan "
+              "mtbf` takes them. A clock whose tr falls short of a side's shortest swept tr has no point, and a "
+              "load between the characterised ones takes ln Delta T + tr / tau against ln load, tau the hold loop "
+              "model's. The flop's T0 and tau_master are the means over D rising and "
               "falling of its master's fits, and tau_slave is the slave loop's small-signal model at the same "
               "load. A load where a sweep or the slave's model failed has no curve. The paper's static "
               f"latch (T0 = {PAPER_T0 * 1e9:g} ns, tau = {PAPER_TAU * 1e9:g} ns, section 5) and its dynamic latch "

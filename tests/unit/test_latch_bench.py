@@ -34,7 +34,7 @@ def off_by(predicted, share):
 
 @pytest.fixture
 def summary(cases):
-    return json.loads((cases / "latch_bench" / "dlatch_skew.json").read_text())
+    return with_windows(json.loads((cases / "latch_bench" / "dlatch_skew.json").read_text()))
 
 
 def latch(meas_only=False, unseen=UNSEEN):
@@ -59,7 +59,22 @@ def unseen_sweep(share=0.0, check_worst=0.0):
     checks = [{"side": side, "delta": delta, "region": "metastable", "tr": off_by(law(side, delta), share)}
               for side in LAWS for delta in SETTINGS["check"]]
     fits = {side: {"tau": tau, "t0": t0, "visible_from": 100 * PS} for side, (tau, t0) in LAWS.items()}
-    return {"fits": fits, "checks": checks, "check_worst": check_worst}
+    runs = [{"side": side, "kind": "sweep", "region": "metastable", "delta": delta, "tr": law(side, delta)}
+            for side in LAWS for delta in (1e-13, 1e-16, 1e-19)]
+    return {"fits": fits, "checks": checks, "check_worst": check_worst, "runs": runs, "fit_limit": 1e-19}
+
+
+def with_windows(summary_):
+    """The study file with what row window_unseen reads: each load's side fits on the laws, anchors
+    past every settling time asked, and a hold loop model of 41 ps at each load."""
+    found = copy.deepcopy(summary_)
+    sides = {side: {"tau": tau, "t0": t0, "visible_from": 100 * PS} for side, (tau, t0) in LAWS.items()}
+    far = {side: {"t_d": 1.0, "w_d": 1e-300, "s_d": tau, "tau": tau, "tau_s": 1e-9} for side, (tau, _) in LAWS.items()}
+    found["figures"]["per_load"] = {name: {"load": load, "directions": {d: {"sides": sides} for d in ("rise", "fall")}}
+                                    for name, load in (("1f", 1e-15), ("4f", 4e-15))}
+    found["figures"]["windows"] = {name: {d: far for d in ("rise", "fall")} for name in ("1f", "4f")}
+    found["hold_models"] = {name: {"loop": {"tau": 41 * PS, "tau_s": 1e-9}} for name in ("1f", "4f")}
+    return found
 
 
 def results(shares=None, unseen_share=0.0, unseen_worst=0.0):
@@ -81,12 +96,20 @@ def figures_of(bench_, summary_, results_):
 def test_figures_by_hand(summary):
     shares = {(4e-15, "fall"): {("left", 1.78e-16): 0.6}}
     figures, errors = figures_of(latch(), summary, results(shares, unseen_share=0.3, unseen_worst=0.2))
-    assert list(figures) == ["tr_predict", "load_predict", "model_tau"]
+    assert list(figures) == ["tr_predict", "load_predict", "window_unseen", "model_tau"]
     assert figures["tr_predict"] == pytest.approx(0.6, rel=1e-9)
-    # both loads share the laws, so the load curves at 2 fF predict them exactly
+    # both loads share the laws, so the load curves at 2 fF predict them exactly, and so does the window
     assert figures["load_predict"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["window_unseen"] == pytest.approx(0.0, abs=1e-9)
     assert figures["model_tau"] == 2.5
     assert errors == {}
+
+
+def test_a_study_without_windows_leaves_window_unseen_unbounded(cases):
+    bare = json.loads((cases / "latch_bench" / "dlatch_skew.json").read_text())
+    figures, errors = figures_of(latch(), bare, results())
+    assert figures["window_unseen"] == math.inf
+    assert "window_unseen" in errors
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.7), (0.7, 0.3)])
@@ -446,7 +469,7 @@ def test_flop_master_sweep_recorded_as_failed(summary):
 
 # what each latch's bench prints, from study.toml
 PRINTED = {
-    "foldscan_dlatch": ["tr_predict", "load_predict", "model_tau"],
+    "foldscan_dlatch": ["tr_predict", "load_predict", "window_unseen", "model_tau"],
     "sky130_fd_sc_hd__dlxtp_1": ["tr_predict", "model_pz", "load_moves"],
     "foldscan_dlatchdyn": ["tr_predict", "tr_meas", "tc_agree"],
     "sky130_fd_sc_hd__dfrtp_1": ["tr_predict", "tr_meas", "model_pz", "slave_tau"],

@@ -87,7 +87,9 @@ def study_file(folder, names=("1f", "4f"), cell=CELL):
     per_load = {"1f": entry(1 * F, T0, TAU), "4f": entry(4 * F, 5 * NS, 0.2 * NS)}
     summary = {"cell": cell, "corner": "tt", "loads": list(names), "unseen_load": None,
                "figures": {"per_load": {name: per_load[name] for name in names},
-                           "windows": {"1f": anchors(TAU), "4f": anchors(0.2 * NS)}}}
+                           "windows": {"1f": anchors(TAU), "4f": anchors(0.2 * NS)}},
+               "hold_models": {"1f": {"loop": {"tau": TAU, "tau_s": 1 * NS}},
+                               "4f": {"loop": {"tau": 0.2 * NS, "tau_s": 1 * NS}}}}
     path = folder / f"{cell}.json"
     path.write_text(json.dumps(summary))
     return path
@@ -99,8 +101,12 @@ def test_from_study_at_a_characterised_load(tmp_path, load, expected):
     assert found == pytest.approx(expected, rel=1e-9)
 
 
-def test_from_study_between_loads(tmp_path):
+def test_from_study_between_loads_by_hand(tmp_path):
+    # 2 fF lies halfway between 1 and 4 fF in ln load, and each load's model tau is its fit's: the
+    # level is ln sqrt(T0(1 fF) T0(4 fF)) and tau sqrt(TAU 0.2 ns), both geometric means
     found = mtbf.from_study(study_file(tmp_path), CELL, "latch", 2 * F, FCLK, FDATA, TSETUP)
+    width = math.sqrt(T0 * 5 * NS) * math.exp(-2 * NS / math.sqrt(TAU * 0.2 * NS))
+    assert found == pytest.approx(1 / (FDATA * FCLK * width), rel=1e-9)
     assert EXPECTED > found > math.exp(10) / (12.5e6 * 200e6 * 5e-9)
 
 
@@ -141,25 +147,39 @@ def test_from_study_with_a_failed_load_fails(tmp_path):
         mtbf.from_study(path, CELL, "latch", 1 * F, FCLK, FDATA, TSETUP)
 
 
-@pytest.mark.parametrize("tr, expected", [(0.5e-9, 60e-12 * math.exp(-1.0)), (1.0e-9, 60e-12 * math.exp(-2.0))])
-def test_a_side_shown_from_a_tr_on_takes_its_width_there(tr, expected):
-    # tau 0.5 ns, shown from tr 0.5 ns on: a shorter tr takes the width at 0.5 ns
-    assert mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], tr) == pytest.approx(expected, rel=1e-12)
-    assert mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], 0.2e-9) == pytest.approx(60e-12 * math.exp(-1.0), rel=1e-12)
+@pytest.mark.parametrize("tr", [0.5e-9 * (1 - 1e-9), 0.2e-9])
+def test_a_resolving_time_under_a_sides_shortest_tr_is_refused(tr):
+    # shown from tr 0.5 ns on: a shorter tr is refused, never taken at 0.5 ns
+    with pytest.raises(MeasureError, match="shorter than a side's shortest swept tr"):
+        mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], tr)
+    assert mtbf.window([(60e-12, 0.5e-9, 0.5e-9)], 0.5e-9) == pytest.approx(60e-12 * math.exp(-1.0), rel=1e-12)
 
 
 def test_at_a_characterised_load_its_own_fits_with_visible_from():
     # a side shown only from 0.3 ns on keeps that at its own load, where no interpolation is needed
+    summary = visible_study()
+    ln_width, carried = mtbf.at_load(summary, 4e-15, 0.4e-9)
+    assert ln_width == pytest.approx(math.log(50e-12) - 0.4e-9 / 40e-12, rel=1e-12)
+    assert carried == []
+    with pytest.raises(MeasureError, match="foldscan_dlatch at 4f, D rise, right side: a settling time of .* is shorter"):
+        mtbf.at_load(summary, 4e-15, 0.3e-9 * (1 - 1e-9))
+
+
+def visible_study():
     side = {"tau": 40e-12, "t0": 50e-12, "visible_from": 0.3e-9}
     windowless = {"tau": None, "t0": 0.0, "visible_from": math.inf}
-    summary = {"cell": "foldscan_dlatch", "loads": ["1f", "4f"], "figures": {"per_load": {
+    far = {"right": far_anchor(40e-12), "left": far_anchor(40e-12)}
+    return {"cell": "foldscan_dlatch", "loads": ["1f", "4f"], "figures": {"per_load": {
         "1f": {"load": 1e-15, "directions": {"rise": {"sides": {"right": side, "left": side}}}},
         "4f": {"load": 4e-15, "directions": {"rise": {"sides": {"right": side, "left": windowless}}}}},
-        "windows": {"4f": {"rise": {"right": far_anchor(40e-12), "left": {"window": "none"}}}}}}
-    assert mtbf.at_load(summary, 4e-15) == [[(50e-12, 40e-12, 0.3e-9, window.Anchor(**far_anchor(40e-12))),
-                                             (0.0, None, math.inf, None)]]
-    with pytest.raises(MeasureError, match="some loads only"):
-        mtbf.at_load(summary, 2e-15)
+        "windows": {"1f": {"rise": far}, "4f": {"rise": {"right": far_anchor(40e-12), "left": {"window": "none"}}}}},
+        "hold_models": {"1f": {"loop": {"tau": 40e-12, "tau_s": 1e-9}}, "4f": {"loop": {"tau": 40e-12, "tau_s": 1e-9}}}}
+
+
+def test_a_side_with_a_window_at_one_load_only_is_interpolated():
+    # 2 fF: half way in ln load between two sides of 50 ps at 1 fF and one at 4 fF, same tau
+    ln_width, _ = mtbf.at_load(visible_study(), 2e-15, 0.4e-9)
+    assert ln_width == pytest.approx(math.log(50e-12) + 0.5 * math.log(2) - 0.4e-9 / 40e-12, rel=1e-12)
 
 
 # flop
@@ -408,3 +428,154 @@ def test_a_side_with_a_window_but_no_anchor_fails(tmp_path, entry):
     path.write_text(json.dumps(summary))
     with pytest.raises(MeasureError, match="rise right side has no anchor"):
         mtbf.from_study(path, CELL, "latch", 1 * F, FCLK, FDATA, TSETUP)
+
+
+# between loads, at common settling times
+def three_loads():
+    """Three loads whose sides, fits and models all differ: (T0 right, T0 left, fitted tau, model tau)."""
+    table = {"1f": (1e-15, 40e-12, 10e-12, 30e-12, 31e-12), "4f": (4e-15, 60e-12, 25e-12, 40e-12, 41e-12),
+             "16f": (16e-15, 90e-12, 70e-12, 55e-12, 54e-12)}
+    per_load, windows, models = {}, {}, {}
+    for name, (load, right, left, tau, model) in table.items():
+        sides = {"right": {"tau": tau, "t0": right, "visible_from": 0.1e-9},
+                 "left": {"tau": tau * 1.01, "t0": left, "visible_from": 0.1e-9}}
+        per_load[name] = {"load": load, "directions": {"rise": {"sides": sides}}}
+        windows[name] = {"rise": {"right": far_anchor(tau), "left": far_anchor(tau)}}
+        models[name] = {"loop": {"tau": model, "tau_s": 1e-9}}
+    return {"cell": CELL, "loads": list(table), "figures": {"per_load": per_load, "windows": windows},
+            "hold_models": models}, table
+
+
+def test_the_last_interval_off_the_grid_by_hand():
+    summary, table = three_loads()
+    tr, load = 0.77e-9, 8e-15
+
+    def level(name):
+        _, right, left, tau, model = table[name]
+        return math.log(right * math.exp(-tr / tau) + left * math.exp(-tr / (tau * 1.01))) + tr / model
+
+    # 8 fF lies half way between 4 and 16 fF in ln load; its model tau is the geometric mean of 41 and 54 ps
+    tau = math.sqrt(41e-12 * 54e-12)
+    expected = 0.5 * (level("4f") + level("16f")) - tr / tau
+    ln_width, carried = mtbf.at_load(summary, load, tr)
+    assert ln_width == pytest.approx(expected, rel=1e-12)
+    assert carried == []
+    assert mtbf.model_tau(summary, load) == pytest.approx(tau, rel=1e-12)
+
+    # off the middle of the interval too: a quarter of the way in ln load
+    load = 4e-15 * 4 ** 0.25
+    tau = math.exp(math.log(41e-12) + 0.25 * math.log(54 / 41))
+    expected = level("4f") + 0.25 * (level("16f") - level("4f")) - tr / tau
+    assert mtbf.at_load(summary, load, tr)[0] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("load", [1e-15 * (1 - 1e-6), 16e-15 * (1 + 1e-6)])
+def test_a_load_just_outside_the_range_is_refused(load):
+    with pytest.raises(MeasureError, match="outside the characterised loads"):
+        mtbf.at_load(three_loads()[0], load, 0.5e-9)
+
+
+def test_a_settling_time_just_under_the_shortest_swept_tr_is_refused():
+    summary, _ = three_loads()
+    with pytest.raises(MeasureError, match=r"foldscan_dlatch at 4f, D rise, right side"):
+        mtbf.at_load(summary, 8e-15, 0.1e-9 * (1 - 1e-9))
+    assert math.isfinite(mtbf.at_load(summary, 8e-15, 0.1e-9)[0])
+
+
+@pytest.mark.parametrize("right, left", [(60e-12, 25e-12), (25e-12, 60e-12)])
+def test_sides_with_unequal_windows_add_in_either_order(right, left):
+    summary, _ = three_loads()
+    sides = summary["figures"]["per_load"]["4f"]["directions"]["rise"]["sides"]
+    sides["right"]["t0"], sides["left"]["t0"] = right, left
+    sides["left"]["tau"] = sides["right"]["tau"] = 40e-12
+    ln_width, _ = mtbf.load_window(summary, "4f", 0.5e-9)
+    assert ln_width == pytest.approx(math.log(85e-12) - 0.5e-9 / 40e-12, rel=1e-12)
+
+
+def test_a_kit_latch_between_its_two_loads_is_answered():
+    # as dlxtp_1: one side has no window at the larger load, which no longer refuses 5 fF
+    summary = visible_study()
+    assert mtbf.latch_at(summary, 2e-15, 1e9, 1e8, 0.0) > 0
+
+
+def test_a_load_past_the_models_is_refused():
+    summary, _ = three_loads()
+    del summary["hold_models"]["16f"]
+    with pytest.raises(MeasureError, match="hold loop models from 1 to 4 fF only"):
+        mtbf.model_tau(summary, 8e-15)
+    del summary["hold_models"]
+    with pytest.raises(MeasureError, match="no hold loop model"):
+        mtbf.model_tau(summary, 2e-15)
+
+
+def test_a_side_carried_past_its_deepest_run_is_named():
+    summary, _ = three_loads()
+    summary["figures"]["windows"]["16f"]["rise"]["left"] = {"t_d": 0.6e-9, "w_d": 1e-18, "s_d": 55e-12,
+                                                             "tau": 54e-12, "tau_s": 0.1e-9}
+    _, carried = mtbf.at_load(summary, 8e-15, 0.77e-9)
+    assert carried == ["16f D rise left"]
+    assert "carried past the deepest run on 1 side(s): 16f D rise left" in mtbf.source(summary, 8e-15, 0.77e-9)
+    assert mtbf.source(summary, 8e-15, 0.5e-9).startswith("measured")
+
+
+# the unseen load's own sweeps
+def unseen_sweeps(t0=50e-12, tau=47e-12):
+    runs = [{"side": "right", "kind": "sweep", "region": "metastable", "delta": d, "tr": tr}
+            for d, tr in ((1e-15, 0.2e-9), (1e-18, 0.5e-9), (1e-20, 0.8e-9))]
+    runs += [{"side": "left", "kind": "sweep", "region": "metastable", "delta": d, "tr": tr}
+             for d, tr in ((1e-15, 0.25e-9), (1e-20, 0.7e-9), (1e-22, 0.95e-9))]
+    fits_ = {"right": {"tau": tau, "t0": t0, "visible_from": 0.2e-9},
+             "left": {"tau": tau, "t0": t0 / 2, "visible_from": 0.25e-9}}
+    return {"rise": {"runs": runs, "fit_limit": 1e-20, "fits": fits_}}
+
+
+def test_the_swept_span_is_common_to_the_sides():
+    # right 0.2 to 0.8 ns, left 0.25 ns to 0.7 ns (its 0.95 ns run lies under the fit limit)
+    assert mtbf.swept_span(unseen_sweeps()) == (0.25e-9, 0.7e-9)
+
+
+def test_window_unseen_by_hand():
+    summary, table = three_loads()
+    load = 8e-15
+    found = mtbf.window_unseen(summary, load, unseen_sweeps())
+    assert [row["t"] for row in found["at"]] == [pytest.approx(0.4e-9, rel=1e-12), pytest.approx(0.55e-9, rel=1e-12)]
+    for row in found["at"]:
+        own = 75e-12 * math.exp(-row["t"] / 47e-12)
+        interpolated = math.exp(mtbf.at_load(summary, load, row["t"])[0])
+        assert row["pct"] == pytest.approx(100 * (interpolated / own - 1), rel=1e-9)
+    assert found["worst"] == max(abs(row["pct"]) for row in found["at"])
+
+
+def test_an_unseen_side_with_a_window_and_no_runs_fails():
+    sweeps = unseen_sweeps()
+    sweeps["rise"]["runs"] = [run for run in sweeps["rise"]["runs"] if run["side"] == "right"]
+    with pytest.raises(MeasureError, match="left side has a window and no metastable run"):
+        mtbf.swept_span(sweeps)
+
+
+def test_unseen_sides_that_share_no_settling_time_fail():
+    sweeps = unseen_sweeps()
+    sweeps["rise"]["fits"]["left"]["visible_from"] = 0.8e-9
+    with pytest.raises(MeasureError, match="share no settling time"):
+        mtbf.swept_span(sweeps)
+
+
+def test_the_command_names_whether_the_window_is_measured_or_carried(tmp_path, capsys):
+    from foldscan import cli
+
+    summary, _ = three_loads()
+    summary["figures"]["windows"]["16f"]["rise"]["left"] = {"t_d": 0.6e-9, "w_d": 1e-18, "s_d": 55e-12,
+                                                             "tau": 54e-12, "tau_s": 0.1e-9}
+    folder = tmp_path / "study" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}_skew.json").write_text(json.dumps(summary))
+    common = ["mtbf", "--cell", CELL, "--fdata", "1e7", "--tsetup", "0", "--load", "8e-15", "--build", str(tmp_path)]
+    assert cli.main(common + ["--fclk", "1e9"]) == 0
+    out = capsys.readouterr().out
+    assert "MTBF = " in out and "window measured" in out
+    # tr 0.77 ns: the left side at 16 fF is carried past its deepest run
+    assert cli.main(common + ["--fclk", repr(1 / (2 * 0.77e-9))]) == 0
+    assert "window carried past the deepest run on 1 side(s): 16f D rise left" in capsys.readouterr().out
+    # tr 50 ps lies under every side's shortest swept tr
+    assert cli.main(common + ["--fclk", "1e10"]) == 2
+    assert "foldscan_dlatch at 4f, D rise, right side" in capsys.readouterr().err

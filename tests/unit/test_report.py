@@ -520,6 +520,21 @@ def skew_summary(errors=None):
     return summary
 
 
+def with_anchors(summary):
+    """A static latch's study with an anchor past every settling time asked at each side with a
+    window, and a hold loop model at each load, as foldscan mtbf reads them."""
+    windows, models = {}, {}
+    for name, by in summary["sweeps"].items():
+        for direction, sweep in by.items():
+            for side, fit in sweep["fits"].items():
+                entry = ({"window": "none"} if fit["t0"] == 0.0 else
+                         {"t_d": 1.0, "w_d": 1e-300, "s_d": fit["tau"], "tau": fit["tau"], "tau_s": 1e-9})
+                windows.setdefault(name, {}).setdefault(direction, {})[side] = entry
+        models[name] = {"loop": {"tau": by["rise"]["tau"], "tau_s": 1e-9}}
+    summary["figures"]["windows"], summary["hold_models"] = windows, models
+    return summary
+
+
 def write_skew(folder, out, content=None, **options):
     folder.mkdir(parents=True, exist_ok=True)
     if content is not None:
@@ -582,7 +597,7 @@ def test_missing_skew_file_is_stated(tmp_path):
 
 
 def test_mtbf_table_matches_the_formula(tmp_path):
-    content = skew_summary()
+    content = with_anchors(skew_summary())
     text = write_skew(tmp_path / "study", tmp_path / "out", content)
     for name, load in (("0.5f", "0.5"), ("10f", "10")):
         sides = [[(side["t0"], side["tau"], side["visible_from"]) for side in by["sides"].values()]

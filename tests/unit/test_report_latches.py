@@ -164,7 +164,8 @@ def static_by_hand(content, name):
         width = 0.0
         for fit in sweep["fits"].values():
             if fit["t0"] > 0:
-                width += fit["t0"] * math.exp(-max(TR, fit["visible_from"]) / fit["tau"])
+                assert TR >= fit["visible_from"]
+                width += fit["t0"] * math.exp(-TR / fit["tau"])
         widths.append(width)
     return 1 / (FDATA * FCLK * sum(widths) / len(widths))
 
@@ -189,7 +190,7 @@ def curve_of(found, label):
 
 
 def test_mtbf_of_each_mode_by_hand(tmp_path):
-    contents = {base.SKEW: base.skew_summary(), DYNAMIC: case(DYNAMIC), FLOP: case(FLOP)}
+    contents = {base.SKEW: base.with_anchors(base.skew_summary()), DYNAMIC: case(DYNAMIC), FLOP: case(FLOP)}
     text = write_latches(tmp_path / "study", tmp_path / "out", contents)
     found = report_latch.curves([(cell, content, "") for cell, content in contents.items()])
     expected = {f"{base.SKEW}, 0.5 fF": static_by_hand(contents[base.SKEW], "0.5f"),
@@ -258,3 +259,16 @@ def test_the_longest_sweep_of_a_flop_is_either_stage(master, slave):
         content[table][LOAD][direction]["seconds"] = 10.0
     lines = report_latch.latch_time_table([(FLOP, content, "")])
     assert f"| {FLOP} | 4 | 0 | 220.0 | 120.0 | 26.40 |" in lines
+
+
+def test_window_unseen_lines_by_hand():
+    summary = {"unseen_load": "15f"}
+    found = {"at": [{"t": 0.741e-9, "interpolated": 4.3224e-15, "own": 4.1871e-15, "pct": 3.2336},
+                    {"t": 1.088e-9, "interpolated": 1.9277e-17, "own": 1.8667e-17, "pct": -3.2683}]}
+    text = "\n".join(report_latch.window_unseen_lines(summary, found))
+    assert "the window at 15 fF" in text
+    assert "| 0.741 | 4.322e-15 | 4.187e-15 | +3.23 |" in text
+    assert "| 1.088 | 1.928e-17 | 1.867e-17 | -3.27 |" in text
+    failed = report_latch.window_unseen_lines(summary, {"error": "MeasureError: the unseen load has no sweep",
+                                                        "worst": math.inf})
+    assert failed == ["The window could not be interpolated to 15 fF: MeasureError: the unseen load has no sweep"]

@@ -232,8 +232,23 @@ Inside the swept range the side fits stand, and a settling time shorter than a s
 shortest swept tr is refused. The study file holds each side's anchor (t_d, W(t_d), s_d,
 tau, tau_s) under `figures/windows`, and the model's figures under `figures/loop`.
 `foldscan mtbf` evaluates MTBF = 1 / (f_D f_CK Delta T(tr)), tr = 1 / (2 f_CK) - t_S
-(Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5), with the window
-of each D direction at the load, and refuses a load outside the characterised range.
+(Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 5), with Delta T(tr)
+the mean over D rising and falling of the sum over each direction's sides. Between two
+characterised loads, ln Delta T(tr) + tr / tau is interpolated linearly against ln load at
+that tr, and tr / tau at the load itself is taken off again, where tau is the hold loop
+model's: the own latch's model at the load itself, and a kit latch's ln tau interpolated
+between its models at the characterised loads. So a side that has a window at one load
+only still adds its share. It prints whether the window at tr is measured or carried past a
+side's deepest run, and refuses a load outside the characterised range and a tr shorter
+than the shortest swept tr of a side that shows there (naming the cell, load and side).
+
+Row window_unseen holds that interpolation to foldscan_dlatch's 15 fF sweep, which no fit
+sees, at a third and two thirds of the settling times that every side's fitted runs share
+there (0.74 and 1.09 ns), against that sweep's own fits, within 5 %. The bench simulates
+the 15 fF sweep again under signoff. On the study of this commit it lies 3.27 % over. The
+same interpolation with the models' tau left out (ln Delta T alone against ln load) lay 2.1
+to 7.0 % under at 0.6 to 1.2 ns, growing with tr. dlxtp_1 has no unseen load yet
+(`signoff/pending`).
 
 A second simulation, run by hand and by no study yet, carries a side past the floor
 (`foldscan/latch/restart.py`, `decks/restart.sp`, study.toml [restart]):
