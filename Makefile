@@ -4,8 +4,9 @@
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
+LIB ?= build/lib/tt/foldscan_tt_025C_1v80.lib
 
-.PHONY: study liberty libcheck report test signoff
+.PHONY: study liberty libcheck report test signoff synth sta
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,3 +36,19 @@ test: $(PY)
 
 signoff: $(PY)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/foldscan.toml
+
+# Map the synchroniser with Yosys and check the result
+# Yosys scripts take no variables, so LIB is written into a copy of the script.
+synth:
+	mkdir -p build/synth
+	rm -f build/synth/sync2.log build/synth/sync2.stat build/synth/sync2.v
+	sed 's|build/lib/tt/foldscan_tt_025C_1v80.lib|$(LIB)|g' synth/sync2.ys > build/synth/sync2.ys
+	yosys -q -l build/synth/sync2.log -s build/synth/sync2.ys || { tail -n 20 build/synth/sync2.log; exit 1; }
+	cat build/synth/sync2.stat
+	$(PYTHON) synth/check.py build/synth
+
+# Time the mapped synchroniser with OpenSTA
+sta:
+	mkdir -p build/sta
+	rm -f build/sta/sync2_*
+	sta -no_init -no_splash -exit sta/sync2.tcl

@@ -23,10 +23,12 @@ bound, and low is cost or clarity.
        version makes abc abort ("Library with only 2 cell classes").
      - medium
      - The synchroniser is written as latches with two-phase clock ports (CLK, CLK_N),
-       abc runs only if combinational cells remain, and ``stat`` must show no $_ cell.
-       No Schmitt trigger serves as a clock inverter.
-     - The mapping of ``synth/sync2.v`` in CI, not built (``plan:synth:sync2``).
-     - open
+       abc is not run, because no combinational cell remains after dfflibmap, and
+       ``stat`` must show exactly four foldscan_dlatch and no other cell, so no $_ cell
+       and no Schmitt trigger as a clock inverter.
+     - ``make synth`` in CI's libcheck stage on the written library, and
+       ``tests/integration/test_synth.py`` on the committed sample.
+     - fixed
    * - DR2
      - The three tau estimates measured different things. Direct (10 to 100 mV, one
        direction), expAC and expDC differed by up to 41 % (277, 298 and 392 ps), and near
@@ -721,8 +723,8 @@ and from ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` (the stage table 
 README). The figures in the failing cases of DR15 and DR17 to DR19 are quoted from the
 third review round and were not measured again here.
 
-DR1 has no test yet, because its part (the synchroniser in ``synth/``) is not built. Its
-row on ``signoff/pending`` is ``plan:synth:sync2``.
+DR1 is covered by ``synth/check.py``, which fails ``make synth`` on any cell other than
+exactly four foldscan_dlatch, and by ``tests/integration/test_synth.py``.
 
 The count in B4 comes from a run of ``tests/unit`` with ``pytest.approx`` wrapped to list
 every call whose expected value was under 1e-9 in size and named no ``abs`` (130 lines in

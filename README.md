@@ -6,8 +6,9 @@ Liberty that OpenSTA and Yosys read. The plan is `shared/architecture.md` beside
 repository. Built so far are steps 1 to 5 and the small-signal model at V_M on the three
 Schmitt triggers, the static latch's storage loop in hold through the same methods, the
 skew study (step 6) with MTBF of both own latches and of the kit's dlxtp_1 and dfrtp_1,
-and the Liberty half of step 7: the five own cells and dlxtp_1 at tt with their
-metastability attributes. Everything else stands in `signoff/pending`.
+the Liberty half of step 7 (the five own cells and dlxtp_1 at tt with their
+metastability attributes), and the two-phase latch synchroniser mapped by Yosys and timed
+by OpenSTA. Everything else stands in `signoff/pending`.
 
 ## Set-up: the two commands
 
@@ -41,10 +42,13 @@ both, so the next part of the flow must first make room in a stage.
 | install | apt packages, the venv | 68 | 120 |
 | tests | `make test` | 291 | 330 |
 | study | `make study`: the study, the Liberty and the report | 1144 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty | 1 | 30 |
+| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth` and `make sta` | 1 | 30 |
 | signoff | `signoff run signoff/foldscan.toml` | 462 | 550 |
 | kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs | 423 | 470 |
 | total | | 2389 | 2700 |
+
+`make synth` and `make sta` joined the libcheck stage after that run. Together they took
+0.5 s when run on their own, outside `.ci/run`.
 
 The times vary between runs on the same machine, by up to 1.7 times between hours of the
 same day: the Liberty job, unchanged, took 182 s, 313 s and 289 s in three runs. Under signoff, every
@@ -56,7 +60,7 @@ rows judge (see Sign-off benches).
 `signoff run` on `signoff/foldscan.toml` and `signoff/kitcells.toml` ends in SIGNOFF
 OPEN or SIGNOFF PASS; only **SIGNOFF PASS** is signed off. Every item that fails stands
 on `signoff/pending` by name, and so does every part of the plan not built yet (the
-synchroniser, the playback, other corners and kits, dfrtp_1's Liberty). `.ci/run`
+synchroniser's ngspice run, the playback, other corners and kits, dfrtp_1's Liberty). `.ci/run`
 prints that list; it is not a release while the list holds a row.
 
 ## Tools the project needs
@@ -115,11 +119,13 @@ pytest. All are served by PyPI under those names.
                report/       markdown and PNGs, one module a step
     study.toml grids, loads, tested and unseen Vin, the limits of each step
     signoff/   foldscan.toml and kitcells.toml (benches and rows), pending (the one list of what is open)
-    sta/       read_libs.tcl: OpenSTA reads every written Liberty, failing on any warning
+    synth/     sync2.v, the two-phase latch synchroniser; sync2.ys, its Yosys script; check.py
+    sta/       read_libs.tcl: OpenSTA reads every written Liberty, failing on any warning;
+               sync2.sdc and sync2.tcl: OpenSTA times the mapped synchroniser
     liberty/   the committed sample of the written Liberty (one cell), held against each build
     doc/       design_review.rst, the design review table
     reports/   committed short reports, each naming the run that made it
-    tests/     unit/, integration/ (small ngspice runs), cases/, fixtures/, faults/
+    tests/     unit/, integration/ (small ngspice runs, Yosys and OpenSTA), cases/, fixtures/, faults/
 
 Every analysis is one ngspice process for one cell (a whole sweep or a list of
 transients in `.control`), run as `ngspice -b` in its own folder with a `.spiceinit`
@@ -410,6 +416,68 @@ A cell whose jobs do not all pass is left out of the written files (never given 
 default), `foldscan liberty` exits with 1, and `liberty.json` holds the error. A cell
 left out stands on `signoff/pending` as NAME:liberty:CELL/CORNER/present with its
 measured error.
+
+## Synchroniser
+
+`synth/sync2.v` is a two-stage synchroniser built from four foldscan_dlatch cells. Each
+stage is a master latch, transparent while CLK_N is high, followed by a slave latch,
+transparent while CLK is high. CLK and CLK_N are both ports, so the design contains no
+inverter, and you must drive CLK_N as the complement of CLK.
+
+| port | direction | function |
+|---|---|---|
+| D | input | asynchronous data |
+| CLK | input | clock of the slave latches, which are transparent while it is high |
+| CLK_N | input | complement of CLK, clock of the master latches |
+| Q | output | synchronised data, the second slave latch's Q |
+
+| instance | enable | D from |
+|---|---|---|
+| stage1_master_latch | CLK_N | D |
+| stage1_slave_latch | CLK | stage1_master_latch |
+| stage2_master_latch | CLK_N | stage1_slave_latch |
+| stage2_slave_latch | CLK | stage2_master_latch |
+
+You map and time it after `make study` (or with any written library in `build/lib/`):
+
+    make synth    # Yosys maps synth/sync2.v onto foldscan_dlatch -> build/synth/sync2.v
+    make sta      # OpenSTA times build/synth/sync2.v at 5 ns and 1 ns -> build/sta/
+    make synth LIB=path/to/library.lib
+
+The latches are instances of Yosys's own `$_DLATCH_P_` cell, read with `read_verilog
+-icells`, because Yosys warns "Latch inferred" on every latch written as `always @*` or
+`always_latch`. A simulator therefore needs Yosys's `simcells.v` to read the source.
+`dfflibmap` maps the four cells onto foldscan_dlatch, and foldscan_dlatchdyn is never
+chosen because it is `dont_use`. `abc` is not run. Nothing combinational remains after
+`dfflibmap`, and `abc` could take a Schmitt trigger for a clock inverter. `synth/check.py`
+fails the target on any warning or error in the Yosys log, and on a `stat` or a netlist
+holding anything other than exactly four foldscan_dlatch, which covers an unmapped `$_`
+cell.
+
+`sta/sync2.tcl` reads every Liberty under `build/lib/`, links the mapped netlist, and
+reads `sta/sync2.sdc` once for each period, with the Tcl variable `period` in ns:
+
+| constraint | value |
+|---|---|
+| CLK | rises at 0, falls at T/2 |
+| CLK_N | rises at T/2, falls at T |
+| clock transition | 50 ps on both clocks |
+| D | input delay 0.2 ns after CLK rises, transition 0.1 ns |
+| Q | load 1.5 fF |
+
+For each period it writes the max and min path to every latch
+(`build/sta/sync2_5ns.rpt`, `build/sta/sync2_1ns.rpt`) and the SDF. The SDF is read back,
+every delay arc must be annotated, and every endpoint's slack must be the same as before.
+Any warning or error printed by any command makes the script exit with 1.
+
+The latch-to-latch paths are timed with OpenSTA's time borrowing. Q has no output delay,
+so the path from the second slave latch to Q is not checked. Neither the resolution time
+of a metastable latch nor the metastability attributes enter the timing, and the MTBF
+comes from `foldscan mtbf`. The comparison of these path delays with an ngspice run of the
+synchroniser is not built (`plan:sta:sync2` on `signoff/pending`).
+
+`tests/integration/test_synth.py` (marker `synth`) runs both targets in a temporary
+folder on the committed sample in `liberty/`, so it needs no study.
 
 ## Sign-off benches
 
