@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 LIB ?= build/lib/tt/foldscan_tt_025C_1v80.lib
 
-.PHONY: study liberty libcheck report test signoff synth sta
+.PHONY: study liberty libcheck report test signoff synth sta paths
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -52,3 +52,7 @@ sta:
 	mkdir -p build/sta
 	rm -f build/sta/sync2_*
 	sta -no_init -no_splash -exit sta/sync2.tcl
+
+# Compare the timed paths with one ngspice run of the mapped netlist
+paths: $(PY)
+	$(PY) -m foldscan.paths

@@ -9,3 +9,6 @@ set_clock_transition 0.05 [get_clocks {CLK CLK_N}]
 set_input_delay 0.2 -clock CLK [get_ports D]
 set_input_transition 0.1 [get_ports D]
 set_load 0.0015 [get_ports Q]
+
+# time the last stage into the load on Q
+set_output_delay 0 -clock CLK [get_ports Q]

@@ -19,6 +19,7 @@ from foldscan.report.newton import newton_section
 from foldscan.report.plots import PLOTS, draw_cell, gate_values
 from foldscan.report.proof import proof_section
 from foldscan.report.reading import absent, load, load_hold
+from foldscan.report.sync import sync_section
 from foldscan.report.tau import step3_section
 from foldscan.report.timing import method_time_table, paper_ratio, timing_table
 
@@ -68,6 +69,7 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
         lines += mtbf_section(latches_found, out)
     lines += liberty_section(lib_folder or build / "lib" / study_folder.name, signoff_folder or build / "signoff",
                              study_folder, config, out)
+    lines += sync_section(build)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path

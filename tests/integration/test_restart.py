@@ -27,12 +27,14 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     setup = ngspice.own_setup(cells.cell("foldscan_dlatch"), tt, tmp_path)
     found = restart.side(setup, 8.950621e-15, "rise", "right", SWEEP, config, tmp_path / "restart")
     # the base run is the deepest at 100 times fit_limit or more here, and its runs reproduce the
-    # study's tr; its loop node leaves the hang before Q crosses, and t_h lies 9 tau before that
+    # study's tr; its loop node leaves the hang before Q crosses, and t_h lies [restart] remaining tau
+    # before that
     assert [row["delta"] for row in found["full"]] == [9.999999999999999e-18, 3.1622776601683796e-17]
     for row in found["full"]:
         assert row["tr"] == pytest.approx(row["study_tr"], rel=1e-6)
     assert 800e-12 < found["t_escape_after_clock"] < 9.015586636841811e-10
-    assert found["t_h_after_clock"] == pytest.approx(found["t_escape_after_clock"] - 9 * 5.364136781625673e-11,
+    remaining = config["restart"]["remaining"]
+    assert found["t_h_after_clock"] == pytest.approx(found["t_escape_after_clock"] - remaining * 5.364136781625673e-11,
                                                      rel=1e-9)
     assert found["stages"][0]["ratio_agreement"] < 0.01
     # blended: Delta T_equiv is r |a*| (Delta T2 - Delta T1), a* within the ratio agreement of its prediction

@@ -62,7 +62,7 @@ def test_report_holds_a_path_from_gate_to_q(flow, period):
     # a latch's GATE pin followed, on the next line, by its Q pin
     assert re.search(r"(\w+)/GATE \(foldscan_dlatch\)\n.*\1/Q \(foldscan_dlatch\)", report), report
     endpoints = set(re.findall(r"^Endpoint: (\w+)", report, re.MULTILINE))
-    assert endpoints == {"stage1_master_latch", "stage1_slave_latch", "stage2_master_latch", "stage2_slave_latch"}
+    assert endpoints == {"stage1_master_latch", "stage1_slave_latch", "stage2_master_latch", "stage2_slave_latch", "Q"}
 
 
 def test_synth_fails_without_the_latch(tmp_path):

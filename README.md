@@ -463,18 +463,38 @@ reads `sta/sync2.sdc` once for each period, with the Tcl variable `period` in ns
 | CLK_N | rises at T/2, falls at T |
 | clock transition | 50 ps on both clocks |
 | D | input delay 0.2 ns after CLK rises, transition 0.1 ns |
-| Q | load 1.5 fF |
+| Q | load 1.5 fF, output delay 0 after CLK rises |
 
 For each period it writes the max and min path to every latch
 (`build/sta/sync2_5ns.rpt`, `build/sta/sync2_1ns.rpt`) and the SDF. The SDF is read back,
 every delay arc must be annotated, and every endpoint's slack must be the same as before.
 Any warning or error printed by any command makes the script exit with 1.
 
-The latch-to-latch paths are timed with OpenSTA's time borrowing. Q has no output delay,
-so the path from the second slave latch to Q is not checked. Neither the resolution time
-of a metastable latch nor the metastability attributes enter the timing, and the MTBF
-comes from `foldscan mtbf`. The comparison of these path delays with an ngspice run of the
-synchroniser is not built (`plan:sta:sync2` on `signoff/pending`).
+The latch-to-latch paths are timed with OpenSTA's time borrowing, and the output delay of
+0 on Q times the second slave latch into its load. Neither the resolution time of a
+metastable latch nor the metastability attributes enter the timing, and the MTBF comes
+from `foldscan mtbf`.
+
+`make paths` (`foldscan/paths.py`, `sta/paths.tcl`, `decks/sync2.sp`, study.toml [paths])
+compares each timed path with one ngspice run of the mapped netlist at 1 GHz. OpenSTA
+writes the worst path to every latch D pin and to Q, rising and falling, as JSON. The
+deck instantiates the cell's transistor netlist for each latch, ramps CLK, CLK_N and D by
+the kit's driver waveform at the SDC's transitions with each clock edge's 50 % point on the
+SDC's grid, loads Q with the SDC's load, and starts every latch low. D rises in cycle 2 and
+falls in cycle 6, a quarter period after CLK rises, while every master latch is closed, so
+each latch opens once each way on settled data. In both tools a path's delay is the
+endpoint's 50 % crossing less its launching latch's clock pin's 50 % crossing. Paths from
+the input port have no cell delay and are not compared. A path that either tool lacks,
+a path through a transparent latch, or an unparsed line fails the run.
+
+On the build of this commit OpenSTA lies 4.81 % (rise) and 6.21 % (fall) over ngspice on
+the first latch, whose D comes from an ideal source, and 7.3 to 12.9 % under on the three
+latches whose D another latch drives. When such a latch opens, its storage node shares
+charge with D, which dips 0.26 V, and the latch's own GATE to Q takes 109 ps (rise) and
+82 ps (fall) in place of 96 and 71 ps. The GATE to Q table is characterised with D on an
+ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The 10 %
+bound for whole timed paths is therefore missed, and row sta_paths is not a signoff row
+yet (`plan:sta:sync2` on `signoff/pending`).
 
 `tests/integration/test_synth.py` (marker `synth`) runs both targets in a temporary
 folder on the committed sample in `liberty/`, so it needs no study.
