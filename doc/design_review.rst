@@ -318,20 +318,28 @@ bound, and low is cost or clarity.
        restarts every side with a window at the least characterised load past the floor
        (``foldscan/latch/restart.py``: every node moved along the step between neighbouring
        runs, up to six stages, until the runs pass 2.5 ns) and judges the anchored window
-       there within 5 %. dlxtp_1 passes at 0.5 fF (3.6 % at worst, three stages). On
-       foldscan_dlatch at 0.5 fF (``python -m foldscan.latch.deep``, five stages) the anchored
-       window lies 6.07 % over the restarted runs with D rising (left) and 77.4 % with D
-       falling (left), and neither right side is decided. On the sides where Q ends high the
-       restart is no second simulation (B7). Its window past the deepest run is left out of
-       the Liberty. On dlxtp_1 at 23.4 fF, which
-       the row does not judge, the restarts' later stages miss their own ratio check by 8 to
-       149 %, and on dfrtp_1's master at 3.42 fF those of the second and third stages by 7
-       to 119 %, so the row is not built for it. ln W at common settling times is not built.
+       there within 5 %. dlxtp_1 passes at 0.5 fF (3.56 % at worst, three stages). Each
+       restart kicks the state by a nearly fixed few 1e-8 V along the unstable mode, so every
+       stage starts 6 tau before its escape from the run at r = 1e-5 (B9). dfrtp_1's master
+       misses at 3.42 fF by 5.58 % (D rise) and 13.73 % (D fall), and it has no Liberty yet.
+       On foldscan_dlatch at 0.5 fF (``python -m foldscan.latch.deep``, five stages) the
+       anchored window lies 5.39 %, 21.1 %, 118 % and 153 % over the restarted runs (D rise
+       left, D fall right, D rise right, D fall left), but the restart is no second
+       simulation on that cell (B7). Its window past the deepest run is left out of the
+       Liberty. On dlxtp_1 at 23.4 fF, which the row does not judge, the restarts' later
+       stages missed their own ratio check by 8 to 149 % with the settings before B9. Between loads, ``foldscan mtbf`` takes ln
+       Delta T + t / tau against ln load at the settling time asked, with tau the hold loop
+       model's at each load, and row window_unseen holds that to foldscan_dlatch's 15 fF
+       sweep within 5 % (3.27 %); interpolating ln Delta T alone lay 2.1 to 7.0 % under at
+       0.6 to 1.2 ns.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
        anchored window by hand), ``tests/unit/test_restart.py``, ``tests/unit/test_deep.py``,
        ``tests/integration/test_restart.py`` (a restarted run against the sweep's own at
-       1e-19 s); row window_deep_dlxtp_1 of ``signoff/kitcells.toml``;
-       ``window:foldscan_dlatch:tt`` and ``plan:latch:window_unseen`` on ``signoff/pending``.
+       1e-19 s), ``tests/unit/test_mtbf.py`` (the last interval off the grid by hand);
+       rows window_deep_dlxtp_1 of ``signoff/kitcells.toml`` and window_unseen_dlatch of
+       ``signoff/foldscan.toml``; ``window:foldscan_dlatch:tt``,
+       ``plan:latch:window_unseen_deep`` and ``plan:latch:unseen_dlxtp_1`` on
+       ``signoff/pending``.
      - fixed on dlxtp_1 at 0.5 fF; open on foldscan_dlatch
    * - DR19
      - A side hidden by a buffered output still fails at long settling times. On dlxtp_1
@@ -680,7 +688,10 @@ bound, and low is cost or clarity.
        side, the runs started above a few nV gain 70.6 ps a decade (30.67 ps) and those below
        71.8 ps (31.17 ps), while the stage's Delta T scale comes from two states above that
        level, so its deeper runs are misplaced and the anchored window already lies 15.7 %
-       over them at 1.0 ns, inside the first stage.
+       over them at 1.0 ns, inside the first stage. The restart's answer moves with where it
+       starts: 6.07 %, 4.3 %, no decision and 77.4 % (D rise left, D fall right, D rise
+       right, D fall left) with t_h 9 tau before the escape, 5.39 %, 21.1 %, 118 % and 153 %
+       with 6 tau.
      - high
      - The study measures the saddle tau at every load with a model
        (``foldscan/latch/saddle.py``, ``decks/saddle.sp``), with each run's own tau (the
@@ -694,6 +705,34 @@ bound, and low is cost or clarity.
        own 55.39 ps with Q rising and 55.70 ps with Q falling, model 55.73 ps);
        ``window:foldscan_dlatch:tt`` on ``signoff/pending``.
      - open
+   * - B8
+     - A kept run whose output only touches its old level raised IndexError when D fell.
+       ``skew.outcome`` counted Q dipping to exactly 0.9 VDD as leaving the level, while
+       ``crossings`` counts a point at the level as above it and found no crossing back.
+       The mirror case with D rising was right. A case at each limit, written to tell the
+       mutation draw's survivors apart, found it.
+     - low
+     - A falling output is mirrored before both tests, so a touch counts as leaving the
+       level either way and its crossing back is found.
+     - ``tests/unit/test_skew.py::test_peak_exactly_at_the_old_level_is_kept`` (both
+       directions).
+     - fixed
+   * - B9
+     - A restart kicks the state. Restarting a saved state with ``.ic`` moves the loop node
+       by a nearly fixed few 1e-8 V along the unstable mode within its first 20 fs (dfrtp_1,
+       at 3.42 fF: about -2e-8 V with D rising and -1.1e-7 V with D falling, the same under
+       reltol 1e-8, tmax 0.5 ps, gear, and a model copy with rbodymod = 0). Each stage's base
+       state lay about 14 times nearer the separatrix than the one before, so the kick over
+       that distance grew from 0.8 % to 79 % of the ratio agreement by the third stage.
+     - high
+     - t_h lies 6 tau before the escape, not 9, and the next stage starts from the run at
+       r = 1e-5, the farther of the two cut runs, so every stage's base state lies as far
+       from the separatrix as the first. dfrtp_1's ratio agreements fell to 0.25 % at worst
+       and dlxtp_1's to 0.18 %; W at 2.5 ns moved under 2 %. What in ngspice's start from
+       held ``.ic`` nodes gives the kick was not found.
+     - ``tests/unit/test_restart.py``, ``tests/integration/test_restart.py``; row
+       window_deep_dlxtp_1; ``window:sky130_fd_sc_hd__dfrtp_1:tt`` on ``signoff/pending``.
+     - fixed in the restart; the kick itself is open
 
 Runs quoted
 -----------
@@ -742,4 +781,12 @@ against the anchors of ``make study`` of 430608b (the same sweeps). Earlier rest
 the deepest run cut at 0.6 of its tr, had put the extrapolation 10.6 % over the dlatch's
 D-rise right side at 2.5 ns, and one cut 6 tau before a run's tr lay 2 ps off the sweep.
 The figures of B7 come from that study's saddle runs and from single runs of
-``decks/saddle.sp``'s circuit by hand, each with one dx.
+``decks/saddle.sp``'s circuit by hand, each with one dx. Its 0.5 fF figures, each run's own
+tau and the stage slopes of the restarts, come from ``foldscan/latch/saddle.py`` run by hand
+at 0.5 fF and from ``python -m foldscan.latch.deep --cell foldscan_dlatch`` on commit
+e6aacc5, against the study of e863813; the window_unseen figures of DR18 from
+``foldscan.latch.mtbf.window_unseen`` on that study. The restart figures of DR18, B7 and B9
+with t_h 6 tau before the escape come from ``python -m foldscan.latch.deep`` on commit
+416713c against ``python -m foldscan study`` of commit 02fc78c; B9's kick and its
+settings were measured by single restarts of dfrtp_1's stage-two state, once and again
+after 50 ps, and by ``python -m foldscan.latch.restart`` with each setting changed alone.

@@ -289,18 +289,24 @@ judges the anchored window against the restarted runs' at 2.5 ns after the clock
 and its runs reproduce the sweep's window within 5 % where the two overlap; otherwise the
 row fails. `python -m foldscan.latch.deep --cell CELL --study STUDY` runs the same on
 foldscan's own header, and both leave each side's `restart.json` under `deep/`, which the
-report's slope plots mark. On dlxtp_1 at 0.5 fF the four sides lie within 3.6 % (three
-stages, ratio agreements up to 4.8 %, the sweep matched within 0.4 ps). dfrtp_1's master
-has no row yet: its restarts' third stage misses its ratio agreement by 19 % (D rise) and
-79 % (D fall). On foldscan_dlatch at 0.5 fF (five stages) the anchored window lies 6.07 %
-over the restarted one with D rising and 77.4 % with D falling, both on the left side, and
-neither right side is decided. The feedback transmission gate sits at Vds = 0 in hold,
-and the loop grows 1.6 % faster where Q rises than where it falls (30.67 against 31.17 ps
-at 0.5 fF, the saddle runs fitted each on its own). A restart's Delta T scale spans that
-change on the sides where Q ends high, so it is no second simulation there (review rows
-DR18 and B7). So foldscan_dlatch's window past its deepest run is left out of the Liberty
-(`signoff/pending`). These figures come from `python -m foldscan.latch.deep` on the
-study of this commit.
+report's slope plots mark. On dlxtp_1 at 0.5 fF the four sides lie within 3.56 % (three
+stages, ratio agreements up to 0.18 %, the sweep matched within 0.6 ps). Each restart
+kicks the state along the unstable mode by a nearly fixed few 1e-8 V, so the base state
+of every stage must stay far from the separatrix: t_h lies `remaining` (6) tau before the
+escape, and the next stage starts from the run at r = 1e-5. With t_h 9 tau out and each
+stage 14 times nearer the separatrix than the one before, dfrtp_1's third stage missed
+its ratio agreement by 19 % and 79 %. dfrtp_1's master misses the row: its anchored
+window lies 5.58 % (D rise) and 13.73 % (D fall) over the restarted runs at 3.42 fF, and
+it has no Liberty yet (`signoff/pending`). On foldscan_dlatch at 0.5 fF (five stages) the
+anchored window lies 5.39 % (D rise, left), 21.1 % (D fall, right), 118 % (D rise, right)
+and 153 % (D fall, left) over the restarted one, where t_h 9 tau out gave 6.07 %, 4.3 %,
+no decision and 77.4 %. The feedback transmission gate sits at Vds = 0 in hold, and the
+loop grows 1.6 % faster where Q rises than where it falls (30.67 against 31.17 ps at
+0.5 fF, the saddle runs fitted each on its own). A restart's Delta T scale spans that
+change, so on this cell its answer depends on where it starts and it is no second
+simulation (review rows DR18 and B7). So foldscan_dlatch's window past its deepest run is
+left out of the Liberty (`signoff/pending`). These figures come from `python -m
+foldscan.latch.deep` on the study of this commit.
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
 Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
