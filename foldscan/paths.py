@@ -221,8 +221,9 @@ def worst(rows):
     return max(abs(row["pct"]) for row in rows)
 
 
-def timed_paths(period, folder):
-    """Run OpenSTA on the mapped netlist at period (s); [TimedPath] and the port-launched paths."""
+def timed_paths(period, folder, root=None):
+    """Run OpenSTA on the mapped netlist at period (s), from the project folder root (default: the
+    working folder); [TimedPath] and the port-launched paths."""
     if shutil.which("sta") is None:
         raise MeasureError("OpenSTA (sta) is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
@@ -230,7 +231,7 @@ def timed_paths(period, folder):
     script = folder / "paths_run.tcl"
     script.write_text(f"set period {period / SDC_UNIT['time']!r}\nset out {{{out}}}\nsource sta/paths.tcl\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", str(script.resolve())], capture_output=True, text=True,
-                          timeout=300)
+                          timeout=300, cwd=root)
     said = done.stdout + done.stderr
     (folder / "sta.log").write_text(said)
     if done.returncode != 0 or re.search(r"Warning|Error", said):

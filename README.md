@@ -500,7 +500,10 @@ charge with D, which dips 0.26 V, and the latch's own GATE to Q takes 109 ps (ri
 82 ps (fall) in place of 96 and 71 ps. The GATE to Q table is characterised with D on an
 ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The 10 %
 bound for whole timed paths is therefore missed, and row sta_paths is not a signoff row
-yet (`plan:sta:sync2` on `signoff/pending`).
+yet (`plan:sta:sync2` on `signoff/pending`). Because each delay counts from the launching
+clock pin, a doubled GATE to Q reads as double: `tests/faults/double_gate_q.py` on a copy of
+the sample Liberty moves the worst error from 12.85 % to 112 %
+(`tests/integration/test_paths.py`).
 
 `tests/integration/test_synth.py` (marker `synth`) runs both targets in a temporary
 folder on the committed sample in `liberty/`, so it needs no study.
