@@ -1,8 +1,8 @@
-"""Double GATE to Q in a written Liberty
+"""Deliberate test bug: GATE to Q doubled in a written Liberty
 
-This is a deliberate test bug: it doubles every cell_rise and cell_fall value of
-foldscan_dlatch's rising_edge arc from GATE, in the Liberty file named on the command line,
-so that a check of timed paths can be shown to catch it.
+It doubles every cell_rise and cell_fall value of foldscan_dlatch's rising_edge arc from
+GATE, in the Liberty files named on the command line, so that the timed paths' check can be
+shown to catch it.
 """
 
 import re
