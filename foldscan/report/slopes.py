@@ -25,8 +25,8 @@ def read_restarts(build, corner, cell):
     (python -m foldscan.latch.deep) and signoff's, the newest file of each side; a file that can't
     be read stands as its error."""
     build = Path(build)
-    paths = [*build.glob(f"runs/{corner}/{cell}/*/deep/*/restart.json"),
-             *build.glob(f"signoff/*/spec/*/{corner}/runs/{corner}/{cell}/*/deep/*/restart.json")]
+    paths = [*build.glob(f"runs/{corner}/{cell}/**/deep/*/restart.json"),
+             *build.glob(f"signoff/*/spec/*/{corner}/runs/{corner}/{cell}/**/deep/*/restart.json")]
     found = {}
     for path in sorted(paths, key=lambda path: path.stat().st_mtime):
         key = tuple(path.parent.name.rsplit("_", 2))

@@ -141,7 +141,7 @@ def test_a_failed_restart_is_written_as_such():
 def test_the_newest_restart_of_each_side_is_read(tmp_path):
     own = tmp_path / "runs/tt/cell/skew/deep/0.5f_rise_left"
     older = write_restart(own, {"slope": 1.0})
-    signoff = tmp_path / "signoff/kitcells/spec/celldeep/tt/runs/tt/cell/skew/deep/0.5f_rise_left"
+    signoff = tmp_path / "signoff/kitcells/spec/celldeep/tt/runs/tt/cell/deep/0.5f_rise_left"
     newer = write_restart(signoff, {"slope": 2.0})
     os.utime(older, (1e9, 1e9))
     found = slopes.read_restarts(tmp_path, "tt", "cell")
