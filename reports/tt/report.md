@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan report --out reports/tt`, git commit e863813 with uncommitted changes, 2026-12-20 20:16 UTC.
+Run: `python -m foldscan report --out reports/tt`, git commit 52be7b3 with uncommitted changes, 2026-12-21 00:28 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -10,9 +10,9 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 
 | cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.61 | 6.59 | 0.67 | 9.52 | 0.43 | 3.79 | 20.24 | 0.42 | - | 10.27 | 9.74 | 13.66 | 2.62 | not timed | 78.55 | 12 |
-| foldscan_schmittloop | 0.61 | 7.60 | 0.69 | 10.95 | 0.63 | 4.83 | 17.80 | 0.37 | 0.66 | 8.13 | 14.75 | 14.95 | 4.77 | not timed | 86.75 | 13 |
-| foldscan_schmittadj | 0.60 | 8.19 | 0.64 | 10.67 | 0.26 | 3.16 | 21.72 | 0.29 | - | 10.28 | 8.94 | 11.62 | 2.00 | not timed | 78.36 | 12 |
+| foldscan_schmitt6 | 0.70 | 7.40 | 0.63 | 8.39 | 0.50 | 2.66 | 17.76 | 0.33 | - | 6.44 | 8.99 | 8.17 | 2.04 | not timed | 64.01 | 12 |
+| foldscan_schmittloop | 0.70 | 7.54 | 0.73 | 9.65 | 0.84 | 3.29 | 16.37 | 0.36 | 0.69 | 5.49 | 9.29 | 10.98 | 2.48 | not timed | 68.39 | 13 |
+| foldscan_schmittadj | 0.72 | 8.13 | 0.67 | 9.17 | 0.38 | 2.56 | 19.98 | 0.29 | - | 7.23 | 9.75 | 6.32 | 2.51 | not timed | 67.72 | 12 |
 
 Step known runs on the multi-node loops only, so it shows - for the single-node cells.
 
@@ -20,12 +20,12 @@ The latch sweeps run in parallel, one ngspice process for each load and D direct
 
 | latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
 |---|---|---|---|---|---|
-| foldscan_dlatch | 12 | 0 | 603.3 | 57.4 | 5.02 |
-| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 407.3 | 108.3 | - |
-| foldscan_dlatchdyn | 2 | 0 | 69.5 | 35.0 | - |
-| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 718.8 | 199.1 | 40.49 |
+| foldscan_dlatch | 12 | 0 | 503.2 | 47.5 | 4.42 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 292.7 | 79.2 | - |
+| foldscan_dlatchdyn | 2 | 0 | 61.2 | 30.7 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 470.7 | 120.6 | 29.29 |
 
-The latches' sweeps took 1798.9 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
+The latches' sweeps took 1327.8 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -287,13 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 7.25 | 45 tested and unseen | 0.161 | 1 | 1 |
-| expAC | 9.74 | 23 tested | 0.423 | 2.63 | 1.69 |
+| map + refine | 8.03 | 45 tested and unseen | 0.178 | 1 | 1 |
+| expAC | 8.99 | 23 tested | 0.391 | 2.19 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 2.62 | 23 tested, simulated | 0.114 | 0.707 | 2.9 |
-| Newton | 3.79 | 45 tested and unseen | 0.084 | 0.522 | 0.00273 |
-| small-signal model | 20.24 | 45 tested and unseen | 0.450 | 2.79 | - |
-| direct | 13.66 | 22 unseen | 0.621 | 3.85 | - |
+| inversion | 2.04 | 23 tested, simulated | 0.089 | 0.497 | 2.9 |
+| Newton | 2.66 | 45 tested and unseen | 0.059 | 0.331 | 0.00273 |
+| small-signal model | 17.76 | 45 tested and unseen | 0.395 | 2.21 | - |
+| direct | 8.17 | 22 unseen | 0.371 | 2.08 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -565,13 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.30 | 53 tested and unseen | 0.157 | 1 | 1 |
-| expAC | 14.75 | 27 tested | 0.546 | 3.49 | 2.54 |
+| map + refine | 8.27 | 53 tested and unseen | 0.156 | 1 | 1 |
+| expAC | 9.29 | 27 tested | 0.344 | 2.2 | 2.54 |
 | expDC | no ngspice run | 27 tested | - | - | 0.0078 |
-| inversion | 4.77 | 27 tested, simulated | 0.177 | 1.13 | 4.88 |
-| Newton | 4.83 | 53 tested and unseen | 0.091 | 0.582 | 0.00295 |
-| small-signal model | 17.80 | 53 tested and unseen | 0.336 | 2.15 | - |
-| direct | 14.95 | 26 unseen | 0.575 | 3.67 | - |
+| inversion | 2.48 | 27 tested, simulated | 0.092 | 0.589 | 4.88 |
+| Newton | 3.29 | 53 tested and unseen | 0.062 | 0.397 | 0.00295 |
+| small-signal model | 16.37 | 53 tested and unseen | 0.309 | 1.98 | - |
+| direct | 10.98 | 26 unseen | 0.422 | 2.71 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -832,13 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.83 | 43 tested and unseen | 0.205 | 1 | 1 |
-| expAC | 8.94 | 22 tested | 0.406 | 1.98 | 0.643 |
+| map + refine | 8.80 | 43 tested and unseen | 0.205 | 1 | 1 |
+| expAC | 9.75 | 22 tested | 0.443 | 2.17 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 2.00 | 22 tested, simulated | 0.091 | 0.443 | 1.23 |
-| Newton | 3.16 | 43 tested and unseen | 0.074 | 0.358 | 0.00235 |
-| small-signal model | 21.72 | 43 tested and unseen | 0.505 | 2.46 | - |
-| direct | 11.62 | 21 unseen | 0.553 | 2.69 | - |
+| inversion | 2.51 | 22 tested, simulated | 0.114 | 0.557 | 1.23 |
+| Newton | 2.56 | 43 tested and unseen | 0.059 | 0.291 | 0.00235 |
+| small-signal model | 19.98 | 43 tested and unseen | 0.465 | 2.27 | - |
+| direct | 6.32 | 21 unseen | 0.301 | 1.47 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -846,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 6.66 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 6.76 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -912,22 +912,23 @@ From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5
 | tr_predict | 0.17 | 1 |
 | tr_meas | 1.75e-05 % | 1 % |
 | load_predict | 0.535 | 1 |
+| window_unseen | 3.27 % | 5 % |
 | model_tau | 1.05 % | 5 % |
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 57.4 |
-| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 55.6 |
-| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 54.6 |
-| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 53.2 |
-| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 49.0 |
-| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 45.8 |
-| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 50.5 |
-| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 50.6 |
-| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 47.8 |
-| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 44.1 |
-| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 49.8 |
-| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 45.0 |
+| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 42.5 |
+| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 46.3 |
+| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 44.5 |
+| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 40.5 |
+| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 37.4 |
+| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 41.6 |
+| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 47.5 |
+| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 43.3 |
+| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 44.9 |
+| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 33.7 |
+| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 44.1 |
+| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 37.0 |
 
 Failed runs: none.
 
@@ -941,47 +942,49 @@ Every side of every sweep shows its hang at the output from the top of the Delta
 
 ### foldscan_dlatch: hold loop
 
-The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
+The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau, and each run fitted on its own gives the growth with the forced node rising and falling; where those two differ, the loop's growth depends on its direction and no single tau describes both sides. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
 
-| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | tau_s (ns) |
-|---|---|---|---|---|---|---|
-| 0.5 | 31.185 | 31.19 | -0.000 | 30.907 | -0.892 | 0.01959 |
-| 1.30797 | 34.444 | 34.44 | -0.000 | 34.192 | -0.734 | 0.02386 |
-| 3.42157 | 41.166 | 41.17 | -0.000 | 40.946 | -0.533 | 0.0303 |
-| 8.95062 | 53.746 | 53.75 | -0.000 | 53.559 | -0.347 | 0.03803 |
-| 15 (unseen) | 64.176 | 64.18 | -0.000 | 64.006 | -0.266 | 0.04231 |
-| 23.4143 | 76.112 | 76.11 | -0.000 | 75.954 | -0.208 | 0.04595 |
+| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | node rising, falling (ps) | tau_s (ns) |
+|---|---|---|---|---|---|---|---|
+| 0.5 | 31.185 | 31.19 | -0.000 | 30.907 | -0.892 | 30.672, 31.172 | 0.01959 |
+| 1.30797 | 34.444 | 34.44 | -0.000 | 34.192 | -0.734 | 33.976, 34.429 | 0.02386 |
+| 3.42157 | 41.166 | 41.17 | -0.000 | 40.946 | -0.533 | 40.76, 41.147 | 0.0303 |
+| 8.95062 | 53.746 | 53.75 | -0.000 | 53.559 | -0.347 | 53.407, 53.718 | 0.03803 |
+| 15 (unseen) | 64.176 | 64.18 | -0.000 | 64.006 | -0.266 | 63.875, 64.14 | 0.04231 |
+| 23.4143 | 76.112 | 76.11 | -0.000 | 75.954 | -0.208 | 75.845, 76.066 | 0.04595 |
 
-| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | right | 30.92 | 30.95 | 31.185 | -0.85 | -0.77 | 0.658 | 6.96e-46 | 1.06e-80 |
-| 0.5 | rise | left | 30.9 | 31.11 | 31.185 | -0.91 | -0.25 | 0.632 | 3.03e-46 | 4.63e-81 |
-| 0.5 | fall | right | 30.83 | 31.02 | 31.185 | -1.15 | -0.53 | 0.664 | 8.4e-47 | 1.28e-81 |
-| 0.5 | fall | left | 30.78 | 30.85 | 31.185 | -1.30 | -1.08 | 0.689 | 1.91e-46 | 2.93e-81 |
-| 1.30797 | rise | right | 34.25 | 33.9 | 34.444 | -0.56 | -1.59 | 0.814 | 1.72e-42 | 5.18e-74 |
-| 1.30797 | rise | left | 34.23 | 34.42 | 34.444 | -0.62 | -0.07 | 0.784 | 7.34e-43 | 2.21e-74 |
-| 1.30797 | fall | right | 33.98 | 34.27 | 34.444 | -1.36 | -0.51 | 0.654 | 1.65e-43 | 4.96e-75 |
-| 1.30797 | fall | left | 34.08 | 34.05 | 34.444 | -1.07 | -1.15 | 0.685 | 4.1e-43 | 1.23e-74 |
-| 3.42157 | rise | right | 41.09 | 40.5 | 41.166 | -0.17 | -1.62 | 0.986 | 3.31e-37 | 1.4e-63 |
-| 3.42157 | rise | left | 40.98 | 41.18 | 41.166 | -0.46 | +0.03 | 0.945 | 1.26e-37 | 5.31e-64 |
-| 3.42157 | fall | right | 40.66 | 40.96 | 41.166 | -1.24 | -0.51 | 0.787 | 2.64e-38 | 1.11e-64 |
-| 3.42157 | fall | left | 40.85 | 40.86 | 41.166 | -0.77 | -0.74 | 0.829 | 7.38e-38 | 3.11e-64 |
-| 8.95062 | rise | right | 53.64 | 53.53 | 53.746 | -0.19 | -0.40 | 1.210 | 1.18e-30 | 7.42e-51 |
-| 8.95062 | rise | left | 53.6 | 53.67 | 53.746 | -0.28 | -0.13 | 1.143 | 3.43e-31 | 2.16e-51 |
-| 8.95062 | fall | right | 53.46 | 53.91 | 53.746 | -0.54 | +0.30 | 1.259 | 9.48e-32 | 5.96e-52 |
-| 8.95062 | fall | left | 53.61 | 53.39 | 53.746 | -0.25 | -0.67 | 1.325 | 3.17e-31 | 1.99e-51 |
-| 15 (unseen) | rise | right | 64.01 | 64.03 | 64.176 | -0.26 | -0.24 | 1.503 | 5.64e-27 | 6.81e-44 |
-| 15 (unseen) | rise | left | 64.05 | 64.07 | 64.176 | -0.19 | -0.16 | 1.412 | 1.37e-27 | 1.66e-44 |
-| 15 (unseen) | fall | right | 63.98 | 63.94 | 64.176 | -0.30 | -0.36 | 1.361 | 6.2e-28 | 7.49e-45 |
-| 15 (unseen) | fall | left | 64.06 | 63.97 | 64.176 | -0.18 | -0.32 | 1.452 | 2.56e-27 | 3.09e-44 |
-| 23.4143 | rise | right | 75.93 | 76.07 | 76.112 | -0.24 | -0.06 | 1.847 | 5.94e-24 | 3.23e-38 |
-| 23.4143 | rise | left | 76.01 | 76.03 | 76.112 | -0.14 | -0.11 | 1.725 | 1.19e-24 | 6.48e-39 |
-| 23.4143 | fall | right | 75.91 | 76.12 | 76.112 | -0.26 | +0.02 | 1.690 | 7.53e-25 | 4.09e-39 |
-| 23.4143 | fall | left | 75.96 | 75.68 | 76.112 | -0.20 | -0.57 | 1.811 | 3.71e-24 | 2.01e-38 |
+| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | rise | right | 30.92 | 30.95 | 31.185 | -0.85 | -0.77 | 0.658 | 6.96e-46 | 1.06e-80 | 30.78 | +117.76 |
+| 0.5 | rise | left | 30.9 | 31.11 | 31.185 | -0.91 | -0.25 | 0.632 | 3.03e-46 | 4.63e-81 | 31.15 | +5.39 |
+| 0.5 | fall | right | 30.83 | 31.02 | 31.185 | -1.15 | -0.53 | 0.664 | 8.4e-47 | 1.28e-81 | 31.13 | +21.06 |
+| 0.5 | fall | left | 30.78 | 30.85 | 31.185 | -1.30 | -1.08 | 0.689 | 1.91e-46 | 2.93e-81 | 30.7 | +153.39 |
+| 1.30797 | rise | right | 34.25 | 33.9 | 34.444 | -0.56 | -1.59 | 0.814 | 1.72e-42 | 5.18e-74 | - | - |
+| 1.30797 | rise | left | 34.23 | 34.42 | 34.444 | -0.62 | -0.07 | 0.784 | 7.34e-43 | 2.21e-74 | - | - |
+| 1.30797 | fall | right | 33.98 | 34.27 | 34.444 | -1.36 | -0.51 | 0.654 | 1.65e-43 | 4.96e-75 | - | - |
+| 1.30797 | fall | left | 34.08 | 34.05 | 34.444 | -1.07 | -1.15 | 0.685 | 4.1e-43 | 1.23e-74 | - | - |
+| 3.42157 | rise | right | 41.09 | 40.5 | 41.166 | -0.17 | -1.62 | 0.986 | 3.31e-37 | 1.4e-63 | - | - |
+| 3.42157 | rise | left | 40.98 | 41.18 | 41.166 | -0.46 | +0.03 | 0.945 | 1.26e-37 | 5.31e-64 | - | - |
+| 3.42157 | fall | right | 40.66 | 40.96 | 41.166 | -1.24 | -0.51 | 0.787 | 2.64e-38 | 1.11e-64 | - | - |
+| 3.42157 | fall | left | 40.85 | 40.86 | 41.166 | -0.77 | -0.74 | 0.829 | 7.38e-38 | 3.11e-64 | - | - |
+| 8.95062 | rise | right | 53.64 | 53.53 | 53.746 | -0.19 | -0.40 | 1.210 | 1.18e-30 | 7.42e-51 | - | - |
+| 8.95062 | rise | left | 53.6 | 53.67 | 53.746 | -0.28 | -0.13 | 1.143 | 3.43e-31 | 2.16e-51 | - | - |
+| 8.95062 | fall | right | 53.46 | 53.91 | 53.746 | -0.54 | +0.30 | 1.259 | 9.48e-32 | 5.96e-52 | - | - |
+| 8.95062 | fall | left | 53.61 | 53.39 | 53.746 | -0.25 | -0.67 | 1.325 | 3.17e-31 | 1.99e-51 | - | - |
+| 15 (unseen) | rise | right | 64.01 | 64.03 | 64.176 | -0.26 | -0.24 | 1.503 | 5.64e-27 | 6.81e-44 | - | - |
+| 15 (unseen) | rise | left | 64.05 | 64.07 | 64.176 | -0.19 | -0.16 | 1.412 | 1.37e-27 | 1.66e-44 | - | - |
+| 15 (unseen) | fall | right | 63.98 | 63.94 | 64.176 | -0.30 | -0.36 | 1.361 | 6.2e-28 | 7.49e-45 | - | - |
+| 15 (unseen) | fall | left | 64.06 | 63.97 | 64.176 | -0.18 | -0.32 | 1.452 | 2.56e-27 | 3.09e-44 | - | - |
+| 23.4143 | rise | right | 75.93 | 76.07 | 76.112 | -0.24 | -0.06 | 1.847 | 5.94e-24 | 3.23e-38 | - | - |
+| 23.4143 | rise | left | 76.01 | 76.03 | 76.112 | -0.14 | -0.11 | 1.725 | 1.19e-24 | 6.48e-39 | - | - |
+| 23.4143 | fall | right | 75.91 | 76.12 | 76.112 | -0.26 | +0.02 | 1.690 | 7.53e-25 | 4.09e-39 | - | - |
+| 23.4143 | fall | left | 75.96 | 75.68 | 76.112 | -0.20 | -0.57 | 1.811 | 3.71e-24 | 2.01e-38 | - | - |
+
+The restarted runs (row window_deep) are read from build/runs/tt/foldscan_dlatch/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
 
 ![local slopes, foldscan_dlatch](slopes_foldscan_dlatch.png)
 
-Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line.
+Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line. A cross is the slope between two neighbouring restarted runs of one stage, at Delta T_equiv.
 
 ### foldscan_dlatch: tau and T0 against load
 
@@ -1019,6 +1022,13 @@ The tr these curves predict at the check skews of the 15 fF sweep, against the t
 | fall | left | 5.6e-18 | 1121 | 1104 | 0.316 |
 | fall | left | 1.78e-19 | 1342 | 1324 | 0.259 |
 
+Row window_unseen: between the characterised loads, ln Delta T + t / tau against ln load, with tau the hold loop model's, gives the window at 15 fF, held against that sweep's own fits:
+
+| settling time [ns] | interpolated [s] | own sweep [s] | difference [%] |
+|---|---|---|---|
+| 0.741 | 4.323e-15 | 4.187e-15 | +3.23 |
+| 1.088 | 1.928e-17 | 1.867e-17 | +3.27 |
+
 The skew fits' tau (the mean over sides and directions) against the hold loop's small-signal model at the same load (row model_tau: the worst difference):
 
 | C_L [fF] | tau of the sweeps [ps] | tau of the model [ps] | difference [%] |
@@ -1042,10 +1052,10 @@ From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 108.3 |
-| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 95.5 |
-| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 101.4 |
-| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 102.0 |
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 79.2 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 70.6 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 70.1 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 72.8 |
 
 Failed runs: none.
 
@@ -1059,27 +1069,29 @@ The output hides a short hang on some sides, because it stays at its level until
 
 ### sky130_fd_sc_hd__dlxtp_1: hold loop
 
-The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
+The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau, and each run fitted on its own gives the growth with the forced node rising and falling; where those two differ, the loop's growth depends on its direction and no single tau describes both sides. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
 
-| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | tau_s (ns) |
-|---|---|---|---|---|---|---|
-| 0.5 | 44.702 | 44.69 | +0.034 | 44.652 | -0.111 | 0.1277 |
-| 23.4143 | 40.788 | 40.77 | +0.031 | 40.76 | -0.068 | 2.775 |
+| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | node rising, falling (ps) | tau_s (ns) |
+|---|---|---|---|---|---|---|---|
+| 0.5 | 44.702 | 44.69 | +0.034 | 44.652 | -0.111 | 44.678, 44.627 | 0.1277 |
+| 23.4143 | 40.788 | 40.77 | +0.031 | 40.76 | -0.068 | 40.792, 40.729 | 2.775 |
 
-| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | right | 41.09 | 44.73 | 44.702 | -8.08 | +0.05 | 1.007 | 3.14e-36 | 1.62e-60 |
-| 0.5 | rise | left | 45.37 | 44.54 | 44.702 | +1.50 | -0.36 | 1.078 | 1.52e-35 | 7.81e-60 |
-| 0.5 | fall | right | 44.26 | 44.75 | 44.702 | -0.98 | +0.12 | 0.955 | 3.11e-35 | 1.6e-59 |
-| 0.5 | fall | left | 46.03 | 44.69 | 44.702 | +2.98 | -0.02 | 0.883 | 6.15e-36 | 3.17e-60 |
-| 23.4143 | rise | right | 37.64 | 37.95 | 40.788 | -7.71 | -6.95 | 1.211 | 8.99e-35 | 3.25e-62 |
-| 23.4143 | rise | left | 48.6 | 44.58 | 40.788 | +19.14 | +9.29 | 0.880 | 2.28e-36 | 3.72e-62 |
-| 23.4143 | fall | right | 40.76 | 40.8 | 40.788 | -0.06 | +0.03 | 1.063 | 1.61e-35 | 3.89e-62 |
-| 23.4143 | fall | left | no window | - | 40.788 | - | - | - | - | - |
+| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | rise | right | 41.09 | 44.73 | 44.702 | -8.08 | +0.05 | 1.007 | 3.14e-36 | 1.62e-60 | 44.67 | +3.36 |
+| 0.5 | rise | left | 45.37 | 44.54 | 44.702 | +1.50 | -0.36 | 1.078 | 1.52e-35 | 7.81e-60 | 44.66 | +0.55 |
+| 0.5 | fall | right | 44.26 | 44.75 | 44.702 | -0.98 | +0.12 | 0.955 | 3.11e-35 | 1.6e-59 | 44.83 | +3.56 |
+| 0.5 | fall | left | 46.03 | 44.69 | 44.702 | +2.98 | -0.02 | 0.883 | 6.15e-36 | 3.17e-60 | 44.67 | +1.55 |
+| 23.4143 | rise | right | 37.64 | 37.95 | 40.788 | -7.71 | -6.95 | 1.211 | 8.99e-35 | 3.25e-62 | - | - |
+| 23.4143 | rise | left | 48.6 | 44.58 | 40.788 | +19.14 | +9.29 | 0.880 | 2.28e-36 | 3.72e-62 | - | - |
+| 23.4143 | fall | right | 40.76 | 40.8 | 40.788 | -0.06 | +0.03 | 1.063 | 1.61e-35 | 3.89e-62 | - | - |
+| 23.4143 | fall | left | no window | - | 40.788 | - | - | - | - | - | - | - |
+
+The restarted runs (row window_deep) are read from build/signoff/kitcells/spec/dlxtp1deep/tt/runs/tt/sky130_fd_sc_hd__dlxtp_1/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
 
 ![local slopes, sky130_fd_sc_hd__dlxtp_1](slopes_sky130_fd_sc_hd__dlxtp_1.png)
 
-Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line.
+Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line. A cross is the slope between two neighbouring restarted runs of one stage, at Delta T_equiv.
 
 ### sky130_fd_sc_hd__dlxtp_1: tau at its two loads
 
@@ -1126,8 +1138,8 @@ On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1
 
 | C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 35.0 |
-| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 34.5 |
+| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 30.5 |
+| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 30.7 |
 
 Failed runs: none.
 
@@ -1157,8 +1169,8 @@ The master's sweeps hold CLK high through every run, so the slave passes the mas
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 199.1 |
-| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 174.6 |
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 120.1 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 120.2 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1178,22 +1190,24 @@ The master's tau (the mean of its sides) and T0 (their sum) of each sweep, and t
 
 ### sky130_fd_sc_hd__dfrtp_1: hold loop (master)
 
-The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
+The hold loop's small-signal model at each load gives tau and tau_s (its slowest stable root), and ngspice's `.pz` of the loaded cell gives tau again. Two transients of the whole cell started at V_M +- 0.1 uV part at the saddle tau, and each run fitted on its own gives the growth with the forced node rising and falling; where those two differ, the loop's growth depends on its direction and no single tau describes both sides. Past the deepest metastable run above the fit limit, a side's window is carried from its last local slope s_d toward the model's tau at the rate of tau_s; W is that window at the settling time named.
 
-| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | tau_s (ns) |
-|---|---|---|---|---|---|---|
-| 3.42157 | 46.188 | 46.19 | +0.007 | 46.084 | -0.226 | 1.211 |
+| load (fF) | model tau (ps) | .pz tau (ps) | model - .pz (%) | saddle tau (ps) | saddle - model (%) | node rising, falling (ps) | tau_s (ns) |
+|---|---|---|---|---|---|---|---|
+| 3.42157 | 46.188 | 46.19 | +0.007 | 46.084 | -0.226 | 46.202, 45.969 | 1.211 |
 
-| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 |
-| 3.42157 | rise | left | no window | - | 46.188 | - | - | - | - | - |
-| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 |
-| 3.42157 | fall | left | no window | - | 46.188 | - | - | - | - | - |
+| load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 | 45.57 | +5.58 |
+| 3.42157 | rise | left | no window | - | 46.188 | - | - | - | - | - | - | - |
+| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 | 45.1 | +13.73 |
+| 3.42157 | fall | left | no window | - | 46.188 | - | - | - | - | - | - | - |
+
+The restarted runs (row window_deep) are read from build/runs/tt/sky130_fd_sc_hd__dfrtp_1/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
 
 ![local slopes, sky130_fd_sc_hd__dfrtp_1](slopes_sky130_fd_sc_hd__dfrtp_1.png)
 
-Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line.
+Each point is the slope between a metastable run and the next one above it, placed at the deeper run. Where a side's points still climb or fall at the fit limit, its fit is not the loop's tau, and the window past the deepest run bends toward the model's line. A cross is the slope between two neighbouring restarted runs of one stage, at Delta T_equiv.
 
 ### dfrtp_1: slave
 
@@ -1205,8 +1219,8 @@ The slave's tau comes twice. The small-signal model of its loop in hold (CLK low
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 175.7 |
-| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 169.4 |
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 120.6 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 110.0 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1220,17 +1234,17 @@ MTBF = 1 / (f_D f_CK Delta T(tr)), where Delta T(tr) is the width of the window 
 | dynamic latch | foldscan_dlatchdyn | Delta T(tr) = TC2 - TC1 + A exp(-tr / tau), the mean of D rising and falling, never below TC2 - TC1 however long tr | section 5, equations 14 and 18 |
 | flop | sky130_fd_sc_hd__dfrtp_1 | MTBF = exp(T_high / tau_master + (T_low - t_S) / tau_slave) / (T0 f_CK f_D), T_high = T_low = 1 / (2 f_CK) | the master resolves while CLK is high and the slave while it is low, less the setup |
 
-Each cell is taken at up to three of its characterised loads (the first, middle and last), with the fits of its sweeps at each load. The flop's T0 and tau_master are the means over D rising and falling of its master's fits, and tau_slave is the slave loop's small-signal model at the same load. A load where a sweep or the slave's model failed has no curve. The paper's static latch (T0 = 3.9576 ns, tau = 0.18392 ns, section 5) and its dynamic latch (TC1 = 0.05722 ns, TC2 = 0.11655 ns, A = 0.59903 ns, tau = 0.15014 ns, section 4) are drawn in black as references for the shape of the curves.
+Each cell is taken at up to three of its characterised loads (the first, middle and last), with each side's fit inside its swept range and its window carried past its deepest run, as `foldscan mtbf` takes them. A clock whose tr falls short of a side's shortest swept tr has no point, and a load between the characterised ones takes ln Delta T + tr / tau against ln load, tau the hold loop model's. The flop's T0 and tau_master are the means over D rising and falling of its master's fits, and tau_slave is the slave loop's small-signal model at the same load. A load where a sweep or the slave's model failed has no curve. The paper's static latch (T0 = 3.9576 ns, tau = 0.18392 ns, section 5) and its dynamic latch (TC1 = 0.05722 ns, TC2 = 0.11655 ns, A = 0.59903 ns, tau = 0.15014 ns, section 4) are drawn in black as references for the shape of the curves.
 
 ![MTBF against clock frequency](mtbf.png)
 
 | latch and load | MTBF at 100 MHz [s] | MTBF at 200 MHz [s] |
 |---|---|---|
-| foldscan_dlatch, 0.5 fF | 5.69e+58 | 1.02e+23 |
-| foldscan_dlatch, 3.42157 fF | 9.34e+42 | 8.11e+15 |
-| foldscan_dlatch, 23.4143 fF | 7.66e+19 | 9.69e+04 |
-| sky130_fd_sc_hd__dlxtp_1, 0.5 fF | 6.43e+38 | 1.85e+14 |
-| sky130_fd_sc_hd__dlxtp_1, 23.4143 fF | 2.08e+37 | 2.59e+13 |
+| foldscan_dlatch, 0.5 fF | 1.79e+58 | 6.84e+22 |
+| foldscan_dlatch, 3.42157 fF | 7.22e+42 | 7.62e+15 |
+| foldscan_dlatch, 23.4143 fF | none: foldscan_dlatch: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF | none: foldscan_dlatch: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF |
+| sky130_fd_sc_hd__dlxtp_1, 0.5 fF | 1.55e+39 | 2e+14 |
+| sky130_fd_sc_hd__dlxtp_1, 23.4143 fF | none: sky130_fd_sc_hd__dlxtp_1: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF | none: sky130_fd_sc_hd__dlxtp_1: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF |
 | foldscan_dlatchdyn, 3.42157 fF | 0.000397 | 9.93e-05 |
 | sky130_fd_sc_hd__dfrtp_1, 3.42157 fF | 5.43e+80 | 5.63e+34 |
 | the paper's static latch | 1.71e+04 | 0.00534 |
@@ -1240,7 +1254,7 @@ The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flo
 
 ## Liberty (tt)
 
-From build/lib/tt/liberty.json, written at git commit e863813, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
+From build/lib/tt/liberty.json, written at git commit f2c7e60, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
 
 | library | cells |
 |---|---|
@@ -1253,23 +1267,19 @@ Wall time of each characterisation job in seconds, beside the study's time for t
 
 | cell | nldm/A | nldm/D | nldm/GATE | power | constraint/hold/fall | constraint/hold/rise | constraint/pulse | constraint/setup/fall | constraint/setup/rise | Liberty total | study |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 25.1 | - | - | 7.5 | - | - | - | - | - | 32.7 | 78.6 |
-| foldscan_schmittloop | 10.8 | - | - | 7.7 | - | - | - | - | - | 18.5 | 86.8 |
-| foldscan_schmittadj | 25.3 | - | - | 8.0 | - | - | - | - | - | 33.4 | 78.4 |
-| foldscan_dlatch | - | 16.3 | 30.5 | 31.5 | 21.2 | 19.2 | 19.9 | 16.4 | 17.3 | 172.3 | 608.3 |
-| foldscan_dlatchdyn | - | 13.9 | 32.1 | 25.1 | 12.3 | 12.6 | 10.5 | 11.5 | 13.7 | 131.6 | 69.5 |
-| sky130_fd_sc_hd__dlxtp_1 | - | 19.0 | 40.8 | 70.0 | 32.4 | 28.0 | 31.6 | 27.7 | 23.6 | 273.4 | 407.3 |
-| total |  |  |  |  |  |  |  |  |  | 661.8 | 1328.8 |
+| foldscan_schmitt6 | 22.3 | - | - | 6.4 | - | - | - | - | - | 28.7 | 64.0 |
+| foldscan_schmittloop | 9.8 | - | - | 7.2 | - | - | - | - | - | 16.9 | 68.4 |
+| foldscan_schmittadj | 24.4 | - | - | 8.7 | - | - | - | - | - | 33.1 | 67.7 |
+| foldscan_dlatch | - | 15.0 | 24.9 | 30.6 | 20.6 | 18.5 | 17.8 | 14.6 | 17.1 | 159.1 | 507.7 |
+| foldscan_dlatchdyn | - | 12.7 | 29.4 | 21.0 | 11.0 | 12.1 | 10.4 | 12.1 | 13.1 | 121.7 | 61.2 |
+| sky130_fd_sc_hd__dlxtp_1 | - | 18.1 | 36.0 | 60.4 | 27.5 | 26.8 | 33.1 | 22.1 | 22.9 | 247.1 | 292.7 |
+| total |  |  |  |  |  |  |  |  |  | 606.7 | 1061.6 |
 
-The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 115.9 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
+The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 109.0 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
 
 ### Delay and transition tables
 
 Each map is one table of one arc over its slew and load grid. A grid cell's colour is our own run at its midpoint against the table's bilinear interpolation there, as a share of the allowance, the larger of 5 % of the run and 2 ps. These midpoints are the last pass's: where a midpoint missed by more than 0.5 of the allowance, the midpoints of its two intervals were added to the axes and the grid run again, for at most 3 passes.
-
-Signoff's foldscan report read another foldscan_tt_025C_1v80.lib than build/lib/tt/foldscan_tt_025C_1v80.lib (the SHA-256 differs), so its points may not lie on these tables.
-
-Signoff's kitcells report read another foldscan_kit_tt_025C_1v80.lib than build/lib/tt/foldscan_kit_tt_025C_1v80.lib (the SHA-256 differs), so its points may not lie on these tables.
 
 The marks are signoff's independent re-simulation of the written Liberty at a few points, circles at grid points and diamonds between them, each labelled with the table's error against signoff's ngspice run as a share of the same allowance; where signoff's first and last crossings differ, the one further from the table counts.
 
@@ -1434,4 +1444,23 @@ Its notes:
 - foldscan: compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy
 - kitcells: not simulated, as the lib lacks them (the check liberty fails on that): sky130_fd_sc_hd__dfrtp_1/tt
 - kitcells: compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy
+
+## Synchroniser
+
+`make synth` maps synth/sync2.v onto 4 foldscan_dlatch (build/synth/sync2.stat).
+
+Each path's delay runs from its launching latch's clock pin to the endpoint, at a period of 1 ns (`make paths`, build/sta/paths/paths.json):
+
+| endpoint | edge | launched by | OpenSTA [ps] | ngspice [ps] | error [%] |
+|---|---|---|---|---|---|
+| stage1_slave_latch/D | rise | stage1_master_latch | 101.00 | 96.37 | +4.81 |
+| stage1_slave_latch/D | fall | stage1_master_latch | 75.00 | 70.62 | +6.21 |
+| stage2_master_latch/D | rise | stage1_slave_latch | 101.00 | 109.01 | -7.34 |
+| stage2_master_latch/D | fall | stage1_slave_latch | 75.00 | 81.87 | -8.40 |
+| stage2_slave_latch/D | rise | stage2_master_latch | 101.00 | 108.93 | -7.28 |
+| stage2_slave_latch/D | fall | stage2_master_latch | 75.00 | 81.81 | -8.33 |
+| Q | rise | stage2_slave_latch | 104.60 | 117.25 | -10.79 |
+| Q | fall | stage2_slave_latch | 78.24 | 89.78 | -12.85 |
+
+The worst error is 12.9 %. The paths from the input port D have no cell delay and are not compared.
 
