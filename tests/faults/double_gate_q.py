@@ -1,9 +1,4 @@
-"""Deliberate test bug: GATE to Q doubled in a written Liberty
-
-It doubles every cell_rise and cell_fall value of foldscan_dlatch's rising_edge arc from
-GATE, in the Liberty files named on the command line, so that the timed paths' check can be
-shown to catch it.
-"""
+"""Deliberate test bug: GATE to Q doubled in a written Liberty"""
 
 import re
 import sys
@@ -11,6 +6,8 @@ from pathlib import Path
 
 
 def doubled(text, cell="foldscan_dlatch"):
+    """The Liberty text with every cell_rise and cell_fall value of the cell's rising_edge arc from
+    GATE doubled, so that the timed paths' check can be shown to catch it."""
     lines, inside_cell, arc, table, changed = text.splitlines(keepends=True), False, False, False, 0
     for k, line in enumerate(lines):
         if re.match(r'\s*cell \("', line):
