@@ -59,9 +59,10 @@ rows judge (see Sign-off benches).
 
 `signoff run` on `signoff/foldscan.toml` and `signoff/kitcells.toml` ends in SIGNOFF
 OPEN or SIGNOFF PASS; only **SIGNOFF PASS** is signed off. Every item that fails stands
-on `signoff/pending` by name, and so does every part of the plan not built yet (the
-synchroniser's ngspice run, the playback, other corners and kits, dfrtp_1's Liberty). `.ci/run`
-prints that list; it is not a release while the list holds a row.
+on `signoff/pending` by name, and so does every part of the plan not built yet (row
+sta_paths and the chain MTBF of the synchroniser, the playback, other corners and kits,
+dfrtp_1's Liberty). `.ci/run` prints that list; it is not a release while the list holds a
+row.
 
 ## Tools the project needs
 
