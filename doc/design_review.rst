@@ -300,11 +300,15 @@ bound, and low is cost or clarity.
        reaches the next D at 2.582 ns, so 10 % of it is 258 ps against an 82 ps arc, and
        a doubled GATE to Q reads 3.2 %.
      - high
-     - sta_paths compares path delays, the endpoint's arrival less the launching clock
-       pin's 50 % crossing, with the SDC's clocks, loads and D timing in the ngspice
-       deck. Not built.
-     - ``plan:sta:sync2`` on ``signoff/pending``.
-     - open
+     - ``make paths`` (``foldscan/paths.py``) compares path delays, the endpoint's arrival
+       less the launching clock pin's 50 % crossing, in OpenSTA and in one ngspice run with
+       the SDC's clocks, loads and D timing. A doubled GATE to Q moves its figure from
+       12.85 % to 112 %. The figure itself misses the 10 % bound (B10), so it is not a
+       signoff row yet.
+     - ``tests/unit/test_paths.py``, ``tests/integration/test_paths.py``
+       (``tests/faults/double_gate_q.py`` on a copy of the sample); ``plan:sta:sync2`` on
+       ``signoff/pending``.
+     - fixed in the measure; the row is open
    * - DR18
      - The anchored extrapolation ignores the slow pole behind it. At 23.4 fF one side's
        slope stays at 37.8 ps to the deepest run, and a straight extrapolation with the
@@ -733,6 +737,22 @@ bound, and low is cost or clarity.
      - ``tests/unit/test_restart.py``, ``tests/integration/test_restart.py``; row
        window_deep_dlxtp_1; ``window:sky130_fd_sc_hd__dfrtp_1:tt`` on ``signoff/pending``.
      - fixed in the restart; the kick itself is open
+   * - B10
+     - GATE to Q depends on what drives D. In the mapped synchroniser at 1 GHz the first
+       latch, whose D comes from an ideal source, opens in 96.4 ps (Q rising) and 70.6 ps
+       (falling), while each latch whose D another latch drives takes 109 and 82 ps, and
+       117 and 90 ps into Q's 1.5 fF. As such a latch opens, its storage node shares charge
+       with D, which dips 0.26 V. OpenSTA's 101 and 75 ps, from the table characterised
+       with D on an ideal source, lie 4.8 % over to 12.9 % under.
+     - high
+     - None yet. NLDM holds no dependence on the D pin's driver, and signoff's arcs check
+       runs the arc with D on an ideal source as the characterisation does, so a table taken
+       with a latch on D would fail that check. A buffered D, as the kit's latches have,
+       would remove the charge sharing; foldscan_dlatch keeps the paper's input
+       transmission gate.
+     - ``make paths`` in CI's libcheck stage (printed, not judged); ``plan:sta:sync2`` on
+       ``signoff/pending``.
+     - open
 
 Runs quoted
 -----------
