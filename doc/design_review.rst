@@ -810,3 +810,5 @@ with t_h 6 tau before the escape come from ``python -m foldscan.latch.deep`` on 
 416713c against ``python -m foldscan study`` of commit 02fc78c; B9's kick and its
 settings were measured by single restarts of dfrtp_1's stage-two state, once and again
 after 50 ps, and by ``python -m foldscan.latch.restart`` with each setting changed alone.
+The figures of DR17 and B10 come from ``make paths`` on the Liberty of ``make study`` at
+commit 2311640, and the 0.26 V dip from that run's raw file.
