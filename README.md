@@ -31,24 +31,20 @@ within its characterised range:
 `.ci/run` must end within 60 minutes on 2 cores, and 45 minutes is the working limit, so
 that a slower machine still lands. Each stage is held to the limit below, and a new part
 of the flow joins the stage that runs it only while that stage stays within its limit.
-The measured times come from `.ci/run` on a fresh clone of commit 1074cc1 with an empty
-HOME under `taskset -c 0,1`, 39.8 minutes in all. The kitcells stage grew by row
-window_deep's restarted runs, which share the two cores with signoff's own checks there,
-and the tests by the integration tests of the restart and the saddle; the reserve went to
-both, so the next part of the flow must first make room in a stage.
+The measured times come from `.ci/run` on a fresh clone of commit cb0535a with an empty
+HOME under `taskset -c 0,1`, 41.0 minutes in all. The study stage is 24 s under its limit
+and has no room for more sweeps, so the next part of the flow that simulates there must
+first make room in it.
 
 | stage | what runs | measured [s] | limit [s] |
 |---|---|---|---|
-| install | apt packages, the venv | 68 | 120 |
-| tests | `make test` | 291 | 330 |
-| study | `make study`: the study, the Liberty and the report | 1144 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth` and `make sta` | 1 | 30 |
-| signoff | `signoff run signoff/foldscan.toml` | 462 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs | 423 | 470 |
-| total | | 2389 | 2700 |
-
-`make synth` and `make sta` joined the libcheck stage after that run. Together they took
-0.5 s when run on their own, outside `.ci/run`.
+| install | apt packages, the venv | 71 | 120 |
+| tests | `make test` | 280 | 330 |
+| study | `make study`: the study, the Liberty and the report | 1176 | 1200 |
+| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make sta` and `make paths` | 7 | 30 |
+| signoff | `signoff run signoff/foldscan.toml` | 509 | 550 |
+| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs | 419 | 470 |
+| total | | 2462 | 2700 |
 
 The times vary between runs on the same machine, by up to 1.7 times between hours of the
 same day: the Liberty job, unchanged, took 182 s, 313 s and 289 s in three runs. Under signoff, every
