@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 LIB ?= build/lib/tt/foldscan_tt_025C_1v80.lib
 
-.PHONY: study liberty libcheck report test signoff synth sta paths
+.PHONY: study liberty libcheck report test signoff synth synth-kit map sta paths
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -38,14 +38,21 @@ signoff: $(PY)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/foldscan.toml
 
 # Map the synchroniser with Yosys and check the result
-# Yosys scripts take no variables, so LIB is written into a copy of the script.
+# Yosys scripts take no variables, so LIB and the output's name are written into a copy of the script.
 synth:
+	$(MAKE) -s map NAME=sync2 LIB=$(LIB) CELL=foldscan_dlatch
+
+# The same synchroniser on the kit's latch, from the kit cells' Liberty
+synth-kit:
+	$(MAKE) -s map NAME=sync2_kit LIB=build/lib/tt/foldscan_kit_tt_025C_1v80.lib CELL=sky130_fd_sc_hd__dlxtp_1
+
+map:
 	mkdir -p build/synth
-	rm -f build/synth/sync2.log build/synth/sync2.stat build/synth/sync2.v
-	sed 's|build/lib/tt/foldscan_tt_025C_1v80.lib|$(LIB)|g' synth/sync2.ys > build/synth/sync2.ys
-	yosys -q -l build/synth/sync2.log -s build/synth/sync2.ys || { tail -n 20 build/synth/sync2.log; exit 1; }
-	cat build/synth/sync2.stat
-	$(PYTHON) synth/check.py build/synth
+	rm -f build/synth/$(NAME).log build/synth/$(NAME).stat build/synth/$(NAME).v
+	sed 's|build/lib/tt/foldscan_tt_025C_1v80.lib|$(LIB)|g; s|build/synth/sync2\.|build/synth/$(NAME).|g' synth/sync2.ys > build/synth/$(NAME).ys
+	yosys -q -l build/synth/$(NAME).log -s build/synth/$(NAME).ys || { tail -n 20 build/synth/$(NAME).log; exit 1; }
+	cat build/synth/$(NAME).stat
+	$(PYTHON) synth/check.py build/synth $(NAME) $(CELL)
 
 # Time the mapped synchroniser with OpenSTA
 sta:
@@ -53,6 +60,7 @@ sta:
 	rm -f build/sta/sync2_*
 	sta -no_init -no_splash -exit sta/sync2.tcl
 
-# Compare the timed paths with one ngspice run of the mapped netlist
+# Compare the timed paths with one ngspice run of the mapped netlist, on each latch
 paths: $(PY)
 	$(PY) -m foldscan.paths
+	$(PY) -m foldscan.paths --cell sky130_fd_sc_hd__dlxtp_1 --netlist build/synth/sync2_kit.v

@@ -303,8 +303,9 @@ bound, and low is cost or clarity.
      - ``make paths`` (``foldscan/paths.py``) compares path delays, the endpoint's arrival
        less the launching clock pin's 50 % crossing, in OpenSTA and in one ngspice run with
        the SDC's clocks, loads and D timing. A doubled GATE to Q moves its figure from
-       12.85 % to 112 %. The figure itself misses the 10 % bound (B10), so it is not a
-       signoff row yet.
+       12.85 % to 112 %. On foldscan_dlatch the figure misses the 10 % bound (B10), so it
+       is a signoff row only for the synchroniser on dlxtp_1 (0.95 %), whose doubled GATE to
+       Q is a [[fault]] of ``signoff/kitcells.toml``.
      - ``tests/unit/test_paths.py``, ``tests/integration/test_paths.py``
        (``tests/faults/double_gate_q.py`` on a copy of the sample); ``plan:sta:sync2`` on
        ``signoff/pending``.
@@ -749,10 +750,12 @@ bound, and low is cost or clarity.
        runs the arc with D on an ideal source as the characterisation does, so a table taken
        with a latch on D would fail that check. A buffered D, as the kit's latches have,
        would remove the charge sharing; foldscan_dlatch keeps the paper's input
-       transmission gate.
-     - ``make paths`` in CI's libcheck stage (printed, not judged); ``plan:sta:sync2`` on
-       ``signoff/pending``.
-     - open
+       transmission gate. The same synchroniser on the kit's dlxtp_1, whose D is buffered,
+       agrees within 0.95 % on every path, and row sta_paths_sync2kit judges it.
+     - ``make paths`` in CI's libcheck stage (printed, not judged for foldscan_dlatch); row
+       sta_paths_sync2kit of ``signoff/kitcells.toml`` with its fault double_gate_q;
+       ``plan:sta:sync2`` on ``signoff/pending``.
+     - open for foldscan_dlatch
 
 Runs quoted
 -----------
@@ -811,4 +814,5 @@ with t_h 6 tau before the escape come from ``python -m foldscan.latch.deep`` on 
 settings were measured by single restarts of dfrtp_1's stage-two state, once and again
 after 50 ps, and by ``python -m foldscan.latch.restart`` with each setting changed alone.
 The figures of DR17 and B10 come from ``make paths`` on the Liberty of ``make study`` at
-commit 2311640, and the 0.26 V dip from that run's raw file.
+commit 2311640 (dlxtp_1's with the code of the commit that added ``make synth-kit``), and
+the 0.26 V dip from that run's raw file.

@@ -176,10 +176,11 @@ def simulate(setup, instances, loads, period, clock_ramp, data_ramp, settings, f
     return {net: (data_["time"], data_[f"v({net})"]) for net in nets}
 
 
-def spice_delays(waves, instances, cell, vdd, share=0.5):
+def spice_delays(waves, instances, cell, vdd, share=0.5, after=0.0):
     """{(instance, edge): delay} from each latch's opening clock edge to its output's crossing, both
-    at share of vdd; an output edge with no opening edge before it, or a latch whose output
-    moves other than once each way, is an error."""
+    at share of vdd, of the crossings after `after` (the cycles before it set every latch's
+    state); an output edge with no opening edge before it, or a latch whose output moves other
+    than once each way, is an error."""
     opening_rises = cell.closing == "fall"
     found = {}
     for instance in instances:
@@ -188,6 +189,7 @@ def spice_delays(waves, instances, cell, vdd, share=0.5):
         opening = edges[rising == opening_rises]
         t, out = waves[instance.pins[cell.output].lower()]
         times, up = crossings(t, out, share * vdd)
+        times, up = times[times > after], up[times > after]
         if sorted(up.tolist()) != [False, True]:
             raise MeasureError(f"{instance.name}'s output crosses {share:.0%} of VDD {len(times)} times, not once "
                                "each way")
@@ -221,7 +223,7 @@ def worst(rows):
     return max(abs(row["pct"]) for row in rows)
 
 
-def timed_paths(period, folder, root=None):
+def timed_paths(period, folder, root=None, netlist=NETLIST):
     """Run OpenSTA on the mapped netlist at period (s), from the project folder root (default: the
     working folder); [TimedPath] and the port-launched paths."""
     if shutil.which("sta") is None:
@@ -229,7 +231,8 @@ def timed_paths(period, folder, root=None):
     folder.mkdir(parents=True, exist_ok=True)
     out = (folder / "paths.txt").resolve()
     script = folder / "paths_run.tcl"
-    script.write_text(f"set period {period / SDC_UNIT['time']!r}\nset out {{{out}}}\nsource sta/paths.tcl\nexit\n")
+    script.write_text(f"set period {period / SDC_UNIT['time']!r}\nset netlist {{{Path(netlist).as_posix()}}}\n"
+                      f"set out {{{out}}}\nsource sta/paths.tcl\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", str(script.resolve())], capture_output=True, text=True,
                           timeout=300, cwd=root)
     said = done.stdout + done.stderr
@@ -239,17 +242,19 @@ def timed_paths(period, folder, root=None):
     return read_sta(out.read_text())
 
 
-def run(setup, config, period, folder):
+def run(setup, config, period, folder, netlist=NETLIST):
     """sta_paths at one period: OpenSTA's path delays against one ngspice run of the mapped netlist."""
     settings = config["paths"]
-    _, instances = read_netlist(NETLIST.read_text())
+    _, instances = read_netlist(Path(netlist).read_text())
     clock_ramp, data_ramp, loads = read_sdc(SDC.read_text())
     waveform = kit.liberty_header(setup.corner)["driver_waveform"]
     ramps = [arcs.ramp_time(value / SDC_UNIT["time"], waveform) * SDC_UNIT["time"] for value in (clock_ramp, data_ramp)]
-    timed, from_ports = timed_paths(period, folder / "sta")
+    timed, from_ports = timed_paths(period, folder / "sta", netlist=netlist)
     waves = simulate(setup, instances, loads, period, *ramps, settings, folder / "spice")
-    rows = compare(timed, spice_delays(waves, instances, setup.cell, setup.corner.vdd))
-    return {"period": period, "paths": rows, "from_ports": from_ports, "worst": worst(rows)}
+    settled = (settings["data_cycles"][0] + 0.25) * period  # D's first edge: the latches' power-up state is gone
+    rows = compare(timed, spice_delays(waves, instances, setup.cell, setup.corner.vdd, after=settled))
+    return {"cell": setup.cell.name, "netlist": Path(netlist).as_posix(), "period": period, "paths": rows,
+            "from_ports": from_ports, "worst": worst(rows)}
 
 
 def main(argv=None):
@@ -257,16 +262,19 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="sync2's timed paths, OpenSTA against ngspice")
     parser.add_argument("--period", type=float, default=1e-9)
+    parser.add_argument("--cell", default=None, help="the latch the netlist is mapped onto (default: study.toml [paths])")
+    parser.add_argument("--netlist", default=str(NETLIST), help="the mapped netlist")
     parser.add_argument("--build", default="build")
     parser.add_argument("--bench", action="store_true", help="run under signoff, on its header and netlist")
     args = parser.parse_args(argv)
     config = study_settings()
-    cell = cells.cell(config["paths"]["cell"])
+    cell = cells.cell(args.cell or config["paths"]["cell"])
     setup = ngspice.signoff_setup(cell, os.environ) if args.bench else \
         ngspice.own_setup(cell, kit.corner(config["corner"]), args.build)
-    folder = setup.folder("paths") if args.bench else Path(args.build) / "sta" / "paths"
+    name = Path(args.netlist).stem
+    folder = setup.folder("paths") if args.bench else Path(args.build) / "sta" / f"paths_{name}"
     try:
-        found = run(setup, config, args.period, folder)
+        found = run(setup, config, args.period, folder, args.netlist)
     except (MeasureError, ngspice.NgspiceError, OSError) as error:
         print(f"foldscan paths: {type(error).__name__}: {error}", file=sys.stderr)
         print("sta_paths = inf")

@@ -1,10 +1,10 @@
 # Each timed path of sync2, one endpoint and edge at a time
 
-# the caller sets period (ns) and out (a file) before sourcing this
+# the caller sets period (ns), netlist and out (a file) before sourcing this
 foreach lib [lsort [glob -nocomplain build/lib/*/*.lib]] {
   read_liberty $lib
 }
-read_verilog build/synth/sync2.v
+read_verilog $netlist
 link_design sync2
 read_sdc sta/sync2.sdc
 

@@ -4,7 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-CELL = "foldscan_dlatch"
 COUNT = 4
 
 
@@ -24,15 +23,15 @@ def netlist_cells(text):
     return re.findall(r"^\s*\\?([^\s(]+)\s+\\?[^\s(]+\s*\(\s*$", module.group(0), re.MULTILINE)
 
 
-def main(folder):
+def main(folder, name="sync2", cell="foldscan_dlatch"):
     folder = Path(folder)
     problems = []
 
     # read what Yosys wrote
     try:
-        log = (folder / "sync2.log").read_text()
-        stat = (folder / "sync2.stat").read_text()
-        netlist = (folder / "sync2.v").read_text()
+        log = (folder / f"{name}.log").read_text()
+        stat = (folder / f"{name}.stat").read_text()
+        netlist = (folder / f"{name}.v").read_text()
     except OSError as error:
         print(f"synth check: {error}")
         return 1
@@ -45,10 +44,10 @@ def main(folder):
     # count the cells in stat
     cells = stat_cells(stat)
     print(f"synth check: stat lists {cells or 'no cells'}")
-    if cells.get(CELL) != COUNT:
-        problems.append(f"stat: {cells.get(CELL, 0)} {CELL}, not {COUNT}")
+    if cells.get(cell) != COUNT:
+        problems.append(f"stat: {cells.get(cell, 0)} {cell}, not {COUNT}")
     for name in cells:
-        if name != CELL:
+        if name != cell:
             problems.append(f"stat: {cells[name]} {name}")
 
     # count the cells in the netlist
@@ -57,16 +56,16 @@ def main(folder):
         problems.append("netlist: no module sync2")
     else:
         print(f"synth check: the netlist instantiates {len(instances)} cells")
-        if instances.count(CELL) != COUNT:
-            problems.append(f"netlist: {instances.count(CELL)} {CELL}, not {COUNT}")
-        for name in sorted(set(instances) - {CELL}):
+        if instances.count(cell) != COUNT:
+            problems.append(f"netlist: {instances.count(cell)} {cell}, not {COUNT}")
+        for name in sorted(set(instances) - {cell}):
             problems.append(f"netlist: {instances.count(name)} {name}")
 
     for problem in problems:
         print(f"synth check: {problem}")
-    print("synth check: " + ("FAILED" if problems else f"{COUNT} {CELL} and no other cell"))
+    print("synth check: " + ("FAILED" if problems else f"{COUNT} {cell} and no other cell"))
     return 1 if problems else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/synth"))
+    sys.exit(main(*(sys.argv[1:] or ["build/synth"])))

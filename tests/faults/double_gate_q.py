@@ -33,9 +33,13 @@ def doubled(text, cell="foldscan_dlatch"):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or sorted(str(p) for p in Path("build/lib").glob("*/*.lib")):
+    arguments = sys.argv[1:]
+    cell = "foldscan_dlatch"
+    if arguments[:1] == ["--cell"]:
+        cell, arguments = arguments[1], arguments[2:]
+    for name in arguments or sorted(str(p) for p in Path("build/lib").glob("*/*.lib")):
         path = Path(name)
         text = path.read_text()
-        if 'cell ("foldscan_dlatch")' in text:
-            path.write_text(doubled(text))
-            print(f"double_gate_q: {path} changed")
+        if f'cell ("{cell}")' in text:
+            path.write_text(doubled(text, cell))
+            print(f"double_gate_q: {cell} in {path} changed")

@@ -175,11 +175,16 @@ def test_the_report_section_by_hand(tmp_path):
     from foldscan.report.sync import sync_section
 
     assert "No mapped netlist" in "\n".join(sync_section(tmp_path))
-    (tmp_path / "sta" / "paths").mkdir(parents=True)
+    (tmp_path / "synth").mkdir()
+    (tmp_path / "synth" / "sync2_kit.stat").write_text("        4 cells\n        4   sky130_fd_sc_hd__dlxtp_1\n")
+    (tmp_path / "sta" / "paths_sync2").mkdir(parents=True)
     row = {"endpoint": "Q", "edge": "fall", "start": "stage2_slave_latch", "sta": 78.24e-12, "spice": 89.78e-12,
            "pct": -12.853}
-    (tmp_path / "sta" / "paths" / "paths.json").write_text(json.dumps({"period": 1e-9, "paths": [row],
-                                                                        "from_ports": [], "worst": 12.853}))
+    (tmp_path / "sta" / "paths_sync2" / "paths.json").write_text(json.dumps(
+        {"cell": "foldscan_dlatch", "netlist": "build/synth/sync2.v", "period": 1e-9, "paths": [row],
+         "from_ports": [], "worst": 12.853}))
     text = "\n".join(sync_section(tmp_path))
+    assert "build/synth/sync2_kit.v holds 4 sky130_fd_sc_hd__dlxtp_1" in text
+    assert "build/synth/sync2.v on foldscan_dlatch" in text
     assert "| Q | fall | stage2_slave_latch | 78.24 | 89.78 | -12.85 |" in text
     assert "The worst error is 12.9 %" in text

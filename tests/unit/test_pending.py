@@ -8,7 +8,7 @@ from foldscan import pending
 @pytest.mark.parametrize("key", [
     "foldscan:spec:vm_spread_schmitt6", "foldscan:spec:tau_expac_schmittloop_10f", "foldscan:spec:tau_expdc",
     "foldscan:spec:tr_predict_dlatch", "foldscan:spec:load_predict_dlatch", "kitcells:reference", "kitcells:reference:dlxtp_1", "kitcells:arcs:x",
-    "kitcells:spec:window_deep_dlxtp_1",
+    "kitcells:spec:window_deep_dlxtp_1", "foldscan:spec:window_unseen_dlatch", "kitcells:spec:sta_paths_sync2kit",
     "points:tau_expac_2f:foldscan_schmitt6/0.7015", "points:vm_inversion:foldscan_schmittadj/1.044"])
 def test_accuracy_gates_are_found(key):
     assert pending.accuracy_rows(pending.rows(f"{key}  measured 6 % over the bound\n"))
@@ -17,7 +17,7 @@ def test_accuracy_gates_are_found(key):
 @pytest.mark.parametrize("key", [
     "foldscan:spec:cint_known_schmittloop", "plan:spec:vm_spread", "review:3:vm_spread_per_method",
     "foldscan:spec:map_repel_schmitt6", "foldscan:spec:vm_sprea", "foldscan:liberty:foldscan_dlatch/tt/present",
-    "window:foldscan_dlatch:tt",
+    "window:foldscan_dlatch:tt", "plan:sta:sync2",
     "points:map_repel:foldscan_schmitt6/0.7"])
 def test_other_rows_are_not_gates(key):
     assert not pending.accuracy_rows(pending.rows(f"{key}  not built yet here\n"))

@@ -443,8 +443,10 @@ inverter, and you must drive CLK_N as the complement of CLK.
 
 You map and time it after `make study` (or with any written library in `build/lib/`):
 
-    make synth    # Yosys maps synth/sync2.v onto foldscan_dlatch -> build/synth/sync2.v
-    make sta      # OpenSTA times build/synth/sync2.v at 5 ns and 1 ns -> build/sta/
+    make synth      # Yosys maps synth/sync2.v onto foldscan_dlatch -> build/synth/sync2.v
+    make synth-kit  # the same onto the kit's dlxtp_1 -> build/synth/sync2_kit.v
+    make sta        # OpenSTA times build/synth/sync2.v at 5 ns and 1 ns -> build/sta/
+    make paths      # both netlists' paths in OpenSTA and ngspice -> build/sta/paths_*/
     make synth LIB=path/to/library.lib
 
 The latches are instances of Yosys's own `$_DLATCH_P_` cell, read with `read_verilog
@@ -497,7 +499,14 @@ charge with D, which dips 0.26 V, and the latch's own GATE to Q takes 109 ps (ri
 82 ps (fall) in place of 96 and 71 ps. The GATE to Q table is characterised with D on an
 ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The 10 %
 bound for whole timed paths is therefore missed, and row sta_paths is not a signoff row
-yet (`plan:sta:sync2` on `signoff/pending`). Because each delay counts from the launching
+for foldscan_dlatch (`plan:sta:sync2` on `signoff/pending`).
+
+The kit's dlxtp_1 buffers its D, and the same synchroniser mapped onto it
+(`make synth-kit`) agrees within 0.95 % on every path: GATE to Q 207.5 ps (rise) and 166.3 ps
+(fall) in OpenSTA against 205.6 to 206.1 ps and 164.8 ps in ngspice, and 208.9 and 167.1 ps
+into Q's load against 209.2 and 167.5 ps. Row sta_paths_sync2kit of
+`signoff/kitcells.toml` holds it within 10 % (bench sync2kitpaths, on the kit's netlist), and
+its fault `double_gate_q` doubles dlxtp_1's GATE to Q in the copy's written Liberty. Because each delay counts from the launching
 clock pin, a doubled GATE to Q reads as double: `tests/faults/double_gate_q.py` on a copy of
 the sample Liberty moves the worst error from 12.85 % to 112 %
 (`tests/integration/test_paths.py`).
