@@ -247,7 +247,7 @@ def run(setup, config, period, folder, netlist=NETLIST):
     settings = config["paths"]
     _, instances = read_netlist(Path(netlist).read_text())
     clock_ramp, data_ramp, loads = read_sdc(SDC.read_text())
-    waveform = kit.liberty_header(setup.corner)["driver_waveform"]
+    waveform = kit.liberty_header(kit.corner(setup.corner.name))["driver_waveform"]  # a bench corner names no Liberty
     ramps = [arcs.ramp_time(value / SDC_UNIT["time"], waveform) * SDC_UNIT["time"] for value in (clock_ramp, data_ramp)]
     timed, from_ports = timed_paths(period, folder / "sta", netlist=netlist)
     waves = simulate(setup, instances, loads, period, *ramps, settings, folder / "spice")
