@@ -41,10 +41,16 @@ first make room in it.
 | install | apt packages, the venv | 71 | 120 |
 | tests | `make test` | 280 | 330 |
 | study | `make study`: the study, the Liberty and the report | 1176 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make sta` and `make paths` | 7 | 30 |
+| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make synth-kit`, `make sta` and `make paths` | 7 | 30 |
 | signoff | `signoff run signoff/foldscan.toml` | 509 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs | 419 | 470 |
+| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs and the synchroniser's paths | 419 | 470 |
 | total | | 2462 | 2700 |
+
+`make synth-kit`, the second `make paths` run and row sta_paths_sync2kit with its fault joined
+after that run. On their own they took under 1 s, 13 s, and 13 s for the bench plus 36 s for
+the fault on 2 cores. A second run of the flow before them, on 4e46bcc, took 1271 s in the
+study stage, 71 s over its limit, while short jobs ran on the machine's other cores; the
+study's time varies most between runs.
 
 The times vary between runs on the same machine, by up to 1.7 times between hours of the
 same day: the Liberty job, unchanged, took 182 s, 313 s and 289 s in three runs. Under signoff, every
