@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan report --out reports/tt`, git commit 52be7b3 with uncommitted changes, 2026-12-21 00:28 UTC.
+Run: `python -m foldscan report --out reports/tt`, git commit 675ea4f, 2026-12-21 01:55 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -1447,9 +1447,11 @@ Its notes:
 
 ## Synchroniser
 
-`make synth` maps synth/sync2.v onto 4 foldscan_dlatch (build/synth/sync2.stat).
+build/synth/sync2.v holds 4 foldscan_dlatch (build/synth/sync2.stat).
 
-Each path's delay runs from its launching latch's clock pin to the endpoint, at a period of 1 ns (`make paths`, build/sta/paths/paths.json):
+build/synth/sync2_kit.v holds 4 sky130_fd_sc_hd__dlxtp_1 (build/synth/sync2_kit.stat).
+
+build/synth/sync2.v on foldscan_dlatch: each path's delay runs from its launching latch's clock pin to the endpoint, at a period of 1 ns (`make paths`, build/sta/paths_sync2/paths.json):
 
 | endpoint | edge | launched by | OpenSTA [ps] | ngspice [ps] | error [%] |
 |---|---|---|---|---|---|
@@ -1463,4 +1465,19 @@ Each path's delay runs from its launching latch's clock pin to the endpoint, at 
 | Q | fall | stage2_slave_latch | 78.24 | 89.78 | -12.85 |
 
 The worst error is 12.9 %. The paths from the input port D have no cell delay and are not compared.
+
+build/synth/sync2_kit.v on sky130_fd_sc_hd__dlxtp_1: each path's delay runs from its launching latch's clock pin to the endpoint, at a period of 1 ns (`make paths`, build/sta/paths_sync2_kit/paths.json):
+
+| endpoint | edge | launched by | OpenSTA [ps] | ngspice [ps] | error [%] |
+|---|---|---|---|---|---|
+| stage1_slave_latch/D | rise | stage1_master_latch | 207.50 | 205.55 | +0.95 |
+| stage1_slave_latch/D | fall | stage1_master_latch | 166.30 | 164.76 | +0.94 |
+| stage2_master_latch/D | rise | stage1_slave_latch | 207.50 | 206.05 | +0.70 |
+| stage2_master_latch/D | fall | stage1_slave_latch | 166.30 | 164.75 | +0.94 |
+| stage2_slave_latch/D | rise | stage2_master_latch | 207.50 | 206.06 | +0.70 |
+| stage2_slave_latch/D | fall | stage2_master_latch | 166.30 | 164.75 | +0.94 |
+| Q | rise | stage2_slave_latch | 208.90 | 209.20 | -0.14 |
+| Q | fall | stage2_slave_latch | 167.10 | 167.54 | -0.26 |
+
+The worst error is 0.95 %. The paths from the input port D have no cell delay and are not compared.
 
