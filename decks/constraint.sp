@@ -1,4 +1,4 @@
-* foldscan constraint: {{ cell.name }} at {{ corner.name }}, {{ kind }}, load {{ load }}.
+* foldscan constraint: {{ cell.name }} at {{ corner.name }}, {{ kind }}, load {{ load if not fixture else 'a kit cell' }}.
 * Each search moves one number, skew (setup, hold) or the GATE pulse width (pulse), between
 * the ends of its window. It first runs at far, where the cell works by a wide margin, then
 * bisects a fixed number of steps; each run is judged here and only the numbers are printed.
@@ -34,9 +34,22 @@ Vfall mid 0 pwl(0 0 1 0)
 Vgate clk 0 pwl(0 {{ corner.vdd }} 1 {{ corner.vdd }})
 {% endif %}
 Vdata in 0 pwl(0 0 1 0)
+{% if fixture %}
+{{ fixture }}
+{% else %}
 Cl out 0 {{ load }}
+{% endif %}
 .save v(out) v(in) v(clk)
 {{ instance }}
+{% macro merge(moved, fixed) %}
+* two sources' edge points a rounding error apart stall the time step, so they are merged
+{% for a in moved %}
+{% for b in fixed %}
+let gap = {{ a }} - {{ b }}
+let {{ a }} = {{ a }} - gap * (abs(gap) lt 1e-15)
+{% endfor %}
+{% endfor %}
+{% endmacro %}
 {% macro larger(a, b) %}(({{ a }}) + ({{ b }}) + abs(({{ a }}) - ({{ b }}))) / 2{% endmacro %}
 {% macro prepare_sources(search) %}
 * the search's levels and its edges that do not move with skew
@@ -92,12 +105,14 @@ let stop = tref + skew + rg / 2 + {{ settle }}
 {% if kind == "pulse" %}
 let pfall[2] = tpulse + skew - rg / 2
 let pfall[4] = tpulse + skew + rg / 2
+{{ merge(("pfall[2]", "pfall[4]"), ("pgate[6]", "pgate[8]")) }}
 alter @vfall[pwl] = pfall
 {% else %}
 let pgate[2] = tg - rg / 2
 let pgate[4] = tg + rg / 2
 let pdata[2] = td - rd / 2
 let pdata[4] = td + rd / 2
+{{ merge(("pgate[2]", "pgate[4]"), ("pdata[2]", "pdata[4]")) }}
 alter @vgate[pwl] = pgate
 alter @vdata[pwl] = pdata
 {% endif %}

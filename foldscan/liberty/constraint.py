@@ -87,7 +87,8 @@ def render(setup, kind, settings, waveform, searches=(), runs=()):
                           reltol=settings["reltol"], steps=settings["steps"], settled=settings["settled"],
                           pushout=settings["pushout"], glitch=settings["glitch"], keys=KEYS,
                           coarse_steps=settings["coarse_steps"], coarse_tmax=settings["coarse_tmax"],
-                          coarse_moves=settings["coarse_moves"], **setup.context())
+                          coarse_moves=settings["coarse_moves"], fixture=settings.get("fixture", ""),
+                          **setup.context())
 
 
 def printed(log, name):

@@ -119,3 +119,22 @@ def test_pulse_width_serves_both_d_levels(latch, setup_rise):
 
     # the direction that sets the width is disturbed short of it; the other may not be
     assert any(disturbed)
+
+
+def test_a_kit_inverter_on_q_loads_it_as_its_capacitance_does(latch, tt):
+    from foldscan.liberty import qload
+
+    setup, waveform = latch
+    capacitance, fixture = qload.kit_load(tt, "sky130_fd_sc_hd__inv_1")
+    found = {}
+    for name, settings in (("inv_1", qload.run_settings({**COARSE, "settle_per_farad": 0}, capacitance, fixture)),
+                           ("capacitor", {**COARSE, "load": capacitance}),
+                           ("bare", {**COARSE, "load": 0.0})):
+        table = constraint.setup_hold(setup, "setup", "rise", [0.01 * NS], [D_SLEW], settings, waveform,
+                                      setup.folder(f"constraint_qload_{name}"))
+        found[name] = float(table.values[0][0])
+        print(f"setup with {name} on Q: {found[name] * 1e12:.2f} ps")
+
+    # the inverter's input is the capacitance its Liberty gives, and it is on Q
+    assert abs(found["inv_1"] - found["capacitor"]) < 1 * PS
+    assert found["inv_1"] - found["bare"] > 2 * PS
