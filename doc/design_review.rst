@@ -756,6 +756,13 @@ bound, and low is cost or clarity.
        sta_paths_sync2kit of ``signoff/kitcells.toml`` with its fault double_gate_q;
        ``plan:sta:sync2`` on ``signoff/pending``.
      - open for foldscan_dlatch
+   * - B11
+     - foldscan_dlatch's setup and pulse width grew with Q's load, 725 ps against the
+       table's 30 ps at 160 fF.
+     - high
+     - The constraint tables take Q's load as an axis (``related_output_pin``).
+     - rows ``*_qload_dlatch``
+     - fixed
 
 Runs quoted
 -----------

@@ -29,6 +29,7 @@ class Cell:
     hold_nodes: tuple = ()  # a kit latch's (or a flop master's) hold loop: the node to force, then the others
     hold_pins: dict = field(default_factory=dict)  # pins that hold that loop closed
     dont_use: bool = False
+    output_in_loop: bool = False  # the output is a loop node, so its load moves the constraints
 
     @property
     def multi_node(self):

@@ -100,24 +100,29 @@ def jobs_for(setup, config, header, index, text, dynamic):
                                local.folder(f"nldm_{arc.related}"))
         found.append((("nldm", arc.related), job))
 
-    # setup and hold tables, and the pulse width, of a latch
+    # setup and hold tables, and the pulse width, of a latch: at each load of the delay index
+    # where Q is a loop node, else at the first
     cell = setup.cell
     if cell.kind == "latch":
         timing = constraint.kit_grid(kit.kit_cell(setup.corner, config["liberty"]["index_from"]["latch"], text=text),
                                      header)
-        limits = {**config["liberty"]["constraint"], "load": timing["load"], "pushout": timing["degrade"]}
-        for kind in ("setup", "hold"):
-            for direction in ("rise", "fall"):
-                def job(kind=kind, direction=direction):
-                    local = copy(setup)
-                    return constraint.setup_hold(local, kind, direction, timing["gate_slews"], timing["d_slews"], limits,
-                                                 waveform, local.folder(f"{kind}_{direction}"))
-                found.append((("constraint", kind, direction), job))
+        limits = {**config["liberty"]["constraint"], "pushout": timing["degrade"]}
+        for k, load in enumerate(constraint_loads(cell, timing, limits["q_loads"])):
+            at_load = constraint.at_load(limits, load)
+            for kind in ("setup", "hold"):
+                for direction in ("rise", "fall"):
+                    def job(kind=kind, direction=direction, k=k, load=load, at_load=at_load):
+                        local = copy(setup)
+                        return load, constraint.setup_hold(local, kind, direction, timing["gate_slews"],
+                                                           timing["d_slews"], at_load, waveform,
+                                                           local.folder(f"{kind}_{direction}_{k}"))
+                    found.append((("constraint", kind, direction, str(k)), job))
 
-        def pulse_job():
-            local = copy(setup)
-            return constraint.pulse_width(local, timing["pulse_slews"], limits, waveform, local.folder("pulse"))
-        found.append((("constraint", "pulse"), pulse_job))
+            def pulse_job(k=k, load=load, at_load=at_load):
+                local = copy(setup)
+                return load, constraint.pulse_width(local, timing["pulse_slews"], at_load, waveform,
+                                                    local.folder(f"pulse_{k}"))
+            found.append((("constraint", "pulse", str(k)), pulse_job))
 
     # capacitance, leakage and each internal power table, one job each
     grid = power_grid(setup.corner, cell, config, text)
@@ -125,6 +130,35 @@ def jobs_for(setup, config, header, index, text, dynamic):
     found += [(("power", *key), job) for key, job in power.jobs(setup, grid, header, config["liberty"]["power"],
                                                                    dynamic=dynamic, whens=whens, copy=copy)]
     return found
+
+
+def constraint_loads(cell, timing, q_loads):
+    """The Q loads of a latch's constraint tables: q_loads where Q is a loop node, which must run
+    from the delay index's first load to its last, else that first load."""
+    first, last = timing["loads"][0], timing["loads"][-1]
+    if not cell.output_in_loop:
+        return [first]
+    loads = sorted(q_loads)
+    if abs(loads[0] / first - 1) > 1e-6 or abs(loads[-1] / last - 1) > 1e-6:
+        raise MeasureError(f"constraint loads {loads[0]:.4g} to {loads[-1]:.4g} F do not run from the delay "
+                           f"index's {first:.4g} to its {last:.4g} F")
+    if any(b / a < 1.01 for a, b in zip(loads, loads[1:])):
+        raise MeasureError(f"constraint loads {loads} hold two within 1 %")
+    return loads
+
+
+def constraint_timings(cell, results, closing):
+    """(D's setup and hold timings, GATE's pulse width timing) from the jobs at each load, each a
+    (load, table); with more than one load the tables take Q's load as their last axis."""
+    keys = sorted({key[-1] for key in results if key[:2] == ("constraint", "pulse")}, key=int)
+    related_output = cell.output if len(keys) > 1 else ""
+    data = []
+    for kind in ("setup", "hold"):
+        tables = [constraint.by_load([results[("constraint", kind, direction, k)] for k in keys])
+                  for direction in ("rise", "fall")]
+        data.append(writer.Timing(cell.clock, f"{kind}_{closing}", tables, related_output_pin=related_output))
+    pulse = constraint.by_load([results[("constraint", "pulse", k)] for k in keys])
+    return data, writer.Timing(cell.clock, "min_pulse_width", [pulse], related_output_pin=related_output)
 
 
 def power_grid(corner, cell, config, text):
@@ -163,10 +197,9 @@ def assemble(cell, results, values, header, area, grid, vdd):
     inputs += [writer.Pin(pin, "input") for pin in cell.bias]
     if cell.kind == "latch":
         closing = "falling" if cell.closing == "fall" else "rising"
-        for kind in ("setup", "hold"):
-            tables = [results[("constraint", kind, direction)] for direction in ("rise", "fall")]
-            inputs[0].timings.append(writer.Timing(cell.clock, f"{kind}_{closing}", tables))
-        inputs[1].timings.append(writer.Timing(cell.clock, "min_pulse_width", [results[("constraint", "pulse")]]))
+        data, pulse = constraint_timings(cell, results, closing)
+        inputs[0].timings += data
+        inputs[1].timings.append(pulse)
         names = ("IQ", "IQ_N")
         function = names[1] if cell.inverting else names[0]
         latch = {"names": names, "data_in": cell.input, "enable": cell.clock}

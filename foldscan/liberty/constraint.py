@@ -18,8 +18,8 @@ _PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def kit_grid(kit_cell, header):
-    """The index of the kit cell's setup and pulse width tables and the first load of its delay
-    tables, in SI, with the kit's violation_delay_degrade_pct as a share."""
+    """The index of the kit cell's setup and pulse width tables and the loads of its delay tables,
+    in SI, with the kit's violation_delay_degrade_pct as a share."""
     tables = kit.cell_tables(kit_cell)
     time, capacitance = unit(header["time_unit"], "s"), unit(header["capacitive_load_unit"], "f")
     setup = [table for table in tables if table["timing_type"] == "setup_falling"]
@@ -32,8 +32,8 @@ def kit_grid(kit_cell, header):
     if len(degrades) != 1:
         raise MeasureError(f"the kit cell's timings give violation_delay_degrade_pct {sorted(degrades)}, not one value")
     return {"gate_slews": [x * time for x in setup[0]["index_1"]], "d_slews": [x * time for x in setup[0]["index_2"]],
-            "pulse_slews": [x * time for x in pulse[0]["index_1"]], "load": delays[0]["index_2"][0] * capacitance,
-            "degrade": degrades.pop() / 100}
+            "pulse_slews": [x * time for x in pulse[0]["index_1"]],
+            "loads": [x * capacitance for x in delays[0]["index_2"]], "degrade": degrades.pop() / 100}
 
 
 def span(kind, gate_slew, d_slew, settings, waveform):
@@ -172,6 +172,33 @@ def setup_hold(setup, kind, direction, gate_slews, d_slews, settings, waveform, 
     values = np.array([[found[f"s{i}_{j}"]["value"] for j in range(len(d_slews))] for i in range(len(gate_slews))])
     return Table(f"{direction}_constraint", "time", list(gate_slews), list(d_slews), values,
                  index_1_kind="related", index_2_kind="constrained")
+
+
+def at_load(settings, load):
+    """The settings of runs with load on Q: the time left after the later edge and the step
+    limits grow with it."""
+    return {**settings, "load": load, "settle": settings["settle"] + settings["settle_per_farad"] * load,
+            "tmax": settings["tmax"] + settings["tmax_per_farad"] * load,
+            "coarse_tmax": settings["coarse_tmax"] + settings["coarse_tmax_per_farad"] * load}
+
+
+def by_load(found):
+    """One table from the (load, table) of each load, in the loads' order: the table itself at a
+    single load, else Q's load as its last axis (index_3, or index_2 of a one-axis table)."""
+    if not found:
+        raise MeasureError("no constraint table to join")
+    loads = [float(load) for load, _ in found]
+    if any(b <= a for a, b in zip(loads, loads[1:])):
+        raise MeasureError(f"constraint loads {loads} do not rise")
+    first = found[0][1]
+    if len(found) == 1:
+        return first
+    stacked = np.stack([np.asarray(table.values, dtype=float) for _, table in found], axis=-1)
+    if first.index_2:
+        return Table(first.name, first.kind, first.index_1, first.index_2, stacked, first.index_1_kind,
+                     first.index_2_kind, index_3=loads)
+    return Table(first.name, first.kind, first.index_1, loads, stacked.reshape(len(first.index_1), len(loads)),
+                 first.index_1_kind, "related_out")
 
 
 def greatest(by_direction):

@@ -93,6 +93,9 @@ def read_tables(text, cell_name):
                 unknown = [name for name in variables if name not in AXES]
                 if unknown:
                     raise MeasureError(f"{cell_name} {kind}: axis {unknown[0]} is none of {', '.join(AXES)}")
+                missing = [k for k in range(1, len(variables) + 1) if group[f"index_{k}"] is None]
+                if missing:
+                    raise MeasureError(f"{cell_name} {kind}: a table has no index_{missing[0]}")
                 indices = tuple([x * scale[AXES[name]] for x in _numbers(group, f"index_{k}")]
                                 for k, name in enumerate(variables, 1))
                 values = np.asarray(group.get_array("values"), dtype=float).reshape([len(i) for i in indices]) * time
@@ -133,10 +136,10 @@ def subckt_ports(text, name):
 
 
 def run_settings(settings, load, fixture):
-    """The deck's settings at one Q load: a capacitor, or a fixture with none; the time after the
-    later edge grows with the load."""
-    return {**settings, "load": 0.0 if fixture else load, "fixture": fixture,
-            "settle": settings["settle"] + settings["settle_per_farad"] * load}
+    """The deck's settings at one Q load: a capacitor, or a fixture with none. The time after the
+    later edge grows with the load as in the tables; the step limits do not."""
+    return {**constraint.at_load(settings, load), "load": 0.0 if fixture else load, "fixture": fixture,
+            "tmax": settings["tmax"], "coarse_tmax": settings["coarse_tmax"]}
 
 
 def pairs_for(kind, slews):
@@ -192,7 +195,7 @@ def run(setup, config, lib_text, corner, n_workers=1):
     header = kit.liberty_header(corner)
     waveform = header["driver_waveform"]
     timing = constraint.kit_grid(kit.kit_cell(corner, config["liberty"]["index_from"]["latch"]), header)
-    settings = {**settings, "pushout": timing["degrade"], "settle_per_farad": own["settle_per_farad"]}
+    settings = {**settings, "pushout": timing["degrade"]}
     tables, max_load = read_tables(lib_text, setup.cell.name)
     slews = [tuple(float(x) for x in pair) for pair in own["slews"]]
     loads = points(own, max_load, corner)
@@ -223,11 +226,18 @@ def run(setup, config, lib_text, corner, n_workers=1):
 
 
 def worst(rows, kind):
-    """The greatest error in size over one kind's rows; none at all fails."""
-    found = [abs(row["pct"]) for row in rows if row["kind"] == kind]
+    """How far one kind's table grants less than the latch needs, at its worst point, in %: 0 where
+    every table value is at least the measured one. A table above it is on the safe side, and
+    counts nothing. No point at all fails."""
+    found = [max(0.0, -row["pct"]) for row in rows if row["kind"] == kind]
     if not found:
         raise MeasureError(f"no {kind} point was measured")
     return max(found)
+
+
+def safest(rows, kind):
+    """The row whose table lies furthest above the measured value, on the safe side."""
+    return max((row for row in rows if row["kind"] == kind), key=lambda row: row["pct"])
 
 
 def main(argv=None):
@@ -256,6 +266,9 @@ def main(argv=None):
         print(f"{row['kind']:<6} {row['direction']:<5} {row['gate_slew'] * 1e12:14.1f} {row['d_slew'] * 1e12:11.1f} "
               f"{row['name']:<30} {row['measured'] * 1e12:12.2f} {row['liberty'] * 1e12:12.2f} {row['pct']:+9.2f}")
     for kind, value in figures.items():
+        row = safest(rows, kind)
+        print(f"{kind}: the table lies at most {row['pct']:+.2f} % from the runs on the safe side ({row['direction']}, "
+              f"{row['gate_slew'] * 1e12:g} and {row['d_slew'] * 1e12:g} ps, {row['name']})")
         print(f"{kind}_qload = {value:.6g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1
 

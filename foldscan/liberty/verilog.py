@@ -5,8 +5,8 @@ import numpy as np
 
 def middle(table):
     """A table's entry at its middle indices, in s."""
-    values = np.atleast_2d(np.asarray(table.values, dtype=float))
-    return float(values[values.shape[0] // 2, values.shape[1] // 2])
+    values = np.asarray(table.values, dtype=float)
+    return float(values[tuple(size // 2 for size in values.shape)])
 
 
 def ns(value):

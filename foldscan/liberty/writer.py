@@ -48,7 +48,7 @@ class Units:
 
 @dataclass
 class Table:
-    """A lookup table in SI; index_2 empty for a one-axis table."""
+    """A lookup table in SI; index_2 empty for a one-axis table, index_3 for a three-axis one."""
     name: str  # cell_rise, rise_constraint, rise_power, ...
     kind: str  # time, energy: how values are scaled
     index_1: list
@@ -56,6 +56,13 @@ class Table:
     values: np.ndarray
     index_1_kind: str = "time"
     index_2_kind: str = "capacitance"
+    index_3: list = field(default_factory=list)
+    index_3_kind: str = "related_out"
+
+    def axes(self):
+        """(kind, index) of each axis in use."""
+        found = [(self.index_1_kind, self.index_1), (self.index_2_kind, self.index_2), (self.index_3_kind, self.index_3)]
+        return [(kind, index) for kind, index in found if index]
 
 
 @dataclass
@@ -65,6 +72,7 @@ class Timing:
     tables: list
     timing_sense: str = ""
     when: str = ""
+    related_output_pin: str = ""  # a constraint indexed by this output's load
 
 
 @dataclass
@@ -105,30 +113,36 @@ def row(values):
 
 def scale_of(kind, units):
     return {"time": units.time, "related": units.time, "constrained": units.time, "capacitance": units.capacitance,
-            "energy": units.energy, "voltage": units.voltage, "power": units.power}[kind]
+            "related_out": units.capacitance, "energy": units.energy, "voltage": units.voltage, "power": units.power}[kind]
+
+
+VARIABLES = {"time": "input_net_transition", "capacitance": "total_output_net_capacitance",
+             "related": "related_pin_transition", "constrained": "constrained_pin_transition",
+             "related_out": "related_out_total_output_net_capacitance"}
 
 
 def template_name(table):
-    if table.index_2:
-        return f"{table.index_1_kind}_{table.index_2_kind}_{len(table.index_1)}x{len(table.index_2)}"
-    return f"{table.index_1_kind}_{len(table.index_1)}"
+    kinds, sizes = zip(*[(kind, str(len(index))) for kind, index in table.axes()])
+    return f"{'_'.join(kinds)}_{'x'.join(sizes)}"
 
 
 def table_lines(table, units, indent):
     pad = " " * indent
-    values = np.atleast_2d(np.asarray(table.values, dtype=float))
+    values = np.asarray(table.values, dtype=float)
     if not np.all(np.isfinite(values)):
         raise MeasureError(f"table {table.name} holds a value that is not a number")
-    expected = (len(table.index_1), len(table.index_2) or 1) if table.index_2 else (1, len(table.index_1))
-    if values.shape != expected:
-        raise MeasureError(f"table {table.name} is {values.shape[0]}x{values.shape[1]}, its indices "
-                           f"{expected[0]}x{expected[1]}")
-    first = [value / scale_of(table.index_1_kind, units) for value in table.index_1]
-    lines = [f'{pad}{table.name} ("{template_name(table)}") {{', f'{pad}    index_1("{row(first)}");']
-    if table.index_2:
-        second = [value / scale_of(table.index_2_kind, units) for value in table.index_2]
-        lines.append(f'{pad}    index_2("{row(second)}");')
-    scaled = values / scale_of(table.kind, units)
+    if table.index_3 and not table.index_2:
+        raise MeasureError(f"table {table.name} has an index_3 and no index_2")
+    shape = tuple(len(index) for _, index in table.axes())
+    if values.shape != shape and not (len(shape) == 1 and values.shape == (1, *shape)):
+        raise MeasureError(f"table {table.name} is {'x'.join(map(str, values.shape))}, its indices "
+                           f"{'x'.join(map(str, shape))}")
+    lines = [f'{pad}{table.name} ("{template_name(table)}") {{']
+    for number_of, (kind, index) in enumerate(table.axes(), 1):
+        lines.append(f'{pad}    index_{number_of}("{row([value / scale_of(kind, units) for value in index])}");')
+
+    # one string per point of the axes before the last
+    scaled = values.reshape(-1, shape[-1]) / scale_of(table.kind, units)
     body = [f'"{row(line)}"' for line in scaled]
     lines.append(f"{pad}    values(" + (", \\\n" + pad + "           ").join(body) + ");")
     lines.append(f"{pad}}}")
@@ -137,8 +151,6 @@ def table_lines(table, units, indent):
 
 def templates(cells):
     """Every lu_table_template the cells' tables name, with its variables."""
-    variables = {"time": "input_net_transition", "capacitance": "total_output_net_capacitance",
-                 "related": "related_pin_transition", "constrained": "constrained_pin_transition"}
     found = {}
     for cell in cells:
         for pin in cell.pins:
@@ -147,15 +159,12 @@ def templates(cells):
             for table in tables:
                 power = table.kind == "energy"
                 key = ("power_lut_template" if power else "lu_table_template", template_name(table))
-                first = "input_transition_time" if power and table.index_1_kind == "time" else \
-                    variables[table.index_1_kind]
-                lines = [f'    variable_1 : "{first}";']
-                numbers = ", ".join(str(k + 1) for k in range(len(table.index_1)))
-                if table.index_2:
-                    lines.append(f'    variable_2 : "{variables[table.index_2_kind]}";')
-                lines.append(f'    index_1("{numbers}");')
-                if table.index_2:
-                    lines.append(f'    index_2("{", ".join(str(k + 1) for k in range(len(table.index_2)))}");')
+                names = [VARIABLES[kind] for kind, _ in table.axes()]
+                if power and table.index_1_kind == "time":
+                    names[0] = "input_transition_time"
+                lines = [f'    variable_{k} : "{name}";' for k, name in enumerate(names, 1)]
+                lines += [f'    index_{k}("{", ".join(str(n + 1) for n in range(len(index)))}");'
+                          for k, (_, index) in enumerate(table.axes(), 1)]
                 found[key] = lines
     return found
 
@@ -246,8 +255,10 @@ def pin_lines(pin, units):
             lines += table_lines(table, units, 16)
         lines.append("            }")
     for timing in pin.timings:
-        lines += ["            timing () {", f'                related_pin : "{timing.related_pin}";',
-                  f'                timing_type : "{timing.timing_type}";']
+        lines += ["            timing () {", f'                related_pin : "{timing.related_pin}";']
+        if timing.related_output_pin:
+            lines.append(f'                related_output_pin : "{timing.related_output_pin}";')
+        lines.append(f'                timing_type : "{timing.timing_type}";')
         if timing.timing_sense:
             lines.append(f'                timing_sense : "{timing.timing_sense}";')
         if timing.when:

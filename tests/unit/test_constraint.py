@@ -270,4 +270,5 @@ def test_the_grid_is_read_from_the_kit_latch(tt):
     assert grid["gate_slews"] == pytest.approx([0.01 * NS, 0.5 * NS, 1.5 * NS])
     assert grid["d_slews"] == pytest.approx([0.01 * NS, 0.5 * NS, 1.5 * NS])
     assert grid["pulse_slews"] == pytest.approx([0.01 * NS, 0.5 * NS, 1.5 * NS])
-    assert grid["load"] == pytest.approx(0.5e-15) and grid["degrade"] == pytest.approx(0.1)
+    assert grid["loads"][0] == pytest.approx(0.5e-15) and grid["loads"][-1] == pytest.approx(160.227e-15)
+    assert len(grid["loads"]) == 7 and grid["degrade"] == pytest.approx(0.1)

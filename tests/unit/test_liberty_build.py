@@ -60,11 +60,12 @@ def test_a_cell_without_its_study_file_is_left_out(folder):
     assert not (folder / "lib" / "tt" / "foldscan_tt_025C_1v80.lib").exists()
 
 
-def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt):
+@pytest.mark.parametrize("name, loads", [("foldscan_dlatch", 9), ("foldscan_dlatchdyn", 1)])
+def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt, name, loads):
     seen = {}
 
     def fake_constraint(setup, kind, direction, gate_slews, d_slews, limits, waveform, folder):
-        seen[(kind, direction)] = (tuple(gate_slews), tuple(d_slews), limits["load"])
+        seen[(kind, direction, limits["load"])] = (tuple(gate_slews), tuple(d_slews), limits["tmax"])
 
     def fake_jobs(setup, grid, header, settings, dynamic=False, whens=None, copy=None):
         return [(("leakage",), lambda: seen.setdefault("power", list(grid.args)))]
@@ -74,17 +75,41 @@ def test_each_job_of_a_latch_keeps_its_own_grid(tmp_path, monkeypatch, tt):
     config = study.settings()
     text = build.kit.liberty_text(tt)
     header = build.kit.liberty_header(tt, text=text)
-    setup = build.ngspice.own_setup(build.cells.cell("foldscan_dlatch"), tt, tmp_path)
+    setup = build.ngspice.own_setup(build.cells.cell(name), tt, tmp_path)
     for key, job in build.jobs_for(setup, config, header, ([1e-11], [1e-15]), text, False):
-        if key[0] in ("constraint", "power") and key[-1] != "pulse":
+        if key[0] in ("constraint", "power") and key[1] != "pulse":
             job()
-    # every setup and hold job on the kit latch's 3x3 constraint index, the power job on the kit latch
-    grids = {seen[key] for key in seen if key != "power"}
-    assert len(grids) == 1 and len(seen) == 5
-    gate_slews, d_slews, load = next(iter(grids))
-    assert len(gate_slews) == 3 and len(d_slews) == 3 and load > 0
+
+    # every setup and hold job on the kit latch's 3x3 constraint index, at each Q load
+    grids = {value[:2] for key, value in seen.items() if key != "power"}
+    assert len(grids) == 1 and len(seen) == 4 * loads + 1
+    gate_slews, d_slews = next(iter(grids))
+    assert len(gate_slews) == 3 and len(d_slews) == 3
+    found = sorted({key[2] for key in seen if key != "power"})
+    assert len(found) == loads and found[0] == pytest.approx(0.5e-15)
+    if loads > 1:
+        assert found[-1] == pytest.approx(160.227e-15) and found == sorted(config["liberty"]["constraint"]["q_loads"])
+        assert seen[("setup", "rise", found[-1])][2] > seen[("setup", "rise", found[0])][2]
     latch = build.kit.kit_cell(tt, config["liberty"]["index_from"]["latch"], text=text)
     assert seen["power"] == list(latch.args) and "dlxtp_1" in str(seen["power"])
+
+
+def test_loads_two_within_a_percent_fail():
+    cell = build.cells.cell("foldscan_dlatch")
+    with pytest.raises(MeasureError, match="within 1 %"):
+        build.constraint_loads(cell, {"loads": [0.5e-15, 160e-15]}, [0.5e-15, 23.4e-15, 23.5e-15, 160e-15])
+
+
+@pytest.mark.parametrize("loads", [[0.6e-15, 23.4e-15, 160e-15], [0.5e-15, 23.4e-15, 150e-15]])
+def test_loads_that_miss_the_delay_index_ends_fail(loads):
+    cell = build.cells.cell("foldscan_dlatch")
+    with pytest.raises(MeasureError, match="do not run from"):
+        build.constraint_loads(cell, {"loads": [0.5e-15, 160e-15]}, loads)
+
+
+def test_a_latch_whose_output_is_buffered_takes_the_first_load():
+    cell = build.cells.cell("sky130_fd_sc_hd__dlxtp_1")
+    assert build.constraint_loads(cell, {"loads": [0.5e-15, 23.4e-15]}, [10e-15]) == [0.5e-15]
 
 
 def test_a_verilog_model_takes_each_tables_middle_entry_in_ns():

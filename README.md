@@ -367,7 +367,7 @@ The cells and what each holds:
 |---|---|
 | foldscan_schmitt6, foldscan_schmittadj | A to Y negative_unate; VB of the adjustable one an input with no arc, held at VPWR |
 | foldscan_schmittloop | A to Y positive_unate |
-| foldscan_dlatch | latch group; D to Q and GATE to Q (rising_edge); setup_falling and hold_falling of D; min_pulse_width of GATE |
+| foldscan_dlatch | latch group; D to Q and GATE to Q (rising_edge); setup_falling and hold_falling of D and min_pulse_width of GATE, each over Q's load too |
 | foldscan_dlatchdyn | as the static latch, with Q_N, and dont_use |
 | sky130_fd_sc_hd__dlxtp_1 | the kit cell's pins and arcs |
 
@@ -378,10 +378,33 @@ of signoff's allowance (5 % or 2 ps), the midpoint joins the index (`study.toml
 [liberty] between` and `passes`); the kit's grid gains points and never loses one. A
 midpoint still off by more than the whole allowance after the last pass fails the cell.
 Setup and hold (`decks/constraint.sp`) are bisections on the skew of D against GATE's
-closing edge, to a clock-to-Q pushout of the kit's 10 % for setup and to a glitch on Q of
-10 % of VDD for hold; min_pulse_width is the shortest GATE pulse that passes D in
+closing edge, to a pushout of the D to Q delay of the kit's 10 % for setup and to a glitch
+on Q of 10 % of VDD over the far run's for hold, with Q loaded by the first load of
+dlxtp_1's delay index (0.5 fF). min_pulse_width is the shortest GATE pulse that passes D in
 both directions. Each table is one process; a search that reaches its fixed step count
 without closing on the limit, or whose window does not straddle it, fails the cell.
+
+foldscan_dlatch's Q is a loop node, so a heavier load on Q needs a longer setup and a wider
+GATE pulse: at 10 ps slews, 725 ps and 738 ps at 160 fF against 30 ps and 44 ps at 0.5 fF
+(bench dlatchqload below).
+Its setup_falling, hold_falling and min_pulse_width tables therefore take Q's load as their
+last axis (`related_output_pin : "Q"`, variable related_out_total_output_net_capacitance),
+which OpenSTA reads at the load on Q. The axis holds the nine loads of `[liberty.constraint]
+q_loads`, from 0.5 fF to the max_capacitance of 160.227 fF, each load's tables one process a
+table. Setup and hold bend sharply with the load above 20 fF, and these loads were chosen
+from the searches at 27 loads a factor of 1.25 apart. A run leaves 10 ps a fF of Q's load
+more after its later edge, and its step limits grow with the load (18 ps at 160 fF, where
+2 ps moved no entry by 1 ps).
+
+Bench dlatchqload (`python -m foldscan.liberty.qload`) runs the same searches at 2 ps step
+limits with Q loaded by 0.5 fF, a kit inv_1 (2.302 fF to STA), 23.4, 52 and 145 fF and the
+max_capacitance, at 10 ps and 0.5 ns GATE slews with a 10 ps D, and takes each table as
+OpenSTA does at that load. Rows setup_qload_dlatch, hold_qload_dlatch and
+pulse_qload_dlatch hold how far a table grants less than the latch needs within 5 % or
+2 ps, and a table above the runs is on the safe side. In `signoff run` on the commit that
+gave the tables their load axis, the three were 2.36, 1.85 and 0.70 %. The tables lie up to
+101 % above the runs on the safe side, where setup dips between two loads of the axis
+(57.4 ps against 115.4 ps at 23.4 fF, with a 0.5 ns GATE and a 10 ps D).
 
 A search takes its first 11 halvings (`[liberty.constraint] coarse_steps`) with runs of a
 10 ps step limit and the last 5 at the full 2 ps, on the midpoints that a bisection of the
@@ -538,6 +561,7 @@ printed from the file as the study found them.
 | dlatchhold | the same four at the hold loop's one point | the same, for the hold loop |
 | dlatchskew, dlxtp1skew | at each characterised load and D direction, the bisection for Tc and the check skews of both sides; foldscan_dlatch's whole 15 fF sweep in both directions | the side fits, floors, tr0 and tau_guess the checks are judged by; model_tau, load_moves, the load curves |
 | dlatchmeas, dlxtp1meas | the bisection and the `.meas` run of the first load, in each D direction | - |
+| dlatchqload | the setup, hold and pulse width searches at six Q loads (`python -m foldscan.liberty.qload`, which reads the written Liberty, not a study file) | - |
 | dlatchdynskew | the bisections for TC1 and TC2 and the region-3 check skews, with a `.meas` run in each D direction | A and tau of each direction; tc_agree |
 | dfrtp1skew | the master's bisection and check skews, with a `.meas` run in each D direction of the first load | the master's fits; slave_tau |
 
