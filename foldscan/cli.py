@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from foldscan import bench, cells, compare, kit, ngspice, pending, study, studyfile
+from foldscan import bench, cells, compare, kit, ngspice, pending, pool, study, studyfile
 from foldscan.measure import MeasureError
 
 USAGE = """foldscan study | liberty | attrs | bench | report | pending | mtbf
@@ -64,6 +64,7 @@ def main(argv=None):
     report.add_argument("--build", default="build")
     report.add_argument("--out", default=None, help="folder (default: BUILD/report)")
     report.add_argument("--corner", default=None)
+    report.add_argument("-j", "--jobs", type=int, default=None, help="processes writing the PNGs (default: the cores)")
     commands.add_parser("pending", help="print signoff/pending; fail on an accuracy row")
     rate = commands.add_parser("mtbf", help="MTBF of a characterised latch at a load")
     rate.add_argument("--cell", required=True)
@@ -282,7 +283,7 @@ def run_report(args):
     config = study.settings()
     corner = args.corner or config["corner"]
     out = Path(args.out or Path(args.build) / "report")
-    path = report.write(Path(args.build) / "study" / corner, out, config["default_cells"])
+    path = report.write(Path(args.build) / "study" / corner, out, config["default_cells"], workers=pool.workers(args.jobs))
     print(path)
     return 0
 

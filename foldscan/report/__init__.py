@@ -8,6 +8,7 @@ from foldscan.latch import study as latch_study
 from foldscan.report import slopes
 from foldscan.report.common import plain, this_run
 from foldscan.report.dynamic import dynamic_section
+from foldscan.report.figures import deferred
 from foldscan.report.flop import flop_section
 from foldscan.report.hold import hold_section
 from foldscan.report.latch import latch_time_table, mtbf_section, read_skew, skew_intro, skew_section
@@ -27,7 +28,7 @@ __all__ = ["PLOTS", "compare", "gate_values", "method_time_table", "paper_ratio"
 
 
 def write(study_folder: Path, out: Path, cells: list[str], run: str | None = None, hold=None, latches=None,
-          required_latches=(), lib_folder=None, signoff_folder=None) -> Path:
+          required_latches=(), lib_folder=None, signoff_folder=None, workers=1) -> Path:
     """Write out/report.md and each cell's PNGs; return the markdown's path.
 
     hold: the cell whose storage loop in hold is read from CELL_hold.json (default: study.toml).
@@ -36,7 +37,14 @@ def write(study_folder: Path, out: Path, cells: list[str], run: str | None = Non
     A missing file is stated in the report, or raises for a latch in required_latches.
     lib_folder: where liberty.json is read (default: BUILD/lib/CORNER beside the study's BUILD/study/CORNER);
     signoff_folder: where signoff's NAME/report.json are read (default: BUILD/signoff).
+    workers: processes that lay out and write the PNGs once every figure is drawn.
     """
+    with deferred(workers):
+        return write_report(study_folder, out, cells, run, hold, latches, required_latches, lib_folder,
+                            signoff_folder)
+
+
+def write_report(study_folder, out, cells, run, hold, latches, required_latches, lib_folder, signoff_folder):
     study_folder, out = Path(study_folder), Path(out)
     config = study.settings()
     summaries = [load(study_folder / f"{cell}.json", cell) for cell in cells]

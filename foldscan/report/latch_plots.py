@@ -11,6 +11,7 @@ from foldscan.admittance import Model
 from foldscan.latch import fits
 from foldscan.measure import MeasureError
 from foldscan.report.common import FF, PS
+from foldscan.report.figures import save as save_figure
 from foldscan.report.plots import plain_log
 from foldscan.report.reading import load_label, skew_loads
 
@@ -28,8 +29,7 @@ def title(summary, what):
 
 
 def save(figure, path, top=1.0):
-    figure.tight_layout(rect=(0, 0, 1, top))
-    figure.savefig(path)
+    save_figure(figure, path, rect=(0, 0, 1, top))
 
 
 def clear(cell, out):

@@ -16,6 +16,7 @@ from foldscan.liberty.attributes import kind_of
 from foldscan.liberty.nldm import TABLES
 from foldscan.measure import MeasureError
 from foldscan.report.common import FF, PS, number, plain
+from foldscan.report.figures import save as save_figure
 from foldscan.report.latch import model_seconds, sweep_times
 from foldscan.report.reading import load, load_skew, read_json
 
@@ -392,7 +393,7 @@ def draw_tables(name, arcs, marks, path):
                            Line2D([], [], marker="D", ls="none", mfc="w", mec="k", label="signoff, between")],
                   loc="outside upper right", ncols=2, fontsize=6)
     figure.colorbar(mesh, ax=axes.ravel().tolist(), label="share of the allowance", shrink=0.8)
-    figure.savefig(path)
+    save_figure(figure, path)
 
 
 def plain_log(ax, axis):
@@ -457,8 +458,7 @@ def draw_kit(name, against, errors, path):
     for ax in axes[-1]:
         ax.set_xlabel("ours vs kit's [%]", fontsize=7)
     figure.suptitle(f"{name}: our tables against the kit's", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)
+    save_figure(figure, path, rect=(0, 0, 1, 1))
 
 
 # Capacitance, leakage and attributes

@@ -9,6 +9,7 @@ from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
 from foldscan import compare
 from foldscan.report.common import MV, PS, STYLE, UA
+from foldscan.report.figures import save as save_figure
 from foldscan.report.proof import proof_panels
 from foldscan.report.reading import STEP3, good, highest_a2, inversion_offsets, loads, vins
 
@@ -44,8 +45,7 @@ def new_figure():
 
 
 def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path)
+    save_figure(figure, path, rect=(0, 0, 1, 1))
 
 
 def title(summary, what):
