@@ -1,4 +1,4 @@
-// Written by `python -m foldscan liberty --corner tt` at git commit ab1f6c8
+// Written by `python -m foldscan liberty --corner tt` at git commit 5e4283e
 // from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
 // Liberty sky130_fd_sc_hd__tt_025C_1v80.
 `timescale 1ns / 1ps
@@ -15,9 +15,9 @@ module foldscan_dlatch (Q, D, GATE);
     specify
         (D => Q) = (0.179, 0.164);
         (posedge GATE => (Q +: D)) = (0.173, 0.138);
-        $setuphold (negedge GATE, posedge D, 0.420, -0.169);
-        $setuphold (negedge GATE, negedge D, 0.464, -0.356);
-        $width (posedge GATE, 0.461);
+        $setuphold (negedge GATE, posedge D, 0.262, -0.191);
+        $setuphold (negedge GATE, negedge D, 0.450, -0.369);
+        $width (posedge GATE, 0.446);
     endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-/* Written by `python -m foldscan liberty --corner tt` at git commit e863813 */
+/* Written by `python -m foldscan liberty --corner tt` at git commit 5e4283e */
 /* from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's */
 /* Liberty sky130_fd_sc_hd__tt_025C_1v80. */
 /* A latch's metastability_tau_K and metastability_tau_s_K are its hold loop model's at load K; */
@@ -51,15 +51,19 @@ library ("foldscan_dlatch_tt_025C_1v80") {
     voltage_map("VNB", 0.0000000000);
     voltage_map("VPB", 1.8000000000);
     voltage_map("VPWR", 1.8000000000);
-    lu_table_template ("related_3") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3");
-    }
-    lu_table_template ("related_constrained_3x3") {
+    lu_table_template ("related_constrained_related_out_3x3x9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
+        variable_3 : "related_out_total_output_net_capacitance";
         index_1("1, 2, 3");
         index_2("1, 2, 3");
+        index_3("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("related_related_out_3x9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "related_out_total_output_net_capacitance";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("time_capacitance_8x10") {
         variable_1 : "input_net_transition";
@@ -160,38 +164,68 @@ library ("foldscan_dlatch_tt_025C_1v80") {
             }
             timing () {
                 related_pin : "GATE";
+                related_output_pin : "Q";
                 timing_type : "setup_falling";
-                rise_constraint ("related_constrained_3x3") {
+                rise_constraint ("related_constrained_related_out_3x3x9") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0301884969, 0.1307670597, 0.1762255361", \
-                           "0.2848434457, 0.4198964456, 0.5038248729", \
-                           "0.8349520412, 1.1863606845, 1.2794952484");
+                    index_3("0.0005000000, 0.0007790000, 0.0089500000, 0.0339000000, 0.0423000000, 0.0660000000, 0.1030000000, 0.1280000000, 0.1602270000");
+                    values("0.0301884969, 0.0307779948, 0.0451431274, 0.1268971761, 0.1626393636, 0.2692764283, 0.4444503785, 0.5663523357, 0.7263234458", \
+                           "0.1307670597, 0.1328979496, 0.1665573125, 0.2502273567, 0.2832344064, 0.3816902172, 0.5532920854, 0.6752311727, 0.8351348902", \
+                           "0.1762255361, 0.1790512095, 0.2385971083, 0.3403213520, 0.3760902426, 0.4801577277, 0.6493535396, 0.7669980410, 0.9215830536", \
+                           "0.2846260079, 0.2804946908, 0.1816040044, 0.0672317507, 0.0878883364, 0.1706016546, 0.3227645884, 0.4307876600, 0.5800804155", \
+                           "0.4199523945, 0.4178263365, 0.3897399920, 0.3219858820, 0.2618967704, 0.3183492039, 0.4390869161, 0.5406901066, 0.6894022655", \
+                           "0.5038248729, 0.5033365917, 0.4873046905, 0.4372558621, 0.4205729193, 0.4330240912, 0.5495605503, 0.6452636759, 0.7845052132", \
+                           "0.8347452846, 0.8217885381, 0.5287455270, 0.1337025968, 0.1128201809, 0.1135093695, 0.2400444044, 0.3441808084, 0.4854644802", \
+                           "1.1864420647, 1.1822916741, 1.1241862049, 0.9851888082, 0.9286295631, 0.7243652389, 0.4180501328, 0.5119628938, 0.6451822957", \
+                           "1.2794952484, 1.2781066986, 1.2455291837, 1.1764221275, 1.1552734458, 1.0944976885, 0.9864044260, 0.8889923159, 0.8026886044");
                 }
-                fall_constraint ("related_constrained_3x3") {
+                fall_constraint ("related_constrained_related_out_3x3x9") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0265274048, 0.1300277714, 0.2062052420", \
-                           "0.3158500681, 0.4639841737, 0.5292968783", \
-                           "0.9190330557, 1.2279459712, 1.3034210298");
+                    index_3("0.0005000000, 0.0007790000, 0.0089500000, 0.0339000000, 0.0423000000, 0.0660000000, 0.1030000000, 0.1280000000, 0.1602270000");
+                    values("0.0265274048, 0.0266825358, 0.0313674927, 0.0840189616, 0.1113530477, 0.1955891927, 0.3378443401, 0.4379659018, 0.5698272706", \
+                           "0.1300277714, 0.1316802982, 0.1581642156, 0.2161331183, 0.2403556831, 0.3190681467, 0.4564888014, 0.5565971391, 0.6883644125", \
+                           "0.2062052420, 0.2092376721, 0.2549308791, 0.3314308185, 0.3562416097, 0.4341199263, 0.5705103588, 0.6678927141, 0.7966331526", \
+                           "0.3158065805, 0.3129798898, 0.2648391732, 0.1875617987, 0.1439002995, 0.1384208683, 0.2326148994, 0.3202857981, 0.4433990492", \
+                           "0.4639841737, 0.4639282248, 0.4610748312, 0.4524027527, 0.4499410014, 0.4435068786, 0.4356740336, 0.4593404155, 0.5589853948", \
+                           "0.5292968783, 0.5301920606, 0.5474446649, 0.5578613316, 0.5585937535, 0.5605468785, 0.5792643265, 0.6085612017, 0.6802571657", \
+                           "0.9190330557, 0.9102803599, 0.7603129111, 0.5093104073, 0.4568631516, 0.3490051289, 0.2219876620, 0.2706443802, 0.3703699768", \
+                           "1.2279459712, 1.2266438879, 1.2056477940, 1.1625976635, 1.1490885488, 1.1114908924, 1.0572102931, 1.0210774803, 0.9761556051", \
+                           "1.3034210298, 1.3034210298, 1.3051300142, 1.2938079926, 1.2895355317, 1.2783203216, 1.2634735198, 1.2546081633, 1.2440338224");
                 }
             }
             timing () {
                 related_pin : "GATE";
+                related_output_pin : "Q";
                 timing_type : "hold_falling";
-                rise_constraint ("related_constrained_3x3") {
+                rise_constraint ("related_constrained_related_out_3x3x9") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0165369670, -0.0682754519, -0.0483121239", \
-                           "-0.0332679750, -0.1690775561, -0.2355957046", \
-                           "-0.0456242882, -0.2302246108, -0.3802490262");
+                    index_3("0.0005000000, 0.0007790000, 0.0089500000, 0.0339000000, 0.0423000000, 0.0660000000, 0.1030000000, 0.1280000000, 0.1602270000");
+                    values("-0.0165679932, -0.0166300456, -0.0257207235, -0.0406443278, -0.0439020793, -0.0575536092, -0.0886728923, -0.1123148600, -0.1440236410", \
+                           "-0.0687103274, -0.0692756655, -0.1198951725, -0.1585556035, -0.1652961736, -0.1820388799, -0.2129150397, -0.2350502021, -0.2641868599", \
+                           "-0.0481053673, -0.0494837446, -0.1490025847, -0.2188863131, -0.2320498162, -0.2606511448, -0.2955930091, -0.3192321795, -0.3505213439", \
+                           "-0.0332679750, -0.0333984376, -0.0365295411, -0.0410522462, -0.0420089723, -0.0455314638, -0.0556640627, -0.0668403627, -0.0879318240", \
+                           "-0.1691335050, -0.1694132495, -0.1774139412, -0.1886596688, -0.1911773690, -0.1978912363, -0.2136688242, -0.2274322520, -0.2477417003", \
+                           "-0.2355143244, -0.2362467463, -0.2554524756, -0.2820638038, -0.2880859393, -0.3022460956, -0.3229166687, -0.3382161479, -0.3592122418", \
+                           "-0.0456242882, -0.0457621259, -0.0481053673, -0.0523094180, -0.0534121198, -0.0560310367, -0.0625094099, -0.0688499455, -0.0790499374", \
+                           "-0.2302246108, -0.2303059910, -0.2334798192, -0.2392578140, -0.2407226578, -0.2442220067, -0.2507324234, -0.2570800797, -0.2674967465", \
+                           "-0.3802490262, -0.3805694607, -0.3868713407, -0.3993682890, -0.4025726347, -0.4102630645, -0.4205169708, -0.4283142120, -0.4405975373");
                 }
-                fall_constraint ("related_constrained_3x3") {
+                fall_constraint ("related_constrained_related_out_3x3x9") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0225560506, -0.1032394412, -0.1473485319", \
-                           "-0.0724937441, -0.3562266048, -0.4096679713", \
-                           "-0.0709175114, -0.3959147160, -0.6998291066");
+                    index_3("0.0005000000, 0.0007790000, 0.0089500000, 0.0339000000, 0.0423000000, 0.0660000000, 0.1030000000, 0.1280000000, 0.1602270000");
+                    values("-0.0225560506, -0.0226801554, -0.0252863566, -0.0292266846, -0.0305918376, -0.0380071004, -0.0603459676, -0.0786204020, -0.1041239421", \
+                           "-0.1032829288, -0.1043701175, -0.1272445683, -0.1518150334, -0.1575119023, -0.1731674199, -0.1974334723, -0.2141326911, -0.2363983161", \
+                           "-0.1474174508, -0.1500363676, -0.1993133556, -0.2439727797, -0.2532079075, -0.2752619441, -0.3054484067, -0.3248835264, -0.3495564798", \
+                           "-0.0724937441, -0.0726242068, -0.0748855593, -0.0786254885, -0.0795387270, -0.0818000796, -0.0854965213, -0.0882797244, -0.0926719668", \
+                           "-0.3562266048, -0.3564504004, -0.3612060563, -0.3674163835, -0.3688151058, -0.3719482439, -0.3757527686, -0.3779347755, -0.3806203224", \
+                           "-0.4096679713, -0.4104817734, -0.4281412787, -0.4540201851, -0.4596354195, -0.4721679717, -0.4864908885, -0.4943033885, -0.5029296906", \
+                           "-0.0709175114, -0.0710553491, -0.0742256169, -0.0790499374, -0.0802215581, -0.0831161504, -0.0869066879, -0.0892499293, -0.0924891159", \
+                           "-0.3959147160, -0.3960774764, -0.3990885442, -0.4042968775, -0.4056803411, -0.4089355494, -0.4130859401, -0.4154459661, -0.4183756537", \
+                           "-0.6998291066, -0.7008972218, -0.7273864798, -0.7767334040, -0.7892303523, -0.8196716367, -0.8588714661, -0.8813018862, -0.9060821598");
                 }
             }
         }
@@ -216,10 +250,14 @@ library ("foldscan_dlatch_tt_025C_1v80") {
             }
             timing () {
                 related_pin : "GATE";
+                related_output_pin : "Q";
                 timing_type : "min_pulse_width";
-                rise_constraint ("related_3") {
+                rise_constraint ("related_related_out_3x9") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0442743937, 0.4611587545, 1.3143158053");
+                    index_2("0.0005000000, 0.0007790000, 0.0089500000, 0.0339000000, 0.0423000000, 0.0660000000, 0.1030000000, 0.1280000000, 0.1602270000");
+                    values("0.0442743937, 0.0448794047, 0.0595703125, 0.1405176799, 0.1760116577, 0.2823229472, 0.4570780437, 0.5788558961, 0.7386563620", \
+                           "0.4611587545, 0.4609909079, 0.4569905620, 0.4481506368, 0.4458567322, 0.4391428650, 0.4457168599, 0.5158487979, 0.6654841135", \
+                           "1.3143158053, 1.3141021822, 1.3087616060, 1.2961044404, 1.2926864716, 1.2846756073, 1.2753830047, 1.2704162688, 1.2652893157");
                 }
             }
         }
