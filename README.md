@@ -389,7 +389,8 @@ GATE pulse: at 10 ps slews, 725 ps and 738 ps at 160 fF against 30 ps and 44 ps 
 (bench dlatchqload below).
 Its setup_falling, hold_falling and min_pulse_width tables therefore take Q's load as their
 last axis (`related_output_pin : "Q"`, variable related_out_total_output_net_capacitance),
-which OpenSTA reads at the load on Q. The axis holds the nine loads of `[liberty.constraint]
+which OpenSTA reads at the load on Q, so that they hold at every Q load from 0.5 fF to the
+max_capacitance. The axis holds the nine loads of `[liberty.constraint]
 q_loads`, from 0.5 fF to the max_capacitance of 160.227 fF, each load's tables one process a
 table. Setup and hold bend sharply with the load above 20 fF, and these loads were chosen
 from the searches at 27 loads a factor of 1.25 apart. A run leaves 10 ps a fF of Q's load
@@ -521,14 +522,17 @@ endpoint's 50 % crossing less its launching latch's clock pin's 50 % crossing. P
 the input port have no cell delay and are not compared. A path that either tool lacks,
 a path through a transparent latch, or an unparsed line fails the run.
 
-On the build of this commit OpenSTA lies 4.81 % (rise) and 6.21 % (fall) over ngspice on
-the first latch, whose D comes from an ideal source, and 7.3 to 12.9 % under on the three
-latches whose D another latch drives. When such a latch opens, its storage node shares
+In `make paths` on the build of `make study` at commit 2311640, OpenSTA lies 4.81 % (rise)
+and 6.21 % (fall) over ngspice on the first latch, whose D comes from an ideal source, and
+7.3 to 12.9 % under on the three latches whose D another latch drives. When such a latch opens, its storage node shares
 charge with D, which dips 0.26 V, and the latch's own GATE to Q takes 109 ps (rise) and
 82 ps (fall) in place of 96 and 71 ps. The GATE to Q table is characterised with D on an
-ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The 10 %
-bound for whole timed paths is therefore missed, and row sta_paths is not a signoff row
-for foldscan_dlatch (`plan:sta:sync2` on `signoff/pending`).
+ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The table
+therefore holds only with D on an ideal or strong source. A weak cell on D, such as an X1
+buffer or another foldscan_dlatch, makes GATE to Q miss its table, slower than it, and so
+does the first latch of the synchroniser when a cell drives its D. The 10 % bound for whole
+timed paths is therefore missed, and row sta_paths is not a signoff row for foldscan_dlatch
+(`plan:sta:sync2` on `signoff/pending`).
 
 The kit's dlxtp_1 buffers its D, and the same synchroniser mapped onto it
 (`make synth-kit`) agrees within 0.95 % on every path: GATE to Q 207.5 ps (rise) and 166.3 ps
