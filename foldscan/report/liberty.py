@@ -271,7 +271,7 @@ def time_section(summary, study_folder, config):
              "Wall time of each characterisation job in seconds, beside the study's time for the same cell: that "
              "of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's "
              "skew sweeps and hold model summed. The power column sums a cell's capacitance, leakage and "
-             "internal power jobs.", "",
+             "internal power jobs, and a constraint column the jobs of that table at each Q load.", "",
              "| cell | " + " | ".join(jobs) + " | Liberty total | study |", "|---" * (len(jobs) + 3) + "|"]
     liberty_total, study_times = 0.0, []
     for name, entry in summary["cells"].items():
@@ -297,8 +297,14 @@ def time_section(summary, study_folder, config):
 
 
 def column(key):
-    """The table's column of a job: one for all of a cell's power jobs."""
-    return "power" if key.split("/")[0] == "power" else key
+    """The table's column of a job: one for all of a cell's power jobs, and one for a constraint
+    table's jobs at every Q load."""
+    parts = key.split("/")
+    if parts[0] == "power":
+        return "power"
+    if parts[0] == "constraint" and parts[-1].isdigit():
+        return "/".join(parts[:-1])
+    return key
 
 
 def job_rank(key):

@@ -255,3 +255,16 @@ def test_power_jobs_share_one_column(tmp_path, failed):
     row = next(line for line in text.splitlines() if line.startswith(f"| {SCHMITT} |")).split(" | ")
     power = row[header.split(" | ").index("power")]
     assert power == ("failed" if failed else "13.8")
+
+
+def test_a_constraint_tables_jobs_at_each_load_share_one_column(tmp_path):
+    print("a latch's setup jobs at three Q loads summed into one column")
+    content = case("liberty.json")
+    name = "foldscan_dlatchdyn"
+    entry = content["cells"][name]
+    entry["seconds"] |= {"constraint/setup/rise/0": 1.5, "constraint/setup/rise/1": 2.0, "constraint/setup/rise/2": 4.0}
+    text = section(write(build_tree(tmp_path, content=content), tmp_path), "Liberty run time")
+    header = next(line for line in text.splitlines() if line.startswith("| cell |"))
+    assert "constraint/setup/rise |" in header and "constraint/setup/rise/" not in header
+    row = next(line for line in text.splitlines() if line.startswith(f"| {name} |")).split(" | ")
+    assert row[header.split(" | ").index("constraint/setup/rise")] == "7.5"
