@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan report --out reports/tt`, git commit 675ea4f, 2026-12-21 01:55 UTC.
+Run: `python -m foldscan report --out reports/tt`, git commit 98fbcd5 with uncommitted changes, 2026-12-21 10:24 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -10,9 +10,9 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 
 | cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.70 | 7.40 | 0.63 | 8.39 | 0.50 | 2.66 | 17.76 | 0.33 | - | 6.44 | 8.99 | 8.17 | 2.04 | not timed | 64.01 | 12 |
-| foldscan_schmittloop | 0.70 | 7.54 | 0.73 | 9.65 | 0.84 | 3.29 | 16.37 | 0.36 | 0.69 | 5.49 | 9.29 | 10.98 | 2.48 | not timed | 68.39 | 13 |
-| foldscan_schmittadj | 0.72 | 8.13 | 0.67 | 9.17 | 0.38 | 2.56 | 19.98 | 0.29 | - | 7.23 | 9.75 | 6.32 | 2.51 | not timed | 67.72 | 12 |
+| foldscan_schmitt6 | 0.47 | 5.51 | 0.48 | 4.83 | 0.33 | 1.82 | 12.60 | 0.25 | - | 5.70 | 5.41 | 6.48 | 1.35 | not timed | 45.23 | 12 |
+| foldscan_schmittloop | 0.46 | 6.03 | 0.49 | 5.58 | 0.48 | 2.21 | 10.97 | 0.26 | 0.52 | 4.22 | 7.27 | 7.27 | 1.83 | not timed | 47.59 | 13 |
+| foldscan_schmittadj | 0.43 | 6.33 | 0.42 | 4.33 | 0.27 | 1.28 | 12.46 | 0.15 | - | 6.01 | 6.79 | 8.69 | 1.57 | not timed | 48.73 | 12 |
 
 Step known runs on the multi-node loops only, so it shows - for the single-node cells.
 
@@ -20,12 +20,12 @@ The latch sweeps run in parallel, one ngspice process for each load and D direct
 
 | latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
 |---|---|---|---|---|---|
-| foldscan_dlatch | 12 | 0 | 503.2 | 47.5 | 4.42 |
-| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 292.7 | 79.2 | - |
-| foldscan_dlatchdyn | 2 | 0 | 61.2 | 30.7 | - |
-| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 470.7 | 120.6 | 29.29 |
+| foldscan_dlatch | 12 | 0 | 348.1 | 32.8 | 2.96 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 199.6 | 55.3 | - |
+| foldscan_dlatchdyn | 2 | 0 | 38.5 | 19.3 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 339.9 | 86.8 | 16.25 |
 
-The latches' sweeps took 1327.8 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
+The latches' sweeps took 926.1 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -287,13 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.03 | 45 tested and unseen | 0.178 | 1 | 1 |
-| expAC | 8.99 | 23 tested | 0.391 | 2.19 | 1.69 |
+| map + refine | 5.99 | 45 tested and unseen | 0.133 | 1 | 1 |
+| expAC | 5.41 | 23 tested | 0.235 | 1.77 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 2.04 | 23 tested, simulated | 0.089 | 0.497 | 2.9 |
-| Newton | 2.66 | 45 tested and unseen | 0.059 | 0.331 | 0.00273 |
-| small-signal model | 17.76 | 45 tested and unseen | 0.395 | 2.21 | - |
-| direct | 8.17 | 22 unseen | 0.371 | 2.08 | - |
+| inversion | 1.35 | 23 tested, simulated | 0.059 | 0.44 | 2.9 |
+| Newton | 1.82 | 45 tested and unseen | 0.040 | 0.304 | 0.00273 |
+| small-signal model | 12.60 | 45 tested and unseen | 0.280 | 2.1 | - |
+| direct | 6.48 | 22 unseen | 0.295 | 2.21 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -565,13 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.27 | 53 tested and unseen | 0.156 | 1 | 1 |
-| expAC | 9.29 | 27 tested | 0.344 | 2.2 | 2.54 |
+| map + refine | 6.53 | 53 tested and unseen | 0.123 | 1 | 1 |
+| expAC | 7.27 | 27 tested | 0.269 | 2.19 | 2.54 |
 | expDC | no ngspice run | 27 tested | - | - | 0.0078 |
-| inversion | 2.48 | 27 tested, simulated | 0.092 | 0.589 | 4.88 |
-| Newton | 3.29 | 53 tested and unseen | 0.062 | 0.397 | 0.00295 |
-| small-signal model | 16.37 | 53 tested and unseen | 0.309 | 1.98 | - |
-| direct | 10.98 | 26 unseen | 0.422 | 2.71 | - |
+| inversion | 1.83 | 27 tested, simulated | 0.068 | 0.55 | 4.88 |
+| Newton | 2.21 | 53 tested and unseen | 0.042 | 0.338 | 0.00295 |
+| small-signal model | 10.97 | 53 tested and unseen | 0.207 | 1.68 | - |
+| direct | 7.27 | 26 unseen | 0.280 | 2.27 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -832,13 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 8.80 | 43 tested and unseen | 0.205 | 1 | 1 |
-| expAC | 9.75 | 22 tested | 0.443 | 2.17 | 0.643 |
+| map + refine | 6.75 | 43 tested and unseen | 0.157 | 1 | 1 |
+| expAC | 6.79 | 22 tested | 0.309 | 1.97 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 2.51 | 22 tested, simulated | 0.114 | 0.557 | 1.23 |
-| Newton | 2.56 | 43 tested and unseen | 0.059 | 0.291 | 0.00235 |
-| small-signal model | 19.98 | 43 tested and unseen | 0.465 | 2.27 | - |
-| direct | 6.32 | 21 unseen | 0.301 | 1.47 | - |
+| inversion | 1.57 | 22 tested, simulated | 0.071 | 0.454 | 1.23 |
+| Newton | 1.28 | 43 tested and unseen | 0.030 | 0.189 | 0.00235 |
+| small-signal model | 12.46 | 43 tested and unseen | 0.290 | 1.85 | - |
+| direct | 8.69 | 21 unseen | 0.414 | 2.64 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -846,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 6.76 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 5.02 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -917,18 +917,18 @@ From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 42.5 |
-| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 46.3 |
-| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 44.5 |
-| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 40.5 |
-| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 37.4 |
-| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 41.6 |
-| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 47.5 |
-| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 43.3 |
-| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 44.9 |
-| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 33.7 |
-| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 44.1 |
-| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 37.0 |
+| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 32.8 |
+| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 32.7 |
+| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 28.2 |
+| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 30.2 |
+| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 26.2 |
+| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 29.7 |
+| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 26.1 |
+| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 30.3 |
+| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 26.7 |
+| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 27.8 |
+| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 27.5 |
+| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 29.8 |
 
 Failed runs: none.
 
@@ -955,10 +955,10 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 
 | load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | right | 30.92 | 30.95 | 31.185 | -0.85 | -0.77 | 0.658 | 6.96e-46 | 1.06e-80 | 30.78 | +117.76 |
-| 0.5 | rise | left | 30.9 | 31.11 | 31.185 | -0.91 | -0.25 | 0.632 | 3.03e-46 | 4.63e-81 | 31.15 | +5.39 |
-| 0.5 | fall | right | 30.83 | 31.02 | 31.185 | -1.15 | -0.53 | 0.664 | 8.4e-47 | 1.28e-81 | 31.13 | +21.06 |
-| 0.5 | fall | left | 30.78 | 30.85 | 31.185 | -1.30 | -1.08 | 0.689 | 1.91e-46 | 2.93e-81 | 30.7 | +153.39 |
+| 0.5 | rise | right | 30.92 | 30.95 | 31.185 | -0.85 | -0.77 | 0.658 | 6.96e-46 | 1.06e-80 | - | - |
+| 0.5 | rise | left | 30.9 | 31.11 | 31.185 | -0.91 | -0.25 | 0.632 | 3.03e-46 | 4.63e-81 | - | - |
+| 0.5 | fall | right | 30.83 | 31.02 | 31.185 | -1.15 | -0.53 | 0.664 | 8.4e-47 | 1.28e-81 | - | - |
+| 0.5 | fall | left | 30.78 | 30.85 | 31.185 | -1.30 | -1.08 | 0.689 | 1.91e-46 | 2.93e-81 | - | - |
 | 1.30797 | rise | right | 34.25 | 33.9 | 34.444 | -0.56 | -1.59 | 0.814 | 1.72e-42 | 5.18e-74 | - | - |
 | 1.30797 | rise | left | 34.23 | 34.42 | 34.444 | -0.62 | -0.07 | 0.784 | 7.34e-43 | 2.21e-74 | - | - |
 | 1.30797 | fall | right | 33.98 | 34.27 | 34.444 | -1.36 | -0.51 | 0.654 | 1.65e-43 | 4.96e-75 | - | - |
@@ -980,7 +980,7 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 | 23.4143 | fall | right | 75.91 | 76.12 | 76.112 | -0.26 | +0.02 | 1.690 | 7.53e-25 | 4.09e-39 | - | - |
 | 23.4143 | fall | left | 75.96 | 75.68 | 76.112 | -0.20 | -0.57 | 1.811 | 3.71e-24 | 2.01e-38 | - | - |
 
-The restarted runs (row window_deep) are read from build/runs/tt/foldscan_dlatch/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
+No restarted runs of this cell were found in the build, so the last two columns are empty. `python -m foldscan.latch.deep --cell CELL --study STUDY` writes them, as does row window_deep under signoff.
 
 ![local slopes, foldscan_dlatch](slopes_foldscan_dlatch.png)
 
@@ -1052,10 +1052,10 @@ From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 79.2 |
-| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 70.6 |
-| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 70.1 |
-| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 72.8 |
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 46.4 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 49.8 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 55.3 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 48.1 |
 
 Failed runs: none.
 
@@ -1079,7 +1079,7 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 | load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0.5 | rise | right | 41.09 | 44.73 | 44.702 | -8.08 | +0.05 | 1.007 | 3.14e-36 | 1.62e-60 | 44.67 | +3.36 |
-| 0.5 | rise | left | 45.37 | 44.54 | 44.702 | +1.50 | -0.36 | 1.078 | 1.52e-35 | 7.81e-60 | 44.66 | +0.55 |
+| 0.5 | rise | left | 45.37 | 44.54 | 44.702 | +1.50 | -0.36 | 1.078 | 1.52e-35 | 7.81e-60 | 44.61 | +0.55 |
 | 0.5 | fall | right | 44.26 | 44.75 | 44.702 | -0.98 | +0.12 | 0.955 | 3.11e-35 | 1.6e-59 | 44.83 | +3.56 |
 | 0.5 | fall | left | 46.03 | 44.69 | 44.702 | +2.98 | -0.02 | 0.883 | 6.15e-36 | 3.17e-60 | 44.67 | +1.55 |
 | 23.4143 | rise | right | 37.64 | 37.95 | 40.788 | -7.71 | -6.95 | 1.211 | 8.99e-35 | 3.25e-62 | - | - |
@@ -1138,8 +1138,8 @@ On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1
 
 | C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 30.5 |
-| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 30.7 |
+| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 19.1 |
+| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 19.3 |
 
 Failed runs: none.
 
@@ -1169,8 +1169,8 @@ The master's sweeps hold CLK high through every run, so the slave passes the mas
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 120.1 |
-| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 120.2 |
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 79.7 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 86.7 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1198,12 +1198,12 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 
 | load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 | 45.57 | +5.58 |
+| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 | - | - |
 | 3.42157 | rise | left | no window | - | 46.188 | - | - | - | - | - | - | - |
-| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 | 45.1 | +13.73 |
+| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 | - | - |
 | 3.42157 | fall | left | no window | - | 46.188 | - | - | - | - | - | - | - |
 
-The restarted runs (row window_deep) are read from build/runs/tt/sky130_fd_sc_hd__dfrtp_1/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
+No restarted runs of this cell were found in the build, so the last two columns are empty. `python -m foldscan.latch.deep --cell CELL --study STUDY` writes them, as does row window_deep under signoff.
 
 ![local slopes, sky130_fd_sc_hd__dfrtp_1](slopes_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1219,8 +1219,8 @@ The slave's tau comes twice. The small-signal model of its loop in hold (CLK low
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 120.6 |
-| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 110.0 |
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 86.7 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 86.8 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1254,7 +1254,7 @@ The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flo
 
 ## Liberty (tt)
 
-From build/lib/tt/liberty.json, written at git commit f2c7e60, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
+From build/lib/tt/liberty.json, written at git commit 5e4283e, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
 
 | library | cells |
 |---|---|
@@ -1263,19 +1263,19 @@ From build/lib/tt/liberty.json, written at git commit f2c7e60, and signoff's bui
 
 ### Liberty run time
 
-Wall time of each characterisation job in seconds, beside the study's time for the same cell: that of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's skew sweeps and hold model summed. The power column sums a cell's capacitance, leakage and internal power jobs.
+Wall time of each characterisation job in seconds, beside the study's time for the same cell: that of the study file its metastability attributes come from, a Schmitt trigger's steps or a latch's skew sweeps and hold model summed. The power column sums a cell's capacitance, leakage and internal power jobs, and a constraint column the jobs of that table at each Q load.
 
 | cell | nldm/A | nldm/D | nldm/GATE | power | constraint/hold/fall | constraint/hold/rise | constraint/pulse | constraint/setup/fall | constraint/setup/rise | Liberty total | study |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 22.3 | - | - | 6.4 | - | - | - | - | - | 28.7 | 64.0 |
-| foldscan_schmittloop | 9.8 | - | - | 7.2 | - | - | - | - | - | 16.9 | 68.4 |
-| foldscan_schmittadj | 24.4 | - | - | 8.7 | - | - | - | - | - | 33.1 | 67.7 |
-| foldscan_dlatch | - | 15.0 | 24.9 | 30.6 | 20.6 | 18.5 | 17.8 | 14.6 | 17.1 | 159.1 | 507.7 |
-| foldscan_dlatchdyn | - | 12.7 | 29.4 | 21.0 | 11.0 | 12.1 | 10.4 | 12.1 | 13.1 | 121.7 | 61.2 |
-| sky130_fd_sc_hd__dlxtp_1 | - | 18.1 | 36.0 | 60.4 | 27.5 | 26.8 | 33.1 | 22.1 | 22.9 | 247.1 | 292.7 |
-| total |  |  |  |  |  |  |  |  |  | 606.7 | 1061.6 |
+| foldscan_schmitt6 | 13.1 | - | - | 4.8 | - | - | - | - | - | 18.0 | 45.2 |
+| foldscan_schmittloop | 5.8 | - | - | 4.6 | - | - | - | - | - | 10.5 | 47.6 |
+| foldscan_schmittadj | 15.6 | - | - | 5.2 | - | - | - | - | - | 20.8 | 48.7 |
+| foldscan_dlatch | - | 7.9 | 17.7 | 20.6 | 63.9 | 66.5 | 56.7 | 57.5 | 63.1 | 354.0 | 351.1 |
+| foldscan_dlatchdyn | - | 8.2 | 21.2 | 15.3 | 7.7 | 8.0 | 6.9 | 7.0 | 6.7 | 81.0 | 38.5 |
+| sky130_fd_sc_hd__dlxtp_1 | - | 10.1 | 23.3 | 43.8 | 17.8 | 16.5 | 20.4 | 17.5 | 17.0 | 166.4 | 199.6 |
+| total |  |  |  |  |  |  |  |  |  | 650.6 | 730.7 |
 
-The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 109.0 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
+The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 88.0 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
 
 ### Delay and transition tables
 
