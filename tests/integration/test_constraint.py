@@ -127,7 +127,8 @@ def test_a_kit_inverter_on_q_loads_it_as_its_capacitance_does(latch, tt):
     setup, waveform = latch
     capacitance, fixture = qload.kit_load(tt, "sky130_fd_sc_hd__inv_1")
     found = {}
-    for name, settings in (("inv_1", qload.run_settings({**COARSE, "settle_per_farad": 0}, capacitance, fixture)),
+    flat = {**COARSE, "settle_per_farad": 0, "tmax_per_farad": 0, "coarse_tmax_per_farad": 0}
+    for name, settings in (("inv_1", qload.run_settings(flat, capacitance, fixture)),
                            ("capacitor", {**COARSE, "load": capacitance}),
                            ("bare", {**COARSE, "load": 0.0})):
         table = constraint.setup_hold(setup, "setup", "rise", [0.01 * NS], [D_SLEW], settings, waveform,
