@@ -31,31 +31,28 @@ within its characterised range:
 `.ci/run` must end within 60 minutes on 2 cores, and 45 minutes is the working limit, so
 that a slower machine still lands. Each stage is held to the limit below, and a new part
 of the flow joins the stage that runs it only while that stage stays within its limit.
-The measured times come from `.ci/run` on a fresh clone of commit cb0535a with an empty
-HOME under `taskset -c 0,1`, 41.0 minutes in all. The study stage is 24 s under its limit
-and has no room for more sweeps, so the next part of the flow that simulates there must
-first make room in it.
+The measured times come from `.ci/run` on a fresh clone of commit 1408adc with an empty
+HOME under `taskset -c 0,1`, 27.7 minutes in all, on a quiet machine.
 
 | stage | what runs | measured [s] | limit [s] |
 |---|---|---|---|
-| install | apt packages, the venv | 71 | 120 |
-| tests | `make test` | 280 | 330 |
-| study | `make study`: the study, the Liberty and the report | 1176 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make synth-kit`, `make sta` and `make paths` | 7 | 30 |
-| signoff | `signoff run signoff/foldscan.toml` | 509 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs and the synchroniser's paths | 419 | 470 |
-| total | | 2462 | 2700 |
+| install | apt packages, the venv | 37 | 120 |
+| tests | `make test` | 168 | 330 |
+| study | `make study`: the study, the Liberty and the report | 809 | 1200 |
+| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make synth-kit`, `make sta` and `make paths` | 14 | 30 |
+| signoff | `signoff run signoff/foldscan.toml` | 363 | 550 |
+| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs and the synchroniser's paths | 272 | 470 |
+| total | | 1663 | 2700 |
 
-`make synth-kit`, the second `make paths` run and row sta_paths_sync2kit with its fault joined
-after that run. On their own they took under 1 s, 13 s, and 13 s for the bench plus 36 s for
-the fault on 2 cores. A second run of the flow before them, on 4e46bcc, took 1271 s in the
-study stage, 71 s over its limit, while short jobs ran on the machine's other cores; the
-study's time varies most between runs.
-
-The times vary between runs on the same machine, by up to 1.7 times between hours of the
-same day: the Liberty job, unchanged, took 182 s, 313 s and 289 s in three runs. Under signoff, every
-ngspice process loads the kit's whole model section, so a bench simulates only what its
-rows judge (see Sign-off benches).
+The times vary between runs on the same machine by up to 1.7 times between hours of the
+same day, and short jobs on the machine's other cores slow every stage: the study stage took
+1176 s on cb0535a and 1338 s and 1433 s in two runs on 89a96f6, before foldscan_dlatch's
+constraint tables gained their load axis, and 809 s in the run above with them. At the slow
+end of that spread the run above would take about 47 minutes, over the working limit. In
+that run the Liberty took 271.6 s (540.0 s summed over its jobs), of which foldscan_dlatch's
+constraint jobs at nine Q loads were the largest part (237.9 s); `foldscan report` writes
+its PNGs in one process a core. Under signoff, every ngspice process loads the kit's whole
+model section, so a bench simulates only what its rows judge (see Sign-off benches).
 
 ## Status
 
