@@ -100,8 +100,8 @@ def jobs_for(setup, config, header, index, text, dynamic):
                                local.folder(f"nldm_{arc.related}"))
         found.append((("nldm", arc.related), job))
 
-    # setup and hold tables, and the pulse width, of a latch: at each load of the delay index
-    # where Q is a loop node, else at the first
+    # setup and hold tables, and the pulse width, of a latch: at each of q_loads where Q is a
+    # loop node, else at the delay index's first load
     cell = setup.cell
     if cell.kind == "latch":
         timing = constraint.kit_grid(kit.kit_cell(setup.corner, config["liberty"]["index_from"]["latch"], text=text),
