@@ -387,12 +387,13 @@ GATE pulse: at 10 ps slews, 725 ps and 738 ps at 160 fF against 30 ps and 44 ps 
 Its setup_falling, hold_falling and min_pulse_width tables therefore take Q's load as their
 last axis (`related_output_pin : "Q"`, variable related_out_total_output_net_capacitance),
 which OpenSTA reads at the load on Q, so that they hold at every Q load from 0.5 fF to the
-max_capacitance. The axis holds the nine loads of `[liberty.constraint]
-q_loads`, from 0.5 fF to the max_capacitance of 160.227 fF, each load's tables one process a
-table. Setup and hold bend sharply with the load above 20 fF, and these loads were chosen
-from the searches at 27 loads a factor of 1.25 apart. A run leaves 10 ps a fF of Q's load
-more after its later edge, and its step limits grow with the load (18 ps at 160 fF, where
-2 ps moved no entry by 1 ps).
+max_capacitance. The axis holds the nine loads of `[liberty.constraint] q_loads`, from
+0.5 fF to the max_capacitance of 160.227 fF, each load's tables one process a table. Setup
+and hold bend sharply with the load above 20 fF. The nine loads were chosen from a run by
+hand of the tables' own searches at all nine slew pairs and 27 loads a factor of 1.25 apart,
+between which the nine leave no table under the searches by more than 3 %. A run leaves
+10 ps a fF of Q's load more after its later edge, and its step limits grow with the load
+(18 ps at 160 fF, where 2 ps moved no entry by 1 ps).
 
 Bench dlatchqload (`python -m foldscan.liberty.qload`) runs the same searches at 2 ps step
 limits with Q loaded by 0.5 fF, a kit inv_1 (2.302 fF to STA), 23.4, 52 and 145 fF and the
