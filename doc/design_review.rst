@@ -763,6 +763,13 @@ bound, and low is cost or clarity.
      - The constraint tables take Q's load as an axis (``related_output_pin``).
      - rows ``*_qload_dlatch``
      - fixed
+   * - B12
+     - Both latches' D loads the storage node while GATE is high: a kit inv_1's setup path is
+       21 % optimistic.
+     - high
+     - None yet; ranges alone leave 16.6 %.
+     - ``plan:liberty:d_pin``
+     - open
 
 Runs quoted
 -----------
