@@ -3,12 +3,13 @@
 * the ends of its window. It first runs at far, where the cell works by a wide margin, then
 * bisects a fixed number of steps; each run is judged here and only the numbers are printed.
 * A list of fixed runs writes raw files instead.
-* setup: skew = GATE's falling 50 % time less D's; hold: D's less GATE's. The earlier of the two
-* ramps starts at lead. pulse: GATE closes, D moves to its new level, and the pulse rises at
-* tpulse; its falling edge is a second source in series, so a pulse shorter than its ramps
-* peaks below VDD as two superposed edges do. A delay runs from D's 50 % point (setup) or the
-* pulse's rising one (pulse) to the output's last 50 % crossing; a glitch is the output's largest
-* excursion toward the other rail over the whole run.
+* setup: skew = GATE's falling 50 % time less D's (with a driver on D, less the driver
+* input's); hold: D's less GATE's. The earlier of the two ramps starts at lead. pulse: GATE
+* closes, D moves to its new level, and the pulse rises at tpulse; its falling edge is a second
+* source in series, so a pulse shorter than its ramps peaks below VDD as two superposed edges
+* do. A delay runs from D's 50 % point (setup) or the pulse's rising one (pulse) to the
+* output's last 50 % crossing; a glitch is the output's largest excursion toward the other rail
+* over the whole run.
 * Every run sets its edges by altering the sources' PWL vectors, so the circuit is never reset
 * and its models are read once. The vectors keep every digit, where $&name text keeps six.
 {% if coarse_steps %}
@@ -33,7 +34,12 @@ Vfall mid 0 pwl(0 0 1 0)
 {% else %}
 Vgate clk 0 pwl(0 {{ corner.vdd }} 1 {{ corner.vdd }})
 {% endif %}
+{% if driver %}
+Vdata a 0 pwl(0 0 1 0)
+{{ driver }}
+{% else %}
 Vdata in 0 pwl(0 0 1 0)
+{% endif %}
 {% if fixture %}
 {{ fixture }}
 {% else %}
@@ -135,6 +141,19 @@ let const.metric = glitch
 let const.ok = kept * (glitch le (base + {{ glitch }}))
 {% else %}
 let index = vector(n)
+{% if driver %}
+* behind a driver the delay runs from D's own 50 % crossing
+{% if search.d_rises %}
+let dside = v(in) lt {{ corner.vdd / 2 }}
+{% else %}
+let dside = v(in) gt {{ corner.vdd / 2 }}
+{% endif %}
+let j = vecmax(index * dside)
+let j = j - (j ge (n - 1))
+let dvin = v(in)[j + 1] - v(in)[j]
+let dvin = dvin + (dvin eq 0)
+let tref = time[j] + ({{ corner.vdd / 2 }} - v(in)[j]) * (time[j + 1] - time[j]) / dvin
+{% endif %}
 {% if search.out_rises %}
 let side = v(out) lt {{ corner.vdd / 2 }}
 let taken = last gt {{ (1 - settled) * corner.vdd }}

@@ -8,7 +8,7 @@ from foldscan import ROOT
 
 PATH = ROOT / "signoff" / "pending"
 # signoff items that are accuracy gates, and the points rows that would excuse a point of one
-ACCURACY = re.compile(r"^((foldscan|kitcells)[^:]*:(spec:(tau_expac|tau_expdc|vm_spread|tr_predict|load_predict|window_deep|window_unseen|sta_paths|setup_qload|hold_qload|pulse_qload)\w*|reference|arcs)(:|$)"
+ACCURACY = re.compile(r"^((foldscan|kitcells)[^:]*:(spec:(tau_expac|tau_expdc|vm_spread|tr_predict|load_predict|window_deep|window_unseen|sta_paths|setup_qload|hold_qload|pulse_qload|dpin_delay|dpin_path)\w*|reference|arcs)(:|$)"
                       r"|points:(tau|vm)_)")
 
 

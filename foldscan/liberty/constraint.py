@@ -88,7 +88,7 @@ def render(setup, kind, settings, waveform, searches=(), runs=()):
                           pushout=settings["pushout"], glitch=settings["glitch"], keys=KEYS,
                           coarse_steps=settings["coarse_steps"], coarse_tmax=settings["coarse_tmax"],
                           coarse_moves=settings["coarse_moves"], fixture=settings.get("fixture", ""),
-                          **setup.context())
+                          driver=settings.get("driver", ""), **setup.context())
 
 
 def printed(log, name):

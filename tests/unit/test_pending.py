@@ -10,6 +10,7 @@ from foldscan import pending
     "foldscan:spec:tr_predict_dlatch", "foldscan:spec:load_predict_dlatch", "kitcells:reference", "kitcells:reference:dlxtp_1", "kitcells:arcs:x",
     "kitcells:spec:window_deep_dlxtp_1", "foldscan:spec:window_unseen_dlatch", "kitcells:spec:sta_paths_sync2kit",
     "foldscan:spec:setup_qload_dlatch", "foldscan:spec:hold_qload_dlatch", "foldscan:spec:pulse_qload_dlatch",
+    "foldscan:spec:dpin_delay_dlatchdyn", "foldscan:spec:dpin_path_dlatch",
     "points:tau_expac_2f:foldscan_schmitt6/0.7015", "points:vm_inversion:foldscan_schmittadj/1.044"])
 def test_accuracy_gates_are_found(key):
     assert pending.accuracy_rows(pending.rows(f"{key}  measured 6 % over the bound\n"))

@@ -423,6 +423,14 @@ run first, then the delay and constraint tables, and the short power jobs last, 
 two workers end together. You can read each job's time in `liberty.json` and in the
 report's Liberty run time table.
 
+An input's rise and fall capacitance are each the geometric mean of the least and greatest
+charge over the cell's states. A latch's D drives its storage node through the input
+transmission gate while GATE is high and almost nothing while it is low, so for the two own
+latches that mean matches neither state. `python -m foldscan.liberty.dpin --cell CELL --lib
+LIB` drives D from a kit inv_1 and compares its delay into D in each GATE state, and the setup
+path through it, with the Liberty's (`plan:liberty:d_pin` on `signoff/pending` gives the
+figures).
+
 Metastability goes in cell attributes declared with `define(NAME, cell, float)`, in the
 library's time, capacitance and voltage units:
 
