@@ -1,14 +1,12 @@
 """A kit driver on a latch's D"""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from foldscan import cells, kit, ngspice
+from foldscan import kit, ngspice
 from foldscan.latch.skew import levels
 from foldscan.liberty import constraint, qload
 from foldscan.liberty.arcs import ramp_time
@@ -170,19 +168,7 @@ def worst(rows, what):
 
 
 def main(argv=None):
-    from foldscan.study import settings as study_settings
-
-    parser = argparse.ArgumentParser(description="a kit driver on a latch's D against the Liberty")
-    parser.add_argument("--cell", default="foldscan_dlatch")
-    parser.add_argument("--lib", required=True, help="the written Liberty")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--bench", action="store_true", help="run under signoff, on its header and netlist")
-    parser.add_argument("-j", "--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
-    config = study_settings()
-    cell = cells.cell(args.cell)
-    corner = kit.corner(config["corner"])
-    setup = ngspice.signoff_setup(cell, os.environ) if args.bench else ngspice.own_setup(cell, corner, args.build)
+    args, config, corner, setup = qload.bench_arguments("a kit driver on a latch's D against the Liberty", argv)
     try:
         rows = run(setup, config, Path(args.lib).read_text(), corner, args.jobs)
         figures = {what: worst(rows, what) for what in ("delay", "path")}

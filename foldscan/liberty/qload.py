@@ -240,10 +240,12 @@ def safest(rows, kind):
     return max((row for row in rows if row["kind"] == kind), key=lambda row: row["pct"])
 
 
-def main(argv=None):
+def bench_arguments(description, argv):
+    """(arguments, study settings, corner, setup) of a command that judges a written Liberty,
+    on signoff's header and netlist under --bench, else on foldscan's own."""
     from foldscan.study import settings as study_settings
 
-    parser = argparse.ArgumentParser(description="a latch's constraints at Q loads against its Liberty")
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--cell", default="foldscan_dlatch")
     parser.add_argument("--lib", required=True, help="the written Liberty")
     parser.add_argument("--build", default="build")
@@ -254,6 +256,11 @@ def main(argv=None):
     cell = cells.cell(args.cell)
     corner = kit.corner(config["corner"])
     setup = ngspice.signoff_setup(cell, os.environ) if args.bench else ngspice.own_setup(cell, corner, args.build)
+    return args, config, corner, setup
+
+
+def main(argv=None):
+    args, config, corner, setup = bench_arguments("a latch's constraints at Q loads against its Liberty", argv)
     try:
         rows = run(setup, config, Path(args.lib).read_text(), corner, args.jobs)
         figures = {kind: worst(rows, kind) for kind in KINDS}
