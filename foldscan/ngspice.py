@@ -144,6 +144,10 @@ class Setup:
     pins: dict = field(default_factory=dict)  # pins held at a node for a whole study (a latch's GATE in hold)
     study: str = ""  # a sub-folder of the cell's runs for such a study
 
+    def copy(self):
+        """A setup of its own for one job, which may set pins on it."""
+        return Setup(self.cell, self.corner, self.header, self.netlist, self.runs, dict(self.pins), self.study)
+
     def folder(self, analysis):
         return self.runs / self.corner.name / self.cell.name / self.study / analysis
 

@@ -81,8 +81,7 @@ def nldm_settings(config):
 
 def copy(setup):
     """A setup of its own for one job, which may set pins on it."""
-    return ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
-                         setup.study)
+    return setup.copy()
 
 
 def jobs_for(setup, config, header, index, text, dynamic):

@@ -41,11 +41,8 @@ def d_capacitance(text, cell_name):
 def driver_lines(corner, name, outputs):
     """(the kit's SPICE to include, one copy of a one-input kit cell a node of outputs, each with
     its input on node a)."""
-    _, lines = qload.kit_load(corner, name)
-    include, line = lines.splitlines()
-    first = line.replace(" out ", " a ", 1)
-    return include, "\n".join(first.replace("xqload", f"xdrive{k}", 1).replace("qload_y", node)
-                              for k, node in enumerate(outputs))
+    lines = [qload.kit_instance(corner, name, f"xdrive{k}", "a", node) for k, node in enumerate(outputs)]
+    return lines[0][1], "\n".join(line for _, _, line in lines)
 
 
 def delay(t, a, d, vdd, d_rises):
@@ -135,13 +132,9 @@ def run(setup, config, lib_text, corner, n_workers=1):
     capacitances = d_capacitance(lib_text, setup.cell.name)
     tables, _ = qload.read_tables(lib_text, setup.cell.name)
 
-    def copy():
-        return ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
-                             setup.study)
-
     # one ngspice process each
-    jobs = [("delays", lambda: driver_runs(copy(), capacitances, settings, waveform, setup.folder("dpin/delays"))),
-            ("path", lambda: path_setup(copy(), settings, limits, waveform, setup.folder("dpin/path")))]
+    jobs = [("delays", lambda: driver_runs(setup.copy(), capacitances, settings, waveform, setup.folder("dpin/delays"))),
+            ("path", lambda: path_setup(setup.copy(), settings, limits, waveform, setup.folder("dpin/path")))]
     results = dict(pool.run(jobs, n_workers, "driver on D"))
     for name, value in results.items():
         if isinstance(value, Exception):

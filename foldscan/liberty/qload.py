@@ -110,21 +110,30 @@ def read_tables(text, cell_name):
     return found, max_load
 
 
-def kit_load(corner, name, text=None):
-    """(capacitance the Liberty gives its input, SPICE lines that hang it on node out): a kit cell
-    of one input and one output."""
+def kit_instance(corner, name, instance, input_node, output_node, text=None):
+    """(the capacitance the kit's Liberty gives its input, the kit's SPICE to include, an X line)
+    of a kit cell of one input and one output, wired as cells.Cell.instance wires supplies."""
     parsed = kit.kit_cell(corner, name, text=text)
     pins = {_value(pin.args[0]): (_value(pin["direction"]), pin["capacitance"]) for pin in parsed.get_groups("pin")}
     inputs = [pin for pin, (direction, _) in pins.items() if direction == "input"]
-    if len(inputs) != 1 or pins[inputs[0]][1] is None:
-        raise MeasureError(f"{name} is not a kit cell of one input with a capacitance")
+    outputs = [pin for pin, (direction, _) in pins.items() if direction == "output"]
+    if len(inputs) != 1 or len(outputs) != 1 or pins[inputs[0]][1] is None:
+        raise MeasureError(f"{name} is not a kit cell of one input with a capacitance and one output")
     library = kit.liberty_header(corner, text=text)
     capacitance = float(pins[inputs[0]][1]) * unit(library["capacitive_load_unit"], "f")
-    netlist = kit.kit_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    netlist = kit.kit_root() / "libs.ref" / kit.KITS["sky130A"] / "spice" / f"{kit.KITS['sky130A']}.spice"
+    nodes = {**cells.SUPPLIES, inputs[0]: input_node, outputs[0]: output_node}
     ports = subckt_ports(netlist.read_text(), name)
-    nodes = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", inputs[0]: "out"}
-    wired = [nodes.get(port, f"qload_{port.lower()}") for port in ports]
-    return capacitance, f'.include "{netlist}"\nxqload {" ".join(wired)} {name}'
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise MeasureError(f"{name}'s port {missing[0]} is neither a supply nor a pin of its Liberty")
+    return capacitance, f'.include "{netlist}"', f"{instance} {' '.join(nodes[port] for port in ports)} {name}"
+
+
+def kit_load(corner, name, text=None):
+    """(capacitance the Liberty gives its input, SPICE lines that hang it on node out)."""
+    capacitance, include, line = kit_instance(corner, name, "xqload", "out", "qload_out", text)
+    return capacitance, f"{include}\n{line}"
 
 
 def subckt_ports(text, name):
@@ -201,8 +210,7 @@ def run(setup, config, lib_text, corner, n_workers=1):
     loads = points(own, max_load, corner)
 
     def job(kind, k, name, load, fixture):
-        local = ngspice.Setup(setup.cell, setup.corner, setup.header, setup.netlist, setup.runs, dict(setup.pins),
-                              setup.study)
+        local = setup.copy()
         return measure(local, kind, load, fixture, slews, settings, waveform, local.folder(f"qload/{kind}_{k}"))
 
     # one ngspice process a kind and load

@@ -202,7 +202,7 @@ def test_a_kit_cell_on_q_leaves_no_capacitor():
 def test_the_kit_inverter_hangs_on_q(tt):
     load, fixture = qload.kit_load(tt, "sky130_fd_sc_hd__inv_1")
     assert 1 * FF < load < 5 * FF
-    assert fixture.splitlines()[1] == "xqload out 0 0 vdd vdd qload_y sky130_fd_sc_hd__inv_1"
+    assert fixture.splitlines()[1] == "xqload out 0 0 vdd vdd qload_out sky130_fd_sc_hd__inv_1"
 
 
 def test_a_kit_cell_of_two_inputs_is_refused(tt):
