@@ -122,6 +122,9 @@ let pdata[4] = td + rd / 2
 alter @vgate[pwl] = pgate
 alter @vdata[pwl] = pdata
 {% endif %}
+* the stop lies on the output grid: a run whose stop fell between two of its points once
+* ended on "Timestep too small" at its last point
+let stop = {{ step }} * ceil(stop / {{ step }})
 tran {{ step }} $&stop 0 {{ step }}
 {% endmacro %}
 {% macro judge(search) %}

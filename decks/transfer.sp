@@ -1,7 +1,7 @@
-* foldscan transfer: {{ cell.name }} at {{ corner.name }}. With the clock open the switch node
-* follows D, so a DC sweep of D gives the output inverter's own transfer from that node. An AC
-* sweep at D = VDD / 2 then gives the admittance into D: the switch's resistance in series with
-* the node's capacitance.
+* foldscan transfer: {{ cell.name }} at {{ corner.name }}, its switch's input cut from D's buffer
+* and driven from in. With the clock open the switch node follows in, so a DC sweep gives the
+* output inverter's own transfer from that node. An AC sweep at VDD / 2 then gives the
+* admittance into the switch: its resistance in series with the node's capacitance.
 .include "{{ header }}"
 .include "{{ netlist }}"
 .options reltol=1e-6 vntol=1e-9

@@ -302,14 +302,13 @@ bound, and low is cost or clarity.
      - high
      - ``make paths`` (``foldscan/paths.py``) compares path delays, the endpoint's arrival
        less the launching clock pin's 50 % crossing, in OpenSTA and in one ngspice run with
-       the SDC's clocks, loads and D timing. A doubled GATE to Q moves its figure from
-       12.85 % to 112 %. On foldscan_dlatch the figure misses the 10 % bound (B10), so it
-       is a signoff row only for the synchroniser on dlxtp_1 (0.95 %), whose doubled GATE to
-       Q is a [[fault]] of ``signoff/kitcells.toml``.
+       the SDC's clocks, loads and D timing. A doubled GATE to Q moves every path's error
+       over 60 %. Each synchroniser, on foldscan_dlatch and on dlxtp_1, is a signoff row
+       whose doubled GATE to Q is a [[fault]].
      - ``tests/unit/test_paths.py``, ``tests/integration/test_paths.py``
-       (``tests/faults/double_gate_q.py`` on a copy of the sample); ``plan:sta:sync2`` on
-       ``signoff/pending``.
-     - fixed in the measure; the row is open
+       (``tests/faults/double_gate_q.py`` on a copy of the sample); rows sta_paths_sync2 and
+       sta_paths_sync2kit.
+     - fixed
    * - DR18
      - The anchored extrapolation ignores the slow pole behind it. At 23.4 fF one side's
        slope stays at 37.8 ps to the deepest run, and a straight extrapolation with the
@@ -328,15 +327,15 @@ bound, and low is cost or clarity.
        stage starts 6 tau before its escape from the run at r = 1e-5 (B9). dfrtp_1's master
        misses at 3.42 fF by 5.58 % (D rise) and 13.73 % (D fall), and it has no Liberty yet.
        On foldscan_dlatch at 0.5 fF (``python -m foldscan.latch.deep``, five stages) the
-       anchored window lies 5.39 %, 21.1 %, 118 % and 153 % over the restarted runs (D rise
-       left, D fall right, D rise right, D fall left), but the restart is no second
+       anchored window lies 4.75 % over, 6.15 % under, 117.8 % and 154.5 % over the restarted
+       runs (D rise left, D fall right, D rise right, D fall left), but the restart is no second
        simulation on that cell (B7). Its window past the deepest run is left out of the
        Liberty. On dlxtp_1 at 23.4 fF, which the row does not judge, the restarts' later
        stages missed their own ratio check by 8 to 149 % with the settings before B9. Between loads, ``foldscan mtbf`` takes ln
        Delta T + t / tau against ln load at the settling time asked, with tau the hold loop
        model's at each load, and row window_unseen holds that to foldscan_dlatch's 15 fF
-       sweep within 5 % (3.27 %); interpolating ln Delta T alone lay 2.1 to 7.0 % under at
-       0.6 to 1.2 ns.
+       sweep within 5 % (1.68 % with D buffered and a 12 fF sweep added); interpolating ln
+       Delta T alone lay 2.1 to 7.0 % under at 0.6 to 1.2 ns on the unbuffered latch.
      - ``tests/unit/test_window.py`` (a two-mode system from above and from below, one
        anchored window by hand), ``tests/unit/test_restart.py``, ``tests/unit/test_deep.py``,
        ``tests/integration/test_restart.py`` (a restarted run against the sweep's own at
@@ -746,16 +745,12 @@ bound, and low is cost or clarity.
        with D, which dips 0.26 V. OpenSTA's 101 and 75 ps, from the table characterised
        with D on an ideal source, lie 4.8 % over to 12.9 % under.
      - high
-     - None yet. NLDM holds no dependence on the D pin's driver, and signoff's arcs check
-       runs the arc with D on an ideal source as the characterisation does, so a table taken
-       with a latch on D would fail that check. A buffered D, as the kit's latches have,
-       would remove the charge sharing; foldscan_dlatch keeps the paper's input
-       transmission gate. The same synchroniser on the kit's dlxtp_1, whose D is buffered,
-       agrees within 0.95 % on every path, and row sta_paths_sync2kit judges it.
-     - ``make paths`` in CI's libcheck stage (printed, not judged for foldscan_dlatch); row
-       sta_paths_sync2kit of ``signoff/kitcells.toml`` with its fault double_gate_q;
-       ``plan:sta:sync2`` on ``signoff/pending``.
-     - open for foldscan_dlatch
+     - D is buffered (B12), so no latch shares its storage node's charge with D's driver, and
+       the table taken with D on an ideal source holds with a cell on D.
+     - ``make paths`` in CI's libcheck stage; row sta_paths_sync2 of ``signoff/foldscan.toml``
+       and row sta_paths_sync2kit of ``signoff/kitcells.toml``, each with its fault
+       double_gate_q.
+     - fixed
    * - B11
      - foldscan_dlatch's setup and pulse width grew with Q's load, 725 ps against the
        table's 30 ps at 160 fF.
@@ -764,12 +759,12 @@ bound, and low is cost or clarity.
      - rows ``*_qload_dlatch``
      - fixed
    * - B12
-     - Both latches' D loads the storage node while GATE is high: a kit inv_1's setup path is
-       21 % optimistic.
+     - Both latches' D loaded the storage node while GATE was high: a kit inv_1's setup path
+       was 21 % optimistic.
      - high
-     - None yet; ranges alone leave 16.6 %.
-     - ``plan:liberty:d_pin``
-     - open
+     - Two inverters buffer D; pin capacitance is the charge between the slew thresholds.
+     - rows ``dpin_*``; fault unbuffered_d
+     - fixed
 
 Runs quoted
 -----------

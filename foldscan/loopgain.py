@@ -83,6 +83,29 @@ def promoted(text, cell, name, port, renames=None):
     return "\n".join(lines) + "\n"
 
 
+def cut(text, cell, name, net, towards, port):
+    """<name>: the cell's subcircuit with the fets whose drain and source join net to towards
+    moved off net onto a new last port, so a deck drives them past net's own driver."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    header, *body = match[0].splitlines()
+    words = header.split()
+    ports = [w for w in words[2:] if "=" not in w]
+    params = [w for w in words[2:] if "=" in w]
+    lines, moved = [" ".join([".subckt", name, *ports, port, *params])], 0
+    for line in body:
+        words = line.split()
+        model = next((k for k, w in enumerate(words) if _FET.fullmatch(w)), None)
+        if words and words[0][0].lower() == "x" and model == 5 and {words[1], words[3]} == {net, towards}:
+            words = [port if k in (1, 3) and word == net else word for k, word in enumerate(words)]
+            line, moved = " ".join(words), moved + 1
+        lines.append(line)
+    if moved == 0:
+        raise MeasureError(f"no fet of {cell} joins {net} to {towards}: nothing to cut")
+    return "\n".join(lines) + "\n"
+
+
 def slope(x, y):
     """dy/dx at the middle of a short sweep: a straight line through its points."""
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)

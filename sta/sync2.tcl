@@ -16,6 +16,8 @@ proc checked {command} {
   return $said
 }
 
+source sta/slacks.tcl
+
 # list each endpoint's slack, max and min
 proc endpoint_slacks {} {
   foreach delay {max min} {
@@ -70,7 +72,7 @@ foreach period {5 1} {
 
   # write the SDF and read it back
   set ends [checked {endpoint_slacks}]
-  checked [list write_sdf -digits 4 build/sta/$name.sdf]
+  checked [list write_sdf -digits 6 build/sta/$name.sdf]
   checked [list read_sdf build/sta/$name.sdf]
   set annotated [checked {report_annotated_delay}]
   if {![regexp -line {^\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $annotated line total done missing] || $missing != 0} {
@@ -79,9 +81,9 @@ foreach period {5 1} {
     exit 1
   }
 
-  # compare the annotated slacks with the calculated ones
+  # compare the annotated slacks with the calculated ones, within one unit of the last digit
   set ends_sdf [checked {endpoint_slacks}]
-  if {$ends_sdf ne $ends} {
+  if {![same_slacks $ends $ends_sdf 1.5e-4]} {
     puts "sync2: the slacks from build/sta/$name.sdf differ from the calculated ones"
     puts $ends
     puts $ends_sdf

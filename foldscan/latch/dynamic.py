@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from foldscan import ngspice
+from foldscan import cells, loopgain, ngspice
 from foldscan.latch import skew
 from foldscan.measure import MeasureError
 
@@ -31,17 +31,17 @@ def unity_gain(x, out):
 
 
 def transfer(setup, settings):
-    """The output inverter's DC transfer from the switch node, and its unity-gain points."""
+    """The output inverter's DC transfer from the switch node, and its unity-gain points, with
+    the switch's input cut from D's buffer (cut_switch) and driven by the deck."""
     vdd = setup.corner.vdd
     node = setup.cell.probes["storage"]
-    local = {**setup.pins, setup.cell.clock: "clk"}
-    setup.pins = local
+    local = cut_switch(setup)
     count = int(round(vdd / settings["transfer_step"])) + 1
     shut, open_ = (0.0, vdd) if setup.cell.closing == "fall" else (vdd, 0.0)
     per_decade = settings["ac_per_decade"]
     frequencies = np.logspace(6, 13, 7 * per_decade + 1)
     text = ngspice.render("transfer.sp", step=settings["transfer_step"], clock_open=open_, node=node,
-                          per_decade=per_decade, **setup.context())
+                          per_decade=per_decade, **local.context())
     raws = {"transfer.raw": ngspice.Sweep(["v(in)", "v(out)", f"v(xdut.{node})"], count,
                                           {"v(in)": np.linspace(0, vdd, count)}),
             "ac.raw": ngspice.Sweep(["frequency", "i(vdata)"], len(frequencies), {"frequency": frequencies},
@@ -53,14 +53,36 @@ def transfer(setup, settings):
                                           "x_at_low": inverse(x, out, skew.FALLING * vdd)}
 
 
+def cut_switch(setup):
+    """A setup of the cell with its switch's input (probes switch_in) cut from D's buffer and
+    made a last port S, driven from the deck's data source; D and the buffer rest at 0 V."""
+    cell = setup.cell
+    net, node = cell.probes.get("switch_in"), cell.probes["storage"]
+    if not net:
+        raise MeasureError(f"{cell.name} names no switch_in in cells.toml probes: the net that drives the switch")
+    name = f"{cell.name}_cut"
+    folder = setup.folder("transfer")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cut.spice"
+    netlist.write_text(loopgain.cut(loopgain.netlist_text(setup.netlist), cell.name, name, net, node, "S"))
+    local = setup.copy()
+    local.cell = cells.Cell(name=name, kind=cell.kind, netlist=str(netlist), ports=(*cell.ports, "S"), input="S",
+                            output=cell.output, sense=cell.sense, clock=cell.clock, probes=dict(cell.probes),
+                            bias=dict(cell.bias), closing=cell.closing)
+    local.netlist = netlist
+    local.pins = {**setup.pins, cell.clock: "clk", cell.input: "0"}
+    local.study = setup.study
+    return local
+
+
 def series_rc(omega, admittance):
-    """R_eff and C_X of the admittance into D, read as R in series with C: C from the lowest
+    """R_eff and C_X of the admittance into the switch, read as R in series with C: C from the lowest
     frequencies (Im Y / w, where w R C is under 1e-2), R = Re(1 / Y) where w R C lies between
     0.1 and 1."""
     omega, admittance = np.asarray(omega, dtype=float), np.asarray(admittance, dtype=complex)
     capacitance = float(np.median((admittance.imag / omega)[:5]))
     if not capacitance > 0:
-        raise MeasureError("the admittance into D is not capacitive at low frequency")
+        raise MeasureError("the admittance into the switch is not capacitive at low frequency")
     impedance = 1 / admittance
     resistance = float(np.median(impedance.real[omega * capacitance * np.abs(impedance.real) < 1]))
     band = (omega * resistance * capacitance >= 0.1) & (omega * resistance * capacitance <= 1)

@@ -11,7 +11,7 @@ from foldscan.liberty.stimuli import (Change, context, input_nodes, input_pins, 
                                       parse_when, quiet_pins, reach, run_point, sequence, settle_for, states, steps,
                                       supplies, transients)
 from foldscan.liberty.writer import Table
-from foldscan.measure import MeasureError
+from foldscan.measure import MeasureError, crossings
 
 # Times in s, capacitances in F, energies in J.
 
@@ -72,12 +72,34 @@ def charge(t, current, start, end):
     return -mean_current(t, current, start, end) * (end - start)
 
 
-def delivered(t, current, start, end):
-    """An input's charge over [start, end], less its standing current over the window."""
+def delivered(t, current, start, end, within=None):
+    """An input's charge over within, a part (from, to) of the window [start, end] (the whole
+    window unless given), less its standing current, taken over the window."""
     # Take the standing current as the mean over the window's last quarter, never one sample: the
     # trapezoidal rule leaves a source's current ringing by microamperes from one step to the next.
+    first, last = (start, end) if within is None else within
+    if not start <= first < last <= end:
+        raise MeasureError(f"{first * 1e9:.4g} to {last * 1e9:.4g} ns lies outside the window {start * 1e9:.4g} to "
+                           f"{end * 1e9:.4g} ns")
     standing = mean_current(np.asarray(t, dtype=float), np.asarray(current, dtype=float), end - (end - start) / 4, end)
-    return charge(t, current, start, end) + standing * (end - start)
+    return charge(t, current, first, last) + standing * (last - first)
+
+
+def slew_window(t, v, change, vdd, lower, upper):
+    """When an input's measured edge passes the library's slew thresholds (shares lower and upper of
+    the swing), in the order it passes them: each the first crossing in the edge's direction
+    inside the window."""
+    found = []
+    for share in ((lower, upper) if change.rising else (upper, lower)):
+        times, rising = crossings(np.asarray(t, dtype=float), np.asarray(v, dtype=float), share * vdd)
+        inside = times[(times > change.start) & (times < change.end) & (rising == change.rising)]
+        if not len(inside):
+            raise MeasureError(f"{change.pin} {'rising' if change.rising else 'falling'} at {change.start * 1e9:.4g} "
+                               f"ns does not pass {share * vdd:.4g} V inside its window")
+        found.append(float(inside[0]))
+    if not found[0] < found[1]:
+        raise MeasureError(f"{change.pin} at {change.start * 1e9:.4g} ns passes its slew thresholds out of order")
+    return tuple(found)
 
 
 def drawn(raw, sources, start, end):
@@ -114,9 +136,9 @@ def check_output(t, v_out, change, vdd, settled):
                                f"at the window's {what}, {abs(volts - level * vdd) / vdd:.3%} of VDD off its level")
 
 
-def input_capacitance(coulombs, change, vdd):
+def input_capacitance(coulombs, change, swing):
     """Charge over swing; a change that returns charge to its source is an error."""
-    farads = (coulombs if change.rising else -coulombs) / vdd
+    farads = (coulombs if change.rising else -coulombs) / swing
     if not farads > 0:
         raise MeasureError(f"{change.pin} {'rising' if change.rising else 'falling'} at {change.start * 1e9:.4g} ns "
                            f"takes {coulombs * 1e15:.4g} fC from its source: no capacitance")
@@ -150,9 +172,12 @@ def standing_power(state, volts, powers, vdd, settings):
 
 # Figures
 
-def capacitances(setup, load, settings, waveform, folder):
-    """Charge over swing of every change of each input in every state the other inputs allow, at the
-    capacitance slew and load: {pin: capacitance, rise_capacitance, fall_capacitance, rises, falls}."""
+def capacitances(setup, load, settings, waveform, folder, slew_thresholds):
+    """The charge each change of an input takes between the library's slew thresholds, over the
+    swing between them, in every state the other inputs allow, at the capacitance slew and load:
+    {pin: capacitance, rise_capacitance, fall_capacitance, rises, falls}. slew_thresholds: {rising:
+    (lower, upper) share of the swing}. The charge after the upper threshold (a gate's Miller share
+    as the next node ends its swing) is left out."""
     cell, vdd = setup.cell, setup.corner.vdd
     nodes = input_nodes(cell)
     settle_time = settle_for(load, settings)
@@ -160,7 +185,7 @@ def capacitances(setup, load, settings, waveform, folder):
     for pin in input_pins(cell):
         pwl, changes, end = sequence(cell, steps(cell, pin), settings["capacitance_slew"], settings["fast_slew"],
                                      settle_time, vdd, waveform)
-        step = max_step(settings["capacitance_slew"], settle_time, settings)
+        step = max_step(settings["capacitance_slew"], settle_time, settings, "capacitance_tmax")
         planned[pin] = (run_point(f"{pin.lower()}.raw", pwl, load, end, step), changes)
     data = transients(setup, [point for point, _ in planned.values()], folder, "pin capacitance", settings)
     found = {}
@@ -170,8 +195,10 @@ def capacitances(setup, load, settings, waveform, folder):
         for change in changes:
             try:
                 check_output(raw["time"], raw["v(out)"], change, vdd, settings["settled"])
-                taken = delivered(raw["time"], raw[f"i(v{nodes[pin]})"], change.start, change.end)
-                (rises if change.rising else falls).append(input_capacitance(taken, change, vdd))
+                lower, upper = slew_thresholds[change.rising]
+                within = slew_window(raw["time"], raw[f"v({nodes[pin]})"], change, vdd, lower, upper)
+                taken = delivered(raw["time"], raw[f"i(v{nodes[pin]})"], change.start, change.end, within)
+                (rises if change.rising else falls).append(input_capacitance(taken, change, (upper - lower) * vdd))
             except MeasureError as error:
                 raise MeasureError(f"{cell.name} capacitance of {pin}: {error}") from None
         found[pin] = pin_capacitance(rises, falls)
@@ -357,8 +384,10 @@ def jobs(setup, grid, header, settings, dynamic=False, whens=None, copy=None):
     copy = copy or (lambda setup: setup)
     slews, loads = kit_index(grid, "power_outputs_1", header)
     base = setup.folder("power")
+    thresholds = {True: (header["slew_lower_threshold_pct_rise"] / 100, header["slew_upper_threshold_pct_rise"] / 100),
+                  False: (header["slew_lower_threshold_pct_fall"] / 100, header["slew_upper_threshold_pct_fall"] / 100)}
     found = [(("capacitance",), lambda: capacitances(copy(setup), loads[0], settings, waveform,
-                                                     base / "capacitance")),
+                                                     base / "capacitance", thresholds)),
              (("leakage",), lambda: leakage(copy(setup), whens or states(cell), settings, waveform,
                                             base / "leakage", dynamic))]
     for arc in arcs(cell):

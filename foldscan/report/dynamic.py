@@ -48,17 +48,17 @@ def dynamic_section(cell, summary, shown, settings, out):
 
 def transfer_lines(summary):
     """The output inverter's unity-gain points and the switch's R_eff and C_X, or why there are none."""
-    intro = (f"The latch stores D as charge on its switch node, which drives the output inverter ({PAPER}, "
-             "section 3.1).")
+    intro = (f"The latch stores D, through a buffer, as charge on its switch node, which drives the output "
+             f"inverter ({PAPER}, section 3.1).")
     if "transfer" not in summary:
         return [f"{intro} Its transfer could not be measured, so no sweep ran: "
                 f"{plain(summary['errors']['transfer'])}"]
     levels = summary["transfer"]
     node = levels.get("node", "x")
     lines = [f"{intro} The inverter's DC transfer from node {node} gives the unity-gain points V_TIL and V_TIH and "
-             f"the levels of {node} where the output passes {RISING * 100:g} % and {FALLING * 100:g} % of VDD. An AC "
-             f"sweep into D, read as a resistor in series with a capacitor, gives the switch's R_eff and the "
-             f"node's C_X.", "", "| quantity | value |", "|---|---|"]
+             f"the levels of {node} where the output passes {RISING * 100:g} % and {FALLING * 100:g} % of VDD, with the "
+             f"switch's input cut from the buffer and driven by the deck. An AC sweep into the switch, read as a "
+             f"resistor in series with a capacitor, gives its R_eff and the node's C_X.", "", "| quantity | value |", "|---|---|"]
     rows = [("VDD [V]", f"{levels['vdd']:g}"),
             ("V_TIL [V]", f"{levels['v_til']:.4f}"), ("output at V_TIL [V]", f"{levels['out_at_til']:.4f}"),
             ("V_TIH [V]", f"{levels['v_tih']:.4f}"), ("output at V_TIH [V]", f"{levels['out_at_tih']:.4f}"),
@@ -81,7 +81,8 @@ def boundary_lines(summary, directions, settings):
              "them again, where the switch node's held level passes the levels at which the output crosses "
              f"{RISING * 100:g} % and {FALLING * 100:g} % of VDD. The agreement is the larger of the two distances "
              f"as a share of {allowance} (row tc_agree takes the worst). Equation 3 of section 3.2 estimates TC1 "
-             "and TC2 from R_eff C_X for a switch that is one resistor and opens at once. It takes V_TIL and V_TIH, "
+             "and TC2 from R_eff C_X for a switch that is one resistor, opens at once and sees an ideal step, so it "
+             "leaves out the buffer's delay. It takes V_TIL and V_TIH, "
              "the unity-gain points, where the measured boundaries take the node levels of the output's "
              f"{RISING * 100:g} % and {FALLING * 100:g} % crossings. No row judges it, so it stands here as a "
              "figure only. Delta T_1 = TC2 - TC1 drops any offset common to both boundaries, so compare that "

@@ -28,9 +28,10 @@ def test_the_written_capacitance_drives_alike_in_both_gate_states(rows):
                                                                          abs=0.01 * PS)
 
 
-def test_d_loads_the_driver_more_while_the_latch_is_transparent(rows):
+def test_d_behind_its_buffer_loads_the_driver_alike_in_both_gate_states(rows):
     for edge in ("rise", "fall"):
-        assert rows[("delay", edge, "high")]["spice"] > rows[("delay", edge, "low")]["spice"] + 5 * PS
+        assert rows[("delay", edge, "high")]["spice"] == pytest.approx(rows[("delay", edge, "low")]["spice"],
+                                                                        abs=0.5 * PS)
 
 
 def test_the_path_through_the_driver_is_longer_than_the_driver(rows):

@@ -42,8 +42,8 @@ def test_the_sample_times_every_latch_each_way(project):
     rows = paths.compare(timed, spice())
     by_start = {(row["start"], row["edge"]): row["sta"] for row in rows}
     # the sample's GATE to Q at 50 ps into the next D pin, and into Q's 1.5 fF
-    assert by_start[("stage1_master_latch", "rise")] == pytest.approx(101.0e-12, abs=0.05e-12)
-    assert by_start[("stage2_slave_latch", "fall")] == pytest.approx(78.24e-12, abs=0.05e-12)
+    assert by_start[("stage1_master_latch", "rise")] == pytest.approx(109.6e-12, abs=0.05e-12)
+    assert by_start[("stage2_slave_latch", "fall")] == pytest.approx(80.5e-12, abs=0.05e-12)
 
 
 def test_a_doubled_gate_to_q_is_caught(project):

@@ -45,8 +45,9 @@ def known(tt, tmp_path_factory):
 
 
 def test_capacitance_of_a_known_capacitor(known, header, tmp_path):
-    print("charge over swing of power_known's A, 3 fF to VGND")
-    found = power.capacitances(known, 0.5 * FF, SETTINGS, header["driver_waveform"], tmp_path)["A"]
+    print("charge between the slew thresholds of power_known's A, 3 fF to VGND")
+    found = power.capacitances(known, 0.5 * FF, SETTINGS, header["driver_waveform"], tmp_path,
+                               {True: (0.2, 0.8), False: (0.2, 0.8)})["A"]
     print({key: round(value / FF, 4) for key, value in found.items() if not isinstance(value, list)})
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         assert found[key] == pytest.approx(3 * FF, rel=0.01), key

@@ -12,13 +12,13 @@ pytestmark = pytest.mark.ngspice
 
 # the study's sweep at 8.95062 fF, D rise (build/study/tt/foldscan_dlatch_skew.json): Tc, and runs of
 # the right side above fit_limit with their tr
-SWEEP = {"tc": 3.4547504258921445e-11, "fit_limit": 1.0000000000000001e-20,
-         "fits": {"right": {"t0": 1.9930096163345564e-10, "tau": 5.364136781625673e-11}},
+SWEEP = {"tc": 1.0164276960069857e-10, "fit_limit": 1.0000000000000001e-20,
+         "fits": {"right": {"t0": 1.9745988422164663e-10, "tau": 5.3743831090534196e-11}},
          "runs": [{"side": "right", "delta": delta, "kind": "sweep", "region": "metastable", "tr": tr}
-                  for delta, tr in ((1e-20, 1.2713099448022297e-09), (3.1622776601683792e-20, 1.2095947772859997e-09),
-                                    (1e-19, 1.1479624642520268e-09), (9.999999999999999e-18, 9.015586636841811e-10),
-                                    (3.1622776601683796e-17, 8.400837349569831e-10), (1e-16, 7.786016259125732e-10))]}
-TAU = 53.6e-12  # the right side's fit
+                  for delta, tr in ((1e-20, 1.2745375417130396e-09), (3.162277660168379e-20, 1.2115866775037902e-09),
+                                    (1e-19, 1.1493749647745104e-09), (1e-17, 9.028444197635885e-10),
+                                    (3.1622776601683796e-17, 8.413587990743623e-10), (1e-16, 7.798757486171369e-10))]}
+TAU = 53.7e-12  # the right side's fit
 
 
 def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
@@ -32,9 +32,9 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     assert [row["delta"] for row in found["full"]] == [9.999999999999999e-18, 3.1622776601683796e-17]
     for row in found["full"]:
         assert row["tr"] == pytest.approx(row["study_tr"], rel=1e-6)
-    assert 800e-12 < found["t_escape_after_clock"] < 9.015586636841811e-10
+    assert 800e-12 < found["t_escape_after_clock"] < 9.028444197635885e-10
     remaining = config["restart"]["remaining"]
-    assert found["t_h_after_clock"] == pytest.approx(found["t_escape_after_clock"] - remaining * 5.364136781625673e-11,
+    assert found["t_h_after_clock"] == pytest.approx(found["t_escape_after_clock"] - remaining * 5.3743831090534196e-11,
                                                      rel=1e-9)
     assert found["stages"][0]["ratio_agreement"] < 0.01
     # blended: Delta T_equiv is r |a*| (Delta T2 - Delta T1), a* within the ratio agreement of its prediction
@@ -44,7 +44,7 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     assert len(taken) == 1 and taken[0]["delta_equiv"] == pytest.approx(1e-2 * abs(stage["dstar"][0]) * step, rel=1e-6)
     assert taken[0]["delta_equiv"] == pytest.approx(1e-19, rel=0.01)
     # a second simulation: the sweep's own run at 1e-19 s, within 0.5 ps (a factor 1.01 in Delta T)
-    sweep_tr = 1.1479624642520268e-09 - TAU * math.log(taken[0]["delta_equiv"] / 1e-19)
+    sweep_tr = 1.1493749647745104e-09 - TAU * math.log(taken[0]["delta_equiv"] / 1e-19)
     assert abs(taken[0]["tr_total"] - sweep_tr) < 0.5e-12
 
 

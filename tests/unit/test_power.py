@@ -75,6 +75,47 @@ def test_charge_of_a_known_capacitor_from_ngspice(rc_raw):
     assert abs(power.less_leakage(power.drawn(raw, {"vdd": VDD}, 1 * NS, 4 * NS), VDD ** 2 / 1e9, 1 * NS, 4 * NS)) < 1e-24
 
 
+def test_charge_between_the_slew_thresholds_of_a_known_capacitor_from_ngspice(rc_raw):
+    """rc.sp's rising ramp, 18 V/ns from 1 ns, passes 0.36 V at 1.02 ns and 1.44 V at 1.08 ns. By
+    hand: x behind the 10 ps RC lies at 18 V/ns (t - 10 ps (1 - exp(-t / 10 ps))) from the ramp's
+    start, 0.20436 V at 20 ps and 1.26006 V at 80 ps, so C1 took 10.5570 fC; the 1 Mohm took
+    0.054 fC, and the standing 1.8 uA of the window's last quarter is taken off for 60 ps
+    (0.108 fC): 10.5030 fC over 1.08 V, 9.7250 fF."""
+    raw = read_raw(rc_raw, Sweep(["time", "v(in)", "i(vin)", "i(vdd)"], -1))
+    rising = Change("A", True, 1 * NS, 4 * NS, (1, 0))
+    within = power.slew_window(raw["time"], raw["v(in)"], rising, VDD, 0.2, 0.8)
+    assert within == pytest.approx((1.02 * NS, 1.08 * NS), abs=1e-15)
+    taken = power.delivered(raw["time"], raw["i(vin)"], 1 * NS, 4 * NS, within)
+    print(f"charge from 0.36 to 1.44 V: {taken / FF:.4f} fC")
+    assert power.input_capacitance(taken, rising, 0.6 * VDD) == pytest.approx(9.7250 * FF, rel=0.01)
+
+
+@pytest.mark.parametrize("within", [(0.9 * NS, 1.1 * NS), (1.1 * NS, 4 * NS * (1 + 1e-9)), (1.1 * NS, 1.1 * NS)])
+def test_charge_over_a_part_outside_the_window_fails(rc_raw, within):
+    raw = read_raw(rc_raw, Sweep(["time", "v(in)", "i(vin)", "i(vdd)"], -1))
+    with pytest.raises(MeasureError, match="outside the window"):
+        power.delivered(raw["time"], raw["i(vin)"], 1 * NS, 4 * NS, within)
+
+
+def test_the_slew_window_is_the_edges_own_crossings():
+    print("a rise at 1 ns and a fall at 3 ns in one window: each change takes its own direction's crossings")
+    t = np.linspace(0, 4 * NS, 4001)
+    v = np.interp(t, [0, 1 * NS, 1.1 * NS, 3 * NS, 3.2 * NS, 4 * NS], [0, 0, VDD, VDD, 0, 0])
+    rising, falling = Change("A", True, 0.5 * NS, 3.9 * NS, (1, 0)), Change("A", False, 0.5 * NS, 3.9 * NS, (0, 1))
+    assert power.slew_window(t, v, rising, VDD, 0.2, 0.8) == pytest.approx((1.02 * NS, 1.08 * NS))
+    assert power.slew_window(t, v, falling, VDD, 0.2, 0.8) == pytest.approx((3.04 * NS, 3.16 * NS))
+    # thresholds of unequal shares, in both orders of the edge
+    assert power.slew_window(t, v, rising, VDD, 0.1, 0.7) == pytest.approx((1.01 * NS, 1.07 * NS))
+    assert power.slew_window(t, v, falling, VDD, 0.1, 0.7) == pytest.approx((3.06 * NS, 3.18 * NS))
+
+
+def test_an_edge_that_never_reaches_its_upper_slew_threshold_fails():
+    t = np.linspace(0, 4 * NS, 4001)
+    v = np.interp(t, [0, 1 * NS, 1.1 * NS, 4 * NS], [0, 0, 0.79 * VDD, 0.79 * VDD])
+    with pytest.raises(MeasureError, match="does not pass 1.44 V"):
+        power.slew_window(t, v, Change("A", True, 0.5 * NS, 3.9 * NS, (1, 0)), VDD, 0.2, 0.8)
+
+
 def test_a_raw_file_lacking_a_vector_fails(rc_raw):
     print("rc_tran.raw has no v(out)")
     with pytest.raises(NgspiceError, match="lacks v\\(out\\)"):

@@ -58,9 +58,8 @@ model section, so a bench simulates only what its rows judge (see Sign-off bench
 
 `signoff run` on `signoff/foldscan.toml` and `signoff/kitcells.toml` ends in SIGNOFF
 OPEN or SIGNOFF PASS; only **SIGNOFF PASS** is signed off. Every item that fails stands
-on `signoff/pending` by name, and so does every part of the plan not built yet (row
-sta_paths and the chain MTBF of the synchroniser, the playback, other corners and kits,
-dfrtp_1's Liberty). `.ci/run` prints that list; it is not a release while the list holds a
+on `signoff/pending` by name, and so does every part of the plan not built yet (the
+synchroniser's chain MTBF, the playback, other corners and kits, dfrtp_1's Liberty). `.ci/run` prints that list; it is not a release while the list holds a
 row.
 
 ## Tools the project needs
@@ -121,7 +120,8 @@ pytest. All are served by PyPI under those names.
     signoff/   foldscan.toml and kitcells.toml (benches and rows), pending (the one list of what is open)
     synth/     sync2.v, the two-phase latch synchroniser; sync2.ys, its Yosys script; check.py
     sta/       read_libs.tcl: OpenSTA reads every written Liberty, failing on any warning;
-               sync2.sdc and sync2.tcl: OpenSTA times the mapped synchroniser
+               sync2.sdc and sync2.tcl: OpenSTA times the mapped synchroniser; slacks.tcl:
+               its SDF read-back's slack comparison
     liberty/   the committed sample of the written Liberty (one cell), held against each build
     doc/       design_review.rst, the design review table
     reports/   committed short reports, each naming the run that made it
@@ -197,8 +197,8 @@ window at all. The check skews, never fitted, judge the fits (row tr_predict: th
 error as a share of the larger of 5 % of tr and 2 ps).
 
 foldscan_dlatch's Q is a loop node, so its sweeps run at the kit's load index points up
-to 23.4 fF. ln tau and ln T0 of each side are interpolated against ln load, and judged at
-15 fF, a load no fit sees, by the tr they predict at that sweep's check skews
+to 23.4 fF and at 12 fF. ln tau and ln T0 of each side are interpolated against ln load, and
+judged at 15 fF, a load no fit sees, by the tr they predict at that sweep's check skews
 (load_predict); the hold loop's small-signal model gives tau at each load (model_tau).
 
 ### The hold loop past the swept skews
@@ -250,11 +250,10 @@ than the shortest swept tr of a side that shows there (naming the cell, load and
 
 Row window_unseen holds that interpolation to foldscan_dlatch's 15 fF sweep, which no fit
 sees, at a third and two thirds of the settling times that every side's fitted runs share
-there (0.74 and 1.09 ns), against that sweep's own fits, within 5 %. The bench simulates
-the 15 fF sweep again under signoff. On the study of this commit it lies 3.27 % over. The
-same interpolation with the models' tau left out (ln Delta T alone against ln load) lay 2.1
-to 7.0 % under at 0.6 to 1.2 ns, growing with tr. dlxtp_1 has no unseen load yet
-(`signoff/pending`).
+there (0.76 and 1.12 ns), against that sweep's own fits, within 5 %. The bench simulates
+the 15 fF sweep again under signoff. In `signoff run` on the build of the commit that
+buffered D it lies 1.68 % over. Without the 12 fF sweep, the window interpolated between
+8.95 and 23.4 fF lay 5.35 % over. dlxtp_1 has no unseen load yet (`signoff/pending`).
 
 A second simulation, run by hand and by no study yet, carries a side past the floor
 (`foldscan/latch/restart.py`, `decks/restart.sp`, study.toml [restart]):
@@ -298,20 +297,22 @@ stage 14 times nearer the separatrix than the one before, dfrtp_1's third stage 
 its ratio agreement by 19 % and 79 %. dfrtp_1's master misses the row: its anchored
 window lies 5.58 % (D rise) and 13.73 % (D fall) over the restarted runs at 3.42 fF, and
 it has no Liberty yet (`signoff/pending`). On foldscan_dlatch at 0.5 fF (five stages) the
-anchored window lies 5.39 % (D rise, left), 21.1 % (D fall, right), 118 % (D rise, right)
-and 153 % (D fall, left) over the restarted one, where t_h 9 tau out gave 6.07 %, 4.3 %,
-no decision and 77.4 %. The feedback transmission gate sits at Vds = 0 in hold, and the
+anchored window lies 4.75 % over (D rise, left), 6.15 % under (D fall, right), 117.8 % over
+(D rise, right) and 154.5 % over (D fall, left) the restarted one. The feedback transmission gate sits at Vds = 0 in hold, and the
 loop grows 1.6 % faster where Q rises than where it falls (30.67 against 31.17 ps at
 0.5 fF, the saddle runs fitted each on its own). A restart's Delta T scale spans that
 change, so on this cell its answer depends on where it starts and it is no second
 simulation (review rows DR18 and B7). So foldscan_dlatch's window past its deepest run is
 left out of the Liberty (`signoff/pending`). These figures come from `python -m
-foldscan.latch.deep` on the study of this commit.
+foldscan.latch.deep` on the study of the commit that buffered D.
 
 The dynamic latch (`decks/skewdyn.sp`, `foldscan/latch/dynamic.py`) has no window centre.
-Its output inverter's DC transfer gives V_TIL and V_TIH (the unity-gain points), and an AC
-sweep into D the switch's R_eff and the node's C_X for the RC estimate of TC1 and TC2 (the
-same paper, equation 3), which the report prints as a figure only. The process bisects on
+Its transfer deck (`decks/transfer.sp`) cuts the switch's input from D's buffer (`switch_in`
+in `cells/cells.toml`) and drives it from the deck: the DC sweep gives the output
+inverter's transfer from the switch node, and so V_TIL and V_TIH (the unity-gain points),
+and an AC sweep into the switch gives its R_eff and the node's C_X for the RC estimate of
+TC1 and TC2 (the same paper, equation 3), which the report prints as a figure only. That
+estimate takes the switch's input as an ideal step, and leaves out the buffer's delay. The process bisects on
 the output's final level for TC1 (it leaves its old level) and TC2 (it reaches the new one),
 then runs a map across the four regions and the list of T - TC2 on the region-3 side, where
 Delta T_2 = A exp(-tr / tau) is fitted (equation 5) and judged at its check skews. The
@@ -400,10 +401,10 @@ limits with Q loaded by 0.5 fF, a kit inv_1 (2.302 fF to STA), 23.4, 52 and 145 
 max_capacitance, at 10 ps and 0.5 ns GATE slews with a 10 ps D, and takes each table as
 OpenSTA does at that load. Rows setup_qload_dlatch, hold_qload_dlatch and
 pulse_qload_dlatch hold how far a table grants less than the latch needs within 5 % or
-2 ps, and a table above the runs is on the safe side. In `signoff run` on the commit that
-gave the tables their load axis, the three were 2.36, 1.85 and 0.70 %. The tables lie up to
-101 % above the runs on the safe side, where setup dips between two loads of the axis
-(57.4 ps against 115.4 ps at 23.4 fF, with a 0.5 ns GATE and a 10 ps D).
+2 ps, and a table above the runs is on the safe side. In `signoff run` on the build of the
+commit that buffered D, the three were 1.38, 0.89 and 0.74 %, and the tables lay up to
+20.5 % (setup), 1.8 % (hold) and 6.5 % (pulse width) above the runs on the safe side, at
+23.4 fF, between the axis's loads of 8.95 and 33.9 fF.
 
 A search takes its first 11 halvings (`[liberty.constraint] coarse_steps`) with runs of a
 10 ps step limit and the last 5 at the full 2 ps, on the midpoints that a bisection of the
@@ -423,13 +424,25 @@ run first, then the delay and constraint tables, and the short power jobs last, 
 two workers end together. You can read each job's time in `liberty.json` and in the
 report's Liberty run time table.
 
-An input's rise and fall capacitance are each the geometric mean of the least and greatest
-charge over the cell's states. A latch's D drives its storage node through the input
-transmission gate while GATE is high and almost nothing while it is low, so for the two own
-latches that mean matches neither state. `python -m foldscan.liberty.dpin --cell CELL --lib
-LIB` drives D from a kit inv_1 and compares its delay into D in each GATE state, and the setup
-path through it, with the Liberty's (`plan:liberty:d_pin` on `signoff/pending` gives the
-figures).
+An input's rise and fall capacitance are each the geometric mean over the cell's states of
+the least and greatest charge that an edge takes between the library's slew thresholds (20
+and 80 % of VDD), over the swing between them. The charge a gate takes after the upper
+threshold, its Miller share while the next node ends its swing, is left out: over the whole
+swing, foldscan_dlatch's D took 1.91 fF, and a kit inv_1 took 34.81 ps into that against
+32.47 ps into D (D falling), where the slew thresholds' 1.74 fF gives 33.34 ps. The
+capacitance runs step at a twentieth of their 50 ps slew.
+
+Both own latches buffer D with two inverters ahead of the input transmission gate, so D
+loads its driver alike whether GATE is high or low. `python -m foldscan.liberty.dpin --cell
+CELL --lib LIB` (benches dlatchdpin and dlatchdyndpin) drives D from a kit inv_1 with a
+100 ps input ramp and Q at 0.5 fF, and compares its delay into D in each GATE state with its
+delay into the written capacitance (row dpin_delay, 5 % or 2 ps), and the least lead of its
+input over GATE's closing at which the latch takes D with the inverter's delay into that
+capacitance plus setup_falling at the slew it gives (row dpin_path, 10 %). In `signoff run`
+on the build of the commit that buffered D, dpin_delay was 2.18 % on both latches (the D-fall
+delay above) and dpin_path 2.88 % (foldscan_dlatch) and 3.21 % (foldscan_dlatchdyn), the
+Liberty on the optimistic side: it accepts foldscan_dlatch's input edge 167.56 ps before
+GATE closes where the transistors need 172.54 ps (D rising).
 
 Metastability goes in cell attributes declared with `define(NAME, cell, float)`, in the
 library's time, capacitance and voltage units:
@@ -507,8 +520,10 @@ reads `sta/sync2.sdc` once for each period, with the Tcl variable `period` in ns
 | Q | load 1.5 fF, output delay 0 after CLK rises |
 
 For each period it writes the max and min path to every latch
-(`build/sta/sync2_5ns.rpt`, `build/sta/sync2_1ns.rpt`) and the SDF. The SDF is read back,
-every delay arc must be annotated, and every endpoint's slack must be the same as before.
+(`build/sta/sync2_5ns.rpt`, `build/sta/sync2_1ns.rpt`) and the SDF, at six digits. The SDF
+is read back, every delay arc must be annotated, and every endpoint must keep its slack
+within one unit of the report's fourth decimal (`sta/slacks.tcl`,
+`tests/integration/test_slacks.py`): at four digits an SDF moved one slack by that unit.
 Any warning or error printed by any command makes the script exit with 1.
 
 The latch-to-latch paths are timed with OpenSTA's time borrowing, and the output delay of
@@ -528,27 +543,24 @@ endpoint's 50 % crossing less its launching latch's clock pin's 50 % crossing. P
 the input port have no cell delay and are not compared. A path that either tool lacks,
 a path through a transparent latch, or an unparsed line fails the run.
 
-In `make paths` on the build of `make study` at commit 2311640, OpenSTA lies 4.81 % (rise)
-and 6.21 % (fall) over ngspice on the first latch, whose D comes from an ideal source, and
-7.3 to 12.9 % under on the three latches whose D another latch drives. When such a latch opens, its storage node shares
-charge with D, which dips 0.26 V, and the latch's own GATE to Q takes 109 ps (rise) and
-82 ps (fall) in place of 96 and 71 ps. The GATE to Q table is characterised with D on an
-ideal source, as signoff's arcs check runs it too, so it cannot see D's driver. The table
-therefore holds only with D on an ideal or strong source. A weak cell on D, such as an X1
-buffer or another foldscan_dlatch, makes GATE to Q miss its table, slower than it, and so
-does the first latch of the synchroniser when a cell drives its D. The 10 % bound for whole
-timed paths is therefore missed, and row sta_paths is not a signoff row for foldscan_dlatch
-(`plan:sta:sync2` on `signoff/pending`).
+foldscan_dlatch buffers its D, so a latch that opens does not share its storage node's
+charge with the cell that drives D, and the GATE to Q table, characterised with D on an
+ideal source, holds with a cell on D. In `make paths` on the build of the commit that
+buffered D, the two tools agree within 0.64 % on every path: GATE to Q 109.6 ps (rise) and
+81.8 ps (fall) in OpenSTA against 109.36 and 81.28 ps in ngspice, and 107.8 and 80.5 ps into
+Q's load against 107.82 and 80.64 ps. Row sta_paths_sync2 of
+`signoff/foldscan.toml` holds it within 10 % (bench sync2paths), and its fault
+`double_gate_q` doubles foldscan_dlatch's GATE to Q in the copy's written Liberty.
 
 The kit's dlxtp_1 buffers its D, and the same synchroniser mapped onto it
-(`make synth-kit`) agrees within 0.95 % on every path: GATE to Q 207.5 ps (rise) and 166.3 ps
-(fall) in OpenSTA against 205.6 to 206.1 ps and 164.8 ps in ngspice, and 208.9 and 167.1 ps
-into Q's load against 209.2 and 167.5 ps. Row sta_paths_sync2kit of
+(`make synth-kit`) agrees within 0.90 % on every path in the same run: GATE to Q 207.4 ps
+(rise) and 165.2 ps (fall) in OpenSTA against 205.6 to 206.1 ps and 164.8 ps in ngspice, and
+208.9 and 167.1 ps into Q's load against 209.2 and 167.5 ps. Row sta_paths_sync2kit of
 `signoff/kitcells.toml` holds it within 10 % (bench sync2kitpaths, on the kit's netlist), and
-its fault `double_gate_q` doubles dlxtp_1's GATE to Q in the copy's written Liberty. Because each delay counts from the launching
-clock pin, a doubled GATE to Q reads as double: `tests/faults/double_gate_q.py` on a copy of
-the sample Liberty moves the worst error from 12.85 % to 112 %
-(`tests/integration/test_paths.py`).
+its fault `double_gate_q` doubles dlxtp_1's GATE to Q in the copy's written Liberty. Because
+each delay counts from the launching clock pin, a doubled GATE to Q reads as double:
+`tests/faults/double_gate_q.py` on a copy of the sample Liberty moves every path's error over
+60 % (`tests/integration/test_paths.py`).
 
 `tests/integration/test_synth.py` (marker `synth`) runs both targets in a temporary
 folder on the committed sample in `liberty/`, so it needs no study.
