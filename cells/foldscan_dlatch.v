@@ -1,4 +1,4 @@
-// Written by `python -m foldscan liberty --corner tt` at git commit 5e4283e
+// Written by `python -m foldscan liberty --corner tt` at git commit 42b2080
 // from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
 // Liberty sky130_fd_sc_hd__tt_025C_1v80.
 `timescale 1ns / 1ps
@@ -13,10 +13,10 @@ module foldscan_dlatch (Q, D, GATE);
             stored = D;
     buf buf_Q (Q, stored);
     specify
-        (D => Q) = (0.179, 0.164);
-        (posedge GATE => (Q +: D)) = (0.173, 0.138);
-        $setuphold (negedge GATE, posedge D, 0.262, -0.191);
-        $setuphold (negedge GATE, negedge D, 0.450, -0.369);
+        (D => Q) = (0.225, 0.213);
+        (posedge GATE => (Q +: D)) = (0.177, 0.141);
+        $setuphold (negedge GATE, posedge D, 0.268, -0.219);
+        $setuphold (negedge GATE, negedge D, 0.326, -0.295);
         $width (posedge GATE, 0.446);
     endspecify
 endmodule

@@ -1,4 +1,4 @@
-// Written by `python -m foldscan liberty --corner tt` at git commit 5e4283e
+// Written by `python -m foldscan liberty --corner tt` at git commit 42b2080
 // from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
 // Liberty sky130_fd_sc_hd__tt_025C_1v80.
 `timescale 1ns / 1ps
@@ -13,11 +13,11 @@ module foldscan_dlatchdyn (Q_N, D, GATE);
             stored = D;
     not not_Q_N (Q_N, stored);
     specify
-        (D => Q_N) = (0.152, 0.157);
-        (posedge GATE => (Q_N -: D)) = (0.099, 0.109);
-        $setuphold (negedge GATE, posedge D, 0.451, -0.149);
-        $setuphold (negedge GATE, negedge D, 0.461, -0.145);
-        $width (posedge GATE, 0.449);
+        (D => Q_N) = (0.194, 0.192);
+        (posedge GATE => (Q_N -: D)) = (0.118, 0.127);
+        $setuphold (negedge GATE, posedge D, 0.236, -0.202);
+        $setuphold (negedge GATE, negedge D, 0.353, -0.233);
+        $width (posedge GATE, 0.450);
     endspecify
 endmodule
 `endcelldefine

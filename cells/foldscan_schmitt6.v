@@ -1,4 +1,4 @@
-// Written by `python -m foldscan liberty --corner tt` at git commit 5e4283e
+// Written by `python -m foldscan liberty --corner tt` at git commit 42b2080
 // from foldscan's own ngspice runs; units, thresholds and conditions are those of the kit's
 // Liberty sky130_fd_sc_hd__tt_025C_1v80.
 `timescale 1ns / 1ps
