@@ -60,10 +60,10 @@ def whole_window(latch):
     return float(table.values[0][0])
 
 
-# coarse runs at 40 ps leave a bracket on the limit; at 100 ps one a width off it, which moves once,
+# coarse runs at 40 ps leave a bracket on the limit; at 400 ps one a width off it, which moves once,
 # or with no move allowed sends the search back to the whole window
-@pytest.mark.parametrize("coarse_tmax, moves, moved, narrowed", [(40 * PS, 3, 0, 1), (100 * PS, 3, 1, 1),
-                                                                   (100 * PS, 0, 0, 0)])
+@pytest.mark.parametrize("coarse_tmax, moves, moved, narrowed", [(40 * PS, 3, 0, 1), (400 * PS, 3, 1, 1),
+                                                                   (400 * PS, 0, 0, 0)])
 def test_coarse_runs_leave_the_value_of_a_whole_window_bisection(latch, whole_window, coarse_tmax, moves, moved,
                                                                    narrowed):
     setup, waveform = latch
