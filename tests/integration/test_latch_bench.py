@@ -6,13 +6,15 @@ import pytest
 
 from foldscan import cells, ngspice, study
 from foldscan.latch import bench, fits, skew
+from foldscan.latch import study as latch_study
 
 pytestmark = pytest.mark.ngspice
 
 SETTINGS = study.settings()
 LOAD = 2e-15
-# the coarse plan of test_skew.py, D rising only
-COARSE = {**SETTINGS["skew"], "delta_min": 1e-19, "per_decade": 1, "check": [3.16e-15, 3.16e-17],
+# the coarse plan of test_skew.py, on the cell's own step limit, D rising only
+COARSE = {**latch_study.settings_for(SETTINGS, "foldscan_dlatch")[0], "delta_min": 1e-19, "per_decade": 1,
+          "check": [3.16e-15, 3.16e-17],
           "bisect_steps": 30, "run_after": 2.5e-9, "meas_delta": 1e-15, "directions": ["rise"]}
 
 

@@ -29,7 +29,7 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     # the base run is the deepest at 100 times fit_limit or more here, and its runs reproduce the
     # study's tr; its loop node leaves the hang before Q crosses, and t_h lies [restart] remaining tau
     # before that
-    assert [row["delta"] for row in found["full"]] == [9.999999999999999e-18, 3.1622776601683796e-17]
+    assert [row["delta"] for row in found["full"]] == [1e-17, 3.1622776601683796e-17]
     for row in found["full"]:
         assert row["tr"] == pytest.approx(row["study_tr"], rel=1e-6)
     assert 800e-12 < found["t_escape_after_clock"] < 9.028444197635885e-10
@@ -40,7 +40,7 @@ def test_restart_carries_the_right_side_past_its_deepest_run(tt, tmp_path):
     # blended: Delta T_equiv is r |a*| (Delta T2 - Delta T1), a* within the ratio agreement of its prediction
     taken = [row for row in found["runs"] if row["decision"] == "taken"]
     stage = found["stages"][0]
-    step = 3.1622776601683796e-17 - 9.999999999999999e-18
+    step = 3.1622776601683796e-17 - 1e-17
     assert len(taken) == 1 and taken[0]["delta_equiv"] == pytest.approx(1e-2 * abs(stage["dstar"][0]) * step, rel=1e-6)
     assert taken[0]["delta_equiv"] == pytest.approx(1e-19, rel=0.01)
     # a second simulation: the sweep's own run at 1e-19 s, within 0.5 ps (a factor 1.01 in Delta T)

@@ -12,8 +12,10 @@ pytestmark = pytest.mark.ngspice
 
 SETTINGS = study.settings()
 LOAD = 2e-15
-# a coarse plan: one point a decade down to 1e-19 s, two check skews, a short bisection
-COARSE = {**SETTINGS["skew"], "delta_min": 1e-19, "per_decade": 1, "check": [3.16e-15, 3.16e-17],
+# a coarse plan on the cell's own step limit: one point a decade down to 1e-19 s, two check
+# skews, a short bisection
+COARSE = {**latch_study.settings_for(SETTINGS, "foldscan_dlatch")[0], "delta_min": 1e-19, "per_decade": 1,
+          "check": [3.16e-15, 3.16e-17],
           "bisect_steps": 30, "run_after": 2.5e-9, "meas_delta": 1e-15}
 
 

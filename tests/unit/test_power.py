@@ -369,7 +369,9 @@ KIT_CELL = """
         }
     }
 """
-HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1.0, "pf"], "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+HEADER = {"time_unit": "1ns", "capacitive_load_unit": [1.0, "pf"], "voltage_unit": "1V", "leakage_power_unit": "1nW",
+          "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+          "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0}
 
 
 def kit_cell(text):
