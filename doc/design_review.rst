@@ -825,6 +825,7 @@ after 50 ps, and by ``python -m foldscan.latch.restart`` with each setting chang
 The figures of DR17 and B10 come from ``make paths`` on the Liberty of ``make study`` at
 commit 2311640 (dlxtp_1's with the code of the commit that added ``make synth-kit``), and
 the 0.26 V dip from that run's raw file.
+
 The failing case of B12 comes from ``python -m foldscan.liberty.dpin`` on the Liberty of
 ffc14b2. The foldscan_dlatch restart figures of DR18, the 1.68 % of window_unseen there and
 the fix figures of B10 come from ``python -m foldscan.latch.deep``, ``signoff run`` and
