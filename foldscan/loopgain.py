@@ -40,22 +40,32 @@ def netlist_text(path, including=()):
     return "\n".join(lines)
 
 
-def broken(text, cell, net):
-    """<cell>_broken: the cell's subcircuit with every fet gate on net moved to a new last port FB."""
+def subcircuit(text, cell):
+    """(ports, parameters, body lines) of the cell's subcircuit in a netlist."""
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
     if not match:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
     header, *body = match[0].splitlines()
     words = header.split()
-    ports = [w for w in words[2:] if "=" not in w]
-    params = [w for w in words[2:] if "=" in w]
+    return [w for w in words[2:] if "=" not in w], [w for w in words[2:] if "=" in w], body
+
+
+def fet_words(line):
+    """The words of a kit fet's X line (name, drain, gate, source, body, model, ...), else None."""
+    words = line.split()
+    model = next((k for k, w in enumerate(words) if _FET.fullmatch(w)), None)
+    return words if words and words[0][0].lower() == "x" and model == 5 else None
+
+
+def broken(text, cell, net):
+    """<cell>_broken: the cell's subcircuit with every fet gate on net moved to a new last port FB."""
+    ports, params, body = subcircuit(text, cell)
     if net not in ports and not any(net in line.split() for line in body):
         raise MeasureError(f"{cell} has no net {net}")
     moved, lines = 0, [" ".join([".subckt", f"{cell}_broken", *ports, "FB", *params])]
     for line in body:
-        words = line.split()
-        model = next((k for k, w in enumerate(words) if _FET.fullmatch(w)), None)
-        if words and words[0][0].lower() == "x" and model == 5 and words[2] == net:
+        words = fet_words(line)
+        if words and words[2] == net:
             words[2], moved = "FB", moved + 1
             line = " ".join(words)
         lines.append(line)
@@ -67,13 +77,7 @@ def broken(text, cell, net):
 def promoted(text, cell, name, port, renames=None):
     """<name>: the cell's subcircuit with its internal net `port[0]` made a new last port `port[1]`,
     and other internal nets renamed (renames: {old: new}), so a deck can force and probe them."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
-    if not match:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
-    header, *body = match[0].splitlines()
-    words = header.split()
-    ports = [w for w in words[2:] if "=" not in w]
-    params = [w for w in words[2:] if "=" in w]
+    ports, params, body = subcircuit(text, cell)
     mapping = {port[0]: port[1], **(renames or {})}
     for net in mapping:
         if net in ports or not any(net in line.split() for line in body):
@@ -86,18 +90,11 @@ def promoted(text, cell, name, port, renames=None):
 def cut(text, cell, name, net, towards, port):
     """<name>: the cell's subcircuit with the fets whose drain and source join net to towards
     moved off net onto a new last port, so a deck drives them past net's own driver."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b[^\n]*", text, re.S | re.M | re.I)
-    if not match:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
-    header, *body = match[0].splitlines()
-    words = header.split()
-    ports = [w for w in words[2:] if "=" not in w]
-    params = [w for w in words[2:] if "=" in w]
+    ports, params, body = subcircuit(text, cell)
     lines, moved = [" ".join([".subckt", name, *ports, port, *params])], 0
     for line in body:
-        words = line.split()
-        model = next((k for k, w in enumerate(words) if _FET.fullmatch(w)), None)
-        if words and words[0][0].lower() == "x" and model == 5 and {words[1], words[3]} == {net, towards}:
+        words = fet_words(line)
+        if words and {words[1], words[3]} == {net, towards}:
             words = [port if k in (1, 3) and word == net else word for k, word in enumerate(words)]
             line, moved = " ".join(words), moved + 1
         lines.append(line)
