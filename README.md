@@ -584,6 +584,8 @@ printed from the file as the study found them.
 | dlatchskew, dlxtp1skew | at each characterised load and D direction, the bisection for Tc and the check skews of both sides; foldscan_dlatch's whole 15 fF sweep in both directions | the side fits, floors, tr0 and tau_guess the checks are judged by; model_tau, load_moves, the load curves |
 | dlatchmeas, dlxtp1meas | the bisection and the `.meas` run of the first load, in each D direction | - |
 | dlatchqload | the setup, hold and pulse width searches at six Q loads (`python -m foldscan.liberty.qload`, which reads the written Liberty, not a study file) | - |
+| dlatchdpin, dlatchdyndpin | a kit inv_1 into D in each GATE state and into the written capacitance, and the setup search from its input (`python -m foldscan.liberty.dpin`, on the written Liberty) | - |
+| sync2paths, sync2kitpaths | OpenSTA's paths of the mapped synchroniser at 1 GHz, and one ngspice run of it (`python -m foldscan.paths`) | - |
 | dlatchdynskew | the bisections for TC1 and TC2 and the region-3 check skews, with a `.meas` run in each D direction | A and tau of each direction; tc_agree |
 | dfrtp1skew | the master's bisection and check skews, with a `.meas` run in each D direction of the first load | the master's fits; slave_tau |
 
