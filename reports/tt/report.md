@@ -1,6 +1,6 @@
 # foldscan study report
 
-Run: `python -m foldscan report --out reports/tt`, git commit 98fbcd5 with uncommitted changes, 2026-12-21 10:24 UTC.
+Run: `python -m foldscan report -j 6`, git commit 14f2905, 2026-12-21 15:04 UTC.
 
 From build/study/tt/CELL.json, cells: foldscan_schmitt6, foldscan_schmittloop, foldscan_schmittadj.
 
@@ -10,9 +10,9 @@ Wall time of each step in seconds (expdc runs no ngspice and is not timed); a st
 
 | cell | hyst | map | refine | repel | loopgain | newton | admittance | pz | known | cint | expac | direct | inversion | expdc | total | ngspice runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 0.47 | 5.51 | 0.48 | 4.83 | 0.33 | 1.82 | 12.60 | 0.25 | - | 5.70 | 5.41 | 6.48 | 1.35 | not timed | 45.23 | 12 |
-| foldscan_schmittloop | 0.46 | 6.03 | 0.49 | 5.58 | 0.48 | 2.21 | 10.97 | 0.26 | 0.52 | 4.22 | 7.27 | 7.27 | 1.83 | not timed | 47.59 | 13 |
-| foldscan_schmittadj | 0.43 | 6.33 | 0.42 | 4.33 | 0.27 | 1.28 | 12.46 | 0.15 | - | 6.01 | 6.79 | 8.69 | 1.57 | not timed | 48.73 | 12 |
+| foldscan_schmitt6 | 0.47 | 6.06 | 0.51 | 5.45 | 0.34 | 1.82 | 12.13 | 0.30 | - | 6.40 | 6.19 | 6.85 | 1.55 | not timed | 48.06 | 12 |
+| foldscan_schmittloop | 0.46 | 6.19 | 0.51 | 7.35 | 0.46 | 1.87 | 12.00 | 0.32 | 0.63 | 5.47 | 7.93 | 8.57 | 1.72 | not timed | 53.49 | 13 |
+| foldscan_schmittadj | 0.44 | 6.76 | 0.49 | 6.12 | 0.20 | 1.75 | 13.57 | 0.21 | - | 7.14 | 6.77 | 6.99 | 1.57 | not timed | 52.02 | 12 |
 
 Step known runs on the multi-node loops only, so it shows - for the single-node cells.
 
@@ -20,12 +20,12 @@ The latch sweeps run in parallel, one ngspice process for each load and D direct
 
 | latch | sweeps | failed | summed sweep time [s] | longest sweep [s] | hold model [s] |
 |---|---|---|---|---|---|
-| foldscan_dlatch | 12 | 0 | 348.1 | 32.8 | 2.96 |
-| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 199.6 | 55.3 | - |
-| foldscan_dlatchdyn | 2 | 0 | 38.5 | 19.3 | - |
-| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 339.9 | 86.8 | 16.25 |
+| foldscan_dlatch | 14 | 0 | 753.7 | 63.2 | 3.21 |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 0 | 202.7 | 53.6 | - |
+| foldscan_dlatchdyn | 2 | 0 | 50.4 | 27.5 | - |
+| sky130_fd_sc_hd__dfrtp_1 | 4 | 0 | 333.9 | 86.5 | 19.04 |
 
-The latches' sweeps took 926.1 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
+The latches' sweeps took 1340.8 s in all. A flop's sweeps are its master's and its slave's, and its model time is that of its slave loop's small-signal models.
 
 ## foldscan_schmitt6 (tt)
 
@@ -287,13 +287,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (std) / map |
 |---|---|---|---|---|---|
-| map + refine | 5.99 | 45 tested and unseen | 0.133 | 1 | 1 |
-| expAC | 5.41 | 23 tested | 0.235 | 1.77 | 1.69 |
+| map + refine | 6.57 | 45 tested and unseen | 0.146 | 1 | 1 |
+| expAC | 6.19 | 23 tested | 0.269 | 1.84 | 1.69 |
 | expDC | no ngspice run | 23 tested | - | - | 0.00659 |
-| inversion | 1.35 | 23 tested, simulated | 0.059 | 0.44 | 2.9 |
-| Newton | 1.82 | 45 tested and unseen | 0.040 | 0.304 | 0.00273 |
-| small-signal model | 12.60 | 45 tested and unseen | 0.280 | 2.1 | - |
-| direct | 6.48 | 22 unseen | 0.295 | 2.21 | - |
+| inversion | 1.55 | 23 tested, simulated | 0.067 | 0.462 | 2.9 |
+| Newton | 1.82 | 45 tested and unseen | 0.040 | 0.276 | 0.00273 |
+| small-signal model | 12.13 | 45 tested and unseen | 0.270 | 1.85 | - |
+| direct | 6.85 | 22 unseen | 0.311 | 2.13 | - |
 
 Table I's times are totals over its 282 metastable grid points, each method approaching V_M within 10 uV; the map's is 310.826 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -565,13 +565,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (loop) / map |
 |---|---|---|---|---|---|
-| map + refine | 6.53 | 53 tested and unseen | 0.123 | 1 | 1 |
-| expAC | 7.27 | 27 tested | 0.269 | 2.19 | 2.54 |
+| map + refine | 6.70 | 53 tested and unseen | 0.126 | 1 | 1 |
+| expAC | 7.93 | 27 tested | 0.294 | 2.33 | 2.54 |
 | expDC | no ngspice run | 27 tested | - | - | 0.0078 |
-| inversion | 1.83 | 27 tested, simulated | 0.068 | 0.55 | 4.88 |
-| Newton | 2.21 | 53 tested and unseen | 0.042 | 0.338 | 0.00295 |
-| small-signal model | 10.97 | 53 tested and unseen | 0.207 | 1.68 | - |
-| direct | 7.27 | 26 unseen | 0.280 | 2.27 | - |
+| inversion | 1.72 | 27 tested, simulated | 0.064 | 0.504 | 4.88 |
+| Newton | 1.87 | 53 tested and unseen | 0.035 | 0.28 | 0.00295 |
+| small-signal model | 12.00 | 53 tested and unseen | 0.226 | 1.79 | - |
+| direct | 8.57 | 26 unseen | 0.329 | 2.61 | - |
 
 Table I's times are totals over its 378 metastable grid points, each method approaching V_M within 10 uV; the map's is 318.153 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -832,13 +832,13 @@ Run time of each method per Vin point on our decks (a step runs its points in on
 
 | method | wall time [s] | Vin points | per point [s] | / map | Table I (adjust) / map |
 |---|---|---|---|---|---|
-| map + refine | 6.75 | 43 tested and unseen | 0.157 | 1 | 1 |
-| expAC | 6.79 | 22 tested | 0.309 | 1.97 | 0.643 |
+| map + refine | 7.25 | 43 tested and unseen | 0.169 | 1 | 1 |
+| expAC | 6.77 | 22 tested | 0.308 | 1.83 | 0.643 |
 | expDC | no ngspice run | 22 tested | - | - | 0.00361 |
-| inversion | 1.57 | 22 tested, simulated | 0.071 | 0.454 | 1.23 |
-| Newton | 1.28 | 43 tested and unseen | 0.030 | 0.189 | 0.00235 |
-| small-signal model | 12.46 | 43 tested and unseen | 0.290 | 1.85 | - |
-| direct | 8.69 | 21 unseen | 0.414 | 2.64 | - |
+| inversion | 1.57 | 22 tested, simulated | 0.071 | 0.422 | 1.23 |
+| Newton | 1.75 | 43 tested and unseen | 0.041 | 0.242 | 0.00235 |
+| small-signal model | 13.57 | 43 tested and unseen | 0.316 | 1.87 | - |
+| direct | 6.99 | 21 unseen | 0.333 | 1.97 | - |
 
 Table I's times are totals over its 125 metastable grid points, each method approaching V_M within 10 uV; the map's is 362.692 s. Our map is a coarse grid with a refined window per Vin (study.toml [map]), so the two maps do not do the same work.
 
@@ -846,7 +846,7 @@ Errors: none.
 
 ## foldscan_dlatch: storage loop in hold
 
-From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 5.02 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE = 0, wall time 5.93 s. Its figures are judged by the rows NAME_dlatchhold of signoff/foldscan.toml.
 
 | figure | value |
 |---|---|
@@ -854,23 +854,23 @@ From build/study/tt/foldscan_dlatch_hold.json: foldscan_dlatch at tt with GATE =
 | V_M^map | 0.881017 V |
 | V_M^newton | 0.881017 V, V_M^map - V_M^newton = 0.08 uV |
 | A^2 | 137.5 |
-| product of the inverters' slopes | 137.5, 0.00224 % from A^2 (limit: 5 %) |
+| product of the inverters' slopes | 137.5, 0.00145 % from A^2 (limit: 5 %) |
 
 The small-signal model at V_M^newton:
 
 | V_M [V] | order | worst residual | band [1/s] | H(0) [uA/V] | DC slope [uA/V] | H(0) error [%] | tau at 2 fF [ps] | tau at 10 fF [ps] | slowest stable root at 2 / 10 fF [1/s] | x at s = 1/tau, 2 / 10 fF | y at s = 1/tau, 2 / 10 fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.881017 | 6 (x 5, y 5) | 0.00011 | 1.79e+08 to 2.71e+12 | 2270.97 | 2270.97 | 0.00025 | 36.86 | 55.73 | -3.78e+10 +/- 4.37e+10j / -2.57e+10 +/- 2.64e+10j | 0.304 / 0.391 | -0.688 / -1.28 |
+| 0.881017 | 6 (x 5, y 5) | 0.0001 | 1.79e+08 to 2.71e+12 | 2270.97 | 2270.97 | 0.00025 | 36.86 | 55.73 | -3.78e+10 +/- 4.37e+10j / -2.57e+10 +/- 2.64e+10j | 0.304 / 0.391 | -0.688 / -1.28 |
 
 Checks of the model (rows model_slope, model_pz and model_known of signoff/foldscan.toml):
 
 | figure | at | reference | model | error [%] | limit [%] |
 |---|---|---|---|---|---|
 | model_slope | V_M^newton | DC slope 2270.97 uA/V | H(0) 2270.97 uA/V | 0.00025 | 1 |
-| model_pz | V_M^newton, 10 fF | .pz tau 55.725 ps | tau 55.725 ps | -3.1e-05 | 1 |
+| model_pz | V_M^newton, 10 fF | .pz tau 55.725 ps | tau 55.725 ps | -3e-05 | 1 |
 | model_known | V_M^newton, 10 fF | added 2 fF | recovered 1.9945 fF | 0.28 | 5 |
 
-The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 419 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -2.568e+10 1/s, and the model's at -2.568e+10 1/s. The direct runs of the known capacitor give a tau of 55.54 ps bare and 59.1 ps with it. The model's tau(C_L) converts each tau to a load, and the two loads differ by the recovered capacitance.
+The .pz pole search gave up before it was complete (ngspice: "Pole-zero iteration limit reached; giving up after 387 trials"), so its list of stable poles may be short. The one positive pole is what is judged. Its slowest stable pole lies at -2.568e+10 1/s, and the model's at -2.568e+10 1/s. The direct runs of the known capacitor give a tau of 55.54 ps bare and 59.1 ps with it. The model's tau(C_L) converts each tau to a load, and the two loads differ by the recovered capacitance.
 
 tau at each load, from expAC (released at the refined bracket's ends), expDC (the model's tau) and the direct runs from V_M^newton, every run started on the model's unstable eigenvector:
 
@@ -905,30 +905,32 @@ A flop's master is swept in this way with CLK held high after the closing edge, 
 
 ## foldscan_dlatch: skew study
 
-From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 5 characterised loads and the unseen load of 15 fF with D rising and falling. Its figures are judged by the rows NAME_dlatch of signoff/foldscan.toml.
+From build/study/tt/foldscan_dlatch_skew.json: foldscan_dlatch at tt, swept at 6 characterised loads and the unseen load of 15 fF with D rising and falling. Its figures are judged by the rows NAME_dlatch of signoff/foldscan.toml.
 
 | figure | value | limit |
 |---|---|---|
-| tr_predict | 0.17 | 1 |
-| tr_meas | 1.75e-05 % | 1 % |
-| load_predict | 0.535 | 1 |
-| window_unseen | 3.27 % | 5 % |
-| model_tau | 1.05 % | 5 % |
+| tr_predict | 0.165 | 1 |
+| tr_meas | 3.74e-05 % | 1 % |
+| load_predict | 0.11 | 1 |
+| window_unseen | 1.68 % | 5 % |
+| model_tau | 1.02 % | 5 % |
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 18.76 | 34.29 | 30.92 | 30.9 | 55.84 | 23.19 | 79.04 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0931 | 3.9e-10 | 32.8 |
-| 0.5 | fall | 17.11 | 17.54 | 30.83 | 30.78 | 6.805 | 16.92 | 23.72 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.15 | 3.9e-06 | 32.7 |
-| 1.30797 | rise | 20.75 | 43.05 | 34.25 | 34.23 | 68.58 | 27.41 | 95.99 | 3.2e-23 | 1e-23 | 3.2e-21 | 18 / 18 | 0.0983 | 7.7e-06 | 28.2 |
-| 1.30797 | fall | 17.69 | 24.61 | 33.98 | 34.08 | 6.841 | 17.05 | 23.89 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.17 | 1.8e-06 | 30.2 |
-| 3.42157 | rise | 25.56 | 66.88 | 41.09 | 40.98 | 86.94 | 32.52 | 119.5 | 3.2e-23 | 3.2e-23 | 3.2e-21 | 18 / 17 | 0.119 | 2.7e-06 | 26.2 |
-| 3.42157 | fall | 18.94 | 44.23 | 40.66 | 40.85 | 7.644 | 20.55 | 28.2 | 1e-22 | 1e-22 | 1e-20 | 15 / 15 | 0.162 | 4.6e-06 | 29.7 |
-| 8.95062 | rise | 34.55 | 134.5 | 53.64 | 53.6 | 199.3 | 57.55 | 256.9 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.048 | 3.3e-06 | 26.1 |
-| 8.95062 | fall | 22.08 | 93.32 | 53.46 | 53.61 | 16.59 | 55.01 | 71.61 | 3.2e-24 | 1e-23 | 1e-21 | 18 / 19 | 0.0764 | 1.3e-06 | 30.3 |
-| 15 (unseen) | rise | 47.93 | 204.6 | 64.01 | 64.05 | 499.4 | 118.3 | 617.7 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0208 | 3.7e-06 | 26.7 |
-| 15 (unseen) | fall | 28.49 | 144.2 | 63.98 | 64.06 | 54.64 | 223.8 | 278.5 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0289 | 3.2e-06 | 27.8 |
-| 23.4143 | rise | 74.31 | 294.5 | 75.93 | 76.01 | 1162 | 226 | 1388 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0112 | 1.8e-05 | 27.5 |
-| 23.4143 | fall | 45.13 | 210.2 | 75.91 | 75.96 | 145.2 | 724.2 | 869.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0253 | 1.7e-05 | 29.8 |
+| 0.5 | rise | 85.25 | 34.91 | 30.93 | 30.9 | 58.54 | 24.48 | 83.03 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0972 | 4.9e-07 | 60.8 |
+| 0.5 | fall | 90.19 | 17.83 | 30.85 | 30.78 | 7.637 | 19.21 | 26.85 | 3.2e-23 | 1e-23 | 3.2e-21 | 17 / 18 | 0.136 | 1.3e-06 | 54.8 |
+| 1.30797 | rise | 87.38 | 43.53 | 34.26 | 34.22 | 71.55 | 28.7 | 100.3 | 1e-23 | 3.2e-23 | 3.2e-21 | 18 / 18 | 0.0998 | 1.1e-05 | 63.2 |
+| 1.30797 | fall | 90.87 | 24.88 | 34.09 | 34.07 | 7.557 | 19.5 | 27.06 | 1e-23 | 3.2e-23 | 3.2e-21 | 17 / 18 | 0.143 | 7.5e-06 | 53.9 |
+| 3.42157 | rise | 92.42 | 67.03 | 40.94 | 40.62 | 91.42 | 36.19 | 127.6 | 1e-22 | 3.2e-23 | 1e-20 | 16 / 16 | 0.165 | 7.1e-06 | 57.2 |
+| 3.42157 | fall | 92.33 | 44.45 | 40.72 | 40.86 | 8.633 | 23.54 | 32.17 | 3.2e-23 | 1e-22 | 1e-20 | 15 / 16 | 0.137 | 8.2e-06 | 57.6 |
+| 8.95062 | rise | 101.6 | 134.3 | 53.74 | 53.65 | 197.5 | 57.93 | 255.4 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 15 | 0.0268 | 6.2e-06 | 56.6 |
+| 8.95062 | fall | 95.87 | 93.12 | 53.39 | 53.65 | 17.8 | 58.28 | 76.09 | 1e-22 | 3.2e-23 | 1e-20 | 15 / 16 | 0.0764 | 4.7e-06 | 50.2 |
+| 12 | rise | 107.8 | 170.1 | 59.13 | 59.15 | 337.4 | 87.3 | 424.7 | 1e-22 | 3.2e-23 | 1e-20 | 16 / 15 | 0.0307 | 4.2e-06 | 53.3 |
+| 12 | fall | 98.62 | 118.9 | 59.03 | 59.18 | 31.53 | 116.7 | 148.2 | 3.2e-23 | 1e-22 | 1e-20 | 15 / 16 | 0.044 | 3.4e-06 | 49.8 |
+| 15 (unseen) | rise | 115 | 204.2 | 64.01 | 64.06 | 495.8 | 117.4 | 613.2 | 1e-22 | 3.2e-23 | 1e-20 | 16 / 15 | 0.0211 | 4.2e-06 | 46.0 |
+| 15 (unseen) | fall | 102.4 | 143.8 | 64.1 | 64.1 | 53.03 | 218.7 | 271.7 | 1e-23 | 1e-23 | 1e-21 | 18 / 19 | 0.0273 | 1.1e-06 | 46.1 |
+| 23.4143 | rise | 141.3 | 294 | 75.93 | 76.02 | 1148 | 222.7 | 1371 | 1e-22 | 3.2e-23 | 1e-20 | 16 / 15 | 0.0113 | 1.7e-05 | 51.9 |
+| 23.4143 | fall | 118.8 | 210 | 75.9 | 75.95 | 144 | 718.1 | 862.2 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 16 | 0.0282 | 3.7e-05 | 52.1 |
 
 Failed runs: none.
 
@@ -936,7 +938,7 @@ Failed runs: none.
 
 ![check skew errors, foldscan_dlatch](checks_foldscan_dlatch.png)
 
-The histogram holds the 96 check skews of 12 sweeps, as shares of their allowance.
+The histogram holds the 112 check skews of 14 sweeps, as shares of their allowance.
 
 Every side of every sweep shows its hang at the output from the top of the Delta T list on.
 
@@ -950,37 +952,42 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 | 1.30797 | 34.444 | 34.44 | -0.000 | 34.192 | -0.734 | 33.976, 34.429 | 0.02386 |
 | 3.42157 | 41.166 | 41.17 | -0.000 | 40.946 | -0.533 | 40.76, 41.147 | 0.0303 |
 | 8.95062 | 53.746 | 53.75 | -0.000 | 53.559 | -0.347 | 53.407, 53.718 | 0.03803 |
+| 12 | 59.276 | 59.28 | -0.000 | 59.099 | -0.299 | 58.959, 59.245 | 0.04046 |
 | 15 (unseen) | 64.176 | 64.18 | -0.000 | 64.006 | -0.266 | 63.875, 64.14 | 0.04231 |
 | 23.4143 | 76.112 | 76.11 | -0.000 | 75.954 | -0.208 | 75.845, 76.066 | 0.04595 |
 
 | load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | right | 30.92 | 30.95 | 31.185 | -0.85 | -0.77 | 0.658 | 6.96e-46 | 1.06e-80 | - | - |
-| 0.5 | rise | left | 30.9 | 31.11 | 31.185 | -0.91 | -0.25 | 0.632 | 3.03e-46 | 4.63e-81 | - | - |
-| 0.5 | fall | right | 30.83 | 31.02 | 31.185 | -1.15 | -0.53 | 0.664 | 8.4e-47 | 1.28e-81 | - | - |
-| 0.5 | fall | left | 30.78 | 30.85 | 31.185 | -1.30 | -1.08 | 0.689 | 1.91e-46 | 2.93e-81 | - | - |
-| 1.30797 | rise | right | 34.25 | 33.9 | 34.444 | -0.56 | -1.59 | 0.814 | 1.72e-42 | 5.18e-74 | - | - |
-| 1.30797 | rise | left | 34.23 | 34.42 | 34.444 | -0.62 | -0.07 | 0.784 | 7.34e-43 | 2.21e-74 | - | - |
-| 1.30797 | fall | right | 33.98 | 34.27 | 34.444 | -1.36 | -0.51 | 0.654 | 1.65e-43 | 4.96e-75 | - | - |
-| 1.30797 | fall | left | 34.08 | 34.05 | 34.444 | -1.07 | -1.15 | 0.685 | 4.1e-43 | 1.23e-74 | - | - |
-| 3.42157 | rise | right | 41.09 | 40.5 | 41.166 | -0.17 | -1.62 | 0.986 | 3.31e-37 | 1.4e-63 | - | - |
-| 3.42157 | rise | left | 40.98 | 41.18 | 41.166 | -0.46 | +0.03 | 0.945 | 1.26e-37 | 5.31e-64 | - | - |
-| 3.42157 | fall | right | 40.66 | 40.96 | 41.166 | -1.24 | -0.51 | 0.787 | 2.64e-38 | 1.11e-64 | - | - |
-| 3.42157 | fall | left | 40.85 | 40.86 | 41.166 | -0.77 | -0.74 | 0.829 | 7.38e-38 | 3.11e-64 | - | - |
-| 8.95062 | rise | right | 53.64 | 53.53 | 53.746 | -0.19 | -0.40 | 1.210 | 1.18e-30 | 7.42e-51 | - | - |
-| 8.95062 | rise | left | 53.6 | 53.67 | 53.746 | -0.28 | -0.13 | 1.143 | 3.43e-31 | 2.16e-51 | - | - |
-| 8.95062 | fall | right | 53.46 | 53.91 | 53.746 | -0.54 | +0.30 | 1.259 | 9.48e-32 | 5.96e-52 | - | - |
-| 8.95062 | fall | left | 53.61 | 53.39 | 53.746 | -0.25 | -0.67 | 1.325 | 3.17e-31 | 1.99e-51 | - | - |
-| 15 (unseen) | rise | right | 64.01 | 64.03 | 64.176 | -0.26 | -0.24 | 1.503 | 5.64e-27 | 6.81e-44 | - | - |
-| 15 (unseen) | rise | left | 64.05 | 64.07 | 64.176 | -0.19 | -0.16 | 1.412 | 1.37e-27 | 1.66e-44 | - | - |
-| 15 (unseen) | fall | right | 63.98 | 63.94 | 64.176 | -0.30 | -0.36 | 1.361 | 6.2e-28 | 7.49e-45 | - | - |
-| 15 (unseen) | fall | left | 64.06 | 63.97 | 64.176 | -0.18 | -0.32 | 1.452 | 2.56e-27 | 3.09e-44 | - | - |
-| 23.4143 | rise | right | 75.93 | 76.07 | 76.112 | -0.24 | -0.06 | 1.847 | 5.94e-24 | 3.23e-38 | - | - |
-| 23.4143 | rise | left | 76.01 | 76.03 | 76.112 | -0.14 | -0.11 | 1.725 | 1.19e-24 | 6.48e-39 | - | - |
-| 23.4143 | fall | right | 75.91 | 76.12 | 76.112 | -0.26 | +0.02 | 1.690 | 7.53e-25 | 4.09e-39 | - | - |
-| 23.4143 | fall | left | 75.96 | 75.68 | 76.112 | -0.20 | -0.57 | 1.811 | 3.71e-24 | 2.01e-38 | - | - |
+| 0.5 | rise | right | 30.93 | 30.96 | 31.185 | -0.82 | -0.72 | 0.659 | 7.34e-46 | 1.12e-80 | 30.9 | +117.84 |
+| 0.5 | rise | left | 30.9 | 31.12 | 31.185 | -0.91 | -0.21 | 0.633 | 3.2e-46 | 4.89e-81 | 31.18 | +4.75 |
+| 0.5 | fall | right | 30.85 | 31.01 | 31.185 | -1.06 | -0.57 | 0.668 | 9.56e-47 | 1.46e-81 | 31.16 | -6.15 |
+| 0.5 | fall | left | 30.78 | 30.87 | 31.185 | -1.30 | -1.01 | 0.693 | 2.18e-46 | 3.33e-81 | 30.7 | +154.55 |
+| 1.30797 | rise | right | 34.26 | 34.14 | 34.444 | -0.55 | -0.88 | 0.816 | 1.83e-42 | 5.5e-74 | - | - |
+| 1.30797 | rise | left | 34.22 | 34.12 | 34.444 | -0.65 | -0.94 | 0.785 | 7.51e-43 | 2.26e-74 | - | - |
+| 1.30797 | fall | right | 34.09 | 34.54 | 34.444 | -1.04 | +0.27 | 0.738 | 1.9e-43 | 5.73e-75 | - | - |
+| 1.30797 | fall | left | 34.07 | 34.03 | 34.444 | -1.09 | -1.21 | 0.768 | 4.53e-43 | 1.36e-74 | - | - |
+| 3.42157 | rise | right | 40.94 | 40.77 | 41.166 | -0.54 | -0.96 | 0.891 | 3.33e-37 | 1.4e-63 | - | - |
+| 3.42157 | rise | left | 40.62 | 41.21 | 41.166 | -1.31 | +0.10 | 0.849 | 1.22e-37 | 5.16e-64 | - | - |
+| 3.42157 | fall | right | 40.72 | 41.13 | 41.166 | -1.08 | -0.10 | 0.793 | 3.07e-38 | 1.3e-64 | - | - |
+| 3.42157 | fall | left | 40.86 | 40.7 | 41.166 | -0.73 | -1.14 | 0.834 | 8.41e-38 | 3.55e-64 | - | - |
+| 8.95062 | rise | right | 53.74 | 54.04 | 53.746 | -0.00 | +0.54 | 1.212 | 1.23e-30 | 7.75e-51 | - | - |
+| 8.95062 | rise | left | 53.65 | 53.29 | 53.746 | -0.19 | -0.85 | 1.144 | 3.46e-31 | 2.18e-51 | - | - |
+| 8.95062 | fall | right | 53.39 | 53.53 | 53.746 | -0.66 | -0.41 | 1.077 | 9.98e-32 | 6.28e-52 | - | - |
+| 8.95062 | fall | left | 53.65 | 53.51 | 53.746 | -0.18 | -0.45 | 1.144 | 3.46e-31 | 2.18e-51 | - | - |
+| 12 | rise | right | 59.13 | 58.93 | 59.276 | -0.24 | -0.59 | 1.365 | 1.51e-28 | 7.31e-47 | - | - |
+| 12 | rise | left | 59.15 | 59.38 | 59.276 | -0.21 | +0.17 | 1.286 | 4.06e-29 | 1.96e-47 | - | - |
+| 12 | fall | right | 59.03 | 59.21 | 59.276 | -0.42 | -0.11 | 1.224 | 1.41e-29 | 6.82e-48 | - | - |
+| 12 | fall | left | 59.18 | 58.9 | 59.276 | -0.17 | -0.63 | 1.303 | 5.31e-29 | 2.56e-47 | - | - |
+| 15 (unseen) | rise | right | 64.01 | 63.91 | 64.176 | -0.26 | -0.41 | 1.502 | 5.57e-27 | 6.73e-44 | - | - |
+| 15 (unseen) | rise | left | 64.06 | 64.22 | 64.176 | -0.18 | +0.07 | 1.412 | 1.37e-27 | 1.66e-44 | - | - |
+| 15 (unseen) | fall | right | 64.1 | 64.57 | 64.176 | -0.12 | +0.62 | 1.584 | 6.31e-28 | 7.62e-45 | - | - |
+| 15 (unseen) | fall | left | 64.1 | 63.49 | 64.176 | -0.12 | -1.06 | 1.672 | 2.47e-27 | 2.98e-44 | - | - |
+| 23.4143 | rise | right | 75.93 | 75.83 | 76.112 | -0.24 | -0.37 | 1.846 | 5.84e-24 | 3.17e-38 | - | - |
+| 23.4143 | rise | left | 76.02 | 76.24 | 76.112 | -0.12 | +0.17 | 1.724 | 1.19e-24 | 6.44e-39 | - | - |
+| 23.4143 | fall | right | 75.9 | 76.03 | 76.112 | -0.28 | -0.11 | 1.689 | 7.43e-25 | 4.04e-39 | - | - |
+| 23.4143 | fall | left | 75.95 | 75.74 | 76.112 | -0.21 | -0.49 | 1.811 | 3.67e-24 | 2e-38 | - | - |
 
-No restarted runs of this cell were found in the build, so the last two columns are empty. `python -m foldscan.latch.deep --cell CELL --study STUDY` writes them, as does row window_deep under signoff.
+The restarted runs (row window_deep) are read from build/runs/tt/foldscan_dlatch/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
 
 ![local slopes, foldscan_dlatch](slopes_foldscan_dlatch.png)
 
@@ -996,48 +1003,49 @@ At 15 fF the curves give each side's tau and T0, beside the sweep's own fits:
 
 | D / side | tau of the curves [ps] | tau of the sweep [ps] | difference [%] | T0 of the curves [ps] | T0 of the sweep [ps] | difference [%] |
 |---|---|---|---|---|---|---|
-| rise/right | 63.96 | 64.01 | -0.08 | 448.5 | 499.4 | -10.2 |
-| rise/left | 63.97 | 64.05 | -0.13 | 106.6 | 118.3 | -9.9 |
-| fall/right | 63.88 | 63.98 | -0.15 | 43.05 | 54.64 | -21.2 |
-| fall/left | 63.99 | 64.06 | -0.10 | 172.9 | 223.8 | -22.8 |
+| rise/right | 63.99 | 64.01 | -0.03 | 507.5 | 495.8 | 2.4 |
+| rise/left | 64.07 | 64.06 | 0.01 | 119.3 | 117.4 | 1.7 |
+| fall/right | 63.99 | 64.1 | -0.17 | 50.79 | 53.03 | -4.2 |
+| fall/left | 64.08 | 64.1 | -0.02 | 207.1 | 218.7 | -5.3 |
 
 The tr these curves predict at the check skews of the 15 fF sweep, against the tr measured there (row load_predict: the worst error, as a share of the same allowance):
 
 | D | side | Delta T [s] | measured tr [ps] | predicted tr [ps] | error |
 |---|---|---|---|---|---|
-| rise | right | 5.6e-15 | 730.4 | 722.1 | 0.225 |
-| rise | right | 1.78e-16 | 950.8 | 942.7 | 0.169 |
-| rise | right | 5.6e-18 | 1172 | 1164 | 0.132 |
-| rise | right | 1.78e-19 | 1392 | 1385 | 0.11 |
-| rise | left | 5.6e-15 | 637.6 | 630.4 | 0.227 |
-| rise | left | 1.78e-16 | 858.8 | 851 | 0.181 |
-| rise | left | 5.6e-18 | 1080 | 1072 | 0.148 |
-| rise | left | 1.78e-19 | 1301 | 1293 | 0.131 |
-| fall | right | 5.6e-15 | 587 | 571.6 | 0.524 |
-| fall | right | 1.78e-16 | 807.8 | 791.9 | 0.394 |
-| fall | right | 5.6e-18 | 1030 | 1013 | 0.327 |
-| fall | right | 1.78e-19 | 1251 | 1233 | 0.28 |
-| fall | left | 5.6e-15 | 679.7 | 661.5 | 0.535 |
-| fall | left | 1.78e-16 | 900 | 882.2 | 0.395 |
-| fall | left | 5.6e-18 | 1121 | 1104 | 0.316 |
-| fall | left | 1.78e-19 | 1342 | 1324 | 0.259 |
+| rise | right | 5.6e-15 | 729.9 | 730.4 | 0.0141 |
+| rise | right | 1.78e-16 | 950.3 | 951.1 | 0.0171 |
+| rise | right | 5.6e-18 | 1171 | 1172 | 0.0213 |
+| rise | right | 1.78e-19 | 1392 | 1393 | 0.0202 |
+| rise | left | 5.6e-15 | 637.1 | 638.6 | 0.0456 |
+| rise | left | 1.78e-16 | 858.3 | 859.5 | 0.0287 |
+| rise | left | 5.6e-18 | 1080 | 1081 | 0.0251 |
+| rise | left | 1.78e-19 | 1301 | 1302 | 0.0172 |
+| fall | right | 5.6e-15 | 586.4 | 583.1 | 0.11 |
+| fall | right | 1.78e-16 | 807.7 | 803.8 | 0.0966 |
+| fall | right | 5.6e-18 | 1030 | 1025 | 0.0871 |
+| fall | right | 1.78e-19 | 1251 | 1246 | 0.0778 |
+| fall | left | 5.6e-15 | 677.7 | 674 | 0.107 |
+| fall | left | 1.78e-16 | 900 | 895.1 | 0.109 |
+| fall | left | 5.6e-18 | 1121 | 1117 | 0.0806 |
+| fall | left | 1.78e-19 | 1342 | 1338 | 0.0577 |
 
 Row window_unseen: between the characterised loads, ln Delta T + t / tau against ln load, with tau the hold loop model's, gives the window at 15 fF, held against that sweep's own fits:
 
 | settling time [ns] | interpolated [s] | own sweep [s] | difference [%] |
 |---|---|---|---|
-| 0.741 | 4.323e-15 | 4.187e-15 | +3.23 |
-| 1.088 | 1.928e-17 | 1.867e-17 | +3.27 |
+| 0.758 | 3.244e-15 | 3.191e-15 | +1.68 |
+| 1.122 | 1.104e-17 | 1.087e-17 | +1.55 |
 
 The skew fits' tau (the mean over sides and directions) against the hold loop's small-signal model at the same load (row model_tau: the worst difference):
 
 | C_L [fF] | tau of the sweeps [ps] | tau of the model [ps] | difference [%] |
 |---|---|---|---|
-| 0.5 | 30.86 | 31.19 | 1.05 |
-| 1.30797 | 34.13 | 34.44 | 0.90 |
-| 3.42157 | 40.89 | 41.17 | 0.66 |
-| 8.95062 | 53.58 | 53.75 | 0.31 |
-| 15 (unseen) | 64.03 | 64.18 | 0.23 |
+| 0.5 | 30.87 | 31.19 | 1.02 |
+| 1.30797 | 34.16 | 34.44 | 0.83 |
+| 3.42157 | 40.79 | 41.17 | 0.92 |
+| 8.95062 | 53.61 | 53.75 | 0.26 |
+| 12 | 59.12 | 59.28 | 0.26 |
+| 15 (unseen) | 64.07 | 64.18 | 0.17 |
 | 23.4143 | 75.95 | 76.11 | 0.21 |
 
 ## sky130_fd_sc_hd__dlxtp_1: skew study
@@ -1052,10 +1060,10 @@ From build/study/tt/sky130_fd_sc_hd__dlxtp_1_skew.json: sky130_fd_sc_hd__dlxtp_1
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 46.4 |
-| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 49.8 |
-| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 55.3 |
-| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 48.1 |
+| 0.5 | rise | 128.3 | 66.96 | 41.09 | 45.37 | 29.5 | 22.66 | 52.16 | 3.2e-24 | 1e-23 | 1e-21 | 19 / 18 | 0.555 | 8.5e-06 | 53.6 |
+| 0.5 | fall | 19.96 | 99.58 | 44.26 | 46.03 | 71.27 | 7.293 | 78.56 | 1e-22 | 1e-22 | 1e-20 | 16 / 11 | 0.949 | 7.6e-06 | 45.5 |
+| 23.4143 | rise | 128 | 454.8 | 37.64 | 48.6 | 2.883e+06 | 2.535 | 2.883e+06 | 3.2e-23 | 1e-22 | 1e-20 | 16 / 6 | 0.0453 | 4.8e-06 | 50.0 |
+| 23.4143 | fall | 19.94 | 261.3 | 40.76 | no window | 6662 | 0 | 6662 | 1e-22 | none | 1e-20 | 16 / 0 | 0.0201 | 2.1e-06 | 53.5 |
 
 Failed runs: none.
 
@@ -1108,11 +1116,11 @@ From build/study/tt/foldscan_dlatchdyn_skew.json: foldscan_dlatchdyn at tt, a dy
 
 | figure | value | limit |
 |---|---|---|
-| tr_predict | 0.585 | 1 |
-| tr_meas | 7.43e-06 % | 1 % |
-| tc_agree | 0.0407 | 1 |
+| tr_predict | 0.326 | 1 |
+| tr_meas | 1.02e-05 % | 1 % |
+| tc_agree | 0.0587 | 1 |
 
-The latch stores D as charge on its switch node, which drives the output inverter (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 3.1). The inverter's DC transfer from node x gives the unity-gain points V_TIL and V_TIH and the levels of x where the output passes 90 % and 10 % of VDD. An AC sweep into D, read as a resistor in series with a capacitor, gives the switch's R_eff and the node's C_X.
+The latch stores D, through a buffer, as charge on its switch node, which drives the output inverter (Analysis of Metastable Operation in a CMOS Dynamic D-Latch, section 3.1). The inverter's DC transfer from node x gives the unity-gain points V_TIL and V_TIH and the levels of x where the output passes 90 % and 10 % of VDD, with the switch's input cut from the buffer and driven by the deck. An AC sweep into the switch, read as a resistor in series with a capacitor, gives its R_eff and the node's C_X.
 
 | quantity | value |
 |---|---|
@@ -1127,19 +1135,19 @@ The latch stores D as charge on its switch node, which drives the output inverte
 | C_X [fF] | 4.517 |
 | R_eff C_X [ps] | 115.2 |
 
-Each sweep finds TC1, where the output just leaves its old level, and TC2, where it just reaches the new one, by bisection on the output's final level. A map of runs across the four regions then gives them again, where the switch node's held level passes the levels at which the output crosses 90 % and 10 % of VDD. The agreement is the larger of the two distances as a share of the larger of 1 % of TC and 2 ps (row tc_agree takes the worst). Equation 3 of section 3.2 estimates TC1 and TC2 from R_eff C_X for a switch that is one resistor and opens at once. It takes V_TIL and V_TIH, the unity-gain points, where the measured boundaries take the node levels of the output's 90 % and 10 % crossings. No row judges it, so it stands here as a figure only. Delta T_1 = TC2 - TC1 drops any offset common to both boundaries, so compare that column first.
+Each sweep finds TC1, where the output just leaves its old level, and TC2, where it just reaches the new one, by bisection on the output's final level. A map of runs across the four regions then gives them again, where the switch node's held level passes the levels at which the output crosses 90 % and 10 % of VDD. The agreement is the larger of the two distances as a share of the larger of 1 % of TC and 2 ps (row tc_agree takes the worst). Equation 3 of section 3.2 estimates TC1 and TC2 from R_eff C_X for a switch that is one resistor, opens at once and sees an ideal step, so it leaves out the buffer's delay. It takes V_TIL and V_TIH, the unity-gain points, where the measured boundaries take the node levels of the output's 90 % and 10 % crossings. No row judges it, so it stands here as a figure only. Delta T_1 = TC2 - TC1 drops any offset common to both boundaries, so compare that column first.
 
 | C_L [fF] | D | TC1 bisection [ps] | TC1 map [ps] | TC2 bisection [ps] | TC2 map [ps] | agreement | Delta T_1 [ps] | TC1 RC [ps] | TC2 RC [ps] | Delta T_1 RC [ps] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 0.6531 | 0.6884 | 5.093 | 5.12 | 0.0177 | 4.44 | 61.9 | 93.5 | 31.6 |
-| 3.42157 | fall | 5.855 | 5.899 | 9.473 | 9.392 | 0.0407 | 3.618 | 67.66 | 101.1 | 33.48 |
+| 3.42157 | rise | 63.47 | 63.5 | 69.64 | 69.62 | 0.0182 | 6.174 | 61.9 | 93.5 | 31.6 |
+| 3.42157 | fall | 76.89 | 76.93 | 81.33 | 81.21 | 0.0587 | 4.446 | 67.66 | 101.1 | 33.48 |
 
 On the region-3 side, each sweep runs D at T = TC2 + Delta T_2, Delta T_2 from 1e-12 s down to 1e-14 s (4 runs a decade), and fits Delta T_2 = A exp(-tr / tau) (section 3.2, equation 5) to the runs that end in region 3. The window is then Delta T(tr) = TC2 - TC1 + A exp(-tr / tau) (equation 6). The check skews, which no fit uses, judge the fit as for the static latches (row tr_predict), and tr0 is tr of the normal run 60 ps past TC2.
 
 | C_L [fF] | D | tr0 [ps] | A [ps] | tau [ps] | points | worst residual [ps] | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 4.967 | 18.49 | 80.07 | 9 | 13.2 | 0.585 | 3.7e-06 | 19.1 |
-| 3.42157 | fall | -0.1292 | 13.2 | 86.52 | 9 | 12.8 | 0.53 | 7.4e-06 | 19.3 |
+| 3.42157 | rise | 7.675 | 22.82 | 82.86 | 9 | 7.05 | 0.326 | 2.9e-06 | 27.5 |
+| 3.42157 | fall | 1.651 | 13.91 | 89.5 | 9 | 5.6 | 0.272 | 1e-05 | 22.9 |
 
 Failed runs: none.
 
@@ -1169,8 +1177,8 @@ The master's sweeps hold CLK high through every run, so the slave passes the mas
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 79.7 |
-| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 86.7 |
+| 3.42157 | rise | 19.39 | 245.9 | 44.84 | no window | 847.5 | 0 | 847.5 | 1e-22 | none | 1e-20 | 15 / 0 | 0.041 | 5.5e-06 | 85.8 |
+| 3.42157 | fall | 63.02 | 232.6 | 43.93 | no window | 1391 | 0 | 1391 | 1e-22 | none | 1e-20 | 16 / 0 | 0.101 | 1.3e-06 | 82.6 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 master](skew_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1198,12 +1206,12 @@ The hold loop's small-signal model at each load gives tau and tau_s (its slowest
 
 | load (fF) | D | side | fitted tau (ps) | s_d (ps) | model tau (ps) | fit - model (%) | s_d - model (%) | t_d (ns) | W at 2.5 ns (s) | W at 5 ns (s) | restarted slope (ps) | W at 2.5 ns, anchored over restarted (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 | - | - |
+| 3.42157 | rise | right | 44.84 | 45.19 | 46.188 | -2.92 | -2.15 | 1.078 | 9.05e-34 | 2.41e-57 | 45.58 | +5.58 |
 | 3.42157 | rise | left | no window | - | 46.188 | - | - | - | - | - | - | - |
-| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 | - | - |
+| 3.42157 | fall | right | 43.93 | 44.69 | 46.188 | -4.90 | -3.25 | 1.080 | 7.59e-34 | 1.86e-57 | 45.1 | +13.73 |
 | 3.42157 | fall | left | no window | - | 46.188 | - | - | - | - | - | - | - |
 
-No restarted runs of this cell were found in the build, so the last two columns are empty. `python -m foldscan.latch.deep --cell CELL --study STUDY` writes them, as does row window_deep under signoff.
+The restarted runs (row window_deep) are read from build/runs/tt/sky130_fd_sc_hd__dfrtp_1/skew/deep. Their slope is -d tr / d ln Delta T over every stage's runs on the side's own level.
 
 ![local slopes, sky130_fd_sc_hd__dfrtp_1](slopes_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1219,8 +1227,8 @@ The slave's tau comes twice. The small-signal model of its loop in hold (CLK low
 
 | C_L [fF] | D | Tc [ps] | tr0 [ps] | tau right [ps] | tau left [ps] | T0 right [ps] | T0 left [ps] | T0 [ps] | floor right [s] | floor left [s] | fit_limit [s] | points right / left | worst check error | tr against .meas [%] | time [s] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 86.7 |
-| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 86.8 |
+| 3.42157 | rise | 19.69 | 45.98 | 48.88 | 54.86 | 1.837 | 0.1827 | 2.02 | 1e-23 | 1e-23 | 1e-21 | 17 / 13 | 0.222 | 9.4e-06 | 78.9 |
+| 3.42157 | fall | 63.33 | 32.25 | 51.23 | 56.76 | 4.714 | 0.3953 | 5.109 | 3.2e-24 | 1e-24 | 3.2e-22 | 19 / 12 | 1.67 | 5.3e-06 | 86.5 |
 
 ![tr against Delta T, sky130_fd_sc_hd__dfrtp_1 slave](slave_sky130_fd_sc_hd__dfrtp_1.png)
 
@@ -1240,12 +1248,12 @@ Each cell is taken at up to three of its characterised loads (the first, middle 
 
 | latch and load | MTBF at 100 MHz [s] | MTBF at 200 MHz [s] |
 |---|---|---|
-| foldscan_dlatch, 0.5 fF | 1.79e+58 | 6.84e+22 |
-| foldscan_dlatch, 3.42157 fF | 7.22e+42 | 7.62e+15 |
+| foldscan_dlatch, 0.5 fF | 1.67e+58 | 6.37e+22 |
+| foldscan_dlatch, 8.95062 fF | 2.29e+31 | 3.6e+10 |
 | foldscan_dlatch, 23.4143 fF | none: foldscan_dlatch: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF | none: foldscan_dlatch: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF |
 | sky130_fd_sc_hd__dlxtp_1, 0.5 fF | 1.55e+39 | 2e+14 |
 | sky130_fd_sc_hd__dlxtp_1, 23.4143 fF | none: sky130_fd_sc_hd__dlxtp_1: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF | none: sky130_fd_sc_hd__dlxtp_1: 23.4143 fF lies outside the characterised loads, 0.5 to 23.4143 fF |
-| foldscan_dlatchdyn, 3.42157 fF | 0.000397 | 9.93e-05 |
+| foldscan_dlatchdyn, 3.42157 fF | 0.000301 | 7.53e-05 |
 | sky130_fd_sc_hd__dfrtp_1, 3.42157 fF | 5.43e+80 | 5.63e+34 |
 | the paper's static latch | 1.71e+04 | 0.00534 |
 | the paper's dynamic latch | 2.7e-05 | 6.74e-06 |
@@ -1254,7 +1262,7 @@ The resolving time tr of a latch is 4.5 ns at 100 MHz and 2 ns at 200 MHz. A flo
 
 ## Liberty (tt)
 
-From build/lib/tt/liberty.json, written at git commit 5e4283e, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
+From build/lib/tt/liberty.json, written at git commit 42b2080, and signoff's build/signoff/NAME/report.json for NAME in foldscan, kitcells.
 
 | library | cells |
 |---|---|
@@ -1267,15 +1275,15 @@ Wall time of each characterisation job in seconds, beside the study's time for t
 
 | cell | nldm/A | nldm/D | nldm/GATE | power | constraint/hold/fall | constraint/hold/rise | constraint/pulse | constraint/setup/fall | constraint/setup/rise | Liberty total | study |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| foldscan_schmitt6 | 13.1 | - | - | 4.8 | - | - | - | - | - | 18.0 | 45.2 |
-| foldscan_schmittloop | 5.8 | - | - | 4.6 | - | - | - | - | - | 10.5 | 47.6 |
-| foldscan_schmittadj | 15.6 | - | - | 5.2 | - | - | - | - | - | 20.8 | 48.7 |
-| foldscan_dlatch | - | 7.9 | 17.7 | 20.6 | 63.9 | 66.5 | 56.7 | 57.5 | 63.1 | 354.0 | 351.1 |
-| foldscan_dlatchdyn | - | 8.2 | 21.2 | 15.3 | 7.7 | 8.0 | 6.9 | 7.0 | 6.7 | 81.0 | 38.5 |
-| sky130_fd_sc_hd__dlxtp_1 | - | 10.1 | 23.3 | 43.8 | 17.8 | 16.5 | 20.4 | 17.5 | 17.0 | 166.4 | 199.6 |
-| total |  |  |  |  |  |  |  |  |  | 650.6 | 730.7 |
+| foldscan_schmitt6 | 14.4 | - | - | 4.5 | - | - | - | - | - | 18.9 | 48.1 |
+| foldscan_schmittloop | 7.5 | - | - | 4.2 | - | - | - | - | - | 11.7 | 53.5 |
+| foldscan_schmittadj | 16.2 | - | - | 5.2 | - | - | - | - | - | 21.4 | 52.0 |
+| foldscan_dlatch | - | 9.3 | 38.0 | 35.8 | 85.3 | 85.5 | 79.7 | 83.9 | 85.9 | 503.4 | 756.9 |
+| foldscan_dlatchdyn | - | 6.8 | 38.6 | 28.8 | 13.5 | 12.7 | 11.0 | 13.9 | 18.6 | 144.0 | 50.4 |
+| sky130_fd_sc_hd__dlxtp_1 | - | 11.5 | 25.5 | 47.3 | 20.5 | 20.3 | 22.9 | 18.0 | 18.7 | 184.9 | 202.7 |
+| total |  |  |  |  |  |  |  |  |  | 884.3 | 1163.6 |
 
-The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 88.0 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
+The jobs run in parallel, so their sum is the work done; the run from the first job's start to the last one's end took 132.1 s. A study shown as - has no file in build/study/tt, and the total leaves it out.
 
 ### Delay and transition tables
 
@@ -1288,10 +1296,10 @@ The marks are signoff's independent re-simulation of the written Liberty at a fe
 | foldscan_schmitt6 | A | 12 x 14 | 0.366 | fall_transition | 0 | 8 | 0.189 |
 | foldscan_schmittloop | A | 8 x 9 | 0.466 | rise_transition | 0 | 8 | 0.224 |
 | foldscan_schmittadj | A | 12 x 14 | 0.366 | fall_transition | 0 | 8 | 0.052 |
-| foldscan_dlatch | D | 9 x 10 | 0.439 | cell_rise | 0 | 8 | 0.305 |
-| foldscan_dlatch | GATE | 8 x 10 | 0.448 | cell_fall | 0 | 8 | 0.281 |
-| foldscan_dlatchdyn | D | 11 x 13 | 0.397 | fall_transition | 0 | 8 | 0.214 |
-| foldscan_dlatchdyn | GATE | 11 x 13 | 0.427 | cell_rise | 0 | 8 | 0.189 |
+| foldscan_dlatch | D | 7 x 7 | 0.360 | cell_fall | 0 | 8 | 0.058 |
+| foldscan_dlatch | GATE | 8 x 10 | 0.441 | cell_fall | 0 | 8 | 0.280 |
+| foldscan_dlatchdyn | D | 7 x 7 | 0.406 | cell_rise | 0 | 8 | 0.098 |
+| foldscan_dlatchdyn | GATE | 11 x 12 | 0.424 | cell_rise | 0 | 8 | 0.157 |
 | sky130_fd_sc_hd__dlxtp_1 | D | 7 x 7 | 0.280 | cell_rise | 0 | 8 | 0.349 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE | 7 x 7 | 0.441 | cell_fall | 0 | 8 | 0.122 |
 
@@ -1330,15 +1338,15 @@ The median abs. error over all 392 entries is 19.17 %. Signoff's reference check
 
 | cell | pin | capacitance [fF] | rise [fF] | fall [fF] |
 |---|---|---|---|---|
-| foldscan_schmitt6 | A | 7.698 | 7.733 | 7.663 |
-| foldscan_schmittloop | A | 3.187 | 3.187 | 3.187 |
-| foldscan_schmittadj | A | 7.685 | 7.723 | 7.648 |
-| foldscan_dlatch | D | 0.9314 | 0.9314 | 0.9313 |
-| foldscan_dlatch | GATE | 2.349 | 2.333 | 2.364 |
-| foldscan_dlatchdyn | D | 0.8931 | 0.8931 | 0.8931 |
-| foldscan_dlatchdyn | GATE | 2.03 | 2.025 | 2.035 |
-| sky130_fd_sc_hd__dlxtp_1 | D | 1.331 | 1.331 | 1.331 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE | 1.331 | 1.331 | 1.331 |
+| foldscan_schmitt6 | A | 6.313 | 6.695 | 5.932 |
+| foldscan_schmittloop | A | 2.915 | 2.943 | 2.887 |
+| foldscan_schmittadj | A | 6.39 | 6.848 | 5.932 |
+| foldscan_dlatch | D | 1.762 | 1.788 | 1.736 |
+| foldscan_dlatch | GATE | 2.391 | 2.477 | 2.305 |
+| foldscan_dlatchdyn | D | 1.762 | 1.788 | 1.736 |
+| foldscan_dlatchdyn | GATE | 2.081 | 2.159 | 2.004 |
+| sky130_fd_sc_hd__dlxtp_1 | D | 1.241 | 1.319 | 1.163 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 1.216 | 1.277 | 1.156 |
 
 Leakage by state:
 
@@ -1350,18 +1358,18 @@ Leakage by state:
 | foldscan_schmittloop | !A | 1451 |
 | foldscan_schmittadj | A | 260 |
 | foldscan_schmittadj | !A | 504.8 |
-| foldscan_dlatch | D&GATE&Q | 884.7 |
-| foldscan_dlatch | D&!GATE&Q | 504.7 |
-| foldscan_dlatch | D&!GATE&!Q | 506.8 |
-| foldscan_dlatch | !D&GATE&!Q | 888.9 |
-| foldscan_dlatch | !D&!GATE&Q | 527.5 |
-| foldscan_dlatch | !D&!GATE&!Q | 508.9 |
-| foldscan_dlatchdyn | D&GATE&!Q_N | 884.6 |
-| foldscan_dlatchdyn | D&!GATE&Q_N | -12.73 |
-| foldscan_dlatchdyn | D&!GATE&!Q_N | 126.7 |
-| foldscan_dlatchdyn | !D&GATE&Q_N | 380.3 |
-| foldscan_dlatchdyn | !D&!GATE&Q_N | 12.88 |
-| foldscan_dlatchdyn | !D&!GATE&!Q_N | 467.8 |
+| foldscan_dlatch | D&GATE&Q | 1391 |
+| foldscan_dlatch | D&!GATE&Q | 1011 |
+| foldscan_dlatch | D&!GATE&!Q | 1034 |
+| foldscan_dlatch | !D&GATE&!Q | 1599 |
+| foldscan_dlatch | !D&!GATE&Q | 1237 |
+| foldscan_dlatch | !D&!GATE&!Q | 1218 |
+| foldscan_dlatchdyn | D&GATE&!Q_N | 1391 |
+| foldscan_dlatchdyn | D&!GATE&Q_N | 531.2 |
+| foldscan_dlatchdyn | D&!GATE&!Q_N | 445.8 |
+| foldscan_dlatchdyn | !D&GATE&Q_N | 1090 |
+| foldscan_dlatchdyn | !D&!GATE&Q_N | 728.7 |
+| foldscan_dlatchdyn | !D&!GATE&!Q_N | 1156 |
 | sky130_fd_sc_hd__dlxtp_1 | D&GATE&Q | 8.383 |
 | sky130_fd_sc_hd__dlxtp_1 | !D&!GATE&!Q | 9.981 |
 | sky130_fd_sc_hd__dlxtp_1 | !D&GATE&!Q | 9.941 |
@@ -1405,22 +1413,23 @@ foldscan_dlatch, by load:
 
 | n | metastability_load [fF] | metastability_window [ps] |
 |---|---|---|
-| 1 | 0.5 | 22.19 |
-| 2 | 1.308 | 22.25 |
-| 3 | 3.422 | 18.98 |
-| 4 | 8.951 | 19.58 |
-| 5 | 23.41 | 40.71 |
+| 1 | 0.5 | 23.38 |
+| 2 | 1.308 | 23.39 |
+| 3 | 3.422 | 20.37 |
+| 4 | 8.951 | 19.88 |
+| 5 | 12 | 24.85 |
+| 6 | 23.41 | 40.44 |
 
 foldscan_dlatchdyn:
 
 | attribute | value | unit |
 |---|---|---|
 | metastability_load | 3.422 | fF |
-| metastability_tc1 | 3.254 | ps |
-| metastability_tc2 | 7.283 | ps |
-| metastability_t0 | 15.84 | ps |
-| metastability_tau | 83.29 | ps |
-| metastability_window | 19.42 | ps |
+| metastability_tc1 | 70.18 | ps |
+| metastability_tc2 | 75.49 | ps |
+| metastability_t0 | 18.37 | ps |
+| metastability_tau | 86.18 | ps |
+| metastability_window | 22.71 | ps |
 
 sky130_fd_sc_hd__dlxtp_1, by load:
 
@@ -1455,29 +1464,29 @@ build/synth/sync2.v on foldscan_dlatch: each path's delay runs from its launchin
 
 | endpoint | edge | launched by | OpenSTA [ps] | ngspice [ps] | error [%] |
 |---|---|---|---|---|---|
-| stage1_slave_latch/D | rise | stage1_master_latch | 101.00 | 96.37 | +4.81 |
-| stage1_slave_latch/D | fall | stage1_master_latch | 75.00 | 70.62 | +6.21 |
-| stage2_master_latch/D | rise | stage1_slave_latch | 101.00 | 109.01 | -7.34 |
-| stage2_master_latch/D | fall | stage1_slave_latch | 75.00 | 81.87 | -8.40 |
-| stage2_slave_latch/D | rise | stage2_master_latch | 101.00 | 108.93 | -7.28 |
-| stage2_slave_latch/D | fall | stage2_master_latch | 75.00 | 81.81 | -8.33 |
-| Q | rise | stage2_slave_latch | 104.60 | 117.25 | -10.79 |
-| Q | fall | stage2_slave_latch | 78.24 | 89.78 | -12.85 |
+| stage1_slave_latch/D | rise | stage1_master_latch | 109.60 | 109.36 | +0.22 |
+| stage1_slave_latch/D | fall | stage1_master_latch | 81.80 | 81.29 | +0.63 |
+| stage2_master_latch/D | rise | stage1_slave_latch | 109.60 | 109.36 | +0.22 |
+| stage2_master_latch/D | fall | stage1_slave_latch | 81.76 | 81.28 | +0.59 |
+| stage2_slave_latch/D | rise | stage2_master_latch | 109.60 | 109.36 | +0.22 |
+| stage2_slave_latch/D | fall | stage2_master_latch | 81.80 | 81.28 | +0.64 |
+| Q | rise | stage2_slave_latch | 107.80 | 107.82 | -0.02 |
+| Q | fall | stage2_slave_latch | 80.50 | 80.64 | -0.17 |
 
-The worst error is 12.9 %. The paths from the input port D have no cell delay and are not compared.
+The worst error is 0.635 %. The paths from the input port D have no cell delay and are not compared.
 
 build/synth/sync2_kit.v on sky130_fd_sc_hd__dlxtp_1: each path's delay runs from its launching latch's clock pin to the endpoint, at a period of 1 ns (`make paths`, build/sta/paths_sync2_kit/paths.json):
 
 | endpoint | edge | launched by | OpenSTA [ps] | ngspice [ps] | error [%] |
 |---|---|---|---|---|---|
-| stage1_slave_latch/D | rise | stage1_master_latch | 207.50 | 205.55 | +0.95 |
-| stage1_slave_latch/D | fall | stage1_master_latch | 166.30 | 164.76 | +0.94 |
-| stage2_master_latch/D | rise | stage1_slave_latch | 207.50 | 206.05 | +0.70 |
-| stage2_master_latch/D | fall | stage1_slave_latch | 166.30 | 164.75 | +0.94 |
-| stage2_slave_latch/D | rise | stage2_master_latch | 207.50 | 206.06 | +0.70 |
-| stage2_slave_latch/D | fall | stage2_master_latch | 166.30 | 164.75 | +0.94 |
+| stage1_slave_latch/D | rise | stage1_master_latch | 207.40 | 205.55 | +0.90 |
+| stage1_slave_latch/D | fall | stage1_master_latch | 165.20 | 164.76 | +0.27 |
+| stage2_master_latch/D | rise | stage1_slave_latch | 207.40 | 206.05 | +0.65 |
+| stage2_master_latch/D | fall | stage1_slave_latch | 165.20 | 164.75 | +0.27 |
+| stage2_slave_latch/D | rise | stage2_master_latch | 207.40 | 206.06 | +0.65 |
+| stage2_slave_latch/D | fall | stage2_master_latch | 165.20 | 164.75 | +0.27 |
 | Q | rise | stage2_slave_latch | 208.90 | 209.20 | -0.14 |
 | Q | fall | stage2_slave_latch | 167.10 | 167.54 | -0.26 |
 
-The worst error is 0.95 %. The paths from the input port D have no cell delay and are not compared.
+The worst error is 0.901 %. The paths from the input port D have no cell delay and are not compared.
 
