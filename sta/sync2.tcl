@@ -21,7 +21,7 @@ source sta/slacks.tcl
 # list each endpoint's slack, max and min
 proc endpoint_slacks {} {
   foreach delay {max min} {
-    report_checks -path_delay $delay -format end -digits 4 -group_path_count 20 -endpoint_path_count 4 \
+    report_checks -path_delay $delay -format end -digits 6 -group_path_count 20 -endpoint_path_count 4 \
       -unique_paths_to_endpoint
   }
 }
@@ -81,9 +81,10 @@ foreach period {5 1} {
     exit 1
   }
 
-  # compare the annotated slacks with the calculated ones, within one unit of the last digit
+  # compare the annotated slacks with the calculated ones, both at six digits: an SDF delay
+  # rounds by 5e-7 ns and a slack's report by as much, so a few arcs on a path stay within 3e-6
   set ends_sdf [checked {endpoint_slacks}]
-  if {![same_slacks $ends $ends_sdf 1.5e-4]} {
+  if {![same_slacks $ends $ends_sdf 3e-6]} {
     puts "sync2: the slacks from build/sta/$name.sdf differ from the calculated ones"
     puts $ends
     puts $ends_sdf

@@ -14,16 +14,16 @@ REPORT = """max_delay/setup group CLK
                                       Required    Actual
 Endpoint                                 Delay     Delay     Slack
 ------------------------------------------------------------------
-stage1_slave_latch/D (foldscan_dlatch)    5.0000    2.6095    2.3905 (MET)
-Q (output)                              5.0000    0.1078    4.8922 (MET)
+stage1_slave_latch/D (foldscan_dlatch)  5.000000  2.609512  2.390488 (MET)
+Q (output)                              5.000000  0.107814  4.892186 (MET)
 
 min_delay/hold group CLK
 
                                       Required    Actual
 Endpoint                                 Delay     Delay     Slack
 ------------------------------------------------------------------
-stage1_slave_latch/D (foldscan_dlatch)    2.3983    2.5813    {slack} (MET)
-stage2_slave_latch/D (foldscan_dlatch)    2.3983    2.5813    0.1830 (MET)
+stage1_slave_latch/D (foldscan_dlatch)  2.398312  2.581294  {slack} (MET)
+stage2_slave_latch/D (foldscan_dlatch)  2.398312  2.581294  0.182982 (MET)
 """
 
 
@@ -39,7 +39,7 @@ def same(first, second, tol, tmp_path):
     return int(done.stdout.split("same=")[1].split()[0])
 
 
-def report(slack="0.1830", swap=False):
+def report(slack="0.182982", swap=False):
     text = REPORT.replace("{slack}", slack)
     if swap:
         lines = text.splitlines()
@@ -48,23 +48,23 @@ def report(slack="0.1830", swap=False):
     return text
 
 
-def test_one_unit_of_the_last_digit_passes_and_more_fails(tmp_path):
-    assert same(report(), report("0.1829"), 1.5e-4, tmp_path) == 1
-    assert same(report("0.1829"), report(), 1.5e-4, tmp_path) == 1
-    assert same(report(), report("0.1828"), 1.5e-4, tmp_path) == 0
-    assert same(report("0.1828"), report(), 1.5e-4, tmp_path) == 0
+def test_a_slack_within_the_bound_passes_and_one_just_past_it_fails(tmp_path):
+    assert same(report(), report("0.182984"), 3e-6, tmp_path) == 1
+    assert same(report("0.182984"), report(), 3e-6, tmp_path) == 1
+    assert same(report(), report("0.182986"), 3e-6, tmp_path) == 0
+    assert same(report("0.182986"), report(), 3e-6, tmp_path) == 0
 
 
 def test_endpoints_in_another_order_within_a_group_pass(tmp_path):
-    assert same(report(), report(swap=True), 1.5e-4, tmp_path) == 1
+    assert same(report(), report(swap=True), 3e-6, tmp_path) == 1
 
 
 def test_a_missing_endpoint_fails(tmp_path):
     shorter = "\n".join(line for line in report().splitlines() if not line.startswith("Q ")) + "\n"
-    assert same(report(), shorter, 1.5e-4, tmp_path) == 0
-    assert same(shorter, report(), 1.5e-4, tmp_path) == 0
+    assert same(report(), shorter, 3e-6, tmp_path) == 0
+    assert same(shorter, report(), 3e-6, tmp_path) == 0
 
 
 def test_a_report_with_no_endpoint_line_fails(tmp_path):
     garbled = report().replace("(MET)", "(met?)")
-    assert same(garbled, garbled, 1.5e-4, tmp_path) == 0
+    assert same(garbled, garbled, 3e-6, tmp_path) == 0

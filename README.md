@@ -529,9 +529,11 @@ reads `sta/sync2.sdc` once for each period, with the Tcl variable `period` in ns
 
 For each period it writes the max and min path to every latch
 (`build/sta/sync2_5ns.rpt`, `build/sta/sync2_1ns.rpt`) and the SDF, at six digits. The SDF
-is read back, every delay arc must be annotated, and every endpoint must keep its slack
-within one unit of the report's fourth decimal (`sta/slacks.tcl`,
-`tests/integration/test_slacks.py`): at four digits an SDF moved one slack by that unit.
+is read back, every delay arc must be annotated, and every endpoint's slack, reported at six
+digits, must stay within 3e-6 ns of its value before (`sta/slacks.tcl`,
+`tests/integration/test_slacks.py`): an SDF delay rounds by 5e-7 ns and a reported slack by
+as much. Compared as four-digit text through a four-digit SDF, one slack once moved by its
+last digit.
 Any warning or error printed by any command makes the script exit with 1.
 
 The latch-to-latch paths are timed with OpenSTA's time borrowing, and the output delay of
