@@ -31,32 +31,33 @@ within its characterised range:
 `.ci/run` must end within 60 minutes on 2 cores, and 45 minutes is the working limit, so
 that a slower machine still lands. Each stage is held to the limit below, and a new part
 of the flow joins the stage that runs it only while that stage stays within its limit.
-The measured times come from `.ci/run` on a fresh clone of commit 9d8a893 with an empty
-HOME under `taskset -c 0,1`, 38.5 minutes in all, on a quiet machine. In that run the
-signoff stage took 560 s, over its limit.
+The measured times come from `.ci/run` on a fresh clone of commit 0cbe620 with an empty
+HOME under `taskset -c 0,1`, 38.9 minutes in all, on a quiet machine. The study and signoff
+stages end within 25 s and 6 s of their limits; in a run of 9d8a893 the day before, with the
+same flow, signoff took 560 s, over its limit.
 
 | stage | what runs | measured [s] | limit [s] |
 |---|---|---|---|
-| install | apt packages, the venv | 41 | 120 |
-| tests | `make test` | 236 | 330 |
-| study | `make study`: the study, the Liberty and the report | 1190 | 1200 |
-| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make synth-kit`, `make sta` and `make paths` | 19 | 30 |
-| signoff | `signoff run signoff/foldscan.toml` | 560 | 550 |
-| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs and the synchroniser's paths | 266 | 470 |
-| total | | 2312 | 2700 |
+| install | apt packages, the venv | 51 | 120 |
+| tests | `make test` | 247 | 330 |
+| study | `make study`: the study, the Liberty and the report | 1175 | 1200 |
+| libcheck | OpenSTA and Yosys read every written Liberty, then `make synth`, `make synth-kit`, `make sta` and `make paths` | 14 | 30 |
+| signoff | `signoff run signoff/foldscan.toml` | 544 | 550 |
+| kitcells | `signoff run signoff/kitcells.toml`, with row window_deep's restarted runs and the synchroniser's paths | 300 | 470 |
+| total | | 2331 | 2700 |
 
-The buffer on the latches' D grew the flow by 820 s over the run of 7ef7290 (1492 s):
+The buffer on the latches' D grew the flow by about 830 s over the run of 7ef7290 (1492 s):
 foldscan_dlatch's sweeps step at 1 ps and run at a sixth load, in the study and again in its
 signoff bench, and the buffered latches' constraint runs take longer (the Liberty took
-381.8 s, 762.5 s summed over its jobs, against 271.6 s and 540.0 s). Signoff gained the dpin
+367.8 s, 732.8 s summed over its jobs, against 271.6 s and 540.0 s). Signoff gained the dpin
 and synchroniser benches and two faults, and its bench dlatchskew (387 s on one of the two
-cores) sets the stage's length. The three Schmitt triggers' studies, which that change left
-alone, took 34, 38 and 32 s in this run against 30, 31 and 31 s in the run of 7ef7290 and
-37, 39 and 38 s in that of 4ade6c0. The times vary between runs on the same machine by up
-to 1.7 times between hours of the same day, and short jobs on the machine's other cores slow
-every stage: at the speed of the run of 4ade6c0 this flow would take about 43 minutes, and
-at the slow end of that spread more than the working limit. A step limit of 2 ps would save
-about 400 s, but its sweeps met their check skews three times less closely (tr_predict 0.545
+cores in the run of 9d8a893) sets the stage's length. The three Schmitt triggers' studies,
+which that change left alone, took 40, 46 and 44 s in the run of 0cbe620, 34, 38 and 32 s in
+that of 9d8a893, 30, 31 and 31 s in that of 7ef7290 and 37, 39 and 38 s in that of 4ade6c0.
+The times vary between runs on the same machine by up to 1.7 times between hours of the
+same day, and short jobs on the machine's other cores slow every stage: at the slow end of
+that spread this flow would take more than the working limit. A step limit of 2 ps would
+save about 400 s, but its sweeps met their check skews three times less closely (tr_predict 0.545
 against 0.165, in a study of foldscan_dlatch alone at 2 ps on 01e4157), and the coarse sweep
 of `tests/integration/test_skew.py` kept only 2 metastable runs on a side. Under signoff,
 every ngspice process loads the kit's whole model section, so a bench simulates only what
