@@ -33,8 +33,10 @@ that a slower machine still lands. Each stage is held to the limit below, and a 
 of the flow joins the stage that runs it only while that stage stays within its limit.
 The measured times come from `.ci/run` on a fresh clone of commit 0cbe620 with an empty
 HOME under `taskset -c 0,1`, 38.9 minutes in all, on a quiet machine. The study and signoff
-stages end within 25 s and 6 s of their limits; in a run of 9d8a893 the day before, with the
-same flow, signoff took 560 s, over its limit.
+stages end within 25 s and 6 s of their limits, and other runs of the same flow passed them:
+signoff took 560 s on 9d8a893, and the study 1249 s and signoff 592 s on f1cf6a1 (39.7
+minutes in all). Those stages are over budget until their cost comes down
+(`plan:ci:stage_budget` on `signoff/pending`).
 
 | stage | what runs | measured [s] | limit [s] |
 |---|---|---|---|
