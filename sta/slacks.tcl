@@ -1,6 +1,7 @@
 # Endpoint slacks of two reports
 
-# (group endpoint, slack) of each endpoint line in a report of report_checks -format end, sorted
+# (group endpoint, slack) of each endpoint line in a report of report_checks -format end, sorted;
+# none where a line that ends in (MET) or (VIOLATED) does not parse
 proc slack_rows {report} {
   set group ""
   set rows {}
@@ -10,6 +11,8 @@ proc slack_rows {report} {
     } elseif {[regexp {^(\S+ \(\S+\))\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \((MET|VIOLATED)\)\s*$} \
                  $line -> endpoint required actual slack]} {
       lappend rows [list "$group $endpoint" $slack]
+    } elseif {[regexp {\((MET|VIOLATED)\)\s*$} $line]} {
+      return {}
     }
   }
   return [lsort -index 0 $rows]

@@ -68,3 +68,9 @@ def test_a_missing_endpoint_fails(tmp_path):
 def test_a_report_with_no_endpoint_line_fails(tmp_path):
     garbled = report().replace("(MET)", "(met?)")
     assert same(garbled, garbled, 3e-6, tmp_path) == 0
+
+
+def test_a_report_with_one_unparsed_endpoint_line_fails(tmp_path):
+    garbled = report().replace("4.892186 (MET)", "inf (MET)")
+    assert same(garbled, garbled, 3e-6, tmp_path) == 0
+    assert same(report(), garbled, 3e-6, tmp_path) == 0
